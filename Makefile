@@ -1,0 +1,18 @@
+PYTHON ?= python3
+CORNER ?= tt
+RUNS := build/signoff/brusk.sim.loop/spec/loop
+
+.PHONY: setup loop test clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
+
+loop: setup
+	signoff sim signoff/brusk.toml loop --corner $(CORNER)
+	$(PYTHON) benches/plot_lock.py $(RUNS)/$(CORNER)/phase_error.csv doc/lock_$(CORNER).png
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

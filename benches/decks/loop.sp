@@ -1,0 +1,59 @@
+closed loop on transistors, started near lock with a phase error
+.include @header@
+.include @netlist@
+.include @root@/blocks/brusk_vco.spice
+.include @root@/blocks/brusk_pll.spice
+
+* the ip's own supply, measured for power
+vdd vdd 0 {vdd}
+
+* bench supply for drivers and levels
+vbench vbench 0 {vdd}
+
+* reference: 100 MHz with 50 ps edges through two kit inverters
+vref_src ref_src 0 pulse(0 {vdd} @ref_delay@ 50p 50p 4.95n 10n)
+xref1 ref_src ref_mid vbench 0 bench_inverter
+xref2 ref_mid ref_in vbench 0 bench_inverter
+
+* pump enable, raised once the divider runs
+vcp_en_src cp_en_src 0 pwl(0 {vdd} @t_close@ {vdd} @t_close_end@ 0)
+xcp_en cp_en_src cp_en vbench 0 bench_inverter
+
+* static levels and kick through 1 kohm
+vhigh high 0 {vdd}
+vlow low 0 0
+ren_bias high en_bias 1k
+ren_vco high en_vco 1k
+rhold low hold 1k
+vkick kick_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
+rkick kick_src kick 1k
+rb0 @b0@ band0 1k
+rb1 @b1@ band1 1k
+rb2 @b2@ band2 1k
+rb3 @b3@ band3 1k
+rb4 @b4@ band4 1k
+
+xpll ref_in clk_out div_out up_mon dn_mon en_bias en_vco kick band0 band1 band2 band3 band4
++ hold cp_en vdd 0 brusk_pll
+
+* next stages: the adc, the logic
+cclk_out clk_out 0 200f
+cdiv_out div_out 0 20f
+cup_mon up_mon 0 10f
+cdn_mon dn_mon 0 10f
+
+.subckt bench_inverter a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends bench_inverter
+
+* filter precharged to the lock voltage, tank nudged to start
+.ic v(xpll.vcp)=@vtune@ v(xpll.vtune)=@vtune@ v(xpll.xlpf.zero)=@vtune@
++ v(xpll.outp)={vdd/2+0.1} v(xpll.outn)={vdd/2-0.1}
+
+.control
+save v(ref_src) v(ref_in) v(div_out) v(xpll.vtune) i(vdd)
+tran 1p @t_stop@ 0 @t_max@
+wrdata @dir@/@name@.txt v(ref_src) v(ref_in) v(div_out) v(xpll.vtune) i(vdd)
+.endc
+.end

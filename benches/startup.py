@@ -1,0 +1,71 @@
+"""Start-up bench: bias and oscillator from power-off with the sequencer's BIAS and VCO waits."""
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import waveform  # noqa: E402
+from benches.spice import BenchError, Corner, band_levels  # noqa: E402
+
+T_BIAS = 200e-9
+T_VCO = T_BIAS + 1e-6
+T_KICK_OFF = T_VCO + 1e-6
+T_STOP = T_KICK_OFF + 100e-9
+RESET_BAND = 16
+STEPS_PER_CYCLE = 50
+F_HIGHEST = 2.66e9
+
+
+def settling_time(time, value, start, stop, tolerance):
+    """Time after start from which value stays within tolerance (relative) of its value at stop."""
+    final = float(np.interp(stop, time, value))
+    window = (time >= start) & (time <= stop)
+    outside = np.nonzero(np.abs(value[window] - final) > tolerance * abs(final))[0]
+    if outside.size == 0:
+        return 0.0
+    return float(time[window][outside[-1]] - start)
+
+
+def envelope_start(time, tank, start, fraction, final):
+    """First time after start at which |tank| reaches fraction of the final amplitude."""
+    after = np.nonzero((time > start) & (np.abs(tank) >= fraction * final))[0]
+    if after.size == 0:
+        raise BenchError(f"the tank never reaches {fraction:.0%} of {final:.3f} V")
+    return float(time[after[0]] - start)
+
+
+def main():
+    corner = Corner()
+    values = {key: ("vbench" if level else "low") for key, level in band_levels(RESET_BAND).items()}
+    values.update(t_bias=f"{T_BIAS:.4e}", t_bias_edge=f"{T_BIAS + 100e-12:.4e}", t_vco=f"{T_VCO:.4e}",
+                  t_vco_edge=f"{T_VCO + 100e-12:.4e}", t_kick_off=f"{T_KICK_OFF:.4e}",
+                  t_kick_off_edge=f"{T_KICK_OFF + 100e-12:.4e}", t_stop=f"{T_STOP:.4e}",
+                  t_max=f"{1 / (F_HIGHEST * STEPS_PER_CYCLE):.4e}")
+    corner.run("startup.sp", "startup", values, timeout=3600)
+    columns = waveform.read_wrdata(corner.folder / "startup.txt", ["tank", "vb", "vmid", "supply"])
+    time = columns["time"]
+
+    bias_settle = settling_time(time, columns["vb"], T_BIAS, T_VCO, 0.01)
+    late = time > T_STOP - 50e-9
+    amplitude = 0.5 * (columns["tank"][late].max() - columns["tank"][late].min())
+    before_release = (time > T_KICK_OFF - 50e-9) & (time < T_KICK_OFF)
+    kicked = 0.5 * (columns["tank"][before_release].max() - columns["tank"][before_release].min())
+    start = envelope_start(time, columns["tank"], T_VCO, 0.5, kicked)
+
+    print(f"vb_v = {np.interp(T_VCO, time, columns['vb']):.4f}")
+    print(f"vmid_v = {np.interp(T_VCO, time, columns['vmid']):.4f}")
+    print(f"bias_settle_us = {bias_settle * 1e6:.3f}")
+    print(f"vco_start_ns = {start * 1e9:.2f}")
+    print(f"amplitude_kick_v = {kicked:.3f}")
+    print(f"amplitude_v = {amplitude:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, waveform.WaveformError, OSError) as error:
+        print(f"startup bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. Each finding below came with a failing case
+worked by hand from the requirements and the plan. The fix is in the design, and the last column
+names the test or run that covers the finding, or the part that will cover it once built. Nothing
+was eased to make a finding pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocker
+     - A filter sized by pole and zero ratios, with R3 and C3 ignored, gives 54 degrees of margin and
+       1.8 dB of peaking, and no loop gain brings the peaking under 1.7 dB.
+     - The filter is designed to the closed-loop bandwidth, with the margin computed with R3 and C3
+       loading C1. At Icp times Kvco of 7 mA MHz/V it is 1 pF, 33 kohm, 50 pF, 10 kohm and 0.3 pF.
+     - ``tests/test_linear.py`` checks 1.50, 2.2 and 2.87 MHz at loop gain 0.7, 1 and 1.3. The model
+       bench at every corner and the loop-gain sweep target come with the model.
+   * - R2
+     - blocker
+     - A pump current from the beta multiplier moves Icp times R1 by 1.35 to 1.46 at ss_hot and
+       0.72 to 0.78 at ff_cold, which alone fills the bandwidth window.
+     - Icp is vmid across a res_high_po of R1's width, mirrored, so Icp times R1 follows vdd and a
+       resistor ratio.
+     - The loop bench prints icp_ua at each corner it runs. The bias block's testbench gave Icp times
+       R1 over vdd of 2.745 to 2.753 at all five corners. A bias bench row at every corner comes with
+       the model's parameter benches.
+   * - R3
+     - major
+     - With a fine range of two band steps, ss_hot and a bank at its DNL limit leave 12 % overlap.
+     - Fine range of at least three band steps at tt.
+     - The loop bench prints f against vtune at the preset band. The band rows in the vco bench, on
+       the extracted bank, come with the vco bench and the layout.
+   * - R4
+     - major
+     - One count in a 256-cycle window is 0.6 of a band step, so the search can keep a band 1.2
+       steps off, and vtune rails without CAL_FAIL.
+     - Counts of k-1, k and k+1 after the five bits, then one retry of the neighbour before
+       CAL_FAIL.
+     - The loop bench's preset band follows the same search on the measured oscillator. The logic
+       bench cases come with the logic.
+   * - R5
+     - major
+     - A pump UP mirror at twice its width cannot fail the spur row.
+     - The circuit fault for a short bench is the varactors' source and drain tied to vss, which fails
+       the band rows. C2 at a tenth stays as the model's fault.
+     - The two fault entries come with the vco bench and the model.
+   * - R6
+     - major
+     - A lock detector on edge counts alone cannot see phase, so a railed loop 0.3 % off frequency is
+       declared locked.
+     - The PFD brings out buffered up_mon and dn_mon, sampled at the falling edge of ref_clk.
+     - up_mon and dn_mon are ports of the PFD and of brusk_pll, loaded with 10 fF in the loop bench.
+       The logic bench cases come with the logic.
+   * - R7
+     - major
+     - The model took no filter values at the corner, so at ss_hot it describes another filter and
+       misses the C2 fault.
+     - The model bench measures the filter's transimpedance with its varactor load at each corner.
+     - Comes with the model and its C2 fault.
+   * - R8
+     - major
+     - Off-state bank drains pulled up to vdd reach 2.3 V through the MIM swing, above the 1.98 V
+       rating.
+     - Off-state drains are biased at mid-supply through res_high_po.
+     - brusk_capbank biases every off drain from its own res_high_po divider. The ff_cold code 0
+       stress figure comes with the vco bench.
+   * - R9
+     - minor
+     - -118 dBc/Hz at 7 mW gives a figure of merit of -177 dB, not -182 dB.
+     - Phase noise targets of -123 dBc/Hz at tt and -118 dBc/Hz at every corner.
+     - Comes with the phase-noise estimate.
+   * - R10
+     - minor
+     - The reference term of the jitter budget is 0.08 ps, not 0.05 ps.
+     - Budget corrected.
+     - Comes with the jitter estimate by source.
+
+Second review
+-------------
+
+A second reading of the plan gave three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - major
+     - Bias and oscillator start-up are never simulated. If the bias settled after kick is released,
+       the class-C core could stay stopped, every count would be zero, and the model would still
+       report a lock time on schedule.
+     - Start-up is simulated on transistors from power-off with the sequencer's timing.
+     - See the start-up entry of the README's results. The model's start-up times come with the
+       model.
+   * - S2
+     - major
+     - A band chosen at one temperature extreme may leave too little fine range to hold lock at the
+       other, because vtune must absorb the whole drift.
+     - The drift is measured by keeping the band chosen at one extreme and finding the vtune needed
+       at the other.
+     - See the temperature-drift entry of the README's results. A vco bench row comes with the vco
+       bench.
+   * - S3
+     - major
+     - Settling after the loop closes depends on the divider phase at closing, and a single model
+       run with a favourable phase passes the lock-time row.
+     - The model sweeps the closing phase over a full cycle in both signs and reports the worst lock
+       time.
+     - Comes with the model.

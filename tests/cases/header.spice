@@ -1,0 +1,2 @@
+* empty corner header for tests
+.param vdd=1.8
