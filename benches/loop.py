@@ -23,14 +23,20 @@ STEPS_PER_CYCLE = 50
 RESIDUAL_CYCLES = 20
 
 
-def measure_band(corner, code, levels):
-    """Frequency and peak differential amplitude of the tank at each vtune level."""
+def measure_band(corner, code, levels, temperature=None):
+    """Frequency and peak differential amplitude of the tank at each vtune level.
+
+    With a temperature, the deck runs there instead of at the corner's own.
+    """
     values = {key: value * corner.vdd for key, value in band_levels(code).items()}
     listed = " ".join(f"{level:.3f}" for level in levels)
-    corner.run("vco_band.sp", f"vco_b{code}", dict(values, band=code, vtunes=listed), timeout=1200)
+    tag = f"b{code}" if temperature is None else f"b{code}_t{temperature:g}"
+    line = "* corner temperature" if temperature is None else f".temp {temperature:g}"
+    corner.run("vco_band.sp", f"vco_{tag}", dict(values, band=tag, vtunes=listed, temperature=line),
+               timeout=1200)
     result = {}
     for level in levels:
-        columns = waveform.read_wrdata(corner.folder / f"vco_b{code}_v{level:.3f}", ["tank"])
+        columns = waveform.read_wrdata(corner.folder / f"vco_{tag}_v{level:.3f}", ["tank"])
         time_axis, tank = columns["time"], columns["tank"]
         late = time_axis > time_axis[-1] - 10e-9
         amplitude = 0.5 * (tank[late].max() - tank[late].min())
@@ -40,13 +46,13 @@ def measure_band(corner, code, levels):
     return result
 
 
-def search_band(corner, vmid):
+def search_band(corner, vmid, temperature=None):
     """The binary search of the sequencer, MSB first, then the nearest of k-1, k and k+1."""
     measured = {}
 
     def frequency_at(code):
         if code not in measured:
-            measured[code] = measure_band(corner, code, [vmid])[vmid][0]
+            measured[code] = measure_band(corner, code, [vmid], temperature)[vmid][0]
         return measured[code]
 
     code = 0

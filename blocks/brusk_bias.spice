@@ -28,8 +28,8 @@ XMoffo vo eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMoffb vb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 
 * vco tail bias and buffer current
-XMvbp vb vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 10 ua
-XMvbn vb vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the vco tail
+XMvbp vb vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4x unit, 40 ua keeps vb stiff after kick release
+XMvbn vb vb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ replica of the vco tails at their idle current density
 XCvb vb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf holds vb against kickback from the vco
 XMibp ib_buf vp vdd vdd sky130_fd_pr__pfet_01v8 w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58 $ 10x unit plus vds correction
 
@@ -58,4 +58,9 @@ XMoc icp vcas xo vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.5
 XMcn vcas vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 10 ua
 XMcp vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small w/l keeps the top pair out of triode
 
+* wire loads
+cw_icp icp vss 8f $ 80 um met2 to the pump
+cw_ib_buf ib_buf vss 8f $ 80 um met2 to the output buffer
+cw_vb vb vss 10f $ 100 um met2 to the oscillator
+cw_vmid vmid vss 12f $ 120 um met2 to the filter and the pump
 .ends brusk_bias

@@ -45,4 +45,7 @@ XMa_p a_dio rep tail_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 p
 XMa_m src_p idle tail_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ offset is harmless here
 XMal_d a_dio a_dio vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
 XMal_o src_p a_dio vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+
+* wire loads
+cw_vctrl vctrl vss 2f $ 20 um met2 to the filter
 .ends brusk_cp

@@ -31,4 +31,7 @@ XMn10 s6 clk vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1
 XMp10 q2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ light load, one nor input
 XMn11 q2 clk s7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair, light load
 XMn12 s7 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair, light load
+
+* wire loads
+cw_out out vss 2f $ 20 um met1 to the divide-by-4
 .ends brusk_div3

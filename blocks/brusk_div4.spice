@@ -26,4 +26,7 @@ XMn10 s6 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * output inverter to the pfd
 XMp9 out q2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ff load with fast edges
 XMn11 out q2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 ff load with fast edges
+
+* wire loads
+cw_out out vss 6f $ 60 um met2 to the pfd and the logic
 .ends brusk_div4

@@ -55,4 +55,7 @@ XMtrim_off trim en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 * startup follower
 XMboost ref_top filt trim vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off once the clock runs
 
+* wire loads
+cw_clk_out clk_out vss 15f $ 150 um met3 to the adc clock pin
+cw_clk_div clk_div vss 3f $ 30 um met2 to the divide-by-2
 .ends brusk_outbuf

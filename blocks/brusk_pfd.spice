@@ -62,4 +62,12 @@ XMdnb_p dnb dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 XMdnb_n dnb dn_pass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives pump switch gate
 XMdnm_p dn_mon dn_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ff monitor load
 XMdnm_n dn_mon dn_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 ff monitor load
+
+* wire loads
+cw_up up vss 3f $ 30 um met2 to the pump
+cw_upb upb vss 3f $ 30 um met2 to the pump
+cw_dn dn vss 3f $ 30 um met2 to the pump
+cw_dnb dnb vss 3f $ 30 um met2 to the pump
+cw_up_mon up_mon vss 5f $ 50 um met2 to the lock detector
+cw_dn_mon dn_mon vss 5f $ 50 um met2 to the lock detector
 .ends brusk_pfd

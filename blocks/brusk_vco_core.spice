@@ -1,4 +1,3 @@
-* brusk_vco_core: complementary lc core, class-c tails, mos varactors
 .subckt brusk_vco_core outp outn vtune vb kick en vdd vss
 
 * logic inputs
@@ -7,52 +6,71 @@ XMienn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XMikp kickb kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XMikn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 
-* fixed tank capacitance
-XCt outp outn sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 $ centres band 16 at 2.4 ghz
+* tank
+XCt outp outn sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3 $ sets band 16 near 2.4 ghz at mid vtune
+cw_outp outp vss 5f $ about 150 um of tank wiring
+cw_outn outn vss 5f $ about 150 um of tank wiring
 
 * cross-coupled pair
-XMp1 outp outn top top sky130_fd_pr__pfet_01v8 w=320 l=0.15 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ wide, lifts the common mode toward 0.8 v
-XMp2 outn outp top top sky130_fd_pr__pfet_01v8 w=320 l=0.15 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ wide, lifts the common mode toward 0.8 v
-XMn1 outp outn src1 vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ narrow against the pmos for the common mode
-XMn2 outn outp src2 vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ narrow against the pmos for the common mode
+XMp1 outp outn top top sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ wide, keeps the crest near top at ss_hot
+XMp2 outn outp top top sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ wide, keeps the crest near top at ss_hot
+XMn1 outp outn src1 vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ wide so the tail alone shapes the pulse
+XMn2 outn outp src2 vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ wide so the tail alone shapes the pulse
 
 * class-c tails
 * each tail gate follows the far tank node, so it conducts together with its own pair device
-XMt1 src1 tg1 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ peak current for the amplitude
-XMt2 src2 tg2 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ peak current for the amplitude
-XCf1 outn tg1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about four times the tail gate load
-XCf2 outp tg2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about four times the tail gate load
-XRg1 tbias tg1 vss sky130_fd_pr__res_high_po w=0.35 l=5 $ far above the gate node reactance
-XRg2 tbias tg2 vss sky130_fd_pr__res_high_po w=0.35 l=5 $ far above the gate node reactance
+XMt1 src1 tg1 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.25 ad=58 as=58 pd=400.58 ps=400.58 $ peak current at the top of the gate swing
+XMt2 src2 tg2 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.25 ad=58 as=58 pd=400.58 ps=400.58 $ peak current at the top of the gate swing
+XCf1 outn tg1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about four times the tail gate load
+XCf2 outp tg2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about four times the tail gate load
+XRg1 tbias tg1 vss sky130_fd_pr__res_high_po w=0.35 l=1.5 $ far above the gate node reactance
+XRg2 tbias tg2 vss sky130_fd_pr__res_high_po w=0.35 l=1.5 $ far above the gate node reactance
+XCs1 src1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ holds src1 near vss while its tail is off
+XCs2 src2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ holds src2 near vss while its tail is off
 
-* supply feed of the pmos pair
-XRt0 vdd top vss sky130_fd_pr__res_high_po w=5.73 l=1.8 $ dc drop limits the swing
-XRt1 vdd top vss sky130_fd_pr__res_high_po w=5.73 l=1.8 $ dc drop limits the swing
+* supply feed
+* the drop across these resistors grows with the pulse current, which limits the swing
+* without pushing the tails back toward class ab
+XRt0 vdd top vss sky130_fd_pr__res_high_po w=5.73 l=1.8 $ sets the amplitude
+XRt1 vdd top vss sky130_fd_pr__res_high_po w=5.73 l=1.8 $ sets the amplitude
+XRt2 vdd top vss sky130_fd_pr__res_high_po w=5.73 l=1.8 $ sets the amplitude
 XCtop top vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ holds top through the 2f pulses
 
-* tail bias near threshold
-* the pass device opens during kick so the kick current stays out of vb
+* tail bias
+* vb is the gate voltage of a replica of the tails at low current density, so the tails
+* idle just above their own threshold. The pass device opens during kick to keep the kick
+* current out of vb.
 XMpass vbin kickb vb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, little overdrive near vb
-XRb vbin tbias vss sky130_fd_pr__res_high_po w=0.35 l=5 $ isolates vb from the tail gate swing
+XRb vbin tbias vss sky130_fd_pr__res_high_po w=0.35 l=1 $ isolates vb from the tail gate swing
 XMk kick1 kickb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch only, rk sets the kick
 XRk kick1 tbias vss sky130_fd_pr__res_high_po w=1.41 l=5 $ raises the tail bias well above threshold
 XMoff tbias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overrides the kick path
 
 * varactors
-* two groups on staggered gate bias to stretch the tuning curve
-XClop outp vglop sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ coupling, limits the gate swing
-XRlop taplo vglop vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed
-XMvlop vtune vglop vtune vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ varactor
-XClon outn vglon sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ coupling, limits the gate swing
-XRlon taplo vglon vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed
-XMvlon vtune vglon vtune vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ varactor
-XChip outp vghip sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ coupling, limits the gate swing
-XRhip taphi vghip vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed
-XMvhip vtune vghip vtune vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ varactor
-XChin outn vghin sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ coupling, limits the gate swing
-XRhin taphi vghin vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed
-XMvhin vtune vghin vtune vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ varactor
-XRdt vdd taphi vss sky130_fd_pr__res_high_po w=0.35 l=80 $ gate bias divider
-XRdm taphi taplo vss sky130_fd_pr__res_high_po w=0.35 l=80 $ gate bias divider
-XRdb taplo vss vss sky130_fd_pr__res_high_po w=0.35 l=240 $ gate bias divider
+* The two low groups keep their bulk on vss and go flat instead of turning into
+* accumulation once they leave inversion. The top group sits in an isolated p-well over
+* deep n-well with the bulk on vtune, because the body effect would stop it near 1.2 v.
+* Every gate crest must stay under 1.98 v to vss at ff_cold, which sets the coupling caps.
+XCv0p outp vg0p sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ coupling, most of the swing reaches the gate
+XRv0p tap0 vg0p vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
+XMv0p vtune vg0p vtune vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ low group, kvco below 0.6 v
+XCv0n outn vg0n sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ coupling, most of the swing reaches the gate
+XRv0n tap0 vg0n vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
+XMv0n vtune vg0n vtune vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ low group, kvco below 0.6 v
+XCv1p outp vg1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ coupling, small to cap the gate crest
+XRv1p tap1 vg1p vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
+XMv1p vtune vg1p vtune vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ middle group, kvco near lock
+XCv1n outn vg1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ coupling, small to cap the gate crest
+XRv1n tap1 vg1n vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
+XMv1n vtune vg1n vtune vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ middle group, kvco near lock
+XCv2p outp vg2p sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ coupling, small to cap the gate crest
+XRv2p tap2 vg2p vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
+XMv2p vtune vg2p vtune vtune sky130_fd_pr__nfet_01v8 w=520 l=0.5 ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ top group, kvco above 1 v
+XCv2n outn vg2n sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ coupling, small to cap the gate crest
+XRv2n tap2 vg2n vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
+XMv2n vtune vg2n vtune vtune sky130_fd_pr__nfet_01v8 w=520 l=0.5 ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ top group, kvco above 1 v
+XRd0 vdd tap2 vss sky130_fd_pr__res_high_po w=0.35 l=36 $ tap2 at 0.91 vdd
+XRd1 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=36 $ tap1 at 0.82 vdd
+XRd2 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ tap0 at 0.62 vdd
+XRd3 tap0 vss vss sky130_fd_pr__res_high_po w=0.35 l=248 $ divider, about 4 ua
 .ends brusk_vco_core

@@ -90,3 +90,93 @@ Duty offset under mismatch
 
 Small amplifier devices and narrow sensing resistors gave -1.3 % duty on one mismatch sample. The
 input pair, its loads and the sensing resistors were widened.
+
+Divide-by-3 output pulled below ground
+--------------------------------------
+
+With the feedback input in the middle of the three-PMOS stack of the first TSPC stage, the stack's
+internal swing coupled through the channel onto the lightly loaded feedback node and held it near
+-0.5 V. Moving that input to the top device of the stack cut the excursion to about -0.2 V.
+
+Divide-by-3 needs one static inverter
+-------------------------------------
+
+No divide-by-3 of two flip-flops exists when every flip-flop inverts and only inverting gates are
+merged into the latches. One static inverter is placed on the first flip-flop's output. It also
+serves as the block's output, so the 2/3-duty clock into the divide-by-4 carries no TSPC glitch.
+
+Charge lost in the PMOS steering pair
+-------------------------------------
+
+At zero phase error the first pump delivered 179 ps of UP charge for a 203 ps UP pulse but 214 ps of
+DN charge for 208 ps, a static phase offset of about -35 ps. The loss was in the PMOS steering pair,
+whose regular devices need about 1.2 V of source-gate voltage at 150 uA. The UP source, its replica,
+the switches and the amplifier loads were moved to low-threshold PMOS devices. Large PMOS switches
+then made the up/upb skew depend on vctrl, which spread the offset by 20 to 40 ps over 0.6 to 1.2 V,
+so the switches were cut to w = 8 um. The constant remainder of about -20 ps, of which -6 ps stays
+even with ideal matched drives, is cancelled by releasing the reference flip-flop's reset slightly
+later (l = 0.27 um on that device). The offset is then within 7.4 ps at tt, ss_hot and ff_cold from
+0.6 to 1.2 V. This is a timing trim of the design, not a removal of the cause.
+
+Replica switch left at its old size
+-----------------------------------
+
+When the main PMOS switch was shrunk, the replica switch kept its old size and the pump mismatch rose
+to 1.4 %. The replica switch is now a quarter of the main one.
+
+Oscillator tail bias far above the tails' threshold
+---------------------------------------------------
+
+vb is the gate-source voltage of a w = 1 um, l = 0.5 um diode at 10 uA, 0.835 V at tt, because that
+device's threshold is near 0.75 V. The first tails (l = 0.15 um) sat far above their own threshold,
+so they still carried about 1.5 mA at the tank's zero crossings, and the oscillator was not in
+class C.
+
+Oscillator amplitude running to the rails
+-----------------------------------------
+
+With the tail gates driven from the tank, tail current grows faster than amplitude, so the swing ran
+to the rails at 5 to 6 mA. Clamps on the tail gates stopped the oscillation, and a resistor under
+the tails made it die at ss_hot. An 87 ohm res_high_po feed from vdd to the PMOS sources, with a MIM
+capacitor to vss, sets the swing limit.
+
+Slow tail bias recovery after kick
+----------------------------------
+
+The tail bias node took 60 to 130 ns to return after kick through large resistors, and a narrow pass
+device was weak through body effect. About 5 kohm feeds and a w = 10 um pass device fixed it.
+
+Varactor range cut by body effect
+---------------------------------
+
+With source and drain at vtune and the bulk at vss, the varactor's threshold rises to about 0.8 V at
+high vtune, so inversion at vtune 1.2 to 1.5 V would need 2.0 to 2.3 V on the gate, above the
+1.98 V limit. The first cut used two groups at staggered gate biases, which left Kvco uneven over
+vtune.
+
+Behavioural loop stopped by the simulator
+-----------------------------------------
+
+The first closed loop used an ideal phase-integrator oscillator and divider, XSPICE flip-flops for
+the PFD, a behavioural pump and the transistor filter. It pulled in correctly for six reference
+cycles and then stopped with "timestep too small" at the seventh reference edge, whatever the
+tolerances and edge placement. The XSPICE PFD was dropped, and the next step kept the behavioural
+oscillator and divider with the transistor PFD, pump, filter and bias. That loop settled from a
+383 ps error to within 14 ps in about 0.6 us, and its largest error over the last 20 cycles of a
+2 us run was 8.3 ps (design run at tt, not a sign-off bench).
+
+PFD started in a bad state
+--------------------------
+
+With the PFD enabled from the start of the simulation, the operating point left its dynamic
+flip-flops in a state that drove DN long enough to pull vtune from 0.83 to 0.03 V, and the loop
+slipped cycles for 500 ns before it locked. The loop bench now holds cp_en low for the first 60 ns,
+which keeps the PFD in reset until the oscillator and dividers run, as the sequencer does.
+
+Tail current left on after kick
+-------------------------------
+
+With the tails biased from a replica of their own length, the charge on the tail-gate node dumped
+into vb when kick ended, and the low-current replica pulled it back slowly, so the tails carried 21 %
+of their peak at the zero crossings. The vb leg was raised to 40 uA and the gate and bias feeds were
+cut to 1.4 and 0.9 kohm. The tails then carry 8 % at steady state, about 80 ns after kick.

@@ -2,6 +2,7 @@ vco at one band: tank voltage against vtune
 .include @header@
 .include @netlist@
 .include @root@/blocks/brusk_vco.spice
+@temperature@
 
 * supply and logic levels, 1 kohm source impedance
 vdd vdd 0 {vdd}
@@ -37,8 +38,8 @@ cdiv2_out div2_out 0 10f
 .control
 foreach level @vtunes@
   alter vtune dc = $level
-  tran 4p 40n 0 4p
-  wrdata @dir@/vco_b@band@_v$level v(outp)-v(outn)
+  tran 4p 30n 0 4p
+  wrdata @dir@/vco_@band@_v$level v(outp)-v(outn)
   destroy all
 end
 .endc

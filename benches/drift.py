@@ -1,0 +1,40 @@
+"""Temperature drift bench: the band chosen at one temperature extreme must still reach 2.4 GHz at the other."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import waveform  # noqa: E402
+from benches.loop import F_TARGET, search_band, measure_band  # noqa: E402
+from benches.spice import BenchError, Corner  # noqa: E402
+
+COLD = -40
+HOT = 125
+NAMES = {COLD: "cold", HOT: "hot"}
+LOW = 0.3
+HIGH = 1.5
+
+
+def main():
+    corner = Corner()
+    vmid = round(corner.vdd / 2, 3)
+    margins = []
+    for chosen, other in ((COLD, HOT), (HOT, COLD)):
+        code, _ = search_band(corner, vmid, chosen)
+        reach = measure_band(corner, code, [LOW, HIGH], other)
+        low, high = reach[LOW][0], reach[HIGH][0]
+        margin = min(high - F_TARGET, F_TARGET - low)
+        margins.append(margin)
+        print(f"band_{NAMES[chosen]} = {code}")
+        print(f"f_{NAMES[other]}_low_ghz = {low / 1e9:.5f}")
+        print(f"f_{NAMES[other]}_high_ghz = {high / 1e9:.5f}")
+    print(f"drift_margin_mhz = {min(margins) / 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, waveform.WaveformError, OSError) as error:
+        print(f"drift bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
