@@ -46,8 +46,20 @@ def measure_band(corner, code, levels, temperature=None):
     return result
 
 
+def binary_search(frequency_at):
+    """The sequencer's search: bits MSB first, each kept while the oscillator is still fast, then
+    the nearest of k-1, k and k+1 to the target. A higher code lowers the frequency."""
+    code = 0
+    for bit in reversed(range(5)):
+        trial = code | (1 << bit)
+        if frequency_at(trial) > F_TARGET:
+            code = trial
+    neighbours = [k for k in (code - 1, code, code + 1) if 0 <= k <= 31]
+    return min(neighbours, key=lambda k: abs(frequency_at(k) - F_TARGET))
+
+
 def search_band(corner, vmid, temperature=None):
-    """The binary search of the sequencer, MSB first, then the nearest of k-1, k and k+1."""
+    """Band search on the transistor oscillator with vtune held at vmid."""
     measured = {}
 
     def frequency_at(code):
@@ -55,14 +67,7 @@ def search_band(corner, vmid, temperature=None):
             measured[code] = measure_band(corner, code, [vmid], temperature)[vmid][0]
         return measured[code]
 
-    code = 0
-    for bit in reversed(range(5)):
-        trial = code | (1 << bit)
-        if frequency_at(trial) > F_TARGET:
-            code = trial
-    neighbours = [k for k in (code - 1, code, code + 1) if 0 <= k <= 31]
-    best = min(neighbours, key=lambda k: abs(frequency_at(k) - F_TARGET))
-    return best, measured
+    return binary_search(frequency_at), measured
 
 
 def lock_point(levels, frequencies):

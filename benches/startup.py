@@ -45,18 +45,19 @@ def main():
                   t_kick_off_edge=f"{T_KICK_OFF + 100e-12:.4e}", t_stop=f"{T_STOP:.4e}",
                   t_max=f"{1 / (F_HIGHEST * STEPS_PER_CYCLE):.4e}")
     corner.run("startup.sp", "startup", values, timeout=3600)
-    columns = waveform.read_wrdata(corner.folder / "startup.txt", ["tank", "vb", "vmid", "supply"])
+    columns = waveform.read_wrdata(corner.folder / "startup.txt", ["tank", "vb", "vmid", "icp"])
     time = columns["time"]
 
-    bias_settle = settling_time(time, columns["vb"], T_BIAS, T_VCO, 0.01)
+    bias_settle = settling_time(time, columns["icp"], T_BIAS, T_VCO, 0.01)
     late = time > T_STOP - 50e-9
     amplitude = 0.5 * (columns["tank"][late].max() - columns["tank"][late].min())
     before_release = (time > T_KICK_OFF - 50e-9) & (time < T_KICK_OFF)
     kicked = 0.5 * (columns["tank"][before_release].max() - columns["tank"][before_release].min())
     start = envelope_start(time, columns["tank"], T_VCO, 0.5, kicked)
 
-    print(f"vb_v = {np.interp(T_VCO, time, columns['vb']):.4f}")
-    print(f"vmid_v = {np.interp(T_VCO, time, columns['vmid']):.4f}")
+    print(f"icp_ua = {np.interp(T_VCO, time, columns['icp']) * 1e6:.2f}")
+    print(f"vb_v = {np.interp(T_STOP, time, columns['vb']):.4f}")
+    print(f"vmid_v = {np.interp(T_STOP, time, columns['vmid']):.4f}")
     print(f"bias_settle_us = {bias_settle * 1e6:.3f}")
     print(f"vco_start_ns = {start * 1e9:.2f}")
     print(f"amplitude_kick_v = {kicked:.3f}")

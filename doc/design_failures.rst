@@ -180,3 +180,50 @@ With the tails biased from a replica of their own length, the charge on the tail
 into vb when kick ended, and the low-current replica pulled it back slowly, so the tails carried 21 %
 of their peak at the zero crossings. The vb leg was raised to 40 uA and the gate and bias feeds were
 cut to 1.4 and 0.9 kohm. The tails then carry 8 % at steady state, about 80 ns after kick.
+
+Varactor bulk choice
+--------------------
+
+With the varactor bulk on vtune, the low-bias groups moved into accumulation at high vtune and Kvco
+reversed above about 1.35 V. With the bulk on vss, the body effect flattened Kvco above about 1.2 V.
+The two low groups now keep the bulk on vss, where they go flat instead of reversing, and the top
+group sits in an isolated p-well with its bulk on vtune.
+
+Varactor gates overstressed at ff_cold
+--------------------------------------
+
+The first nfet varactors reached 2.1 to 2.4 V on their gates at ff_cold, because large coupling
+capacitors passed nearly the whole tank swing on top of gate biases close to vdd. The middle and top
+groups now have small coupling capacitors and wider devices, and no gate bias is above 0.91 vdd.
+
+Oscillation lost at ss_hot after kick
+-------------------------------------
+
+With a narrow NMOS pair (w = 40 um), the class-C core could not deliver enough pulse current at
+ss_hot, and bands 16 and 31 died within 150 ns of kick release. A higher idle tail bias made it worse,
+because the extra average current dropped more voltage across the supply resistors. A wider pair and
+wider tails, three supply resistors and a MIM on each tail source keep at least 1.06 V at ss_hot on
+bands 0, 8, 16 and 31.
+
+NMOS pair overstressed at ff_cold
+---------------------------------
+
+The split source node was pulled to -0.28 V through the pair's gate-source capacitance while its
+tail was off, which put 1.99 V across the pair device. A 288 fF MIM from each source to vss holds the
+node.
+
+Bank switch overstress during start-up
+--------------------------------------
+
+When the oscillator starts, the tank common mode drops by about 0.2 V, and the drains of an on bank
+switch follow it below vss through the MIMs and recover slowly. Lower feed and bias resistance bring
+the settled drain-gate voltage of bit 4 to 1.965 V at ff_cold, but it still reaches about 2.02 V for
+15 to 40 ns after start-up. This is open.
+
+Varactor load on vtune
+----------------------
+
+The varactors present about 2 pF to vtune while the tank runs (charge drawn by a 50 mV step of vtune
+at band 16, tt), against the 0.3 pF C3 of the reference filter. With the reference filter the first
+closed loop on transistors overshot by 40 % (500 ps step to -199 ps). The filter was sized again with
+the load in the linear model: C1 = 0.3 pF, R1 = 28 kohm, C2 = 70 pF, R3 = 1 kohm and C3 = 0.2 pF.

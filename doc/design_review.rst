@@ -102,21 +102,25 @@ A second reading of the plan gave three more cases.
      - Bias and oscillator start-up are never simulated. If the bias settled after kick is released,
        the class-C core could stay stopped, every count would be zero, and the model would still
        report a lock time on schedule.
-     - Start-up is simulated on transistors from power-off with the sequencer's timing.
-     - See the start-up entry of the README's results. The model's start-up times come with the
-       model.
+     - Start-up is simulated on transistors from power-off with the sequencer's timing: supply,
+       then en_bias, 1 us later en_vco with kick, 1 us later kick released.
+     - The startup bench at every corner, with the rows startup_bias (vb settled within 1 % before
+       en_vco) and startup_amplitude (at least 1.0 V 100 ns after kick is released). Both are met
+       at all five corners on the schematic. The model's start-up times are listed as pending until
+       the model is built.
    * - S2
      - major
      - A band chosen at one temperature extreme may leave too little fine range to hold lock at the
        other, because vtune must absorb the whole drift.
-     - The drift is measured by keeping the band chosen at one extreme and finding the vtune needed
-       at the other.
-     - See the temperature-drift entry of the README's results. A vco bench row comes with the vco
-       bench.
+     - The drift bench keeps the band chosen at -40 C and tunes at 125 C, and the reverse, at the
+       corner's process and supply.
+     - The row drift_margin at every corner. The case holds for the present design: the margin is
+       -3.3 MHz at tt and -10.2 MHz at sf_cold, and only ff_cold passes. The row is on the pending
+       list until the fine range or a temperature-tracking varactor bias is sized for it.
    * - S3
      - major
      - Settling after the loop closes depends on the divider phase at closing, and a single model
        run with a favourable phase passes the lock-time row.
      - The model sweeps the closing phase over a full cycle in both signs and reports the worst lock
        time.
-     - Comes with the model.
+     - Comes with the model, and is on the pending list until then.

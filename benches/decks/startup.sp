@@ -30,13 +30,14 @@ xdiv2 clk_div div2_out vdd 0 brusk_div2
 inudge 0 outp pulse(0 10u @t_vco_edge@ 20p 20p 100p 1)
 
 * next stages
-xicp_load icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vicp_sense icp icp_load 0
+xicp_load icp_load icp_load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cclk_out clk_out 0 200f
 cdiv2_out div2_out 0 10f
 
 .control
-save v(outp) v(outn) v(vb) v(vmid) i(vdd)
+save v(outp) v(outn) v(vb) v(vmid) i(vicp_sense)
 tran 1p @t_stop@ 0 @t_max@
-wrdata @dir@/startup.txt v(outp)-v(outn) v(vb) v(vmid) i(vdd)
+wrdata @dir@/startup.txt v(outp)-v(outn) v(vb) v(vmid) i(vicp_sense)
 .endc
 .end
