@@ -8,11 +8,11 @@ XMhi2n hold_t hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 XMhi2p hold_t hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nmos for a centred trip point
 
 * c1 at the pump output
-XC1 vcp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pf, the varactors on vtune supply most of the shunt capacitance
+XC1 vcp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pf, sets the first pole with r1 and c2
 
 * zero: r1 and c2
-XR1 vcp zero vss sky130_fd_pr__res_high_po w=1.41 l=120.4 $ 28 kohm, same width as the pump's reference resistor
-XC2a zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 is 35 units of 2.0 pf, 70 pf
+XR1 vcp zero vss sky130_fd_pr__res_high_po w=1.41 l=142 $ 33 kohm, same width as the pump's reference resistor
+XC2a zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 is 25 units of 2.0 pf, 50 pf
 XC2b zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
 XC2c zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
 XC2d zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
@@ -37,20 +37,10 @@ XC2v zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
 XC2w zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
 XC2x zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
 XC2y zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
-XC2z zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
-XC2aa zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
-XC2ab zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
-XC2ac zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
-XC2ad zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
-XC2ae zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
-XC2af zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
-XC2ag zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
-XC2ah zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
-XC2ai zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
 
 * third pole: r3 and c3
-XR3 vcp vtune vss sky130_fd_pr__res_high_po w=1.41 l=3.14 $ 1 kohm, its pole is set mostly by the varactor load
-XC3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pf, beside about 2 pf of varactor load
+XR3 vcp vtune vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm
+XC3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pf, less the varactors' load on vtune
 
 * hold to vmid
 XMtgcn vcp hold_t vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges c1 and c2 within the search wait

@@ -47,10 +47,10 @@ XRk kick1 tbias vss sky130_fd_pr__res_high_po w=1.41 l=5 $ raises the tail bias 
 XMoff tbias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overrides the kick path
 
 * varactors
-* The two low groups keep their bulk on vss and go flat instead of turning into
-* accumulation once they leave inversion. The top group sits in an isolated p-well over
-* deep n-well with the bulk on vtune, because the body effect would stop it near 1.2 v.
-* Every gate crest must stay under 1.98 v to vss at ff_cold, which sets the coupling caps.
+* every group keeps its bulk on vss, so it goes flat instead of turning into accumulation once it
+* leaves inversion. a bulk on vtune lets the body nodes rectify the gate swing into a current on
+* vtune, which the loop turns into a static phase offset.
+* every gate crest must stay under 1.98 v to vss at ff_cold, which sets the coupling caps.
 XCv0p outp vg0p sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ coupling, most of the swing reaches the gate
 XRv0p tap0 vg0p vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
 XMv0p vtune vg0p vtune vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ low group, kvco below 0.6 v
@@ -65,10 +65,10 @@ XRv1n tap1 vg1n vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above
 XMv1n vtune vg1n vtune vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ middle group, kvco near lock
 XCv2p outp vg2p sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ coupling, small to cap the gate crest
 XRv2p tap2 vg2p vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
-XMv2p vtune vg2p vtune vtune sky130_fd_pr__nfet_01v8 w=520 l=0.5 ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ top group, kvco above 1 v
+XMv2p vtune vg2p vtune vss sky130_fd_pr__nfet_01v8 w=520 l=0.5 ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ top group, kvco above 1 v
 XCv2n outn vg2n sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ coupling, small to cap the gate crest
 XRv2n tap2 vg2n vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
-XMv2n vtune vg2n vtune vtune sky130_fd_pr__nfet_01v8 w=520 l=0.5 ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ top group, kvco above 1 v
+XMv2n vtune vg2n vtune vss sky130_fd_pr__nfet_01v8 w=520 l=0.5 ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ top group, kvco above 1 v
 XRd0 vdd tap2 vss sky130_fd_pr__res_high_po w=0.35 l=36 $ tap2 at 0.91 vdd
 XRd1 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=36 $ tap1 at 0.82 vdd
 XRd2 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ tap0 at 0.62 vdd

@@ -19,7 +19,63 @@ and fine tuning is an NMOS varactor.
 
 ## Results
 
-@RESULTS@
+Every figure below comes from the transistor schematics (no block is drawn yet) at the corner
+named. The closed-loop figures come from the loop bench at tt inside `signoff run
+signoff/brusk.toml` (the run that `.ci/run` makes), which is the same bench that `make loop` runs
+alone. The start-up and drift figures come from the startup and drift benches of the same
+configuration, run with `signoff sim signoff/brusk.toml startup drift` at each corner. Rows that are
+not met yet, and parts not built yet, are listed in `signoff/pending`.
+
+### Closed loop at tt
+
+The loop bench first measures the blocks at the corner, then runs the whole PLL on transistors. The
+oscillator starts at the preset band and vtune with the pump disabled, the pump is enabled after
+60 ns, and the first reference edge then leads the divider by 500 ps. The run lasts 2 us after the
+pump is enabled, with trap integration and at least 50 steps a cycle of the 2.4 GHz clock.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| largest \|t_div - t_ref\| over the last 20 reference cycles | @RESIDUAL@ ps | 20 ps (`lock_tt`) | loop bench, tt, schematic |
+| supply power in lock, same 20 cycles | @POWER@ mW | 35 mW (`power`) | loop bench, tt, schematic |
+| preset band and vtune at lock | @BAND@, @VTUNE@ V | | loop bench, tt, schematic |
+| Kvco at the preset band, near lock | @KVCO@ MHz/V | | loop bench, tt, schematic |
+| Icp, and up/down mismatch at the lock vtune | @ICP@ uA, @MISMATCH@ % | | loop bench, tt, schematic |
+| phase error at the first comparison | @FIRST@ ps | | loop bench, tt, schematic |
+
+![lock transient](doc/lock_tt.png)
+
+@RUNTIME@
+
+### Start-up from power-off
+
+The startup bench brings up the supply, then en_bias, then en_vco with kick 1 us later, and
+releases kick after another 1 us, as the sequencer does. A 10 uA, 100 ps nudge on one side of the
+tank stands in for the noise that starts a real oscillator.
+
+| corner | pump reference settled after en_bias (us) | oscillator start after en_vco (ns) | amplitude 100 ns after kick release (V pk diff) |
+|---|---|---|---|
+| tt | 0.86 | 22.9 | 1.53 |
+| ss_hot | 0.87 | 33.7 | 1.26 |
+| ff_cold | 0.85 | 14.5 | 1.76 |
+| sf_cold | 0.86 | 42.4 | 1.42 |
+| fs_hot | 0.86 | 20.6 | 1.57 |
+
+The rows `startup_bias` (at most 1 us, the sequencer's bias wait) and `startup_amplitude` (at least
+1.0 V) are the project's own and are met at every corner.
+
+### Temperature drift
+
+The drift bench chooses the band at -40 °C and tunes at 125 °C, and the reverse, at the corner's
+process and supply. Its figure is the least margin of the reached range to 2.4 GHz with vtune held
+within 0.3 to 1.5 V. The project's own row `drift_margin` (at least 0 MHz) is not met yet.
+
+| corner | band at -40 °C | range at 125 °C (GHz) | band at 125 °C | range at -40 °C (GHz) | margin (MHz) |
+|---|---|---|---|---|---|
+| tt | 16 | 2.3449 to 2.3967 | 14 | 2.4027 to 2.4589 | -3.2 |
+| ss_hot | 10 | 2.3348 to 2.3938 | 8 | 2.4007 to 2.4618 | -6.2 |
+| ff_cold | 23 | 2.3703 to 2.4156 | 23 | 2.3774 to 2.4264 | 15.6 |
+| sf_cold | 17 | 2.3474 to 2.3996 | 15 | 2.4102 to 2.4655 | -10.2 |
+| fs_hot | 15 | 2.3439 to 2.3953 | 13 | 2.3963 to 2.4529 | -4.7 |
 
 ## Using it
 
