@@ -40,7 +40,7 @@ XC2y zero vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ c2 unit
 
 * third pole: r3 and c3
 XR3 vcp vtune vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm
-XC3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pf, less the varactors' load on vtune
+XC3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pf, r3 keeps the varactors' load off c1
 
 * hold to vmid
 XMtgcn vcp hold_t vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges c1 and c2 within the search wait

@@ -48,8 +48,8 @@ XMoff tbias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * varactors
 * every group keeps its bulk on vss, so it goes flat instead of turning into accumulation once it
-* leaves inversion. a bulk on vtune lets the body nodes rectify the gate swing into a current on
-* vtune, which the loop turns into a static phase offset.
+* leaves inversion. the top group once had its bulk on vtune, and the closed loop of that build
+* settled 80 ps off, so it is not used until that offset is understood.
 * every gate crest must stay under 1.98 v to vss at ff_cold, which sets the coupling caps.
 XCv0p outp vg0p sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ coupling, most of the swing reaches the gate
 XRv0p tap0 vg0p vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance

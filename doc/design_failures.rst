@@ -224,6 +224,25 @@ Varactor load on vtune
 ----------------------
 
 The varactors present about 2 pF to vtune while the tank runs (charge drawn by a 50 mV step of vtune
-at band 16, tt), against the 0.3 pF C3 of the reference filter. With the reference filter the first
-closed loop on transistors overshot by 40 % (500 ps step to -199 ps). The filter was sized again with
-the load in the linear model: C1 = 0.3 pF, R1 = 28 kohm, C2 = 70 pF, R3 = 1 kohm and C3 = 0.2 pF.
+at band 16, tt, with a slower part that did not settle within 150 ns), against the 0.3 pF C3 of the
+reference filter. The filter was first sized again with that load in the linear model: C1 = 0.3 pF,
+R1 = 28 kohm, C2 = 70 pF, R3 = 1 kohm and C3 = 0.2 pF, for 58 degrees of margin. On transistors that
+loop overshot from a 500 ps step to -439 ps and settled to about -81 ps at tt (-137 ps at ss_hot,
+-85 ps at ff_cold) after 2 us (loop bench inside ``signoff run``), so it missed the 20 ps row. At the
+same time the top varactor group had its bulk on vtune. The cause was not isolated between the two:
+the filter left C1 small, so the pump output rippled strongly, and the varactors with the bulk on
+vtune may carry a current on vtune while the tank runs (step measurements showed currents of a
+microampere or so of either sign that had not settled). Both were undone together: every varactor
+bulk is on vss, and the reference filter (1 pF, 33 kohm, 50 pF, 10 kohm, 0.3 pF) is back, which
+isolates the varactor load behind R3.
+
+Loop ringing with the reference filter
+--------------------------------------
+
+With every varactor bulk on vss, the varactor transition near lock steepened and Kvco at the preset
+band rose to 93 MHz/V at tt, twice the gain that the reference filter was sized for. The loop then
+rang with a period near 1 us and was still 48.6 ps off after 2 us at tt (180 ps at ss_hot), so
+``lock_tt`` is not met (loop bench inside ``signoff run``). The earlier build with the first-cut
+oscillator (Kvco 69 MHz/V, tails biased well above threshold) settled to 11.6 ps with the same
+filter in a design run of the same bench. The filter or Icp has to be sized again for the measured
+gain, with the varactor load behind R3, and the Kvco near lock made flatter.

@@ -115,8 +115,9 @@ A second reading of the plan gave three more cases.
      - The drift bench keeps the band chosen at -40 C and tunes at 125 C, and the reverse, at the
        corner's process and supply.
      - The row drift_margin at every corner. The case holds for the present design: the margin is
-       -3.3 MHz at tt and -10.2 MHz at sf_cold, and only ff_cold passes. The row is on the pending
-       list until the fine range or a temperature-tracking varactor bias is sized for it.
+       -2.7 MHz at tt, -0.8 MHz at ss_hot and -8.8 MHz at sf_cold, and only ff_cold and fs_hot
+       pass. The row is on the pending list until the fine range or a temperature-tracking varactor
+       bias is sized for it.
    * - S3
      - major
      - Settling after the loop closes depends on the divider phase at closing, and a single model

@@ -20,11 +20,10 @@ and fine tuning is an NMOS varactor.
 ## Results
 
 Every figure below comes from the transistor schematics (no block is drawn yet) at the corner
-named. The closed-loop figures come from the loop bench at tt inside `signoff run
-signoff/brusk.toml` (the run that `.ci/run` makes), which is the same bench that `make loop` runs
-alone. The start-up and drift figures come from the startup and drift benches of the same
-configuration, run with `signoff sim signoff/brusk.toml startup drift` at each corner. Rows that are
-not met yet, and parts not built yet, are listed in `signoff/pending`.
+named, in one run of `signoff run signoff/brusk.toml` as `.ci/run` makes it, from a fresh clone.
+`make loop` runs the same loop bench alone at tt. Rows that are not met yet, and parts not built
+yet, are listed in `signoff/pending`. Noise, jitter and spur figures do not exist yet, because the
+model and the pump bench are not built.
 
 ### Closed loop at tt
 
@@ -35,16 +34,22 @@ pump is enabled, with trap integration and at least 50 steps a cycle of the 2.4 
 
 | figure | value | limit | run |
 |---|---|---|---|
-| largest \|t_div - t_ref\| over the last 20 reference cycles | @RESIDUAL@ ps | 20 ps (`lock_tt`) | loop bench, tt, schematic |
-| supply power in lock, same 20 cycles | @POWER@ mW | 35 mW (`power`) | loop bench, tt, schematic |
-| preset band and vtune at lock | @BAND@, @VTUNE@ V | | loop bench, tt, schematic |
-| Kvco at the preset band, near lock | @KVCO@ MHz/V | | loop bench, tt, schematic |
-| Icp, and up/down mismatch at the lock vtune | @ICP@ uA, @MISMATCH@ % | | loop bench, tt, schematic |
-| phase error at the first comparison | @FIRST@ ps | | loop bench, tt, schematic |
+| largest \|t_div - t_ref\| over the last 20 reference cycles | 48.6 ps, not met | 20 ps (`lock_tt`) | loop bench, tt, schematic |
+| supply power, same 20 cycles | 13.6 mW, met | 35 mW (`power`) | loop bench, tt, schematic |
+| preset band and vtune at lock | 16, 0.966 V | | loop bench, tt, schematic |
+| Kvco at the preset band, near lock | 92.8 MHz/V | | loop bench, tt, schematic |
+| Icp, and up/down mismatch at the lock vtune | 151.4 uA, -0.12 % | | loop bench, tt, schematic |
+| phase error at the first comparison | 500 ps | | loop bench, tt, schematic |
 
 ![lock transient](doc/lock_tt.png)
 
-@RUNTIME@
+The loop pulls in but does not settle within 2 us. At lock the oscillator's gain is 93 MHz/V, about
+twice the 47 MHz/V that the filter (1 pF, 33 kohm, 50 pF, 10 kohm, 0.3 pF) was sized for, and the
+varactors add about 2 pF on vtune behind R3. The loop therefore rings with a period near 1 us, and
+`lock_tt` stays on the pending list until the filter or the pump current is sized again for the
+measured gain. The history of this row is in `doc/design_failures.rst`.
+
+The closed-loop deck at tt took 31 minutes of wall time on one thread (loop_cpu_s, timed around the ngspice call), while the other benches of the same sign-off run shared the machine's 8 cores. It misses the 15-minute aim: the deck has about 240 kit transistors, and 2.06 us at an 8.3 ps step is about 250,000 time points. The block measurements before it take about 8 minutes more.
 
 ### Start-up from power-off
 
@@ -54,11 +59,11 @@ tank stands in for the noise that starts a real oscillator.
 
 | corner | pump reference settled after en_bias (us) | oscillator start after en_vco (ns) | amplitude 100 ns after kick release (V pk diff) |
 |---|---|---|---|
-| tt | 0.86 | 22.9 | 1.53 |
-| ss_hot | 0.87 | 33.7 | 1.26 |
-| ff_cold | 0.85 | 14.5 | 1.76 |
-| sf_cold | 0.86 | 42.4 | 1.42 |
-| fs_hot | 0.86 | 20.6 | 1.57 |
+| tt | 0.33 | 22.9 | 1.52 |
+| ss_hot | 0.45 | 33.7 | 1.26 |
+| ff_cold | 0.17 | 14.5 | 1.75 |
+| sf_cold | 0.25 | 42.1 | 1.42 |
+| fs_hot | 0.37 | 20.6 | 1.57 |
 
 The rows `startup_bias` (at most 1 us, the sequencer's bias wait) and `startup_amplitude` (at least
 1.0 V) are the project's own and are met at every corner.
@@ -71,11 +76,11 @@ within 0.3 to 1.5 V. The project's own row `drift_margin` (at least 0 MHz) is no
 
 | corner | band at -40 °C | range at 125 °C (GHz) | band at 125 °C | range at -40 °C (GHz) | margin (MHz) |
 |---|---|---|---|---|---|
-| tt | 16 | 2.3449 to 2.3967 | 14 | 2.4027 to 2.4589 | -3.2 |
-| ss_hot | 10 | 2.3348 to 2.3938 | 8 | 2.4007 to 2.4618 | -6.2 |
-| ff_cold | 23 | 2.3703 to 2.4156 | 23 | 2.3774 to 2.4264 | 15.6 |
-| sf_cold | 17 | 2.3474 to 2.3996 | 15 | 2.4102 to 2.4655 | -10.2 |
-| fs_hot | 15 | 2.3439 to 2.3953 | 13 | 2.3963 to 2.4529 | -4.7 |
+| tt | 16 | 2.3449 to 2.4062 | 14 | 2.4027 to 2.4669 | -2.7 |
+| ss_hot | 10 | 2.3349 to 2.4042 | 8 | 2.4008 to 2.4716 | -0.8 |
+| ff_cold | 24 | 2.3569 to 2.4101 | 23 | 2.3774 to 2.4333 | 10.2 |
+| sf_cold | 18 | 2.3317 to 2.3912 | 16 | 2.3936 to 2.4551 | -8.8 |
+| fs_hot | 15 | 2.3440 to 2.4054 | 13 | 2.3963 to 2.4608 | 3.6 |
 
 ## Using it
 
