@@ -7,21 +7,20 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
 from benches.loop import F_TARGET, search_band, measure_band  # noqa: E402
-from benches.spice import BenchError, Corner  # noqa: E402
+from benches.spice import SEARCH_RATIO, VTUNE_WINDOW, BenchError, Corner  # noqa: E402
 
 COLD = -40
 HOT = 125
 NAMES = {COLD: "cold", HOT: "hot"}
-LOW = 0.3
-HIGH = 1.5
+LOW, HIGH = VTUNE_WINDOW
 
 
 def main():
     corner = Corner()
-    vmid = round(corner.vdd / 2, 3)
+    search = round(SEARCH_RATIO * corner.vdd, 3)
     margins = []
     for chosen, other in ((COLD, HOT), (HOT, COLD)):
-        code, _ = search_band(corner, vmid, chosen)
+        code, _ = search_band(corner, search, chosen)
         reach = measure_band(corner, code, [LOW, HIGH], other)
         low, high = reach[LOW][0], reach[HIGH][0]
         margin = min(high - F_TARGET, F_TARGET - low)

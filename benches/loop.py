@@ -1,9 +1,9 @@
 """Closed-loop bench: measures the blocks at the corner, then runs the whole transistor deck near lock."""
 
 import argparse
+import os
 import pathlib
 import sys
-import time
 
 import numpy as np
 
@@ -11,16 +11,23 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
 from benches.figures import read_figures  # noqa: E402
-from benches.spice import BenchError, Corner, band_levels  # noqa: E402
+from benches.spice import SEARCH_RATIO, VTUNE_WINDOW, BenchError, Corner, band_levels  # noqa: E402
 
 F_REF = 100e6
 DIVIDE = 24
 F_TARGET = F_REF * DIVIDE
-PHASE_STEP = 500e-12
-T_CLOSE = 60e-9
-T_RUN = 2.0e-6
+PHASE_STEP = 150e-12
+T_CLOSE = 250e-9
+T_TRIM = 300e-9
+T_RUN = 1.2e-6
 STEPS_PER_CYCLE = 50
 RESIDUAL_CYCLES = 20
+SWEEP = [0.3, 0.5, 0.7, 0.9, 1.1]
+
+# small vtune step on the settled oscillator
+T_STEP = 150e-9
+T_STEP_STOP = 300e-9
+STEP_V = 0.02
 
 
 def measure_band(corner, code, levels, temperature=None):
@@ -85,27 +92,77 @@ def lock_point(levels, frequencies):
     return vtune, gain
 
 
+def measure_step(corner, code, vtune):
+    """Frequency, its drift and the vtune charge around a small step on the running oscillator.
+
+    The oscillator is fed through the loop filter, whose pump node is stepped, so vtune carries the
+    same ripple at twice the oscillator frequency as in the loop.
+    """
+    values = {key: value * corner.vdd for key, value in band_levels(code).items()}
+    values.update(vtune=f"{vtune:.4f}", vtune_after=f"{vtune + STEP_V:.4f}", t_step=f"{T_STEP:.4e}",
+                  t_step_end=f"{T_STEP + 100e-12:.4e}", t_stop=f"{T_STEP_STOP:.4e}", name=f"step_b{code}")
+    corner.run("vco_step.sp", f"step_b{code}", values, timeout=1200)
+    columns = waveform.read_wrdata(corner.folder / f"step_b{code}.txt", ["tank", "vtune", "ivtune"])
+    figures = step_figures(columns["time"], columns["tank"], columns["vtune"], columns["ivtune"])
+    if figures["gain"] <= 0:
+        raise BenchError(f"band {code}: frequency does not rise with vtune at {vtune:.3f} V")
+    return figures
+
+
+def step_figures(time, tank, vtune, current):
+    """Gain from the frequency and mean vtune just before and 5 to 25 ns after the step, flatness
+    from the frequency at the end of the run against that, and the load on vtune from the charge
+    that flows into it, less its steady current."""
+    earlier = waveform.window_frequency(time, tank, T_STEP - 80e-9, T_STEP - 40e-9)
+    before = waveform.window_frequency(time, tank, T_STEP - 40e-9, T_STEP)
+    early = waveform.window_frequency(time, tank, T_STEP + 5e-9, T_STEP + 25e-9)
+    late = waveform.window_frequency(time, tank, T_STEP_STOP - 40e-9, T_STEP_STOP)
+    level_before = waveform.average(time, vtune, *waveform.whole_cycles(time, tank, T_STEP - 40e-9, T_STEP))
+    level_after = waveform.average(time, vtune, *waveform.whole_cycles(time, tank, T_STEP + 5e-9, T_STEP + 25e-9))
+    step = level_after - level_before
+    if abs(step) < 0.1 * STEP_V:
+        raise waveform.WaveformError(f"vtune moved {step * 1e3:.2f} mV across the step")
+    charge = waveform.step_charge(time, current, tank, T_STEP, 20e-9, 40e-9)
+    return {"frequency": before, "vtune": level_before, "gain": (early - before) / step,
+            "flatness": (late - early) / (early - before), "drift": (before - earlier) / 40e-9,
+            "load": charge / step}
+
+
 def measure_pump(corner, vctrl):
     log = corner.run("pump.sp", "pump", {"vctrl": f"{vctrl:.4f}"}, timeout=600)
     figures = read_figures(log, ["source_up_a", "sink_dn_a"])
     return figures["source_up_a"], figures["sink_dn_a"]
 
 
-def loop_values(corner, code, vtune, ref_delay, stop, name):
+def loop_values(corner, code, vtune, zero, ref_delay, stop, name, close=T_CLOSE):
     low_high = {0: "low", 1: "high"}
     values = {key: low_high[level] for key, level in band_levels(code).items()}
-    values.update(vtune=f"{vtune:.4f}", ref_delay=f"{ref_delay:.6e}", t_close=f"{T_CLOSE:.6e}",
-                  t_close_end=f"{T_CLOSE + 50e-12:.6e}", t_stop=f"{stop:.6e}",
+    values.update(vtune=f"{vtune:.5f}", zero=f"{zero:.5f}", ref_delay=f"{ref_delay:.6e}",
+                  t_close=f"{close:.6e}", t_close_end=f"{close + 50e-12:.6e}", t_stop=f"{stop:.6e}",
                   t_max=f"{1 / (F_TARGET * STEPS_PER_CYCLE):.4e}", name=name)
     return values
 
 
-def closed_loop(corner, code, vtune, run):
-    """Pre-run with the pump off to find the divider's edges, then the run with the phase step."""
-    names = ["ref_src", "ref_in", "div_out", "vtune", "supply"]
+def closed_loop(corner, code, vtune, gain, run):
+    """A trim run and a pre-run with the pump off, then the run with the phase step.
+
+    The trim run gives the vtune at which the whole deck runs at the target, and the charge that
+    the varactors give up to vtune as the oscillator starts. The later runs start vtune that much
+    below C2, so the charge lands on C1 and C3 without spreading into C2 over the next few hundred
+    nanoseconds. The pre-run then finds the divider's edges for placing the reference.
+    """
+    names = ["ref_src", "ref_in", "div_out", "vtune", "zero", "supply"]
     threshold = corner.vdd / 2
 
-    corner.run("loop.sp", "loop_pre", loop_values(corner, code, vtune, 1e-9, T_CLOSE + 30e-9, "loop_pre"),
+    corner.run("loop.sp", "loop_trim",
+               loop_values(corner, code, vtune, vtune, 1e-9, T_TRIM, "loop_trim", close=2 * T_TRIM), timeout=1800)
+    trim = waveform.read_wrdata(corner.folder / "loop_trim.txt", names)
+    trim_edges = waveform.rising_edges(trim["time"], trim["div_out"], threshold)
+    level = waveform.average(trim["time"], trim["vtune"], T_TRIM - 100e-9, T_TRIM)
+    lock = level + (F_TARGET - closing_frequency(trim_edges, T_TRIM)) / gain
+    kick = start_kick(trim["time"], trim["vtune"] - trim["zero"], T_TRIM)
+
+    corner.run("loop.sp", "loop_pre", loop_values(corner, code, lock - kick, lock, 1e-9, T_CLOSE + 30e-9, "loop_pre"),
                timeout=1800)
     pre = waveform.read_wrdata(corner.folder / "loop_pre.txt", names)
     source_edges = waveform.rising_edges(pre["time"], pre["ref_src"], threshold)
@@ -117,14 +174,17 @@ def closed_loop(corner, code, vtune, run):
     after = divider_edges[divider_edges > T_CLOSE + 3e-9]
     if after.size == 0:
         raise BenchError("no divider edge after the pump is enabled in the pre-run")
+    drift = closing_drift(divider_edges)
+    frequency_error = closing_frequency(divider_edges) - F_TARGET
     first_ref = after[0] - PHASE_STEP
     ref_delay = first_ref - driver_delay - 25e-12
     ref_delay -= np.floor(ref_delay / 10e-9) * 10e-9
 
-    started = time.monotonic()
-    corner.run("loop.sp", "loop", loop_values(corner, code, vtune, ref_delay, T_CLOSE + run, "loop"),
+    started = os.times()
+    corner.run("loop.sp", "loop", loop_values(corner, code, lock - kick, lock, ref_delay, T_CLOSE + run, "loop"),
                timeout=3600)
-    elapsed = time.monotonic() - started
+    finished = os.times()
+    cpu = (finished.children_user - started.children_user) + (finished.children_system - started.children_system)
     run = waveform.read_wrdata(corner.folder / "loop.txt", names)
     reference = waveform.rising_edges(run["time"], run["ref_in"], threshold)
     divider = waveform.rising_edges(run["time"], run["div_out"], threshold)
@@ -134,11 +194,59 @@ def closed_loop(corner, code, vtune, run):
     window = reference[-RESIDUAL_CYCLES], reference[-1]
     supply = waveform.average(run["time"], run["supply"], *window)
     power = -supply * corner.vdd
+    offset = float(np.mean(errors[-RESIDUAL_CYCLES:]))
     with open(corner.folder / "phase_error.csv", "w") as handle:
         handle.write("t_ref_s,t_div_minus_t_ref_s\n")
         for edge, error in zip(reference, errors):
             handle.write(f"{edge:.6e},{error:.6e}\n")
-    return {"residual": residual, "first_error": errors[0], "power": power, "elapsed": elapsed}
+    return {"residual": residual, "first_error": errors[0], "power": power, "cpu": cpu,
+            "offset": offset, "drift": drift, "vtune": lock, "kick": kick, "frequency_error": frequency_error}
+
+
+def start_kick(time, difference, stop, window=10e-9, spacing=100e-9):
+    """Step that the oscillator's start puts between vtune and C2, from charge conservation.
+
+    The difference relaxes toward a small steady offset as the charge spreads into C2 with one time
+    constant. Offset and time constant come from three window means `spacing` apart at the end of
+    the run, and the step is the difference left above the offset plus all that has relaxed.
+    """
+    stop = min(stop, float(time[-1]))
+    edges = np.arange(0.0, stop - 0.5 * window, window)
+    means = np.array([waveform.average(time, difference, start, min(start + window, stop)) for start in edges])
+    gap = int(round(spacing / window))
+    if means.size <= 2 * gap:
+        raise BenchError("too short a run to measure the start-up kick")
+    first, middle, last = means[-1 - 2 * gap], means[-1 - gap], means[-1]
+    curvature = first + last - 2 * middle
+    if abs(curvature) < 1e-9:
+        raise BenchError("vtune against C2 shows no decay before closing")
+    offset = (first * last - middle ** 2) / curvature
+    ratio = (middle - offset) / (first - offset)
+    if not 0 < ratio < 1:
+        raise BenchError(f"vtune against C2 does not decay before closing (ratio {ratio:.3f})")
+    tau = -spacing / np.log(ratio)
+    return float(last - offset + np.sum(means - offset) * window / tau)
+
+
+def closing_frequency(divider_edges, close=T_CLOSE):
+    """Oscillator frequency over the 100 ns before `close`, from the divider's edges."""
+    edges = np.asarray(divider_edges)
+    edges = edges[(edges > close - 100e-9) & (edges <= close)]
+    if edges.size < 3:
+        raise BenchError("too few divider edges before closing to measure the frequency")
+    return DIVIDE * (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def closing_drift(divider_edges):
+    """Rate of change of the oscillator frequency over the 100 ns before closing, in Hz/s."""
+    edges = np.asarray(divider_edges)
+    first = edges[(edges > T_CLOSE - 100e-9) & (edges <= T_CLOSE - 50e-9)]
+    second = edges[(edges > T_CLOSE - 50e-9) & (edges <= T_CLOSE)]
+    if first.size < 3 or second.size < 3:
+        raise BenchError("too few divider edges before closing to measure the drift")
+    rates = [DIVIDE * (half.size - 1) / (half[-1] - half[0]) for half in (first, second)]
+    spacing = 0.5 * (second[0] + second[-1]) - 0.5 * (first[0] + first[-1])
+    return (rates[1] - rates[0]) / spacing
 
 
 def main():
@@ -147,30 +255,43 @@ def main():
                         help="length of the closed-loop run after the pump is enabled")
     arguments = parser.parse_args()
     corner = Corner()
-    vmid = round(corner.vdd / 2, 3)
+    search = round(SEARCH_RATIO * corner.vdd, 3)
 
-    code, searched = search_band(corner, vmid)
-    levels = [0.3, 0.6, 0.75, 0.9, 1.05, 1.2, 1.5]
-    band = measure_band(corner, code, levels)
-    frequencies = [band[level][0] for level in levels]
-    vtune, gain = lock_point(levels, frequencies)
+    code, _ = search_band(corner, search)
+    band = measure_band(corner, code, SWEEP)
+    frequencies = [band[level][0] for level in SWEEP]
+    guess, _ = lock_point(SWEEP, frequencies)
+    step = measure_step(corner, code, guess)
+    vtune = step["vtune"] + (F_TARGET - step["frequency"]) / step["gain"]
+    if not VTUNE_WINDOW[0] <= vtune <= VTUNE_WINDOW[1]:
+        raise BenchError(f"lock point {vtune:.3f} V lies outside the vtune window")
     source, sink = measure_pump(corner, vtune)
     icp = 0.5 * (source + sink)
 
     print(f"band = {code}")
-    for level in levels:
+    print(f"vtune_search_v = {search:.3f}")
+    for level in SWEEP:
         print(f"f_vtune_{level:.2f}_ghz = {band[level][0] / 1e9:.5f}")
-    nearest = min(levels, key=lambda level: abs(level - vtune))
+    nearest = min(SWEEP, key=lambda level: abs(level - vtune))
     print(f"amplitude_v = {band[nearest][1]:.3f}")
     print(f"vtune_lock_v = {vtune:.4f}")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"kvco_mhz_per_v = {step['gain'] / 1e6:.2f}")
+    print(f"tuning_flatness_pct = {100 * step['flatness']:.2f}")
+    print(f"free_running_drift_mhz_per_us = {step['drift'] / 1e12:.3f}")
+    print(f"vtune_load_pf = {step['load'] * 1e12:.3f}")
     print(f"icp_ua = {icp * 1e6:.2f}")
     print(f"icp_mismatch_pct = {100 * (source - sink) / icp:.2f}")
+    print(f"icp_kvco_ma_mhz_per_v = {icp * step['gain'] / 1e3:.3f}")
     sys.stdout.flush()
 
-    loop = closed_loop(corner, code, vtune, arguments.run_us * 1e-6)
+    loop = closed_loop(corner, code, vtune, step["gain"], arguments.run_us * 1e-6)
+    print(f"vtune_preset_v = {loop['vtune']:.4f}")
+    print(f"start_kick_mv = {loop['kick'] * 1e3:.2f}")
+    print(f"frequency_error_at_close_mhz = {loop['frequency_error'] / 1e6:.3f}")
+    print(f"drift_at_close_mhz_per_us = {loop['drift'] / 1e12:.3f}")
     print(f"first_phase_error_ps = {loop['first_error'] * 1e12:.1f}")
-    print(f"loop_cpu_s = {loop['elapsed']:.0f}")
+    print(f"loop_cpu_s = {loop['cpu']:.0f}")
+    print(f"static_phase_offset_ps = {loop['offset'] * 1e12:.2f}")
     print(f"residual_phase_ps = {loop['residual'] * 1e12:.2f}")
     print(f"power_mw = {loop['power'] * 1e3:.3f}")
 

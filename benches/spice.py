@@ -8,6 +8,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
+# brusk_lpf holds vtune at this share of vdd during the band search
+SEARCH_RATIO = 0.3
+
+# pump compliance below, the varactor's fade-out above
+VTUNE_WINDOW = (0.3, 1.1)
+
 
 class BenchError(Exception):
     pass

@@ -106,3 +106,38 @@ def frequency(time, value, cycles):
         raise WaveformError(f"{edges.size} rising zero crossings, need {cycles + 1}")
     edges = edges[-(cycles + 1):]
     return cycles / (edges[-1] - edges[0])
+
+
+def window_frequency(time, value, start, stop):
+    """Mean frequency from the first to the last rising zero crossing inside [start, stop]."""
+    edges = rising_edges(time, value, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise WaveformError(f"{edges.size} rising zero crossings between {start:.4g} and {stop:.4g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def whole_cycles(time, value, start, stop):
+    """First and last rising zero crossings of value inside [start, stop]."""
+    edges = rising_edges(time, value, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise WaveformError(f"no whole cycle between {start:.4g} and {stop:.4g} s")
+    return float(edges[0]), float(edges[-1])
+
+
+def step_charge(time, current, clock, step, settle, before):
+    """Charge that a step draws, less the steady current, both over whole cycles of clock.
+
+    The steady current is averaged over the cycles in the `before` seconds ahead of the step, and
+    the charge is taken from the last crossing ahead of the step to the first one `settle` after it,
+    so the ripple at the clock's harmonics cancels.
+    """
+    first, last = whole_cycles(time, clock, step - before, step)
+    steady = average(time, current, first, last)
+    after = rising_edges(time, clock, 0.0)
+    after = after[after >= step + settle]
+    if after.size == 0:
+        raise WaveformError(f"no crossing {settle:.4g} s after the step at {step:.4g} s")
+    end = float(after[0])
+    return (average(time, current, last, end) - steady) * (end - last)

@@ -6,7 +6,9 @@ cw_n n vss 3f $ about 90 um of bank bus
 
 * Off drains are biased at half of vdd by a divider from the inverted bit, which also
 * pulls them to vss when the switch is on. Tying them to vdd would let the coupled swing
-* take them above 2 v.
+* take them above 2 v. The feed and divider resistors shrink with the bit's weight, so the
+* drains of every bit settle in about 20 ns after start-up or a band change. With 100 ns
+* settling, the junction capacitance of the drains drifted the frequency for 0.5 us.
 
 * bit 0
 XMi0p off0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input inverter
@@ -14,10 +16,10 @@ XMi0n off0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XMo0p on0 off0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate, no speed needed
 XMo0n on0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate, no speed needed
 XMs0 dp0 on0 dn0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, ron well below the unit reactance
-XR0t off0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 3 ua while off
-XR0b bias0 vss vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 3 ua while off
-XR0p dp0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ far above the drain reactance
-XR0n dn0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ far above the drain reactance
+XR0t off0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=192 $ about 5 ua while off, drains settle in about 20 ns
+XR0b bias0 vss vss sky130_fd_pr__res_high_po w=0.35 l=192 $ about 5 ua while off, drains settle in about 20 ns
+XR0p dp0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ well above the drain reactance, scaled to the bit
+XR0n dn0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ well above the drain reactance, scaled to the bit
 XC0p0 p dp0 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ unit, one band step
 XC0n0 n dn0 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ unit, one band step
 
@@ -27,10 +29,10 @@ XMi1n off1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XMo1p on1 off1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate, no speed needed
 XMo1n on1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate, no speed needed
 XMs1 dp1 on1 dn1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2 units, ron well below the unit reactance
-XR1t off1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 3 ua while off
-XR1b bias1 vss vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 3 ua while off
-XR1p dp1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ far above the drain reactance
-XR1n dn1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ far above the drain reactance
+XR1t off1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=96 $ about 10 ua while off, drains settle in about 20 ns
+XR1b bias1 vss vss sky130_fd_pr__res_high_po w=0.35 l=96 $ about 10 ua while off, drains settle in about 20 ns
+XR1p dp1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ well above the drain reactance, scaled to the bit
+XR1n dn1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ well above the drain reactance, scaled to the bit
 XC1p0 p dp1 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ unit, one band step
 XC1n0 n dn1 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ unit, one band step
 XC1p1 p dp1 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ unit, one band step
@@ -42,10 +44,10 @@ XMi2n off2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XMo2p on2 off2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the switch gate against kickback
 XMo2n on2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate, no speed needed
 XMs2 dp2 on2 dn2 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 4 units, ron well below the unit reactance
-XR2t off2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=150 $ about 6 ua while off, settles the on drains fast
-XR2b bias2 vss vss sky130_fd_pr__res_high_po w=0.35 l=150 $ about 6 ua while off, settles the on drains fast
-XR2p dp2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ far above the drain reactance
-XR2n dn2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ far above the drain reactance
+XR2t off2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=48 $ about 20 ua while off, drains settle in about 20 ns
+XR2b bias2 vss vss sky130_fd_pr__res_high_po w=0.35 l=48 $ about 20 ua while off, drains settle in about 20 ns
+XR2p dp2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ well above the drain reactance, scaled to the bit
+XR2n dn2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ well above the drain reactance, scaled to the bit
 XC2p0 p dp2 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ unit, one band step
 XC2n0 n dn2 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ unit, one band step
 XC2p1 p dp2 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ unit, one band step
@@ -61,10 +63,10 @@ XMi3n off3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XMo3p on3 off3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the switch gate against kickback
 XMo3n on3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate, no speed needed
 XMs3 dp3 on3 dn3 vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 8 units, ron well below the unit reactance
-XR3t off3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=75 $ about 13 ua while off, settles the on drains fast
-XR3b bias3 vss vss sky130_fd_pr__res_high_po w=0.35 l=75 $ about 13 ua while off, settles the on drains fast
-XR3p dp3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ far above the drain reactance
-XR3n dn3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ far above the drain reactance
+XR3t off3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=24 $ about 40 ua while off, drains settle in about 20 ns
+XR3b bias3 vss vss sky130_fd_pr__res_high_po w=0.35 l=24 $ about 40 ua while off, drains settle in about 20 ns
+XR3p dp3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=10 $ well above the drain reactance, scaled to the bit
+XR3n dn3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=10 $ well above the drain reactance, scaled to the bit
 XC3p0 p dp3 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ unit, one band step
 XC3n0 n dn3 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ unit, one band step
 XC3p1 p dp3 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ unit, one band step
@@ -88,10 +90,10 @@ XMi4n off4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XMo4p on4 off4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the switch gate against kickback
 XMo4n on4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate, no speed needed
 XMs4 dp4 on4 dn4 vss sky130_fd_pr__nfet_01v8 w=256 l=0.15 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ 16 units, ron well below the unit reactance
-XR4t off4 bias4 vss sky130_fd_pr__res_high_po w=0.35 l=37.5 $ about 26 ua while off, settles the on drains fast
-XR4b bias4 vss vss sky130_fd_pr__res_high_po w=0.35 l=37.5 $ about 26 ua while off, settles the on drains fast
-XR4p dp4 bias4 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ far above the drain reactance
-XR4n dn4 bias4 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ far above the drain reactance
+XR4t off4 bias4 vss sky130_fd_pr__res_high_po w=0.35 l=12 $ about 80 ua while off, drains settle in about 20 ns
+XR4b bias4 vss vss sky130_fd_pr__res_high_po w=0.35 l=12 $ about 80 ua while off, drains settle in about 20 ns
+XR4p dp4 bias4 vss sky130_fd_pr__res_high_po w=0.35 l=5 $ well above the drain reactance, scaled to the bit
+XR4n dn4 bias4 vss sky130_fd_pr__res_high_po w=0.35 l=5 $ well above the drain reactance, scaled to the bit
 XC4p0 p dp4 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ unit, one band step
 XC4n0 n dn4 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ unit, one band step
 XC4p1 p dp4 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ unit, one band step

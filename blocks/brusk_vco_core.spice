@@ -7,7 +7,7 @@ XMikp kickb kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMikn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 
 * tank
-XCt outp outn sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3 $ sets band 16 near 2.4 ghz at mid vtune
+XCt outp outn sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ sets band 16 near 2.4 ghz at the search voltage
 cw_outp outp vss 5f $ about 150 um of tank wiring
 cw_outn outn vss 5f $ about 150 um of tank wiring
 
@@ -47,30 +47,10 @@ XRk kick1 tbias vss sky130_fd_pr__res_high_po w=1.41 l=5 $ raises the tail bias 
 XMoff tbias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overrides the kick path
 
 * varactors
-* every group keeps its bulk on vss, so it goes flat instead of turning into accumulation once it
-* leaves inversion. the top group once had its bulk on vtune, and the closed loop of that build
-* settled 80 ps off, so it is not used until that offset is understood.
-* every gate crest must stay under 1.98 v to vss at ff_cold, which sets the coupling caps.
-XCv0p outp vg0p sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ coupling, most of the swing reaches the gate
-XRv0p tap0 vg0p vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
-XMv0p vtune vg0p vtune vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ low group, kvco below 0.6 v
-XCv0n outn vg0n sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ coupling, most of the swing reaches the gate
-XRv0n tap0 vg0n vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
-XMv0n vtune vg0n vtune vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ low group, kvco below 0.6 v
-XCv1p outp vg1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ coupling, small to cap the gate crest
-XRv1p tap1 vg1p vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
-XMv1p vtune vg1p vtune vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ middle group, kvco near lock
-XCv1n outn vg1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ coupling, small to cap the gate crest
-XRv1n tap1 vg1n vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
-XMv1n vtune vg1n vtune vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ middle group, kvco near lock
-XCv2p outp vg2p sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ coupling, small to cap the gate crest
-XRv2p tap2 vg2p vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
-XMv2p vtune vg2p vtune vss sky130_fd_pr__nfet_01v8 w=520 l=0.5 ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ top group, kvco above 1 v
-XCv2n outn vg2n sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ coupling, small to cap the gate crest
-XRv2n tap2 vg2n vss sky130_fd_pr__res_high_po w=0.35 l=30 $ gate feed, far above the gate reactance
-XMv2n vtune vg2n vtune vss sky130_fd_pr__nfet_01v8 w=520 l=0.5 ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ top group, kvco above 1 v
-XRd0 vdd tap2 vss sky130_fd_pr__res_high_po w=0.35 l=36 $ tap2 at 0.91 vdd
-XRd1 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=36 $ tap1 at 0.82 vdd
-XRd2 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ tap0 at 0.62 vdd
-XRd3 tap0 vss vss sky130_fd_pr__res_high_po w=0.35 l=248 $ divider, about 4 ua
+* gates on the tank and source and drain on vtune, so the tuning path has no bias network and
+* no time constant of its own. inversion needs the gate crest above vtune plus a threshold that
+* rises with vtune, so tuning fades out near 1.1 v and the gate never sees more than the tank
+* crest, about 1.73 v at ff_cold.
+XMvp vtune outp vtune vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ about 105 mhz of fine range at tt, one step plus the temperature drift
+XMvn vtune outn vtune vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ about 105 mhz of fine range at tt, one step plus the temperature drift
 .ends brusk_vco_core

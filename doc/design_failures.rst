@@ -246,3 +246,62 @@ rang with a period near 1 us and was still 48.6 ps off after 2 us at tt (180 ps 
 oscillator (Kvco 69 MHz/V, tails biased well above threshold) settled to 11.6 ps with the same
 filter in a design run of the same bench. The filter or Icp has to be sized again for the measured
 gain, with the varactor load behind R3, and the Kvco near lock made flatter.
+
+Tuning path slower than the loop
+--------------------------------
+
+The first varactors had their gates AC-coupled to the tank through 0.2 to 0.5 pF and biased through
+27 kohm feeds from a 370 kohm tap string, while each varactor was 0.9 to 2.3 pF. A vtune step dragged
+the gates along, and the gate-channel voltage recovered only through the feeds, so the loop saw about
+0.6 of the static gain near its crossover and the rest arrived over 0.2 to 1 us. The same network
+made the free-running frequency fall 3.2 MHz in the first microsecond after kick and put 24 to
+31 nV/sqrt(Hz) on the varactors. The gates now sit on the tank, with source and drain on vtune and
+the bulk on vss, so no bias network lies between vtune and the frequency. The gate never sees more
+than the tank crest (about 1.73 V at ff_cold), and tuning fades out near 1.1 V because the threshold
+rises with vtune. In a design run at tt (band 16, vtune an ideal source), a 20 mV step gave
+197 MHz/V within 20 ns and the same to within 0.1 % 270 ns later.
+
+Search voltage at mid-supply
+----------------------------
+
+With the gates on the tank, the varactor tunes fastest near 0.3 V and fades out near 1.1 V, so vmid
+(0.9 V) would have left almost the whole fine range below the search point and too little above it
+for the temperature drift. brusk_lpf now holds vtune at 0.3 of vdd from its own divider, which sits
+near the middle of the fine range in frequency at tt, ss_hot and ff_cold. The divider draws 45 uA,
+so it is switched off with hold.
+
+Frequency drift from slow bank drains
+-------------------------------------
+
+After kick, the oscillator's frequency still moved 1.5 MHz/us at 100 ns and 0.12 MHz/us at 400 ns.
+The drains of the bank switches are pulled below vss when the tank common mode drops at start-up,
+and they recovered through up to 71 kohm into 1.3 pF (bit 4), about 100 ns, while their junction
+capacitance moved the frequency. The feed and divider resistors now scale with each bit's weight,
+for about 20 ns on every bit, and the drift falls below 0.05 MHz/us 120 ns after kick (design run at
+tt, band 16). The dividers draw about 160 uA more with every bit off.
+
+Ripple on vtune at twice the oscillator frequency
+-------------------------------------------------
+
+With the gates on the tank, the channel charge of the two varactors moves in phase at twice the
+oscillator frequency, so their common source and drain node draws a current of a few mA at 4.8 GHz.
+The first filter for the new varactor kept only 0.1 pF of C3 beside the varactors' own 1.2 pF, and
+vtune carried 250 mV peak to peak of that ripple in the closed loop at tt. The ripple shifts the
+frequency at a given mean vtune, so a lock point measured with vtune held by an ideal source was
+50 mV off, and the loop pulled in from about 9 MHz and settled 230 ps off after 1.2 us (loop bench,
+signoff sim at tt). Most of the high-frequency capacitance now sits on vtune as C3 (3.9 pF, with
+R3 of 404 ohm and C1 of 1 pF, the same loop response), which holds the ripple to about 65 mV peak to
+peak. The loop bench's step measurement feeds the oscillator through the filter, so its lock point
+sees the same ripple.
+
+Start-up charge spreading into C2
+---------------------------------
+
+When the oscillator starts, the varactors' channels fill, and the charge that they give up raises
+vtune and the pump node by about 17 mV at tt. It then spreads into C2 through R1 with a time
+constant near 60 ns, so the free-running frequency still fell 0.4 MHz/us at tt and 1.1 MHz/us at
+ss_hot 350 ns after start (loop bench pre-run). The loop bench now measures that step in a trim run,
+by charge conservation on the difference between vtune and C2, and starts vtune and the pump node
+that much below C2, so the charge lands on C1 and C3 and nothing spreads. The trim run also gives the
+vtune at which the whole deck runs at 2.4 GHz. The oscillator bench alone put it about 14 mV higher
+at tt, for a reason not found, so the loop would have closed about 2.5 MHz off.

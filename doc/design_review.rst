@@ -125,3 +125,102 @@ A second reading of the plan gave three more cases.
      - The model sweeps the closing phase over a full cycle in both signs and reports the worst lock
        time.
      - Comes with the model, and is on the pending list until then.
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was read at a design review, with small runs of the project's
+own netlists and its linear loop model. Its lock transient rang near 1.1 MHz and was 48.6 ps off
+after 2 us at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R11
+     - blocker
+     - The varactor gates were AC-coupled through 0.2 to 0.5 pF and biased through 27 kohm feeds
+       from a 370 kohm tap string, so vtune reached the varactors' gate-channel voltage with only
+       0.53 to 0.77 of its swing between 1 and 2 MHz. The loop saw about 0.6 of the static gain,
+       and the network added 24 to 31 nV/sqrt(Hz) at 1 MHz.
+     - The varactor gates sit on the tank, with source and drain on vtune. No bias network lies
+       between vtune and the frequency.
+     - The loop bench prints tuning_flatness_pct, the change of frequency from 5 to 25 ns after a
+       20 mV step to 130 to 150 ns after it, on the oscillator fed by the filter. The vco bench row
+       at every corner, with the noise of the tuning path, comes with the vco bench.
+   * - R12
+     - major
+     - Kvco was assumed, and the filter was sized for half the measured 93 MHz/V.
+     - Kvco is measured at the lock point, and R1 and C2 are the reference filter scaled by the
+       measured Icp times Kvco.
+     - The loop bench prints kvco_mhz_per_v at its lock point and icp_kvco_ma_mhz_per_v. The model's
+       bandwidth and peaking at five corners come with the model.
+   * - R13
+     - major
+     - The closed-loop run took 31 minutes at tt on one thread.
+     - A 150 ps step and a run of 1.2 us after closing, with KLU.
+     - The loop bench prints loop_cpu_s. On one build of the loop deck at tt, KLU and the default
+       solver gave the same largest error (244.45 ps) and mean error (-229.56 ps) over the last 20
+       cycles, and KLU took 602 s against 662 s, so KLU is kept. The README records the time of
+       each run.
+   * - R14
+     - major
+     - A band chosen at one temperature extreme misses 2.4 GHz at the other by up to 8.8 MHz.
+     - The fine range must cover one band step plus the drift of a locked band.
+     - The drift bench at five corners. The row drift_margin is not met yet and stays on the
+       pending list with its figures.
+   * - R15
+     - minor
+     - The varactor taps were fractions of vdd, about 60 to 85 MHz/V of supply pushing.
+     - The taps are gone with the gates on the tank. The tank's common mode still follows vdd.
+     - The pushing figure comes with the vco bench.
+   * - R16
+     - blocker
+     - With the bulk on vss, inversion at high vtune needs a gate crest above 1.98 V to the bulk.
+     - The gate never sees more than the tank crest, 1.73 V at ff_cold. The vtune window is 0.3 to
+       1.1 V, where the varactor fades out, and the search voltage is 0.3 of vdd, near the middle of
+       the fine range in frequency.
+     - Design runs of the oscillator at ff_cold gave a crest of 1.725 V at vtune 1.1 V. The vco
+       bench's stress figures at ff_cold come with the vco bench.
+   * - R17
+     - blocker
+     - A varactor load of a few pF on vtune behind R3 cuts the margin.
+     - The load is measured with the tank running, from the charge that a 20 mV step draws into
+       vtune, and C1, R3 and C3 are sized with it. Most of the high-frequency capacitance sits on
+       vtune, where it also holds the varactors' ripple at twice the oscillator frequency.
+     - The loop bench prints vtune_load_pf at each corner it runs. The model's reading of the load
+       at five corners comes with the model.
+   * - R18
+     - major
+     - A 500 ps step leaves 19 to 30 ps of the R1 C2 tail after 1.3 us, and a 0.6-step error after
+       the search takes 3.1 to 4.0 us to settle.
+     - A 150 ps step in the transistor run. The sequencer's shorter waits come with the logic.
+     - The rows lock_tt and lock on the loop bench. The model's lock time comes with the model.
+   * - R19
+     - major
+     - The corner spread and the Kvco spread over the lock points can together leave the bandwidth
+       window.
+     - One window of 0.7 to 1.3 times the design loop gain, over corners and the lock points that
+       the search can leave.
+     - The loop bench prints Icp times Kvco at the lock point of each corner it runs. The model's
+       two ends of the lock range at five corners come with the model.
+   * - R20
+     - major
+     - Halving Icp to fit the old filter doubles the charge offset in time and raises the noise.
+     - Icp stays near 150 uA, and the filter impedances are scaled down (C2 is 196 pF).
+     - The loop bench prints icp_ua and static_phase_offset_ps at each corner it runs.
+   * - R21
+     - major
+     - The loop closed 60 ns after start, while the free-running frequency still fell 3.2 MHz in
+       the first microsecond.
+     - The tuning-path fix removes the slow bias network, the bank drains settle in about 20 ns,
+       and the loop bench closes the loop 350 ns after start. A first pre-run with the pump off
+       corrects the preset vtune for the frequency error that the whole deck shows at closing.
+     - The loop bench prints free_running_drift_mhz_per_us from the oscillator fed by the filter,
+       and drift_at_close_mhz_per_us and frequency_error_at_close_mhz from the pre-run of the whole
+       deck.

@@ -47,13 +47,14 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends bench_inverter
 
-* filter precharged to the lock voltage, tank nudged to start
-.ic v(xpll.vcp)=@vtune@ v(xpll.vtune)=@vtune@ v(xpll.xlpf.zero)=@vtune@
+* filter precharged near the lock voltage, tank nudged to start
+.ic v(xpll.vcp)=@vtune@ v(xpll.vtune)=@vtune@ v(xpll.xlpf.zero)=@zero@
 + v(xpll.outp)={vdd/2+0.1} v(xpll.outn)={vdd/2-0.1}
 
+.options klu
 .control
-save v(ref_src) v(ref_in) v(div_out) v(xpll.vtune) i(vdd)
+save v(ref_src) v(ref_in) v(div_out) v(xpll.vtune) v(xpll.xlpf.zero) i(vdd)
 tran 1p @t_stop@ 0 @t_max@
-wrdata @dir@/@name@.txt v(ref_src) v(ref_in) v(div_out) v(xpll.vtune) i(vdd)
+wrdata @dir@/@name@.txt v(ref_src) v(ref_in) v(div_out) v(xpll.vtune) v(xpll.xlpf.zero) i(vdd)
 .endc
 .end

@@ -18,7 +18,8 @@ rb2 @b2@ b2 1k
 rb3 @b3@ b3 1k
 rb4 @b4@ b4 1k
 vlow low 0 0
-rvtune vmid vtune 10k
+vsearch search 0 {0.3*vdd}
+rvtune search vtune 10k
 
 * bias, oscillator, buffer and first divider
 xbias en_bias vdd 0 icp ib_buf vb vmid brusk_bias
