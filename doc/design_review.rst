@@ -218,9 +218,13 @@ after 2 us at tt.
      - major
      - The loop closed 60 ns after start, while the free-running frequency still fell 3.2 MHz in
        the first microsecond.
-     - The tuning-path fix removes the slow bias network, the bank drains settle in about 20 ns,
-       and the loop bench closes the loop 350 ns after start. A first pre-run with the pump off
-       corrects the preset vtune for the frequency error that the whole deck shows at closing.
+     - The tuning-path fix removes the slow bias network, and the bank drains settle in about
+       20 ns. The loop bench closes the loop 250 ns after start. A trim run with the pump off
+       corrects the preset vtune for the frequency that the whole deck shows, and measures the
+       charge that the varactors give up as the oscillator starts, which the closed-loop run then
+       places on C1 and C3 from the start.
      - The loop bench prints free_running_drift_mhz_per_us from the oscillator fed by the filter,
        and drift_at_close_mhz_per_us and frequency_error_at_close_mhz from the pre-run of the whole
-       deck.
+       deck. The drift at closing is still above the 0.1 MHz/us aim at tt and ss_hot, because
+       charge leaves the filter slowly while the pump is disabled. The vco bench's drift after kick
+       release at every corner comes with the vco bench.

@@ -20,50 +20,65 @@ and fine tuning is an NMOS varactor.
 ## Results
 
 Every figure below comes from the transistor schematics (no block is drawn yet) at the corner
-named, in one run of `signoff run signoff/brusk.toml` as `.ci/run` makes it, from a fresh clone.
-`make loop` runs the same loop bench alone at tt. Rows that are not met yet, and parts not built
-yet, are listed in `signoff/pending`. Noise, jitter and spur figures do not exist yet, because the
-model and the pump bench are not built.
+named, in one run of `signoff run signoff/brusk.toml` as `.ci/run` makes it from a fresh clone
+(RUN_NAME). `make loop` runs the same loop bench alone at tt. Rows that are not met yet, and parts
+not built yet, are listed in `signoff/pending`. Noise, jitter and spur figures do not exist yet,
+because the model and the pump bench are not built.
 
-### Closed loop at tt
+### Closed loop
 
-The loop bench first measures the blocks at the corner, then runs the whole PLL on transistors. The
-oscillator starts at the preset band and vtune with the pump disabled, the pump is enabled after
-60 ns, and the first reference edge then leads the divider by 500 ps. The run lasts 2 us after the
-pump is enabled, with trap integration and at least 50 steps a cycle of the 2.4 GHz clock.
+The loop bench searches the band as the sequencer does, with vtune held at 0.3 of vdd, and sweeps
+f against vtune at that band. It then steps the pump node of the filter by 20 mV on the running
+oscillator, which gives the gain at the lock point, the flatness of the tuning path and the load on
+vtune. A trim run of the whole deck with the pump off corrects the preset vtune for the frequency
+that the deck itself shows, and measures the charge that the varactors give up to vtune as the
+oscillator starts. The closed-loop run starts vtune that much below C2, enables the pump 250 ns
+after start, places the first reference edge 150 ps ahead of the divider, and runs 1.2 us more,
+with trap integration and at least 50 steps a cycle of the 2.4 GHz clock.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| largest \|t_div - t_ref\| over the last 20 reference cycles | 48.6 ps, not met | 20 ps (`lock_tt`) | loop bench, tt, schematic |
-| supply power, same 20 cycles | 13.6 mW, met | 35 mW (`power`) | loop bench, tt, schematic |
-| preset band and vtune at lock | 16, 0.966 V | | loop bench, tt, schematic |
-| Kvco at the preset band, near lock | 92.8 MHz/V | | loop bench, tt, schematic |
-| Icp, and up/down mismatch at the lock vtune | 151.4 uA, -0.12 % | | loop bench, tt, schematic |
-| phase error at the first comparison | 500 ps | | loop bench, tt, schematic |
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+ROWS
 
 ![lock transient](doc/lock_tt.png)
 
-The loop pulls in but does not settle within 2 us. At lock the oscillator's gain is 93 MHz/V, about
-twice the 47 MHz/V that the filter (1 pF, 33 kohm, 50 pF, 10 kohm, 0.3 pF) was sized for, and the
-varactors add about 2 pF on vtune behind R3. The loop therefore rings with a period near 1 us, and
-`lock_tt` stays on the pending list until the filter or the pump current is sized again for the
-measured gain. The history of this row is in `doc/design_failures.rst`.
+From the 150 ps step the loop settles within about 0.9 us. At tt the error then stays near the
+static phase offset of the pump and detector at this vtune, which takes most of the residual. The
+free-running drift at closing misses the 0.1 MHz/us aim at tt and ss_hot, because charge still
+leaves the filter slowly with the pump disabled. loop_cpu_s is the processor time of the closed-loop
+ngspice run alone, taken from the operating system's child times, while the other benches of the
+same sign-off run shared the machine's 8 cores. CPU_NOTE KLU is used on the loop deck: on one
+build of the deck at tt it gave the same largest error (244.45 ps) and mean error (-229.56 ps) over
+the last 20 cycles as the default solver, in 602 s against 662 s.
 
-The closed-loop deck at tt took 31 minutes of wall time on one thread (loop_cpu_s, timed around the ngspice call), while the other benches of the same sign-off run shared the machine's 8 cores. It misses the 15-minute aim: the deck has about 240 kit transistors, and 2.06 us at an 8.3 ps step is about 250,000 time points. The block measurements before it take about 8 minutes more.
+### Loop filter
+
+R1 and C2 are the reference filter (1 pF, 33 kohm, 50 pF at Icp times Kvco of 7 mA MHz/V) scaled
+by the measured 26.4 mA MHz/V at tt. The varactors draw a current of a few mA at twice the
+oscillator frequency into vtune, so most of the high-frequency capacitance sits on vtune as C3.
+
+| part | value |
+|---|---|
+| C1 | 1.0 pF |
+| R1 | 8.44 kohm |
+| C2 | 196 pF (49 units of 4 pF) |
+| R3 | 404 ohm |
+| C3 | 3.9 pF, plus the varactor load |
+
+With the loop bench's tt figures (147.85 uA, 178.79 MHz/V, 1.29 pF of varactor load), the linear
+model (`model/linear.py`) gives a crossover of 1.32 MHz, 62 degrees of margin, a closed-loop
+bandwidth of 2.10 MHz and 0.56 dB of peaking, and 1.46 and 2.67 MHz at 0.7 and 1.3 times that loop
+gain. These are model figures with the kit's nominal capacitor and resistor values.
 
 ### Start-up from power-off
 
 The startup bench brings up the supply, then en_bias, then en_vco with kick 1 us later, and
-releases kick after another 1 us, as the sequencer does. A 10 uA, 100 ps nudge on one side of the
-tank stands in for the noise that starts a real oscillator.
+releases kick after another 1 us. vtune is held at 0.3 of vdd. A 10 uA, 100 ps nudge on one side of
+the tank stands in for the noise that starts a real oscillator.
 
 | corner | pump reference settled after en_bias (us) | oscillator start after en_vco (ns) | amplitude 100 ns after kick release (V pk diff) |
 |---|---|---|---|
-| tt | 0.33 | 22.9 | 1.52 |
-| ss_hot | 0.45 | 33.7 | 1.26 |
-| ff_cold | 0.17 | 14.5 | 1.75 |
-| sf_cold | 0.25 | 42.1 | 1.42 |
-| fs_hot | 0.37 | 20.6 | 1.57 |
+STARTUP
 
 The rows `startup_bias` (at most 1 us, the sequencer's bias wait) and `startup_amplitude` (at least
 1.0 V) are the project's own and are met at every corner.
@@ -72,15 +87,13 @@ The rows `startup_bias` (at most 1 us, the sequencer's bias wait) and `startup_a
 
 The drift bench chooses the band at -40 °C and tunes at 125 °C, and the reverse, at the corner's
 process and supply. Its figure is the least margin of the reached range to 2.4 GHz with vtune held
-within 0.3 to 1.5 V. The project's own row `drift_margin` (at least 0 MHz) is not met yet.
+within the window of 0.3 to 1.1 V. The project's own row `drift_margin` (at least 0 MHz) is not met
+yet. With the gates of the varactors on the tank, the varactor's threshold moves the band by about
+45 MHz over temperature at ss_hot, more than the fine range below the search voltage can take.
 
 | corner | band at -40 °C | range at 125 °C (GHz) | band at 125 °C | range at -40 °C (GHz) | margin (MHz) |
 |---|---|---|---|---|---|
-| tt | 16 | 2.3449 to 2.4062 | 14 | 2.4027 to 2.4669 | -2.7 |
-| ss_hot | 10 | 2.3349 to 2.4042 | 8 | 2.4008 to 2.4716 | -0.8 |
-| ff_cold | 24 | 2.3569 to 2.4101 | 23 | 2.3774 to 2.4333 | 10.2 |
-| sf_cold | 18 | 2.3317 to 2.3912 | 16 | 2.3936 to 2.4551 | -8.8 |
-| fs_hot | 15 | 2.3440 to 2.4054 | 13 | 2.3963 to 2.4608 | 3.6 |
+DRIFT
 
 ## Using it
 
