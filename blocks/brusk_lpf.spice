@@ -89,7 +89,8 @@ XRs10 s9 sfoot vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ unit
 XMsfoot sfoot hold_t vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 60 ohm, 0.5 % of the lower leg
 
 * hold to the search voltage
-* c1, c2 and c3 charge through the divider's 8.4 kohm in about 1.7 us, within the first search step
+* c2 charges through r1 as well as the divider, about 4.5 us at tt, so it is within about 10 mv of
+* the search voltage when a 19 us search ends
 XMtgcn vcp hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ well below the divider's own resistance
 XMtgcp vcp hold_b vsearch vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos half of the gate
 XMtgtn vtune hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ c3 and the varactors, so minimum

@@ -305,3 +305,13 @@ by charge conservation on the difference between vtune and C2, and starts vtune 
 that much below C2, so the charge lands on C1 and C3 and nothing spreads. The trim run also gives the
 vtune at which the whole deck runs at 2.4 GHz. The oscillator bench alone put it about 14 mV higher
 at tt, for a reason not found, so the loop would have closed about 2.5 MHz off.
+
+Slow precharge of C2 through the hold gates
+-------------------------------------------
+
+The hold gates tie vcp and vtune to the search voltage, but C2 sits behind R1, so it charges through
+R1 and the divider together. In a design run of the filter alone at tt (hold raised with C2 at
+1.0 V), C2 settled with a time constant near 4.5 us, not the 1.7 us first estimated from the divider
+alone, so at the end of a 19 us search it is still about 1.5 % of its starting difference (about
+10 mV from power-up) away. The same run gave a search voltage of 0.550 V, not the 0.540 V (0.3 of vdd) that the benches hold
+vtune at. A gate straight to C2, and a divider trimmed to 0.3 of vdd, are not built yet.
