@@ -18,7 +18,7 @@ rb2 @b2@ b2 1k
 rb3 @b3@ b3 1k
 rb4 @b4@ b4 1k
 vlow low 0 0
-vsearch search 0 {0.3*vdd}
+vsearch search 0 @search@
 rvtune search vtune 10k
 
 * bias, oscillator, buffer and first divider
