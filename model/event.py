@@ -288,6 +288,7 @@ class EventLoop:
     """
 
     PUMP_STEP = 1e-9
+    MINIMUM_PULSE = 20e-12
 
     def __init__(self, parameters, time=0.0, reference_start=0.0, closing_phase=None):
         if isinstance(parameters, dict):
@@ -493,22 +494,26 @@ class EventLoop:
             self._emit("div_out", 0)
 
     def _rephase(self, phase):
-        """Moves the divider so that its next rising output falls `phase` periods after a reference edge."""
+        """Moves the divider so that its next rising output falls `phase` periods after a reference
+        edge, with no extra rising edge on the way."""
         if not self.running:
             raise ModelError("a closing phase was asked for with the oscillator stopped")
-        rate = self.tuning.rate(self.tuning.segment(self.vtune), self.vtune)
-        target = self.next_reference + phase * self.period
-        while target - self.p.divider_delay <= self.t:
-            target += self.period
-        ahead = rate * (target - self.p.divider_delay - self.t)
+        first = self.next_reference + phase * self.period
+        while first < self.t + self.MINIMUM_PULSE:
+            first += self.period
+        self._place_divider(first)
+
+    def _place_divider(self, first):
         self.divider_epoch += 1
-        if ahead > self.half:
-            level, self.next_level, self.remaining = 1, 0, ahead - self.half
-        else:
-            level, self.next_level, self.remaining = 0, 1, ahead
-        if level != self.divider_level:
-            self.divider_level = level
-            self._emit("div_out", level)
+        if self.divider_level:
+            self._push(0.5 * (self.t + first), "divider", (self.divider_epoch, 0))
+        self._push(first, "divider", (self.divider_epoch, 1))
+        # the internal toggle may lie before now; its history is taken at the present frequency
+        rate = self.tuning.rate(self.tuning.segment(self.vtune), self.vtune)
+        self.next_level = 0
+        self.remaining = self.half - rate * (self.t - (first - self.p.divider_delay))
+        if self.remaining <= 0:
+            raise ModelError("divider delay exceeds half a divided period")
 
     def _clear_pfd(self):
         self.pfd_epoch += 1
@@ -566,35 +571,31 @@ class EventLoop:
         self.bias_ready = self.vco_on = self.kicked = self.t
         self.running = True
         self.closed_at = self.t
-        first_divider = self.next_reference + phase_step
-        while first_divider < self.t:
+        first = self.next_reference + phase_step
+        while first < self.t:
             self.next_reference += self.period
-            first_divider += self.period
-        self.divider_epoch += 1
-        self._push(first_divider, "divider", (self.divider_epoch, 1))
+            first += self.period
         self.divider_level = 0
-        # the internal toggle may lie before the start; its history is taken at the starting frequency
-        rate = self.tuning.rate(self.tuning.segment(vtune), vtune)
-        self.next_level = 0
-        self.remaining = self.half - rate * (self.t - (first_divider - self.p.divider_delay))
-        if self.remaining <= 0:
-            raise ModelError("divider delay exceeds half a divided period")
+        self._place_divider(first)
 
 
 def phase_errors(reference_edges, divider_edges, period):
-    """t_div - t_ref at each reference edge, against the divider edge within half a period, else NaN."""
+    """t_div - t_ref at each reference edge, against the one divider edge within half a period, else NaN."""
     reference = np.asarray(reference_edges, dtype=float)
     divider = np.asarray(divider_edges, dtype=float)
     errors = np.full(reference.size, np.nan)
-    if divider.size == 0:
+    if divider.size == 0 or reference.size == 0:
         return errors
     index = np.searchsorted(divider, reference)
-    for k, edge in enumerate(reference):
-        near = [divider[j] - edge for j in (index[k] - 1, index[k]) if 0 <= j < divider.size
-                and abs(divider[j] - edge) < 0.5 * period]
-        if len(near) == 1:
-            errors[k] = near[0]
-    return errors
+    found = np.zeros(reference.size, dtype=int)
+    for offset in (-2, -1, 0, 1):
+        j = index + offset
+        valid = (j >= 0) & (j < divider.size)
+        gap = np.where(valid, divider[np.clip(j, 0, divider.size - 1)] - reference, np.inf)
+        near = np.abs(gap) < 0.5 * period
+        found += near
+        errors = np.where(near, gap, errors)
+    return np.where(found == 1, errors, np.nan)
 
 
 def settle_time(reference_edges, errors, tolerance):
