@@ -103,7 +103,7 @@ async def cold_start(dut, parameters, phase):
         await ReadOnly()
         now = get_sim_time("ps")
 
-    settled_at, edges, errors = settle_time_final(loop, now * 1e-12)
+    settled_at, edges, errors = settled_since(loop, now * 1e-12)
     lock_time = None
     if locked_at is not None and settled_at is not None:
         lock_time = max(locked_at, settled_at) - start
@@ -115,11 +115,6 @@ async def cold_start(dut, parameters, phase):
     return {"closing_phase": phase, "start_s": start, "closed_s": loop.closed_at, "locked_s": locked_at,
             "settled_s": settled_at, "lock_time_s": lock_time, "band": band, "closing_error_s": closing,
             "vtune_end_v": loop.vtune, "run_s": now * 1e-12 - start}
-
-
-def settle_time_final(loop, now):
-    settled, edges, errors = settled_since(loop, now)
-    return settled, edges, errors
 
 
 @cocotb.test()

@@ -236,12 +236,11 @@ class Tuning:
             if (low - self.top) * (high - self.top) < 0:
                 breaks.append(self.grid[k] + (self.top - low) / (high - low) * (self.grid[k + 1] - self.grid[k]))
         self.breaks = np.array(sorted(breaks))
-        edges = np.concatenate(([-np.inf], self.breaks, [np.inf]))
+        points = np.concatenate(([self.grid[0] - 1], self.breaks, [self.grid[-1] + 1]))
+        if self.breaks.size:
+            points[0], points[-1] = self.breaks[0] - 1, self.breaks[-1] + 1
         self.segments = []
-        for low, high in zip(edges[:-1], edges[1:]):
-            inside = 0.5 * (low + high) if np.isfinite(low + high) else (high - 1 if np.isfinite(high) else low + 1)
-            if not np.isfinite(inside):
-                inside = self.grid[0]
+        for inside in 0.5 * (points[:-1] + points[1:]) if self.breaks.size else [self.grid[0]]:
             slope, intercept = self._line(inside)
             factor = 1.0 if intercept + slope * inside <= self.top else 0.5
             self.segments.append((factor * intercept, factor * slope))
