@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 RUNS := build/signoff/brusk.sim.loop/spec/loop
+PARAMETERS ?= tests/cases/parameters_tt.json
 
-.PHONY: setup loop test clean
+.PHONY: setup loop lock test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -10,6 +11,9 @@ setup:
 loop: setup
 	signoff sim signoff/brusk.toml loop --corner $(CORNER)
 	$(PYTHON) benches/plot_lock.py $(RUNS)/$(CORNER)/phase_error.csv doc/lock_$(CORNER).png
+
+lock: setup
+	TMPDIR=/tmp $(PYTHON) model/lock_time.py $(PARAMETERS)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

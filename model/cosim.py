@@ -70,11 +70,14 @@ async def cold_start(dut, parameters, phase):
     locked_at = None
     settled_at = None
     band = None
+    bands = []
     cycles = 0
     while True:
         state = outputs(dut)
         if state.cp_en and band is None:
             band = state.band
+        if not bands or bands[-1][1] != state.band:
+            bands.append((now * 1e-12 - start, state.band))
         if int(dut.locked.value):
             if locked_at is None:
                 locked_at = (now - PERIOD_PS / 2) * 1e-12
@@ -114,7 +117,7 @@ async def cold_start(dut, parameters, phase):
             closing = float(errors[after[0]])
     return {"closing_phase": phase, "start_s": start, "closed_s": loop.closed_at, "locked_s": locked_at,
             "settled_s": settled_at, "lock_time_s": lock_time, "band": band, "closing_error_s": closing,
-            "vtune_end_v": loop.vtune, "run_s": now * 1e-12 - start}
+            "vtune_end_v": loop.vtune, "run_s": now * 1e-12 - start, "bands": bands}
 
 
 @cocotb.test()
