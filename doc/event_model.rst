@@ -1,0 +1,216 @@
+Event model
+===========
+
+The event model (``model/event.py``) follows the loop in time from one event to the next. The
+events are the reference edges, the divider's output transitions, the end of the PFD's reset, the
+oscillator's start and the changes of the logic's outputs. Between two events the pump current is
+constant, so the filter's state and the oscillator's phase are solved exactly rather than stepped.
+All values come from one corner's ``parameters.json``, and a key that the model needs and does not
+find, or finds garbled, stops it with an error.
+
+Filter
+------
+
+The filter has three nodes: vcp on C1, the zero on C2 behind R1, and vtune on C3 plus the varactor
+load (``vtune_load_f``) behind R3. With the node voltages x, the capacitance matrix C and the
+conductance matrix G, the pump current i enters at vcp, and while hold is high vtune is tied to
+``vtune_search_v`` through ``hold_resistance_ohm``:
+
+.. math::
+
+   C \dot{x} = -G x + e_{vcp}\, i + e_{vtune}\, \frac{v_{search}}{R_{hold}}
+
+The matrix :math:`-C^{-1/2} G C^{-1/2}` is symmetric, so its modes are real, and over an interval
+of length :math:`\tau` each mode moves by :math:`e^{\lambda\tau}` with the drive weighted by
+:math:`(e^{\lambda\tau}-1)/\lambda`. The integral of vtune over the interval comes from the same
+modes. This is the state space of the linear model's filter (``model/linear.py``), integrated with
+its matrix exponential.
+
+The pump current is up times ``icp_vtune.up_a`` less dn times ``icp_vtune.dn_a``, both read at the
+vcp voltage at the start of the interval. While a pump pulse lasts, intervals are cut to 1 ns so
+that the current follows vcp. The up current stops above vdd and the down current below 0 V. The
+pump is off unless cp_en is high and the bias is ready.
+
+Oscillator and divider
+----------------------
+
+The oscillator's frequency f(band, vtune) is linear between the points of the ``tuning`` grid and
+continues the end segments beyond it. Within one segment the divider's count of input cycles is
+
+.. math::
+
+   \phi(\tau) = f_0\,\tau + k \int_0^\tau (v_{tune} - v_0)\, dt
+
+which the filter solution gives exactly. An interval is split where vtune crosses a grid point. The
+divider toggles every ``divide``/2 counted cycles, and div_out follows by ``divider_delay_s``.
+Above ``divider_top_hz`` the first stage is taken to drop every other input cycle, so the count
+runs at half the oscillator's frequency. The vtune at which the band crosses the top frequency is
+one more segment boundary.
+
+The oscillator starts ``vco_start_s`` after the latest of three events: en_vco rising, the bias
+becoming ready ``bias_settle_s`` after en_bias, and kick being asserted while en_vco is high. No
+divider edge comes before that. Dropping en_vco or en_bias stops the oscillator and its divider.
+
+PFD
+---
+
+A rising reference edge sets up and a rising div_out edge sets dn. Once both are set, both clear
+``pfd_reset_s`` later, and edges that arrive during the reset are lost. The PFD is enabled by
+cp_en, as in ``brusk_pll``, so up_mon and dn_mon stay low while cp_en is low.
+
+Interface
+---------
+
+``EventLoop(parameters, time, reference_start, closing_phase)`` starts cold, with every capacitor at
+0 V and the bias and oscillator off. Reference edges fall at reference_start + k / ``f_ref_hz``.
+``advance(stop, inputs)`` applies the logic's outputs at the present time, holds them until
+``stop`` and returns the transitions of div_out, up_mon and dn_mon on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 55
+
+   * - Signal
+     - Direction
+     - Use in the model
+   * - en_bias
+     - input
+     - bias ready ``bias_settle_s`` after it rises, pump and oscillator off while low
+   * - en_vco, kick
+     - input
+     - oscillator start as above
+   * - band[4:0]
+     - input
+     - row of the tuning table, switched at once
+   * - hold
+     - input
+     - vtune tied to the search voltage through ``hold_resistance_ohm``
+   * - cp_en
+     - input
+     - PFD and pump enable
+   * - div_out
+     - output
+     - divider output, high for ``divide``/2 counted cycles
+   * - up_mon, dn_mon
+     - output
+     - PFD outputs, including the reset overlap
+
+The phase error at each reference edge is t_div - t_ref against the one divider edge within half a
+reference period. A reference edge with no such divider edge, or with two, has no phase error and
+counts as outside any tolerance.
+
+Co-simulation with the logic
+----------------------------
+
+``model/cosim.py`` is a cocotb test that runs ``brusk_ctrl`` on Icarus with the event model on its
+analog side. cocotb drives ref_clk at 100 MHz. At each falling edge of ref_clk the driver reads
+en_bias, en_vco, kick, band, hold and cp_en, advances the model by one period and drives div_out,
+up_mon and dn_mon at the model's transition times, rounded to 1 ps. The logic's outputs therefore
+reach the model half a period (5 ns) after they change, which is short against every analog time
+constant of the loop.
+
+A cold start holds rst_n low for four cycles, releases it, and writes 1 (enable) to CTRL. TIMING
+and SEARCH keep their reset values. The run for one closing phase ends when locked has been high,
+and the phase error within 50 ps, for 5 us, or after 80 us, when it counts as no lock.
+
+Lock time
+---------
+
+The lock time is counted from the release of rst_n. It is the later of two times: the rising of
+``locked`` (when it stays high to the end of the run) and the reference edge from which the
+magnitude of the phase error stays within 50 ps. The figure is the worst over 16 phases of the
+divider at closing, from -1/2 to +7/16 of a reference period in steps of 1/16. At the rising of
+cp_en the model moves the divider so that its next rising edge falls that fraction of a period
+after the next reference edge. The divider's output stays continuous and no extra rising edge is
+produced, because a high output is first brought low halfway. The sweep then covers the whole
+cycle exactly, instead of depending on where the search happened to leave the divider.
+
+``python3 model/lock_time.py PARAMETERS`` (``make lock`` at tt) runs the sweep in one Icarus
+process and prints ``lock_time_us``, the closing phase that gave it, and the processor time.
+
+At tt the figures below are model figures from ``make lock`` at commit fed9748, with
+``tests/cases/parameters_tt.json``. That file was typed from the closed-loop bench's figures of the
+schematic at tt and states its sources, including the two values that are estimates rather than
+measurements (``divider_delay_s`` and ``divider_top_hz``). The sweep took 60 s of processor time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Closing phase (periods)
+     - locked rises (us)
+     - within 50 ps from (us)
+     - lock time (us)
+   * - -0.5000
+     - 22.555
+     - 24.465
+     - 24.465
+   * - -0.4375
+     - 22.505
+     - 21.755
+     - 22.505
+   * - -0.2500
+     - 22.505
+     - 22.605
+     - 22.605
+   * - 0.0000
+     - 22.505
+     - 23.305
+     - 23.305
+   * - +0.2500
+     - 22.505
+     - 23.885
+     - 23.885
+   * - +0.4375
+     - 22.505
+     - 24.315
+     - 24.315
+
+The worst lock time is 24.465 us, at a closing phase of half a period, against the specification's
+30 us and the design target of 24 us. The other ten phases lie between these rows. The loop closes
+19.95 us after reset at band 16 in every run. The settling of the phase after closing sets the
+figure at every phase except -7/16 to -5/16, where the locked flag comes later.
+
+While the search runs, C2 is still charging from 0 V through R1 and the hold path, so vtune is well
+below the search voltage for the first decisions. At tt it rises from 0.28 V to 0.40 V while band
+16 is counted for the most significant bit, which puts the oscillator 20 to 45 MHz low. That bit is
+then dropped although band 16 is fast at the search voltage. The bits that follow reach band 15,
+and the comparison of 14, 15 and 16 at the end, counted while vtune is 4 to 25 mV below the search
+voltage, chooses band 16.
+
+Step response
+-------------
+
+``step_response(parameters, band, vtune_start, zero_start, phase_step_s, duration_s)`` starts the
+model as the closed-loop transistor run starts at closing: the band fixed, hold low, cp_en high,
+vcp and vtune at ``vtune_start``, C2 at ``zero_start``, and the first reference edge
+``phase_step_s`` ahead of the divider's edge. It returns the phase error at each reference edge, the
+first being ``phase_step_s``.
+
+``agreement_pct(model_errors, transistor_errors, phase_step_s, start=0)`` pairs the two traces by
+reference edge index from ``start``, over the length of the shorter one, and returns the largest
+difference as a percentage of the step. A trace with an unpaired edge, a zero step or fewer than two
+common edges is an error.
+
+At tt, from band 17 with vtune and C2 both at 0.5695 V and a 150 ps step, the model's error falls
+below 20 ps within 0.2 us, swings to -13 ps and ends at -5 ps after 1.2 us. This comes from the
+model alone and has not been compared with a transistor trace here.
+
+Functions for the benches
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 45
+
+   * - Function
+     - Returns
+   * - ``model.lock_time.lock_time(parameters, phases=None, folder=None)``
+     - ``lock_time_us`` (worst), ``closing_phase``, ``cpu_s`` and each run, from a parameters
+       object; raises ``LockTimeError`` when a run does not lock
+   * - ``model.event.step_response(parameters, band, vtune_start, zero_start, phase_step_s, duration_s)``
+     - phase error at each reference edge, in seconds
+   * - ``model.event.agreement_pct(model_errors, transistor_errors, phase_step_s, start=0)``
+     - largest difference of the two traces, in percent of the step
+   * - ``model.event.load_parameters(path)``
+     - the parameters object of a ``parameters.json``; raises ``ParameterError``
