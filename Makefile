@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUNS := build/signoff/brusk.sim.loop/spec/loop
 
-.PHONY: setup loop test clean
+.PHONY: setup loop lint logic test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -10,6 +10,13 @@ setup:
 loop: setup
 	signoff sim signoff/brusk.toml loop --corner $(CORNER)
 	$(PYTHON) benches/plot_lock.py $(RUNS)/$(CORNER)/phase_error.csv doc/lock_$(CORNER).png
+
+lint:
+	$(PYTHON) -m pytest -q tests/test_rtl_lint.py
+
+logic: setup lint
+	signoff sim signoff/brusk.toml logic_reset
+	signoff sim signoff/brusk.toml logic
 
 test: setup
 	$(PYTHON) -m pytest -q tests

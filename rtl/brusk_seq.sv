@@ -233,27 +233,37 @@ module brusk_seq (
               end
             endcase
 
-          CLOSE:
+          CLOSE: begin
+            if (timer > 15'd1)
+              timer <= timer - 15'd1;
             if (locked)
               state <= LOCKED;
-            else if (timer > 15'd1)
-              timer <= timer - 15'd1;
-            else if (retried || manual || !neighbour_valid)
-              state <= CAL_FAIL;
-            else begin
-              state   <= SEARCH;
-              step    <= SETTLE;
-              reopen  <= 1'b1;
-              retried <= 1'b1;
-              band    <= neighbour;
-              timer   <= 15'(decision_wait);
+            else if (timer <= 15'd1) begin
+              if (retried || manual || !neighbour_valid)
+                state <= CAL_FAIL;
+              else begin
+                state   <= SEARCH;
+                step    <= SETTLE;
+                reopen  <= 1'b1;
+                retried <= 1'b1;
+                band    <= neighbour;
+                timer   <= 15'(decision_wait);
+              end
             end
+          end
 
-          LOCKED:
-            if (lost && restart) begin
+          // A lock lost before the closing timeout has run out was never a lock: a loop railed a
+          // little off frequency passes 256 quiet cycles between its slips.
+          LOCKED: begin
+            if (timer > 15'd1)
+              timer <= timer - 15'd1;
+            if (lost && timer > 15'd1)
+              state <= CLOSE;
+            else if (lost && restart) begin
               state <= SEARCH;
               step  <= START;
             end
+          end
 
           default: ;
         endcase
