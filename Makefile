@@ -3,7 +3,7 @@ CORNER ?= tt
 RUNS := build/signoff/brusk.sim.loop/spec/loop
 PARAMETERS ?= tests/cases/parameters_tt.json
 
-.PHONY: setup loop lock test clean
+.PHONY: setup loop lock lint logic test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -14,6 +14,13 @@ loop: setup
 
 lock: setup
 	TMPDIR=/tmp $(PYTHON) model/lock_time.py $(PARAMETERS)
+
+lint:
+	$(PYTHON) -m pytest -q tests/test_rtl_lint.py
+
+logic: setup lint
+	signoff sim signoff/brusk.toml logic_reset
+	signoff sim signoff/brusk.toml logic
 
 test: setup
 	$(PYTHON) -m pytest -q tests
