@@ -182,11 +182,16 @@ voltage, chooses band 16.
 Step response
 -------------
 
-``step_response(parameters, band, vtune_start, zero_start, phase_step_s, duration_s)`` starts the
-model as the closed-loop transistor run starts at closing: the band fixed, hold low, cp_en high,
-vcp and vtune at ``vtune_start``, C2 at ``zero_start``, and the first reference edge
-``phase_step_s`` ahead of the divider's edge. It returns the phase error at each reference edge, the
-first being ``phase_step_s``.
+``step_response(parameters, band, vtune_start, zero_start, phase_step_s, duration_s,
+pump_start_s=0)`` starts the model as the closed-loop transistor run starts at closing: the band
+fixed, hold low, cp_en high, vcp and vtune at ``vtune_start``, C2 at ``zero_start``, and the first
+reference edge ``phase_step_s`` ahead of the divider's edge. It returns the phase error at each
+reference edge, the first being ``phase_step_s``.
+
+On transistors the error keeps growing for about 100 ns after cp_en rises, while the pump's
+amplifiers come up. ``pump_start_s`` holds the model's pump current at zero for that long, so that
+the model can follow the transistor run. The parameters have no key for this time, and the lock
+time leaves it out, which shortens each run by at most that time.
 
 ``agreement_pct(model_errors, transistor_errors, phase_step_s, start=0)`` pairs the two traces by
 reference edge index from ``start``, over the length of the shorter one, and returns the largest
@@ -209,7 +214,8 @@ Functions for the benches
    * - ``model.lock_time.lock_time(parameters, phases=None, folder=None)``
      - ``lock_time_us`` (worst), ``closing_phase``, ``cpu_s`` and each run, from a parameters
        object; raises ``LockTimeError`` when a run does not lock
-   * - ``model.event.step_response(parameters, band, vtune_start, zero_start, phase_step_s, duration_s)``
+   * - ``model.event.step_response(parameters, band, vtune_start, zero_start, phase_step_s,
+       duration_s, pump_start_s=0)``
      - phase error at each reference edge, in seconds
    * - ``model.event.agreement_pct(model_errors, transistor_errors, phase_step_s, start=0)``
      - largest difference of the two traces, in percent of the step

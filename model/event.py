@@ -134,8 +134,10 @@ class Parameters:
             tuning_vtune=vtune, tuning_f=table, pump_vtune=pump_vtune, pump_up=pump_up, pump_dn=pump_dn,
             c1=c1, r1=r1, c2=c2, r3=r3, c3=c3, vtune_load=load,
             hold_resistance=_number(data, "hold_resistance_ohm", above=0),
-            pfd_reset=_number(data, "pfd_reset_s", above=0), divider_delay=_number(data, "divider_delay_s", low=0),
-            divider_top=_number(data, "divider_top_hz", above=0), bias_settle=_number(data, "bias_settle_s", low=0),
+            pfd_reset=_number(data, "pfd_reset_s", above=0),
+            divider_delay=_number(data, "divider_delay_s", low=0),
+            divider_top=_number(data, "divider_top_hz", above=0),
+            bias_settle=_number(data, "bias_settle_s", low=0),
             vco_start=_number(data, "vco_start_s", low=0))
 
     def frequency(self, band, vtune):
@@ -289,7 +291,7 @@ class EventLoop:
     PUMP_STEP = 1e-9
     MINIMUM_PULSE = 20e-12
 
-    def __init__(self, parameters, time=0.0, reference_start=0.0, closing_phase=None):
+    def __init__(self, parameters, time=0.0, reference_start=0.0, closing_phase=None, pump_start=0.0):
         if isinstance(parameters, dict):
             parameters = Parameters.from_dict(parameters)
         self.p = parameters
@@ -297,6 +299,8 @@ class EventLoop:
         self.half = parameters.divide / 2
         self.networks = {hold: Network(parameters, hold) for hold in (0, 1)}
         self.closing_phase = closing_phase
+        self.pump_start = pump_start
+        self.pump_ready = None
         self.t = float(time)
         self.x = np.zeros(self.networks[0].size)
         self.inputs = Inputs(band=-1, hold=0)
@@ -391,6 +395,7 @@ class EventLoop:
             if self.closing_phase is not None:
                 self._rephase(self.closing_phase)
             self.closed_at = now
+            self._enable_pump()
             self._clear_pfd()
         if old.cp_en and not new.cp_en:
             self._clear_pfd()
@@ -401,8 +406,15 @@ class EventLoop:
     def _bias_on(self):
         return self.bias_ready is not None and self.t >= self.bias_ready
 
+    def _enable_pump(self):
+        self.pump_ready = self.t + self.pump_start
+        if self.pump_start > 0:
+            self._push(self.pump_ready, "pump", None)
+
     def _current(self):
         if not (self.inputs.cp_en and self._bias_on()) or not (self.up or self.dn):
+            return 0.0
+        if self.t < self.pump_ready:
             return 0.0
         vcp = float(self.x[0])
         current = 0.0
@@ -570,6 +582,7 @@ class EventLoop:
         self.bias_ready = self.vco_on = self.kicked = self.t
         self.running = True
         self.closed_at = self.t
+        self._enable_pump()
         first = self.next_reference + phase_step
         while first < self.t:
             self.next_reference += self.period
@@ -610,14 +623,15 @@ def settle_time(reference_edges, errors, tolerance):
     return float(reference_edges[bad[-1] + 1])
 
 
-def step_response(parameters, band, vtune_start, zero_start, phase_step_s, duration_s):
+def step_response(parameters, band, vtune_start, zero_start, phase_step_s, duration_s, pump_start_s=0.0):
     """Phase error t_div - t_ref at each reference edge after a closed-loop start with a phase step.
 
     The model starts as the transistor run does at closing: band fixed, hold low, pump enabled,
     vcp and vtune at vtune_start, C2 at zero_start, and the first reference edge phase_step_s
-    ahead of the divider's edge.
+    ahead of the divider's edge. The pump gives no current for pump_start_s after that start.
     """
-    loop = EventLoop(parameters, time=0.0, reference_start=max(0.0, -phase_step_s) + 1e-9)
+    loop = EventLoop(parameters, time=0.0, reference_start=max(0.0, -phase_step_s) + 1e-9,
+                     pump_start=pump_start_s)
     loop.preset(band, vtune_start, zero_start, phase_step_s)
     loop.advance(loop.t + duration_s, loop.inputs)
     return loop.phase_errors()

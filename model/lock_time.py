@@ -94,9 +94,10 @@ def main():
     started = time.time()
     result = lock_time(load_parameters(arguments.parameters), closing_phases(arguments.phases), arguments.folder)
     for run in result["runs"]:
+        flag = (run["locked_s"] - run["start_s"]) * 1e6
+        settled = (run["settled_s"] - run["start_s"]) * 1e6
         print(f"closing phase {run['closing_phase']:+.4f}: band {run['band']}, "
-              f"lock {run['lock_time_s'] * 1e6:.3f} us (locked flag {run['locked_s'] * 1e6 - run['start_s'] * 1e6:.3f}, "
-              f"within 50 ps {run['settled_s'] * 1e6 - run['start_s'] * 1e6:.3f})")
+              f"lock {run['lock_time_s'] * 1e6:.3f} us (locked flag {flag:.3f}, within 50 ps {settled:.3f})")
     print(f"lock_time_us = {result['lock_time_us']:.3f}")
     print(f"lock_closing_phase = {result['closing_phase']:.4f}")
     print(f"lock_cpu_s = {result['cpu_s']:.1f}")

@@ -165,7 +165,8 @@ def test_closing_phase_sets_the_first_comparison(phase):
     first = np.nonzero(edges > close)[0][0]
     assert errors[first] == pytest.approx(phase * PERIOD, abs=1e-15)
     # no extra rising edge on div_out at closing
-    rises = [time for time, name, level in events if name == "div_out" and level and close <= time < close + PERIOD]
+    rises = [time for time, name, level in events
+             if name == "div_out" and level and close <= time < close + PERIOD]
     assert rises == pytest.approx([edges[first] + phase * PERIOD], abs=1e-15)
 
 
@@ -275,3 +276,10 @@ def test_agreement_pairs_by_edge_index_over_the_shorter_trace():
 def test_agreement_fails_on_bad_traces(model, transistor, step):
     with pytest.raises(ValueError):
         agreement_pct(model, transistor, step)
+
+
+def test_pump_start_holds_the_error_until_the_pump_runs():
+    errors = step_response(simple(), 16, V0, V0, 150e-12, 0.3e-6, pump_start_s=100e-9)
+    assert errors[:10] == pytest.approx([150e-12] * 10, abs=1e-16)
+    assert errors[12] < errors[10] - 0.5e-12
+    assert step_response(simple(), 16, V0, V0, 150e-12, 0.3e-6)[2] < 149.5e-12

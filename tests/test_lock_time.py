@@ -47,3 +47,12 @@ def test_cold_start_locks_the_logic_at_tt(tmp_path):
         assert 19e-6 < run["closed_s"] - run["start_s"] < run["lock_time_s"] < 40e-6
         assert run["closing_error_s"] == pytest.approx(run["closing_phase"] * 10e-9, abs=1e-12)
     assert result["lock_time_us"] == pytest.approx(max(run["lock_time_s"] for run in result["runs"]) * 1e6)
+
+
+@pytest.mark.slow
+def test_a_band_table_out_of_reach_gives_no_lock_time(tmp_path):
+    # every band 20 % fast: the search ends in CAL_FAIL and the loop never closes
+    parameters = load_parameters(CASES / "parameters_tt.json")
+    parameters["tuning"]["f_hz"] = [[1.2 * f for f in row] for row in parameters["tuning"]["f_hz"]]
+    with pytest.raises(LockTimeError, match="no lock"):
+        lock_time(parameters, [0.0], tmp_path)
