@@ -1,6 +1,7 @@
 """cocotb driver that closes the event model around brusk_ctrl, one cold start a closing phase."""
 
 import json
+import math
 import os
 
 import cocotb
@@ -72,6 +73,7 @@ async def cold_start(dut, parameters, phase):
     band = None
     bands = []
     cycles = 0
+    confirmed = False
     while True:
         state = outputs(dut)
         if state.cp_en and band is None:
@@ -89,6 +91,7 @@ async def cold_start(dut, parameters, phase):
         if locked_at is not None and cycles % 50 == 0:
             settled_at, _, _ = settled_since(loop, now * 1e-12)
             if settled_at is not None and now * 1e-12 - max(locked_at, settled_at) >= CONFIRM_S:
+                confirmed = True
                 break
         if later >= LIMIT_S:
             break
@@ -107,13 +110,11 @@ async def cold_start(dut, parameters, phase):
         now = get_sim_time("ps")
 
     settled_at, edges, errors = settled_since(loop, now * 1e-12)
-    lock_time = None
-    if locked_at is not None and settled_at is not None:
-        lock_time = max(locked_at, settled_at) - start
+    lock_time = max(locked_at, settled_at) - start if confirmed else None
     closing = None
     if loop.closed_at is not None:
         after = [k for k, edge in enumerate(edges) if edge > loop.closed_at]
-        if after and errors[after[0]] == errors[after[0]]:
+        if after and not math.isnan(errors[after[0]]):
             closing = float(errors[after[0]])
     return {"closing_phase": phase, "start_s": start, "closed_s": loop.closed_at, "locked_s": locked_at,
             "settled_s": settled_at, "lock_time_s": lock_time, "band": band, "closing_error_s": closing,
