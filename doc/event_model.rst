@@ -24,7 +24,8 @@ The matrix :math:`-C^{-1/2} G C^{-1/2}` is symmetric, so its modes are real, and
 of length :math:`\tau` each mode moves by :math:`e^{\lambda\tau}` with the drive weighted by
 :math:`(e^{\lambda\tau}-1)/\lambda`. The integral of vtune over the interval comes from the same
 modes. This is the state space of the linear model's filter (``model/linear.py``), integrated with
-its matrix exponential.
+its matrix exponential. In the circuit the hold gates tie vcp as well as vtune to the search
+voltage, and with R3 at a few hundred ohms the model takes both as one tie at vtune.
 
 The pump current is up times ``icp_vtune.up_a`` less dn times ``icp_vtune.dn_a``, both read at the
 vcp voltage at the start of the interval. While a pump pulse lasts, intervals are cut to 1 ns so
@@ -41,7 +42,8 @@ continues the end segments beyond it. Within one segment the divider's count of 
 
    \phi(\tau) = f_0\,\tau + k \int_0^\tau (v_{tune} - v_0)\, dt
 
-which the filter solution gives exactly. An interval is split where vtune crosses a grid point. The
+where :math:`f_0` is the segment's frequency at its start :math:`v_0` and k its slope, and the
+filter solution gives the integral exactly. An interval is split where vtune crosses a grid point. The
 divider toggles every ``divide``/2 counted cycles, and div_out follows by ``divider_delay_s``.
 Above ``divider_top_hz`` the first stage is taken to drop every other input cycle, so the count
 runs at half the oscillator's frequency. The vtune at which the band crosses the top frequency is
@@ -61,7 +63,7 @@ cp_en, as in ``brusk_pll``, so up_mon and dn_mon stay low while cp_en is low.
 Interface
 ---------
 
-``EventLoop(parameters, time, reference_start, closing_phase)`` starts cold, with every capacitor at
+``EventLoop(parameters, time, reference_start, closing_phase, pump_start)`` starts cold, with every capacitor at
 0 V and the bias and oscillator off. Reference edges fall at reference_start + k / ``f_ref_hz``.
 ``advance(stop, inputs)`` applies the logic's outputs at the present time, holds them until
 ``stop`` and returns the transitions of div_out, up_mon and dn_mon on the way.
@@ -123,7 +125,9 @@ divider at closing, from -1/2 to +7/16 of a reference period in steps of 1/16. A
 cp_en the model moves the divider so that its next rising edge falls that fraction of a period
 after the next reference edge. The divider's output stays continuous and no extra rising edge is
 produced, because a high output is first brought low halfway. The sweep then covers the whole
-cycle exactly, instead of depending on where the search happened to leave the divider.
+cycle exactly, instead of depending on where the search happened to leave the divider. The model
+sees cp_en half a period ahead of a reference edge, so at -1/2 the divider's edge is placed half a
+period after that reference edge instead, which is the same phase.
 
 ``python3 model/lock_time.py PARAMETERS`` (``make lock`` at tt) runs the sweep in one Icarus
 process and prints ``lock_time_us``, the closing phase that gave it, and the processor time.
@@ -131,8 +135,9 @@ process and prints ``lock_time_us``, the closing phase that gave it, and the pro
 At tt the figures below are model figures from ``make lock`` at commit a7f5bd3, with
 ``tests/cases/parameters_tt.json``. That file was typed from the closed-loop bench's figures of the
 schematic at tt and states its sources, including the two values that are estimates rather than
-measurements (``divider_delay_s`` and ``divider_top_hz``). The sweep took 97 s of processor time on a shared machine, and an earlier run at commit fed9748,
-before the logic's last change to its closing, gave the same figures in 60 s.
+measurements (``divider_delay_s`` and ``divider_top_hz``). The sweep took 97 s of processor time
+on a shared machine, and an earlier run at commit fed9748, before the logic's last change to its
+closing, gave the same figures in 60 s.
 
 .. list-table::
    :header-rows: 1
@@ -167,8 +172,8 @@ before the logic's last change to its closing, gave the same figures in 60 s.
      - 24.315
      - 24.315
 
-The worst lock time is 24.465 us, at a closing phase of half a period, against the specification's
-30 us and the design target of 24 us. The other ten phases lie between these rows. The loop closes
+The worst lock time is 24.465 us, at a closing phase of half a period. It is within the
+specification's 30 us and 0.465 us over the design target of 24 us. The other ten phases lie between these rows. The loop closes
 19.95 us after reset at band 16 in every run. The settling of the phase after closing sets the
 figure at every phase except -7/16 to -5/16, where the locked flag comes later.
 
@@ -199,8 +204,8 @@ difference as a percentage of the step. A trace with an unpaired edge, a zero st
 common edges is an error.
 
 At tt, from band 17 with vtune and C2 both at 0.5695 V and a 150 ps step, the model's error falls
-below 20 ps within 0.2 us, swings to -13 ps and ends at -5 ps after 1.2 us. This comes from the
-model alone and has not been compared with a transistor trace here.
+below 20 ps within 0.2 us, swings to -13 ps and ends at -5 ps after 1.2 us. These figures come
+from the model alone.
 
 Functions for the benches
 -------------------------
