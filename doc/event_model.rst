@@ -111,7 +111,8 @@ up_mon and dn_mon at the model's transition times, rounded to 1 ps. The logic's 
 reach the model half a period (5 ns) after they change, which is short against every analog time
 constant of the loop.
 
-A cold start holds rst_n low for four cycles, releases it, and writes 1 (enable) to CTRL. TIMING
+The search can visit any band, so the tuning table must hold all 32 codes for a cold start. A
+cold start holds rst_n low for four cycles, releases it, and writes 1 (enable) to CTRL. TIMING
 and SEARCH keep their reset values. The run for one closing phase ends when locked has been high,
 and the phase error within 50 ps, for 5 us, or after 80 us, when it counts as no lock.
 
@@ -218,7 +219,8 @@ Functions for the benches
      - Returns
    * - ``model.lock_time.lock_time(parameters, phases=None, folder=None)``
      - ``lock_time_us`` (worst), ``closing_phase``, ``cpu_s`` and each run, from a parameters
-       object; raises ``LockTimeError`` when a run does not lock
+       object; raises ``LockTimeError`` when a run does not lock, the model stops or the tuning
+       table lacks a band
    * - ``model.event.step_response(parameters, band, vtune_start, zero_start, phase_step_s,
        duration_s, pump_start_s=0)``
      - phase error at each reference edge, in seconds

@@ -9,7 +9,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from model.event import EventLoop, Inputs, load_parameters, phase_errors, settle_time
+from model.event import EventLoop, Inputs, ModelError, load_parameters, phase_errors, settle_time
 
 PERIOD_PS = 10000
 TOLERANCE_S = 50e-12
@@ -130,9 +130,14 @@ async def lock_sweep(dut):
     Clock(dut.ref_clk, PERIOD_PS, unit="ps").start()
 
     results = []
-    for phase in phases:
-        results.append(await cold_start(dut, parameters, phase))
-        dut._log.info("closing phase %+.4f: %s", phase, results[-1])
-        await RisingEdge(dut.ref_clk)
-    with open(os.environ["BRUSK_RESULT"], "w") as handle:
-        json.dump(results, handle, indent=1)
+    try:
+        for phase in phases:
+            results.append(await cold_start(dut, parameters, phase))
+            dut._log.info("closing phase %+.4f: %s", phase, results[-1])
+            await RisingEdge(dut.ref_clk)
+    except ModelError as error:
+        results = {"error": str(error)}
+        raise
+    finally:
+        with open(os.environ["BRUSK_RESULT"], "w") as handle:
+            json.dump(results, handle, indent=1)

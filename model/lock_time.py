@@ -10,7 +10,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.event import ParameterError, Parameters, load_parameters  # noqa: E402
+from model.event import CODES, ParameterError, Parameters, load_parameters  # noqa: E402
 
 PHASES = 16
 
@@ -47,22 +47,33 @@ def run_cosim(parameters, phases, folder):
     parameter_path = folder / "parameters.json"
     parameter_path.write_text(json.dumps(parameters))
     result_path = folder / "lock_sweep.json"
-    if result_path.exists():
-        result_path.unlink()
+    for stale in (result_path, folder / "results.xml"):
+        if stale.exists():
+            stale.unlink()
 
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="brusk_ctrl", build_dir=folder / "sim_build",
                  build_args=["-g2012"], timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
     path = os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]).rstrip(os.pathsep)
-    xml = runner.test(test_module="model.cosim", hdl_toplevel="brusk_ctrl", build_dir=folder / "sim_build",
-                      test_dir=folder, log_file=folder / "test.log", seed=1,
-                      extra_env={"BRUSK_PARAMETERS": str(parameter_path), "BRUSK_RESULT": str(result_path),
-                                 "BRUSK_PHASES": ",".join(f"{phase:.6f}" for phase in phases),
-                                 "PYTHONPATH": path})
+    xml = folder / "results.xml"
+    try:
+        runner.test(test_module="model.cosim", hdl_toplevel="brusk_ctrl", build_dir=folder / "sim_build",
+                    test_dir=folder, log_file=folder / "test.log", seed=1, results_xml=str(xml),
+                    extra_env={"BRUSK_PARAMETERS": str(parameter_path), "BRUSK_RESULT": str(result_path),
+                               "BRUSK_PHASES": ",".join(f"{phase:.6f}" for phase in phases),
+                               "PYTHONPATH": path})
+    except SystemExit:
+        # the runner exits when a test fails; the reason is read back below
+        pass
+    if not xml.exists():
+        raise LockTimeError(f"cocotb wrote no results, see {folder / 'test.log'}")
     tests, failed = get_results(xml)
-    if tests != 1 or failed or not result_path.exists():
+    results = json.loads(result_path.read_text()) if result_path.exists() else None
+    if isinstance(results, dict) and "error" in results:
+        raise LockTimeError(f"the event model stopped: {results['error']}")
+    if tests != 1 or failed or results is None:
         raise LockTimeError(f"cocotb run failed ({tests} tests, {failed} failed), see {folder / 'test.log'}")
-    return json.loads(result_path.read_text())
+    return results
 
 
 def lock_time(parameters, phases=None, folder=None):
@@ -71,7 +82,10 @@ def lock_time(parameters, phases=None, folder=None):
     parameters is the parameters.json object of one corner. Returns lock_time_us, the phase that
     gave it, cpu_s and the runs.
     """
-    Parameters.from_dict(parameters)
+    checked = Parameters.from_dict(parameters)
+    missing = sorted(set(CODES) - set(checked.codes))
+    if missing:
+        raise LockTimeError(f"the tuning table lacks bands {missing}, which a search from a cold start can visit")
     phases = closing_phases() if phases is None else list(phases)
     folder = ROOT / "build" / "cosim" / str(parameters.get("corner", "corner")) if folder is None else folder
     started = os.times()

@@ -56,3 +56,21 @@ def test_a_band_table_out_of_reach_gives_no_lock_time(tmp_path):
     parameters["tuning"]["f_hz"] = [[1.2 * f for f in row] for row in parameters["tuning"]["f_hz"]]
     with pytest.raises(LockTimeError, match="no lock"):
         lock_time(parameters, [0.0], tmp_path)
+
+
+def test_a_tuning_table_without_every_band_fails(tmp_path):
+    parameters = load_parameters(CASES / "parameters_tt.json")
+    parameters["tuning"]["codes"] = [17]
+    parameters["tuning"]["f_hz"] = [parameters["tuning"]["f_hz"][17]]
+    with pytest.raises(LockTimeError, match="lacks bands"):
+        lock_time(parameters, [0.0], tmp_path)
+
+
+@pytest.mark.slow
+def test_a_model_error_in_the_cosim_fails_with_its_reason(tmp_path):
+    # a frequency below zero below 0.29 V, where vtune sits when the oscillator starts
+    parameters = load_parameters(CASES / "parameters_tt.json")
+    grid = parameters["tuning"]["vtune_v"]
+    parameters["tuning"]["f_hz"] = [[4e9 * (level - 0.29) for level in grid] for _ in range(32)]
+    with pytest.raises(LockTimeError, match="not positive"):
+        lock_time(parameters, [0.0], tmp_path)
