@@ -53,6 +53,7 @@ def main():
                  timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
     results = folder / "results.xml"
     results.unlink(missing_ok=True)
+    (folder / "search_sweep.txt").unlink(missing_ok=True)
     runner.test(test_module=test_modules(), hdl_toplevel=TOP, build_dir=folder / "sim", test_dir=folder,
                 results_xml=str(results), seed=1,
                 log_file=folder / "cases.log")
@@ -67,6 +68,9 @@ def main():
         print(f"# {name}: {'passed' if passed else 'FAILED'}", file=sys.stderr)
         failures += not passed
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sweep = folder / "search_sweep.txt"
+    if sweep.exists():
+        print(sweep.read_text(), end="")
     print(f"cases = {len(cases)}")
     print(f"failures = {failures}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

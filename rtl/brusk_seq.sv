@@ -76,17 +76,21 @@ module brusk_seq (
 
   assign close_cycles = 15'(close_timeout) * 15'd100;
 
-  // nearest of the three codes, the centre on a tie
+  // Nearest of the three codes. Two equal counts on the same side of the window belong to
+  // adjacent codes, so the one nearer the target is known: the higher code above it, the lower
+  // below. Any other tie keeps the centre.
   always_comb begin
     choice          = kept;
     choice_count    = count_centre;
     choice_distance = distance(count_centre, window);
-    if (valid_plus && distance(count_plus, window) < choice_distance) begin
+    if (valid_plus && (distance(count_plus, window) < choice_distance
+                       || (count_plus == choice_count && count_plus > {2'd0, window}))) begin
       choice          = kept + 5'd1;
       choice_count    = count_plus;
       choice_distance = distance(count_plus, window);
     end
-    if (valid_minus && distance(count_minus, window) < choice_distance) begin
+    if (valid_minus && (distance(count_minus, window) < choice_distance
+                        || (count_minus == choice_count && count_minus < {2'd0, window}))) begin
       choice          = kept - 5'd1;
       choice_count    = count_minus;
       choice_distance = distance(count_minus, window);

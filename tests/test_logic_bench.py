@@ -46,8 +46,15 @@ def test_search_replay_keeps_the_nearer_of_unequal_counts_in_both_orders():
     assert replay_search(bits + [(17, 254), (15, 256), (16, 258)]) == (15, 7)
 
 
-def test_search_replay_keeps_the_centre_on_a_tie():
+def test_search_replay_keeps_the_centre_on_a_tie_across_the_target():
     assert replay_search(TT_COUNTS[:4] + [(17, 255), (15, 259), (16, 257)]) == (16, 7)
+
+
+def test_search_replay_breaks_a_tie_on_one_side_toward_the_target():
+    bits = TT_COUNTS[:4]
+    assert replay_search(bits + [(17, 257), (16, 259), (18, 257)]) == (18, 7)
+    assert replay_search(bits + [(17, 255), (15, 255), (16, 255)]) == (15, 7)
+    assert replay_search(bits + [(17, 256), (15, 259), (16, 256)]) == (16, 7)
 
 
 def test_search_replay_fails_on_a_wrong_trial_or_neighbour_order():

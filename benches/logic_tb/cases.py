@@ -1,9 +1,13 @@
+import math
+import pathlib
+
 import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from benches.logic_tb.search import TOLERANCE, WINDOW, replay_search
 from benches.logic_tb.source import (BIAS, CAL_FAIL, CLOSE, COUNT, CTRL, ID, LOCKED, REF_PERIOD_PS, RESET,
-                                     SEARCH, SEARCHING, STATUS, TIMING, VCO, Bench, load_tank, now_ps)
+                                     SEARCH, SEARCHING, STATUS, TARGET, TIMING, VCO, Bench, load_tank,
+                                     now_ps)
 
 CYCLE_US = REF_PERIOD_PS / 1e6
 RESET_VALUES = {CTRL: 0x0000_0000, STATUS: 0x0000_1000, TIMING: 0x0A0A_323C, SEARCH: 0x0010_2100,
@@ -285,3 +289,57 @@ async def manual_band(dut):
     assert int(dut.band.value) == 17
     status = await bench.apb.read(STATUS)
     assert status == (17 << 8) | 0b01000 | LOCKED, f"STATUS 0x{status:08x}"
+
+
+@cocotb.test()
+async def slow_rail_retry(dut):
+    """The kept band rails 0.15 % slow, so a lock may come between slips: any such lock is withdrawn
+    within the closing time-out, and the neighbour is tried and locks."""
+    bench = await setup(dut)
+    bench.oscillator.offsets = {17: -0.0015}
+    recorder = bench.recorder
+    start = now_ps()
+    await bench.apb.write(CTRL, 0b011)
+
+    def retried():
+        closed = recorder.entered(CLOSE, start)
+        return closed is not None and recorder.entered(SEARCHING, closed) is not None
+
+    await bench.until(retried, 50, "the retry")
+    closed = recorder.entered(CLOSE, start)
+    reopened = recorder.entered(SEARCHING, closed)
+    expected, _ = replay_search(recorder.counts)
+    assert expected == 17, f"the search kept {expected}, the case needs 17"
+    assert 1000 <= (reopened - closed) / REF_PERIOD_PS <= 1005, "retry not at the closing time-out"
+    transient = [time for time in recorder.locked_rises if time < reopened]
+    dut._log.info("locks declared on the railed band before the retry: %d", len(transient))
+    await bench.until_state(LOCKED, 20)
+    assert int(dut.band.value) == 16 and int(dut.locked.value) == 1
+
+
+@cocotb.test()
+async def search_sweep(dut):
+    """Band error of the search over target positions within a step and start phases of div_out."""
+    bench = await setup(dut)
+    tank = bench.oscillator.tank
+    step = tank.frequency(16) / tank.frequency(17)
+    worst = 0.0
+    for position in (0.0, 0.2, 0.4, 0.5, 0.6, 0.8):
+        for first_edge in (3_000, 7_700):
+            factor = TARGET / tank.frequency(17) * step ** position
+            bench.oscillator.tank = tank.scaled(factor)
+            bench.oscillator.first_edge = first_edge
+            bench.recorder.counts.clear()
+            start = now_ps()
+            await bench.apb.write(CTRL, 0b001)
+            await bench.until(lambda: bench.recorder.entered(CLOSE, start) is not None, 30, "closing")
+            expected, _ = replay_search(bench.recorder.counts)
+            band = int(dut.band.value)
+            assert band == expected, f"kept {band}, rule gives {expected}, counts {bench.recorder.counts}"
+            error = abs(math.log(bench.oscillator.tank.frequency(band) / TARGET) / math.log(step))
+            worst = max(worst, error)
+            await bench.apb.write(CTRL, 0b000)
+            await Timer(200, "ns")
+    pathlib.Path("search_sweep.txt").write_text(f"worst_band_error_steps = {worst:.3f}\n")
+    dut._log.info("worst band error %.3f steps", worst)
+    assert worst <= 1.0, f"the search kept a band {worst:.2f} steps off"

@@ -22,7 +22,13 @@ def replay_search(counts, window=WINDOW, tolerance=TOLERANCE):
     if [band for band, _ in made] != order:
         raise AssertionError(f"neighbour counts {made}, expected bands {order}")
     known.update(made)
-    candidates = [band for band in (kept, kept + 1, kept - 1) if band in known]
-    best = min(candidates, key=lambda band: abs(known[band] - window))
+    best = kept
+    plus, minus = kept + 1, kept - 1
+    if plus in known and (abs(known[plus] - window) < abs(known[best] - window)
+                          or known[plus] == known[best] > window):
+        best = plus
+    if minus in known and (abs(known[minus] - window) < abs(known[best] - window)
+                           or known[minus] == known[best] < window):
+        best = minus
     used = 5 + len(order)
     return (best if abs(known[best] - window) <= tolerance else None), used
