@@ -19,7 +19,9 @@ module brusk_freqcnt (
   logic [9:0]  remaining;
   logic        busy;
 
-  // div_out domain: nothing else runs on this clock
+  // div_out domain, nothing else runs on this clock. rst_n is released here without a
+  // synchroniser on purpose: the first increment changes bit 0 alone, so a late release only
+  // loses one edge.
   always_ff @(posedge div_out or negedge rst_n)
     if (!rst_n) begin
       binary <= '0;

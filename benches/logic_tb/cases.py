@@ -123,8 +123,8 @@ async def search_and_lock(dut):
     assert search_us < 7 * (266 + 4) * CYCLE_US, f"search took {search_us} us"
     lock_cycles = (locked - close) / REF_PERIOD_PS
     assert 256 <= lock_cycles <= 270, f"lock declared {lock_cycles} cycles after closing"
-    dut._log.info("band %d, search %.2f us, lock %.2f us after enable, counts %s", band, search_us,
-                  (locked - start) / 1e6, counts)
+    dut._log.info("band %d, search %.2f us, lock %d cycles after closing and %.2f us after enable, counts %s",
+                  band, search_us, lock_cycles, (locked - start) / 1e6, counts)
 
     await ReadOnly()
     assert int(dut.locked.value) == 1 and int(dut.hold.value) == 0 and int(dut.cp_en.value) == 1
