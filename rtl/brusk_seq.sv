@@ -76,9 +76,9 @@ module brusk_seq (
 
   assign close_cycles = 15'(close_timeout) * 15'd100;
 
-  // Nearest of the three codes. Two equal counts on the same side of the window belong to
-  // adjacent codes, so the one nearer the target is known: the higher code above it, the lower
-  // below. Any other tie keeps the centre.
+  // Nearest of the three codes. Adjacent codes that give the same count on one side of the
+  // window are told apart by their order: above the window the higher code is nearer the target,
+  // below it the lower one. Any other tie keeps the centre.
   always_comb begin
     choice          = kept;
     choice_count    = count_centre;

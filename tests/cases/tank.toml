@@ -1,8 +1,8 @@
-# Oscillator figures for the logic testbench's frequency source, typed in from the design's own
-# description. Frequencies in Hz, voltages in V.
+# Oscillator figures for the logic testbench's frequency source. Frequencies in Hz, voltages in V.
 
-# present design at tt: band 17 locks near 0.56 V, Kvco about 179 MHz/V at the lock point, search
-# voltage 0.3 of 1.8 V, band step about 0.65 %, vtune window 0.3 to 1.1 V
+# present design at tt, from its closed-loop results: band 17 locks near 0.56 V with Kvco about
+# 179 MHz/V; search voltage 0.3 of 1.8 V, band step about 0.65 % and vtune window 0.3 to 1.1 V from
+# the frequency plan
 [tt]
 lock_band = 17
 lock_vtune = 0.56
@@ -12,9 +12,9 @@ band_step = 0.0065
 vtune_low = 0.3
 vtune_high = 1.1
 
-# ss_hot case of the design review's finding on the band search: bands 10 and 11 count 257.9 and
-# 255.9 in a window of 256, and the fine range reaches 15.9 MHz below the search voltage; the
-# same reach is assumed above it
+# ss_hot case of finding R4 of the design review: bands 10 and 11 count 257.9 and 255.9 in a window
+# of 256, and the fine range reaches 15.9 MHz below the search voltage. The same reach above it is
+# an assumption of this case.
 [ss_hot]
 band = 10
 count = 257.9
