@@ -133,12 +133,12 @@ period after that reference edge instead, which is the same phase.
 ``python3 model/lock_time.py PARAMETERS`` (``make lock`` at tt) runs the sweep in one Icarus
 process and prints ``lock_time_us``, the closing phase that gave it, and the processor time.
 
-At tt the figures below are model figures from ``make lock`` at commit a7f5bd3, with
+At tt the figures below are model figures from ``make lock`` at commit 59155bb, with
 ``tests/cases/parameters_tt.json``. That file was typed from the closed-loop bench's figures of the
 schematic at tt and states its sources, including the two values that are estimates rather than
-measurements (``divider_delay_s`` and ``divider_top_hz``). The sweep took 97 s of processor time
-on a shared machine, and an earlier run at commit fed9748, before the logic's last change to its
-closing, gave the same figures in 60 s.
+measurements (``divider_delay_s`` and ``divider_top_hz``). The sweep took 56 s of processor time.
+Runs of the same sweep at earlier commits, before the logic's last changes to its closing and
+search, gave the same figures in 60 to 102 s on the shared machine.
 
 .. list-table::
    :header-rows: 1
