@@ -22,7 +22,8 @@ T_TRIM = 300e-9
 T_RUN = 1.2e-6
 STEPS_PER_CYCLE = 50
 RESIDUAL_CYCLES = 20
-SWEEP = [0.3, 0.5, 0.7, 0.9, 1.1]
+# second tuning level for the first guess of the lock point, away from the search voltage
+GUESS_SPAN = 0.25
 
 # small vtune step on the settled oscillator
 T_STEP = 150e-9
@@ -31,7 +32,8 @@ STEP_V = 0.02
 
 
 def measure_band(corner, code, levels, temperature=None):
-    """Frequency and peak differential amplitude of the tank at each vtune level.
+    """Frequency and peak differential amplitude of the tank at each vtune level, the frequency
+    corrected for the integration rule's lag at the deck's fixed step.
 
     With a temperature, the deck runs there instead of at the corner's own.
     """
@@ -39,8 +41,9 @@ def measure_band(corner, code, levels, temperature=None):
     listed = " ".join(f"{level:.3f}" for level in levels)
     tag = f"b{code}" if temperature is None else f"b{code}_t{temperature:g}"
     line = "* corner temperature" if temperature is None else f".temp {temperature:g}"
-    corner.run("vco_band.sp", f"vco_{tag}", dict(values, band=tag, vtunes=listed, temperature=line),
-               timeout=1200)
+    step = 1 / (F_TARGET * STEPS_PER_CYCLE)
+    corner.run("vco_band.sp", f"vco_{tag}",
+               dict(values, band=tag, vtunes=listed, temperature=line, t_max=f"{step:.4e}"), timeout=1200)
     result = {}
     for level in levels:
         columns = waveform.read_wrdata(corner.folder / f"vco_{tag}_v{level:.3f}", ["tank"])
@@ -49,7 +52,7 @@ def measure_band(corner, code, levels, temperature=None):
         amplitude = 0.5 * (tank[late].max() - tank[late].min())
         if amplitude < 0.2:
             raise BenchError(f"band {code} at vtune {level:.3f} V: tank amplitude {amplitude:.3f} V, no oscillation")
-        result[level] = (waveform.frequency(time_axis, tank, 20), amplitude)
+        result[level] = (waveform.trap_corrected(waveform.frequency(time_axis, tank, 20), step), amplitude)
     return result
 
 
@@ -100,7 +103,8 @@ def measure_step(corner, code, vtune):
     """
     values = {key: value * corner.vdd for key, value in band_levels(code).items()}
     values.update(vtune=f"{vtune:.4f}", vtune_after=f"{vtune + STEP_V:.4f}", t_step=f"{T_STEP:.4e}",
-                  t_step_end=f"{T_STEP + 100e-12:.4e}", t_stop=f"{T_STEP_STOP:.4e}", name=f"step_b{code}")
+                  t_step_end=f"{T_STEP + 100e-12:.4e}", t_stop=f"{T_STEP_STOP:.4e}", name=f"step_b{code}",
+                  t_max=f"{1 / (F_TARGET * STEPS_PER_CYCLE):.4e}")
     corner.run("vco_step.sp", f"step_b{code}", values, timeout=1200)
     columns = waveform.read_wrdata(corner.folder / f"step_b{code}.txt", ["tank", "vtune", "ivtune"])
     figures = step_figures(columns["time"], columns["tank"], columns["vtune"], columns["ivtune"])
@@ -134,60 +138,50 @@ def measure_pump(corner, vctrl):
     return figures["source_up_a"], figures["sink_dn_a"]
 
 
-def loop_values(corner, code, vtune, zero, ref_delay, stop, name, close=T_CLOSE):
+def loop_values(corner, code, vtune, zero, stop, name, close=T_CLOSE):
+    """Fields of the closed-loop deck. The deck pauses 5 ns before `close`, places the reference
+    PHASE_STEP ahead of the first divider edge after it from the edges so far, and resumes."""
     low_high = {0: "low", 1: "high"}
     values = {key: low_high[level] for key, level in band_levels(code).items()}
-    values.update(vtune=f"{vtune:.5f}", zero=f"{zero:.5f}", ref_delay=f"{ref_delay:.6e}",
-                  t_close=f"{close:.6e}", t_close_end=f"{close + 50e-12:.6e}", t_stop=f"{stop:.6e}",
-                  t_max=f"{1 / (F_TARGET * STEPS_PER_CYCLE):.4e}", name=name)
+    values.update(vtune=f"{vtune:.5f}", zero=f"{zero:.5f}", t_close=f"{close:.6e}",
+                  t_close_end=f"{close + 50e-12:.6e}", t_stop=f"{stop:.6e}",
+                  t_max=f"{1 / (F_TARGET * STEPS_PER_CYCLE):.4e}", name=name, half=f"{corner.vdd / 2:.4f}",
+                  t_place=f"{min(close, stop) - 5e-9:.6e}", t_first=f"{close + 3e-9:.6e}",
+                  period=f"{1 / F_REF:.6e}", lead=f"{PHASE_STEP:.6e}")
     return values
 
 
 def closed_loop(corner, code, vtune, gain, run):
-    """A trim run and a pre-run with the pump off, then the run with the phase step.
+    """A trim run with the pump off, then the run with the phase step.
 
     The trim run gives the vtune at which the whole deck runs at the target, and the charge that
-    the varactors give up to vtune as the oscillator starts. The later runs start vtune that much
-    below C2, so the charge lands on C1 and C3 without spreading into C2 over the next few hundred
-    nanoseconds. The pre-run then finds the divider's edges for placing the reference.
+    the varactors give up to vtune as the oscillator starts. The closed-loop run starts vtune that
+    much below C2, so the charge lands on C1 and C3 without spreading into C2 over the next few
+    hundred nanoseconds.
     """
     names = ["ref_src", "ref_in", "div_out", "vtune", "zero", "supply"]
     threshold = corner.vdd / 2
 
-    corner.run("loop.sp", "loop_trim",
-               loop_values(corner, code, vtune, vtune, 1e-9, T_TRIM, "loop_trim", close=2 * T_TRIM), timeout=1800)
+    corner.run("loop.sp", "loop_trim", loop_values(corner, code, vtune, vtune, T_TRIM, "loop_trim", close=2 * T_TRIM),
+               timeout=1800)
     trim = waveform.read_wrdata(corner.folder / "loop_trim.txt", names)
     trim_edges = waveform.rising_edges(trim["time"], trim["div_out"], threshold)
     level = waveform.average(trim["time"], trim["vtune"], T_TRIM - 100e-9, T_TRIM)
-    lock = level + (F_TARGET - closing_frequency(trim_edges, T_TRIM)) / gain
+    trim_error = closing_frequency(trim_edges, T_TRIM) - F_TARGET
+    lock = level - trim_error / gain
     kick = start_kick(trim["time"], trim["vtune"] - trim["zero"], T_TRIM)
 
-    corner.run("loop.sp", "loop_pre", loop_values(corner, code, lock - kick, lock, 1e-9, T_CLOSE + 30e-9, "loop_pre"),
-               timeout=1800)
-    pre = waveform.read_wrdata(corner.folder / "loop_pre.txt", names)
-    source_edges = waveform.rising_edges(pre["time"], pre["ref_src"], threshold)
-    pin_edges = waveform.rising_edges(pre["time"], pre["ref_in"], threshold)
-    if source_edges.size < 2 or pin_edges.size < 2:
-        raise BenchError("reference driver gave too few edges")
-    driver_delay = float(np.median(pin_edges[:source_edges.size] - source_edges[:pin_edges.size]))
-    divider_edges = waveform.rising_edges(pre["time"], pre["div_out"], threshold)
-    after = divider_edges[divider_edges > T_CLOSE + 3e-9]
-    if after.size == 0:
-        raise BenchError("no divider edge after the pump is enabled in the pre-run")
-    drift = closing_drift(divider_edges)
-    frequency_error = closing_frequency(divider_edges) - F_TARGET
-    first_ref = after[0] - PHASE_STEP
-    ref_delay = first_ref - driver_delay - 25e-12
-    ref_delay -= np.floor(ref_delay / 10e-9) * 10e-9
-
     started = os.times()
-    corner.run("loop.sp", "loop", loop_values(corner, code, lock - kick, lock, ref_delay, T_CLOSE + run, "loop"),
-               timeout=3600)
+    log = corner.run("loop.sp", "loop", loop_values(corner, code, lock - kick, lock, T_CLOSE + run, "loop"),
+                     timeout=3600)
     finished = os.times()
     cpu = (finished.children_user - started.children_user) + (finished.children_system - started.children_system)
+    read_figures(log, ["reference_delay_s"])
     run = waveform.read_wrdata(corner.folder / "loop.txt", names)
-    reference = waveform.rising_edges(run["time"], run["ref_in"], threshold)
     divider = waveform.rising_edges(run["time"], run["div_out"], threshold)
+    drift = closing_drift(divider)
+    frequency_error = closing_frequency(divider) - F_TARGET
+    reference = waveform.rising_edges(run["time"], run["ref_in"], threshold)
     reference = reference[reference > T_CLOSE + 1e-9]
     errors = waveform.phase_errors(reference, divider)
     residual = waveform.residual_phase(reference, divider, RESIDUAL_CYCLES)
@@ -199,8 +193,9 @@ def closed_loop(corner, code, vtune, gain, run):
         handle.write("t_ref_s,t_div_minus_t_ref_s\n")
         for edge, error in zip(reference, errors):
             handle.write(f"{edge:.6e},{error:.6e}\n")
-    return {"residual": residual, "first_error": errors[0], "power": power, "cpu": cpu,
-            "offset": offset, "drift": drift, "vtune": lock, "kick": kick, "frequency_error": frequency_error}
+    return {"residual": residual, "first_error": errors[0], "power": power, "cpu": cpu, "offset": offset,
+            "drift": drift, "vtune": lock, "kick": kick, "frequency_error": frequency_error,
+            "trim_error": trim_error}
 
 
 def start_kick(time, difference, stop, window=10e-9, spacing=100e-9):
@@ -257,10 +252,14 @@ def main():
     corner = Corner()
     search = round(SEARCH_RATIO * corner.vdd, 3)
 
-    code, _ = search_band(corner, search)
-    band = measure_band(corner, code, SWEEP)
-    frequencies = [band[level][0] for level in SWEEP]
-    guess, _ = lock_point(SWEEP, frequencies)
+    code, measured = search_band(corner, search)
+    if measured[code] < F_TARGET:
+        other = min(search + GUESS_SPAN, VTUNE_WINDOW[1])
+    else:
+        other = max(search - GUESS_SPAN, VTUNE_WINDOW[0])
+    other_frequency, amplitude = measure_band(corner, code, [other])[other]
+    levels = {search: measured[code], other: other_frequency}
+    guess, _ = lock_point(sorted(levels), [levels[level] for level in sorted(levels)])
     step = measure_step(corner, code, guess)
     vtune = step["vtune"] + (F_TARGET - step["frequency"]) / step["gain"]
     if not VTUNE_WINDOW[0] <= vtune <= VTUNE_WINDOW[1]:
@@ -270,10 +269,9 @@ def main():
 
     print(f"band = {code}")
     print(f"vtune_search_v = {search:.3f}")
-    for level in SWEEP:
-        print(f"f_vtune_{level:.2f}_ghz = {band[level][0] / 1e9:.5f}")
-    nearest = min(SWEEP, key=lambda level: abs(level - vtune))
-    print(f"amplitude_v = {band[nearest][1]:.3f}")
+    for level in sorted(levels):
+        print(f"f_vtune_{level:.3f}_ghz = {levels[level] / 1e9:.5f}")
+    print(f"amplitude_v = {amplitude:.3f}")
     print(f"vtune_lock_v = {vtune:.4f}")
     print(f"kvco_mhz_per_v = {step['gain'] / 1e6:.2f}")
     print(f"tuning_flatness_pct = {100 * step['flatness']:.2f}")
@@ -287,6 +285,7 @@ def main():
     loop = closed_loop(corner, code, vtune, step["gain"], arguments.run_us * 1e-6)
     print(f"vtune_preset_v = {loop['vtune']:.4f}")
     print(f"start_kick_mv = {loop['kick'] * 1e3:.2f}")
+    print(f"trim_frequency_error_mhz = {loop['trim_error'] / 1e6:.3f}")
     print(f"frequency_error_at_close_mhz = {loop['frequency_error'] / 1e6:.3f}")
     print(f"drift_at_close_mhz_per_us = {loop['drift'] / 1e12:.3f}")
     print(f"first_phase_error_ps = {loop['first_error'] * 1e12:.1f}")

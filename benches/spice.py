@@ -38,8 +38,8 @@ class Corner:
                       vdd=self.vdd)
         for key, value in values.items():
             text = text.replace(f"@{key}@", str(value))
-        if "@" in text.replace("$&", ""):
-            unfilled = [word for word in text.split() if word.count("@") >= 2]
+        unfilled = [word for word in text.split() if word.count("@") >= 2]
+        if unfilled:
             raise BenchError(f"{deck}: unfilled fields {unfilled[:3]}")
         path = self.folder / f"{name}.sp"
         path.write_text(text)

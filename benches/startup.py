@@ -37,6 +37,27 @@ def envelope_start(time, tank, start, fraction, final):
     return float(time[after[0]] - start)
 
 
+def largest_pair(columns, terminals, start):
+    """Largest voltage between any two of the named terminals (and vss) after start, and the pair."""
+    time = columns["time"]
+    after = time >= start
+    if not after.any():
+        raise BenchError(f"no samples after {start:.4g} s")
+    missing = [name for name in terminals if name not in columns]
+    if missing:
+        raise BenchError(f"no waveform for {missing}")
+    levels = {name: np.asarray(columns[name])[after] for name in terminals}
+    levels["vss"] = np.zeros(int(after.sum()))
+    names = sorted(levels)
+    worst = (-1.0, None)
+    for i, first in enumerate(names):
+        for second in names[i + 1:]:
+            peak = float(np.max(np.abs(levels[first] - levels[second])))
+            if peak > worst[0]:
+                worst = (peak, (first, second))
+    return worst
+
+
 def main():
     corner = Corner()
     values = {key: ("vbench" if level else "low") for key, level in band_levels(RESET_BAND).items()}
@@ -56,6 +77,13 @@ def main():
     kicked = 0.5 * (columns["tank"][before_release].max() - columns["tank"][before_release].min())
     start = envelope_start(time, columns["tank"], T_VCO, 0.5, kicked)
 
+    bank_names = [f"{kind}{bit}" for bit in range(5) for kind in ("dp", "dn", "on")]
+    bank = waveform.read_wrdata(corner.folder / "startup_bank.txt", bank_names)
+    stress = []
+    for bit in range(5):
+        stress.append(largest_pair(bank, [f"dp{bit}", f"dn{bit}", f"on{bit}"], T_VCO))
+    worst_bit = max(range(5), key=lambda bit: stress[bit][0])
+
     print(f"icp_ua = {np.interp(T_VCO, time, columns['icp']) * 1e6:.2f}")
     print(f"vb_v = {np.interp(T_STOP, time, columns['vb']):.4f}")
     print(f"vmid_v = {np.interp(T_STOP, time, columns['vmid']):.4f}")
@@ -63,6 +91,9 @@ def main():
     print(f"vco_start_ns = {start * 1e9:.2f}")
     print(f"amplitude_kick_v = {kicked:.3f}")
     print(f"amplitude_v = {amplitude:.3f}")
+    print(f"bank_switch_stress_v = {stress[worst_bit][0]:.3f}")
+    print(f"bank_switch_stress_bit = {worst_bit}")
+    print("bank switch stress between {} and {}".format(*stress[worst_bit][1]))
 
 
 if __name__ == "__main__":

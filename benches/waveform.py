@@ -141,3 +141,12 @@ def step_charge(time, current, clock, step, settle, before):
         raise WaveformError(f"no crossing {settle:.4g} s after the step at {step:.4g} s")
     end = float(after[0])
     return (average(time, current, last, end) - steady) * (end - last)
+
+
+def trap_corrected(frequency, step):
+    """Frequency of an LC tank integrated by the trapezoidal rule at a fixed `step`, corrected for
+    the rule's phase lag. Trap turns each step of a lossless tank by 2*atan(w*step/2) instead of
+    w*step, so the simulated tank runs slow by about (w*step)^2/12."""
+    if not 0 < frequency * step < 0.25:
+        raise WaveformError(f"{frequency * step:.3g} cycles a step is too coarse to correct")
+    return float(np.tan(np.pi * frequency * step) / (np.pi * step))

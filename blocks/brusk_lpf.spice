@@ -74,25 +74,29 @@ XC3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=44.01 l=44.01 $ 3.9 pf, the varactors
 
 * search voltage
 * 0.3 of vdd sits in the middle of the fine range in frequency: the varactor tunes fastest
-* near 0.3 v and fades out near 1.1 v. the divider draws 45 ua, so it is off unless hold is high.
+* near 0.3 v and fades out near 1.1 v. the divider draws 400 ua while hold is high, so that
+* c2 settles at the search voltage within about 1 us of reset, before the first count.
+* the header is off in lock, which leaves vsearch at vss and the hold gates under 0.6 v.
 * vmid is not used here, the port stays for the top level.
-XRs1 vdd s1 vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ unit, 4 kohm
-XRs2 s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ unit
-XRs3 s2 s3 vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ unit
-XRs4 s3 s4 vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ unit
-XRs5 s4 s5 vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ unit
-XRs6 s5 s6 vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ unit
-XRs7 s6 vsearch vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ seven units above
-XRs8 vsearch s8 vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ three units below
-XRs9 s8 s9 vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ unit
-XRs10 s9 sfoot vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ unit
-XMsfoot sfoot hold_t vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 60 ohm, 0.5 % of the lower leg
+XMshead shead hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 30 ohm, counted in the upper leg
+XRs1 shead s1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit, 450 ohm
+XRs2 s1 s2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit
+XRs3 s2 s3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit
+XRs4 s3 s4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit
+XRs5 s4 s5 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit
+XRs6 s5 s6 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit
+XRs7 s6 vsearch vss sky130_fd_pr__res_high_po w=5.73 l=5.9 $ seven units above, less the header
+XRs8 vsearch s8 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ three units below
+XRs9 s8 s9 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit
+XRs10 s9 vss vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit
 
 * hold to the search voltage
-* c2 charges through r1 as well as the divider, about 4.5 us at tt, so it is within about 10 mv of
-* the search voltage when a 19 us search ends
+* c2 has a gate of its own, because through r1 it took about 4.5 us to settle and the first
+* band decision then saw vtune 0.1 to 0.25 v low
 XMtgcn vcp hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ well below the divider's own resistance
 XMtgcp vcp hold_b vsearch vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos half of the gate
+XMtgzn zero hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 ohm, c2 settles with the divider in about 0.2 us
+XMtgzp zero hold_b vsearch vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos half of the gate
 XMtgtn vtune hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ c3 and the varactors, so minimum
 XMtgtp vtune hold_b vsearch vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pmos half of the gate
 

@@ -304,7 +304,8 @@ ss_hot 350 ns after start (loop bench pre-run). The loop bench now measures that
 by charge conservation on the difference between vtune and C2, and starts vtune and the pump node
 that much below C2, so the charge lands on C1 and C3 and nothing spreads. The trim run also gives the
 vtune at which the whole deck runs at 2.4 GHz. The oscillator bench alone put it about 14 mV higher
-at tt, for a reason not found, so the loop would have closed about 2.5 MHz off.
+at tt, so the loop would have closed about 2.5 MHz off (the cause is under "Oscillator bench and
+closed loop 2.5 MHz apart").
 
 Slow precharge of C2 through the hold gates
 -------------------------------------------
@@ -315,3 +316,15 @@ R1 and the divider together. In a design run of the filter alone at tt (hold rai
 alone, so at the end of a 19 us search it is still about 1.5 % of its starting difference (about
 10 mV from power-up) away. The same run gave a search voltage of 0.550 V, not the 0.540 V (0.3 of vdd) that the benches hold
 vtune at. A gate straight to C2, and a divider trimmed to 0.3 of vdd, are not built yet.
+
+Oscillator bench and closed loop 2.5 MHz apart
+----------------------------------------------
+
+The oscillator bench ran with a 4 ps largest time step and the closed-loop deck with 8.33 ps (50
+steps a cycle). The trapezoidal rule turns a lossless tank by 2·atan(ωh/2) a step instead of ωh,
+so the simulated tank runs slow by about (ωh)²/12, 0.13 % (3.1 MHz) at 8.33 ps and 0.03 % at 4 ps.
+Band 17 at tt and 0.54 V gave 2392.56 MHz at 8.33 ps and 2394.92 MHz at 4 ps, and after the
+correction 2395.69 and 2395.64 MHz (scratch runs of the oscillator bench's deck, 60 ns). That was
+the offset that the trim run of the closed loop had been covering. Every deck that sets the loop's
+lock point now runs at the closed-loop deck's step, and band frequencies, which are compared with
+2.4 GHz as a real oscillator would be, are corrected for the rule's lag.

@@ -45,7 +45,8 @@ was eased to make a finding pass.
      - Counts of k-1, k and k+1 after the five bits, then one retry of the neighbour before
        CAL_FAIL.
      - The loop bench's preset band follows the same search on the measured oscillator. The logic
-       bench cases come with the logic.
+       bench's cases review_counts (counts of 257.9 and 255.9 at ss_hot), neighbour_retry and
+       search_sweep (worst band error 0.6 step over six targets and two start phases).
    * - R5
      - major
      - A pump UP mirror at twice its width cannot fail the spur row.
@@ -58,7 +59,8 @@ was eased to make a finding pass.
        declared locked.
      - The PFD brings out buffered up_mon and dn_mon, sampled at the falling edge of ref_clk.
      - up_mon and dn_mon are ports of the PFD and of brusk_pll, loaded with 10 fF in the loop bench.
-       The logic bench cases come with the logic.
+       The logic bench's cases extra_edge, missing_edge and railed_loop (0.3 % fast, lock never
+       declared).
    * - R7
      - major
      - The model took no filter values at the corner, so at ss_hot it describes another filter and
@@ -199,7 +201,8 @@ after 2 us at tt.
      - major
      - A 500 ps step leaves 19 to 30 ps of the R1 C2 tail after 1.3 us, and a 0.6-step error after
        the search takes 3.1 to 4.0 us to settle.
-     - A 150 ps step in the transistor run. The sequencer's shorter waits come with the logic.
+     - A 150 ps step in the transistor run. The sequencer waits 0.6 us for the bias, 0.5 us for
+       the oscillator and 0.1 us before each count, and reuses one count after the five bits.
      - The rows lock_tt and lock on the loop bench. The model's lock time comes with the model.
    * - R19
      - major

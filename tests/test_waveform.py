@@ -119,3 +119,15 @@ def test_read_wrdata_truncated(tmp_path):
     path.write_text("0 1\n")
     with pytest.raises(waveform.WaveformError):
         waveform.read_wrdata(path, ["a"])
+
+
+def test_trap_correction_at_fifty_steps_a_cycle():
+    step = 1 / (2.4e9 * 50)
+    corrected = waveform.trap_corrected(2.3926e9, step)
+    assert corrected == pytest.approx(2.3957e9, abs=0.05e6)
+    assert waveform.trap_corrected(2.4e9, 1e-15) == pytest.approx(2.4e9, rel=1e-9)
+
+
+def test_trap_correction_of_too_coarse_a_step_fails():
+    with pytest.raises(waveform.WaveformError):
+        waveform.trap_corrected(2.4e9, 2e-10)

@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * reference: 100 MHz with 50 ps edges through two kit inverters
-vref_src ref_src 0 pulse(0 {vdd} @ref_delay@ 50p 50p 4.95n 10n)
+vref_src ref_src 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
 xref1 ref_src ref_mid vbench 0 bench_inverter
 xref2 ref_mid ref_in vbench 0 bench_inverter
 
@@ -54,7 +54,21 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.5
 .options klu
 .control
 save v(ref_src) v(ref_in) v(div_out) v(xpll.vtune) v(xpll.xlpf.zero) i(vdd)
+stop when time > @t_place@
 tran 1p @t_stop@ 0 @t_max@
+
+* place the reference ahead of the first divider edge after closing, from the edges so far
+meas tran div_last when v(div_out)=@half@ rise=last
+meas tran source_edge when v(ref_src)=@half@ rise=2
+meas tran pin_edge when v(ref_in)=@half@ rise=2
+let first_div = div_last + ceil((@t_first@ - div_last) / @period@) * @period@
+let delay = first_div - @lead@ - (pin_edge - source_edge) - 25p
+let delay = delay - floor(delay / @period@) * @period@
+echo "reference_delay_s = $&delay"
+alter @vref_src[pulse] = [ 0 @vdd@ $&delay 50p 50p 4.95n 10n ]
+delete all
+resume
+
 wrdata @dir@/@name@.txt v(ref_src) v(ref_in) v(div_out) v(xpll.vtune) v(xpll.xlpf.zero) i(vdd)
 .endc
 .end

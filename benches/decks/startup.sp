@@ -37,8 +37,9 @@ cclk_out clk_out 0 200f
 cdiv2_out div2_out 0 10f
 
 .control
-save v(outp) v(outn) v(vb) v(vmid) i(vicp_sense)
+save v(outp) v(outn) v(vb) v(vmid) i(vicp_sense) v(xvco.xbank.dp0) v(xvco.xbank.dn0) v(xvco.xbank.on0) v(xvco.xbank.dp1) v(xvco.xbank.dn1) v(xvco.xbank.on1) v(xvco.xbank.dp2) v(xvco.xbank.dn2) v(xvco.xbank.on2) v(xvco.xbank.dp3) v(xvco.xbank.dn3) v(xvco.xbank.on3) v(xvco.xbank.dp4) v(xvco.xbank.dn4) v(xvco.xbank.on4)
 tran 1p @t_stop@ 0 @t_max@
 wrdata @dir@/startup.txt v(outp)-v(outn) v(vb) v(vmid) i(vicp_sense)
+wrdata @dir@/startup_bank.txt v(xvco.xbank.dp0) v(xvco.xbank.dn0) v(xvco.xbank.on0) v(xvco.xbank.dp1) v(xvco.xbank.dn1) v(xvco.xbank.on1) v(xvco.xbank.dp2) v(xvco.xbank.dn2) v(xvco.xbank.on2) v(xvco.xbank.dp3) v(xvco.xbank.dn3) v(xvco.xbank.on3) v(xvco.xbank.dp4) v(xvco.xbank.dn4) v(xvco.xbank.on4)
 .endc
 .end

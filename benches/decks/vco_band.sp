@@ -38,7 +38,7 @@ cdiv2_out div2_out 0 10f
 .control
 foreach level @vtunes@
   alter vtune dc = $level
-  tran 4p 60n 0 4p
+  tran 1p 60n 0 @t_max@
   wrdata @dir@/vco_@band@_v$level v(outp)-v(outn)
   destroy all
 end
