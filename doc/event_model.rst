@@ -13,19 +13,19 @@ Filter
 
 The filter has three nodes: vcp on C1, the zero on C2 behind R1, and vtune on C3 plus the varactor
 load (``vtune_load_f``) behind R3. With the node voltages x, the capacitance matrix C and the
-conductance matrix G, the pump current i enters at vcp, and while hold is high vtune is tied to
-``vtune_search_v`` through ``hold_resistance_ohm``:
+conductance matrix G, the pump current i enters at vcp, and while hold is high C2 and vtune are
+each tied to ``vtune_search_v`` through ``hold_resistance_ohm``:
 
 .. math::
 
-   C \dot{x} = -G x + e_{vcp}\, i + e_{vtune}\, \frac{v_{search}}{R_{hold}}
+   C \dot{x} = -G x + e_{vcp}\, i + (e_{zero} + e_{vtune})\, \frac{v_{search}}{R_{hold}}
 
 The matrix :math:`-C^{-1/2} G C^{-1/2}` is symmetric, so its modes are real, and over an interval
 of length :math:`\tau` each mode moves by :math:`e^{\lambda\tau}` with the drive weighted by
 :math:`(e^{\lambda\tau}-1)/\lambda`. The integral of vtune over the interval comes from the same
 modes. This is the state space of the linear model's filter (``model/linear.py``), integrated with
-its matrix exponential. In the circuit the hold gates tie vcp as well as vtune to the search
-voltage, and with R3 at a few hundred ohms the model takes both as one tie at vtune.
+its matrix exponential. In the circuit a third hold gate ties vcp too, and with R3 at a few
+hundred ohms the model leaves it out.
 
 The pump current is up times ``icp_vtune.up_a`` less dn times ``icp_vtune.dn_a``, both read at the
 vcp voltage at the start of the interval. While a pump pulse lasts, intervals are cut to 1 ns so

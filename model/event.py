@@ -154,7 +154,7 @@ def _phi(z):
 
 
 class Network:
-    """Filter nodes vcp, C2 and vtune as x' = A x + b, with the hold path from vtune to the search voltage."""
+    """Filter nodes vcp, C2 and vtune as x' = A x + b, with the hold path from C2 and vtune to the search voltage."""
 
     def __init__(self, parameters, hold):
         p = parameters
@@ -183,9 +183,11 @@ class Network:
         self.tune = 0 if tune is None else tune
         self.zero = zero
         fixed = np.zeros(size)
+        # the hold gates tie C2 and vtune to the search voltage, each through the divider and its gate
         if hold:
-            conductance[self.tune, self.tune] += 1 / p.hold_resistance
-            fixed[self.tune] = p.vtune_search / p.hold_resistance
+            for node in {self.tune, 0 if zero is None else zero}:
+                conductance[node, node] += 1 / p.hold_resistance
+                fixed[node] = p.vtune_search / p.hold_resistance
 
         # symmetric form keeps the modes real
         scale = 1 / np.sqrt(capacitance)

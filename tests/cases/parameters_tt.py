@@ -17,7 +17,8 @@ SOURCE = (
     "206 ps reset overlap at tt. The bands other than band 17 are band 17's varactor curve with each "
     "band's own capacitance added: 1/f^2 is offset by the bands measured at the search voltage, and "
     "by a straight line in the code fitted to them for the other codes. hold_resistance_ohm comes "
-    "from the 4.5 us time constant of C2 through R1 and the hold path in a run of the filter at tt. "
+    "from the 0.27 us time constant of C2 through its own hold gate and the search divider in a run "
+    "of the filter alone at tt (196 pF, so 1.4 kohm). "
     "divider_delay_s and divider_top_hz are not measured: the delay is an estimate of three TSPC "
     "stages and the top frequency is the divider's target, 1.2 times the highest band. Written by "
     "tests/cases/parameters_tt.py.")
@@ -53,7 +54,7 @@ def parameters():
         "icp_vtune": {"vtune_v": [0.5599], "up_a": [147.434e-6], "dn_a": [148.271e-6]},
         "filter": {"c1_f": 1.0e-12, "r1_ohm": 8.44e3, "c2_f": 196e-12, "r3_ohm": 404.0, "c3_f": 3.9e-12,
                    "vtune_load_f": 1.29e-12},
-        "hold_resistance_ohm": 14.1e3,
+        "hold_resistance_ohm": 1.4e3,
         "pfd_reset_s": 206e-12,
         "divider_delay_s": 300e-12,
         "divider_top_hz": 3.2e9,
