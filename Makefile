@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 RUNS := build/signoff/brusk.sim.loop/spec/loop
+VCO_RUNS := build/signoff/brusk.sim.vco/spec/vco
+COMMIT = $(shell git rev-parse --short HEAD)
 
-.PHONY: setup loop test clean
+.PHONY: setup loop vco test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -10,6 +12,11 @@ setup:
 loop: setup
 	signoff sim signoff/brusk.toml loop --corner $(CORNER)
 	$(PYTHON) benches/plot_lock.py $(RUNS)/$(CORNER)/phase_error.csv doc/lock_$(CORNER).png
+
+vco: setup
+	signoff sim signoff/brusk.toml vco --corner $(CORNER)
+	$(PYTHON) benches/plot_tuning.py $(VCO_RUNS)/$(CORNER)/tuning.csv doc/tuning_$(CORNER).png \
+		--title "Tuning curves at $(CORNER), transistor schematic, vco bench at commit $(COMMIT)"
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -109,14 +109,14 @@ def measure_step(corner, code, vtune):
     return figures
 
 
-def step_figures(time, tank, vtune, current):
+def step_figures(time, tank, vtune, current, stop=T_STEP_STOP):
     """Gain from the frequency and mean vtune just before and 5 to 25 ns after the step, flatness
-    from the frequency at the end of the run against that, and the load on vtune from the charge
-    that flows into it, less its steady current."""
+    from the frequency in the 40 ns before `stop` against that, and the load on vtune from the
+    charge that flows into it, less its steady current."""
     earlier = waveform.window_frequency(time, tank, T_STEP - 80e-9, T_STEP - 40e-9)
     before = waveform.window_frequency(time, tank, T_STEP - 40e-9, T_STEP)
     early = waveform.window_frequency(time, tank, T_STEP + 5e-9, T_STEP + 25e-9)
-    late = waveform.window_frequency(time, tank, T_STEP_STOP - 40e-9, T_STEP_STOP)
+    late = waveform.window_frequency(time, tank, stop - 40e-9, stop)
     level_before = waveform.average(time, vtune, *waveform.whole_cycles(time, tank, T_STEP - 40e-9, T_STEP))
     level_after = waveform.average(time, vtune, *waveform.whole_cycles(time, tank, T_STEP + 5e-9, T_STEP + 25e-9))
     step = level_after - level_before

@@ -1,0 +1,297 @@
+"""Oscillator bench: band sweep, gain at the search voltage, tuning path, pushing and device stress."""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import waveform  # noqa: E402
+from benches.figures import read_figures  # noqa: E402
+from benches.loop import (F_TARGET, STEP_V, STEPS_PER_CYCLE, T_STEP, binary_search,  # noqa: E402
+                          lock_point, step_figures)
+from benches.spice import SEARCH_RATIO, VTUNE_WINDOW, BenchError, Corner, band_levels  # noqa: E402
+
+BITS = 5
+STRESS_CODE = 0
+RATING_V = 1.98
+
+# sweep timing; a heavier bit's drains move the frequency further while they settle
+T_START = 80e-9
+T_CODE = {0: 6e-9, 1: 6e-9, 2: 10e-9, 3: 16e-9, 4: 24e-9}
+T_STRESS = 20e-9
+T_LEVEL = 0.5e-9
+T_WINDOW = 2e-9
+EDGE = 100e-12
+SEARCH_SPACING = 0.1
+LEAST_AMPLITUDE = 0.2
+
+# the longest tuning step run that the bench's time allows, then a supply step
+T_STEP_END = T_STEP + 300e-9
+T_PUSH = T_STEP_END + 1e-9
+PUSH_V = 0.02
+PUSH_SETTLE = 5e-9
+PUSH_WINDOW = 20e-9
+
+
+def sweep_order(bits=BITS):
+    """Every code once in reflected Gray order, ending at 0, so each change toggles one bit."""
+    return [index ^ (index >> 1) for index in reversed(range(2 ** bits))]
+
+
+def sweep_levels(search):
+    low, high = VTUNE_WINDOW
+    return [low, search - SEARCH_SPACING / 2, search + SEARCH_SPACING / 2, high]
+
+
+def sweep_plan(levels, vdd, order=None):
+    """Measurement windows and the logic and vtune waveforms of the sweep.
+
+    Each code is held while vtune visits every level, in alternate directions from one code to the
+    next, so that vtune only makes small steps. Returns the windows as (code, level, start, stop),
+    the piecewise-linear points of each source, the start of the stress window and the stop time.
+    """
+    order = sweep_order() if order is None else order
+    windows = []
+    points = {f"b{bit}": [(0.0, vdd * ((order[0] >> bit) & 1))] for bit in range(BITS)}
+    points["vtune"] = [(0.0, levels[0])]
+    time = 0.0
+    stress = None
+    for index, code in enumerate(order):
+        if index:
+            for bit in range(BITS):
+                old, new = (vdd * ((value >> bit) & 1) for value in (order[index - 1], code))
+                if old != new:
+                    points[f"b{bit}"] += [(time, old), (time + EDGE, new)]
+        visits = levels if index % 2 == 0 else levels[::-1]
+        if index == 0:
+            time += T_START
+        else:
+            settle = T_CODE[(order[index - 1] ^ code).bit_length() - 1]
+            time += max(settle, T_STRESS) if code == STRESS_CODE else settle
+        if code == STRESS_CODE:
+            stress = time
+        for number, level in enumerate(visits):
+            if number:
+                points["vtune"] += [(time, visits[number - 1]), (time + EDGE, level)]
+                time += T_LEVEL
+            windows.append((code, level, time, time + T_WINDOW))
+            time += T_WINDOW
+    time += T_LEVEL
+    for bit in range(BITS):
+        points[f"b{bit}"].append((time, points[f"b{bit}"][-1][1]))
+    points["vtune"].append((time, points["vtune"][-1][1]))
+    if stress is None:
+        raise BenchError(f"the sweep never visits code {STRESS_CODE}")
+    return windows, points, stress, time
+
+
+def pwl(points):
+    pairs = [f"{time:.5e} {value:.5f}" for time, value in points]
+    return "\n+ ".join(" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6))
+
+
+def covered(time, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise waveform.WaveformError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+
+
+def sweep_frequencies(time, tank, windows):
+    """Frequency of each window, keyed by code and then level; a window with no oscillation fails."""
+    result = {}
+    for code, level, start, stop in windows:
+        covered(time, start, stop)
+        inside = (time >= start) & (time <= stop)
+        amplitude = 0.5 * (tank[inside].max() - tank[inside].min())
+        if amplitude < LEAST_AMPLITUDE:
+            raise BenchError(f"code {code} at vtune {level:.3f} V: tank amplitude {amplitude:.3f} V, no oscillation")
+        result.setdefault(code, {})[level] = waveform.window_frequency(time, tank, start, stop)
+    return result
+
+
+def band_overlaps(bands):
+    """Overlap of each pair of adjacent bands, in percent of the narrower band's range.
+
+    bands[k] holds the frequencies of code k at the two ends of the vtune window. A pair that does
+    not meet gives a negative share, the size of the gap against the narrower range.
+    """
+    ends = np.asarray(bands, dtype=float)
+    if ends.ndim != 2 or ends.shape[0] < 2 or ends.shape[1] != 2:
+        raise ValueError(f"bands must be two or more pairs of frequencies, got shape {ends.shape}")
+    if not np.all(np.isfinite(ends)):
+        raise ValueError("a band frequency is not finite")
+    low = ends.min(axis=1)
+    high = ends.max(axis=1)
+    width = high - low
+    if np.any(width <= 0):
+        raise ValueError(f"code {int(np.argmax(width <= 0))} has no range over the vtune window")
+    shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    return 100 * shared / np.minimum(width[:-1], width[1:])
+
+
+def search_gain(frequencies, levels):
+    """Frequency at the search voltage and the gain there, from the two levels around it."""
+    below, above = levels[1], levels[2]
+    gain = (frequencies[above] - frequencies[below]) / (above - below)
+    return 0.5 * (frequencies[above] + frequencies[below]), gain
+
+
+def varactor_commands(start, stop):
+    """ngspice lines that print the extremes of the varactor gates against source, drain and bulk."""
+    lines = []
+    for name, vector in (("gs_p", "gate_p"), ("gs_n", "gate_n"), ("gb_p", "v(outp)"), ("gb_n", "v(outn)")):
+        for sense in ("max", "min"):
+            lines.append(f"meas tran varactor_{name}_{sense} {sense} {vector} from={start:.5e} to={stop:.5e}")
+            lines.append(f"print varactor_{name}_{sense}")
+    return "\n".join(lines)
+
+
+def switch_commands(start, stop):
+    """ngspice lines that print the extremes of every bank switch's drain against gate and bulk."""
+    lines = []
+    for bit in range(BITS):
+        for side in ("p", "n"):
+            drain = f"v(xvco.xbank.d{side}{bit})"
+            lines.append(f"let drain_gate_{side}{bit} = {drain} - v(xvco.xbank.on{bit})")
+            for sense in ("max", "min"):
+                for name, vector in (("dg", f"drain_gate_{side}{bit}"), ("db", drain)):
+                    label = f"switch{bit}_{name}_{side}_{sense}"
+                    lines.append(f"meas tran {label} {sense} {vector} from={start:.5e} to={stop:.5e}")
+                    lines.append(f"print {label}")
+    return "\n".join(lines)
+
+
+def stress_figures(log):
+    """Largest magnitude of each terminal pair from the sweep's log, in volts."""
+    varactor = {pair: [f"varactor_{pair}_{side}_{sense}" for side in "pn" for sense in ("max", "min")]
+                for pair in ("gs", "gb")}
+    switch = {pair: [f"switch{bit}_{pair}_{side}_{sense}" for bit in range(BITS) for side in "pn"
+                     for sense in ("max", "min")] for pair in ("dg", "db")}
+    names = [name for group in (varactor, switch) for labels in group.values() for name in labels]
+    values = read_figures(log, names)
+    largest = {f"varactor_{pair}": max(abs(values[name]) for name in labels) for pair, labels in varactor.items()}
+    largest.update({f"switch_{pair}": max(abs(values[name]) for name in labels) for pair, labels in switch.items()})
+    return largest
+
+
+def push_figures(time, tank, t_push, push_v):
+    """Supply pushing in Hz/V from the frequency either side of a supply step, less the drift that
+    the two windows ahead of the step show, and that drift in Hz/s."""
+    covered(time, t_push - 2 * PUSH_WINDOW, t_push + PUSH_SETTLE + PUSH_WINDOW)
+    earlier = waveform.window_frequency(time, tank, t_push - 2 * PUSH_WINDOW, t_push - PUSH_WINDOW)
+    before = waveform.window_frequency(time, tank, t_push - PUSH_WINDOW, t_push)
+    after = waveform.window_frequency(time, tank, t_push + PUSH_SETTLE, t_push + PUSH_SETTLE + PUSH_WINDOW)
+    rate = (before - earlier) / PUSH_WINDOW
+    expected = before + rate * (PUSH_SETTLE + PUSH_WINDOW)
+    return (after - expected) / push_v, rate
+
+
+class Timer:
+    """Processor time of the ngspice runs, from the operating system's child times."""
+
+    def __init__(self):
+        self.seconds = 0.0
+
+    def run(self, corner, *arguments, **keywords):
+        started = os.times()
+        try:
+            return corner.run(*arguments, **keywords)
+        finally:
+            finished = os.times()
+            self.seconds += (finished.children_user - started.children_user) + \
+                (finished.children_system - started.children_system)
+
+
+def write_tuning(path, frequencies):
+    with open(path, "w") as handle:
+        handle.write("code,vtune_v,f_hz\n")
+        for code in sorted(frequencies):
+            for level in sorted(frequencies[code]):
+                handle.write(f"{code},{level:.4f},{frequencies[code][level]:.6e}\n")
+
+
+def main():
+    corner = Corner()
+    timer = Timer()
+    t_max = 1 / (F_TARGET * STEPS_PER_CYCLE)
+    search = round(SEARCH_RATIO * corner.vdd, 3)
+    levels = sweep_levels(search)
+    low, high = VTUNE_WINDOW
+
+    # band sweep
+    windows, points, t_stress, t_stop = sweep_plan(levels, corner.vdd)
+    values = {name: pwl(series) for name, series in points.items()}
+    values.update(t_max=f"{t_max:.4e}", t_stop=f"{t_stop:.5e}",
+                  varactor=varactor_commands(T_START, t_stop), switches=switch_commands(t_stress, t_stop))
+    log = timer.run(corner, "vco_sweep.sp", "vco_sweep", values, timeout=1800)
+    columns = waveform.read_wrdata(corner.folder / "vco_sweep.txt", ["tank"])
+    frequencies = sweep_frequencies(columns["time"], columns["tank"], windows)
+    write_tuning(corner.folder / "tuning.csv", frequencies)
+    codes = sorted(frequencies)
+    if codes != list(range(2 ** BITS)):
+        raise BenchError(f"the sweep measured codes {codes}")
+
+    bands = [(frequencies[code][low], frequencies[code][high]) for code in codes]
+    overlaps = band_overlaps(bands)
+    gains = {code: search_gain(frequencies[code], levels)[1] for code in codes}
+    stress = stress_figures(log)
+
+    print(f"f_low_ghz = {frequencies[codes[-1]][low] / 1e9:.5f}")
+    print(f"f_high_ghz = {frequencies[codes[0]][high] / 1e9:.5f}")
+    print(f"overlap_min_pct = {overlaps.min():.2f}")
+    print(f"overlap_min_pair = {int(np.argmin(overlaps))}")
+    print(f"vtune_search_v = {search:.3f}")
+    for code in codes:
+        print(f"f_b{code}_low_ghz = {bands[code][0] / 1e9:.5f}")
+        print(f"f_b{code}_high_ghz = {bands[code][1] / 1e9:.5f}")
+        print(f"kvco_b{code}_mhz_per_v = {gains[code] / 1e6:.2f}")
+    print(f"kvco_search_min_mhz_per_v = {min(gains.values()) / 1e6:.2f}")
+    print(f"kvco_search_max_mhz_per_v = {max(gains.values()) / 1e6:.2f}")
+    print(f"varactor_gate_sd_max_v = {stress['varactor_gs']:.3f}")
+    print(f"varactor_gate_bulk_max_v = {stress['varactor_gb']:.3f}")
+    print(f"switch_drain_gate_max_v = {stress['switch_dg']:.3f}")
+    print(f"switch_drain_bulk_max_v = {stress['switch_db']:.3f}")
+    sys.stdout.flush()
+
+    # search and lock point, as the sequencer and the loop bench take them
+    code = binary_search(lambda trial: search_gain(frequencies[trial], levels)[0])
+    curve = [frequencies[code][level] for level in levels]
+    try:
+        guess, _ = lock_point(levels, curve)
+    except BenchError as error:
+        print(f"band {code}: {error}; the steps are taken at the search voltage", file=sys.stderr)
+        guess = search
+
+    # tuning step, free-running drift and supply step on one run
+    values = {key: value * corner.vdd for key, value in band_levels(code).items()}
+    values.update(vtune=f"{guess:.4f}", vtune_after=f"{guess + STEP_V:.4f}", t_step=f"{T_STEP:.4e}",
+                  t_step_end=f"{T_STEP + EDGE:.4e}", t_push=f"{T_PUSH:.4e}", t_push_end=f"{T_PUSH + EDGE:.4e}",
+                  push_v=f"{PUSH_V:.3f}", t_max=f"{t_max:.4e}",
+                  t_stop=f"{T_PUSH + PUSH_SETTLE + PUSH_WINDOW + 1e-9:.4e}")
+    timer.run(corner, "vco_push.sp", "vco_push", values, timeout=1800)
+    run = waveform.read_wrdata(corner.folder / "vco_push.txt", ["tank", "vtune", "ivtune"])
+    step = step_figures(run["time"], run["tank"], run["vtune"], run["ivtune"], stop=T_STEP_END)
+    pushing, late_drift = push_figures(run["time"], run["tank"], T_PUSH, PUSH_V)
+    lock = step["vtune"] + (F_TARGET - step["frequency"]) / step["gain"]
+
+    print(f"band = {code}")
+    print(f"vtune_step_v = {step['vtune']:.4f}")
+    print(f"vtune_lock_v = {lock:.4f}")
+    print(f"kvco_lock_mhz_per_v = {step['gain'] / 1e6:.2f}")
+    print(f"tuning_flatness_signed_pct = {100 * step['flatness']:.2f}")
+    print(f"tuning_flatness_pct = {100 * abs(step['flatness']):.2f}")
+    print(f"free_running_drift_mhz_per_us = {step['drift'] / 1e12:.3f}")
+    print(f"free_running_drift_late_mhz_per_us = {late_drift / 1e12:.3f}")
+    print(f"pushing_mhz_per_v = {pushing / 1e6:.2f}")
+    print(f"cpu_s = {math.ceil(timer.seconds)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, waveform.WaveformError, ValueError, OSError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
