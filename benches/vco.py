@@ -20,7 +20,7 @@ STRESS_CODE = 0
 RATING_V = 1.98
 
 # sweep timing; a heavier bit's drains move the frequency further while they settle
-T_START = 80e-9
+T_START = 70e-9
 T_CODE = {0: 6e-9, 1: 6e-9, 2: 10e-9, 3: 16e-9, 4: 24e-9}
 T_STRESS = 20e-9
 T_LEVEL = 0.5e-9
@@ -30,11 +30,11 @@ SEARCH_SPACING = 0.1
 LEAST_AMPLITUDE = 0.2
 
 # the longest tuning step run that the bench's time allows, then a supply step
-T_STEP_END = T_STEP + 300e-9
+T_STEP_END = T_STEP + 200e-9
 T_PUSH = T_STEP_END + 1e-9
 PUSH_V = 0.02
 PUSH_SETTLE = 5e-9
-PUSH_WINDOW = 20e-9
+PUSH_WINDOW = 10e-9
 
 
 def sweep_order(bits=BITS):
