@@ -3,6 +3,7 @@ import pytest
 
 from benches import waveform
 from benches.figures import FigureError
+from benches.loop import STEP_V, T_STEP, step_figures
 from benches.spice import VTUNE_WINDOW, BenchError
 from benches.vco import (BITS, PUSH_SETTLE, PUSH_WINDOW, STRESS_CODE, T_CODE, T_STRESS, T_WINDOW, band_overlaps, push_figures,
                          search_gain, stress_figures, sweep_frequencies, sweep_levels, sweep_order, sweep_plan,
@@ -206,3 +207,21 @@ def test_stress_with_a_missing_or_garbled_line_fails():
         stress_figures(log.replace("switch4_db_n_min", "switch4_db_n_mim"))
     with pytest.raises(FigureError):
         stress_figures(log.replace("switch4_db_n_min = 5.000000e-01", "switch4_db_n_min = nan"))
+
+
+# tuning step
+
+def test_flatness_is_read_before_the_stop_that_the_bench_gives():
+    gain = 180e6
+    jump = gain * STEP_V
+
+    def frequency_at(time):
+        return 2.4e9 + (jump if time >= T_STEP else 0.0) + (0.1 * jump if time >= T_STEP + 150e-9 else 0.0)
+
+    time, tank = tone(frequency_at, T_STEP + 200e-9 + 1e-9)
+    vtune = np.where(time >= T_STEP, 0.55 + STEP_V, 0.55)
+    current = np.full(time.size, 1e-6)
+    assert step_figures(time, tank, vtune, current)["flatness"] == pytest.approx(0.0, abs=0.005)
+    late = step_figures(time, tank, vtune, current, stop=T_STEP + 200e-9)
+    assert late["flatness"] == pytest.approx(0.1, abs=0.005)
+    assert late["gain"] == pytest.approx(gain, rel=0.01)

@@ -1,0 +1,228 @@
+Benches
+=======
+
+Oscillator bench
+----------------
+
+The vco bench (``python3 benches/vco.py``, bench ``vco`` in the sign-off configuration) measures the
+oscillator on the transistor schematics of the core, the band bank, the coil and the bias, with the
+output buffer and the first divider loading the tank as they do in the loop. It makes two ngspice
+runs a corner, both with trap integration and at least 50 steps a cycle of 2.4 GHz. The tank starts
+from an initial condition, kick is released at 4 ns, and the logic inputs are driven through 1 kohm
+from sources with 100 ps edges.
+
+Band sweep
+~~~~~~~~~~
+
+One transient visits every code at four vtune levels: the two ends of the vtune window (0.3 and
+1.1 V) and 50 mV either side of the search voltage (0.3 of vdd). vtune comes from an ideal source.
+The first code is held 70 ns while the oscillator settles. The codes then follow a reflected Gray
+order that ends at code 0, so each change toggles one bit. The drains of a heavier bit move the
+frequency further while they settle, so the first window after a change waits 6 ns for bits 0 and 1,
+10 ns for bit 2, 16 ns for bit 3 and 24 ns for bit 4. vtune visits the levels in alternate
+directions from one code to the next and settles 0.5 ns after each step. The frequency at each level
+is taken from the rising zero crossings of the differential tank voltage over a 2 ns window. Code 0
+is held 20 ns before its windows, so that every drain of the bank has settled while the switch
+stress is measured.
+
+Each band's range is the interval between its frequencies at the two ends of the window, and a
+higher code lowers the frequency. The overlap of two adjacent bands is the length that their ranges
+share, divided by the narrower range. Bands that do not meet give a negative share.
+
+The bench writes every measured point to ``tuning.csv`` in the run folder. ``make vco`` runs the
+bench at tt (``CORNER=`` picks another corner) and plots that file into ``doc/tuning_tt.png``.
+
+Tuning step and supply pushing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The band is chosen from the sweep by the sequencer's search at the search voltage, and the lock
+point is interpolated on that band's four levels, with the search and interpolation code of the loop
+bench. A second run holds that band and vtune from start, steps vtune by 20 mV at 150 ns and steps
+vdd by 20 mV at 351 ns. The gain comes from the frequency 5 to 25 ns after the vtune step against
+the 40 ns before it. The flatness is the change of the frequency from 5 to 25 ns after the step to
+160 to 200 ns after it, as a share of the change that the step made. A slow path from vtune to
+frequency (bias networks, amplitude, rectification) shows as flatness of either sign. The step is
+followed for 200 ns rather than 1 us, because 1 us would take about 180 s of processor time more
+than the bench's budget of about 4 minutes a corner.
+
+If 2.4 GHz lies outside the chosen band, the steps are taken at the search voltage and the bench
+says so on its error output.
+
+Pushing is the frequency change from the 10 ns before the supply step to 5 to 15 ns after it, less
+the drift that the two 10 ns windows before the step show, divided by the 20 mV step.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``f_low_ghz``
+     - code 31 at vtune 0.3 V (row ``bands_low``)
+   * - ``f_high_ghz``
+     - code 0 at vtune 1.1 V (row ``bands_high``)
+   * - ``overlap_min_pct``, ``overlap_min_pair``
+     - least overlap of adjacent bands and the lower code of that pair (row ``bands_overlap``)
+   * - ``f_bN_low_ghz``, ``f_bN_high_ghz``
+     - code N at the two ends of the vtune window
+   * - ``kvco_bN_mhz_per_v``, ``kvco_search_min_mhz_per_v``, ``kvco_search_max_mhz_per_v``
+     - gain of code N at the search voltage, from the two levels 50 mV either side, and its least
+       and largest value over the codes
+   * - ``varactor_gate_sd_max_v``, ``varactor_gate_bulk_max_v``
+     - largest magnitude of either varactor's gate against its source and drain (vtune) and against
+       its bulk (vss) over the whole sweep after the first code's settling
+   * - ``switch_drain_gate_max_v``, ``switch_drain_bulk_max_v``
+     - largest magnitude of the drain (either side) of every bank switch against its gate and bulk
+       while code 0 is held
+   * - ``band``, ``vtune_step_v``, ``vtune_lock_v``, ``kvco_lock_mhz_per_v``
+     - band kept by the search, vtune before the step, the lock point corrected with the measured
+       gain, and that gain
+   * - ``tuning_flatness_pct``, ``tuning_flatness_signed_pct``
+     - flatness, as a magnitude (row ``tuning_flatness``, at most 10 % at every corner) and with its
+       sign
+   * - ``free_running_drift_mhz_per_us``
+     - frequency change from 70 to 110 ns to 110 to 150 ns after start, with vtune held and no loop
+   * - ``free_running_drift_late_mhz_per_us``
+     - the same over the two 10 ns windows before the supply step (331 to 351 ns after start), which
+       follow the vtune step
+   * - ``pushing_mhz_per_v``
+     - supply pushing at the lock point
+   * - ``cpu_s``
+     - processor time of the two ngspice runs, from the operating system's child times
+
+The stress figures are judged at ff_cold against the 1.98 V rating of the 1.8 V devices and are
+printed at every corner.
+
+Results
+~~~~~~~
+
+The figures below come from the transistor schematics, in ``signoff sim signoff/brusk.toml vco
+--corner CORNER`` of commit 706641f, one corner at a time with two corners sharing the machine with
+other work (load average 9 to 17 on 8 cores). The stress figures stay below the 1.98 V rating at
+every corner, ff_cold included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
+   * - lowest frequency, code 31 at 0.3 V (GHz)
+     - 2.15376
+     - 2.03872
+     - 2.25180
+     - 2.19482
+     - 2.11487
+   * - highest frequency, code 0 at 1.1 V (GHz)
+     - 2.81939
+     - 2.70677
+     - 2.91465
+     - 2.88046
+     - 2.75634
+   * - least overlap of adjacent bands, codes 7 and 8 (%)
+     - 80.70
+     - 75.16
+     - 86.72
+     - 76.27
+     - 83.26
+   * - Kvco at the search voltage, least over the codes (MHz/V)
+     - 148.44
+     - 151.60
+     - 165.65
+     - 130.95
+     - 155.88
+   * - Kvco at the search voltage, largest over the codes (MHz/V)
+     - 288.44
+     - 289.52
+     - 299.93
+     - 303.57
+     - 280.72
+   * - band kept by the search
+     - 17
+     - 10
+     - 23
+     - 19
+     - 14
+   * - lock point (V)
+     - 0.5751
+     - 0.5023
+     - 0.5610
+     - 0.4769
+     - 0.5970
+   * - Kvco at the lock point (MHz/V)
+     - 185.39
+     - 221.17
+     - 185.57
+     - 191.01
+     - 198.92
+   * - tuning flatness, with its sign (%)
+     - -0.07
+     - -0.55
+     - -0.21
+     - -0.09
+     - -0.27
+   * - free-running drift, 70 to 150 ns after start (MHz/us)
+     - 2.655
+     - 1.544
+     - 3.125
+     - 4.946
+     - -1.727
+   * - free-running drift, 331 to 351 ns after start (MHz/us)
+     - -0.315
+     - 0.035
+     - 0.110
+     - 0.134
+     - -0.804
+   * - supply pushing at the lock point (MHz/V)
+     - -219.76
+     - -211.44
+     - -246.84
+     - -284.61
+     - -181.51
+   * - varactor gate against source and drain (V)
+     - 1.232
+     - 1.102
+     - 1.378
+     - 1.119
+     - 1.328
+   * - varactor gate against bulk (V)
+     - 1.645
+     - 1.519
+     - 1.814
+     - 1.535
+     - 1.747
+   * - bank switch drain against gate, code 0 (V)
+     - 1.537
+     - 1.390
+     - 1.680
+     - 1.458
+     - 1.582
+   * - bank switch drain against bulk, code 0 (V)
+     - 1.555
+     - 1.398
+     - 1.713
+     - 1.489
+     - 1.587
+   * - processor time of the two ngspice runs (s)
+     - 270
+     - 265
+     - 212
+     - 190
+     - 200
+
+.. image:: tuning_tt.png
+
+The tuning curves at tt come from the same run at tt (``tuning.csv`` of the run, plotted by
+``benches/plot_tuning.py``). Each band is measured at four levels only, so the lines between them
+are straight. Between 0.6 and 1.1 V the gain averages less than half of its value at the search
+voltage, as the varactor fades out.
+
+The drift 70 to 150 ns after start is the tail of the oscillator's own settling, which raises the
+frequency by about 17 MHz between 15 and 65 ns after start at tt. The supply pushing is about three
+times the 60 to 85 MHz/V that the design review (finding R15) estimated for the varactor taps of the
+first cut. Its cause has not been traced.

@@ -136,6 +136,7 @@ is met, a run ends in SIGNOFF OPEN, and the rows and parts still open are listed
 | command | what it does |
 |---|---|
 | `make loop` | installs the Python packages and runs the closed loop at tt on transistors (`CORNER=` picks another corner), then plots the lock transient into `doc/lock_tt.png` |
+| `make vco` | runs the oscillator bench at tt on transistors (`CORNER=` picks another corner) and plots the tuning curves into `doc/tuning_tt.png` |
 | `make test` | installs the Python packages and runs the unit tests of the measurement code and the loop model |
 | `.ci/run` | `make test`, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
