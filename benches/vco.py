@@ -10,16 +10,15 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
-from benches.figures import read_figures  # noqa: E402
+from benches.figures import FigureError, read_figures  # noqa: E402
 from benches.loop import (F_TARGET, STEP_V, STEPS_PER_CYCLE, T_STEP, binary_search,  # noqa: E402
                           lock_point, step_figures)
 from benches.spice import SEARCH_RATIO, VTUNE_WINDOW, BenchError, Corner, band_levels  # noqa: E402
 
 BITS = 5
 STRESS_CODE = 0
-RATING_V = 1.98
 
-# sweep timing; a heavier bit's drains move the frequency further while they settle
+# sweep timing, longer after a heavier bit because its drains pull the frequency further while they settle
 T_START = 70e-9
 T_CODE = {0: 6e-9, 1: 6e-9, 2: 10e-9, 3: 16e-9, 4: 24e-9}
 T_STRESS = 20e-9
@@ -292,6 +291,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, waveform.WaveformError, ValueError, OSError) as error:
+    except (BenchError, waveform.WaveformError, FigureError, ValueError, OSError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)
