@@ -138,42 +138,52 @@ def search_gain(frequencies, levels):
     return 0.5 * (frequencies[above] + frequencies[below]), gain
 
 
-def varactor_commands(start, stop):
-    """ngspice lines that print the extremes of the varactor gates against source, drain and bulk."""
-    lines = []
-    for name, vector in (("gs_p", "gate_p"), ("gs_n", "gate_n"), ("gb_p", "v(outp)"), ("gb_n", "v(outn)")):
-        for sense in ("max", "min"):
-            lines.append(f"meas tran varactor_{name}_{sense} {sense} {vector} from={start:.5e} to={stop:.5e}")
-            lines.append(f"print varactor_{name}_{sense}")
-    return "\n".join(lines)
+def varactor_stress(columns, windows):
+    """Largest magnitude of either varactor's gate against its source and drain (vtune) and against
+    its bulk (vss), inside the measurement windows.
+
+    The steps of vtune between windows couple through the varactors into the tank, which no loop
+    would do, so they are left out.
+    """
+    time = columns["time"]
+    gate_channel = gate_bulk = 0.0
+    for _, _, start, stop in windows:
+        covered(time, start, stop)
+        inside = (time >= start) & (time <= stop)
+        for gate in ("outp", "outn"):
+            gate_channel = max(gate_channel, float(np.abs(columns[gate][inside] - columns["vtune"][inside]).max()))
+            gate_bulk = max(gate_bulk, float(np.abs(columns[gate][inside]).max()))
+    return gate_channel, gate_bulk
 
 
-def switch_commands(start, stop):
-    """ngspice lines that print the extremes of every bank switch's drain against gate and bulk."""
+def switch_label(bit, pair, side, sense, window):
+    return f"switch{bit}_{pair}_{side}_{sense}_w{window}"
+
+
+def switch_commands(windows):
+    """ngspice lines that print the extremes of every bank switch's drain against gate and bulk in
+    each of the windows."""
     lines = []
     for bit in range(BITS):
         for side in ("p", "n"):
             drain = f"v(xvco.xbank.d{side}{bit})"
             lines.append(f"let drain_gate_{side}{bit} = {drain} - v(xvco.xbank.on{bit})")
-            for sense in ("max", "min"):
-                for name, vector in (("dg", f"drain_gate_{side}{bit}"), ("db", drain)):
-                    label = f"switch{bit}_{name}_{side}_{sense}"
-                    lines.append(f"meas tran {label} {sense} {vector} from={start:.5e} to={stop:.5e}")
-                    lines.append(f"print {label}")
+            for number, (_, _, start, stop) in enumerate(windows):
+                for sense in ("max", "min"):
+                    for pair, vector in (("dg", f"drain_gate_{side}{bit}"), ("db", drain)):
+                        label = switch_label(bit, pair, side, sense, number)
+                        lines.append(f"meas tran {label} {sense} {vector} from={start:.5e} to={stop:.5e}")
+                        lines.append(f"print {label}")
     return "\n".join(lines)
 
 
-def stress_figures(log):
-    """Largest magnitude of each terminal pair from the sweep's log, in volts."""
-    varactor = {pair: [f"varactor_{pair}_{side}_{sense}" for side in "pn" for sense in ("max", "min")]
-                for pair in ("gs", "gb")}
-    switch = {pair: [f"switch{bit}_{pair}_{side}_{sense}" for bit in range(BITS) for side in "pn"
-                     for sense in ("max", "min")] for pair in ("dg", "db")}
-    names = [name for group in (varactor, switch) for labels in group.values() for name in labels]
-    values = read_figures(log, names)
-    largest = {f"varactor_{pair}": max(abs(values[name]) for name in labels) for pair, labels in varactor.items()}
-    largest.update({f"switch_{pair}": max(abs(values[name]) for name in labels) for pair, labels in switch.items()})
-    return largest
+def switch_stress(log, count):
+    """Largest magnitude of any bank switch's drain against its gate and against its bulk, in volts,
+    from the lines that switch_commands prints for `count` windows."""
+    labels = {pair: [switch_label(bit, pair, side, sense, number) for bit in range(BITS) for side in "pn"
+                     for sense in ("max", "min") for number in range(count)] for pair in ("dg", "db")}
+    values = read_figures(log, labels["dg"] + labels["db"])
+    return tuple(max(abs(values[label]) for label in labels[pair]) for pair in ("dg", "db"))
 
 
 def push_figures(time, tank, t_push, push_v):
@@ -222,11 +232,12 @@ def main():
 
     # band sweep
     windows, points, t_stress, t_stop = sweep_plan(levels, corner.vdd)
+    stress_windows = [window for window in windows if window[2] >= t_stress]
     values = {name: pwl(series) for name, series in points.items()}
     values.update(t_max=f"{t_max:.4e}", t_stop=f"{t_stop:.5e}",
-                  varactor=varactor_commands(T_START, t_stop), switches=switch_commands(t_stress, t_stop))
+                  switches=switch_commands(stress_windows))
     log = timer.run(corner, "vco_sweep.sp", "vco_sweep", values, timeout=1800)
-    columns = waveform.read_wrdata(corner.folder / "vco_sweep.txt", ["tank"])
+    columns = waveform.read_wrdata(corner.folder / "vco_sweep.txt", ["tank", "outp", "outn", "vtune"])
     frequencies = sweep_frequencies(columns["time"], columns["tank"], windows)
     write_tuning(corner.folder / "tuning.csv", frequencies)
     codes = sorted(frequencies)
@@ -236,7 +247,8 @@ def main():
     bands = [(frequencies[code][low], frequencies[code][high]) for code in codes]
     overlaps = band_overlaps(bands)
     gains = {code: search_gain(frequencies[code], levels)[1] for code in codes}
-    stress = stress_figures(log)
+    gate_channel, gate_bulk = varactor_stress(columns, windows)
+    drain_gate, drain_bulk = switch_stress(log, len(stress_windows))
 
     print(f"f_low_ghz = {frequencies[codes[-1]][low] / 1e9:.5f}")
     print(f"f_high_ghz = {frequencies[codes[0]][high] / 1e9:.5f}")
@@ -249,10 +261,10 @@ def main():
         print(f"kvco_b{code}_mhz_per_v = {gains[code] / 1e6:.2f}")
     print(f"kvco_search_min_mhz_per_v = {min(gains.values()) / 1e6:.2f}")
     print(f"kvco_search_max_mhz_per_v = {max(gains.values()) / 1e6:.2f}")
-    print(f"varactor_gate_sd_max_v = {stress['varactor_gs']:.3f}")
-    print(f"varactor_gate_bulk_max_v = {stress['varactor_gb']:.3f}")
-    print(f"switch_drain_gate_max_v = {stress['switch_dg']:.3f}")
-    print(f"switch_drain_bulk_max_v = {stress['switch_db']:.3f}")
+    print(f"varactor_gate_sd_max_v = {gate_channel:.3f}")
+    print(f"varactor_gate_bulk_max_v = {gate_bulk:.3f}")
+    print(f"switch_drain_gate_max_v = {drain_gate:.3f}")
+    print(f"switch_drain_bulk_max_v = {drain_bulk:.3f}")
     sys.stdout.flush()
 
     # search and lock point, as the sequencer and the loop bench take them

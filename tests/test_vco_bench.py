@@ -6,8 +6,8 @@ from benches.figures import FigureError
 from benches.loop import STEP_V, T_STEP, step_figures
 from benches.spice import VTUNE_WINDOW, BenchError
 from benches.vco import (BITS, PUSH_SETTLE, PUSH_WINDOW, STRESS_CODE, T_CODE, T_STRESS, T_WINDOW, band_overlaps, push_figures,
-                         search_gain, stress_figures, sweep_frequencies, sweep_levels, sweep_order, sweep_plan,
-                         switch_commands, varactor_commands)
+                         search_gain, sweep_frequencies, sweep_levels, sweep_order, sweep_plan, switch_commands,
+                         switch_stress, varactor_stress)
 
 STEP = 1e-12
 
@@ -173,40 +173,58 @@ def test_pushing_without_the_window_after_the_step_fails():
 
 # device stress
 
+def test_varactor_stress_inside_the_windows_only():
+    time = np.arange(0, 20e-9, STEP)
+    outp = 0.9 + 0.8 * np.sin(2 * np.pi * 2.4e9 * time)
+    outn = 0.9 - 0.7 * np.sin(2 * np.pi * 2.4e9 * time)
+    vtune = np.where(time < 10e-9, 0.3, 1.1)
+    outn = np.where((time > 9.9e-9) & (time < 10.2e-9), 2.5, outn)
+    columns = {"time": time, "outp": outp, "outn": outn, "vtune": vtune}
+    windows = [(0, 0.3, 2e-9, 8e-9), (0, 1.1, 12e-9, 18e-9)]
+    gate_channel, gate_bulk = varactor_stress(columns, windows)
+    assert gate_channel == pytest.approx(1.4, abs=1e-3)
+    assert gate_bulk == pytest.approx(1.7, abs=1e-3)
+    columns["outn"] = np.where(time > 15e-9, -0.75, outn)
+    assert varactor_stress(columns, windows) == pytest.approx((1.85, 1.7), abs=1e-3)
+    with pytest.raises(waveform.WaveformError):
+        varactor_stress(columns, [(0, 1.1, 12e-9, 21e-9)])
+
+
+WINDOWS = [(0, 0.3, 1e-9, 2e-9), (0, 1.1, 3e-9, 4e-9)]
+
+
 def stress_log(values):
     return "\n".join(f"{name} = {value:.6e}" for name, value in values.items())
 
 
-def printed_names(commands):
-    return [line.split()[1] for line in commands.splitlines() if line.startswith("print ")]
+def printed_values(value=0.5):
+    return {line.split()[1]: value for line in switch_commands(WINDOWS).splitlines() if line.startswith("print ")}
 
 
-def test_stress_names_match_the_printed_lines():
-    names = printed_names(varactor_commands(1e-9, 2e-9)) + printed_names(switch_commands(1e-9, 2e-9))
-    values = {name: 0.5 for name in names}
-    assert set(stress_figures(stress_log(values))) == {"varactor_gs", "varactor_gb", "switch_dg", "switch_db"}
-    assert len(names) == 8 + BITS * 8
+def test_every_printed_switch_line_is_read():
+    values = printed_values()
+    assert len(values) == BITS * 2 * 2 * 2 * len(WINDOWS)
+    assert switch_stress(stress_log(values), len(WINDOWS)) == pytest.approx((0.5, 0.5))
 
 
-def test_stress_takes_the_largest_magnitude_of_either_sign():
-    names = printed_names(varactor_commands(1e-9, 2e-9)) + printed_names(switch_commands(1e-9, 2e-9))
-    values = {name: 0.5 for name in names}
-    values["varactor_gs_n_min"] = -1.2
-    values["varactor_gb_p_max"] = 1.7
-    values["switch3_dg_n_max"] = 2.05
-    values["switch0_db_p_min"] = -0.9
-    largest = stress_figures(stress_log(values))
-    assert largest == pytest.approx({"varactor_gs": 1.2, "varactor_gb": 1.7, "switch_dg": 2.05, "switch_db": 0.9})
+def test_switch_stress_takes_the_largest_magnitude_of_either_sign_in_any_window():
+    values = printed_values()
+    values["switch3_dg_n_max_w1"] = 2.05
+    values["switch0_db_p_min_w0"] = -0.9
+    assert switch_stress(stress_log(values), len(WINDOWS)) == pytest.approx((2.05, 0.9))
+    values["switch3_dg_n_max_w1"] = 0.4
+    values["switch4_dg_p_min_w0"] = -1.3
+    assert switch_stress(stress_log(values), len(WINDOWS)) == pytest.approx((1.3, 0.9))
 
 
-def test_stress_with_a_missing_or_garbled_line_fails():
-    names = printed_names(varactor_commands(1e-9, 2e-9)) + printed_names(switch_commands(1e-9, 2e-9))
-    values = {name: 0.5 for name in names}
-    log = stress_log(values)
+def test_switch_stress_with_a_missing_or_garbled_line_fails():
+    log = stress_log(printed_values())
     with pytest.raises(FigureError):
-        stress_figures(log.replace("switch4_db_n_min", "switch4_db_n_mim"))
+        switch_stress(log.replace("switch4_db_n_min_w1", "switch4_db_n_mim_w1"), len(WINDOWS))
     with pytest.raises(FigureError):
-        stress_figures(log.replace("switch4_db_n_min = 5.000000e-01", "switch4_db_n_min = nan"))
+        switch_stress(log.replace("switch4_db_n_min_w1 = 5.000000e-01", "switch4_db_n_min_w1 = nan"), len(WINDOWS))
+    with pytest.raises(FigureError):
+        switch_stress(log, len(WINDOWS) + 1)
 
 
 # tuning step

@@ -41,12 +41,7 @@ save v(outp) v(outn) v(vtune)
 + v(xvco.xbank.dp2) v(xvco.xbank.dn2) v(xvco.xbank.on2) v(xvco.xbank.dp3) v(xvco.xbank.dn3) v(xvco.xbank.on3)
 + v(xvco.xbank.dp4) v(xvco.xbank.dn4) v(xvco.xbank.on4)
 tran @t_max@ @t_stop@ 0 @t_max@
-wrdata @dir@/vco_sweep.txt v(outp)-v(outn)
-
-* varactor gates against source and drain, and against bulk
-let gate_p = v(outp) - v(vtune)
-let gate_n = v(outn) - v(vtune)
-@varactor@
+wrdata @dir@/vco_sweep.txt v(outp)-v(outn) v(outp) v(outn) v(vtune)
 
 * bank switches while every bit is off
 @switches@
