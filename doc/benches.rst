@@ -42,7 +42,7 @@ vdd by 20 mV at 351 ns. The gain comes from the frequency 5 to 25 ns after the v
 the 40 ns before it. The flatness is the change of the frequency from 5 to 25 ns after the step to
 160 to 200 ns after it, as a share of the change that the step made. A slow path from vtune to
 frequency (bias networks, amplitude, rectification) shows as flatness of either sign. The step is
-followed for 200 ns rather than 1 us, because 1 us would take about 180 s of processor time more
+followed for 200 ns rather than 1 us, because 1 us would take about 200 s of processor time more
 than the bench's budget of about 4 minutes a corner.
 
 If 2.4 GHz lies outside the chosen band, the steps are taken at the search voltage and the bench
@@ -72,10 +72,10 @@ Figures
        and largest value over the codes
    * - ``varactor_gate_sd_max_v``, ``varactor_gate_bulk_max_v``
      - largest magnitude of either varactor's gate against its source and drain (vtune) and against
-       its bulk (vss) over the whole sweep after the first code's settling
+       its bulk (vss) inside the sweep's measurement windows
    * - ``switch_drain_gate_max_v``, ``switch_drain_bulk_max_v``
      - largest magnitude of the drain (either side) of every bank switch against its gate and bulk
-       while code 0 is held
+       inside the four measurement windows of code 0
    * - ``band``, ``vtune_step_v``, ``vtune_lock_v``, ``kvco_lock_mhz_per_v``
      - band kept by the search, vtune before the step, the lock point corrected with the measured
        gain, and that gain
@@ -93,14 +93,16 @@ Figures
      - processor time of the two ngspice runs, from the operating system's child times
 
 The stress figures are judged at ff_cold against the 1.98 V rating of the 1.8 V devices and are
-printed at every corner.
+printed at every corner. They are taken inside the measurement windows only, because each 100 ps
+step of vtune between windows couples through the varactors into the tank, which the loop never
+does. Such a step raised the largest gate crest at ff_cold from 1.772 to 1.814 V.
 
 Results
 ~~~~~~~
 
 The figures below come from the transistor schematics, in ``signoff sim signoff/brusk.toml vco
---corner CORNER`` of commit 706641f, one corner at a time with two corners sharing the machine with
-other work (load average 9 to 17 on 8 cores). The stress figures stay below the 1.98 V rating at
+--corner CORNER`` of commit e84c2e9 (``make vco`` at tt), two corners at a time on a machine shared
+with other work (load average 7 to 9 on 8 cores). The stress figures stay below the 1.98 V rating at
 every corner, ff_cold included.
 
 .. list-table::
@@ -188,14 +190,14 @@ every corner, ff_cold included.
      - 1.232
      - 1.102
      - 1.378
-     - 1.119
-     - 1.328
+     - 1.116
+     - 1.327
    * - varactor gate against bulk (V)
-     - 1.645
-     - 1.519
-     - 1.814
-     - 1.535
-     - 1.747
+     - 1.614
+     - 1.462
+     - 1.772
+     - 1.506
+     - 1.691
    * - bank switch drain against gate, code 0 (V)
      - 1.537
      - 1.390
@@ -209,11 +211,11 @@ every corner, ff_cold included.
      - 1.489
      - 1.587
    * - processor time of the two ngspice runs (s)
-     - 270
-     - 265
-     - 212
-     - 190
-     - 200
+     - 274
+     - 274
+     - 289
+     - 253
+     - 258
 
 .. image:: tuning_tt.png
 
