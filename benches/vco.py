@@ -50,7 +50,7 @@ def sweep_plan(levels, vdd, order=None):
     """Measurement windows and the logic and vtune waveforms of the sweep.
 
     Each code is held while vtune visits every level, in alternate directions from one code to the
-    next, so that vtune only makes small steps. Returns the windows as (code, level, start, stop),
+    next, so that vtune holds still across a code change. Returns the windows as (code, level, start, stop),
     the piecewise-linear points of each source, the start of the stress window and the stop time.
     """
     order = sweep_order() if order is None else order
