@@ -3,7 +3,10 @@ CORNER ?= tt
 RUNS := build/signoff/brusk.sim.loop/spec/loop
 PARAMETERS ?= tests/cases/parameters_tt.json
 
-.PHONY: setup loop lock lint logic test clean
+.PHONY: setup loop lock lint logic vco test clean
+VCO_RUNS := build/signoff/brusk.sim.vco/spec/vco
+COMMIT = $(shell git rev-parse --short HEAD)
+
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -21,6 +24,10 @@ lint:
 logic: setup lint
 	signoff sim signoff/brusk.toml logic_reset
 	signoff sim signoff/brusk.toml logic
+vco: setup
+	signoff sim signoff/brusk.toml vco --corner $(CORNER)
+	$(PYTHON) benches/plot_tuning.py $(VCO_RUNS)/$(CORNER)/tuning.csv doc/tuning_$(CORNER).png \
+		--title "Tuning curves at $(CORNER), transistor schematic, vco bench at commit $(COMMIT)"
 
 test: setup
 	$(PYTHON) -m pytest -q tests
