@@ -189,7 +189,7 @@ def test_mismatch_gives_a_static_offset_of_the_right_sign():
     assert np.mean(errors[-50:]) == pytest.approx(200e-12 * 10 / 95, rel=0.1)
 
 
-def test_hold_charges_c2_through_r1_and_the_hold_path():
+def test_hold_charges_c2_through_its_own_gate_and_through_r1():
     parameters = simple()
     loop = EventLoop(parameters)
     voltages = []
@@ -197,7 +197,8 @@ def test_hold_charges_c2_through_r1_and_the_hold_path():
         drive(loop, [(0.0, Inputs(band=16, hold=1))], stop, step=1e-6)
         voltages.append(loop.zero)
     tau = 4e-6 / math.log((V0 - voltages[0]) / (V0 - voltages[1]))
-    assert tau == pytest.approx((14e3 + 10e3 + 500.0) * 200e-12, rel=0.03)
+    # its own gate in parallel with the path through R1, R3 and the vtune gate
+    assert tau == pytest.approx(200e-12 / (1 / 14e3 + 1 / (14e3 + 10e3 + 500.0)), rel=0.03)
     assert V0 - loop.vtune < V0 - loop.zero
 
 

@@ -68,9 +68,10 @@ def test_a_tuning_table_without_every_band_fails(tmp_path):
 
 @pytest.mark.slow
 def test_a_model_error_in_the_cosim_fails_with_its_reason(tmp_path):
-    # a frequency below zero below 0.29 V, where vtune sits when the oscillator starts
+    # a table from 0.538 V up whose line reaches zero at 0.535 V, above vtune when the oscillator starts
     parameters = load_parameters(CASES / "parameters_tt.json")
-    grid = parameters["tuning"]["vtune_v"]
-    parameters["tuning"]["f_hz"] = [[4e9 * (level - 0.29) for level in grid] for _ in range(32)]
+    grid = [0.538, 0.7, 0.9, 1.1]
+    parameters["tuning"]["vtune_v"] = grid
+    parameters["tuning"]["f_hz"] = [[4e9 * (level - 0.535) for level in grid] for _ in range(32)]
     with pytest.raises(LockTimeError, match="not positive"):
         lock_time(parameters, [0.0], tmp_path)
