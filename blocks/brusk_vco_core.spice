@@ -50,7 +50,7 @@ XMoff tbias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * gates on the tank and source and drain on vtune, so the tuning path has no bias network and
 * no time constant of its own. inversion needs the gate crest above vtune plus a threshold that
 * rises with vtune, so tuning fades out near 1.1 v and the gate never sees more than the tank
-* crest, about 1.73 v at ff_cold.
+* crest, up to about 1.77 v to the bulk at ff_cold.
 XMvp vtune outp vtune vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ about 105 mhz of fine range at tt, one step plus the temperature drift
 XMvn vtune outn vtune vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ about 105 mhz of fine range at tt, one step plus the temperature drift
 .ends brusk_vco_core

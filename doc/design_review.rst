@@ -36,8 +36,9 @@ was eased to make a finding pass.
      - major
      - With a fine range of two band steps, ss_hot and a bank at its DNL limit leave 12 % overlap.
      - Fine range of at least three band steps at tt.
-     - The loop bench prints f against vtune at the preset band. The band rows in the vco bench, on
-       the extracted bank, come with the vco bench and the layout.
+     - The vco bench's band rows at five corners on the schematic (least overlap 75 % at ss_hot).
+       The same rows on the extracted bank, and the run with one unit 0.5 LSB large, come with the
+       layout.
    * - R4
      - major
      - One count in a 256-cycle window is 0.6 of a band step, so the search can keep a band 1.2
@@ -52,7 +53,8 @@ was eased to make a finding pass.
      - A pump UP mirror at twice its width cannot fail the spur row.
      - The circuit fault for a short bench is the varactors' source and drain tied to vss, which fails
        the band rows. C2 at a tenth stays as the model's fault.
-     - The two fault entries come with the vco bench and the model.
+     - The fault entry fault_varactor_to_vss fails bands_overlap in the vco bench. The C2 fault
+       comes with the model.
    * - R6
      - major
      - A lock detector on edge counts alone cannot see phase, so a railed loop 0.3 % off frequency is
@@ -72,8 +74,9 @@ was eased to make a finding pass.
      - Off-state bank drains pulled up to vdd reach 2.3 V through the MIM swing, above the 1.98 V
        rating.
      - Off-state drains are biased at mid-supply through res_high_po.
-     - brusk_capbank biases every off drain from its own res_high_po divider. The ff_cold code 0
-       stress figure comes with the vco bench.
+     - brusk_capbank biases every off drain from its own res_high_po divider. The vco bench prints
+       the drain-gate and drain-bulk voltage of the switches at code 0: 1.68 and 1.71 V at ff_cold.
+       The start-up bench prints the largest switch voltage from the oscillator's enable on.
    * - R9
      - minor
      - -118 dBc/Hz at 7 mW gives a figure of merit of -177 dB, not -182 dB.
@@ -153,8 +156,8 @@ after 2 us at tt.
      - The varactor gates sit on the tank, with source and drain on vtune. No bias network lies
        between vtune and the frequency.
      - The loop bench prints tuning_flatness_pct, the change of frequency from 5 to 25 ns after a
-       20 mV step to 130 to 150 ns after it, on the oscillator fed by the filter. The vco bench row
-       at every corner, with the noise of the tuning path, comes with the vco bench.
+       20 mV step to 130 to 150 ns after it, on the oscillator fed by the filter. The vco bench's
+       row tuning_flatness holds it within 10 % at five corners, over 200 ns after the step.
    * - R12
      - major
      - Kvco was assumed, and the filter was sized for half the measured 93 MHz/V.
@@ -180,15 +183,16 @@ after 2 us at tt.
      - minor
      - The varactor taps were fractions of vdd, about 60 to 85 MHz/V of supply pushing.
      - The taps are gone with the gates on the tank. The tank's common mode still follows vdd.
-     - The pushing figure comes with the vco bench.
+     - The vco bench prints the pushing at the lock point: -182 to -285 MHz/V over five corners,
+       about three times the estimate for the old taps, for a reason not traced yet.
    * - R16
      - blocker
      - With the bulk on vss, inversion at high vtune needs a gate crest above 1.98 V to the bulk.
-     - The gate never sees more than the tank crest, 1.73 V at ff_cold. The vtune window is 0.3 to
+     - The gate never sees more than the tank crest, 1.77 V at ff_cold. The vtune window is 0.3 to
        1.1 V, where the varactor fades out, and the search voltage is 0.3 of vdd, near the middle of
        the fine range in frequency.
-     - Design runs of the oscillator at ff_cold gave a crest of 1.725 V at vtune 1.1 V. The vco
-       bench's stress figures at ff_cold come with the vco bench.
+     - The vco bench prints the varactor's gate against source and drain and against bulk at
+       every corner: 1.38 and 1.77 V at ff_cold.
    * - R17
      - blocker
      - A varactor load of a few pF on vtune behind R3 cuts the margin.
@@ -229,5 +233,5 @@ after 2 us at tt.
      - The loop bench prints free_running_drift_mhz_per_us from the oscillator fed by the filter,
        and drift_at_close_mhz_per_us and frequency_error_at_close_mhz from the pre-run of the whole
        deck. The drift at closing is still above the 0.1 MHz/us aim at tt and ss_hot, because
-       charge leaves the filter slowly while the pump is disabled. The vco bench's drift after kick
-       release at every corner comes with the vco bench.
+       charge leaves the filter slowly while the pump is disabled. The vco bench prints the drift
+       70 to 150 ns and 331 to 351 ns after start at five corners, not over the whole microsecond.
