@@ -1,0 +1,478 @@
+"""Phase-noise estimate of the oscillator from its impulse sensitivity and device noise, and the
+loop's jitter estimate by source."""
+
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import waveform  # noqa: E402
+from benches.spice import SEARCH_RATIO, VTUNE_WINDOW, BenchError, Corner, band_levels  # noqa: E402
+from model import noise as loop_noise  # noqa: E402
+from model.linear import Filter, Loop  # noqa: E402
+
+F_REF = 100e6
+DIVIDE = 24
+F_TARGET = F_REF * DIVIDE
+OFFSET = 1e6
+
+# Stated defaults for a standalone run: the pfd's reset overlap at tt, a divider delay for the
+# ripple chain of /2, /3 and /4, and brusk_lpf with the varactor load on vtune.
+PUMP_ON_S = 206e-12
+DIVIDER_DELAY_S = 400e-12
+DESIGN_FILTER = Filter(c1=1.0e-12, r1=8.44e3, c2=196e-12, r3=404.0, c3=3.9e-12 + 1.3e-12)
+
+# kicks
+KICKS = 28
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 20e-12
+KICK_CYCLES = 9.618
+T_FIRST_KICK = 65e-9
+STEP = 4e-12
+SETTLE_CYCLES = 5
+DRIFT_DEGREE = 4
+ISF_HARMONICS = 5
+
+# frozen bias points
+PHASES = 32
+FLICKER_F = 1e4
+WHITE_F = 1e6
+CARRIER_HARMONICS = 5
+FROZEN_NODES = ["top", "tg1", "tg2", "src1", "src2"]
+
+GROUPS = [
+    ("varactors", ("xvco.xcore.xmvp", "xvco.xcore.xmvn")),
+    ("tail", ("xvco.xcore.xmt", "xvco.xcore.xrg", "xvco.xcore.xrb", "xvco.xcore.xmpass")),
+    ("pair", ("xvco.xcore.xmp1", "xvco.xcore.xmp2", "xvco.xcore.xmn1", "xvco.xcore.xmn2")),
+    ("coil", ("xvco.xcoil.",)),
+    ("bank", ("xvco.xbank.",)),
+    ("feed", ("xvco.xcore.xrt",)),
+]
+OTHER = "other"
+
+
+def kick_schedule(start=T_FIRST_KICK, kicks=KICKS, cycles=KICK_CYCLES, f_guess=F_TARGET):
+    """Kick centres, `cycles` periods apart.
+
+    The fraction of a cycle is near the golden ratio's, so the kicks spread over the cycle whatever
+    the frequency's small error.
+    """
+    return start + cycles / f_guess * np.arange(kicks)
+
+
+def kick_pwl(centres, charge, width=KICK_WIDTH):
+    """PWL points of triangular current pulses of the given charge each."""
+    peak = 2.0 * charge / width
+    points = ["0 0"]
+    for centre in centres:
+        points += [f"{centre - width / 2:.6e} 0", f"{centre:.6e} {peak:.6e}", f"{centre + width / 2:.6e} 0"]
+    return " ".join(points)
+
+
+def zero_crossings(time, value):
+    """Times of every zero crossing of value and whether each one rises."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    sign = value >= 0
+    index = np.nonzero(sign[1:] != sign[:-1])[0]
+    fraction = -value[index] / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index]), sign[index + 1]
+
+
+def phase_steps(crossings, rising, kicks, settle_cycles=SETTLE_CYCLES, degree=DRIFT_DEGREE):
+    """Step in the crossing times that each kick leaves, against a smooth drift of the frequency.
+
+    The crossings from one cycle before the first kick onward are fitted by a polynomial in the
+    crossing count, an offset between rising and falling crossings, and a step at each kick. The
+    crossings within `settle_cycles` after a kick carry its amplitude transient and are left out.
+    Returns the steps in seconds (positive is later), the kick phases in radians from the preceding
+    rising crossing, the period, and the rms residual of the fit.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    rising = np.asarray(rising, dtype=bool)
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.size < 4:
+        raise waveform.WaveformError(f"{kicks.size} kicks, need at least 4")
+    if crossings.size < 8 or crossings[0] > kicks[0] or crossings[-1] < kicks[-1]:
+        raise waveform.WaveformError("crossings do not span the kicks")
+    half = float(np.median(np.diff(crossings)))
+    use = crossings > kicks[0] - 4 * half
+    times, rises = crossings[use], rising[use]
+    count = np.round((times - times[0]) / half)
+    if np.any(np.abs((times - times[0]) / half - count) > 0.25) or np.any(np.diff(count) != 1):
+        raise waveform.WaveformError("zero crossings are not evenly spaced; the oscillator is not settled")
+    scaled = 2 * count / count[-1] - 1
+    keep = np.ones(times.size, dtype=bool)
+    for kick in kicks:
+        keep &= ~((times > kick - half) & (times < kick + 2 * settle_cycles * half))
+    columns = [scaled ** power for power in range(degree + 1)] + [rises.astype(float)]
+    columns += [(times > kick).astype(float) for kick in kicks]
+    design = np.column_stack(columns)
+    if np.any(design[keep][:, degree + 2:].sum(axis=0) == design[keep].shape[0]):
+        raise waveform.WaveformError("no settled crossing between the first kick and the one before it")
+    solution, _, rank, _ = np.linalg.lstsq(design[keep], times[keep], rcond=None)
+    if rank < design.shape[1]:
+        raise waveform.WaveformError("kicks too close together to separate their steps")
+    residual = float(np.sqrt(np.mean((design[keep] @ solution - times[keep]) ** 2)))
+    steps = solution[degree + 2:]
+
+    smooth = np.column_stack(columns[:degree + 1]) @ solution[:degree + 1] + solution[degree + 1] * rises
+    cumulative = np.column_stack(columns[degree + 2:]) @ steps
+    period = 2 * half
+    phases = []
+    for kick in kicks:
+        before = np.nonzero(rises & (times < kick))[0]
+        if before.size == 0:
+            raise waveform.WaveformError("no rising crossing before a kick")
+        last = before[-1]
+        # the unkicked crossing time, so the phase does not include earlier steps
+        reference = smooth[last] + cumulative[last]
+        phases.append(2 * np.pi * (((kick - reference) / period) % 1.0))
+    return steps, np.array(phases), period, residual
+
+
+def isf_from_steps(steps, period, charge, q_max):
+    """ISF at each kick: phase advance per charge, in units of q_max."""
+    return -2 * np.pi * np.asarray(steps) / period * q_max / charge
+
+
+def fourier_fit(phases, values, harmonics=ISF_HARMONICS):
+    """Least-squares Fourier series through values at phases; returns a function of phase."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.size < 2 * harmonics + 1:
+        raise waveform.WaveformError(f"{phases.size} points cannot carry {harmonics} harmonics")
+
+    def basis(x):
+        x = np.asarray(x, dtype=float)
+        rows = [np.ones_like(x)]
+        for n in range(1, harmonics + 1):
+            rows += [np.cos(n * x), np.sin(n * x)]
+        return np.column_stack(rows)
+
+    coefficients, *_ = np.linalg.lstsq(basis(phases), np.asarray(values, dtype=float), rcond=None)
+    return lambda x: basis(x) @ coefficients
+
+
+def harmonic_power(values, n):
+    """Power c_n^2 / 2 of harmonic n of a periodic sequence (c_0^2 for n = 0), by the DFT."""
+    values = np.asarray(values, dtype=float)
+    coefficient = np.mean(values * np.exp(-1j * n * 2 * np.pi * np.arange(values.size) / values.size))
+    return float(abs(coefficient) ** 2) * (1.0 if n == 0 else 2.0)
+
+
+def white_phase_noise(isf, density, q_max, offset):
+    """Hajimiri-Lee phase noise in dBc/Hz of a white current source into the tank.
+
+    isf and density (one-sided, A^2/Hz) are sampled at equal phases over one cycle, and the source's
+    cyclostationary density is folded into an effective ISF.
+    """
+    effective = np.asarray(isf) * np.sqrt(np.asarray(density))
+    power = float(np.mean(effective ** 2))
+    return 10 * np.log10(power / (2 * q_max ** 2 * (2 * np.pi * offset) ** 2))
+
+
+def source_phase_noise(isf, white, flicker, q_max, offset):
+    """Single-sideband phase noise (linear, 1/Hz) of one source at an offset.
+
+    white maps a harmonic n (0 for low frequency) to the white density at each phase near n f0;
+    flicker is the flicker density at the offset at each phase, which reaches the phase through the
+    effective ISF's mean alone.
+    """
+    isf = np.asarray(isf, dtype=float)
+    total = harmonic_power(isf * np.sqrt(flicker), 0)
+    for n, density in white.items():
+        total += harmonic_power(isf * np.sqrt(density), n)
+    return total / (2 * q_max ** 2 * (2 * np.pi * offset) ** 2)
+
+
+def group_of(name):
+    for group, prefixes in GROUPS:
+        if any(prefix in name for prefix in prefixes):
+            return group
+    return OTHER
+
+
+def run_kicks(corner, code, vtune, charge=KICK_CHARGE, name="noise_isf"):
+    """One transient of the running oscillator with the kicks; returns its waveforms and the log."""
+    kicks = kick_schedule()
+    values = {key: value * corner.vdd for key, value in band_levels(code).items()}
+    stop = kicks[-1] + (KICK_CYCLES + 1) / F_TARGET
+    values.update(vtune=f"{vtune:.4f}", kicks=kick_pwl(kicks, charge), step=f"{STEP:.3e}", t_stop=f"{stop:.4e}",
+                  name=name)
+    log = corner.run("noise_isf.sp", name, values, timeout=1800)
+    names = ["outp", "outn"] + FROZEN_NODES + ["supply"]
+    return waveform.read_wrdata(corner.folder / f"{name}.txt", names), kicks, log
+
+
+def tank_figures(columns, kicks, charge, inductance, vdd):
+    """ISF at the kicks, the settled cycle before them, q_max and the oscillator's power."""
+    time = columns["time"]
+    tank = columns["outp"] - columns["outn"]
+    crossings, rising = zero_crossings(time, tank)
+    steps, phases, period, residual = phase_steps(crossings, rising, kicks)
+
+    rises = crossings[rising & (crossings < kicks[0] - period)]
+    if rises.size < 12:
+        raise waveform.WaveformError("too few settled cycles before the first kick")
+    start, stop = rises[-11], rises[-1]
+    settled = (time >= start) & (time <= stop)
+    amplitude = 0.5 * (tank[settled].max() - tank[settled].min())
+    if amplitude < 0.2:
+        raise waveform.WaveformError(f"tank amplitude {amplitude:.3f} V, no oscillation")
+    frequency = 10 / (stop - start)
+    capacitance = 1 / ((2 * np.pi * frequency) ** 2 * inductance)
+    q_max = capacitance * amplitude
+    power = -vdd * waveform.average(time, columns["supply"], start, stop)
+    isf = isf_from_steps(steps, period, charge, q_max)
+
+    # the last settled cycle, sampled at equal phases from its rising crossing
+    sample_times = rises[-2] + (rises[-1] - rises[-2]) * np.arange(PHASES) / PHASES
+    frozen = {node: np.interp(sample_times, time, columns[node]) for node in ["outp", "outn"] + FROZEN_NODES}
+    return {"isf_phases": phases, "isf": isf, "period": period, "residual": residual, "frequency": frequency,
+            "amplitude": amplitude, "capacitance": capacitance, "q_max": q_max, "power": power, "frozen": frozen}
+
+
+def coil_inductance(log):
+    match = re.search(r"^\s*inductance\s+(\S+)\s*$", log, re.MULTILINE)
+    if not match:
+        raise BenchError("no coil inductance in the log")
+    value = float(match.group(1))
+    if not 0.5e-9 < value < 10e-9:
+        raise BenchError(f"coil inductance {value:.3g} H is out of range")
+    return value
+
+
+def read_raw(path):
+    """Vectors of an ASCII raw file of ngspice, real values only, keyed by name."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values_at = lines.index("Values:") + 1
+        numbers = []
+        for line in lines[values_at:]:
+            fields = line.split()
+            if fields:
+                numbers.append(float(fields[-1]))
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: not an ASCII raw file ({error})") from error
+    if len(numbers) != count * points:
+        raise BenchError(f"{path}: {len(numbers)} values, expected {count * points}")
+    data = np.array(numbers).reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: value is not finite")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def device_densities(vectors):
+    """Total and flicker density (A^2/Hz) of each noise source in a spectrum, keyed by device.
+
+    A vector whose name extends another's by '.' or '_' is one of that device's components.
+    """
+    names = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"]
+    if not names:
+        raise BenchError("the noise spectrum lists no device")
+    known = set(names)
+    result = {}
+    components = {}
+    for name in names:
+        owner = next((name[:k] for k, letter in enumerate(name) if letter in "._" and name[:k] in known), None)
+        if owner is None:
+            result[name] = None
+        elif name.endswith("1overf"):
+            components.setdefault(owner, []).append(name)
+    for total in result:
+        flicker = sum((vectors[name] ** 2 for name in components.get(total, [])), np.zeros_like(vectors[total]))
+        result[total] = (vectors[total] ** 2, flicker)
+    return result
+
+
+def point_commands(frozen, frequency, folder):
+    """Control lines that hold the cycle at each point and run .noise near DC and near each harmonic."""
+    lines = []
+    for k in range(len(frozen["outp"])):
+        lines.append(f"alter vp dc = {frozen['outp'][k]:.6f}")
+        lines.append(f"alter vn dc = {frozen['outn'][k]:.6f}")
+        for node in FROZEN_NODES:
+            lines.append(f"alter v{node} dc = {frozen[node][k]:.6f}")
+        for band, sweep in (("low", f"lin 2 {FLICKER_F:g} {WHITE_F:g}"),
+                            ("high", f"lin {CARRIER_HARMONICS} {frequency:.6e} {CARRIER_HARMONICS * frequency:.6e}")):
+            lines.append(f"noise v(sense_p,sense_n) vp {sweep} 1")
+            lines.append("setplot previous")
+            lines.append(f"write {folder}/noise_point{k}_{band}.raw")
+            lines.append("destroy all")
+    return "\n".join(lines)
+
+
+def run_points(corner, code, vtune, frozen, frequency, name="noise_points"):
+    """Noise of every source at each frozen point: {device: {harmonic or 'flicker': densities over phase}}.
+
+    Harmonic 0 is the white density near DC (at WHITE_F, less flicker); 'flicker' is the flicker
+    density at FLICKER_F.
+    """
+    values = {key: value * corner.vdd for key, value in band_levels(code).items()}
+    values.update(vtune=f"{vtune:.4f}", points=point_commands(frozen, frequency, corner.folder))
+    corner.run("noise_points.sp", name, values, timeout=1800)
+    sources = {}
+    for k in range(len(frozen["outp"])):
+        low = device_densities(read_raw(corner.folder / f"noise_point{k}_low.raw"))
+        high = device_densities(read_raw(corner.folder / f"noise_point{k}_high.raw"))
+        if set(low) != set(high):
+            raise BenchError(f"point {k}: the two sweeps list different devices")
+        for device in low:
+            entry = sources.setdefault(device, {n: np.zeros(len(frozen["outp"])) for n in
+                                                ["flicker"] + list(range(CARRIER_HARMONICS + 1))})
+            total, flicker = low[device]
+            entry["flicker"][k] = flicker[0]
+            entry[0][k] = max(total[1] - flicker[1], 0.0)
+            for n in range(1, CARRIER_HARMONICS + 1):
+                entry[n][k] = high[device][0][n - 1]
+    return sources
+
+
+def run_pump(corner, vtune, name="noise_pump"):
+    """Current noise (A^2/Hz) of the pump with both sources on, against frequency."""
+    corner.run("noise_pump.sp", name, {"vctrl": f"{vtune:.4f}", "name": name}, timeout=600)
+    vectors = read_raw(corner.folder / f"{name}.raw")
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise BenchError(f"{name}.raw lacks the frequency or the output noise")
+    return vectors["frequency"], vectors["onoise_spectrum"] ** 2
+
+
+def header_temperature(header):
+    match = re.search(r"^\.temp\s+(\S+)", pathlib.Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"{header} sets no temperature")
+    return float(match.group(1)) + 273.15
+
+
+def oscillator_noise(tank, sources):
+    """Phase-noise coefficients of each group of sources, L(f) = white / f^2 + flicker / f^3.
+
+    The ISF is the Fourier fit through the kicks, taken at the frozen points' phases.
+    """
+    isf = fourier_fit(tank["isf_phases"], tank["isf"])(2 * np.pi * np.arange(PHASES) / PHASES)
+    scale = 2 * tank["q_max"] ** 2 * (2 * np.pi) ** 2
+    white, flicker = {}, {}
+    for device, entry in sources.items():
+        group = group_of(device)
+        total = sum(harmonic_power(isf * np.sqrt(entry[n]), n) for n in range(CARRIER_HARMONICS + 1))
+        white[group] = white.get(group, 0.0) + total / scale
+        # flicker taken as 1/f from FLICKER_F
+        slow = harmonic_power(isf * np.sqrt(entry["flicker"]), 0)
+        flicker[group] = flicker.get(group, 0.0) + slow * FLICKER_F / scale
+    return isf, white, flicker
+
+
+def to_db(value):
+    return 10 * np.log10(value)
+
+
+def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIVIDER_DELAY_S):
+    """Phase-noise and jitter estimate at the lock point (band code, vtune) for a Loop.
+
+    Returns a dict of figures: pn_1mhz_dbc, fom_db and jitter_ps, each also by source, and the
+    oscillator's own figures. The spectra go to phase_noise.csv in the run folder.
+    """
+    started = os.times()
+    columns, kicks, log = run_kicks(corner, code, vtune)
+    tank = tank_figures(columns, kicks, KICK_CHARGE, coil_inductance(log), corner.vdd)
+    if KICK_CHARGE > 0.01 * tank["q_max"]:
+        raise BenchError(f"kick of {KICK_CHARGE:.3g} C is over 1 % of q_max {tank['q_max']:.3g} C")
+    sources = run_points(corner, code, vtune, tank["frozen"], tank["frequency"])
+    isf, white, flicker = oscillator_noise(tank, sources)
+    oscillator = loop_noise.Oscillator(white=white, flicker=flicker)
+    pump_frequency, pump_density = run_pump(corner, vtune)
+    inputs = loop_noise.Inputs(temperature_k=header_temperature(corner.header), pump_frequency=pump_frequency,
+                               pump_density=pump_density, pump_on_s=pump_on_s,
+                               f_ref=F_REF, divider_delay_s=divider_delay_s, vdd=corner.vdd)
+
+    grid = loop_noise.jitter_grid()
+    spectra = loop_noise.output_noise(loop, oscillator, inputs, grid)
+    figures = {}
+    pn = float(oscillator.ssb(OFFSET))
+    figures["pn_1mhz_dbc"] = to_db(pn)
+    figures["fom_db"] = to_db(pn) - 20 * np.log10(tank["frequency"] / OFFSET) + 10 * np.log10(tank["power"] / 1e-3)
+    for group in sorted(white):
+        figures[f"pn_1mhz_{group}_dbc"] = to_db(float(oscillator.ssb(OFFSET, group)))
+    figures["jitter_ps"] = loop_noise.integrated_jitter(grid, sum(spectra.values()), F_TARGET) * 1e12
+    vco = sum(spectrum for name, spectrum in spectra.items() if name.startswith("vco_"))
+    figures["jitter_vco_ps"] = loop_noise.integrated_jitter(grid, vco, F_TARGET) * 1e12
+    for name, spectrum in spectra.items():
+        figures[f"jitter_{name}_ps"] = loop_noise.integrated_jitter(grid, spectrum, F_TARGET) * 1e12
+    figures.update({
+        "vco_frequency_ghz": tank["frequency"] / 1e9, "amplitude_v": tank["amplitude"],
+        "tank_capacitance_pf": tank["capacitance"] * 1e12, "q_max_pc": tank["q_max"] * 1e12,
+        "kick_share_pct": 100 * KICK_CHARGE / tank["q_max"], "isf_rms": float(np.sqrt(np.mean(isf ** 2))),
+        "isf_mean": float(np.mean(isf)), "isf_fit_residual_fs": tank["residual"] * 1e15,
+        "vco_power_mw": tank["power"] * 1e3, "pump_on_ps": pump_on_s * 1e12,
+        "divider_delay_ps": divider_delay_s * 1e12,
+        "divider_edge_jitter_fs": loop_noise.divider_jitter(divider_delay_s, corner.vdd, inputs.temperature_k) * 1e15,
+    })
+
+    plot_grid = np.logspace(3, 8, 201)
+    write_spectra(corner.folder / "phase_noise.csv", plot_grid, oscillator,
+                  loop_noise.output_noise(loop, oscillator, inputs, plot_grid))
+    finished = os.times()
+    figures["noise_cpu_s"] = (finished.children_user - started.children_user) + \
+        (finished.children_system - started.children_system)
+    return figures
+
+
+def write_spectra(path, f, oscillator, spectra):
+    names = ["vco_free_running"] + list(spectra) + ["total"]
+    columns = [oscillator.ssb(f)] + list(spectra.values()) + [sum(spectra.values())]
+    with open(path, "w") as handle:
+        handle.write("f_hz," + ",".join(f"{name}_dbc" for name in names) + "\n")
+        for k, frequency in enumerate(f):
+            handle.write(f"{frequency:.6e}," + ",".join(f"{to_db(column[k]):.3f}" for column in columns) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--band", type=int, help="band code at lock; searched when absent")
+    parser.add_argument("--vtune", type=float, help="vtune at lock in V; from the band's sweep when absent")
+    parser.add_argument("--kvco-mhz", type=float, help="oscillator gain at lock in MHz/V; from the sweep when absent")
+    parser.add_argument("--icp-ua", type=float, help="pump current in uA; measured when absent")
+    arguments = parser.parse_args()
+    corner = Corner()
+
+    from benches import loop as loop_bench
+    code = arguments.band
+    if code is None:
+        code, _ = loop_bench.search_band(corner, round(SEARCH_RATIO * corner.vdd, 3))
+    vtune, gain = arguments.vtune, arguments.kvco_mhz
+    if vtune is None or gain is None:
+        band = loop_bench.measure_band(corner, code, loop_bench.SWEEP)
+        found, slope = loop_bench.lock_point(loop_bench.SWEEP, [band[level][0] for level in loop_bench.SWEEP])
+        vtune = found if vtune is None else vtune
+        gain = slope / 1e6 if gain is None else gain
+    if not VTUNE_WINDOW[0] <= vtune <= VTUNE_WINDOW[1]:
+        raise BenchError(f"lock point {vtune:.3f} V lies outside the vtune window")
+    icp = arguments.icp_ua * 1e-6 if arguments.icp_ua else 0.5 * sum(loop_bench.measure_pump(corner, vtune))
+
+    loop = Loop(icp=icp, kvco_hz_per_v=gain * 1e6, divide=DIVIDE, filter=DESIGN_FILTER)
+    print(f"band = {code}")
+    print(f"vtune_lock_v = {vtune:.4f}")
+    print(f"kvco_mhz_per_v = {gain:.2f}")
+    print(f"icp_ua = {icp * 1e6:.2f}")
+    for name, value in estimate(corner, code, vtune, loop).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, waveform.WaveformError, ValueError, OSError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
