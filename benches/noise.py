@@ -424,8 +424,7 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
     write_spectra(corner.folder / "phase_noise.csv", plot_grid, oscillator,
                   loop_noise.output_noise(loop, oscillator, inputs, plot_grid))
     finished = os.times()
-    figures["noise_cpu_s"] = (finished.children_user - started.children_user) + \
-        (finished.children_system - started.children_system)
+    figures["noise_cpu_s"] = sum(finished[k] - started[k] for k in range(4))
     return figures
 
 

@@ -1,0 +1,148 @@
+Phase noise and jitter
+======================
+
+The phase noise of the oscillator and the jitter of the locked loop are estimates. ngspice has no
+periodic noise analysis and its devices are silent in transient, so the oscillator's noise is built
+from two simulated quantities by the method of Hajimiri and Lee: the impulse sensitivity function
+(ISF) of the running tank, measured with small charge kicks, and the noise current of every device
+into the tank at points of the cycle, from ``.noise``. The loop then shapes this noise and the noise
+of the pump, the filter resistors, the divider and the reference through its closed-loop response.
+The jitter of a noiseless transient is never used as random jitter.
+
+The code is ``benches/noise.py`` (simulations and the oscillator) and ``model/noise.py`` (the loop).
+The model bench calls ``benches.noise.estimate(corner, code, vtune, loop, pump_on_s, divider_delay_s)``
+with the band and vtune of the lock point and a ``model.linear.Loop``. It returns a dict of figures and
+writes ``phase_noise.csv`` (each source's spectrum at the output, 1 kHz to 100 MHz) in the run folder.
+
+Oscillator
+----------
+
+Impulse sensitivity
+~~~~~~~~~~~~~~~~~~~
+
+One transient of the oscillator at the lock point (band and vtune held, bias, buffer and first
+divider as load) carries 28 triangular current pulses of 10 fC and 20 ps base, injected between outn
+and outp. The first comes at 65 ns, once amplitude and tail bias have settled, and the spacing is
+9.618 cycles, so the kicks land at phases spread over the whole cycle whatever the frequency's small
+error. The step is 4 ps (104 a cycle) with trap.
+
+Every zero crossing of the differential tank voltage from just before the first kick is fitted by a
+fourth-order polynomial in the crossing count (the slow drift of the free-running frequency), an
+offset between rising and falling crossings, and one step at each kick. Crossings within five cycles
+after a kick carry its amplitude transient and are left out of the fit. A step of Δt in the crossing
+times is a phase shift of −2πΔt/T, and the ISF at the kick's phase (counted from the preceding rising
+crossing) is that shift times q_max/Δq. A five-harmonic Fourier series through the kicks gives the
+ISF at any phase.
+
+q_max is the tank capacitance times the peak differential amplitude. The capacitance is 1/(ω0²L)
+with the coil's inductance at the corner, so it includes every device on the tank. q_max cancels in
+the phase noise, because the ISF is measured per unit of q_max, and it is printed for reference.
+
+The circuit is symmetric, so Γ(x + π) = −Γ(x) and the ISF has no mean for a differential kick. The
+measured mean (``isf_mean``) is a check of the fit.
+
+Device noise
+~~~~~~~~~~~~
+
+The settled cycle just before the first kick is sampled at 32 equal phases. At each phase the tank
+nodes are held by voltage sources at the waveform's values, and the inner nodes of the core (top, the
+tail gates tg1 and tg2, the tail sources src1 and src2) are held at theirs through 1 kH inductors,
+which fix the operating point and leave those nodes' own impedance at the noise frequencies. The rest
+of the circuit takes its DC operating point. The differential short-circuit noise current
+(i(vp) − i(vn))/2 is the output of ``.noise`` at 10 kHz and 1 MHz and at the first five harmonics
+of the oscillation frequency. The default solver is used, because KLU breaks ``.noise``.
+
+The white noise near harmonic n reaches the phase through harmonic n of the effective ISF,
+Γ(x)·√S(x, nf0), where S is the density at that phase. The coil's series resistance, the bank
+switches and the varactor channels reach the tank through the coil or through capacitors, so their
+noise at 1 MHz is not their noise near the carrier. Near DC the white density at 1 MHz is used. The
+flicker part of every device (its ``1overf`` components) at 10 kHz reaches the phase through the mean
+of its effective ISF and is taken to fall as 1/f. For each source
+
+    L(Δf) = [c0² S_w(0) + Σ_n c_n²/2 · S(nf0) + c0,fl² S_fl(Δf)] / (2 q_max² (2πΔf)²)
+
+with one-sided densities, and the sources add in power. For a stationary white source this is
+Γ_rms² (i_n²/Δf) / (2 q_max² Δω²).
+
+The sources are grouped as follows.
+
+=========== ==========================================================================
+group       devices
+=========== ==========================================================================
+varactors   XMvp, XMvn
+tail        XMt1, XMt2, their gate feeds XRg1, XRg2, XRb and the pass device XMpass
+pair        XMp1, XMp2, XMn1, XMn2
+coil        series resistance and substrate resistors of brusk_coil
+bank        every device of brusk_capbank
+feed        supply feed resistors XRt0 to XRt2
+other       bias, output buffer, enable and kick logic
+=========== ==========================================================================
+
+Power and figure of merit
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The oscillator's power is vdd times the mean current of its own supply (core and bank) over the ten
+settled cycles before the first kick. The figure of merit is
+FoM = L(1 MHz) − 20 log(f0/1 MHz) + 10 log(P/1 mW).
+
+Loop
+----
+
+Each source is taken to the output phase through the linear loop of ``model/linear.py``, with
+H = G/(1 + G) and G(s) = Icp·Kvco·Z(s)/(N·s).
+
+============ ============================================================ ==================
+source       input                                                        transfer
+============ ============================================================ ==================
+oscillator   L(f) of each group above                                     \|1 − H\|²
+pump         ``.noise`` of brusk_cp with both sources on at the lock      N²\|H\|² (2π/Icp)²
+             vtune, gated by the PFD's reset overlap
+R1, R3       4kTR, through their open-loop transfer to vtune              (Kvco/f)² \|1 − H\|²
+divider      estimate from the divider's delay and edge rate              N²\|H\|²
+reference    stated: −145 dBc/Hz at 10 kHz, −155 dBc/Hz from 100 kHz      N²\|H\|²
+============ ============================================================ ==================
+
+The pump's sources reach vtune only while both are on, for the reset overlap t_on of each reference
+cycle (206 ps at tt by default). This gating, of duty d = t_on·f_ref, folds the on-state noise near
+every harmonic k of f_ref down with weight (d·sinc(πkd))², so white noise is scaled by about d and
+slow noise by d². The ``.noise`` sweep runs from 1 kHz to 100 GHz.
+
+The divider's noise is an estimate, not a simulation. Each edge time along the chain's delay t_d
+adds kT/C of noise at a node (C = 5 fF), turned into time by the slew vdd/t_edge (t_edge = 30 ps),
+so σ² = (t_d/t_edge)(kT/C)/(vdd/t_edge)². With t_d = 400 ps at 1.8 V this is about 55 fs an edge,
+white and sampled at f_ref.
+
+The jitter is √(2∫L(f)df)/(2πf0) over 10 kHz to 20 MHz, by source and in total. The output buffer
+and the PFD's own timing noise are not included.
+
+Results
+-------
+
+Every figure below is an estimate on the transistor schematics (no block is drawn), from
+``signoff sim signoff/brusk.toml noise --corner tt,ss_hot -j 2 --out build/signoff/noise_a``. That
+bench searches the band and finds vtune at lock from a static sweep, measures Icp, and calls
+``estimate`` with the filter of brusk_lpf (C1 1.0 pF, R1 8.44 kΩ, C2 196 pF, R3 404 Ω, C3 3.9 pF plus
+1.3 pF of varactor load), 206 ps of pump on-time and 400 ps of divider delay at every corner.
+
+RESULTS_TABLE
+
+.. image:: phase_noise_tt.png
+
+The plot comes from the same run at tt (``make noise`` makes it again from a fresh run).
+
+Checks and limits
+-----------------
+
+The ISF was measured at tt with kicks of 10 fC (0.31 % of q_max) and 20 fC (0.61 %) in a design run
+with the same deck. The two fits differ by 0.024 rms (the ISF's own rms is 0.82), and the phase noise
+by 0.02 dB, so the kicks are small enough. The single kicks scatter by 0.09 rms around the fit, because
+the tail bias recovers from each kick over about 15 ns, longer than the spacing.
+
+The estimate leaves out these effects:
+
+- the common-mode response of the tank, through which low-frequency noise of the tail can move the
+  frequency by way of the varactors (only the differential ISF is measured),
+- the sign of each device's transfer to the tank, which is taken as constant over the cycle,
+- noise on vtune from anything but the pump and the filter resistors (vtune is held by a source in
+  the oscillator's runs),
+- the output buffer, the PFD's timing noise and the bias's noise outside the pump.
