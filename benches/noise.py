@@ -247,12 +247,14 @@ def coil_inductance(log):
     return value
 
 
-def read_raw(path):
-    """Vectors of an ASCII raw file of ngspice, real values only, keyed by name."""
+def read_raw(path, allow_nan=False):
+    """Vectors of a noise spectrum that ngspice wrote as an ASCII raw file, keyed by name."""
     try:
         lines = pathlib.Path(path).read_text().splitlines()
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error}") from error
+    if "Plotname: Noise Spectral Density Curves" not in lines:
+        raise BenchError(f"{path}: not a noise spectrum")
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
@@ -269,15 +271,18 @@ def read_raw(path):
     if len(numbers) != count * points:
         raise BenchError(f"{path}: {len(numbers)} values, expected {count * points}")
     data = np.array(numbers).reshape(points, count)
-    if not np.all(np.isfinite(data)):
+    if np.any(np.isinf(data)) or (np.any(np.isnan(data)) and not allow_nan):
         raise BenchError(f"{path}: value is not finite")
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
 def device_densities(vectors):
-    """Total and flicker density (A^2/Hz) of each noise source in a spectrum, keyed by device.
+    """Total and flicker density (A^2/Hz) of each noise source in a spectrum, keyed by device, and
+    the number of components left out.
 
-    A vector whose name extends another's by '.' or '_' is one of that device's components.
+    A vector whose name extends another's by '.' or '_' is one of that device's components. ngspice
+    gives NaN for the channel noise of a bank switch that is on, with no drain-source voltage, in
+    the ff models at -40 C. That component alone is left out and counted; any other NaN fails.
     """
     names = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"]
     if not names:
@@ -289,12 +294,24 @@ def device_densities(vectors):
         owner = next((name[:k] for k, letter in enumerate(name) if letter in "._" and name[:k] in known), None)
         if owner is None:
             result[name] = None
-        elif name.endswith("1overf"):
+        else:
             components.setdefault(owner, []).append(name)
+    missing = 0
     for total in result:
-        flicker = sum((vectors[name] ** 2 for name in components.get(total, [])), np.zeros_like(vectors[total]))
-        result[total] = (vectors[total] ** 2, flicker)
-    return result
+        parts = components.get(total, [])
+        broken = [name for name in parts if np.any(np.isnan(vectors[name]))]
+        if any(not (".xbank.xms" in name and name.endswith(".id")) for name in broken):
+            raise BenchError(f"NaN noise in {broken[0]}")
+        missing += len(broken)
+        if np.any(np.isnan(vectors[total])):
+            if parts and not broken:
+                raise BenchError(f"NaN noise in {total}")
+            density = sum((vectors[name] ** 2 for name in parts if name not in broken), np.zeros_like(vectors[total]))
+        else:
+            density = vectors[total] ** 2
+        flicker = sum((vectors[name] ** 2 for name in parts if name.endswith("1overf")), np.zeros_like(density))
+        result[total] = (density, flicker)
+    return result, missing
 
 
 def point_commands(frozen, frequency, folder):
@@ -315,7 +332,8 @@ def point_commands(frozen, frequency, folder):
 
 
 def run_points(corner, code, vtune, frozen, frequency, name="noise_points"):
-    """Noise of every source at each frozen point: {device: {harmonic or 'flicker': densities over phase}}.
+    """Noise of every source at each frozen point, {device: {harmonic or 'flicker': densities over
+    phase}}, and the count of components left out.
 
     Harmonic 0 is the white density near DC (at WHITE_F, less flicker); 'flicker' is the flicker
     density at FLICKER_F.
@@ -324,9 +342,11 @@ def run_points(corner, code, vtune, frozen, frequency, name="noise_points"):
     values.update(vtune=f"{vtune:.4f}", points=point_commands(frozen, frequency, corner.folder))
     corner.run("noise_points.sp", name, values, timeout=1800)
     sources = {}
+    missing = 0
     for k in range(len(frozen["outp"])):
-        low = device_densities(read_raw(corner.folder / f"noise_point{k}_low.raw"))
-        high = device_densities(read_raw(corner.folder / f"noise_point{k}_high.raw"))
+        low, left_low = device_densities(read_raw(corner.folder / f"noise_point{k}_low.raw", allow_nan=True))
+        high, left_high = device_densities(read_raw(corner.folder / f"noise_point{k}_high.raw", allow_nan=True))
+        missing += left_low + left_high
         if set(low) != set(high):
             raise BenchError(f"point {k}: the two sweeps list different devices")
         for device in low:
@@ -337,7 +357,7 @@ def run_points(corner, code, vtune, frozen, frequency, name="noise_points"):
             entry[0][k] = max(total[1] - flicker[1], 0.0)
             for n in range(1, CARRIER_HARMONICS + 1):
                 entry[n][k] = high[device][0][n - 1]
-    return sources
+    return sources, missing
 
 
 def run_pump(corner, vtune, name="noise_pump"):
@@ -381,15 +401,17 @@ def to_db(value):
 def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIVIDER_DELAY_S):
     """Phase-noise and jitter estimate at the lock point (band code, vtune) for a Loop.
 
-    Returns a dict of figures: pn_1mhz_dbc, fom_db and jitter_ps, each also by source, and the
-    oscillator's own figures. The spectra go to phase_noise.csv in the run folder.
+    The loop's filter.c3 must include the varactor load on vtune. Returns a dict of figures:
+    pn_1mhz_dbc, fom_db and jitter_ps, each also by source, and the oscillator's own figures. The
+    spectra go to phase_noise.csv in the run folder. A failed simulation or measurement raises
+    BenchError, WaveformError or ValueError.
     """
     started = os.times()
     columns, kicks, log = run_kicks(corner, code, vtune)
     tank = tank_figures(columns, kicks, KICK_CHARGE, coil_inductance(log), corner.vdd)
     if KICK_CHARGE > 0.01 * tank["q_max"]:
         raise BenchError(f"kick of {KICK_CHARGE:.3g} C is over 1 % of q_max {tank['q_max']:.3g} C")
-    sources = run_points(corner, code, vtune, tank["frozen"], tank["frequency"])
+    sources, missing = run_points(corner, code, vtune, tank["frozen"], tank["frequency"])
     isf, white, flicker = oscillator_noise(tank, sources)
     oscillator = loop_noise.Oscillator(white=white, flicker=flicker)
     pump_frequency, pump_density = run_pump(corner, vtune)
@@ -418,6 +440,7 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
         "vco_power_mw": tank["power"] * 1e3, "pump_on_ps": pump_on_s * 1e12,
         "divider_delay_ps": divider_delay_s * 1e12,
         "divider_edge_jitter_fs": loop_noise.divider_jitter(divider_delay_s, corner.vdd, inputs.temperature_k) * 1e15,
+        "bank_switch_components_missing": missing, "reference_10khz_dbc": loop_noise.REFERENCE_DBC[0][1], "reference_floor_dbc": loop_noise.REFERENCE_DBC[1][1],
     })
 
     plot_grid = np.logspace(3, 8, 201)
@@ -465,6 +488,8 @@ def main():
     print(f"vtune_lock_v = {vtune:.4f}")
     print(f"kvco_mhz_per_v = {gain:.2f}")
     print(f"icp_ua = {icp * 1e6:.2f}")
+    print("phase noise and jitter are estimates from the ISF and .noise, with the stated reference, pump "
+          "on-time and divider inputs", file=sys.stderr)
     for name, value in estimate(corner, code, vtune, loop).items():
         print(f"{name} = {value:.4g}")
 

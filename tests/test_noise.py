@@ -148,18 +148,30 @@ def test_pump_needs_its_spectrum():
         loop_noise.pump_density(loop_and_inputs(density=0.0)[1], np.array([1e6]))
 
 
-def test_garbled_raw_file_fails(tmp_path):
+RAW_HEAD = ("Title: x\nPlotname: {plot}\nNo. Variables: 2\nNo. Points: 1\nVariables:\n"
+            "\t0\tfrequency\tfrequency\n\t1\tonoise_r1\tvoltage-density\nValues:\n 0\t1e4\n")
+
+
+def test_raw_file_is_read(tmp_path):
     path = tmp_path / "point.raw"
-    path.write_text("Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n"
-                    "\t1\tonoise_r1\tvoltage-density\nValues:\n 0\t1e4\n")
+    path.write_text(RAW_HEAD.format(plot="Noise Spectral Density Curves") + "\t4.0e-12\n")
+    assert noise.read_raw(path)["onoise_r1"][0] == pytest.approx(4e-12)
+
+
+@pytest.mark.parametrize("plot, tail", [("Noise Spectral Density Curves", ""),
+                                        ("Noise Spectral Density Curves", "\tnan\n"),
+                                        ("Noise Spectral Density Curves", "\tfour\n"),
+                                        ("Integrated Noise", "\t4.0e-12\n")])
+def test_garbled_raw_file_fails(tmp_path, plot, tail):
+    path = tmp_path / "point.raw"
+    path.write_text(RAW_HEAD.format(plot=plot) + tail)
     with pytest.raises(BenchError):
         noise.read_raw(path)
+
+
+def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(BenchError):
         noise.read_raw(tmp_path / "missing.raw")
-    path.write_text("Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n"
-                    "\t1\tonoise_r1\tvoltage-density\nValues:\n 0\t1e4\n\tnan\n")
-    with pytest.raises(BenchError):
-        noise.read_raw(path)
 
 
 def test_device_densities_split_flicker():
@@ -167,13 +179,27 @@ def test_device_densities_split_flicker():
                "onoise.m.x1.m0": np.array([3.0]), "onoise.m.x1.m0.id": np.array([2.0]),
                "onoise.m.x1.m0.1overf": np.array([np.sqrt(5.0)]),
                "onoise_r1": np.array([4.0]), "onoise_r1_thermal": np.array([4.0]), "onoise_r1_1overf": np.array([0.0])}
-    densities = noise.device_densities(vectors)
+    densities, missing = noise.device_densities(vectors)
+    assert missing == 0
     assert set(densities) == {"onoise.m.x1.m0", "onoise_r1"}
     assert densities["onoise.m.x1.m0"][0][0] == pytest.approx(9.0)
     assert densities["onoise.m.x1.m0"][1][0] == pytest.approx(5.0)
     assert densities["onoise_r1"][1][0] == pytest.approx(0.0)
     with pytest.raises(BenchError):
         noise.device_densities({"frequency": np.array([1e4]), "onoise_spectrum": np.array([1.0])})
+
+
+def test_nan_noise_is_counted_in_a_bank_switch_alone():
+    switch = "onoise.m.xvco.xbank.xms0.msky130_fd_pr__nfet_01v8"
+    vectors = {"onoise_spectrum": np.array([5.0]), switch: np.array([3.0]), switch + ".id": np.array([np.nan]),
+               switch + ".rd": np.array([3.0])}
+    densities, missing = noise.device_densities(vectors)
+    assert missing == 1
+    assert densities[switch][0][0] == pytest.approx(9.0)
+    pair = "onoise.m.xvco.xcore.xmn1.msky130_fd_pr__nfet_01v8"
+    vectors = {"onoise_spectrum": np.array([5.0]), pair: np.array([3.0]), pair + ".id": np.array([np.nan])}
+    with pytest.raises(BenchError):
+        noise.device_densities(vectors)
 
 
 def test_missing_log_lines_fail(tmp_path):
