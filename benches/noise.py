@@ -165,17 +165,6 @@ def harmonic_power(values, n):
     return float(abs(coefficient) ** 2) * (1.0 if n == 0 else 2.0)
 
 
-def white_phase_noise(isf, density, q_max, offset):
-    """Hajimiri-Lee phase noise in dBc/Hz of a white current source into the tank.
-
-    isf and density (one-sided, A^2/Hz) are sampled at equal phases over one cycle, and the source's
-    cyclostationary density is folded into an effective ISF.
-    """
-    effective = np.asarray(isf) * np.sqrt(np.asarray(density))
-    power = float(np.mean(effective ** 2))
-    return 10 * np.log10(power / (2 * q_max ** 2 * (2 * np.pi * offset) ** 2))
-
-
 def source_phase_noise(isf, white, flicker, q_max, offset):
     """Single-sideband phase noise (linear, 1/Hz) of one source at an offset.
 
@@ -382,15 +371,15 @@ def oscillator_noise(tank, sources):
     The ISF is the Fourier fit through the kicks, taken at the frozen points' phases.
     """
     isf = fourier_fit(tank["isf_phases"], tank["isf"])(2 * np.pi * np.arange(PHASES) / PHASES)
-    scale = 2 * tank["q_max"] ** 2 * (2 * np.pi) ** 2
+    silent = np.zeros(PHASES)
     white, flicker = {}, {}
     for device, entry in sources.items():
         group = group_of(device)
-        total = sum(harmonic_power(isf * np.sqrt(entry[n]), n) for n in range(CARRIER_HARMONICS + 1))
-        white[group] = white.get(group, 0.0) + total / scale
+        bands = {n: entry[n] for n in range(CARRIER_HARMONICS + 1)}
+        white[group] = white.get(group, 0.0) + source_phase_noise(isf, bands, silent, tank["q_max"], 1.0)
         # flicker taken as 1/f from FLICKER_F
-        slow = harmonic_power(isf * np.sqrt(entry["flicker"]), 0)
-        flicker[group] = flicker.get(group, 0.0) + slow * FLICKER_F / scale
+        slow = source_phase_noise(isf, {}, entry["flicker"], tank["q_max"], 1.0)
+        flicker[group] = flicker.get(group, 0.0) + slow * FLICKER_F
     return isf, white, flicker
 
 

@@ -118,17 +118,30 @@ and the PFD's own timing noise are not included.
 Results
 -------
 
-Every figure below is an estimate on the transistor schematics (no block is drawn), from
-``signoff sim signoff/brusk.toml noise --corner tt,ss_hot -j 2 --out build/signoff/noise_a``. That
-bench searches the band and finds vtune at lock from a static sweep, measures Icp, and calls
-``estimate`` with the filter of brusk_lpf (C1 1.0 pF, R1 8.44 kΩ, C2 196 pF, R3 404 Ω, C3 3.9 pF plus
-1.3 pF of varactor load), 206 ps of pump on-time and 400 ps of divider delay at every corner.
+Every figure below is an estimate on the transistor schematics (no block is drawn). They come from
+the command bench ``noise`` of ``signoff/brusk.toml``, run as
+``signoff sim signoff/brusk.toml noise --corner tt,ss_hot -j 2 --out build/signoff/noise_a`` at commit
+125367d, then ``--corner sf_cold`` (with ff_cold, which failed as described below) at the same commit
+into ``build/signoff/noise_b``, and ``--corner ff_cold,fs_hot`` at commit b00ed28 into
+``build/signoff/noise_c``. The bench searches the band and finds vtune at lock from a static sweep,
+measures Icp, and calls ``estimate`` with the filter of brusk_lpf (C1 1.0 pF, R1 8.44 kΩ, C2 196 pF,
+R3 404 Ω, C3 3.9 pF plus 1.3 pF of varactor load), 206 ps of pump on-time and 400 ps of divider delay
+at every corner. Its lock point and gain therefore differ slightly from the loop bench's, which
+measures the gain with a vtune step. The processor time is that of the estimate alone on one thread,
+while other runs shared the machine. In the first two runs it counts ngspice only, and the Python
+analysis adds about 5 s.
 
 RESULTS_TABLE
 
+The oscillator meets the design targets of −123 dBc/Hz at tt and −118 dBc/Hz at every corner run,
+with 10 dB or more of margin to the −108 dBc/Hz limit. The tail and the cross-coupled pair give most
+of its noise, followed by the coil. The jitter at tt is within the 0.4 ps budget. The pump and R1
+give most of it, and the oscillator, the divider and the reference are each within their share of
+the budget.
+
 .. image:: phase_noise_tt.png
 
-The plot comes from the same run at tt (``make noise`` makes it again from a fresh run).
+The plot comes from the run at tt (``make noise`` makes it again from a fresh run).
 
 Checks and limits
 -----------------
@@ -137,6 +150,12 @@ The ISF was measured at tt with kicks of 10 fC (0.31 % of q_max) and 20 fC (0.61
 with the same deck. The two fits differ by 0.024 rms (the ISF's own rms is 0.82), and the phase noise
 by 0.02 dB, so the kicks are small enough. The single kicks scatter by 0.09 rms around the fit, because
 the tail bias recovers from each kick over about 15 ns, longer than the spacing.
+
+At ff_cold ngspice gives NaN for the channel noise of a bank switch that is on, with no voltage
+across it, in these models at −40 °C (a single device at 1.89 V of gate drive shows it at exactly
+0 V and not at 10 mV). That component alone is left out and counted in
+``bank_switch_components_missing``; any other NaN fails the run. The switches' other noise stays in,
+and the bank is 18 dB or more below the total at the other corners.
 
 The estimate leaves out these effects:
 

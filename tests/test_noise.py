@@ -66,21 +66,33 @@ def test_frozen_points_start_at_a_rising_crossing():
 
 def test_white_source_with_a_sine_isf():
     phases = 2 * np.pi * np.arange(noise.PHASES) / noise.PHASES
-    isf = np.sin(phases)
     density = np.full(noise.PHASES, FOUR_KT_1K)
+    bands = {n: density for n in range(6)}
+    value = noise.source_phase_noise(np.sin(phases), bands, np.zeros(noise.PHASES), 1e-12, 1e6)
     # 0.5 * 4kT/1k / (2 * (1 pC)^2 * (2 pi 1 MHz)^2) by hand
-    assert noise.white_phase_noise(isf, density, 1e-12, 1e6) == pytest.approx(-129.79, abs=0.01)
-    by_harmonic = noise.source_phase_noise(isf, {n: density for n in range(6)}, np.zeros(noise.PHASES), 1e-12, 1e6)
-    assert 10 * np.log10(by_harmonic) == pytest.approx(-129.79, abs=0.01)
+    assert 10 * np.log10(value) == pytest.approx(-129.79, abs=0.01)
 
 
 def test_source_on_half_the_cycle_gives_half_the_noise():
     phases = 2 * np.pi * np.arange(noise.PHASES) / noise.PHASES
     isf = np.cos(phases)
-    full = np.full(noise.PHASES, FOUR_KT_1K)
-    half = np.where(np.cos(phases) > 0, FOUR_KT_1K, 0.0)
-    assert noise.white_phase_noise(isf, half, 1e-12, 1e6) == pytest.approx(
-        noise.white_phase_noise(isf, full, 1e-12, 1e6) - 3.0103, abs=0.01)
+    zero = np.zeros(noise.PHASES)
+    full = {n: np.full(noise.PHASES, FOUR_KT_1K) for n in range(15)}
+    half = {n: np.where(np.cos(phases) > 0, FOUR_KT_1K, 0.0) for n in range(15)}
+    ratio = noise.source_phase_noise(isf, half, zero, 1e-12, 1e6) / noise.source_phase_noise(isf, full, zero, 1e-12, 1e6)
+    assert 10 * np.log10(ratio) == pytest.approx(-3.01, abs=0.05)
+
+
+def test_oscillator_coefficients_give_the_phase_noise_at_an_offset():
+    phases = 2 * np.pi * np.arange(noise.PHASES) / noise.PHASES
+    tank = {"isf_phases": phases, "isf": np.sin(phases), "q_max": 1e-12}
+    entry = {n: np.full(noise.PHASES, FOUR_KT_1K) for n in range(noise.CARRIER_HARMONICS + 1)}
+    entry["flicker"] = np.full(noise.PHASES, 1e-20) * (1 + np.sin(phases)) ** 2
+    _, white, flicker = noise.oscillator_noise(tank, {"onoise.m.xvco.xcore.xmt1.m": entry})
+    assert 10 * np.log10(white["tail"] / 1e12) == pytest.approx(-129.79, abs=0.01)
+    # mean of sin * 1e-10 (1 + sin) is 0.5e-10, at 10 kHz and falling as 1/f to 1 MHz
+    expected = (0.5e-10) ** 2 * 1e-2 / (2e-24 * (2 * np.pi * 1e6) ** 2)
+    assert flicker["tail"] / 1e18 == pytest.approx(expected, rel=1e-3)
 
 
 def test_flicker_reaches_the_phase_through_the_mean_of_the_effective_isf():
