@@ -3,7 +3,8 @@ Phase noise and jitter
 
 The phase noise of the oscillator and the jitter of the locked loop are estimates. ngspice has no
 periodic noise analysis and its devices are silent in transient, so the oscillator's noise is built
-from two simulated quantities by the method of Hajimiri and Lee: the impulse sensitivity function
+from two simulated quantities by the method of Hajimiri and Lee (*A general theory of phase noise in
+electrical oscillators*): the impulse sensitivity function
 (ISF) of the running tank, measured with small charge kicks, and the noise current of every device
 into the tank at points of the cycle, from ``.noise``. The loop then shapes this noise and the noise
 of the pump, the filter resistors, the divider and the reference through its closed-loop response.
@@ -131,13 +132,48 @@ measures the gain with a vtune step. The processor time is that of the estimate 
 while other runs shared the machine. In the first two runs it counts ngspice only, and the Python
 analysis adds about 5 s.
 
-RESULTS_TABLE
+================================ ======== ======== ======== ======== ========
+figure                                 tt   ss_hot  ff_cold  sf_cold   fs_hot
+================================ ======== ======== ======== ======== ========
+band code                              17       10       23       19       14
+vtune at lock (V)                   0.573    0.495    0.557    0.475    0.589
+Kvco, static sweep (MHz/V)            176      243      182      211      196
+Icp (uA)                              148      117      185      143      147
+oscillator frequency (GHz)          2.402    2.400    2.401    2.401    2.401
+amplitude, peak differential (V)    1.487    1.281    1.677    1.357    1.544
+q_max (pC)                           3.27     2.73     3.80     2.98     3.39
+kick, share of q_max (%)             0.31     0.37     0.26     0.34     0.29
+ISF rms                              0.82     0.80     1.00     0.92     0.79
+ISF mean                            0.009    0.002    0.010    0.002    0.002
+oscillator power (mW)                7.87     6.63     9.46     6.17     9.41
+L(1 MHz), total (dBc/Hz)           -124.9   -123.0   -120.5   -122.1   -124.1
+L(1 MHz), tail                     -128.7   -126.9   -121.9   -125.3   -127.2
+L(1 MHz), pair                     -129.2   -127.1   -128.6   -126.0   -128.9
+L(1 MHz), coil                     -133.9   -131.2   -135.7   -133.6   -133.4
+L(1 MHz), feed                     -137.9   -137.6   -138.1   -139.3   -137.9
+L(1 MHz), bank                     -143.2   -140.6   -147.0   -142.2   -142.9
+L(1 MHz), varactors                -146.6   -145.5   -142.2   -143.9   -147.5
+L(1 MHz), other                    -146.1   -155.6   -131.8   -152.7   -160.6
+FoM (dB)                           -183.6   -182.3   -178.3   -181.8   -182.0
+jitter, total (ps)                  0.237    0.322    0.228    0.248    0.272
+jitter, oscillator                  0.068    0.083    0.103    0.090    0.073
+jitter, pump                        0.159    0.205    0.148    0.167    0.178
+jitter, R1                          0.144    0.218    0.115    0.141    0.175
+jitter, R3                          0.032    0.048    0.025    0.031    0.039
+jitter, divider                     0.012    0.015    0.012    0.012    0.014
+jitter, reference                   0.064    0.067    0.072    0.069    0.067
+processor time of estimate (s)        116      113      146       89      128
+================================ ======== ======== ======== ======== ========
 
-The oscillator meets the design targets of −123 dBc/Hz at tt and −118 dBc/Hz at every corner run,
-with 10 dB or more of margin to the −108 dBc/Hz limit. The tail and the cross-coupled pair give most
-of its noise, followed by the coil. The jitter at tt is within the 0.4 ps budget. The pump and R1
-give most of it, and the oscillator, the divider and the reference are each within their share of
-the budget.
+The oscillator meets the design targets of −123 dBc/Hz at tt and −118 dBc/Hz at every corner,
+with 12 dB or more of margin to the −108 dBc/Hz limit. The tail and the cross-coupled pair give most
+of its noise, followed by the coil. At ff_cold the tail's share grows, and the other devices reach
+−131.8 dBc/Hz, mostly flicker noise of the bias's beta multiplier that reaches the tail gates through
+vb. The figure of merit at tt meets the −182 dB design target.
+
+The jitter at tt is 0.237 ps against the 0.4 ps budget, and each source is within its share of it
+(the filter's R1 and R3 together give 0.147 ps against 0.15 ps). The pump and R1 give most of it. At
+ss_hot the lower Icp and higher Kvco raise both.
 
 .. image:: phase_noise_tt.png
 
