@@ -429,7 +429,8 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
         "vco_power_mw": tank["power"] * 1e3, "pump_on_ps": pump_on_s * 1e12,
         "divider_delay_ps": divider_delay_s * 1e12,
         "divider_edge_jitter_fs": loop_noise.divider_jitter(divider_delay_s, corner.vdd, inputs.temperature_k) * 1e15,
-        "bank_switch_components_missing": missing, "reference_10khz_dbc": loop_noise.REFERENCE_DBC[0][1], "reference_floor_dbc": loop_noise.REFERENCE_DBC[1][1],
+        "bank_switch_components_missing": missing,
+        "reference_10khz_dbc": loop_noise.REFERENCE_DBC[0][1], "reference_floor_dbc": loop_noise.REFERENCE_DBC[1][1],
     })
 
     plot_grid = np.logspace(3, 8, 201)

@@ -185,7 +185,14 @@ Checks and limits
 The ISF was measured at tt with kicks of 10 fC (0.31 % of q_max) and 20 fC (0.61 %) in a design run
 with the same deck. The two fits differ by 0.024 rms (the ISF's own rms is 0.82), and the phase noise
 by 0.02 dB, so the kicks are small enough. The single kicks scatter by 0.09 rms around the fit, because
-the tail bias recovers from each kick over about 15 ns, longer than the spacing.
+the tail bias recovers from each kick over about 15 ns, longer than the spacing. Refitting the tt run
+with three or seven cycles left out after each kick, or with a sixth-order drift, moves the ISF's rms
+by under 1 %.
+
+Taking the density at 1 MHz for every harmonic, in place of the density near each harmonic, gives
+−106.7 dBc/Hz at tt from the same run. The coil then reaches −113.1 dBc/Hz, because at 1 MHz its series
+resistance is shorted by the coil's own low impedance, and the tail reaches −115.9 dBc/Hz, because its
+source capacitor no longer shunts its noise. Neither is the noise that the tank sees near the carrier.
 
 At ff_cold ngspice gives NaN for the channel noise of a bank switch that is on, with no voltage
 across it, in these models at −40 °C (a single device at 1.89 V of gate drive shows it at exactly

@@ -79,8 +79,8 @@ def test_source_on_half_the_cycle_gives_half_the_noise():
     zero = np.zeros(noise.PHASES)
     full = {n: np.full(noise.PHASES, FOUR_KT_1K) for n in range(15)}
     half = {n: np.where(np.cos(phases) > 0, FOUR_KT_1K, 0.0) for n in range(15)}
-    ratio = noise.source_phase_noise(isf, half, zero, 1e-12, 1e6) / noise.source_phase_noise(isf, full, zero, 1e-12, 1e6)
-    assert 10 * np.log10(ratio) == pytest.approx(-3.01, abs=0.05)
+    gated = noise.source_phase_noise(isf, half, zero, 1e-12, 1e6)
+    assert 10 * np.log10(gated / noise.source_phase_noise(isf, full, zero, 1e-12, 1e6)) == pytest.approx(-3.01, abs=0.05)
 
 
 def test_oscillator_coefficients_give_the_phase_noise_at_an_offset():
