@@ -52,6 +52,7 @@ GROUPS = [
     ("coil", ("xvco.xcoil.",)),
     ("bank", ("xvco.xbank.",)),
     ("feed", ("xvco.xcore.xrt",)),
+    ("bias", ("xbias.",)),
 ]
 OTHER = "other"
 

@@ -76,7 +76,8 @@ pair        XMp1, XMp2, XMn1, XMn2
 coil        series resistance and substrate resistors of brusk_coil
 bank        every device of brusk_capbank
 feed        supply feed resistors XRt0 to XRt2
-other       bias, output buffer, enable and kick logic
+bias        brusk_bias, whose noise reaches the tail gates through vb
+other       output buffer, first divider, enable and kick logic
 =========== ==========================================================================
 
 Power and figure of merit

@@ -239,4 +239,5 @@ def test_groups():
     assert noise.group_of("onoise_r.xvco.xcoil.rser") == "coil"
     assert noise.group_of("onoise.m.xvco.xbank.xms4.msky130_fd_pr__nfet_01v8") == "bank"
     assert noise.group_of("onoise.m.xvco.xcore.xmvn.msky130_fd_pr__nfet_01v8") == "varactors"
+    assert noise.group_of("onoise.m.xbias.xmbn1.msky130_fd_pr__nfet_01v8") == "bias"
     assert noise.group_of("onoise.m.xbuf.xm1.msky130_fd_pr__nfet_01v8") == "other"
