@@ -121,17 +121,15 @@ Results
 -------
 
 Every figure below is an estimate on the transistor schematics (no block is drawn). They come from
-the command bench ``noise`` of ``signoff/brusk.toml``, run as
-``signoff sim signoff/brusk.toml noise --corner tt,ss_hot -j 2 --out build/signoff/noise_a`` at commit
-125367d, then ``--corner sf_cold`` (with ff_cold, which failed as described below) at the same commit
-into ``build/signoff/noise_b``, and ``--corner ff_cold,fs_hot`` at commit b00ed28 into
-``build/signoff/noise_c``. The bench searches the band and finds vtune at lock from a static sweep,
-measures Icp, and calls ``estimate`` with the filter of brusk_lpf (C1 1.0 pF, R1 8.44 kΩ, C2 196 pF,
-R3 404 Ω, C3 3.9 pF plus 1.3 pF of varactor load), 206 ps of pump on-time and 400 ps of divider delay
-at every corner. Its lock point and gain therefore differ slightly from the loop bench's, which
-measures the gain with a vtune step. The processor time is that of the estimate alone on one thread,
-while other runs shared the machine. In the first two runs it counts ngspice only, and the Python
-analysis adds about 5 s.
+the command bench ``noise`` of ``signoff/brusk.toml`` at commit 07f0046, run two corners at a time as
+``signoff sim signoff/brusk.toml noise --corner tt,ss_hot -j 2 --out build/signoff/noise_final1``,
+then with ``--corner ff_cold,sf_cold`` into ``noise_final2`` and ``--corner fs_hot`` into
+``noise_final3``. The bench searches the band and finds vtune at lock from a static sweep, measures
+Icp, and calls ``estimate`` with the filter of brusk_lpf (C1 1.0 pF, R1 8.44 kΩ, C2 196 pF, R3 404 Ω,
+C3 3.9 pF plus 1.3 pF of varactor load), 206 ps of pump on-time and 400 ps of divider delay at every
+corner. Its lock point and gain therefore differ slightly from the loop bench's, which measures the
+gain with a vtune step. The processor time is that of the estimate alone (ngspice and Python) on one
+thread, while other runs shared the machine.
 
 ================================ ======== ======== ======== ======== ========
 figure                                 tt   ss_hot  ff_cold  sf_cold   fs_hot
@@ -154,7 +152,8 @@ L(1 MHz), coil                     -133.9   -131.2   -135.7   -133.6   -133.4
 L(1 MHz), feed                     -137.9   -137.6   -138.1   -139.3   -137.9
 L(1 MHz), bank                     -143.2   -140.6   -147.0   -142.2   -142.9
 L(1 MHz), varactors                -146.6   -145.5   -142.2   -143.9   -147.5
-L(1 MHz), other                    -146.1   -155.6   -131.8   -152.7   -160.6
+L(1 MHz), bias                     -146.3   -157.1   -131.8   -153.8   -170.3
+L(1 MHz), other                    -160.0   -160.9   -157.9   -159.4   -161.1
 FoM (dB)                           -183.6   -182.3   -178.3   -181.8   -182.0
 jitter, total (ps)                  0.237    0.322    0.228    0.248    0.272
 jitter, oscillator                  0.068    0.083    0.103    0.090    0.073
@@ -163,14 +162,14 @@ jitter, R1                          0.144    0.218    0.115    0.141    0.175
 jitter, R3                          0.032    0.048    0.025    0.031    0.039
 jitter, divider                     0.012    0.015    0.012    0.012    0.014
 jitter, reference                   0.064    0.067    0.072    0.069    0.067
-processor time of estimate (s)        116      113      146       89      128
+processor time of estimate (s)        105      102      132      101      104
 ================================ ======== ======== ======== ======== ========
 
 The oscillator meets the design targets of −123 dBc/Hz at tt and −118 dBc/Hz at every corner,
 with 12 dB or more of margin to the −108 dBc/Hz limit. The tail and the cross-coupled pair give most
-of its noise, followed by the coil. At ff_cold the tail's share grows, and the other devices reach
-−131.8 dBc/Hz, mostly flicker noise of the bias's beta multiplier that reaches the tail gates through
-vb. The figure of merit at tt meets the −182 dB design target.
+of its noise, followed by the coil. At ff_cold the tail's share grows, and the bias reaches
+−131.8 dBc/Hz, mostly flicker noise of its beta multiplier that reaches the tail gates through vb.
+The figure of merit at tt meets the −182 dB design target.
 
 The jitter at tt is 0.237 ps against the 0.4 ps budget, and each source is within its share of it
 (the filter's R1 and R3 together give 0.147 ps against 0.15 ps). The pump and R1 give most of it. At
@@ -184,7 +183,7 @@ Checks and limits
 -----------------
 
 The ISF was measured at tt with kicks of 10 fC (0.31 % of q_max) and 20 fC (0.61 %) in a design run
-with the same deck. The two fits differ by 0.024 rms (the ISF's own rms is 0.82), and the phase noise
+with the same deck, at band 17 and vtune 0.5457 V. The two fits differ by 0.024 rms (the ISF's own rms is 0.82), and the phase noise
 by 0.02 dB, so the kicks are small enough. The single kicks scatter by 0.09 rms around the fit, because
 the tail bias recovers from each kick over about 15 ns, longer than the spacing. Refitting the tt run
 with three or seven cycles left out after each kick, or with a sixth-order drift, moves the ISF's rms
@@ -199,7 +198,7 @@ At ff_cold ngspice gives NaN for the channel noise of a bank switch that is on, 
 across it, in these models at −40 °C (a single device at 1.89 V of gate drive shows it at exactly
 0 V and not at 10 mV). That component alone is left out and counted in
 ``bank_switch_components_missing``; any other NaN fails the run. The switches' other noise stays in,
-and the bank is 18 dB or more below the total at the other corners.
+and the bank is 17 dB or more below the total at the other corners.
 
 The estimate leaves out these effects:
 
