@@ -2,11 +2,11 @@ PYTHON ?= python3
 CORNER ?= tt
 RUNS := build/signoff/brusk.sim.loop/spec/loop
 PARAMETERS ?= tests/cases/parameters_tt.json
-
-.PHONY: setup loop lock lint logic vco test clean
 VCO_RUNS := build/signoff/brusk.sim.vco/spec/vco
+NOISE_RUNS := build/signoff/brusk.sim.model/spec/model
 COMMIT = $(shell git rev-parse --short HEAD)
 
+.PHONY: setup loop lock lint logic vco noise test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -24,10 +24,16 @@ lint:
 logic: setup lint
 	signoff sim signoff/brusk.toml logic_reset
 	signoff sim signoff/brusk.toml logic
+
 vco: setup
 	signoff sim signoff/brusk.toml vco --corner $(CORNER)
 	$(PYTHON) benches/plot_tuning.py $(VCO_RUNS)/$(CORNER)/tuning.csv doc/tuning_$(CORNER).png \
 		--title "Tuning curves at $(CORNER), transistor schematic, vco bench at commit $(COMMIT)"
+
+noise: setup
+	signoff sim signoff/brusk.toml model --corner tt
+	$(PYTHON) benches/plot_noise.py $(NOISE_RUNS)/tt/phase_noise.csv doc/phase_noise_tt.png \
+		--run "signoff sim signoff/brusk.toml model --corner tt (make noise) at commit $(COMMIT)"
 
 test: setup
 	$(PYTHON) -m pytest -q tests
