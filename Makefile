@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 RUNS := build/signoff/brusk.sim.loop/spec/loop
+MODEL_RUN := build/signoff/brusk.sim.model/spec/model/tt
 
-.PHONY: setup loop test clean
+.PHONY: setup loop gain-sweep test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -10,6 +11,10 @@ setup:
 loop: setup
 	signoff sim signoff/brusk.toml loop --corner $(CORNER)
 	$(PYTHON) benches/plot_lock.py $(RUNS)/$(CORNER)/phase_error.csv doc/lock_$(CORNER).png
+
+gain-sweep: setup
+	signoff sim signoff/brusk.toml model --corner tt
+	$(PYTHON) model/gain_sweep.py $(MODEL_RUN) --label "the model bench at tt on commit $$(git rev-parse --short HEAD)"
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -136,6 +136,7 @@ is met, a run ends in SIGNOFF OPEN, and the rows and parts still open are listed
 | command | what it does |
 |---|---|
 | `make loop` | installs the Python packages and runs the closed loop at tt on transistors (`CORNER=` picks another corner), then plots the lock transient into `doc/lock_tt.png` |
+| `make gain-sweep` | runs the model bench at tt and writes the loop-gain sweep table into `doc/loop_model.rst` |
 | `make test` | installs the Python packages and runs the unit tests of the measurement code and the loop model |
 | `.ci/run` | `make test`, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
@@ -145,7 +146,7 @@ is met, a run ends in SIGNOFF OPEN, and the rows and parts still open are listed
 |---|---|
 | `blocks/` | one SPICE subcircuit a leaf cell, and the two levels above (`brusk_vco`, `brusk_pll`) |
 | `benches/` | the command benches, their ngspice decks and the waveform measurement code |
-| `model/` | the linear loop model used to size the filter |
+| `model/` | the linear loop model, the filter fit and sizing, and the loop-gain sweep |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table, the design failures met, and plots |
 | `tests/` | unit tests, and their inputs under `tests/cases/` |
