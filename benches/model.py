@@ -23,6 +23,10 @@ PUMP_SWEEP = (0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5)
 AC_POINTS_PER_DECADE = 100
 FIT_TOLERANCE = 0.02
 
+# the off hold gates leak at 125 C (about 3 megohm at fs_hot), which bends the pump node's phase
+# below about 10 khz, so the fit starts above that; the loop itself takes the whole sweep
+FIT_FROM_HZ = 30e3
+
 # vtune staircase about the search voltage on the running oscillator
 STAIR_OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)
 T_SETTLE = 150e-9
@@ -151,7 +155,7 @@ def measure_filter(corner, vtune, loads):
     values = {"vtune": f"{vtune:.4f}", "load": f"{loads[0]:.5e}", "sweeps": filter_sweeps(corner.folder, loads)}
     log = corner.run("lpf_ac.sp", "lpf_ac", values, timeout=600)
     try:
-        hold = read_figures(log, ["hold_vtune_v", "hold_resistance_ohm"])
+        hold = read_figures(log, ["hold_vtune_v", "hold_resistance_ohm", "filter_leak_a"])
     except FigureError as error:
         raise BenchError(f"lpf_ac: {error}") from error
     sweeps = []
@@ -228,9 +232,11 @@ def main():
     sweeps, hold = measure_filter(corner, lock, [tuning.load_at(points[name]) for name in names])
     sweeps = dict(zip(names, sweeps))
     f, z_pump, z_tune = sweeps["lock"]
-    fitted, fit_error = fit_filter(f, z_pump, z_tune)
+    fitted_band = f >= FIT_FROM_HZ
+    fitted, fit_error = fit_filter(f[fitted_band], z_pump[fitted_band], z_tune[fitted_band])
     if fit_error > FIT_TOLERANCE:
         raise BenchError(f"filter fit misses the measured impedance by {100 * fit_error:.1f} %")
+    leak_conductance = float(np.real(1 / z_pump[0] - 1 / fitted.pump_impedance(2j * np.pi * f[0])))
     lock_load = tuning.load_at(lock)
 
     bias_settle = measure_bias_settle(corner)
@@ -257,6 +263,7 @@ def main():
         "icp_vtune": {"vtune_v": list(PUMP_SWEEP), "up_a": list(sweep_up), "dn_a": list(sweep_dn)},
         "filter": {"c1_f": fitted.c1, "r1_ohm": fitted.r1, "c2_f": fitted.c2, "r3_ohm": fitted.r3,
                    "c3_f": fitted.c3 - lock_load, "vtune_load_f": lock_load},
+        "filter_leak_a": hold["filter_leak_a"], "filter_leak_s": leak_conductance,
         "hold_resistance_ohm": hold["hold_resistance_ohm"],
         "bias_settle_s": bias_settle,
     }
@@ -293,6 +300,8 @@ def main():
     print(f"r3_ohm = {fitted.r3:.1f}")
     print(f"c3_pf = {(fitted.c3 - lock_load) * 1e12:.3f}")
     print(f"filter_fit_error_pct = {100 * fit_error:.3f}")
+    print(f"filter_leak_na = {hold['filter_leak_a'] * 1e9:.2f}")
+    print(f"filter_leak_ns = {leak_conductance * 1e9:.3f}")
     print(f"hold_vtune_v = {hold['hold_vtune_v']:.4f}")
     print(f"hold_resistance_kohm = {hold['hold_resistance_ohm'] / 1e3:.3f}")
     print(f"bias_settle_us = {bias_settle * 1e6:.3f}")

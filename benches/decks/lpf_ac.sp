@@ -8,10 +8,12 @@ vhold hold_src 0 {vdd}
 rhold hold_src hold 1k
 xlpf vcp vtune vmid hold vdd 0 brusk_lpf
 
-* test current into the pump node, and a dc path far above the filter's impedance
+* test current into the pump node, and a dc feed that holds it at the lock point once hold is low
+* and opens above a few hertz, so the off hold gates leak as they do in lock
 iac 0 vcp dc 0 ac 1
 vbias vbias 0 @vtune@
-rbias vbias vcp 1g
+lbias vbias feed 1e5
+rfeed feed vcp 1e12
 
 * varactor load measured with the tank running, and a probe current for the hold resistance
 cload vtune 0 @load@
@@ -27,6 +29,10 @@ let hold_r = (v(vtune) - op1.open) / 1u
 echo "hold_resistance_ohm = $&hold_r"
 alter iprobe dc = 0
 alter vhold dc = 0
+alter rfeed = 1
+op
+let leak = -i(vbias)
+echo "filter_leak_a = $&leak"
 @sweeps@
 .endc
 .end
