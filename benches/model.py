@@ -23,7 +23,7 @@ PUMP_SWEEP = (0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5)
 AC_POINTS_PER_DECADE = 100
 FIT_TOLERANCE = 0.02
 
-# the off hold gates leak at 125 C (about 3 megohm at fs_hot), which bends the pump node's phase
+# the off hold gates leak at 125 C (about 11 megohm at fs_hot), which bends the pump node's phase
 # below about 10 khz, so the fit starts above that; the loop itself takes the whole sweep
 FIT_FROM_HZ = 30e3
 
