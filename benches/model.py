@@ -199,6 +199,13 @@ def loop_at(icp, kvco, sweep):
     return {"bandwidth": bandwidth, "peaking": peaking, "crossover": fc, "margin": margin}
 
 
+def worst_of(results):
+    """Row figures over the points: the bandwidth nearest a limit, the largest peaking, the least margin."""
+    results = list(results)
+    bandwidth = worst_bandwidth([result["bandwidth"] for result in results], *BANDWIDTH_WINDOW)
+    return bandwidth, max(result["peaking"] for result in results), min(result["margin"] for result in results)
+
+
 def cpu_seconds(start):
     now = os.times()
     return (now.user - start.user) + (now.system - start.system) + (now.children_user - start.children_user) + \
@@ -247,9 +254,7 @@ def main():
         icp = 0.5 * sum(pump[name])
         results[name] = dict(loop_at(icp, tuning.gain_at(vtune), sweeps[name]), icp=icp,
                              kvco=tuning.gain_at(vtune), vtune=vtune)
-    bandwidth = worst_bandwidth([result["bandwidth"] for result in results.values()], *BANDWIDTH_WINDOW)
-    peaking = max(result["peaking"] for result in results.values())
-    margin = min(result["margin"] for result in results.values())
+    bandwidth, peaking, margin = worst_of(results.values())
     icp_lock = results["lock"]["icp"]
 
     parameters = {

@@ -18,7 +18,7 @@ frequency and the mean vtune of each level are taken 5 to 25 ns after its step, 
 vtune from the charge that flows into it across the step. Gains are chords between adjacent levels
 and are interpolated at their midpoints.
 
-The search can keep a band up to 0.6 of a band step from 2.4 GHz. The band step is the mean
+The search is meant to keep a band within 0.6 of a band step of 2.4 GHz. The band step is the mean
 frequency difference between the kept band and its neighbours at the search voltage. The two ends
 of the lock range are where the kept band reaches 2.4 GHz when it sits 0.6 step below or above the
 target, clipped to the vtune window of 0.3 to 1.1 V. The gain, the pump current and the vtune load
@@ -56,7 +56,8 @@ and the bench prints it as the dc current that the pump must supply in lock to h
    * - ``filter``
      - fit to the .ac sweep with the load at the lock point (``c3_f`` excludes the load)
    * - ``filter_leak_a``, ``filter_leak_s``
-     - dc current into the pump node at the lock point with hold low, and the leakage conductance
+     - dc current that the pump must supply to hold the lock point with hold low, and the leakage
+       conductance at 1 kHz
    * - ``hold_resistance_ohm``
      - operating points with hold high and 1 uA into vtune
    * - ``bias_settle_s``
@@ -72,14 +73,15 @@ Equations
 The open-loop gain is G(s) = Icp Kvco Z(s) / (N s), with Kvco in Hz/V, N = 24, Icp the mean of the
 up and down currents and Z(s) the measured transimpedance. The closed loop is H(s) = G / (1 + G).
 The bandwidth is the frequency at which \|H\| falls 3 dB below its low-frequency value, and peaking
-is the largest \|H\| in dB. For the reference, the fitted filter gives
+is the largest \|H\| in dB. The fitted filter, whose values go to the event model, has the
+transimpedance ::
 
    Z(s) = Zcp(s) / (1 + s R3 C3), Zcp(s) = 1 / (s C1 + 1 / (R1 + 1 / (s C2)) + 1 / (R3 + 1 / (s C3)))
 
 with C3 including the varactor load. The model computes the loop at the lock point and at both ends
-of the lock range. The row ``bandwidth`` takes the one of the three bandwidths that has the least
-ratio of margin to the nearer limit of 1.5 and 3 MHz, and the row ``peaking`` takes the largest
-peaking.
+of the lock range. The row ``bandwidth`` takes the one of the three bandwidths with the smallest
+margin as a ratio (bandwidth over 1.5 MHz, or 3 MHz over bandwidth, whichever is less), and the row
+``peaking`` takes the largest peaking.
 
 Results
 -------

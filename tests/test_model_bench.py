@@ -3,7 +3,7 @@ import pytest
 
 from benches import waveform
 from benches.model import (T_LEVEL, T_SETTLE, Tuning, band_step, level_windows, search_ends, staircase,
-                           staircase_figures)
+                           staircase_figures, worst_of)
 from benches.spice import BenchError
 
 F_START = 2.38e9
@@ -120,3 +120,14 @@ def test_search_ends_are_clipped_to_the_window():
     low, high = search_ends(tuning, 2.3e9 + 200e6 * 0.3, 16e6)
     assert low == pytest.approx(0.3)
     assert high == pytest.approx(0.348)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_figures_take_the_worst_point_in_either_order(order):
+    points = [{"bandwidth": 2.2e6, "peaking": 0.6, "margin": 61.0},
+              {"bandwidth": 1.62e6, "peaking": 0.5, "margin": 66.0},
+              {"bandwidth": 2.7e6, "peaking": 1.3, "margin": 52.0}][::order]
+    assert worst_of(points) == (1.62e6, 1.3, 52.0)
+    points = [{"bandwidth": 1.9e6, "peaking": 0.6, "margin": 61.0},
+              {"bandwidth": 2.9e6, "peaking": 1.6, "margin": 40.0}][::order]
+    assert worst_of(points) == (2.9e6, 1.6, 40.0)
