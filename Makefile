@@ -14,7 +14,7 @@ loop: setup
 
 gain-sweep: setup
 	signoff sim signoff/brusk.toml model --corner tt
-	$(PYTHON) model/gain_sweep.py $(MODEL_RUN) --label "the model bench at tt on commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) model/gain_sweep.py $(MODEL_RUN) --label '``signoff sim signoff/brusk.toml model --corner tt``'" on commit $$(git rev-parse --short HEAD)"
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -313,4 +313,42 @@ x1.3       36.24                2.791            0.725         1.712            
 Planted fault
 -------------
 
-FAULT
+The planted fault ``c2_tenth`` (``tests/faults/c2_tenth.patch``) keeps 5 of the 49 unit capacitors
+of C2, which moves the filter zero up by about ten. It must fail the row ``peaking`` at every
+corner. The figures below come from ``signoff sim signoff/brusk.toml model --corner CORNER`` on a
+copy of commit 3090b9c with the patch applied. These are model figures. The fit reads the smaller
+C2 from the schematic, and peaking exceeds 1.5 dB at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure, C2 at a tenth
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
+   * - C2 from the fit (pF)
+     - 20.00
+     - 22.40
+     - 17.73
+     - 20.00
+     - 20.03
+   * - least phase margin (degrees)
+     - 35.4
+     - 36.0
+     - 33.3
+     - 34.1
+     - 34.6
+   * - ``bandwidth_mhz`` (MHz)
+     - 2.394
+     - 2.355
+     - 2.548
+     - 1.882
+     - 2.465
+   * - ``peaking_db``, row ``peaking`` (dB)
+     - 5.142
+     - 4.687
+     - 5.674
+     - 5.531
+     - 5.125
