@@ -4,9 +4,10 @@ RUNS := build/signoff/brusk.sim.loop/spec/loop
 PARAMETERS ?= tests/cases/parameters_tt.json
 VCO_RUNS := build/signoff/brusk.sim.vco/spec/vco
 NOISE_RUNS := build/signoff/brusk.sim.model/spec/model
+MODEL_RUN := build/signoff/brusk.sim.model/spec/model/tt
 COMMIT = $(shell git rev-parse --short HEAD)
 
-.PHONY: setup loop lock lint logic vco noise test clean
+.PHONY: setup loop lock lint logic vco noise gain-sweep test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -34,6 +35,10 @@ noise: setup
 	signoff sim signoff/brusk.toml model --corner tt
 	$(PYTHON) benches/plot_noise.py $(NOISE_RUNS)/tt/phase_noise.csv doc/phase_noise_tt.png \
 		--run "signoff sim signoff/brusk.toml model --corner tt (make noise) at commit $(COMMIT)"
+
+gain-sweep: setup
+	signoff sim signoff/brusk.toml model --corner tt
+	$(PYTHON) model/gain_sweep.py $(MODEL_RUN) --label '``signoff sim signoff/brusk.toml model --corner tt``'" on commit $(COMMIT)"
 
 test: setup
 	$(PYTHON) -m pytest -q tests
