@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
 from benches.figures import read_figures  # noqa: E402
-from benches.spice import SEARCH_RATIO, VTUNE_WINDOW, BenchError, Corner, band_levels  # noqa: E402
+from benches.spice import BenchError, Corner, band_levels  # noqa: E402
 
 F_REF = 100e6
 DIVIDE = 24
@@ -22,8 +22,6 @@ T_TRIM = 300e-9
 T_RUN = 1.2e-6
 STEPS_PER_CYCLE = 50
 RESIDUAL_CYCLES = 20
-# second tuning level for the first guess of the lock point, away from the search voltage
-GUESS_SPAN = 0.25
 
 # small vtune step on the settled oscillator
 T_STEP = 150e-9
@@ -93,24 +91,6 @@ def lock_point(levels, frequencies):
     k = int(np.clip(np.searchsorted(levels, vtune), 1, levels.size - 1))
     gain = float((frequencies[k] - frequencies[k - 1]) / (levels[k] - levels[k - 1]))
     return vtune, gain
-
-
-def measure_step(corner, code, vtune):
-    """Frequency, its drift and the vtune charge around a small step on the running oscillator.
-
-    The oscillator is fed through the loop filter, whose pump node is stepped, so vtune carries the
-    same ripple at twice the oscillator frequency as in the loop.
-    """
-    values = {key: value * corner.vdd for key, value in band_levels(code).items()}
-    values.update(vtune=f"{vtune:.4f}", vtune_after=f"{vtune + STEP_V:.4f}", t_step=f"{T_STEP:.4e}",
-                  t_step_end=f"{T_STEP + 100e-12:.4e}", t_stop=f"{T_STEP_STOP:.4e}", name=f"step_b{code}",
-                  t_max=f"{1 / (F_TARGET * STEPS_PER_CYCLE):.4e}")
-    corner.run("vco_step.sp", f"step_b{code}", values, timeout=1200)
-    columns = waveform.read_wrdata(corner.folder / f"step_b{code}.txt", ["tank", "vtune", "ivtune"])
-    figures = step_figures(columns["time"], columns["tank"], columns["vtune"], columns["ivtune"])
-    if figures["gain"] <= 0:
-        raise BenchError(f"band {code}: frequency does not rise with vtune at {vtune:.3f} V")
-    return figures
 
 
 def step_figures(time, tank, vtune, current, stop=T_STEP_STOP):
@@ -193,7 +173,8 @@ def closed_loop(corner, code, vtune, gain, run):
         handle.write("t_ref_s,t_div_minus_t_ref_s\n")
         for edge, error in zip(reference, errors):
             handle.write(f"{edge:.6e},{error:.6e}\n")
-    return {"residual": residual, "first_error": errors[0], "power": power, "cpu": cpu, "offset": offset,
+    return {"residual": residual, "first_error": errors[0], "errors": errors, "power": power, "cpu": cpu,
+            "offset": offset,
             "drift": drift, "vtune": lock, "kick": kick, "frequency_error": frequency_error,
             "trim_error": trim_error}
 
@@ -250,39 +231,18 @@ def main():
                         help="length of the closed-loop run after the pump is enabled")
     arguments = parser.parse_args()
     corner = Corner()
-    search = round(SEARCH_RATIO * corner.vdd, 3)
 
-    code, measured = search_band(corner, search)
-    if measured[code] < F_TARGET:
-        other = min(search + GUESS_SPAN, VTUNE_WINDOW[1])
-    else:
-        other = max(search - GUESS_SPAN, VTUNE_WINDOW[0])
-    other_frequency, amplitude = measure_band(corner, code, [other])[other]
-    levels = {search: measured[code], other: other_frequency}
-    guess, _ = lock_point(sorted(levels), [levels[level] for level in sorted(levels)])
-    step = measure_step(corner, code, guess)
-    vtune = step["vtune"] + (F_TARGET - step["frequency"]) / step["gain"]
-    if not VTUNE_WINDOW[0] <= vtune <= VTUNE_WINDOW[1]:
-        raise BenchError(f"lock point {vtune:.3f} V lies outside the vtune window")
-    source, sink = measure_pump(corner, vtune)
-    icp = 0.5 * (source + sink)
+    # the model bench's block measurements give the band, the lock point and the model's parameters
+    from benches.model import measure
+    from benches.vco import Timer
+    from model.event import agreement_pct, step_response
 
-    print(f"band = {code}")
-    print(f"vtune_search_v = {search:.3f}")
-    for level in sorted(levels):
-        print(f"f_vtune_{level:.3f}_ghz = {levels[level] / 1e9:.5f}")
-    print(f"amplitude_v = {amplitude:.3f}")
-    print(f"vtune_lock_v = {vtune:.4f}")
-    print(f"kvco_mhz_per_v = {step['gain'] / 1e6:.2f}")
-    print(f"tuning_flatness_pct = {100 * step['flatness']:.2f}")
-    print(f"free_running_drift_mhz_per_us = {step['drift'] / 1e12:.3f}")
-    print(f"vtune_load_pf = {step['load'] * 1e12:.3f}")
-    print(f"icp_ua = {icp * 1e6:.2f}")
-    print(f"icp_mismatch_pct = {100 * (source - sink) / icp:.2f}")
-    print(f"icp_kvco_ma_mhz_per_v = {icp * step['gain'] / 1e3:.3f}")
+    parameters, _, report = measure(corner, Timer())
+    print("\n".join(report))
     sys.stdout.flush()
+    code, vtune, gain = parameters["band_lock"], parameters["vtune_lock_v"], parameters["kvco_hz_per_v"]
 
-    loop = closed_loop(corner, code, vtune, step["gain"], arguments.run_us * 1e-6)
+    loop = closed_loop(corner, code, vtune, gain, arguments.run_us * 1e-6)
     print(f"vtune_preset_v = {loop['vtune']:.4f}")
     print(f"start_kick_mv = {loop['kick'] * 1e3:.2f}")
     print(f"trim_frequency_error_mhz = {loop['trim_error'] / 1e6:.3f}")
@@ -293,11 +253,22 @@ def main():
     print(f"static_phase_offset_ps = {loop['offset'] * 1e12:.2f}")
     print(f"residual_phase_ps = {loop['residual'] * 1e12:.2f}")
     print(f"power_mw = {loop['power'] * 1e3:.3f}")
+    sys.stdout.flush()
+
+    # the model from the transistor run's start, compared edge by edge
+    model_errors = step_response(parameters, code, loop["vtune"] - loop["kick"], loop["vtune"],
+                                 loop["first_error"], arguments.run_us * 1e-6)
+    with open(corner.folder / "phase_error_model.csv", "w") as handle:
+        handle.write("edge,t_div_minus_t_ref_s\n")
+        for index, error in enumerate(model_errors):
+            handle.write(f"{index},{error:.6e}\n")
+    print(f"model_static_phase_offset_ps = {np.mean(model_errors[-RESIDUAL_CYCLES:]) * 1e12:.2f}")
+    print(f"agreement_pct = {agreement_pct(model_errors, loop['errors'], loop['first_error']):.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, waveform.WaveformError, OSError) as error:
+    except (BenchError, waveform.WaveformError, ValueError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

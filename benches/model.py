@@ -11,10 +11,16 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
 from benches.figures import FigureError, read_figures  # noqa: E402
-from benches.loop import DIVIDE, F_REF, F_TARGET, measure_pump, search_band  # noqa: E402
+from benches.loop import DIVIDE, F_REF, F_TARGET, STEPS_PER_CYCLE, binary_search, measure_pump  # noqa: E402
+from benches.startup import envelope_start  # noqa: E402
+from benches.vco import Timer, band_sweep, search_gain  # noqa: E402
 from benches.spice import SEARCH_RATIO, VTUNE_WINDOW, BenchError, Corner, band_levels  # noqa: E402
 from model.filter_fit import fit_filter  # noqa: E402
-from model.linear import (Loop, MeasuredTransimpedance, bandwidth_and_peaking, bandwidth_margin,  # noqa: E402
+from benches import noise  # noqa: E402
+from benches.divider import divider_timing  # noqa: E402
+from benches.pump import pulse_widths, skew_run  # noqa: E402
+from model.lock_time import lock_time  # noqa: E402
+from model.linear import (Filter, Loop, MeasuredTransimpedance, bandwidth_and_peaking, bandwidth_margin,  # noqa: E402
                           crossover, worst_bandwidth)
 
 BANDWIDTH_WINDOW = (1.5e6, 3.0e6)
@@ -22,6 +28,7 @@ SEARCH_ERROR_STEPS = 0.6
 PUMP_SWEEP = (0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5)
 AC_POINTS_PER_DECADE = 100
 FIT_TOLERANCE = 0.02
+RESET_CYCLES = 6
 
 # the off hold gates leak at 125 C (about 11 megohm at fs_hot), which bends the pump node's phase
 # below about 10 khz, so the fit starts above that; the loop itself takes the whole sweep
@@ -81,7 +88,7 @@ def measure_staircase(corner, code, levels):
     values = {key: value * corner.vdd for key, value in band_levels(code).items()}
     points, stop = staircase(levels)
     values.update(staircase=" ".join(f"{t:.4e} {v:.4f}" for t, v in points), t_stop=f"{stop:.4e}",
-                  name=f"stair_b{code}")
+                  name=f"stair_b{code}", t_max=f"{1 / (F_TARGET * STEPS_PER_CYCLE):.4e}")
     corner.run("vco_stair.sp", f"stair_b{code}", values, timeout=1800)
     columns = waveform.read_wrdata(corner.folder / f"stair_b{code}.txt", ["tank", "vtune", "ivtune"])
     return staircase_figures(columns["time"], columns["tank"], columns["vtune"], columns["ivtune"], len(levels))
@@ -167,17 +174,25 @@ def measure_filter(corner, vtune, loads):
     return sweeps, hold
 
 
-def measure_bias_settle(corner):
-    """Time for the pump reference to settle within 1 % after en_bias, with the oscillator off."""
-    t_bias, t_stop = 200e-9, 1.2e-6
+def measure_start(corner):
+    """Bias settling after en_bias, with the supply up, and the oscillator's start after en_vco.
+
+    The start is the time after en_vco at which the tank reaches half its kicked amplitude.
+    """
+    t_bias, t_vco, t_stop = 150e-9, 450e-9, 520e-9
     values = {key: ("vbench" if level else "low") for key, level in band_levels(16).items()}
     values.update(search=f"{SEARCH_RATIO * corner.vdd:.3f}", t_bias=f"{t_bias:.4e}",
-                  t_bias_edge=f"{t_bias + 100e-12:.4e}", t_vco=f"{2 * t_stop:.4e}",
-                  t_vco_edge=f"{2 * t_stop + 100e-12:.4e}", t_kick_off=f"{3 * t_stop:.4e}",
-                  t_kick_off_edge=f"{3 * t_stop + 100e-12:.4e}", t_stop=f"{t_stop:.4e}", t_max="1e-9")
-    corner.run("startup.sp", "bias_settle", values, timeout=600)
+                  t_bias_edge=f"{t_bias + 100e-12:.4e}", t_vco=f"{t_vco:.4e}",
+                  t_vco_edge=f"{t_vco + 100e-12:.4e}", t_kick_off=f"{2 * t_stop:.4e}",
+                  t_kick_off_edge=f"{2 * t_stop + 100e-12:.4e}", t_stop=f"{t_stop:.4e}",
+                  t_max=f"{1 / (F_TARGET * STEPS_PER_CYCLE):.4e}")
+    corner.run("startup.sp", "start", values, timeout=900)
     columns = waveform.read_wrdata(corner.folder / "startup.txt", ["tank", "vb", "vmid", "icp"])
-    return settling_time(columns["time"], columns["icp"], t_bias, t_stop, 0.01)
+    time, tank = columns["time"], columns["tank"]
+    bias = settling_time(time, columns["icp"], t_bias, t_vco, 0.01)
+    late = time > t_stop - 10e-9
+    kicked = 0.5 * (tank[late].max() - tank[late].min())
+    return bias, envelope_start(time, tank, t_vco, 0.5, kicked)
 
 
 def settling_time(time, value, start, stop, tolerance):
@@ -212,14 +227,52 @@ def cpu_seconds(start):
         (now.children_system - start.children_system)
 
 
-def main():
-    started = os.times()
-    corner = Corner()
+def measure_reset(corner, vtune, load):
+    """Width of the detector's reset pulse, from a short run of the detector and pump at equal edges."""
+    _, _, _, columns = skew_run(corner, "reset", 0.0, vtune, load, RESET_CYCLES)
+    time, threshold = columns["time"], corner.vdd / 2
+    widths = [np.median(pulse_widths(time, columns[name], threshold)[1:]) for name in ("up", "dn")]
+    return float(min(widths))
+
+
+def noise_loop(parameters):
+    """The linear loop at the lock point with the fitted filter, the varactor load in C3."""
+    values = parameters["filter"]
+    return Loop(icp=0.5 * (parameters["icp_up_a"] + parameters["icp_dn_a"]),
+                kvco_hz_per_v=parameters["kvco_hz_per_v"], divide=DIVIDE,
+                filter=Filter(c1=values["c1_f"], r1=values["r1_ohm"], c2=values["c2_f"], r3=values["r3_ohm"],
+                              c3=values["c3_f"] + values["vtune_load_f"]))
+
+
+def tuning_table(sweep, code, stair_levels, stair_frequencies):
+    """f(band, vtune) on one grid for every code: the sweep's levels and the staircase's, the kept
+    band from the staircase between the sweep's ends."""
+    levels = np.asarray(sweep["levels"], dtype=float)
+    grid = np.unique(np.concatenate((levels, stair_levels)))
+    rows = []
+    for trial in sorted(sweep["frequencies"]):
+        row = np.array([sweep["frequencies"][trial][level] for level in levels])
+        if trial == code:
+            outside = (levels < stair_levels[0]) | (levels > stair_levels[-1])
+            points = np.concatenate((levels[outside], stair_levels))
+            values = np.concatenate((row[outside], stair_frequencies))
+            order = np.argsort(points)
+            rows.append(np.interp(grid, points[order], values[order]).tolist())
+        else:
+            rows.append(np.interp(grid, levels, row).tolist())
+    return {"codes": sorted(sweep["frequencies"]), "vtune_v": grid.tolist(), "f_hz": rows}
+
+
+def measure(corner, timer):
+    """Block figures at the corner: the parameters of the model, and the linear loop's results at
+    the lock point and the two ends of the search error."""
     search = round(SEARCH_RATIO * corner.vdd, 3)
 
-    # band search and tuning of the kept band
-    code, measured = search_band(corner, search)
-    step = band_step(measured, code)
+    # every band, the search as the sequencer makes it, and the kept band in detail
+    sweep = band_sweep(corner, search, timer)
+    at_search_all = {trial: search_gain(row, sweep["levels"])[0] for trial, row in sweep["frequencies"].items()}
+    code = binary_search(lambda trial: at_search_all[trial])
+    step = band_step(at_search_all, code)
     levels = [search + offset for offset in STAIR_OFFSETS]
     stair_levels, stair_frequencies, loads = measure_staircase(corner, code, levels)
     tuning = Tuning(stair_levels, stair_frequencies, loads)
@@ -246,7 +299,9 @@ def main():
     leak_conductance = float(np.real(1 / z_pump[0] - 1 / fitted.pump_impedance(2j * np.pi * f[0])))
     lock_load = tuning.load_at(lock)
 
-    bias_settle = measure_bias_settle(corner)
+    bias_settle, vco_start = measure_start(corner)
+    reset = measure_reset(corner, lock, lock_load)
+    divider = divider_timing(corner)
 
     # linear loop at the lock point and the two ends
     results = {}
@@ -254,23 +309,21 @@ def main():
         icp = 0.5 * sum(pump[name])
         results[name] = dict(loop_at(icp, tuning.gain_at(vtune), sweeps[name]), icp=icp,
                              kvco=tuning.gain_at(vtune), vtune=vtune)
-    bandwidth, peaking, margin = worst_of(results.values())
-    icp_lock = results["lock"]["icp"]
 
     parameters = {
         "corner": corner.name, "vdd": corner.vdd, "temperature": float(os.environ["SIGNOFF_TEMP"]),
         "f_ref_hz": F_REF, "divide": DIVIDE, "vtune_search_v": search, "band_lock": code,
         "vtune_lock_v": lock, "kvco_hz_per_v": results["lock"]["kvco"],
         "kvco_ends_hz_per_v": [results["low_end"]["kvco"], results["high_end"]["kvco"]],
-        "tuning": {"codes": [code], "vtune_v": tuning.levels.tolist(), "f_hz": [tuning.frequencies.tolist()]},
-        "search_f_hz": {"vtune_v": search, "codes": sorted(measured), "f_hz": [measured[k] for k in sorted(measured)]},
+        "tuning": tuning_table(sweep, code, tuning.levels, tuning.frequencies),
         "icp_up_a": pump["lock"][0], "icp_dn_a": pump["lock"][1],
         "icp_vtune": {"vtune_v": list(PUMP_SWEEP), "up_a": list(sweep_up), "dn_a": list(sweep_dn)},
         "filter": {"c1_f": fitted.c1, "r1_ohm": fitted.r1, "c2_f": fitted.c2, "r3_ohm": fitted.r3,
                    "c3_f": fitted.c3 - lock_load, "vtune_load_f": lock_load},
         "filter_leak_a": hold["filter_leak_a"], "filter_leak_s": leak_conductance,
         "hold_resistance_ohm": hold["hold_resistance_ohm"],
-        "bias_settle_s": bias_settle,
+        "bias_settle_s": bias_settle, "vco_start_s": vco_start, "pfd_reset_s": reset,
+        "divider_delay_s": divider["delay_s"], "divider_top_hz": divider["top_hz"],
     }
     with open(corner.folder / "parameters.json", "w") as handle:
         json.dump(parameters, handle, indent=1)
@@ -281,41 +334,70 @@ def main():
                                                                      sweeps[name][2][index].imag)]
             handle.write(",".join(f"{value:.6e}" for value in row) + "\n")
 
-    print(f"band = {code}")
-    print(f"vtune_search_v = {search:.3f}")
-    print(f"band_step_mhz = {step / 1e6:.3f}")
+    report = [f"band = {code}", f"vtune_search_v = {search:.3f}", f"band_step_mhz = {step / 1e6:.3f}"]
     for level, frequency in zip(tuning.levels, tuning.frequencies):
-        print(f"f_stair_{level:.3f}_ghz = {frequency / 1e9:.5f}")
+        report.append(f"f_stair_{level:.3f}_ghz = {frequency / 1e9:.5f}")
     for name, result in results.items():
-        print(f"vtune_{name}_v = {result['vtune']:.4f}")
-        print(f"kvco_{name}_mhz_per_v = {result['kvco'] / 1e6:.2f}")
-        print(f"icp_{name}_ua = {result['icp'] * 1e6:.2f}")
-        print(f"vtune_load_{name}_pf = {tuning.load_at(result['vtune']) * 1e12:.3f}")
-        print(f"crossover_{name}_mhz = {result['crossover'] / 1e6:.3f}")
-        print(f"phase_margin_{name}_deg = {result['margin']:.1f}")
-        print(f"bandwidth_{name}_mhz = {result['bandwidth'] / 1e6:.3f}")
-        print(f"peaking_{name}_db = {result['peaking']:.3f}")
+        report += [f"vtune_{name}_v = {result['vtune']:.4f}",
+                   f"kvco_{name}_mhz_per_v = {result['kvco'] / 1e6:.2f}",
+                   f"icp_{name}_ua = {result['icp'] * 1e6:.2f}",
+                   f"vtune_load_{name}_pf = {tuning.load_at(result['vtune']) * 1e12:.3f}",
+                   f"crossover_{name}_mhz = {result['crossover'] / 1e6:.3f}",
+                   f"phase_margin_{name}_deg = {result['margin']:.1f}",
+                   f"bandwidth_{name}_mhz = {result['bandwidth'] / 1e6:.3f}",
+                   f"peaking_{name}_db = {result['peaking']:.3f}"]
     up, dn = pump["lock"]
-    print(f"icp_mismatch_pct = {200 * (up - dn) / (up + dn):.2f}")
     mismatch = [200 * (u - d) / (u + d) for u, d in zip(sweep_up, sweep_dn)]
-    print(f"icp_mismatch_worst_pct = {max(mismatch, key=abs):.2f}")
-    print(f"c1_pf = {fitted.c1 * 1e12:.3f}")
-    print(f"r1_kohm = {fitted.r1 / 1e3:.3f}")
-    print(f"c2_pf = {fitted.c2 * 1e12:.2f}")
-    print(f"r3_ohm = {fitted.r3:.1f}")
-    print(f"c3_pf = {(fitted.c3 - lock_load) * 1e12:.3f}")
-    print(f"filter_fit_error_pct = {100 * fit_error:.3f}")
-    print(f"filter_leak_na = {hold['filter_leak_a'] * 1e9:.2f}")
-    print(f"filter_leak_ns = {leak_conductance * 1e9:.3f}")
-    print(f"hold_vtune_v = {hold['hold_vtune_v']:.4f}")
-    print(f"hold_resistance_kohm = {hold['hold_resistance_ohm'] / 1e3:.3f}")
-    print(f"bias_settle_us = {bias_settle * 1e6:.3f}")
-    print(f"icp_r1_over_vdd = {icp_lock * fitted.r1 / corner.vdd:.4f}")
-    print(f"icp_kvco_ma_mhz_per_v = {icp_lock * results['lock']['kvco'] / 1e3:.3f}")
+    icp_lock = results["lock"]["icp"]
+    report += [f"icp_mismatch_pct = {200 * (up - dn) / (up + dn):.2f}",
+               f"icp_mismatch_worst_pct = {max(mismatch, key=abs):.2f}",
+               f"c1_pf = {fitted.c1 * 1e12:.3f}", f"r1_kohm = {fitted.r1 / 1e3:.3f}",
+               f"c2_pf = {fitted.c2 * 1e12:.2f}", f"r3_ohm = {fitted.r3:.1f}",
+               f"c3_pf = {(fitted.c3 - lock_load) * 1e12:.3f}", f"filter_fit_error_pct = {100 * fit_error:.3f}",
+               f"filter_leak_na = {hold['filter_leak_a'] * 1e9:.2f}",
+               f"filter_leak_ns = {leak_conductance * 1e9:.3f}",
+               f"hold_vtune_v = {hold['hold_vtune_v']:.4f}",
+               f"hold_resistance_kohm = {hold['hold_resistance_ohm'] / 1e3:.3f}",
+               f"bias_settle_us = {bias_settle * 1e6:.3f}", f"vco_start_ns = {vco_start * 1e9:.2f}",
+               f"pfd_reset_ps = {reset * 1e12:.1f}", f"divider_delay_ps = {divider['delay_s'] * 1e12:.1f}",
+               f"divider_top_ghz = {divider['top_hz'] / 1e9:.3f}",
+               f"icp_r1_over_vdd = {icp_lock * fitted.r1 / corner.vdd:.4f}",
+               f"icp_kvco_ma_mhz_per_v = {icp_lock * results['lock']['kvco'] / 1e3:.3f}"]
+    return parameters, results, report
+
+
+def main():
+    started = os.times()
+    corner = Corner()
+    timer = Timer()
+    parameters, results, report = measure(corner, timer)
+    print("\n".join(report))
+    sys.stdout.flush()
+
+    bandwidth, peaking, margin = worst_of(results.values())
     print(f"bandwidth_margin = {bandwidth_margin(bandwidth, *BANDWIDTH_WINDOW):.3f}")
     print(f"phase_margin_deg = {margin:.1f}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
     print(f"peaking_db = {peaking:.3f}")
+    sys.stdout.flush()
+
+    # noise estimates through the loop at the lock point
+    estimate = noise.estimate(corner, parameters["band_lock"], parameters["vtune_lock_v"], noise_loop(parameters),
+                              pump_on_s=parameters["pfd_reset_s"], divider_delay_s=parameters["divider_delay_s"])
+    rows = ("pn_1mhz_dbc", "fom_db", "jitter_ps")
+    for name in sorted(set(estimate) - set(rows)):
+        if isinstance(estimate[name], float):
+            print(f"{name} = {estimate[name]:.4g}")
+    print(f"pn_1mhz_dbc = {estimate['pn_1mhz_dbc']:.2f}")
+    print(f"fom_db = {estimate['fom_db']:.2f}")
+    print(f"jitter_ps = {estimate['jitter_ps']:.4f}")
+    sys.stdout.flush()
+
+    # lock time from a cold start, closed around the logic
+    timing = lock_time(parameters, folder=corner.folder / "lock_time")
+    print(f"lock_closing_phase = {timing['closing_phase']:.4f}")
+    print(f"lock_cpu_s = {timing['cpu_s']:.1f}")
+    print(f"lock_time_us = {timing['lock_time_us']:.3f}")
     print(f"cpu_s = {cpu_seconds(started):.0f}")
 
 

@@ -222,15 +222,13 @@ def write_tuning(path, frequencies):
                 handle.write(f"{code},{level:.4f},{frequencies[code][level]:.6e}\n")
 
 
-def main():
-    corner = Corner()
-    timer = Timer()
-    t_max = 1 / (F_TARGET * STEPS_PER_CYCLE)
-    search = round(SEARCH_RATIO * corner.vdd, 3)
-    levels = sweep_levels(search)
-    low, high = VTUNE_WINDOW
+def band_sweep(corner, search, timer):
+    """Every code at the window's ends and about the search voltage, in one transient.
 
-    # band sweep
+    The frequencies are as the deck integrates them at 50 steps a cycle, like the closed-loop deck.
+    """
+    t_max = 1 / (F_TARGET * STEPS_PER_CYCLE)
+    levels = sweep_levels(search)
     windows, points, t_stress, t_stop = sweep_plan(levels, corner.vdd)
     stress_windows = [window for window in windows if window[2] >= t_stress]
     values = {name: pwl(series) for name, series in points.items()}
@@ -239,19 +237,36 @@ def main():
     log = timer.run(corner, "vco_sweep.sp", "vco_sweep", values, timeout=1800)
     columns = waveform.read_wrdata(corner.folder / "vco_sweep.txt", ["tank", "outp", "outn", "vtune"])
     frequencies = sweep_frequencies(columns["time"], columns["tank"], windows)
-    write_tuning(corner.folder / "tuning.csv", frequencies)
     codes = sorted(frequencies)
     if codes != list(range(2 ** BITS)):
         raise BenchError(f"the sweep measured codes {codes}")
+    return {"levels": levels, "frequencies": frequencies, "windows": windows, "stress_windows": stress_windows,
+            "log": log, "columns": columns}
 
-    bands = [(frequencies[code][low], frequencies[code][high]) for code in codes]
+
+def main():
+    corner = Corner()
+    timer = Timer()
+    t_max = 1 / (F_TARGET * STEPS_PER_CYCLE)
+    search = round(SEARCH_RATIO * corner.vdd, 3)
+    low, high = VTUNE_WINDOW
+
+    # band sweep, the band edges corrected for the integration rule
+    sweep = band_sweep(corner, search, timer)
+    levels, frequencies, windows = sweep["levels"], sweep["frequencies"], sweep["windows"]
+    stress_windows, log, columns = sweep["stress_windows"], sweep["log"], sweep["columns"]
+    write_tuning(corner.folder / "tuning.csv", frequencies)
+    codes = sorted(frequencies)
+
+    bands = [tuple(waveform.trap_corrected(frequencies[code][level], t_max) for level in (low, high))
+             for code in codes]
     overlaps = band_overlaps(bands)
     gains = {code: search_gain(frequencies[code], levels)[1] for code in codes}
     gate_channel, gate_bulk = varactor_stress(columns, windows)
     drain_gate, drain_bulk = switch_stress(log, len(stress_windows))
 
-    print(f"f_low_ghz = {frequencies[codes[-1]][low] / 1e9:.5f}")
-    print(f"f_high_ghz = {frequencies[codes[0]][high] / 1e9:.5f}")
+    print(f"f_low_ghz = {bands[-1][0] / 1e9:.5f}")
+    print(f"f_high_ghz = {bands[0][1] / 1e9:.5f}")
     print(f"overlap_min_pct = {overlaps.min():.2f}")
     print(f"overlap_min_pair = {int(np.argmin(overlaps))}")
     print(f"vtune_search_v = {search:.3f}")

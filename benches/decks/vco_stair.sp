@@ -42,7 +42,7 @@ cdiv2_out div2_out 0 10f
 .ic v(outp)={vdd/2+0.1} v(outn)={vdd/2-0.1}
 .control
 save v(outp) v(outn) v(vtune) i(vmeter)
-tran 4p @t_stop@ 0 4p
+tran 1p @t_stop@ 0 @t_max@
 wrdata @dir@/@name@.txt v(outp)-v(outn) v(vtune) i(vmeter)
 .endc
 .end

@@ -1,48 +1,0 @@
-vco at one band, fed by the loop filter: frequency and vtune charge around a small step
-.include @header@
-.include @netlist@
-.include @root@/blocks/brusk_vco.spice
-
-* supply and logic levels, 1 kohm source impedance
-vdd vdd 0 {vdd}
-ven ven 0 {vdd}
-ren_bias ven en_bias 1k
-ren_vco ven en_vco 1k
-vkick vkick 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
-rkick vkick kick 1k
-vb0 vb0 0 @b0@
-vb1 vb1 0 @b1@
-vb2 vb2 0 @b2@
-vb3 vb3 0 @b3@
-vb4 vb4 0 @b4@
-rb0 vb0 b0 1k
-rb1 vb1 b1 1k
-rb2 vb2 b2 1k
-rb3 vb3 b3 1k
-rb4 vb4 b4 1k
-
-* the pump node steps once the oscillator has settled; vtune follows through r3
-vcp vcp 0 pwl(0 @vtune@ @t_step@ @vtune@ @t_step_end@ @vtune_after@)
-vhold hold_src 0 0
-rhold hold_src hold 1k
-xlpf vcp filter_vtune vmid hold vdd 0 brusk_lpf
-vmeter filter_vtune vtune 0
-
-* bias, oscillator, buffer and first divider
-xbias en_bias vdd 0 icp ib_buf vb vmid brusk_bias
-xvco outp outn vtune vb kick en_vco b0 b1 b2 b3 b4 vdd 0 brusk_vco
-xbuf outp outn ib_buf en_vco clk_out clk_div vdd 0 brusk_outbuf
-xdiv2 clk_div div2_out vdd 0 brusk_div2
-
-* next stages
-xicp_load icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cclk_out clk_out 0 200f
-cdiv2_out div2_out 0 10f
-
-.ic v(outp)={vdd/2+0.1} v(outn)={vdd/2-0.1}
-.control
-save v(outp) v(outn) v(vtune) i(vmeter)
-tran 1p @t_stop@ 0 @t_max@
-wrdata @dir@/@name@.txt v(outp)-v(outn) v(vtune) i(vmeter)
-.endc
-.end
