@@ -61,7 +61,7 @@ def main():
     values = {"amplitude": AMPLITUDE[corner.name], "frequency": FREQUENCY,
               "step": f"{period / STEPS_PER_CYCLE:.4e}", "stop": f"{stop:.4e}"}
     corner.run("outbuf.sp", "outbuf", values, timeout=1200)
-    columns = waveform.read_wrdata(corner.folder / "outbuf.txt", ["clk_out", "clk_div", "trim", "supply"])
+    columns = waveform.read_wrdata(corner.folder / "outbuf.txt", ["clk_out", "supply"])
     time = columns["time"]
 
     half = corner.vdd / 2

@@ -12,16 +12,16 @@ XMib_off ib en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 6x mirror, 600 uA
 XMin_p cml_n inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ full switching under 25 ff
 XMin_n cml_p inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the other side
-XRload_n vdd cml_n vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ 1 kohm, 0.6 v swing
-XRload_p vdd cml_p vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ 1 kohm, 0.6 v swing
+XRload_n vdd cml_n vss sky130_fd_pr__res_high_po w=1.41 l=4.65 $ 1.5 kohm, 0.9 v swing
+XRload_p vdd cml_p vss sky130_fd_pr__res_high_po w=1.41 l=4.65 $ 1.5 kohm, 0.9 v swing
 
 * ac coupling into the slicer
-XCcouple cml_p slice sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, 5x the slicer gate
-XRtrim trim slice vss sky130_fd_pr__res_high_po w=0.35 l=20.8 $ 20 kohm, corner 150 mhz
+XCcouple cml_p slice sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 ff, 5x the slicer gate
+XRsbias sbias slice vss sky130_fd_pr__res_high_po w=0.35 l=10.4 $ 10 kohm, corner 130 mhz
 
 * clock driver chain
-XMs1_n s1 slice vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ slicer, 8 ff against 50 ff coupling
-XMs1_p s1 slice vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ slicer, trip near mid-rail
+XMs1_n s1 slice vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ slicer, 20 ff against 100 ff coupling
+XMs1_p s1 slice vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ slicer, trip near mid-rail
 XMs2_n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ fanout 3
 XMs2_p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ fanout 3
 XMout_n clk_out s2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fast edges into 200 ff
@@ -34,26 +34,30 @@ XMd2_n clk_div d1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 XMd2_p clk_div d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the tspc input
 
 * duty sense
-XRfilt_out clk_out filt vss sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kohm, 1 ns with the upper leg
-XRfilt_top vdd filt vss sky130_fd_pr__res_high_po w=0.69 l=40 $ lifts the sense level for the nmos pair
+* The lower leg is 4 % long, so the loop holds the mean of clk_out near 49 %. The edges into
+* 200 fF leave about 1 % less area under the high phase than the mid-rail crossings show.
+XRfilt_out clk_out filt vss sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kohm, 1 ns with the lower leg
+XRfilt_bot filt vss vss sky130_fd_pr__res_high_po w=0.69 l=41.7 $ quarter-scale sense level for the pmos pair
 XCfilt filt vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 ff ripple filter
 XMref_on ref_top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, drop under 3 mv
-XRref_1 ref_top ref vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm unit
-XRref_2 ref ref_a vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm unit
-XRref_3 ref_a ref_b vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm unit
-XRref_4 ref_b vss vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm unit
+XRref_1 ref_top ref_c vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm unit
+XRref_2 ref_c ref_b vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm unit
+XRref_3 ref_b ref vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm unit
+XRref_4 ref vss vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm unit
 
 * duty integrator
-XMota_t ota_s ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1/5 mirror, 20 uA
-XMota_f ota_d filt ota_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for low offset
-XMota_r trim ref ota_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide for low offset
-XMota_ld ota_d ota_d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, l short of the high-vt region
-XMota_lo trim ota_d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, l short of the high-vt region
-XCtrim trim vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf, loop bandwidth near 10 mhz
-XMtrim_off trim en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks clk_out high when off
+XMota_nb pbias ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1/5 mirror, 20 ua
+XMota_pb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail reference
+XMota_t ota_s pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua tail
+XMota_f ota_d filt ota_s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for low offset
+XMota_r sbias ref ota_s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for low offset
+XMota_ld ota_d ota_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain
+XMota_lo sbias ota_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain
+XCsbias sbias vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf, loop bandwidth near 10 mhz
+XMsbias_off sbias en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks clk_out high when off
 
 * startup follower
-XMboost ref_top filt trim vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off once the clock runs
+XMboost ref_top filt sbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off once the clock runs
 
 * wire loads
 cw_clk_out clk_out vss 15f $ 150 um met3 to the adc clock pin

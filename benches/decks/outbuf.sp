@@ -29,8 +29,8 @@ cdiv6_out div6_out 0 3f
 
 .control
 set numdgt=12
-save v(clk_out) v(clk_div) v(xbuf.trim) i(vdd_buf)
+save v(clk_out) i(vdd_buf)
 tran @step@ @stop@ 0 @step@
-wrdata @dir@/outbuf.txt v(clk_out) v(clk_div) v(xbuf.trim) i(vdd_buf)
+wrdata @dir@/outbuf.txt v(clk_out) i(vdd_buf)
 .endc
 .end
