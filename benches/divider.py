@@ -15,7 +15,7 @@ from benches.spice import BenchError, Corner  # noqa: E402
 DIVIDE = 24
 RATIOS = (2, 3, 4)
 F_START = 2.4e9
-F_END = 4.0e9
+F_END = 6.4e9
 HELD_CYCLES = 120
 RAMP_CYCLES = 480
 EDGE = 50e-12
@@ -200,7 +200,7 @@ def divider_timing(corner):
     nodes = sorted({node for _, terminals in named for node in terminals} - {"0"})
     points, stop = clock_points(corner.vdd)
     clock = "\n".join(f"+ {time:.5e} {value:.4f}" for time, value in points)
-    step = 1 / (STEPS_PER_CYCLE * F_END)
+    step = 1 / (STEPS_PER_CYCLE * F_START)
     values = {"clock": clock, "nodes": " ".join(f"v({node})" for node in nodes),
               "step": f"{step:.4e}", "stop": f"{stop:.5e}"}
     corner.run("divider.sp", "divider", values, timeout=1200)

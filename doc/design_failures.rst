@@ -315,3 +315,30 @@ R1 and the divider together. In a design run of the filter alone at tt (hold rai
 alone, so at the end of a 19 us search it is still about 1.5 % of its starting difference (about
 10 mV from power-up) away. The same run gave a search voltage of 0.550 V, not the 0.540 V (0.3 of vdd) that the benches hold
 vtune at. A gate straight to C2, and a divider trimmed to 0.3 of vdd, are not built yet.
+
+Output buffer lost its clock at sf_cold
+---------------------------------------
+
+With a 1.1 V tank at sf_cold, the first slicer had about 0.5 V peak to peak at its input and far
+less gain at 2.4 GHz than at DC, so its output was a small swing riding on a level that moved with
+the slicer bias at the full DC gain. The duty cycle then went from 0 to 100 % over about 30 mV of
+bias, the duty loop's gain rose some 25 times, and the loop fell into a relaxation cycle in which
+clk_out stopped and restarted every 20 ns. The CML loads are now 1.5 kohm (0.9 V swing), the
+slicer is twice as wide behind a 100 fF coupling capacitor, and its bias resistor is 10 kohm, which
+keeps the bias pole near 130 MHz.
+
+Duty amplifier input in triode at sf_cold
+-----------------------------------------
+
+The NMOS pair that compared the sensed level (three quarters of vdd) with the reference had PMOS
+diode loads that took 1.15 V at -40 C, which left 40 mV across the input device on the diode side.
+The amplifier's offset was 22 mV at its input, so the duty cycle settled at 53.3 %. The amplifier
+is now a PMOS pair with long NMOS loads, and clk_out is sensed at a quarter of vdd.
+
+Mean of clk_out against its mid-rail crossings
+----------------------------------------------
+
+The duty loop holds the mean of clk_out, while the duty cycle is read at its vdd/2 crossings. With
+the edges into 200 fF, the crossings gave about 0.8 to 1.3 % more duty than the mean, and the bench
+read 50.8 to 51.3 % over the five corners. The lower leg of the sense divider is now 4 % longer
+than the upper one, so the loop holds the mean near 49 % and the crossings give 49.9 to 50.3 %.

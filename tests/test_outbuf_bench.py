@@ -1,7 +1,10 @@
+import pathlib
+import tomllib
+
 import numpy as np
 import pytest
 
-from benches.outbuf import duty_cycle
+from benches.outbuf import AMPLITUDE, duty_cycle
 from benches.waveform import WaveformError
 
 FREQUENCY = 2.4e9
@@ -53,3 +56,9 @@ def test_too_few_cycles_fail():
     time, value = clock(0.5, cycles=10)
     with pytest.raises(WaveformError):
         duty_cycle(time, value, 0.9, FREQUENCY, 30)
+
+
+def test_every_corner_has_a_tank_amplitude():
+    limits = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "brusk.limits.toml"
+    corners = [corner["name"] for corner in tomllib.loads(limits.read_text())["corner"]]
+    assert sorted(corners) == sorted(AMPLITUDE)
