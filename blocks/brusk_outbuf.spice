@@ -57,7 +57,11 @@ XCsbias sbias vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf, loop bandwidth ne
 XMsbias_off sbias en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks clk_out high when off
 
 * startup follower
-XMboost ref_top filt sbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off once the clock runs
+* The gate follows the slicer output through a 20 ns filter. It is at vdd while clk_out is parked,
+* so the follower lifts sbias within a few ns of enable, and it sits near vdd/2 once the clock runs.
+XRboost s1 boost_g vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm
+XCboost boost_g vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 ff
+XMboost ref_top boost_g sbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off once the clock runs
 
 * wire loads
 cw_clk_out clk_out vss 15f $ 150 um met3 to the adc clock pin

@@ -342,3 +342,14 @@ The duty loop holds the mean of clk_out, while the duty cycle is read at its vdd
 the edges into 200 fF, the crossings gave about 0.8 to 1.3 % more duty than the mean, and the bench
 read 50.8 to 51.3 % over the five corners. The lower leg of the sense divider is now 4 % longer
 than the upper one, so the loop holds the mean near 49 % and the crossings give 49.9 to 50.3 %.
+
+Output buffer clock late after enable, again
+--------------------------------------------
+
+With clk_out sensed at a quarter of vdd, the start-up follower, whose gate sat on the sensed level,
+could lift the slicer bias only to about 0.2 V, and clk_out first rose 92 ns after enable at tt and
+101 ns at ss_hot. The follower's gate now follows the slicer output through a 100 kohm, 200 fF
+filter. That node is at vdd while clk_out is parked, and near vdd/2 once the clock runs. clk_out
+now first rises 6.5 ns after enable at tt and 10.7 ns at ss_hot, and the duty cycle is within 1 %
+of its final value 40 ns after enable (design runs of the outbuf deck with en_buf stepped, 100
+steps a cycle).
