@@ -45,14 +45,14 @@ seeds 1 to 10 at tt.
 ========  ==========  ===============  ==========
 corner    duty (%)    buffer (mW)      cpu (s)
 ========  ==========  ===============  ==========
-tt        49.967      4.417            55.4
-ss_hot    49.903      3.977            58.6
-ff_cold   50.055      4.880            47.6
-sf_cold   50.305      3.551            50.2
-fs_hot    49.874      5.328            54.6
+tt        49.957      4.428            50.9
+ss_hot    49.890      3.986            43.8
+ff_cold   50.059      4.891            36.6
+sf_cold   50.301      3.542            36.7
+fs_hot    49.866      5.344            34.3
 ========  ==========  ===============  ==========
 
-The ten samples at tt give 48.987 to 50.944 % (sigma 0.58 %). The processor times were taken
+The ten samples at tt give 48.972 to 50.936 % (sigma 0.59 %). The processor times were taken
 while other simulations shared the machine.
 
 Divider bench
