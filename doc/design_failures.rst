@@ -328,3 +328,41 @@ correction 2395.69 and 2395.64 MHz (scratch runs of the oscillator bench's deck,
 the offset that the trim run of the closed loop had been covering. Every deck that sets the loop's
 lock point now runs at the closed-loop deck's step, and band frequencies, which are compared with
 2.4 GHz as a real oscillator would be, are corrected for the rule's lag.
+
+Output buffer lost its clock at sf_cold
+---------------------------------------
+
+With a 1.1 V tank at sf_cold, the first slicer had about 0.5 V peak to peak at its input and far
+less gain at 2.4 GHz than at DC, so its output was a small swing riding on a level that moved with
+the slicer bias at the full DC gain. The duty cycle then went from 0 to 100 % over about 30 mV of
+bias, the duty loop's gain rose some 25 times, and the loop fell into a relaxation cycle in which
+clk_out stopped and restarted every 20 ns. The CML loads are now 1.5 kohm (0.9 V swing), the
+slicer is twice as wide behind a 100 fF coupling capacitor, and its bias resistor is 10 kohm, which
+keeps the bias pole near 130 MHz.
+
+Duty amplifier input in triode at sf_cold
+-----------------------------------------
+
+The NMOS pair that compared the sensed level (three quarters of vdd) with the reference had PMOS
+diode loads that took 1.15 V at -40 C, which left 40 mV across the input device on the diode side.
+The amplifier's offset was 22 mV at its input, so the duty cycle settled at 53.3 %. The amplifier
+is now a PMOS pair with long NMOS loads, and clk_out is sensed at a quarter of vdd.
+
+Mean of clk_out against its mid-rail crossings
+----------------------------------------------
+
+The duty loop holds the mean of clk_out, while the duty cycle is read at its vdd/2 crossings. With
+the edges into 200 fF, the crossings gave about 0.8 to 1.3 % more duty than the mean, and the bench
+read 50.8 to 51.3 % over the five corners. The lower leg of the sense divider is now 4 % longer
+than the upper one, so the loop holds the mean near 49 % and the crossings give 49.9 to 50.3 %.
+
+Output buffer clock late after enable, again
+--------------------------------------------
+
+With clk_out sensed at a quarter of vdd, the start-up follower, whose gate sat on the sensed level,
+could lift the slicer bias only to about 0.2 V, and clk_out first rose 92 ns after enable at tt and
+101 ns at ss_hot. The follower's gate now follows the slicer output through a 100 kohm, 200 fF
+filter. That node is at vdd while clk_out is parked, and near vdd/2 once the clock runs. clk_out
+now first rises 6.5 ns after enable at tt and 10.7 ns at ss_hot, and the duty cycle is within 1 %
+of its final value 40 ns after enable (design runs of the outbuf deck with en_buf stepped, 100
+steps a cycle).
