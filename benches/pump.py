@@ -1,0 +1,343 @@
+"""Pump bench: reference spur with the oscillator's own gain, pump currents and static phase offset."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import waveform  # noqa: E402
+from benches.figures import FigureError, read_figures  # noqa: E402
+from benches.loop import F_TARGET, binary_search  # noqa: E402
+from benches.spice import SEARCH_RATIO, BenchError, Corner  # noqa: E402
+
+F_REF = 100e6
+PERIOD = 1 / F_REF
+SWEEP_MV = list(range(300, 1501, 100))
+
+# oscillator segments: start-up, then one band or pump-node level each
+T_START = 45e-9
+T_BAND = 14e-9
+T_LEVEL = 20e-9
+T_WINDOW = 8e-9
+T_EDGE = 100e-12
+BANK_PROBES = (8, 24)
+KVCO_STEP = 0.02
+GAIN_GUESS = 180e6
+SEARCH_TRIES = 3
+
+# detector and pump at a fixed skew
+T_ENABLE = 5e-9
+T_FIRST = 10e-9
+OFFSET_CYCLES = 3
+SPUR_CYCLES = 4
+SPUR_SETTLE = 3
+LEAD = 3e-9
+BRACKET = 5e-12
+OFFSET_TRIES = 5
+T_MAX = 10e-12
+
+
+def bank_law(codes, frequencies):
+    """Frequency against band code from two measured codes, taking 1/f^2 as linear in the code."""
+    (first, second), (f_first, f_second) = codes, frequencies
+    slope = (f_second ** -2 - f_first ** -2) / (second - first)
+    if slope <= 0:
+        raise BenchError(f"frequency does not fall from band {first} to band {second}")
+    return lambda code: float((f_first ** -2 + slope * (code - first)) ** -0.5)
+
+
+def pwl(points):
+    return " ".join(f"{time:.4e} {level:.4f}" for time, level in points)
+
+
+def stepped(levels, starts):
+    """PWL points holding each level from its start time, with T_EDGE transitions."""
+    points = [(0.0, levels[0])]
+    for before, after, start in zip(levels, levels[1:], starts[1:]):
+        points += [(start, before), (start + T_EDGE, after)]
+    return pwl(points)
+
+
+def oscillator_run(corner, name, segments):
+    """Run the oscillator through the filter for (band, pump-node level, length) segments.
+
+    Returns the waveform and, for each segment, its frequency over the last T_WINDOW and the mean
+    vtune over the same whole cycles.
+    """
+    lengths = [length for _, _, length in segments]
+    starts = np.concatenate(([0.0], np.cumsum(lengths)[:-1]))
+    ends = np.cumsum(lengths)
+    values = {"name": name, "t_stop": f"{ends[-1]:.4e}", "vcp_start": f"{segments[0][1]:.4f}",
+              "vcp": stepped([level for _, level, _ in segments], starts)}
+    for bit in range(5):
+        levels = [corner.vdd * ((code >> bit) & 1) for code, _, _ in segments]
+        values[f"b{bit}"] = stepped(levels, starts)
+    corner.run("pump_vco.sp", name, values, timeout=900)
+    columns = waveform.read_wrdata(corner.folder / f"{name}.txt", ["tank", "vtune", "current"])
+    time, tank = columns["time"], columns["tank"]
+    frequencies, levels = [], []
+    for end in ends:
+        frequencies.append(waveform.window_frequency(time, tank, end - T_WINDOW, end))
+        levels.append(waveform.average(time, columns["vtune"], *waveform.whole_cycles(time, tank, end - T_WINDOW, end)))
+    return columns, starts, frequencies, levels
+
+
+def search_and_gain(corner, search):
+    """The sequencer's band search at the search voltage, then the gain and load at the lock point.
+
+    Two bank codes give a law for the bank. The search run on that law gives a guess, whose
+    neighbours are then measured on the running oscillator, and the search is run again on the
+    measured frequencies. Two pump-node levels about the expected lock point follow at the kept band.
+    """
+    _, _, probes, _ = oscillator_run(corner, "bank", [(code, search, T_START if k == 0 else T_BAND)
+                                                      for k, code in enumerate(BANK_PROBES)])
+    law = bank_law(BANK_PROBES, probes)
+    guess = binary_search(law)
+    measured = {}
+    for attempt in range(SEARCH_TRIES):
+        neighbours = [code for code in (guess - 1, guess + 1, guess) if 0 <= code <= 31]
+        centre = search + (F_TARGET - law(guess)) / GAIN_GUESS
+        pair = (centre - KVCO_STEP / 2, centre + KVCO_STEP / 2)
+        segments = [(code, search, T_START if k == 0 else T_BAND) for k, code in enumerate(neighbours)]
+        segments += [(guess, level, T_LEVEL) for level in pair]
+        columns, starts, frequencies, levels = oscillator_run(corner, f"band{attempt}", segments)
+        measured.update(zip(neighbours, frequencies))
+        code = binary_search(lambda k: measured.get(k, law(k)))
+        if code == guess:
+            break
+        guess = code
+    else:
+        raise BenchError(f"band search did not settle after {SEARCH_TRIES} runs")
+    gain, lock = lock_from_pair(levels[-2:], frequencies[-2:])
+    time = columns["time"]
+    charge = waveform.step_charge(time, columns["current"], columns["tank"], starts[-1], T_LEVEL - T_WINDOW,
+                                  T_WINDOW)
+    load = charge / (levels[-1] - levels[-2])
+    return {"band": code, "f_search": measured[code], "gain": gain, "vtune": lock, "load": load}
+
+
+def lock_from_pair(levels, frequencies):
+    """Gain between two points and the vtune of the target frequency on that line."""
+    (low, high), (f_low, f_high) = levels, frequencies
+    if high - low < 1e-3:
+        raise BenchError(f"vtune moved only {1e3 * (high - low):.2f} mV between the two levels")
+    gain = (f_high - f_low) / (high - low)
+    if gain <= 0:
+        raise BenchError(f"frequency does not rise with vtune at {low:.3f} V")
+    lock = 0.5 * (low + high) + (F_TARGET - 0.5 * (f_low + f_high)) / gain
+    if abs(lock - 0.5 * (low + high)) > 2 * (high - low) + 0.03:
+        raise BenchError(f"lock point {lock:.3f} V lies too far from the levels measured")
+    return gain, lock
+
+
+def pump_currents(corner):
+    """Up and down currents at each level of SWEEP_MV, from one ngspice process."""
+    log = corner.run("pump_icp.sp", "icp", {"levels": " ".join(str(level) for level in SWEEP_MV)}, timeout=300)
+    names = [f"{side}_{level}" for level in SWEEP_MV for side in ("up", "dn")]
+    try:
+        figures = read_figures(log, names)
+    except FigureError as error:
+        raise BenchError(f"pump sweep: {error}") from error
+    levels = np.array(SWEEP_MV) / 1e3
+    return levels, np.array([figures[f"up_{level}"] for level in SWEEP_MV]), \
+        np.array([figures[f"dn_{level}"] for level in SWEEP_MV])
+
+
+def worst_mismatch(levels, up, down):
+    """The up-down mismatch of largest magnitude, in % of the mean, and the level where it falls."""
+    levels, up, down = (np.asarray(values, dtype=float) for values in (levels, up, down))
+    if levels.size == 0 or not levels.size == up.size == down.size:
+        raise BenchError("pump currents and levels do not pair up")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise BenchError("a pump current is not positive")
+    mismatch = 200 * (up - down) / (up + down)
+    worst = int(np.argmax(np.abs(mismatch)))
+    return float(mismatch[worst]), float(levels[worst])
+
+
+def cycle_charges(time, current, reference_edges, period=PERIOD, lead=LEAD):
+    """Charge that the pump delivers in each whole reference period that the waveform holds, each
+    window starting `lead` ahead of a reference edge."""
+    starts = np.asarray(reference_edges, dtype=float) - lead
+    starts = starts[(starts >= time[0]) & (starts + period <= time[-1])]
+    if starts.size == 0:
+        raise waveform.WaveformError("no whole reference period in the waveform")
+    return np.array([waveform.average(time, current, start, start + period) * period for start in starts])
+
+
+def zero_crossing(skews, charges):
+    """Skew at which the charge a cycle is zero, by linear interpolation between the two neighbouring
+    skews whose charges have opposite signs."""
+    order = np.argsort(skews)
+    skews, charges = np.asarray(skews, dtype=float)[order], np.asarray(charges, dtype=float)[order]
+    for k in range(skews.size - 1):
+        low, high = charges[k], charges[k + 1]
+        if low == 0:
+            return float(skews[k])
+        if low * high < 0:
+            return float(skews[k] - low * (skews[k + 1] - skews[k]) / (high - low))
+    if charges.size and charges[-1] == 0:
+        return float(skews[-1])
+    raise BenchError("charge a cycle does not change sign over the skews run")
+
+
+def tone_amplitude(time, value, frequency, start, cycles):
+    """Amplitude of the component at `frequency` over whole cycles from `start`, less a straight trend
+    through the cycle means."""
+    period = 1 / frequency
+    stop = start + cycles * period
+    if cycles < 2 or not time[0] <= start < stop <= time[-1]:
+        raise waveform.WaveformError("too few whole cycles inside the waveform for the tone")
+    grid = start + np.arange(cycles * 2000) * period / 2000
+    samples = np.interp(grid, time, value)
+    means = samples.reshape(cycles, 2000).mean(axis=1)
+    middles = start + (np.arange(cycles) + 0.5) * period
+    slope, offset = np.polyfit(middles, means, 1)
+    samples = samples - (slope * grid + offset)
+    phase = 2 * np.pi * frequency * (grid - start)
+    return float(2 * np.abs(np.mean(samples * np.exp(-1j * phase))))
+
+
+def spur_dbc(gain, amplitude, f_ref=F_REF):
+    """Narrow-band FM sideband of a tone of `amplitude` on vtune."""
+    if gain <= 0 or amplitude <= 0:
+        raise BenchError("spur needs a positive gain and a positive ripple")
+    return 20 * np.log10(gain * amplitude / (2 * f_ref))
+
+
+def pulse_widths(time, value, threshold):
+    """Width of every whole high pulse, each from a rising to the next falling crossing."""
+    rises = waveform.rising_edges(time, value, threshold)
+    falls = waveform.rising_edges(time, -np.asarray(value, dtype=float), -threshold)
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise waveform.WaveformError("no whole pulse")
+    return np.array(widths)
+
+
+def skew_run(corner, name, skew, vtune, load, cycles):
+    """Detector and pump at one source skew of the divider clock. Returns the skew at the detector's
+    pins (t_div - t_ref at vdd/2), the charge of each reference period, the reference edges and the
+    waveform."""
+    values = {"name": name, "t_ref": f"{T_FIRST:.6e}", "t_div": f"{T_FIRST + skew:.6e}",
+              "t_en": f"{T_ENABLE:.4e}", "t_en_end": f"{T_ENABLE + 50e-12:.4e}", "vtune": f"{vtune:.4f}",
+              "load": f"{load:.4e}", "t_stop": f"{T_FIRST + cycles * PERIOD:.6e}", "t_max": f"{T_MAX:.1e}"}
+    corner.run("pump_skew.sp", name, values, timeout=900)
+    columns = waveform.read_wrdata(corner.folder / f"{name}.txt", ["ref", "div", "up", "dn", "vtune", "current"])
+    time = columns["time"]
+    threshold = corner.vdd / 2
+    reference = waveform.rising_edges(time, columns["ref"], threshold)
+    divider = waveform.rising_edges(time, columns["div"], threshold)
+    charges = cycle_charges(time, columns["current"], reference)
+    if charges.size < cycles:
+        raise BenchError(f"{name}: {charges.size} whole reference periods, need {cycles}")
+    skews = waveform.phase_errors(reference, divider)
+    return float(np.mean(skews[-2:])), charges, reference, columns
+
+
+def static_offset(corner, vtune, load, icp):
+    """Pin skew of zero charge a cycle, interpolated between runs of opposite charge.
+
+    The first run is at equal source edges. Its charge and icp place two runs BRACKET either side of
+    the expected zero, and a further run follows the line through the nearest two until the charge
+    has taken both signs.
+    """
+    pins, charges, sources, firsts = [], [], [], []
+
+    def run(source):
+        pin, charge, _, _ = skew_run(corner, f"skew{len(pins)}", source, vtune, load, OFFSET_CYCLES)
+        pins.append(pin)
+        charges.append(float(charge[-1]))
+        sources.append(source)
+        firsts.append(float(charge[0] - charge[-1]))
+
+    def source_for(pin):
+        return pin - float(np.mean(np.array(pins) - np.array(sources)))
+
+    run(0.0)
+    estimate = pins[0] - charges[0] / icp
+    run(source_for(estimate - BRACKET))
+    run(source_for(estimate + BRACKET))
+    while True:
+        try:
+            offset = zero_crossing(pins, charges)
+            break
+        except BenchError:
+            if len(pins) >= OFFSET_TRIES:
+                raise
+            nearest = np.argsort(np.abs(charges))[:2]
+            slope = (charges[nearest[1]] - charges[nearest[0]]) / (pins[nearest[1]] - pins[nearest[0]])
+            if slope <= 0:
+                raise BenchError("pump charge does not rise with the divider's delay") from None
+            estimate = pins[nearest[0]] - charges[nearest[0]] / slope
+            run(source_for(estimate + np.sign(estimate - pins[nearest[0]]) * BRACKET))
+    slope = float(np.polyfit(pins, charges, 1)[0])
+    return offset, source_for(offset), slope, max(firsts, key=abs), len(pins)
+
+
+def main():
+    corner = Corner()
+    started = os.times()
+    search = round(SEARCH_RATIO * corner.vdd, 3)
+
+    levels, up, down = pump_currents(corner)
+    oscillator = search_and_gain(corner, search)
+    vtune, gain, load = oscillator["vtune"], oscillator["gain"], oscillator["load"]
+    if load <= 0:
+        raise BenchError(f"varactor load on vtune measured as {load * 1e12:.3f} pF")
+    up_lock, down_lock = float(np.interp(vtune, levels, up)), float(np.interp(vtune, levels, down))
+    icp = 0.5 * (up_lock + down_lock)
+    mismatch, worst_level = worst_mismatch(levels, up, down)
+
+    offset, source, slope, first_cycle, runs = static_offset(corner, vtune, load, icp)
+    pins, charges, reference, columns = skew_run(corner, "spur", source, vtune, load, SPUR_SETTLE + SPUR_CYCLES)
+    time = columns["time"]
+    start = reference[SPUR_SETTLE] - LEAD
+    ripple = tone_amplitude(time, columns["vtune"], F_REF, start, SPUR_CYCLES)
+    threshold = corner.vdd / 2
+    up_width = float(np.median(pulse_widths(time, columns["up"], threshold)[SPUR_SETTLE:]))
+    down_width = float(np.median(pulse_widths(time, columns["dn"], threshold)[SPUR_SETTLE:]))
+    finished = os.times()
+    cpu = (finished.children_user - started.children_user) + (finished.children_system - started.children_system)
+
+    print(f"band = {oscillator['band']}")
+    print(f"vtune_search_v = {search:.3f}")
+    print(f"f_search_ghz = {oscillator['f_search'] / 1e9:.5f}")
+    print(f"vtune_lock_v = {vtune:.4f}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"vtune_load_pf = {load * 1e12:.3f}")
+    for level, source_current, sink_current in zip(SWEEP_MV, up, down):
+        print(f"icp_up_{level}mv_ua = {source_current * 1e6:.2f}")
+        print(f"icp_dn_{level}mv_ua = {sink_current * 1e6:.2f}")
+    print(f"icp_up_ua = {up_lock * 1e6:.2f}")
+    print(f"icp_dn_ua = {down_lock * 1e6:.2f}")
+    print(f"icp_ua = {icp * 1e6:.2f}")
+    print(f"icp_mismatch_lock_pct = {200 * (up_lock - down_lock) / (up_lock + down_lock):.2f}")
+    print(f"icp_mismatch_pct = {mismatch:.2f}")
+    print(f"icp_mismatch_worst_v = {worst_level:.2f}")
+    print(f"static_phase_offset_ps = {offset * 1e12:.2f}")
+    print(f"charge_slope_ua = {slope * 1e6:.1f}")
+    print(f"offset_runs = {runs}")
+    print(f"first_cycle_error_ps = {first_cycle / icp * 1e12:.2f}")
+    print(f"spur_cycle_charge_ps = {np.mean(charges[SPUR_SETTLE:]) / icp * 1e12:.3f}")
+    print(f"vtune_ripple_uv = {ripple * 1e6:.3f}")
+    print(f"spur_dbc = {spur_dbc(gain, ripple):.2f}")
+    print(f"up_width_ps = {up_width * 1e12:.1f}")
+    print(f"dn_width_ps = {down_width * 1e12:.1f}")
+    print(f"pfd_reset_ps = {min(up_width, down_width) * 1e12:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, waveform.WaveformError, OSError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
