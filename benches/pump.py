@@ -222,13 +222,61 @@ def pulse_widths(time, value, threshold):
     return np.array(widths)
 
 
-def skew_run(corner, name, skew, vtune, load, cycles):
+def subckt_devices(text, name):
+    """Terminal nets (drain, gate, source, bulk) of every kit transistor in one subcircuit."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices, inside = {}, False
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+        elif words[0].lower() == ".ends":
+            if inside:
+                break
+        elif inside and words[0][0] in "XxMm" and len(words) > 5 and "fet" in words[5]:
+            devices[words[0]] = words[1:5]
+    if not devices:
+        raise BenchError(f"no transistor of {name} found in the netlist")
+    return devices
+
+
+def worst_stress(devices, voltages):
+    """Largest voltage between any two terminals of any device, and that device's name.
+
+    voltages maps each net to its waveform (or a constant)."""
+    worst, where = -1.0, None
+    for device, nets in devices.items():
+        try:
+            waves = [np.asarray(voltages[net], dtype=float) for net in nets]
+        except KeyError as error:
+            raise BenchError(f"no voltage for net {error} of {device}") from error
+        for first in range(4):
+            for second in range(first + 1, 4):
+                stress = float(np.max(np.abs(waves[first] - waves[second])))
+                if stress > worst:
+                    worst, where = stress, device
+    if where is None:
+        raise BenchError("no device to judge")
+    return worst, where
+
+
+def skew_run(corner, name, skew, vtune, load, cycles, probes=()):
     """Detector and pump at one source skew of the divider clock. Returns the skew at the detector's
     pins (t_div - t_ref at vdd/2), the charge of each reference period, the reference edges and the
     waveform."""
     values = {"name": name, "t_ref": f"{T_FIRST:.6e}", "t_div": f"{T_FIRST + skew:.6e}",
               "t_en": f"{T_ENABLE:.4e}", "t_en_end": f"{T_ENABLE + 50e-12:.4e}", "vtune": f"{vtune:.4f}",
-              "load": f"{load:.4e}", "t_stop": f"{T_FIRST + cycles * PERIOD:.6e}", "t_max": f"{T_MAX:.1e}"}
+              "load": f"{load:.4e}", "t_stop": f"{T_FIRST + cycles * PERIOD:.6e}", "t_max": f"{T_MAX:.1e}",
+              "probes": " ".join(vector for _, vector in probes), "stress": ""}
+    if probes:
+        values["stress"] = f"wrdata {corner.folder}/{name}_nodes.txt " + values["probes"]
     corner.run("pump_skew.sp", name, values, timeout=900)
     columns = waveform.read_wrdata(corner.folder / f"{name}.txt", ["ref", "div", "up", "dn", "vtune", "current"])
     time = columns["time"]
@@ -282,6 +330,24 @@ def static_offset(corner, vtune, load, icp):
     return offset, source_for(offset), slope, max(firsts, key=abs), len(pins)
 
 
+PFD_PORTS = {"ref": "ref", "div": "div", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "up_mon": "up_mon",
+             "dn_mon": "dn_mon", "en": "cp_en"}
+
+
+def detector_probes(devices):
+    """Net names and the vectors that carry them in the skew deck, for every net of the detector."""
+    nets = sorted({net for nets in devices.values() for net in nets} - {"vdd", "vss"})
+    return [(net, f"v({PFD_PORTS[net]})" if net in PFD_PORTS else f"v(xpfd.{net})") for net in nets]
+
+
+def detector_stress(corner, name, devices, probes):
+    """Worst terminal-pair voltage over the detector's devices in a run made with its nets probed."""
+    nodes = waveform.read_wrdata(corner.folder / f"{name}_nodes.txt", [net for net, _ in probes])
+    voltages = {net: nodes[net] for net, _ in probes}
+    voltages.update(vdd=corner.vdd, vss=0.0)
+    return worst_stress(devices, voltages)
+
+
 def main():
     corner = Corner()
     started = os.times()
@@ -297,7 +363,11 @@ def main():
     mismatch, worst_level = worst_mismatch(levels, up, down)
 
     offset, source, slope, first_cycle, runs = static_offset(corner, vtune, load, icp)
-    pins, charges, reference, columns = skew_run(corner, "spur", source, vtune, load, SPUR_SETTLE + SPUR_CYCLES)
+    devices = subckt_devices(pathlib.Path(corner.netlist).read_text(), "brusk_pfd")
+    probes = detector_probes(devices)
+    pins, charges, reference, columns = skew_run(corner, "spur", source, vtune, load, SPUR_SETTLE + SPUR_CYCLES,
+                                                 probes)
+    stress, stressed = detector_stress(corner, "spur", devices, probes)
     time = columns["time"]
     start = reference[SPUR_SETTLE] - LEAD
     ripple = tone_amplitude(time, columns["vtune"], F_REF, start, SPUR_CYCLES)
@@ -332,6 +402,8 @@ def main():
     print(f"up_width_ps = {up_width * 1e12:.1f}")
     print(f"dn_width_ps = {down_width * 1e12:.1f}")
     print(f"pfd_reset_ps = {min(up_width, down_width) * 1e12:.1f}")
+    print(f"pfd_stress_v = {stress:.3f}")
+    print(f"pfd_stress_device = {list(devices).index(stressed)}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -44,8 +44,9 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.5
 
 .ic v(vcp)=@vtune@ v(vtune)=@vtune@ v(xlpf.zero)=@vtune@
 .control
-save v(ref) v(div) v(up) v(dn) v(vtune) i(vmeter)
+save v(ref) v(div) v(up) v(dn) v(vtune) i(vmeter) @probes@
 tran 1p @t_stop@ 0 @t_max@
 wrdata @dir@/@name@.txt v(ref) v(div) v(up) v(dn) v(vtune) i(vmeter)
+@stress@
 .endc
 .end
