@@ -31,8 +31,8 @@ SEARCH_TRIES = 3
 # detector and pump at a fixed skew
 T_ENABLE = 5e-9
 T_FIRST = 10e-9
-OFFSET_CYCLES = 3
-SPUR_CYCLES = 4
+OFFSET_CYCLES = 2
+SPUR_CYCLES = 3
 SPUR_SETTLE = 3
 LEAD = 3e-9
 BRACKET = 5e-12
@@ -367,7 +367,7 @@ def main():
     probes = detector_probes(devices)
     pins, charges, reference, columns = skew_run(corner, "spur", source, vtune, load, SPUR_SETTLE + SPUR_CYCLES,
                                                  probes)
-    stress, stressed = detector_stress(corner, "spur", devices, probes)
+    stress, _ = detector_stress(corner, "spur", devices, probes)
     time = columns["time"]
     start = reference[SPUR_SETTLE] - LEAD
     ripple = tone_amplitude(time, columns["vtune"], F_REF, start, SPUR_CYCLES)
@@ -403,7 +403,6 @@ def main():
     print(f"dn_width_ps = {down_width * 1e12:.1f}")
     print(f"pfd_reset_ps = {min(up_width, down_width) * 1e12:.1f}")
     print(f"pfd_stress_v = {stress:.3f}")
-    print(f"pfd_stress_device = {list(devices).index(stressed)}")
     print(f"cpu_s = {cpu:.1f}")
 
 
