@@ -315,3 +315,54 @@ R1 and the divider together. In a design run of the filter alone at tt (hold rai
 alone, so at the end of a 19 us search it is still about 1.5 % of its starting difference (about
 10 mV from power-up) away. The same run gave a search voltage of 0.550 V, not the 0.540 V (0.3 of vdd) that the benches hold
 vtune at. A gate straight to C2, and a divider trimmed to 0.3 of vdd, are not built yet.
+
+Pump slow after enable
+----------------------
+
+The pump powered its mirrors, idle buffer and matching amplifier down while en was low, with icp
+pulled to vss and the gate of the up source pulled to vdd. After cp_en rose, the amplifier's 9 uA
+tail slewed the gate of the 200 um up source back, and the up current reached its value about
+120 ns later (design run of the pump alone at tt, vctrl 0.55 V). Only DN acted in that time, which is
+why the closed loop's phase error grew for about 100 ns after closing. The pump now stays biased
+while en is low, and four minimum devices hold its switches on the idle side. The detector is held
+in reset by the same cp_en. In the pump bench the first cycle after cp_en carries the same charge as
+the later ones to within 0.4 ps of icp at tt.
+
+Static phase offset at the new lock point
+-----------------------------------------
+
+The reference flip-flop released its reset later (l = 0.27 um on its reset device) to make up for
+charge lost in the PMOS steering pair, a timing trim set when the lock point was at vctrl 0.6 to
+1.2 V. With the lock point at 0.48 to 0.59 V, the closed loop settled at a mean t_div − t_ref of
+−16.5 ps at tt, −7.5 ps at ss_hot and −10.5 ps at ff_cold over its last 20 cycles. The pump bench
+found the causes at the lock vtune (design runs, schematic):
+
+- The divider's edge (67 ps from 20 to 80 % into div_out's loads) reached the flip-flops' clock
+  devices about 14 ps later than the reference's 17 ps edge at equal mid-supply crossings, so the
+  loop placed the divider early. With equal edges the same circuit gave +4.7 ps at tt, and with the
+  divider's edge −9.9 ps.
+- The idle buffer's and matching amplifier's tails sit in triode below a vctrl of about 0.6 V
+  (38 mV and 47 mV across them at 0.55 V, tt), so the charge that the switches leave grows toward
+  DN at low vctrl, from −1 ps of icp at 0.8 V to −13 ps at 0.45 V at equal edges.
+- The mean error of the closed-loop run still moved by about 1 ps every 200 ns at its end, on the
+  R1·C2 tail of the phase step and of the slow pump start above, so part of each figure was not a
+  static offset.
+
+Both clocks now pass two inverters before the flip-flops, the first as strong as the driving
+inverter so that a slow edge adds little delay. The input pairs of the buffer and the amplifier are
+four times wider, which halves the charge at 0.45 V. The reset trim is removed, and a fixed 0.8 um
+of extra gate on the divider's internal clock delays it by about 8 ps at tt. The bench then gives a
+static phase offset within 3 ps at tt, ss_hot and ff_cold. The tails still sit in triode at the
+lock point, and the pump mismatch at vctrl 0.3 V is −2.8 % at tt.
+
+Clock coupling in the detector's flip-flops
+-------------------------------------------
+
+At ff_cold the precharge stack node of each flip-flop rose to 2.17 V, the dynamic nodes to 2.1 V,
+and the stack node of the reset NAND fell to −0.28 V, which put 2.19 V across the precharge device
+(pump bench spur run, 1.89 V supply). The precharge clock devices are now minimum width, gate
+capacitance is placed on each floating or lightly loaded node toward the rail it was kicked away
+from, and a small PMOS holds the NAND's stack node high while q_ref is low. The worst terminal pair
+is then about 2.00 V. The remaining pairs of about 2.0 V are the input inverter's gate, which
+follows the bench driver's own overshoot on ref, and the precharge and NAND devices at the reset
+edges. This is open.
