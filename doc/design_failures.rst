@@ -326,7 +326,8 @@ tail slewed the gate of the 200 um up source back, and the up current reached it
 why the closed loop's phase error grew for about 100 ns after closing. The pump now stays biased
 while en is low, and four minimum devices hold its switches on the idle side. The detector is held
 in reset by the same cp_en. In the pump bench the first cycle after cp_en carries the same charge as
-the later ones to within 0.4 ps of icp at tt.
+the later ones to within 0.4 ps of icp at tt. In the loop bench at tt (``signoff sim``, schematic)
+the phase error now falls from the first comparison on.
 
 Static phase offset at the new lock point
 -----------------------------------------
@@ -339,8 +340,8 @@ found the causes at the lock vtune (design runs, schematic):
 
 - The divider's edge (67 ps from 20 to 80 % into div_out's loads) reached the flip-flops' clock
   devices about 14 ps later than the reference's 17 ps edge at equal mid-supply crossings, so the
-  loop placed the divider early. With equal edges the same circuit gave +4.7 ps at tt, and with the
-  divider's edge −9.9 ps.
+  loop placed the divider early. With equal edges the old detector gave about +4 ps at tt, and with
+  the divider's edge −9.9 ps.
 - The idle buffer's and matching amplifier's tails sit in triode below a vctrl of about 0.6 V
   (38 mV and 47 mV across them at 0.55 V, tt), so the charge that the switches leave grows toward
   DN at low vctrl, from −1 ps of icp at 0.8 V to −13 ps at 0.45 V at equal edges.
@@ -350,7 +351,7 @@ found the causes at the lock vtune (design runs, schematic):
 
 Both clocks now pass two inverters before the flip-flops, the first as strong as the driving
 inverter so that a slow edge adds little delay. The input pairs of the buffer and the amplifier are
-four times wider, which halves the charge at 0.45 V. The reset trim is removed, and a fixed 0.8 um
+four times wider, which cuts the charge at 0.45 V by about a quarter. The reset trim is removed, and a fixed 0.8 um
 of extra gate on the divider's internal clock delays it by about 8 ps at tt. The bench then gives a
 static phase offset within 3 ps at tt, ss_hot and ff_cold. The tails still sit in triode at the
 lock point, and the pump mismatch at vctrl 0.3 V is −2.8 % at tt.
