@@ -4,12 +4,26 @@ import os
 import pathlib
 import subprocess
 
+import numpy as np
+
+from benches import waveform
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-# brusk_lpf holds vtune at this share of vdd during the band search
+# brusk_lpf held vtune at this share of vdd during the band search, before its search voltage
+# followed temperature; the benches that have not moved to search_voltage() still use it
 SEARCH_RATIO = 0.3
+
+# hold rises from C2 at SEARCH_START, the far end of the window, and the search voltage is read
+# over the last SEARCH_AVERAGE of the run
+SEARCH_HOLD = 20e-9
+SEARCH_STOP = 3e-6
+SEARCH_START = 1.1
+SEARCH_AVERAGE = 100e-9
+SEARCH_BAND = 5e-3
+SEARCH_DRIFT = 1e-3
 
 # pump compliance below, the varactor's fade-out above
 VTUNE_WINDOW = (0.3, 1.1)
@@ -60,3 +74,37 @@ class Corner:
 
 def band_levels(code):
     return {f"b{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+def search_figures(time, zero, vtune, supply, hold=SEARCH_HOLD, average=SEARCH_AVERAGE, band=SEARCH_BAND):
+    """Search voltage on C2 at the end of the run, vtune's offset from it, the supply current then,
+    and the time from hold rising until C2 stays within `band` of its final value."""
+    time = np.asarray(time, dtype=float)
+    zero = np.asarray(zero, dtype=float)
+    if time[-1] - average <= hold:
+        raise waveform.WaveformError("the run ends before the search voltage can be read")
+    late = time[-1] - average, time[-1]
+    final = waveform.average(time, zero, *late)
+    earlier = waveform.average(time, zero, late[0] - average, late[0])
+    if abs(final - earlier) > SEARCH_DRIFT:
+        raise waveform.WaveformError(f"C2 is still moving, {abs(final - earlier) * 1e3:.1f} mV over the last "
+                                     f"{average * 1e9:.0f} ns of the run")
+    outside = np.nonzero(np.abs(zero - final) > band)[0]
+    settled = time[outside[-1] + 1] if outside.size else time[0]
+    return {"search": final, "offset": waveform.average(time, vtune, *late) - final,
+            "current": -waveform.average(time, supply, *late), "settle": max(settled - hold, 0.0)}
+
+
+def search_voltage(corner, temperature=None, start=SEARCH_START, figures=False):
+    """Voltage on C2 that brusk_lpf settles to while hold is high, at the corner's own temperature
+    or at the one given. With `figures`, the whole dictionary of search_figures() is returned."""
+    tag = "search" if temperature is None else f"search_t{temperature:g}"
+    line = "* corner temperature" if temperature is None else f".temp {temperature:g}"
+    values = {"temperature": line, "start": f"{start:.3f}", "t_hold": f"{SEARCH_HOLD:.4e}",
+              "t_hold_end": f"{SEARCH_HOLD + 100e-12:.4e}", "t_stop": f"{SEARCH_STOP:.4e}", "name": tag}
+    corner.run("search.sp", tag, values, timeout=300)
+    columns = waveform.read_wrdata(corner.folder / f"{tag}.txt", ["zero", "vtune", "supply"])
+    result = search_figures(columns["time"], columns["zero"], columns["vtune"], columns["supply"])
+    if abs(result["offset"]) > SEARCH_BAND:
+        raise BenchError(f"vtune sits {result['offset'] * 1e3:.1f} mV from C2 while hold is high")
+    return result if figures else result["search"]

@@ -1,0 +1,78 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from benches import waveform
+from benches.spice import SEARCH_HOLD, Corner, search_figures, search_voltage
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "search_stub.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    return Corner()
+
+
+def settling(final, start, tau, stop=1.5e-6):
+    time = np.linspace(0, stop, 3001)
+    zero = np.where(time < SEARCH_HOLD, start, final + (start - final) * np.exp(-(time - SEARCH_HOLD) / tau))
+    return time, zero
+
+
+def test_known_settling():
+    time, zero = settling(0.5, 1.1, 100e-9)
+    figures = search_figures(time, zero, zero + 1e-3, np.full(time.size, -400e-6))
+    assert figures["search"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["offset"] == pytest.approx(1e-3, abs=1e-6)
+    assert figures["current"] == pytest.approx(400e-6)
+    assert figures["settle"] == pytest.approx(100e-9 * np.log(0.6 / 5e-3), rel=0.01)
+
+
+def test_settling_from_below_takes_the_same_time():
+    time, zero = settling(0.8, 0.2, 100e-9)
+    figures = search_figures(time, zero, zero, np.full(time.size, -1e-6))
+    assert figures["search"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["settle"] == pytest.approx(100e-9 * np.log(0.6 / 5e-3), rel=0.01)
+
+
+def test_voltage_still_moving_fails():
+    time, zero = settling(0.5, 1.1, 600e-9)
+    with pytest.raises(waveform.WaveformError, match="still moving"):
+        search_figures(time, zero, zero, np.zeros(time.size))
+
+
+def test_deck_reads_the_stand_in_divider(corner):
+    figures = search_voltage(corner, 27, figures=True)
+    assert figures["search"] == pytest.approx(0.54, abs=1e-3)
+    assert figures["current"] == pytest.approx(1.8 / 33.333e3, rel=0.02)
+    assert figures["settle"] == pytest.approx(7e3 * 21.3e-12 * np.log(0.56 / 5e-3), rel=0.05)
+
+
+class GarbledCorner:
+    def __init__(self, folder, text):
+        self.folder = folder
+        self.text = text
+
+    def run(self, deck, name, values, timeout):
+        (self.folder / f"{name}.txt").write_text(self.text)
+        return ""
+
+
+def test_garbled_output_fails(tmp_path):
+    with pytest.raises(waveform.WaveformError):
+        search_voltage(GarbledCorner(tmp_path, "0.0 0.5 0.0 0.5 0.0\n1e-9 oops 1e-9 0.5 1e-9 -1e-3\n" * 3))
+
+
+def test_missing_output_fails(tmp_path):
+    class Silent(GarbledCorner):
+        def run(self, deck, name, values, timeout):
+            return ""
+
+    with pytest.raises(waveform.WaveformError):
+        search_voltage(Silent(tmp_path, ""))
