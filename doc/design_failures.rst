@@ -328,3 +328,13 @@ correction 2395.69 and 2395.64 MHz (scratch runs of the oscillator bench's deck,
 the offset that the trim run of the closed loop had been covering. Every deck that sets the loop's
 lock point now runs at the closed-loop deck's step, and band frequencies, which are compared with
 2.4 GHz as a real oscillator would be, are corrected for the rule's lag.
+
+Fixed search voltage missed the drift margin
+--------------------------------------------
+
+The filter first held vtune at 0.3 of vdd during the band search. The varactor's C-V curve moves up
+in vtune by about 0.3 V between -40 and 125 °C, so a band chosen at a fixed search voltage at one
+extreme could not reach 2.4 GHz at the other within 0.3 to 1.1 V. The drift bench gave -15.9 MHz at
+ss_hot and -12.0 MHz at sf_cold. The search voltage now comes from a weak-inversion PTAT cell and a
+follower, 0.42 V at -40 °C and 0.71 V at 125 °C at every corner, and the least margin is 20.1 MHz
+at sf_cold.
