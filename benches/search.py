@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
-from benches.spice import BenchError, Corner, search_voltage  # noqa: E402
+from benches.spice import BenchError, Corner, lock_figures, search_voltage  # noqa: E402
 
 TEMPERATURES = {"cold": -40, "room": 27, "hot": 125}
 STARTS = {"low": 0.0, "high": 1.1}
@@ -25,6 +25,11 @@ def main():
     for name, start in STARTS.items():
         figures = search_voltage(corner, start=start, figures=True)
         print(f"settle_from_{name}_us = {figures['settle'] * 1e6:.3f}")
+
+    # hold low, from the top of the window
+    figures = lock_figures(corner)
+    print(f"lock_current_na = {figures['current'] * 1e9:.2f}")
+    print(f"lock_vsearch_mv = {figures['vsearch'] * 1e3:.3f}")
 
     finished = os.times()
     print(f"cpu_s = {finished.children_user - started.children_user + finished.children_system - started.children_system:.1f}")

@@ -12,18 +12,20 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-# brusk_lpf held vtune at this share of vdd during the band search, before its search voltage
-# followed temperature; the benches that have not moved to search_voltage() still use it
+# the loop, vco and startup benches still hold vtune at this share of vdd for the band search,
+# while brusk_lpf's own search voltage follows temperature (search_voltage)
 SEARCH_RATIO = 0.3
 
-# hold rises from C2 at SEARCH_START, the far end of the window, and the search voltage is read
-# over the last SEARCH_AVERAGE of the run
+# hold rises at SEARCH_HOLD with the filter nodes at SEARCH_START, the top of the window, and the
+# search voltage is the mean over the last SEARCH_AVERAGE of the run
 SEARCH_HOLD = 20e-9
 SEARCH_STOP = 3e-6
 SEARCH_START = 1.1
 SEARCH_AVERAGE = 100e-9
 SEARCH_BAND = 5e-3
 SEARCH_DRIFT = 1e-3
+LOCK_STOP = 200e-9
+COLUMNS = ["zero", "vtune", "supply", "vsearch"]
 
 # pump compliance below, the varactor's fade-out above
 VTUNE_WINDOW = (0.3, 1.1)
@@ -103,8 +105,20 @@ def search_voltage(corner, temperature=None, start=SEARCH_START, figures=False):
     values = {"temperature": line, "start": f"{start:.3f}", "t_hold": f"{SEARCH_HOLD:.4e}",
               "t_hold_end": f"{SEARCH_HOLD + 100e-12:.4e}", "t_stop": f"{SEARCH_STOP:.4e}", "name": tag}
     corner.run("search.sp", tag, values, timeout=300)
-    columns = waveform.read_wrdata(corner.folder / f"{tag}.txt", ["zero", "vtune", "supply"])
+    columns = waveform.read_wrdata(corner.folder / f"{tag}.txt", COLUMNS)
     result = search_figures(columns["time"], columns["zero"], columns["vtune"], columns["supply"])
     if abs(result["offset"]) > SEARCH_BAND:
         raise BenchError(f"vtune sits {result['offset'] * 1e3:.1f} mV from C2 while hold is high")
     return result if figures else result["search"]
+
+
+def lock_figures(corner, start=SEARCH_START):
+    """Filter supply current and the level of vsearch with hold low, from the filter nodes at
+    `start`, each the mean over the last SEARCH_AVERAGE of a short run."""
+    values = {"temperature": "* corner temperature", "start": f"{start:.3f}", "t_hold": "1",
+              "t_hold_end": "1.1", "t_stop": f"{LOCK_STOP:.4e}", "name": "lock"}
+    corner.run("search.sp", "lock", values, timeout=300)
+    columns = waveform.read_wrdata(corner.folder / "lock.txt", COLUMNS)
+    late = LOCK_STOP - SEARCH_AVERAGE, columns["time"][-1]
+    return {"current": -waveform.average(columns["time"], columns["supply"], *late),
+            "vsearch": waveform.average(columns["time"], columns["vsearch"], *late)}

@@ -237,7 +237,8 @@ temperature. The search bench (``python3 benches/search.py``) runs the filter wi
 raises hold through 1 kohm at 20 ns with C2, C1 and vtune starting at 0 or 1.1 V, and reads the
 search voltage and the filter's own supply current as the mean over the last 100 ns of a 3 us run.
 The settling time runs from hold rising until C2 stays within 5 mV of that value. The search voltage
-is read at -40, 27 and 125 °C, and the settling at the corner's own temperature.
+is read at -40, 27 and 125 °C, and the settling at the corner's own temperature. A last run keeps
+hold low for 200 ns from 1.1 V and reads the filter's current and vsearch in lock.
 
 The drift bench (``python3 benches/drift.py``) measures the search voltage in the same way at -40 and
 125 °C, runs the sequencer's band search at each on the transistor oscillator, and tunes the chosen
@@ -247,7 +248,8 @@ and the low ends from below.
 
 The figures below come from the schematics, from ``signoff sim signoff/brusk.toml search --corner C``
 and ``signoff sim signoff/brusk.toml drift --corner C`` at each corner, with the filter netlist of
-commit 2b73849.
+commit 2b73849. At fs_hot most of the current in lock is subthreshold leakage of the output
+follower, which has its gate held at vss.
 
 .. list-table::
    :header-rows: 1
@@ -294,6 +296,18 @@ commit 2b73849.
      - 0.307
      - 0.462
      - 0.639
+   * - filter supply current with hold low, corner temperature (nA)
+     - 0.59
+     - 28.56
+     - 0.07
+     - 0.03
+     - 104.27
+   * - vsearch with hold low, corner temperature (mV)
+     - 0.000
+     - 0.031
+     - 0.000
+     - 0.000
+     - 0.023
    * - band chosen at -40 °C
      - 16
      - 12

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import waveform
-from benches.spice import SEARCH_HOLD, Corner, search_figures, search_voltage
+from benches.spice import SEARCH_HOLD, Corner, lock_figures, search_figures, search_voltage
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -54,6 +54,15 @@ def test_deck_reads_the_stand_in_divider(corner):
     assert figures["settle"] == pytest.approx(7e3 * 21.3e-12 * np.log(0.56 / 5e-3), rel=0.05)
 
 
+def test_lock_run_reads_the_stand_in_divider(corner):
+    # the stand-in ignores hold, so it is still relaxing from 1.1 v over the 100 to 200 ns window
+    tau = 7e3 * 21.3e-12
+    level = 0.54 + 0.56 * tau / 100e-9 * (np.exp(-100e-9 / tau) - np.exp(-200e-9 / tau))
+    figures = lock_figures(corner)
+    assert figures["vsearch"] == pytest.approx(level, abs=3e-3)
+    assert figures["current"] == pytest.approx((1.8 - level) / 23.333e3, rel=0.02)
+
+
 class GarbledCorner:
     def __init__(self, folder, text):
         self.folder = folder
@@ -66,7 +75,7 @@ class GarbledCorner:
 
 def test_garbled_output_fails(tmp_path):
     with pytest.raises(waveform.WaveformError):
-        search_voltage(GarbledCorner(tmp_path, "0.0 0.5 0.0 0.5 0.0\n1e-9 oops 1e-9 0.5 1e-9 -1e-3\n" * 3))
+        search_voltage(GarbledCorner(tmp_path, "0.0 0.5 0.0 0.5 0.0 -1e-3 0.0 0.5\n1e-9 oops 1e-9 0.5 1e-9 -1e-3 1e-9 0.5\n" * 3))
 
 
 def test_missing_output_fails(tmp_path):

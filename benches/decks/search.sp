@@ -23,6 +23,6 @@ xvaractors vtune 0 sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3
 .ic v(vcp)=@start@ v(vtune)=@start@ v(xlpf.zero)=@start@
 .control
 tran 1n @t_stop@ 0 1n
-wrdata @dir@/@name@.txt v(xlpf.zero) v(vtune) i(vdd_filter)
+wrdata @dir@/@name@.txt v(xlpf.zero) v(vtune) i(vdd_filter) v(xlpf.vsearch)
 .endc
 .end

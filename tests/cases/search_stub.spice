@@ -13,8 +13,9 @@ rib vdd ib_buf 10k
 .ends
 * 0.54 v at 1.8 v from 7 kohm, with 20 pf on c2 and 1.3 pf on vtune
 .subckt brusk_lpf vcp vtune vmid hold vdd vss
-rtop vdd zero 23.333k
-rbottom zero vss 10k
+rtop vdd vsearch 23.333k
+rbottom vsearch vss 10k
+rzero vsearch zero 1
 c2 zero vss 20p
 rvcp zero vcp 100
 rvtune zero vtune 100
