@@ -73,39 +73,39 @@ XR3b vcp vtune vss sky130_fd_pr__res_high_po w=1.41 l=2.3 $ two in parallel, 404
 XC3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=44.01 l=44.01 $ 3.9 pf, the varactors add about 1.1 pf
 
 * search voltage
-* the varactor's c-v curve moves up in vtune as the oscillator warms, so the search voltage is
-* made proportional to absolute temperature: a weak-inversion delta-vgs cell sets a ptat current,
-* a copy of it across rptat gives the voltage, and a follower with a matched diode in series
-* with rptat copies that voltage onto vsearch with the body effect cancelled. all of it is off
-* in lock, where vsearch sits at vss through rload.
-XMpu1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the ptat mirror, long l for output resistance
-XMpu2 ncore pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the diode, equal branch currents
-XMn1 ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit, weak inversion at 2 ua
-XMn2 pgate ncore sptat vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ eight units, delta-vgs is n vt ln 8
-XRptat1 sptat vss vss sky130_fd_pr__res_high_po w=0.69 l=66 $ about 30 kohm, 2 ua at 27 c
+* the varactor's c-v curve moves up in vtune as the tank warms, so the search voltage is made
+* proportional to absolute temperature: 0.42 v at -40 c, 0.53 v at 27 c and 0.71 v at 125 c.
+* the diode in series with rptat2 matches the follower in current density and source voltage,
+* which takes the follower's vgs and body effect out of vsearch.
+XMpu1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long l for output resistance
+XMpu2 ncore pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal branch currents
+XMn1 ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit, weak inversion at 2.3 ua
+XMn2 pgate ncore sptat vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ eight units, 73 mv of delta-vgs at 27 c
+XRptat1 sptat vss vss sky130_fd_pr__res_high_po w=0.69 l=66 $ 31.6 kohm, 2.3 ua at 27 c
 
 * copy and output
-XMpu3 vgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ five times the core, 10 ua
-XMdiode vgate vgate rtop vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the follower at 1/40 of its current, lvt for headroom at ss_hot
-XRptat2 rtop vss vss sky130_fd_pr__res_high_po w=0.69 l=115.5 $ about 56 kohm, sets 0.56 v at 27 c
-XMfollow vdd vgate vsearch vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 40 diodes, near weak inversion for the most gm at 400 ua
-XRload vsearch vss vss sky130_fd_pr__res_high_po w=5.73 l=23.1 $ 1/40 of rptat2, keeps the follower at the diode's current density
+XMpu3 vgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ five times the core
+XMdiode vgate vgate rtop vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt leaves 0.37 v across mpu3 at ss_hot and 125 c
+XRptat2 rtop vss vss sky130_fd_pr__res_high_po w=0.69 l=115.5 $ 54.9 kohm, sets vsearch
+XMfollow vdd vgate vsearch vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 40 diodes, 130 ohm at 390 ua
+XRload vsearch vss vss sky130_fd_pr__res_high_po w=5.73 l=23.1 $ 1.38 kohm, 1/40 of rptat2, and pulls vsearch to vss in lock
 
 * start-up and power-down
-* the kick pulls the mirror gates low until the copy lifts vgate
-XMsup kick hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, under 1 ua
-XMsdn kick vgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vgate is above 1 v only once the core runs, then this overpowers the pull-up
+* the kick pulls the mirror gates low until the copy lifts vgate. sensing ncore instead left the
+* kick on at tt, where ncore sits near the sense device's threshold.
+XMsup kick hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, 0.5 ua
+XMsdn kick vgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vgate is above 1 v once running
 XMsinj pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick strength
 XMoffk kick hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
 XMoffp pgate hold_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 XMoffn ncore hold_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-XMoffg vgate hold_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, keeps the follower off in lock
+XMoffg vgate hold_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 * vmid is not used here, the port stays for the top level
 
 * hold to the search voltage
 * c2 has a gate of its own, because through r1 it took about 4.5 us to settle and the first
 * band decision then saw vtune 0.1 to 0.25 v low
-XMtgcn vcp hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ well below the follower's own resistance
+XMtgcn vcp hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ c1 is small, half of c2's gate
 XMtgcp vcp hold_b vsearch vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos half of the gate
 XMtgzn zero hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 ohm, c2's own gate
 XMtgzp zero hold_b vsearch vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos half of the gate
