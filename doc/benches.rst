@@ -248,8 +248,8 @@ and the low ends from below.
 
 The figures below come from the schematics, from ``signoff sim signoff/brusk.toml search --corner C``
 and ``signoff sim signoff/brusk.toml drift --corner C`` at each corner, with the filter netlist of
-commit 2b73849. At fs_hot the current in lock is mostly leakage of the hold input inverters
-(83 nA), and the output follower, whose gate is held at vss, adds 16 nA.
+commit 2b73849. At fs_hot the current in lock is mostly subthreshold leakage of the hold input
+inverters, and some of the output follower, whose gate is held at vss.
 
 .. list-table::
    :header-rows: 1
