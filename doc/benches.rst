@@ -342,7 +342,7 @@ inverters, and some of the output follower, whose gate is held at vss.
      - 256
      - 206
      - 279
-     - 218
+     - 320
      - 225
 
 At ss_hot C2 settles slowest, because at 0.71 V and 1.71 V the PMOS half of C2's hold gate is off
