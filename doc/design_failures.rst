@@ -418,3 +418,13 @@ from, and a small PMOS holds the NAND's stack node high while q_ref is low. The 
 is then about 2.00 V. The remaining pairs of about 2.0 V are the input inverter's gate, which
 follows the bench driver's own overshoot on ref, and the precharge and NAND devices at the reset
 edges. This is open.
+
+Fixed search voltage missed the drift margin
+--------------------------------------------
+
+The filter first held vtune at 0.3 of vdd during the band search. The varactor's C-V curve moves up
+in vtune by about 0.3 V between -40 and 125 °C, so a band chosen at a fixed search voltage at one
+extreme could not reach 2.4 GHz at the other within 0.3 to 1.1 V. The drift bench gave -15.9 MHz at
+ss_hot and -12.0 MHz at sf_cold. The search voltage now comes from a weak-inversion PTAT cell and a
+follower, 0.42 V at -40 °C and 0.71 V at 125 °C at every corner, and the least margin is 20.1 MHz
+at sf_cold.
