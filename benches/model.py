@@ -14,7 +14,7 @@ from benches.figures import FigureError, read_figures  # noqa: E402
 from benches.loop import DIVIDE, F_REF, F_TARGET, STEPS_PER_CYCLE, binary_search, measure_pump  # noqa: E402
 from benches.startup import envelope_start  # noqa: E402
 from benches.vco import Timer, band_sweep, search_gain  # noqa: E402
-from benches.spice import SEARCH_RATIO, VTUNE_WINDOW, BenchError, Corner, band_levels  # noqa: E402
+from benches.spice import VTUNE_WINDOW, BenchError, Corner, band_levels, search_voltage  # noqa: E402
 from model.filter_fit import fit_filter  # noqa: E402
 from benches import noise  # noqa: E402
 from benches.divider import divider_timing  # noqa: E402
@@ -174,14 +174,14 @@ def measure_filter(corner, vtune, loads):
     return sweeps, hold
 
 
-def measure_start(corner):
+def measure_start(corner, search):
     """Bias settling after en_bias, with the supply up, and the oscillator's start after en_vco.
 
     The start is the time after en_vco at which the tank reaches half its kicked amplitude.
     """
     t_bias, t_vco, t_stop = 150e-9, 450e-9, 520e-9
     values = {key: ("vbench" if level else "low") for key, level in band_levels(16).items()}
-    values.update(search=f"{SEARCH_RATIO * corner.vdd:.3f}", t_bias=f"{t_bias:.4e}",
+    values.update(search=f"{search:.3f}", t_bias=f"{t_bias:.4e}",
                   t_bias_edge=f"{t_bias + 100e-12:.4e}", t_vco=f"{t_vco:.4e}",
                   t_vco_edge=f"{t_vco + 100e-12:.4e}", t_kick_off=f"{2 * t_stop:.4e}",
                   t_kick_off_edge=f"{2 * t_stop + 100e-12:.4e}", t_stop=f"{t_stop:.4e}",
@@ -266,7 +266,7 @@ def tuning_table(sweep, code, stair_levels, stair_frequencies):
 def measure(corner, timer):
     """Block figures at the corner: the parameters of the model, and the linear loop's results at
     the lock point and the two ends of the search error."""
-    search = round(SEARCH_RATIO * corner.vdd, 3)
+    search = round(search_voltage(corner), 3)
 
     # every band, the search as the sequencer makes it, and the kept band in detail
     sweep = band_sweep(corner, search, timer)
@@ -299,7 +299,7 @@ def measure(corner, timer):
     leak_conductance = float(np.real(1 / z_pump[0] - 1 / fitted.pump_impedance(2j * np.pi * f[0])))
     lock_load = tuning.load_at(lock)
 
-    bias_settle, vco_start = measure_start(corner)
+    bias_settle, vco_start = measure_start(corner, search)
     reset = measure_reset(corner, lock, lock_load)
     divider = divider_timing(corner)
 

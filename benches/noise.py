@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
-from benches.spice import SEARCH_RATIO, VTUNE_WINDOW, BenchError, Corner, band_levels  # noqa: E402
+from benches.spice import VTUNE_WINDOW, BenchError, Corner, band_levels, search_voltage  # noqa: E402
 from model import noise as loop_noise  # noqa: E402
 from model.linear import Filter, Loop  # noqa: E402
 
@@ -463,7 +463,7 @@ def main():
     from benches import loop as loop_bench
     code = arguments.band
     if code is None:
-        code, _ = loop_bench.search_band(corner, round(SEARCH_RATIO * corner.vdd, 3))
+        code, _ = loop_bench.search_band(corner, round(search_voltage(corner), 3))
     vtune, gain = arguments.vtune, arguments.kvco_mhz
     if vtune is None or gain is None:
         band = loop_bench.measure_band(corner, code, loop_bench.SWEEP)

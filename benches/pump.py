@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import waveform  # noqa: E402
 from benches.figures import FigureError, read_figures  # noqa: E402
 from benches.loop import F_TARGET, binary_search  # noqa: E402
-from benches.spice import SEARCH_RATIO, BenchError, Corner  # noqa: E402
+from benches.spice import BenchError, Corner, search_voltage  # noqa: E402
 
 F_REF = 100e6
 PERIOD = 1 / F_REF
@@ -351,7 +351,7 @@ def detector_stress(corner, name, devices, probes):
 def main():
     corner = Corner()
     started = os.times()
-    search = round(SEARCH_RATIO * corner.vdd, 3)
+    search = round(search_voltage(corner), 3)
 
     levels, up, down = pump_currents(corner)
     oscillator = search_and_gain(corner, search)

@@ -12,10 +12,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-# the loop, vco and startup benches still hold vtune at this share of vdd for the band search,
-# while brusk_lpf's own search voltage follows temperature (search_voltage)
-SEARCH_RATIO = 0.3
-
 # hold rises at SEARCH_HOLD with the filter nodes at SEARCH_START, the top of the window, and the
 # search voltage is the mean over the last SEARCH_AVERAGE of the run
 SEARCH_HOLD = 20e-9

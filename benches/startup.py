@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
-from benches.spice import SEARCH_RATIO, BenchError, Corner, band_levels  # noqa: E402
+from benches.spice import BenchError, Corner, band_levels, search_voltage  # noqa: E402
 
 T_BIAS = 200e-9
 T_VCO = T_BIAS + 1e-6
@@ -61,7 +61,7 @@ def largest_pair(columns, terminals, start):
 def main():
     corner = Corner()
     values = {key: ("vbench" if level else "low") for key, level in band_levels(RESET_BAND).items()}
-    values.update(search=f"{SEARCH_RATIO * corner.vdd:.3f}", t_bias=f"{T_BIAS:.4e}",
+    values.update(search=f"{search_voltage(corner):.3f}", t_bias=f"{T_BIAS:.4e}",
                   t_bias_edge=f"{T_BIAS + 100e-12:.4e}", t_vco=f"{T_VCO:.4e}",
                   t_vco_edge=f"{T_VCO + 100e-12:.4e}", t_kick_off=f"{T_KICK_OFF:.4e}",
                   t_kick_off_edge=f"{T_KICK_OFF + 100e-12:.4e}", t_stop=f"{T_STOP:.4e}",

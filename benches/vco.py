@@ -13,7 +13,7 @@ from benches import waveform  # noqa: E402
 from benches.figures import FigureError, read_figures  # noqa: E402
 from benches.loop import (F_TARGET, STEP_V, STEPS_PER_CYCLE, T_STEP, binary_search,  # noqa: E402
                           lock_point, step_figures)
-from benches.spice import SEARCH_RATIO, VTUNE_WINDOW, BenchError, Corner, band_levels  # noqa: E402
+from benches.spice import VTUNE_WINDOW, BenchError, Corner, band_levels, search_voltage  # noqa: E402
 
 BITS = 5
 STRESS_CODE = 0
@@ -248,7 +248,7 @@ def main():
     corner = Corner()
     timer = Timer()
     t_max = 1 / (F_TARGET * STEPS_PER_CYCLE)
-    search = round(SEARCH_RATIO * corner.vdd, 3)
+    search = round(search_voltage(corner), 3)
     low, high = VTUNE_WINDOW
 
     # band sweep, the band edges corrected for the integration rule
