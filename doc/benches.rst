@@ -15,7 +15,7 @@ Band sweep
 ~~~~~~~~~~
 
 One transient visits every code at four vtune levels: the two ends of the vtune window (0.3 and
-1.1 V) and 50 mV either side of the search voltage (0.3 of vdd). vtune comes from an ideal source.
+1.1 V) and 50 mV either side of the search voltage, measured from brusk_lpf at the corner. vtune comes from an ideal source.
 The first code is held 70 ns while the oscillator settles. The codes then follow a reflected Gray
 order that ends at code 0, so each change toggles one bit. The drains of a heavier bit move the
 frequency further while they settle, so the first window after a change waits 6 ns for bits 0 and 1,
@@ -246,7 +246,7 @@ input pair of the output buffer loads the tank. One transient holds a band code 
 in each segment. The first segment lasts 45 ns for start-up, a later band segment 14 ns and a level
 segment 20 ns, and the frequency is taken over the last 8 ns of each.
 
-Bands 8 and 24 at the search voltage (0.3 of vdd) give a law for the bank, with 1/f² linear in the
+Bands 8 and 24 at the search voltage give a law for the bank, with 1/f² linear in the
 code. The sequencer's search (``binary_search`` of the loop bench) run on that law gives a guess.
 The guess and its two neighbours are then measured, and the search is run again on the measured
 frequencies until it keeps a band that was measured. At the kept band, two pump-node levels 20 mV

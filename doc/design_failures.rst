@@ -314,8 +314,9 @@ The hold gates tie vcp and vtune to the search voltage, but C2 sits behind R1, s
 R1 and the divider together. In a design run of the filter alone at tt (hold raised with C2 at
 1.0 V), C2 settled with a time constant near 4.5 us, not the 1.7 us first estimated from the divider
 alone, so at the end of a 19 us search it is still about 1.5 % of its starting difference (about
-10 mV from power-up) away. The same run gave a search voltage of 0.550 V, not the 0.540 V (0.3 of vdd) that the benches hold
-vtune at. A gate straight to C2, and a divider trimmed to 0.3 of vdd, are not built yet.
+10 mV from power-up) away, and the first band decisions of the event model saw vtune 0.1 to 0.25 V
+low. C2 now has a hold gate of its own, and the search source behind it is stiff enough that C2
+settles in about 0.3 us at tt and 1 to 1.3 us at ss_hot, before the first count at 1.2 us.
 
 Oscillator bench and closed loop 2.5 MHz apart
 ----------------------------------------------

@@ -10,8 +10,8 @@ peaking. The event model reads the same file.
 Measurements
 ------------
 
-The band is chosen by the sequencer's search, with vtune held at 0.3 of vdd and the same code as
-the loop bench. The kept band is then run once more with the oscillator fed through the loop filter,
+The band is chosen by the sequencer's search on the oscillator bench's band sweep, with vtune at
+the filter's own search voltage measured at the corner. The kept band is then run once more with the oscillator fed through the loop filter,
 whose pump node climbs a staircase of five levels 50 mV apart about the search voltage. The first
 level is held for 150 ns so that the oscillator settles, and each later level for 30 ns. The
 frequency and the mean vtune of each level are taken 5 to 25 ns after its step, and the load on

@@ -183,7 +183,7 @@ class Network:
         self.tune = 0 if tune is None else tune
         self.zero = zero
         fixed = np.zeros(size)
-        # the hold gates tie C2 and vtune to the search voltage, each through the divider and its gate
+        # the hold gates tie C2 and vtune to the search voltage, each through the search source and its gate
         if hold:
             for node in {self.tune, 0 if zero is None else zero}:
                 conductance[node, node] += 1 / p.hold_resistance
