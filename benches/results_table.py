@@ -1,0 +1,95 @@
+"""Writes the README's results table from the spec folder of one sign-off run.
+
+The figures are signoff's own values.csv, one column a corner, and the limit and status columns are
+copied from its table.md. Nothing here judges a figure.
+"""
+
+import argparse
+import csv
+import pathlib
+import sys
+import tomllib
+
+CORNERS = ["tt", "ss_hot", "ff_cold", "sf_cold", "fs_hot"]
+CONFIGURATION = pathlib.Path(__file__).resolve().parent.parent / "signoff"
+
+
+class TableError(Exception):
+    pass
+
+
+def row_names(folder=CONFIGURATION):
+    """Row name of each row description, from every configuration and limits file."""
+    names = {}
+    for path in sorted(folder.glob("*.toml")):
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                names[spec["about"]] = spec["name"]
+    return names
+
+
+def read_values(path):
+    """Figures by row and place ('tt', 'tt sample 3'), with the row's unit."""
+    values, units = {}, {}
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+                raise TableError(f"{path}: not a values table")
+            for line in reader:
+                try:
+                    value = float(line["value"])
+                except (TypeError, ValueError) as error:
+                    raise TableError(f"{path}: {line['row']} at {line['where']} is not a number") from error
+                values.setdefault(line["row"], {})[line["where"]] = value
+                units[line["row"]] = line["unit"]
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from error
+    return values, units
+
+
+def read_status(path, names):
+    """Limit and status of each row from signoff's table.md."""
+    status = {}
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from error
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise TableError(f"{path}: cannot read the line '{line}'")
+        if cells[0] not in names:
+            raise TableError(f"{path}: no row is described as '{cells[0]}'")
+        status[names[cells[0]]] = (cells[1], cells[7])
+    return status
+
+
+def markdown(values, units, status):
+    head = "| row | limit | " + " | ".join(CORNERS) + " | mismatch samples | status |"
+    lines = [head, "|" + "---|" * (len(CORNERS) + 4)]
+    for row in sorted(values, key=lambda name: list(status).index(name) if name in status else len(status)):
+        places = values[row]
+        samples = sorted(value for place, value in places.items() if "sample" in place)
+        spread = f"{samples[0]:g} to {samples[-1]:g} ({len(samples)})" if samples else ""
+        cells = [f"{places[corner]:g}" if corner in places else "" for corner in CORNERS]
+        limit, state = status.get(row, ("", "no status"))
+        lines.append(f"| `{row}` ({units[row]}) | {limit} | " + " | ".join(cells) + f" | {spread} | {state} |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", type=pathlib.Path, help="spec folder of a run (values.csv and table.md)")
+    arguments = parser.parse_args()
+    values, units = read_values(arguments.spec / "values.csv")
+    status = read_status(arguments.spec / "table.md", row_names())
+    print(markdown(values, units, status))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except TableError as error:
+        print(f"results table failed: {error}", file=sys.stderr)
+        sys.exit(1)
