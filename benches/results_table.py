@@ -1,7 +1,8 @@
-"""Writes the README's results table from the spec folder of one sign-off run.
+"""Writes the README's results tables from the spec folder of one sign-off run.
 
-The figures are signoff's own values.csv, one column a corner, and the limit and status columns are
-copied from its table.md. Nothing here judges a figure.
+The rows' figures are signoff's own values.csv, one column a corner, and the limit and status
+columns are copied from its table.md. A bench's table takes the named figures from the command log
+of each of its corners. Nothing here judges a figure.
 """
 
 import argparse
@@ -9,6 +10,8 @@ import csv
 import pathlib
 import sys
 import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 CORNERS = ["tt", "ss_hot", "ff_cold", "sf_cold", "fs_hot"]
 CONFIGURATION = pathlib.Path(__file__).resolve().parent.parent / "signoff"
@@ -78,10 +81,42 @@ def markdown(values, units, status):
     return "\n".join(lines)
 
 
+def bench_figures(folder, bench, names, corners=CORNERS):
+    """The named figures of one bench at each corner that it ran, from its command logs."""
+    from benches.figures import FigureError, read_figures
+
+    table = {}
+    for corner in corners:
+        path = folder / bench / corner / "command.log"
+        if not path.exists():
+            continue
+        try:
+            table[corner] = read_figures(path.read_text(), names)
+        except FigureError as error:
+            raise TableError(f"{path}: {error}") from error
+    if not table:
+        raise TableError(f"no command log of the {bench} bench under {folder}")
+    return table
+
+
+def bench_markdown(table, names):
+    corners = [corner for corner in CORNERS if corner in table]
+    lines = ["| figure | " + " | ".join(corners) + " |", "|" + "---|" * (len(corners) + 1)]
+    for name in names:
+        lines.append(f"| `{name}` | " + " | ".join(f"{table[corner][name]:g}" for corner in corners) + " |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=pathlib.Path, help="spec folder of a run (values.csv and table.md)")
+    parser.add_argument("--bench", help="a bench's table of the figures given with --figures")
+    parser.add_argument("--figures", default="", help="comma-separated figure names")
     arguments = parser.parse_args()
+    if arguments.bench:
+        names = [name for name in arguments.figures.split(",") if name]
+        print(bench_markdown(bench_figures(arguments.spec, arguments.bench, names), names))
+        return
     values, units = read_values(arguments.spec / "values.csv")
     status = read_status(arguments.spec / "table.md", row_names())
     print(markdown(values, units, status))

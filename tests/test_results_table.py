@@ -31,3 +31,17 @@ def test_a_missing_or_foreign_table_fails(tmp_path):
     (tmp_path / "table.md").write_text(TABLE)
     with pytest.raises(TableError):
         read_status(tmp_path / "table.md", {})
+
+
+def test_bench_figures_by_corner_and_a_missing_figure_fails(tmp_path):
+    from benches.results_table import bench_figures, bench_markdown
+
+    for corner, value in (("ss_hot", 2.5), ("tt", 1.5)):
+        (tmp_path / "loop" / corner).mkdir(parents=True)
+        (tmp_path / "loop" / corner / "command.log").write_text(f"band = 17\nresidual_phase_ps = {value}\n")
+    table = bench_figures(tmp_path, "loop", ["residual_phase_ps"])
+    assert bench_markdown(table, ["residual_phase_ps"]).splitlines()[2] == "| `residual_phase_ps` | 1.5 | 2.5 |"
+    with pytest.raises(TableError):
+        bench_figures(tmp_path, "loop", ["agreement_pct"])
+    with pytest.raises(TableError):
+        bench_figures(tmp_path, "model", ["band"])
