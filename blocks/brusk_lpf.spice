@@ -73,41 +73,29 @@ XR3b vcp vtune vss sky130_fd_pr__res_high_po w=1.41 l=2.3 $ two in parallel, 404
 XC3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=44.01 l=44.01 $ 3.9 pf, the varactors add about 1.1 pf
 
 * search voltage
-* the varactor's c-v curve moves up in vtune as the tank warms, so the search voltage is made
-* proportional to absolute temperature: 0.42 v at -40 c, 0.53 v at 27 c and 0.71 v at 125 c.
-* the diode in series with rptat2 matches the follower in current density and source voltage,
-* which takes the follower's vgs and body effect out of vsearch.
-XMpu1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long l for output resistance
-XMpu2 ncore pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal branch currents
-XMn1 ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit, weak inversion at 2.3 ua
-XMn2 pgate ncore sptat vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ eight units, 73 mv of delta-vgs at 27 c
-XRptat1 sptat vss vss sky130_fd_pr__res_high_po w=0.69 l=66 $ 31.6 kohm, 2.3 ua at 27 c
-
-* copy and output
-XMpu3 vgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ five times the core
-XMdiode vgate vgate rtop vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt leaves 0.37 v across mpu3 at ss_hot and 125 c
-XRptat2 rtop vss vss sky130_fd_pr__res_high_po w=0.69 l=115.5 $ 54.9 kohm, sets vsearch
-XMfollow vdd vgate vsearch vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 40 diodes, 130 ohm at 390 ua
-XRload vsearch vss vss sky130_fd_pr__res_high_po w=5.73 l=23.1 $ 1.38 kohm, 1/40 of rptat2, and pulls vsearch to vss in lock
-
-* start-up and power-down
-* the kick pulls the mirror gates low until the copy lifts vgate. sensing ncore instead left the
-* kick on at tt, where ncore sits near the sense device's threshold.
-XMsup kick hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, 0.5 ua
-XMsdn kick vgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vgate is above 1 v once running
-XMsinj pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick strength
-XMoffk kick hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
-XMoffp pgate hold_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-XMoffn ncore hold_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-XMoffg vgate hold_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-* vmid is not used here, the port stays for the top level
+* 0.3 of vdd sits in the middle of the fine range in frequency: the varactor tunes fastest
+* near 0.3 v and fades out near 1.1 v. the divider draws 400 ua while hold is high, so that
+* c2 settles at the search voltage within about 1 us of reset, before the first count.
+* the header is off in lock, which leaves vsearch at vss and the hold gates under 0.6 v.
+* vmid is not used here, the port stays for the top level.
+XMshead shead hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 30 ohm, counted in the upper leg
+XRs1 shead s1 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit, 450 ohm
+XRs2 s1 s2 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit
+XRs3 s2 s3 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit
+XRs4 s3 s4 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit
+XRs5 s4 s5 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit
+XRs6 s5 s6 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit
+XRs7 s6 vsearch vss sky130_fd_pr__res_high_po w=5.73 l=5.9 $ seven units above, less the header
+XRs8 vsearch s8 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ three units below
+XRs9 s8 s9 vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit
+XRs10 s9 vss vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ unit
 
 * hold to the search voltage
 * c2 has a gate of its own, because through r1 it took about 4.5 us to settle and the first
 * band decision then saw vtune 0.1 to 0.25 v low
-XMtgcn vcp hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ c1 is small, half of c2's gate
+XMtgcn vcp hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ well below the divider's own resistance
 XMtgcp vcp hold_b vsearch vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos half of the gate
-XMtgzn zero hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 ohm, c2's own gate
+XMtgzn zero hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 ohm, c2 settles with the divider in about 0.2 us
 XMtgzp zero hold_b vsearch vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos half of the gate
 XMtgtn vtune hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ c3 and the varactors, so minimum
 XMtgtp vtune hold_b vsearch vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pmos half of the gate

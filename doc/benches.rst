@@ -553,119 +553,18 @@ the stress figure is above the 1.98 V that every device must hold at ff_cold.
 Search voltage and drift benches
 --------------------------------
 
-While hold is high, brusk_lpf ties C1, C2 and vtune to a search voltage proportional to absolute
-temperature. The search bench (``python3 benches/search.py``) runs the filter with the bias block,
-raises hold through 1 kohm at 20 ns with C2, C1 and vtune starting at 0 or 1.1 V, and reads the
-search voltage and the filter's own supply current as the mean over the last 100 ns of a 3 us run.
-The settling time runs from hold rising until C2 stays within 5 mV of that value. The search voltage
-is read at -40, 27 and 125 °C, and the settling at the corner's own temperature. A last run keeps
-hold low for 200 ns from 1.1 V and reads the filter's current and vsearch in lock.
+While hold is high, brusk_lpf ties C1, C2 and vtune to its search voltage, 0.3 of vdd from a
+divider that is switched off in lock. The search bench (``python3 benches/search.py``) runs the
+filter with the bias block, raises hold through 1 kohm at 20 ns with C2, C1 and vtune starting at 0
+or 1.1 V, and reads the search voltage and the filter's own supply current as the mean over the
+last 100 ns of a 3 us run. The settling time runs from hold rising until C2 stays within 5 mV of
+that value. The search voltage is read at -40, 27 and 125 °C, and the settling at the corner's own
+temperature. A last run keeps hold low for 200 ns from 1.1 V and reads the filter's current and
+vsearch in lock. The other benches search the band at the search voltage measured in the same way
+(``search_voltage`` in ``benches/spice.py``).
 
-The drift bench (``python3 benches/drift.py``) measures the search voltage in the same way at -40 and
-125 °C, runs the sequencer's band search at each on the transistor oscillator, and tunes the chosen
-band to both ends of the 0.3 to 1.1 V window at the other temperature. Its figure
-``drift_margin_mhz`` is the least of the four margins by which the high ends clear 2.4 GHz from above
-and the low ends from below.
-
-The figures below come from the schematics, from ``signoff sim signoff/brusk.toml search --corner C``
-and ``signoff sim signoff/brusk.toml drift --corner C`` at each corner, with the filter netlist of
-commit 2b73849. At fs_hot the current in lock is mostly subthreshold leakage of the hold input
-inverters, and some of the output follower, whose gate is held at vss.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - sf_cold
-     - fs_hot
-   * - search voltage at -40 °C (V)
-     - 0.4218
-     - 0.4164
-     - 0.4292
-     - 0.4195
-     - 0.4235
-   * - search voltage at 27 °C (V)
-     - 0.5335
-     - 0.5293
-     - 0.5394
-     - 0.5306
-     - 0.5358
-   * - search voltage at 125 °C (V)
-     - 0.7158
-     - 0.7140
-     - 0.7115
-     - 0.7140
-     - 0.7115
-   * - filter supply current with hold high, at -40 / 27 / 125 °C (uA)
-     - 326 / 401 / 508
-     - 284 / 350 / 446
-     - 388 / 474 / 591
-     - 324 / 399 / 506
-     - 328 / 403 / 505
-   * - settling within 5 mV from 0 V, corner temperature (us)
-     - 0.282
-     - 0.976
-     - 0.262
-     - 0.305
-     - 0.450
-   * - settling within 5 mV from 1.1 V, corner temperature (us)
-     - 0.534
-     - 1.308
-     - 0.307
-     - 0.462
-     - 0.639
-   * - filter supply current with hold low, corner temperature (nA)
-     - 0.59
-     - 28.56
-     - 0.07
-     - 0.03
-     - 104.27
-   * - vsearch with hold low, corner temperature (mV)
-     - 0.000
-     - 0.031
-     - 0.000
-     - 0.000
-     - 0.023
-   * - band chosen at -40 °C
-     - 16
-     - 12
-     - 21
-     - 18
-     - 15
-   * - its range at 125 °C (GHz)
-     - 2.3285 to 2.4493
-     - 2.3174 to 2.4215
-     - 2.3473 to 2.4820
-     - 2.3195 to 2.4340
-     - 2.3245 to 2.4479
-   * - band chosen at 125 °C
-     - 17
-     - 12
-     - 23
-     - 18
-     - 15
-   * - its range at -40 °C (GHz)
-     - 2.3636 to 2.4593
-     - 2.3784 to 2.4486
-     - 2.3511 to 2.4673
-     - 2.3799 to 2.4641
-     - 2.3680 to 2.4726
-   * - drift margin (MHz)
-     - 36.45
-     - 21.47
-     - 48.86
-     - 20.11
-     - 31.96
-   * - processor time of the drift bench (s)
-     - 256
-     - 206
-     - 279
-     - 320
-     - 225
-
-At ss_hot C2 settles slowest, because at 0.71 V and 1.71 V the PMOS half of C2's hold gate is off
-and the NMOS half has little overdrive. In the same run from 0 V, vtune itself is within 25 mV of
-the search voltage 0.1 us after hold rises.
+The drift bench (``python3 benches/drift.py``) measures the search voltage at -40 and 125 °C, runs
+the sequencer's band search at each on the transistor oscillator, and tunes the chosen band to both
+ends of the 0.3 to 1.1 V window at the other temperature. Its figure ``drift_margin_mhz`` is the
+least of the four margins by which the high ends clear 2.4 GHz from above and the low ends from
+below. The figures of both benches at each corner are in the README, from the run named there.

@@ -420,12 +420,21 @@ is then about 2.00 V. The remaining pairs of about 2.0 V are the input inverter'
 follows the bench driver's own overshoot on ref, and the precharge and NAND devices at the reset
 edges. This is open.
 
-Fixed search voltage missed the drift margin
+Fixed search voltage misses the drift margin
 --------------------------------------------
 
-The filter first held vtune at 0.3 of vdd during the band search. The varactor's C-V curve moves up
-in vtune by about 0.3 V between -40 and 125 °C, so a band chosen at a fixed search voltage at one
-extreme could not reach 2.4 GHz at the other within 0.3 to 1.1 V. The drift bench gave -15.9 MHz at
-ss_hot and -12.0 MHz at sf_cold. The search voltage now comes from a weak-inversion PTAT cell and a
-follower, 0.42 V at -40 °C and 0.71 V at 125 °C at every corner, and the least margin is 20.1 MHz
-at sf_cold.
+The filter holds vtune at 0.3 of vdd during the band search. The varactor's C-V curve moves up in
+vtune by about 0.3 V between -40 and 125 °C, so a band chosen at a fixed search voltage at one
+extreme cannot reach 2.4 GHz at the other within 0.3 to 1.1 V. The drift bench gave -15.9 MHz at
+ss_hot and -12.0 MHz at sf_cold. This is open.
+
+A search voltage proportional to absolute temperature was tried (a weak-inversion delta-Vgs cell
+and a follower, 0.42 V at -40 °C, 0.53 V at 27 °C and 0.71 V at 125 °C at every corner). The drift
+bench then gave a least margin of 20.1 MHz (sf_cold) and 21.5 MHz at ss_hot, with the row met at all
+five corners. At 125 °C, though, 0.71 V lies where the varactor's curve flattens. The kept band at
+ss_hot ran 2.3857 to 2.4108 GHz over 0.61 to 0.81 V, about 125 MHz/V against 185 MHz/V at tt, so the
+loop gain fell to about 0.68 of its design point, and the end of the lock range that a search error
+of +0.6 step can leave (2.4126 GHz) lay beyond the measured staircase (loop bench at ss_hot, its
+block measurements, signoff sim). That leaves the bandwidth window that the corners and the lock
+points share, so the fixed ratio was kept. Meeting both needs more fine range than the present
+varactor gives, with the filter scaled to the new gain.

@@ -189,8 +189,8 @@ after 2 us at tt.
      - blocker
      - With the bulk on vss, inversion at high vtune needs a gate crest above 1.98 V to the bulk.
      - The gate never sees more than the tank crest, 1.77 V at ff_cold. The vtune window is 0.3 to
-       1.1 V, where the varactor fades out. The search voltage follows absolute temperature (0.42 V
-       at -40 °C, 0.53 V at 27 °C, 0.71 V at 125 °C), where the varactor's C-V curve sits.
+       1.1 V, where the varactor fades out, and the search voltage is 0.3 of vdd, near the middle of
+       the fine range in frequency.
      - The vco bench prints the varactor's gate against source and drain and against bulk at
        every corner: 1.38 and 1.77 V at ff_cold.
    * - R17

@@ -44,7 +44,7 @@ def parameters():
         "temperature": 27.0,
         "f_ref_hz": 1e8,
         "divide": 24,
-        "vtune_search_v": 0.5335,
+        "vtune_search_v": 0.540,
         "band_lock": 17,
         "vtune_lock_v": 0.5599,
         "kvco_hz_per_v": 178.79e6,
