@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import waveform  # noqa: E402
 from benches.figures import FigureError, read_figures  # noqa: E402
 from benches.loop import DIVIDE, F_REF, F_TARGET, STEPS_PER_CYCLE, binary_search, measure_pump  # noqa: E402
-from benches.startup import envelope_start  # noqa: E402
+from benches.startup import envelope_start, settling_time  # noqa: E402
 from benches.vco import Timer, band_sweep, search_gain  # noqa: E402
 from benches.spice import VTUNE_WINDOW, BenchError, Corner, band_levels, search_voltage  # noqa: E402
 from model.filter_fit import fit_filter  # noqa: E402
@@ -193,16 +193,6 @@ def measure_start(corner, search):
     late = time > t_stop - 10e-9
     kicked = 0.5 * (tank[late].max() - tank[late].min())
     return bias, envelope_start(time, tank, t_vco, 0.5, kicked)
-
-
-def settling_time(time, value, start, stop, tolerance):
-    """Time after start from which value stays within tolerance (relative) of its value at stop."""
-    final = float(np.interp(stop, time, value))
-    window = (time >= start) & (time <= stop)
-    outside = np.nonzero(np.abs(value[window] - final) > tolerance * abs(final))[0]
-    if outside.size == 0:
-        return 0.0
-    return float(time[window][outside[-1]] - start)
 
 
 def loop_at(icp, kvco, sweep):
