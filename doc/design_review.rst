@@ -22,16 +22,17 @@ was eased to make a finding pass.
      - The filter is designed to the closed-loop bandwidth, with the margin computed with R3 and C3
        loading C1. At Icp times Kvco of 7 mA MHz/V it is 1 pF, 33 kohm, 50 pF, 10 kohm and 0.3 pF.
      - ``tests/test_linear.py`` checks 1.50, 2.2 and 2.87 MHz at loop gain 0.7, 1 and 1.3. The model
-       bench at every corner and the loop-gain sweep target come with the model.
+       bench gives bandwidth_mhz and peaking_db at five corners from measured block parameters, and
+       ``make gain-sweep`` records the sweep of 0.7 to 1.3 times the loop gain at tt in
+       ``doc/loop_model.rst``.
    * - R2
      - blocker
      - A pump current from the beta multiplier moves Icp times R1 by 1.35 to 1.46 at ss_hot and
        0.72 to 0.78 at ff_cold, which alone fills the bandwidth window.
      - Icp is vmid across a res_high_po of R1's width, mirrored, so Icp times R1 follows vdd and a
        resistor ratio.
-     - The loop bench prints icp_ua at each corner it runs. The bias block's testbench gave Icp times
-       R1 over vdd of 2.745 to 2.753 at all five corners. A bias bench row at every corner comes with
-       the model's parameter benches.
+     - The model bench prints icp_r1_over_vdd at every corner, with R1 from the filter's fitted
+       transimpedance and Icp at the lock point (0.685 to 0.695 in its design runs).
    * - R3
      - major
      - With a fine range of two band steps, ss_hot and a bank at its DNL limit leave 12 % overlap.
@@ -53,8 +54,8 @@ was eased to make a finding pass.
      - A pump UP mirror at twice its width cannot fail the spur row.
      - The circuit fault for a short bench is the varactors' source and drain tied to vss, which fails
        the band rows. C2 at a tenth stays as the model's fault.
-     - The fault entry fault_varactor_to_vss fails bands_overlap in the vco bench. The C2 fault
-       comes with the model.
+     - The fault entry fault_varactor_to_vss fails bands_overlap in the vco bench, and
+       fault_c2_tenth fails peaking in the model bench.
    * - R6
      - major
      - A lock detector on edge counts alone cannot see phase, so a railed loop 0.3 % off frequency is
@@ -68,7 +69,9 @@ was eased to make a finding pass.
      - The model took no filter values at the corner, so at ss_hot it describes another filter and
        misses the C2 fault.
      - The model bench measures the filter's transimpedance with its varactor load at each corner.
-     - Comes with the model and its C2 fault.
+     - The model bench fits C1, R1, C2, R3 and C3 to the filter's .ac transimpedance with the
+       measured varactor load at every corner, and fault_c2_tenth (5 of 49 C2 units) gave 4.7 to
+       5.7 dB of peaking at all five corners in design runs.
    * - R8
      - major
      - Off-state bank drains pulled up to vdd reach 2.3 V through the MIM swing, above the 1.98 V
@@ -81,12 +84,14 @@ was eased to make a finding pass.
      - minor
      - -118 dBc/Hz at 7 mW gives a figure of merit of -177 dB, not -182 dB.
      - Phase noise targets of -123 dBc/Hz at tt and -118 dBc/Hz at every corner.
-     - Comes with the phase-noise estimate.
+     - The model bench's pn_1mhz_dbc and fom_db (estimates from the ISF of charge kicks and .noise
+       at 32 points of the cycle, ``doc/noise.rst``).
    * - R10
      - minor
      - The reference term of the jitter budget is 0.08 ps, not 0.05 ps.
      - Budget corrected.
-     - Comes with the jitter estimate by source.
+     - The model bench prints jitter_ps by source, with the reference at -145 dBc/Hz at 10 kHz and
+       -155 dBc/Hz from 100 kHz.
 
 Second review
 -------------
@@ -111,8 +116,8 @@ A second reading of the plan gave three more cases.
        then en_bias, 1 us later en_vco with kick, 1 us later kick released.
      - The startup bench at every corner, with the rows startup_bias (vb settled within 1 % before
        en_vco) and startup_amplitude (at least 1.0 V 100 ns after kick is released). Both are met
-       at all five corners on the schematic. The model's start-up times are listed as pending until
-       the model is built.
+       at all five corners on the schematic. The model bench measures the bias settling and the
+       oscillator's start, and the event model gives no divider edge before them.
    * - S2
      - major
      - A band chosen at one temperature extreme may leave too little fine range to hold lock at the
@@ -120,16 +125,18 @@ A second reading of the plan gave three more cases.
      - The drift bench keeps the band chosen at -40 C and tunes at 125 C, and the reverse, at the
        corner's process and supply.
      - The row drift_margin at every corner. The case holds for the present design: the margin is
-       -2.7 MHz at tt, -0.8 MHz at ss_hot and -8.8 MHz at sf_cold, and only ff_cold and fs_hot
-       pass. The row is on the pending list until the fine range or a temperature-tracking varactor
-       bias is sized for it.
+       -15.9 MHz at ss_hot and -12.0 MHz at sf_cold with the search at 0.3 of vdd. A search voltage
+       proportional to absolute temperature met the row (20.1 MHz least) but took the loop gain at
+       ss_hot below its window, so the row stays on the pending list until the fine range is sized
+       for both.
    * - S3
      - major
      - Settling after the loop closes depends on the divider phase at closing, and a single model
        run with a favourable phase passes the lock-time row.
      - The model sweeps the closing phase over a full cycle in both signs and reports the worst lock
        time.
-     - Comes with the model, and is on the pending list until then.
+     - The model bench's lock_time_us is the worst over 16 divider phases from -1/2 to +7/16 of a
+       reference period.
 
 Review of the first loop
 ------------------------
@@ -163,8 +170,8 @@ after 2 us at tt.
      - Kvco was assumed, and the filter was sized for half the measured 93 MHz/V.
      - Kvco is measured at the lock point, and R1 and C2 are the reference filter scaled by the
        measured Icp times Kvco.
-     - The loop bench prints kvco_mhz_per_v at its lock point and icp_kvco_ma_mhz_per_v. The model's
-       bandwidth and peaking at five corners come with the model.
+     - The loop and model benches print kvco_lock_mhz_per_v and icp_kvco_ma_mhz_per_v at the lock
+       point, and the model bench gives bandwidth and peaking at five corners.
    * - R13
      - major
      - The closed-loop run took 31 minutes at tt on one thread.
@@ -199,23 +206,24 @@ after 2 us at tt.
      - The load is measured with the tank running, from the charge that a 20 mV step draws into
        vtune, and C1, R3 and C3 are sized with it. Most of the high-frequency capacitance sits on
        vtune, where it also holds the varactors' ripple at twice the oscillator frequency.
-     - The loop bench prints vtune_load_pf at each corner it runs. The model's reading of the load
-       at five corners comes with the model.
+     - The staircase of the loop and model benches measures the load at each vtune level with the
+       tank running (vtune_load_lock_pf), and the filter's .ac carries it at five corners.
    * - R18
      - major
      - A 500 ps step leaves 19 to 30 ps of the R1 C2 tail after 1.3 us, and a 0.6-step error after
        the search takes 3.1 to 4.0 us to settle.
      - A 150 ps step in the transistor run. The sequencer waits 0.6 us for the bias, 0.5 us for
        the oscillator and 0.1 us before each count, and reuses one count after the five bits.
-     - The rows lock_tt and lock on the loop bench. The model's lock time comes with the model.
+     - The rows lock_tt and lock on the loop bench, and the model bench's lock_time_us at five
+       corners, the worst over 16 divider phases at closing.
    * - R19
      - major
      - The corner spread and the Kvco spread over the lock points can together leave the bandwidth
        window.
      - One window of 0.7 to 1.3 times the design loop gain, over corners and the lock points that
        the search can leave.
-     - The loop bench prints Icp times Kvco at the lock point of each corner it runs. The model's
-       two ends of the lock range at five corners come with the model.
+     - The model bench gives bandwidth and peaking at the lock point and at both ends of the lock
+       range at five corners, and the rows take the worst.
    * - R20
      - major
      - Halving Icp to fit the old filter doubles the charge offset in time and raises the noise.
@@ -230,8 +238,7 @@ after 2 us at tt.
        corrects the preset vtune for the frequency that the whole deck shows, and measures the
        charge that the varactors give up as the oscillator starts, which the closed-loop run then
        places on C1 and C3 from the start.
-     - The loop bench prints free_running_drift_mhz_per_us from the oscillator fed by the filter,
-       and drift_at_close_mhz_per_us and frequency_error_at_close_mhz from the pre-run of the whole
-       deck. The drift at closing is still above the 0.1 MHz/us aim at tt and ss_hot, because
+     - The loop bench prints drift_at_close_mhz_per_us and frequency_error_at_close_mhz from the
+       divider's edges before closing in the closed-loop run. The drift at closing is still above the 0.1 MHz/us aim at tt and ss_hot, because
        charge leaves the filter slowly while the pump is disabled. The vco bench prints the drift
        70 to 150 ns and 331 to 351 ns after start at five corners, not over the whole microsecond.
