@@ -325,7 +325,8 @@ tail slewed the gate of the 200 um up source back, and the up current reached it
 120 ns later (design run of the pump alone at tt, vctrl 0.55 V). Only DN acted in that time, which is
 why the closed loop's phase error grew for about 100 ns after closing. The pump now stays biased
 while en is low, and four minimum devices hold its switches on the idle side. The detector is held
-in reset by the same cp_en. In the pump bench the first cycle after cp_en carries the same charge as
+in reset by the same cp_en. The pump then draws its 0.40 mA (0.71 mW at tt) from bias start to the
+end of the search too, where it drew nothing before (operating points of the pump and bias at tt). In the pump bench the first cycle after cp_en carries the same charge as
 the later ones to within 0.4 ps of icp at tt. In the loop bench at tt (``signoff sim``, schematic)
 the phase error now falls from the first comparison on.
 
