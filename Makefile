@@ -4,10 +4,11 @@ RUNS := build/signoff/brusk.sim.loop/spec/loop
 PARAMETERS ?= tests/cases/parameters_tt.json
 VCO_RUNS := build/signoff/brusk.sim.vco/spec/vco
 NOISE_RUNS := build/signoff/brusk.sim.model/spec/model
+CROSSINGS := ss_cold,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives
 MODEL_RUN := build/signoff/brusk.sim.model/spec/model/tt
 COMMIT = $(shell git rev-parse --short HEAD)
 
-.PHONY: setup loop lock lint logic vco noise gain-sweep test clean
+.PHONY: setup loop lock lint logic vco noise gain-sweep crossings test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -39,6 +40,11 @@ noise: setup
 gain-sweep: setup
 	signoff sim signoff/brusk.toml model --corner tt
 	$(PYTHON) model/gain_sweep.py $(MODEL_RUN) --label '``signoff sim signoff/brusk.toml model --corner tt``'" on commit $(COMMIT)"
+
+# once by hand, outside ci: signoff sim never counts as a sign-off
+crossings: setup
+	signoff sim signoff/crossings/crossings.toml vco startup pump outbuf divider --corner $(CROSSINGS) \
+		--samples 0 -j 2 --out build/crossings
 
 test: setup
 	$(PYTHON) -m pytest -q tests
