@@ -19,6 +19,9 @@ WINDOW_CYCLES = 96
 # 80 % of the amplitude that the startup bench measures at each corner
 AMPLITUDE = {"tt": 1.2, "ss_hot": 1.0, "ff_cold": 1.4, "sf_cold": 1.1, "fs_hot": 1.2}
 
+# corner crossings, run by hand outside ci
+AMPLITUDE.update({"ss_cold": 1.0, "ff_hot_low": 1.2, "ss_hot_fast_passives": 1.2, "ff_cold_slow_passives": 1.2})
+
 
 def falling_edges(time, value, threshold):
     return waveform.rising_edges(time, -np.asarray(value, dtype=float), -threshold)
