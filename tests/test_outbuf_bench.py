@@ -59,6 +59,8 @@ def test_too_few_cycles_fail():
 
 
 def test_every_corner_has_a_tank_amplitude():
-    limits = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "brusk.limits.toml"
-    corners = [corner["name"] for corner in tomllib.loads(limits.read_text())["corner"]]
+    signoff = pathlib.Path(__file__).resolve().parent.parent / "signoff"
+    corners = []
+    for path in (signoff / "brusk.limits.toml", signoff / "crossings" / "crossings.toml"):
+        corners += [corner["name"] for corner in tomllib.loads(path.read_text())["corner"]]
     assert sorted(corners) == sorted(AMPLITUDE)
