@@ -138,6 +138,7 @@ is met, a run ends in SIGNOFF OPEN, and the rows and parts still open are listed
 | `make loop` | installs the Python packages and runs the closed loop at tt on transistors (`CORNER=` picks another corner), then plots the lock transient into `doc/lock_tt.png` |
 | `make vco` | runs the oscillator bench at tt on transistors (`CORNER=` picks another corner) and plots the tuning curves into `doc/tuning_tt.png` |
 | `make gain-sweep` | runs the model bench at tt and writes the loop-gain sweep table into `doc/loop_model.rst` |
+| `make crossings` | runs the vco, startup, pump, outbuf and divider benches once at the four corner crossings of `signoff/crossings/crossings.toml`, outside CI and never as a sign-off (results in `doc/crossings.rst`) |
 | `make test` | installs the Python packages and runs the unit tests of the measurement code and the loop model |
 | `.ci/run` | `make test`, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
