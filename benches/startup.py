@@ -11,8 +11,8 @@ from benches import waveform  # noqa: E402
 from benches.spice import BenchError, Corner, band_levels, search_voltage  # noqa: E402
 
 T_BIAS = 200e-9
-T_VCO = T_BIAS + 1e-6
-T_KICK_OFF = T_VCO + 1e-6
+T_VCO = T_BIAS + 0.6e-6
+T_KICK_OFF = T_VCO + 0.5e-6
 T_STOP = T_KICK_OFF + 100e-9
 RESET_BAND = 16
 STEPS_PER_CYCLE = 50

@@ -113,7 +113,7 @@ A second reading of the plan gave three more cases.
        the class-C core could stay stopped, every count would be zero, and the model would still
        report a lock time on schedule.
      - Start-up is simulated on transistors from power-off with the sequencer's timing: supply,
-       then en_bias, 1 us later en_vco with kick, 1 us later kick released.
+       then en_bias, 0.6 us later en_vco with kick, 0.5 us later kick released (the sequencer's waits).
      - The startup bench at every corner, with the rows startup_bias (vb settled within 1 % before
        en_vco) and startup_amplitude (at least 1.0 V 100 ns after kick is released). Both are met
        at all five corners on the schematic. The model bench measures the bias settling and the
