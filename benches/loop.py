@@ -169,6 +169,7 @@ def closed_loop(corner, code, vtune, gain, run):
     supply = waveform.average(run["time"], run["supply"], *window)
     power = -supply * corner.vdd
     offset = float(np.mean(errors[-RESIDUAL_CYCLES:]))
+    closing = {name: waveform.average(run["time"], run[name], T_CLOSE - 20e-9, T_CLOSE) for name in ("vtune", "zero")}
     with open(corner.folder / "phase_error.csv", "w") as handle:
         handle.write("t_ref_s,t_div_minus_t_ref_s\n")
         for edge, error in zip(reference, errors):
@@ -176,7 +177,7 @@ def closed_loop(corner, code, vtune, gain, run):
     return {"residual": residual, "first_error": errors[0], "errors": errors, "power": power, "cpu": cpu,
             "offset": offset,
             "drift": drift, "vtune": lock, "kick": kick, "frequency_error": frequency_error,
-            "trim_error": trim_error}
+            "trim_error": trim_error, "closing": closing}
 
 
 def start_kick(time, difference, stop, window=10e-9, spacing=100e-9):
@@ -255,13 +256,16 @@ def main():
     print(f"power_mw = {loop['power'] * 1e3:.3f}")
     sys.stdout.flush()
 
-    # the model from the transistor run's start, compared edge by edge
-    model_errors = step_response(parameters, code, loop["vtune"] - loop["kick"], loop["vtune"],
-                                 loop["first_error"], arguments.run_us * 1e-6)
+    # the model from the transistor run's state at closing, compared edge by edge
+    closing = loop["closing"]
+    model_errors = step_response(parameters, code, closing["vtune"], closing["zero"], loop["first_error"],
+                                 arguments.run_us * 1e-6)
     with open(corner.folder / "phase_error_model.csv", "w") as handle:
         handle.write("edge,t_div_minus_t_ref_s\n")
         for index, error in enumerate(model_errors):
             handle.write(f"{index},{error:.6e}\n")
+    print(f"vtune_at_close_v = {closing['vtune']:.4f}")
+    print(f"c2_at_close_v = {closing['zero']:.4f}")
     print(f"model_static_phase_offset_ps = {np.mean(model_errors[-RESIDUAL_CYCLES:]) * 1e12:.2f}")
     print(f"agreement_pct = {agreement_pct(model_errors, loop['errors'], loop['first_error']):.2f}")
 
