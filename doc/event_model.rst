@@ -133,12 +133,12 @@ period after that reference edge instead, which is the same phase.
 ``python3 model/lock_time.py PARAMETERS`` (``make lock`` at tt) runs the sweep in one Icarus
 process and prints ``lock_time_us``, the closing phase that gave it, and the processor time.
 
-At tt the figures below are model figures from ``make lock`` at commit 59155bb, with
+At tt the figures below are model figures from ``make lock`` at commit 367357d, with
 ``tests/cases/parameters_tt.json``. That file was typed from the closed-loop bench's figures of the
 schematic at tt and states its sources, including the two values that are estimates rather than
-measurements (``divider_delay_s`` and ``divider_top_hz``). The sweep took 56 s of processor time.
-Runs of the same sweep at earlier commits, before the logic's last changes to its closing and
-search, gave the same figures in 60 to 102 s on the shared machine.
+measurements (``divider_delay_s`` and ``divider_top_hz``). The sweep took 82 s of processor time.
+The model bench runs the same sweep at every corner with the parameters that it measures, and the
+README gives those figures.
 
 .. list-table::
    :header-rows: 1
@@ -149,41 +149,38 @@ search, gave the same figures in 60 to 102 s on the shared machine.
      - within 50 ps from (us)
      - lock time (us)
    * - -0.5000
-     - 22.555
-     - 24.465
-     - 24.465
+     - 22.565
+     - 22.705
+     - 22.705
    * - -0.4375
      - 22.505
-     - 21.755
-     - 22.505
+     - 23.725
+     - 23.725
    * - -0.2500
      - 22.505
-     - 22.605
-     - 22.605
+     - 23.355
+     - 23.355
    * - 0.0000
      - 22.505
-     - 23.305
-     - 23.305
+     - 22.615
+     - 22.615
    * - +0.2500
      - 22.505
-     - 23.885
-     - 23.885
+     - 20.265
+     - 22.505
    * - +0.4375
      - 22.505
-     - 24.315
-     - 24.315
+     - 22.015
+     - 22.505
 
-The worst lock time is 24.465 us, at a closing phase of half a period. It is within the
-specification's 30 us and 0.465 us over the design target of 24 us. The other ten phases lie between these rows. The loop closes
-19.95 us after reset at band 16 in every run. The settling of the phase after closing sets the
-figure at every phase except -7/16 to -5/16, where the locked flag comes later.
+The worst lock time is 23.725 us, at a closing phase of -7/16 of a period, within the
+specification's 30 us and the design target of 24 us. The other ten phases lie between these rows.
+The search keeps band 17 in every run and the loop closes about 20 us after reset. From -1/2 to
+-1/16 the settling of the phase after closing sets the figure, and from +1/16 on the locked flag.
 
-While the search runs, C2 is still charging from 0 V through R1 and the hold path, so vtune is well
-below the search voltage for the first decisions. At tt it rises from 0.28 V to 0.40 V while band
-16 is counted for the most significant bit, which puts the oscillator 20 to 45 MHz low. That bit is
-then dropped although band 16 is fast at the search voltage. The bits that follow reach band 15,
-and the comparison of 14, 15 and 16 at the end, counted while vtune is 4 to 25 mV below the search
-voltage, chooses band 16.
+While hold is high, C2 settles at the search voltage through its own hold gate with a time constant
+near 0.3 us, so the first count, 1.2 us after reset, already sees vtune within a few millivolts of
+the search voltage.
 
 Step response
 -------------
@@ -194,10 +191,11 @@ fixed, hold low, cp_en high, vcp and vtune at ``vtune_start``, C2 at ``zero_star
 reference edge ``phase_step_s`` ahead of the divider's edge. It returns the phase error at each
 reference edge, the first being ``phase_step_s``.
 
-On transistors the error keeps growing for about 100 ns after cp_en rises, while the pump's
-amplifiers come up. ``pump_start_s`` holds the model's pump current at zero for that long, so that
-the model can follow the transistor run. The parameters have no key for this time, and the lock
-time leaves it out, which shortens each run by at most that time.
+``pump_start_s`` holds the model's pump current at zero for that long after the start, for a pump
+that needs time after cp_en. The present pump stays biased while disabled and acts from the first
+comparison, so the loop bench passes none. The loop bench starts the model from the transistor
+run's vtune and C2 averaged over the 20 ns before closing, after the charge that the varactors give
+up at start-up has landed.
 
 ``agreement_pct(model_errors, transistor_errors, phase_step_s, start=0)`` pairs the two traces by
 reference edge index from ``start``, over the length of the shorter one, and returns the largest
