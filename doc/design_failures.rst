@@ -439,3 +439,15 @@ of +0.6 step can leave (2.4126 GHz) lay beyond the measured staircase (loop benc
 block measurements, signoff sim). That leaves the bandwidth window that the corners and the lock
 points share, so the fixed ratio was kept. Meeting both needs more fine range than the present
 varactor gives, with the filter scaled to the new gain.
+
+Model compared from the wrong starting state
+--------------------------------------------
+
+The loop bench first started the event model at the transistor run's preset values, vtune at the
+lock point less the start-up charge step and C2 at the lock point. On transistors that charge lands
+on C1 and C3 within the first tens of nanoseconds, so at closing vtune already sat at the lock
+point, while the model's oscillator started 16 to 33 mV low (3 to 6 MHz slow). Its error first grew
+from 150 to 166 ps at tt and 185 ps at ff_cold, and the agreement was 29.6, 32.4 and 43.8 % at tt,
+ss_hot and ff_cold against 20 % (loop bench, signoff sim). The model now starts from the transistor
+run's vtune and C2 averaged over the 20 ns before closing, which gave 4.6, 2.8 and 3.1 % from the
+same transistor traces.
