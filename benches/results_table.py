@@ -77,7 +77,8 @@ def markdown(values, units, status):
         spread = f"{samples[0]:g} to {samples[-1]:g} ({len(samples)})" if samples else ""
         cells = [f"{places[corner]:g}" if corner in places else "" for corner in CORNERS]
         limit, state = status.get(row, ("", "no status"))
-        lines.append(f"| `{row}` ({units[row]}) | {limit} | " + " | ".join(cells) + f" | {spread} | {state} |")
+        unit = f" ({units[row]})" if units[row] else ""
+        lines.append(f"| `{row}`{unit} | {limit} | " + " | ".join(cells) + f" | {spread} | {state} |")
     return "\n".join(lines)
 
 

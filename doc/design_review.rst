@@ -178,8 +178,9 @@ after 2 us at tt.
      - A 150 ps step and a run of 1.2 us after closing, with KLU.
      - The loop bench prints loop_cpu_s. On one build of the loop deck at tt, KLU and the default
        solver gave the same largest error (244.45 ps) and mean error (-229.56 ps) over the last 20
-       cycles, and KLU took 602 s against 662 s, so KLU is kept. The README records the time of
-       each run.
+       cycles, and KLU took 602 s against 662 s, so KLU is kept. The reference is now placed inside
+       the closed-loop run, which removed the pre-run. The README records the time of each bench and
+       of CI, which is above its 30-minute aim.
    * - R14
      - major
      - A band chosen at one temperature extreme misses 2.4 GHz at the other by up to 8.8 MHz.
