@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import waveform  # noqa: E402
 from benches.figures import FigureError, read_figures  # noqa: E402
 from benches.loop import DIVIDE, F_REF, F_TARGET, STEPS_PER_CYCLE, binary_search, measure_pump  # noqa: E402
-from benches.startup import envelope_start, settling_time  # noqa: E402
+from benches.startup import deck_values, envelope_start, settling_time  # noqa: E402
 from benches.vco import Timer, band_sweep, search_gain  # noqa: E402
 from benches.spice import VTUNE_WINDOW, BenchError, Corner, band_levels, search_voltage  # noqa: E402
 from model.filter_fit import fit_filter  # noqa: E402
@@ -180,12 +180,7 @@ def measure_start(corner, search):
     The start is the time after en_vco at which the tank reaches half its kicked amplitude.
     """
     t_bias, t_vco, t_stop = 150e-9, 450e-9, 520e-9
-    values = {key: ("vbench" if level else "low") for key, level in band_levels(16).items()}
-    values.update(search=f"{search:.3f}", t_bias=f"{t_bias:.4e}",
-                  t_bias_edge=f"{t_bias + 100e-12:.4e}", t_vco=f"{t_vco:.4e}",
-                  t_vco_edge=f"{t_vco + 100e-12:.4e}", t_kick_off=f"{2 * t_stop:.4e}",
-                  t_kick_off_edge=f"{2 * t_stop + 100e-12:.4e}", t_stop=f"{t_stop:.4e}",
-                  t_max=f"{1 / (F_TARGET * STEPS_PER_CYCLE):.4e}")
+    values = deck_values(search, t_bias, t_vco, 2 * t_stop, t_stop, 1 / (F_TARGET * STEPS_PER_CYCLE))
     corner.run("startup.sp", "start", values, timeout=900)
     columns = waveform.read_wrdata(corner.folder / "startup.txt", ["tank", "vb", "vmid", "icp"])
     time, tank = columns["time"], columns["tank"]

@@ -58,14 +58,19 @@ def largest_pair(columns, terminals, start):
     return worst
 
 
+def deck_values(search, t_bias, t_vco, t_kick_off, t_stop, t_max):
+    """Fields of the start-up deck: the reset band, vtune at the search voltage and the edge times."""
+    values = {key: ("vbench" if level else "low") for key, level in band_levels(RESET_BAND).items()}
+    values.update(search=f"{search:.3f}", t_bias=f"{t_bias:.4e}", t_bias_edge=f"{t_bias + 100e-12:.4e}",
+                  t_vco=f"{t_vco:.4e}", t_vco_edge=f"{t_vco + 100e-12:.4e}", t_kick_off=f"{t_kick_off:.4e}",
+                  t_kick_off_edge=f"{t_kick_off + 100e-12:.4e}", t_stop=f"{t_stop:.4e}", t_max=f"{t_max:.4e}")
+    return values
+
+
 def main():
     corner = Corner()
-    values = {key: ("vbench" if level else "low") for key, level in band_levels(RESET_BAND).items()}
-    values.update(search=f"{search_voltage(corner):.3f}", t_bias=f"{T_BIAS:.4e}",
-                  t_bias_edge=f"{T_BIAS + 100e-12:.4e}", t_vco=f"{T_VCO:.4e}",
-                  t_vco_edge=f"{T_VCO + 100e-12:.4e}", t_kick_off=f"{T_KICK_OFF:.4e}",
-                  t_kick_off_edge=f"{T_KICK_OFF + 100e-12:.4e}", t_stop=f"{T_STOP:.4e}",
-                  t_max=f"{1 / (F_HIGHEST * STEPS_PER_CYCLE):.4e}")
+    values = deck_values(search_voltage(corner), T_BIAS, T_VCO, T_KICK_OFF, T_STOP,
+                         1 / (F_HIGHEST * STEPS_PER_CYCLE))
     corner.run("startup.sp", "startup", values, timeout=3600)
     columns = waveform.read_wrdata(corner.folder / "startup.txt", ["tank", "vb", "vmid", "icp"])
     time = columns["time"]
