@@ -7,7 +7,7 @@ XMikp kickb kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMikn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 
 * tank
-XCt outp outn sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ sets band 16 near 2.4 ghz at the search voltage
+XCt outp outn sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 $ sets band 16 near 2.4 ghz at the search voltage
 cw_outp outp vss 5f $ about 150 um of tank wiring
 cw_outn outn vss 5f $ about 150 um of tank wiring
 
@@ -50,7 +50,7 @@ XMoff tbias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * gates on the tank and source and drain on vtune, so the tuning path has no bias network and
 * no time constant of its own. inversion needs the gate crest above vtune plus a threshold that
 * rises with vtune, so tuning fades out near 1.1 v and the gate never sees more than the tank
-* crest, up to about 1.77 v to the bulk at ff_cold.
-XMvp vtune outp vtune vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ about 105 mhz of fine range at tt, one step plus the temperature drift
-XMvn vtune outn vtune vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ about 105 mhz of fine range at tt, one step plus the temperature drift
+* crest, up to about 1.73 v to the bulk at ff_cold.
+XMvp vtune outp vtune vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 ad=185.6 as=185.6 pd=1280.58 ps=1280.58 $ about 200 mhz of fine range at tt, one step plus the temperature drift at ss_hot
+XMvn vtune outn vtune vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 ad=185.6 as=185.6 pd=1280.58 ps=1280.58 $ about 200 mhz of fine range at tt, one step plus the temperature drift at ss_hot
 .ends brusk_vco_core
