@@ -29,7 +29,7 @@ def load_parameters(path):
     return data
 
 
-def _number(data, key, low=None, above=None):
+def number(data, key, low=None, above=None):
     if not isinstance(data, dict) or key not in data:
         raise ParameterError(f"parameter {key} is missing")
     value = data[key]
@@ -48,7 +48,7 @@ def _vector(data, key, length=None, low=None):
     values = data[key]
     if not isinstance(values, list) or not values:
         raise ParameterError(f"parameter {key} is not a list of numbers")
-    checked = [_number({key: value}, key, low=low) for value in values]
+    checked = [number({key: value}, key, low=low) for value in values]
     if length is not None and len(checked) != length:
         raise ParameterError(f"parameter {key} has {len(checked)} values, expected {length}")
     return np.array(checked)
@@ -89,7 +89,7 @@ class Parameters:
     def from_dict(cls, data):
         if not isinstance(data, dict):
             raise ParameterError("parameters are not a mapping")
-        divide = _number(data, "divide", above=1)
+        divide = number(data, "divide", above=1)
         if divide != int(divide):
             raise ParameterError(f"parameter divide = {divide!r} is not an integer")
 
@@ -117,28 +117,28 @@ class Parameters:
         values = data.get("filter")
         if values is None:
             raise ParameterError("parameter filter is missing")
-        c1 = _number(values, "c1_f", above=0)
-        r1 = _number(values, "r1_ohm", low=0)
-        c2 = _number(values, "c2_f", low=0)
-        r3 = _number(values, "r3_ohm", low=0)
-        c3 = _number(values, "c3_f", low=0)
-        load = _number(values, "vtune_load_f", low=0)
+        c1 = number(values, "c1_f", above=0)
+        r1 = number(values, "r1_ohm", low=0)
+        c2 = number(values, "c2_f", low=0)
+        r3 = number(values, "r3_ohm", low=0)
+        c3 = number(values, "c3_f", low=0)
+        load = number(values, "vtune_load_f", low=0)
         if c2 > 0 and r1 <= 0:
             raise ParameterError("filter.r1_ohm must be positive with C2 in place")
         if c3 + load > 0 and r3 <= 0:
             raise ParameterError("filter.r3_ohm must be positive with C3 or a varactor load in place")
 
         return cls(
-            f_ref=_number(data, "f_ref_hz", above=0), divide=int(divide), vdd=_number(data, "vdd", above=0),
-            vtune_search=_number(data, "vtune_search_v", low=0), codes=tuple(int(code) for code in codes),
+            f_ref=number(data, "f_ref_hz", above=0), divide=int(divide), vdd=number(data, "vdd", above=0),
+            vtune_search=number(data, "vtune_search_v", low=0), codes=tuple(int(code) for code in codes),
             tuning_vtune=vtune, tuning_f=table, pump_vtune=pump_vtune, pump_up=pump_up, pump_dn=pump_dn,
             c1=c1, r1=r1, c2=c2, r3=r3, c3=c3, vtune_load=load,
-            hold_resistance=_number(data, "hold_resistance_ohm", above=0),
-            pfd_reset=_number(data, "pfd_reset_s", above=0),
-            divider_delay=_number(data, "divider_delay_s", low=0),
-            divider_top=_number(data, "divider_top_hz", above=0),
-            bias_settle=_number(data, "bias_settle_s", low=0),
-            vco_start=_number(data, "vco_start_s", low=0))
+            hold_resistance=number(data, "hold_resistance_ohm", above=0),
+            pfd_reset=number(data, "pfd_reset_s", above=0),
+            divider_delay=number(data, "divider_delay_s", low=0),
+            divider_top=number(data, "divider_top_hz", above=0),
+            bias_settle=number(data, "bias_settle_s", low=0),
+            vco_start=number(data, "vco_start_s", low=0))
 
     def frequency(self, band, vtune):
         """f(band, vtune), linear between the grid's points and beyond its ends."""

@@ -1,13 +1,11 @@
 import json
+import pathlib
 
 import pytest
 
 from model.parameters import ParameterError, read_parameters, read_transimpedance
 
-GOOD = {"corner": "tt", "vdd": 1.8, "f_ref_hz": 1e8, "divide": 24, "vtune_lock_v": 0.55, "kvco_hz_per_v": 1.79e8,
-        "icp_up_a": 1.47e-4, "icp_dn_a": 1.48e-4,
-        "filter": {"c1_f": 1e-12, "r1_ohm": 8440.0, "c2_f": 1.96e-10, "r3_ohm": 404.0, "c3_f": 3.9e-12,
-                   "vtune_load_f": 1.3e-12}}
+GOOD = json.loads((pathlib.Path(__file__).parent / "cases" / "parameters_tt.json").read_text())
 
 
 def write(tmp_path, parameters):
@@ -18,7 +16,7 @@ def write(tmp_path, parameters):
 
 def test_good_parameters_read_back(tmp_path):
     parameters = read_parameters(write(tmp_path, GOOD))
-    assert parameters["filter"]["c2_f"] == pytest.approx(1.96e-10)
+    assert parameters["filter"]["c2_f"] == pytest.approx(GOOD["filter"]["c2_f"])
     assert parameters["divide"] == 24
 
 
