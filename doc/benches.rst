@@ -105,6 +105,10 @@ The figures below come from the transistor schematics, in ``signoff sim signoff/
 with other work (load average 7 to 9 on 8 cores). The stress figures stay below the 1.98 V rating at
 every corner, ff_cold included.
 
+These figures are from the design before the varactor was doubled and the filter scaled to the new
+gain (commit 94b0357). The present design's figures at every corner are in the README, from the CI
+run named there.
+
 .. list-table::
    :header-rows: 1
 
@@ -227,7 +231,13 @@ voltage, as the varactor fades out.
 The drift 70 to 150 ns after start is the tail of the oscillator's own settling, which raises the
 frequency by about 17 MHz between 15 and 65 ns after start at tt. The supply pushing is about three
 times the 60 to 85 MHz/V that the design review (finding R15) estimated for the varactor taps of the
-first cut. Its cause has not been traced.
+first cut. A design run of the bench's supply-step deck at tt with the tank's common mode saved
+(commit 889fbc7, schematic) traces it. The 20 mV step raises the supply node of the core by
+14.1 mV, the tank's common mode by 7.9 mV and its amplitude by 19.6 mV, and lowers the frequency
+by 4.4 MHz. The varactors' gates sit on the tank and their channels on vtune, so the common mode acts
+like vtune of the opposite sign and accounts for about 1.5 MHz at 185 MHz/V. The rest comes from the
+larger swing, which keeps the varactors inverted for more of each cycle. A regulated supply for the
+core would remove both.
 
 Pump bench
 ----------
@@ -333,6 +343,10 @@ Results
 The figures below come from the transistor schematics, from ``signoff sim signoff/brusk.toml pump``
 at each corner with ``--samples 0``, and at tt with ``--samples 10`` for the nominal run and the ten
 mismatch samples. cpu_s was taken while other simulations shared the machine.
+
+These figures are from the design before the varactor was doubled and the filter scaled to the new
+gain (commit 94b0357). The present design's figures at every corner are in the README, from the CI
+run named there.
 
 .. list-table::
    :header-rows: 1
@@ -553,12 +567,13 @@ the stress figure is above the 1.98 V that every device must hold at ff_cold.
 Search voltage and drift benches
 --------------------------------
 
-While hold is high, brusk_lpf ties C1, C2 and vtune to its search voltage, 0.3 of vdd from a
-divider that is switched off in lock. The search bench (``python3 benches/search.py``) runs the
+While hold is high, brusk_lpf ties C1, C2 and vtune to its search voltage, about 0.31 of vdd from a
+divider that is switched off in lock. The divider's lower leg is plain poly, so the ratio rises from
+0.308 at -40 °C to 0.324 at 125 °C at tt. The search bench (``python3 benches/search.py``) runs the
 filter with the bias block, raises hold through 1 kohm at 20 ns with C2, C1 and vtune starting at 0
-or 1.1 V, and reads the search voltage and the filter's own supply current as the mean over the
-last 100 ns of a 3 us run. The settling time runs from hold rising until C2 stays within 5 mV of
-that value. The search voltage is read at -40, 27 and 125 °C, and the settling at the corner's own
+or 1.1 V, and reads the search voltage and the filter's own supply current as the mean over the last
+100 ns of a 3 us run. The settling time runs from hold rising until C2 stays within 5 mV of that
+value. The search voltage is read at -40, 27 and 125 °C, and the settling at the corner's own
 temperature. A last run keeps hold low for 200 ns from 1.1 V and reads the filter's current and
 vsearch in lock. The other benches search the band at the search voltage measured in the same way
 (``search_voltage`` in ``benches/spice.py``).

@@ -350,7 +350,13 @@ overstress faults already listed for ff_cold, which also reach the crossings:
 * bank switch bit 4 after en_vco 2.130 V (ff_hot_low), 2.097 V (ss_hot_fast_passives) and 2.395 V
   (ff_cold_slow_passives), the last above the 2.34 V listed for ff_cold
 
-They are listed as ``crossing_device_stress``. They are not rows of the specification.
+The divider and detector figures are listed as ``crossing_device_stress``. They are not rows of the
+specification. The bank figures are mended by the clamps on the on drains of the bank
+(``doc/design_failures.rst``, "Bank switch overstress during start-up"): the startup bench at the
+three crossings again, with the clamps, gave 1.942 V (ff_cold_slow_passives), 1.744 V (ff_hot_low)
+and 1.743 V (ss_hot_fast_passives) (``signoff sim signoff/crossings/crossings.toml startup``, schematic,
+commit 3af2955 with the clamps merged). The vco and startup benches of the crossings configuration
+now also carry brusk_lpf, whose search voltage they read; the earlier runs above predate that.
 
 Drift at ff_cold_slow_passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -215,10 +215,65 @@ node.
 Bank switch overstress during start-up
 --------------------------------------
 
-When the oscillator starts, the tank common mode drops by about 0.2 V, and the drains of an on bank
-switch follow it below vss through the MIMs and recover slowly. Lower feed and bias resistance bring
-the settled drain-gate voltage of bit 4 to 1.965 V at ff_cold, but it still reaches about 2.02 V for
-15 to 40 ns after start-up. This is open.
+Before en_vco rises, the PMOS pair holds both tank nodes near vdd. As the oscillator starts, the
+tank common mode falls by several tenths of a volt within 15 to 40 ns, and the drains of an on bank
+switch followed it through the MIMs until their junctions clamped them about 0.44 V below vss. With
+the gate at vdd, bit 4's switch saw up to 2.33 V from gate to drain, and the drains took about 50 ns
+to recover through the feed and divider resistors. Lower feed and bias resistance had brought only
+the settled figure below 1.98 V.
+
+Each drain now has a small NMOS to vss that is gated with its switch (0.42 um wide for bit 0 up to
+5 um for bit 4). It holds the on drains within about 0.08 V of vss from the enable on, and it is off
+with the switch, so the off drains keep their mid-supply bias. In the on state it carries only
+common-mode charge, because the two drains sit at the virtual ground of the differential swing.
+The startup bench (``signoff sim`` on the schematic) gave the following ``bank_switch_stress_v``,
+always on bit 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
+   * - resistors alone (V)
+     - 2.228
+     - 2.112
+     - 2.334
+     - 1.974
+     - 2.335
+   * - with the drain clamps (V)
+     - 1.834
+     - 1.747
+     - 1.953
+     - 1.756
+     - 1.931
+
+At ff_cold the largest voltage is now the gate of bit 4 against vss. The twice-frequency ripple of
+the tank couples through the switch's gate capacitance and lifts the gate up to 65 mV above vdd in
+steady oscillation, as it did before the clamps, so the margin there is about 25 mV.
+
+In the vco bench (``signoff sim``, schematic) the clamps lowered the band edges by up to 2.5 MHz,
+left the switch stress at code 0 as it was, and gave a free-running drift of 2.37, 1.98, 2.68, 4.13
+and -2.58 MHz/us at tt, ss_hot, ff_cold, sf_cold and fs_hot. The search kept band 13 at fs_hot in
+place of band 14, and at ss_hot the lock point moved by a few mV, so the drift is compared on the
+same deck with either bank. With 4 um clamps on bit 4 and each corner's push run held, it fell from
+-2.90 to -2.57 MHz/us at fs_hot (band 13) and from 2.05 to 1.93 MHz/us at ss_hot (band 10).
+The CI run named in the README then ran every bench with the clamps and the wider varactor, and
+the startup bench ran at three corner crossings with them (``doc/crossings.rst``).
+
+Operating point of the push deck at sf_cold
+-------------------------------------------
+
+At sf_cold the operating point of the vco bench's push deck, with kick high and the tank nodes set
+by ``.ic``, is found by gmin stepping on some bands and not on others, and ngspice then falls back
+to a transient operating point that ran for more than 10 minutes. With the vtune of the sf_cold push
+run and every band tried, the bank without clamps failed on bands 23, 29 and 31, clamps of 4 um on
+bit 4 failed on bands 17 and 19 (19 is the band that the search keeps), and the 5 um clamps failed on
+none. The outcome depends on small changes anywhere in the tank, so a deck that sets its operating
+point in steps, or a node set for the tank, is needed. This is open.
 
 Varactor load on vtune
 ----------------------
@@ -421,13 +476,46 @@ is then about 2.00 V. The remaining pairs of about 2.0 V are the input inverter'
 follows the bench driver's own overshoot on ref, and the precharge and NAND devices at the reset
 edges. This is open.
 
+A further change met 1.98 V at four corners but was not kept. Equal gate capacitance on both clock
+inputs, more on ref_i, div_i and the precharge stack nodes, a second NAND keeper gated by q_div, a
+PMOS gate capacitor on both_b, a wider reset driver and reset pull-downs, and a div_b skew capacitor
+0.6 um wider than ref_b's gave 1.894, 1.802, 1.978 and 1.976 V at tt, ss_hot, ff_cold and fs_hot,
+with static phase offsets of -0.26, 2.89, 1.77 and 8.17 ps (pump bench, signoff sim, schematic). At
+sf_cold the skew deck's operating point did not converge, its transient started with vtune at 0.23 V
+instead of 0.54 V, and the bench's offset search failed. Narrower NAND pull-ups (0.8 um) failed at
+sf_cold in the same way. The margin at ff_cold was 2 mV. The pump bench's own reference driver
+overshoots ref to 2.004 V at ff_cold, which alone sets the detector's worst pair there.
+
+Clock coupling in the TSPC dividers
+-----------------------------------
+
+Every TSPC stage leaves its stack nodes and dynamic nodes floating for half of its clock period.
+The channel charge of the device that turns off, and the overlap of the next edge, kick them 0.2 to
+0.3 V past the rail, and at a 1.89 V supply only about 0.09 V of excursion fits under the 1.98 V
+rating. The divider bench (signoff sim, schematic) gives 2.105, 1.995, 2.216, 1.999 and 2.196 V at
+tt, ss_hot, ff_cold, sf_cold and fs_hot, the largest between the divide-by-3's precharged node and
+its latch output.
+
+A minimum PMOS that refills each discharge stack node while the stage's clock is low, with 2 fF gate
+capacitors on the precharged nodes, the PMOS stack nodes and the latch outputs, gave 2.014, 1.927,
+2.124, 1.923 and 2.152 V, so ss_hot and sf_cold met the rating. It added 39 to 78 ps of delay and cut
+the top frequency to 4.82, 3.77, 6.10, 3.96 and 5.20 GHz (divider bench, signoff sim, schematic).
+It was not kept: tt, ff_cold and fs_hot still exceed 1.98 V, and the margin of the top frequency over
+the row's 3.19 GHz at ss_hot falls from 75 % to 18 %, less than an extracted layout can take away.
+A 1 or 3 kohm series resistance in the divide-by-2's clock left the stress at 2.20 V at ff_cold, so
+the kicks come from charge sharing and not from the edge rate. The clock device on top of each
+discharge stack let the stack node fall to -0.49 V. Gate capacitance toward both rails on every node
+gave 2.085 V at a cost of 131 ps of delay. The divider bench's clock driver itself overshoots clk_div
+to 2.003 V at ff_cold, so the divide-by-2's clock devices see that much whatever the divider does.
+This is open.
+
 Fixed search voltage misses the drift margin
 --------------------------------------------
 
-The filter holds vtune at 0.3 of vdd during the band search. The varactor's C-V curve moves up in
-vtune by about 0.3 V between -40 and 125 °C, so a band chosen at a fixed search voltage at one
-extreme cannot reach 2.4 GHz at the other within 0.3 to 1.1 V. The drift bench gave -15.9 MHz at
-ss_hot and -12.0 MHz at sf_cold. This is open.
+The filter first held vtune at 0.3 of vdd during the band search. The varactor's C-V curve moves up
+in vtune by about 0.3 V between -40 and 125 °C, so a band chosen at a fixed search voltage at one
+extreme could not reach 2.4 GHz at the other within 0.3 to 1.1 V. The drift bench gave -15.9 MHz at
+ss_hot and -12.0 MHz at sf_cold.
 
 A search voltage proportional to absolute temperature was tried (a weak-inversion delta-Vgs cell
 and a follower, 0.42 V at -40 °C, 0.53 V at 27 °C and 0.71 V at 125 °C at every corner). The drift
@@ -437,8 +525,86 @@ ss_hot ran 2.3857 to 2.4108 GHz over 0.61 to 0.81 V, about 125 MHz/V against 185
 loop gain fell to about 0.68 of its design point, and the end of the lock range that a search error
 of +0.6 step can leave (2.4126 GHz) lay beyond the measured staircase (loop bench at ss_hot, its
 block measurements, signoff sim). That leaves the bandwidth window that the corners and the lock
-points share, so the fixed ratio was kept. Meeting both needs more fine range than the present
-varactor gives, with the filter scaled to the new gain.
+points share, so the fixed ratio was kept.
+
+Static sweeps of band 12 at ss_hot (the oscillator bench's band deck, vtune 0.1 to 1.3 V at -40 and
+125 °C, design runs on the schematic) showed where the drift comes from. At 1.1 V, where the
+varactor is off, the band moved down 27 MHz, and at 0.3 V it moved 61 MHz. The fine range within 0.3
+to 1.1 V was 70 MHz at -40 °C and 104 MHz at 125 °C. The 27 MHz does not grow with the varactor,
+while the rest of the drift and the fine range do, so a larger varactor gains range faster than
+drift. Each varactor is now twice as wide (w = 640 um), the tank capacitor is cut from 17.5 to 14.3
+um a side to keep band 16 near 2.4 GHz at tt, and the filter's impedances are scaled by 1.88 to the
+measured gain (C1 1.88 pF, R1 4.49 kohm, C2 368 pF, R3 215 ohm, C3 7.33 pF). The search divider's
+lower leg is plain poly (res_generic_po, about 1000 ppm/K) under a high_po upper leg (about 470
+ppm/K), so the search ratio rises from 0.308 at -40 °C to 0.324 at 125 °C at tt. At ss_hot it is
+0.534 to 0.562 V, a tenth of the rise of the source proportional to absolute temperature, so the
+lock point at 125 °C stays below the flat top of the curve. The doubled varactor with a fixed ratio
+of 0.317 met the row too, but left 6.1 MHz at ss_hot and 0.86 MHz at sf_cold (signoff sim drift,
+design runs).
+
+The figures below come from ``signoff sim signoff/brusk.toml drift``, ``model`` and ``vco`` at each
+corner on the schematic of this design. The loop gain is Icp times Kvco from the model bench, over the
+lock point and both ends of the lock range, as a share of the filter's design point of
+51.5 mA·MHz/V (the reference filter's 7 mA·MHz/V scaled by 7.35).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
+   * - drift margin (MHz)
+     - 32.07
+     - 4.46
+     - 72.56
+     - 15.60
+     - 48.53
+   * - search voltage at -40 / 125 °C (V)
+     - 0.555 / 0.583
+     - 0.534 / 0.562
+     - 0.588 / 0.619
+     - 0.525 / 0.553
+     - 0.584 / 0.614
+   * - loop gain, least and largest over the three points
+     - 0.98 to 1.07
+     - 0.88 to 0.97
+     - 1.21 to 1.26
+     - 0.77 to 0.92
+     - 1.10 to 1.16
+   * - bandwidth (MHz) and peaking (dB), the rows' worst
+     - 2.317, 0.579
+     - 2.357, 1.088
+     - 2.289, 0.654
+     - 1.607, 0.658
+     - 2.543, 0.898
+   * - phase noise at 1 MHz (dBc/Hz, estimate)
+     - -122.39
+     - -121.32
+     - -114.56
+     - -120.79
+     - -123.06
+
+The vco bench meets the band rows at every corner (lowest band top 2.180 GHz, highest band bottom
+2.767 GHz, least overlap 86.8 %), tuning_flatness is 0.74 % at worst (ss_hot), and the varactor sees
+at most 1.28 V from gate to channel and 1.73 V from gate to bulk at ff_cold. The start-up amplitude
+is 1.212 V at ss_hot, the lowest of the five corners (signoff sim startup). The loop bench (signoff
+sim loop) gave a residual phase of 0.83, 2.08 and 4.91 ps and a model agreement of 4.36, 4.95 and
+2.29 % at tt, ss_hot and ff_cold, and the pump bench a reference spur of -93.5 dBc at tt and -96.3
+dBc at ss_hot. The supply pushing at the lock point grows with the varactor, to -313 MHz/V at tt and
+-404 MHz/V at sf_cold, against -220 and -284 MHz/V in the README's run of commit 367357d.
+
+At ss_hot the bench's kept bands sat 8.4 MHz (chosen at -40 °C) and 9.1 MHz (chosen at 125 °C) from
+2.4 GHz at the search voltage, and the fine range from the search voltage clears the drift by 8.3
+and 13.5 MHz. A band that lands half a step (9.4 MHz) off on the wrong side would therefore miss by
+about 1 MHz at ss_hot, and sf_cold keeps 0.6 MHz in the same case. The loop gain spans 0.77 to 1.26
+of its design point, about as in the README's run (0.76 to 1.26), because the lock range in vtune
+narrows as Kvco doubles. The estimated phase noise at 1 MHz at tt rises from -124.2 to -122.4
+dBc/Hz. At ff_cold two model runs that differed only in the filter (C2 392 pF and 368 pF) gave
+-119.3 and -114.6 dBc/Hz, almost all through the bias's share (-126.9 and -116.3 dBc/Hz), so that
+share of the estimate is not stable at ff_cold.
 
 Model compared from the wrong starting state
 --------------------------------------------

@@ -124,11 +124,11 @@ A second reading of the plan gave three more cases.
        other, because vtune must absorb the whole drift.
      - The drift bench keeps the band chosen at -40 C and tunes at 125 C, and the reverse, at the
        corner's process and supply.
-     - The row drift_margin at every corner. The case holds for the present design: the margin is
-       -15.9 MHz at ss_hot and -12.0 MHz at sf_cold with the search at 0.3 of vdd. A search voltage
-       proportional to absolute temperature met the row (20.1 MHz least) but took the loop gain at
-       ss_hot below its window, so the row stays on the pending list until the fine range is sized
-       for both.
+     - The row drift_margin at every corner. The case held for the first design: the margin was
+       -15.9 MHz at ss_hot and -12.0 MHz at sf_cold with the search at 0.3 of vdd, and a search
+       voltage proportional to absolute temperature met the row but took the loop gain at ss_hot
+       below its window. With the varactor doubled and a search ratio that rises from 0.308 at
+       -40 C to 0.324 at 125 C, the least margin is 4.46 MHz at ss_hot.
    * - S3
      - major
      - Settling after the loop closes depends on the divider phase at closing, and a single model
@@ -175,7 +175,9 @@ after 2 us at tt.
    * - R13
      - major
      - The closed-loop run took 31 minutes at tt on one thread.
-     - A 150 ps step and a run of 1.2 us after closing, with KLU.
+     - A 150 ps step and a run of 0.9 us after closing, with KLU. The error settles to the static
+       offset within about 0.65 us of closing at tt and ff_cold (loop bench, signoff sim, runs of
+       1.2 and 0.9 us), and the shorter run keeps loop_cpu_s under 900 s at every corner.
      - The loop bench prints loop_cpu_s. On one build of the loop deck at tt, KLU and the default
        solver gave the same largest error (244.45 ps) and mean error (-229.56 ps) over the last 20
        cycles, and KLU took 602 s against 662 s, so KLU is kept. The reference is now placed inside
@@ -184,23 +186,26 @@ after 2 us at tt.
    * - R14
      - major
      - A band chosen at one temperature extreme misses 2.4 GHz at the other by up to 8.8 MHz.
-     - The fine range must cover one band step plus the drift of a locked band.
-     - The drift bench at five corners. The row drift_margin is not met yet and stays on the
-       pending list with its figures.
+     - The fine range must cover one band step plus the drift of a locked band. The varactor is
+       twice as wide as in the first loop, the filter is scaled to the new gain, and the search
+       ratio rises with temperature (a plain poly lower leg under a high_po upper leg).
+     - The drift bench at five corners (row drift_margin), with the attempts in
+       ``doc/design_failures.rst``, "Fixed search voltage misses the drift margin".
    * - R15
      - minor
      - The varactor taps were fractions of vdd, about 60 to 85 MHz/V of supply pushing.
      - The taps are gone with the gates on the tank. The tank's common mode still follows vdd.
      - The vco bench prints the pushing at the lock point: -182 to -285 MHz/V over five corners,
-       about three times the estimate for the old taps, for a reason not traced yet.
+       about three times the estimate for the old taps. A design run at tt traces a third of it
+       to the tank's common mode and the rest to the amplitude (``doc/benches.rst``).
    * - R16
      - blocker
      - With the bulk on vss, inversion at high vtune needs a gate crest above 1.98 V to the bulk.
-     - The gate never sees more than the tank crest, 1.77 V at ff_cold. The vtune window is 0.3 to
-       1.1 V, where the varactor fades out, and the search voltage is 0.3 of vdd, near the middle of
-       the fine range in frequency.
+     - The gate never sees more than the tank crest, 1.73 V at ff_cold. The vtune window is 0.3 to
+       1.1 V, where the varactor fades out, and the search voltage is about 0.31 of vdd, near the
+       middle of the fine range in frequency.
      - The vco bench prints the varactor's gate against source and drain and against bulk at
-       every corner: 1.38 and 1.77 V at ff_cold.
+       every corner: 1.28 and 1.73 V at ff_cold.
    * - R17
      - blocker
      - A varactor load of a few pF on vtune behind R3 cuts the margin.
@@ -228,7 +233,7 @@ after 2 us at tt.
    * - R20
      - major
      - Halving Icp to fit the old filter doubles the charge offset in time and raises the noise.
-     - Icp stays near 150 uA, and the filter impedances are scaled down (C2 is 196 pF).
+     - Icp stays near 150 uA, and the filter impedances are scaled down (C2 is 368 pF).
      - The loop bench prints icp_ua and static_phase_offset_ps at each corner it runs.
    * - R21
      - major

@@ -137,6 +137,8 @@ At tt the figures below are model figures from ``make lock`` at commit 367357d, 
 ``tests/cases/parameters_tt.json``. That file was typed from the closed-loop bench's figures of the
 schematic at tt and states its sources, including the two values that are estimates rather than
 measurements (``divider_delay_s`` and ``divider_top_hz``). The sweep took 82 s of processor time.
+That file describes the design before the varactor was doubled. The model bench's lock times of
+the present design are in the README.
 The model bench runs the same sweep at every corner with the parameters that it measures, and the
 README gives those figures.
 

@@ -120,6 +120,10 @@ and the PFD's own timing noise are not included.
 Results
 -------
 
+These figures are from the design before the varactor was doubled and the filter scaled to the new
+gain (commit 94b0357). The present design's figures at every corner are in the README, from the CI
+run named there.
+
 Every figure below is an estimate on the transistor schematics (no block is drawn). They come from
 the command bench ``noise`` of ``signoff/brusk.toml`` at commit 07f0046, run two corners at a time as
 ``signoff sim signoff/brusk.toml noise --corner tt,ss_hot -j 2 --out build/signoff/noise_final1``,

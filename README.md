@@ -19,48 +19,47 @@ and fine tuning is an NMOS varactor.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 367357d on a fresh clone with an empty HOME,
-in its `signoff run signoff/brusk.toml`, which took 71 minutes (4257 s) of wall time on 8 cores. Its spec stage
-ended OPEN, with every row met except those on the pending list, but the run ended SIGNOFF FAIL:
-the patch of `fault_varactor_to_vss` no longer applied after a comment line in
-`blocks/brusk_vco_core.spice` had changed. The other two faults, `fault_c2_tenth` and
-`fault_search_sign`, were caught in that run. The patch was mended in commit 56def24, and in
-`signoff run signoff/brusk.toml --only faults` on a fresh clone of that commit the varactor fault
-failed `bands_overlap` at all five corners (-38739 to -340042 %). No block is
-drawn yet, so the transistor figures come from the schematics. The rows `lock_time`, `bandwidth`,
-`peaking`, `jitter`, `vco_phase_noise` and `vco_fom` come from the loop model with block parameters
-measured on the schematics at the same corner, and the noise and jitter figures are estimates from
-simulated sensitivities and device noise. The tables were written from that run's
-`spec` folder by `benches/results_table.py`. Rows that are not met yet, and parts not built yet,
-are listed in `signoff/pending`.
+Every figure below comes from one `.ci/run` of commit 4a45b5b on a fresh clone with an empty HOME
+and 8 cores, which took 64 minutes (3832 s). Its `signoff run signoff/brusk.toml` ended SIGNOFF OPEN: the spec stage met
+23 of its 27 items, and the four it did not are the rows on the pending list whose benches are not
+built yet (`bringup`, `flow_setup`, `flow_hold`, `flow_violations`). Its fault stage caught all three planted faults: `fault_varactor_to_vss` failed
+`bands_overlap` at five corners, `fault_c2_tenth` gave `peaking` of 4.63 to 5.61 dB, and
+`fault_search_sign` gave `logic.failures` = 10. `signoff/capbank.toml` ended SIGNOFF OPEN with
+its one row, `bank_dnl`, on the pending list until the bank is drawn. No block is drawn yet,
+so the transistor figures come from the schematics. The rows `lock_time`, `bandwidth`, `peaking`,
+`jitter`, `vco_phase_noise` and `vco_fom` come from the loop model with block parameters measured on
+the schematics at the same corner, and the noise and jitter figures are estimates from simulated
+sensitivities and device noise. The tables were written from that run's `spec` folder by
+`benches/results_table.py`. Rows that are not met yet, and parts not built yet, are listed in
+`signoff/pending`.
 
 ### Rows
 
 | row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | status |
 |---|---|---|---|---|---|---|---|---|
-| `bands_low` (GHz) | at most 2.34 | 2.15601 | 2.04062 | 2.2543 | 2.19723 | 2.117 |  | met on the schematic |
-| `bands_high` (GHz) | at least 2.46 | 2.82448 | 2.71126 | 2.92015 | 2.88584 | 2.76105 |  | met on the schematic |
-| `bands_overlap` (%) | at least 30 | 80.71 | 75.17 | 86.73 | 76.28 | 83.27 |  | met on the schematic |
-| `lock_time` (us) | at most 30 | 23.655 | 25.225 | 23.455 | 24.975 | 23.315 |  | met on the schematic |
-| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.336 | 2.395 | 2.284 | 1.618 | 2.479 |  | met on the schematic |
-| `peaking` (dB) | at most 1.5 | 0.589 | 1.214 | 0.663 | 0.653 | 0.884 |  | met on the schematic |
-| `jitter` (ps) | at most 1.5 | 0.2464 |  |  |  |  |  | met on the schematic |
-| `vco_phase_noise` (dBc/Hz) | at most -108 | -124.15 | -122.99 | -120.86 | -123.13 | -124.03 |  | met on the schematic |
-| `vco_fom` (dB) | at most -172 | -182.79 |  |  |  |  |  | met on the schematic (stretch) |
-| `ref_spur` (dBc) | at most -42 | -93.06 | -91.93 | -91.83 | -92.95 | -94.19 |  | met on the schematic |
-| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -98.21 to -90.9 (10) | met on the schematic |
+| `bands_low` (GHz) | at most 2.34 | 2.09977 | 1.98858 | 2.17848 | 2.16497 | 2.04183 |  | met on the schematic |
+| `bands_high` (GHz) | at least 2.46 | 2.85842 | 2.76448 | 2.93216 | 2.92345 | 2.78754 |  | met on the schematic |
+| `bands_overlap` (%) | at least 30 | 91.32 | 89.39 | 93.38 | 87.7 | 92.67 |  | met on the schematic |
+| `lock_time` (us) | at most 30 | 24.665 | 25.065 | 23.125 | 24.835 | 23.495 |  | met on the schematic |
+| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.318 | 2.357 | 2.382 | 1.651 | 2.539 |  | met on the schematic |
+| `peaking` (dB) | at most 1.5 | 0.577 | 1.091 | 0.641 | 0.646 | 0.891 |  | met on the schematic |
+| `jitter` (ps) | at most 1.5 | 0.2917 |  |  |  |  |  | met on the schematic |
+| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.37 | -121.32 | -119.4 | -120.9 | -123.01 |  | met on the schematic |
+| `vco_fom` (dB) | at most -172 | -180.84 |  |  |  |  |  | met on the schematic (stretch) |
+| `ref_spur` (dBc) | at most -42 | -92.98 | -93.94 | -91.51 | -93.98 | -95.52 |  | met on the schematic |
+| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -99.16 to -90.55 (10) | met on the schematic |
 | `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 48.972 to 50.936 (10) | met on the schematic |
 | `duty_cycle_corners` (%) | at least 47, at most 53 | 49.957 | 49.89 | 50.059 | 50.301 | 49.866 |  | met on the schematic |
-| `power` (mW) | at most 35 | 14.024 |  |  |  |  |  | met on the schematic |
-| `lock_tt` (ps) | at most 20 | 5.5 |  |  |  |  |  | met on the schematic |
-| `lock` (ps) | at most 20 | 5.5 | 2.5 | 3.58 |  |  |  | met on the schematic |
-| `model_agreement` (%) | at most 20 | 4.56 | 2.81 | 3.12 |  |  |  | met on the schematic |
+| `power` (mW) | at most 35 | 14.316 |  |  |  |  |  | met on the schematic |
+| `lock_tt` (ps) | at most 20 | 2.09 |  |  |  |  |  | met on the schematic |
+| `lock` (ps) | at most 20 | 2.09 | 2.36 | 6.63 |  |  |  | met on the schematic |
+| `model_agreement` (%) | at most 20 | 4.56 | 4.32 | 2.39 |  |  |  | met on the schematic |
 | `logic_bench` | at most 0 | 0 |  |  |  |  |  | met |
 | `logic_reset` | at most 0 | 0 |  |  |  |  |  | met |
 | `startup_bias` (us) | at most 1 | 0.119 | 0.134 | 0.1 | 0.165 | 0.09 |  | met on the schematic |
-| `startup_amplitude` (V) | at least 1 | 1.512 | 1.251 | 1.735 | 1.407 | 1.552 |  | met on the schematic |
-| `drift_margin` (MHz) | at least 0 | 4.52 | -16.64 | 22.37 | -12.73 | 16.31 |  | missed on the schematic |
-| `tuning_flatness` (%) | at most 10 | 0.06 | 0.55 | 0.25 | 0.07 | 0.25 |  | met on the schematic |
+| `startup_amplitude` (V) | at least 1 | 1.465 | 1.213 | 1.682 | 1.346 | 1.51 |  | met on the schematic |
+| `drift_margin` (MHz) | at least 0 | 33.29 | 5.61 | 73.52 | 16.82 | 47.8 |  | met on the schematic |
+| `tuning_flatness` (%) | at most 10 | 0.01 | 0.59 | 0.04 | 0.03 | 0.06 |  | met on the schematic |
 | `divider_top` (GHz) | at least 3.19 | 6.3665 | 5.5838 | 6.3666 | 5.6662 | 6.3672 |  | met on the schematic |
 
 The rows `bringup`, `flow_setup`, `flow_hold` and `flow_violations` have no bench yet and are on
@@ -77,32 +76,34 @@ the whole deck with the pump off then corrects the preset vtune for the frequenc
 shows and measures the charge that the varactors give up as the oscillator starts, which the
 closed-loop run places on C1 and C3 from the start. In the closed-loop run the pump is enabled
 250 ns after start; the deck pauses 5 ns before, places the reference 150 ps ahead of the first
-divider edge after closing from the edges so far, and resumes for 1.2 us more, with trap
-integration, at least 50 steps a cycle of 2.4 GHz, and KLU. The event model then runs from the same
+divider edge after closing from the edges so far, and resumes for 0.9 us more, with trap
+integration, at least 50 steps a cycle of 2.4 GHz, and KLU. In the CI run below the error stays
+within 5 ps of its mean over the last 20 cycles from about 0.5 us after closing at tt, ss_hot and
+ff_cold, so those cycles read the settled loop. The event model then runs from the same
 band, vtune, C2 voltage and phase step, and `agreement_pct` is the largest difference of the two
 phase-error traces as a share of the step.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `band` | 17 | 10 | 23 |
-| `vtune_search_v` | 0.54 | 0.514 | 0.567 |
-| `vtune_lock_v` | 0.5602 | 0.4936 | 0.5308 |
-| `kvco_lock_mhz_per_v` | 184.34 | 225.87 | 184.46 |
-| `vtune_load_lock_pf` | 1.294 | 1.708 | 1.248 |
-| `icp_lock_ua` | 148.25 | 117.41 | 185.16 |
-| `icp_kvco_ma_mhz_per_v` | 27.328 | 26.52 | 34.154 |
-| `vtune_preset_v` | 0.5596 | 0.4931 | 0.5307 |
-| `start_kick_mv` | 16.59 | 12.93 | 32.62 |
-| `trim_frequency_error_mhz` | 0.246 | 0.226 | 0.245 |
-| `frequency_error_at_close_mhz` | 0.032 | -0.006 | 0.035 |
-| `drift_at_close_mhz_per_us` | -0.436 | -2.019 | -0.043 |
-| `first_phase_error_ps` | 149.7 | 150.7 | 149.5 |
-| `static_phase_offset_ps` | -5.27 | 2.13 | -3.36 |
-| `model_static_phase_offset_ps` | -2.54 | 0.06 | -5.21 |
-| `residual_phase_ps` | 5.5 | 2.5 | 3.58 |
-| `agreement_pct` | 4.56 | 2.81 | 3.12 |
-| `power_mw` | 14.024 | 11.898 | 16.483 |
-| `loop_cpu_s` | 903 | 899 | 987 |
+| `band` | 16 | 10 | 20 |
+| `vtune_search_v` | 0.567 | 0.562 | 0.588 |
+| `vtune_lock_v` | 0.5743 | 0.5492 | 0.5475 |
+| `kvco_lock_mhz_per_v` | 354.4 | 412.4 | 362.47 |
+| `vtune_load_lock_pf` | 2.587 | 3.118 | 2.534 |
+| `icp_lock_ua` | 148.43 | 118.02 | 185.47 |
+| `icp_kvco_ma_mhz_per_v` | 52.605 | 48.671 | 67.23 |
+| `vtune_preset_v` | 0.574 | 0.5486 | 0.5474 |
+| `start_kick_mv` | 13.94 | 9.8 | 28.59 |
+| `trim_frequency_error_mhz` | 0.262 | 0.48 | 0.423 |
+| `frequency_error_at_close_mhz` | 0.029 | 0.135 | 0.063 |
+| `drift_at_close_mhz_per_us` | -0.943 | -4.471 | -0.686 |
+| `first_phase_error_ps` | 149.9 | 150.3 | 149.4 |
+| `static_phase_offset_ps` | -1.14 | 1.92 | -5.62 |
+| `model_static_phase_offset_ps` | -2.14 | 3.42 | -6.68 |
+| `residual_phase_ps` | 2.09 | 2.36 | 6.63 |
+| `agreement_pct` | 4.56 | 4.32 | 2.39 |
+| `power_mw` | 14.316 | 12 | 17.011 |
+| `loop_cpu_s` | 677 | 651 | 733 |
 
 ![lock transient](doc/lock_tt.png)
 
@@ -121,29 +122,29 @@ equations and the loop-gain sweep at tt.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `band` | 17 | 10 | 23 | 19 | 14 |
-| `vtune_lock_v` | 0.5602 | 0.4936 | 0.5308 | 0.461 | 0.5844 |
-| `kvco_lock_mhz_per_v` | 184.34 | 225.87 | 184.46 | 190.45 | 200.89 |
-| `kvco_low_end_mhz_per_v` | 201.57 | 233.46 | 185.69 | 192.21 | 210.31 |
-| `kvco_high_end_mhz_per_v` | 174.91 | 200.28 | 172.51 | 145.29 | 194.75 |
-| `bandwidth_lock_mhz` | 2.17 | 2.354 | 2.27 | 2.114 | 2.417 |
-| `bandwidth_low_end_mhz` | 2.336 | 2.395 | 2.284 | 2.132 | 2.479 |
-| `bandwidth_high_end_mhz` | 2.069 | 2.165 | 2.131 | 1.618 | 2.365 |
-| `bandwidth_mhz` | 2.336 | 2.395 | 2.284 | 1.618 | 2.479 |
-| `peaking_db` | 0.589 | 1.214 | 0.663 | 0.653 | 0.884 |
-| `phase_margin_deg` | 59.7 | 52.5 | 64.6 | 63 | 55.5 |
-| `icp_r1_over_vdd` | 0.6951 | 0.6936 | 0.691 | 0.688 | 0.6971 |
-| `c2_pf` | 196 | 219.46 | 173.7 | 196 | 196 |
-| `hold_resistance_kohm` | 1.903 | 2.543 | 1.464 | 1.752 | 2.117 |
+| `band` | 16 | 10 | 20 | 19 | 12 |
+| `vtune_lock_v` | 0.5743 | 0.5492 | 0.5475 | 0.4956 | 0.6113 |
+| `kvco_lock_mhz_per_v` | 354.4 | 412.4 | 362.47 | 333.01 | 394.34 |
+| `kvco_low_end_mhz_per_v` | 373.29 | 423.51 | 358.47 | 333.94 | 402.66 |
+| `kvco_high_end_mhz_per_v` | 342.4 | 378.97 | 343.94 | 278.58 | 383.37 |
+| `bandwidth_lock_mhz` | 2.218 | 2.315 | 2.382 | 1.975 | 2.506 |
+| `bandwidth_low_end_mhz` | 2.318 | 2.357 | 2.358 | 1.981 | 2.539 |
+| `bandwidth_high_end_mhz` | 2.151 | 2.178 | 2.269 | 1.651 | 2.459 |
+| `bandwidth_mhz` | 2.318 | 2.357 | 2.382 | 1.651 | 2.539 |
+| `peaking_db` | 0.577 | 1.091 | 0.641 | 0.646 | 0.891 |
+| `phase_margin_deg` | 60 | 53.5 | 64 | 64 | 55.4 |
+| `icp_r1_over_vdd` | 0.3704 | 0.3711 | 0.3684 | 0.3677 | 0.3719 |
+| `c2_pf` | 368.51 | 412.16 | 326.96 | 368.51 | 368.51 |
+| `hold_resistance_kohm` | 0.921 | 1.262 | 0.688 | 0.843 | 1.03 |
 | `bias_settle_us` | 0.119 | 0.135 | 0.1 | 0.165 | 0.09 |
-| `vco_start_ns` | 22.69 | 33.25 | 14.48 | 40.35 | 21.03 |
-| `pfd_reset_ps` | 210.8 | 271.7 | 170.4 | 238.5 | 210.5 |
+| `vco_start_ns` | 23.24 | 35.44 | 14.67 | 43.99 | 22.21 |
+| `pfd_reset_ps` | 210.7 | 271.3 | 170.3 | 238.3 | 210.4 |
 | `divider_delay_ps` | 443 | 597.2 | 339.5 | 488.3 | 446.4 |
-| `pn_1mhz_dbc` | -124.15 | -122.99 | -120.86 | -123.13 | -124.03 |
-| `fom_db` | -182.79 | -182.38 | -178.69 | -182.82 | -181.89 |
-| `jitter_ps` | 0.2464 | 0.3495 | 0.2114 | 0.2437 | 0.2805 |
-| `lock_time_us` | 23.655 | 25.225 | 23.455 | 24.975 | 23.315 |
-| `cpu_s` | 574 | 553 | 633 | 730 | 640 |
+| `pn_1mhz_dbc` | -122.37 | -121.32 | -119.4 | -120.9 | -123.01 |
+| `fom_db` | -180.84 | -180.62 | -176.96 | -180.45 | -180.75 |
+| `jitter_ps` | 0.2917 | 0.4024 | 0.251 | 0.2784 | 0.3366 |
+| `lock_time_us` | 24.665 | 25.065 | 23.125 | 24.835 | 23.495 |
+| `cpu_s` | 621 | 606 | 669 | 618 | 585 |
 
 ![phase noise by source](doc/phase_noise_tt.png)
 
@@ -156,23 +157,23 @@ step (`doc/design_failures.rst`, "Oscillator bench and closed loop 2.5 MHz apart
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `f_low_ghz` | 2.15601 | 2.04062 | 2.2543 | 2.19723 | 2.117 |
-| `f_high_ghz` | 2.82448 | 2.71126 | 2.92015 | 2.88584 | 2.76105 |
-| `overlap_min_pct` | 80.71 | 75.17 | 86.73 | 76.28 | 83.27 |
-| `kvco_search_min_mhz_per_v` | 148.5 | 151.31 | 164.84 | 131.21 | 155.35 |
-| `kvco_search_max_mhz_per_v` | 288.45 | 289.33 | 298.58 | 303.68 | 281.07 |
-| `band` | 17 | 10 | 23 | 19 | 14 |
-| `vtune_lock_v` | 0.5754 | 0.5024 | 0.5616 | 0.477 | 0.5972 |
-| `kvco_lock_mhz_per_v` | 185.37 | 221.11 | 185.72 | 190.82 | 198.88 |
-| `tuning_flatness_signed_pct` | -0.06 | -0.55 | -0.25 | -0.07 | -0.25 |
-| `free_running_drift_mhz_per_us` | 2.65 | 1.54 | 3.108 | 4.97 | -1.743 |
-| `free_running_drift_late_mhz_per_us` | -0.491 | 0.223 | 0 | -0.233 | 0.828 |
-| `pushing_mhz_per_v` | -219.55 | -211.68 | -248.76 | -283.83 | -183.34 |
-| `varactor_gate_sd_max_v` | 1.232 | 1.101 | 1.378 | 1.116 | 1.327 |
-| `varactor_gate_bulk_max_v` | 1.614 | 1.461 | 1.773 | 1.504 | 1.691 |
-| `switch_drain_gate_max_v` | 1.537 | 1.39 | 1.68 | 1.458 | 1.582 |
-| `switch_drain_bulk_max_v` | 1.555 | 1.398 | 1.712 | 1.489 | 1.587 |
-| `cpu_s` | 218 | 221 | 241 | 218 | 221 |
+| `f_low_ghz` | 2.09977 | 1.98858 | 2.17848 | 2.16497 | 2.04183 |
+| `f_high_ghz` | 2.85842 | 2.76448 | 2.93216 | 2.92345 | 2.78754 |
+| `overlap_min_pct` | 91.32 | 89.39 | 93.38 | 87.7 | 92.67 |
+| `kvco_search_min_mhz_per_v` | 276.65 | 281.41 | 305.48 | 233.27 | 293.22 |
+| `kvco_search_max_mhz_per_v` | 536.8 | 543.32 | 535.8 | 550.03 | 521.02 |
+| `band` | 16 | 10 | 20 | 19 | 12 |
+| `vtune_lock_v` | 0.5837 | 0.5536 | 0.5668 | 0.5036 | 0.6189 |
+| `kvco_lock_mhz_per_v` | 345.71 | 394.74 | 357.33 | 321.41 | 383.97 |
+| `tuning_flatness_signed_pct` | 0.01 | -0.59 | -0.04 | -0.03 | -0.06 |
+| `free_running_drift_mhz_per_us` | -1.12 | -12.596 | 1.725 | 3.773 | -12.392 |
+| `free_running_drift_late_mhz_per_us` | 0.025 | -0.067 | -0.748 | -0 | 0.11 |
+| `pushing_mhz_per_v` | -314.73 | -304.07 | -352.74 | -405.47 | -269.25 |
+| `varactor_gate_sd_max_v` | 1.159 | 1.049 | 1.284 | 1.105 | 1.272 |
+| `varactor_gate_bulk_max_v` | 1.578 | 1.444 | 1.727 | 1.452 | 1.662 |
+| `switch_drain_gate_max_v` | 1.507 | 1.36 | 1.648 | 1.419 | 1.552 |
+| `switch_drain_bulk_max_v` | 1.522 | 1.368 | 1.676 | 1.444 | 1.556 |
+| `cpu_s` | 266 | 262 | 294 | 281 | 257 |
 
 ![tuning curves](doc/tuning_tt.png)
 
@@ -187,14 +188,14 @@ fs_hot near 0.3 V and sf_cold near 1.5 V, where the pump's NMOS input pairs run 
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `icp_ua` | 147.99 | 117.19 | 186.26 | 144.62 | 147.01 |
+| `icp_ua` | 148.32 | 117.9 | 185.99 | 144.61 | 147.52 |
 | `icp_mismatch_pct` | -2.8 | -2.47 | -2.84 | -8.5 | -31.65 |
 | `icp_mismatch_worst_v` | 0.3 | 0.9 | 0.3 | 1.5 | 0.3 |
-| `static_phase_offset_ps` | -0.46 | 2.57 | 2.3 | -5.81 | 7.63 |
-| `spur_dbc` | -93.06 | -91.93 | -91.83 | -92.95 | -94.19 |
-| `pfd_reset_ps` | 226.1 | 289.9 | 180.5 | 254.1 | 221.1 |
-| `pfd_stress_v` | 1.929 | 1.827 | 2.004 | 1.882 | 1.998 |
-| `cpu_s` | 75.1 | 72.7 | 94.2 | 119.2 | 104.1 |
+| `static_phase_offset_ps` | -1.5 | 0.56 | 1.63 | -6.34 | 5.65 |
+| `spur_dbc` | -92.98 | -93.94 | -91.51 | -93.98 | -95.52 |
+| `pfd_reset_ps` | 226.7 | 290.8 | 181.1 | 254.6 | 222.5 |
+| `pfd_stress_v` | 1.927 | 1.827 | 2.003 | 1.883 | 1.993 |
+| `cpu_s` | 111.5 | 106.9 | 119.4 | 125.6 | 100.4 |
 
 The outbuf bench drives the buffer at 2.4 GHz from sine sources behind 166 ohm a side, at about
 80 % of the start-up bench's tank amplitude, into 200 fF, with the TSPC divide-by-2 and the
@@ -206,14 +207,14 @@ divide-by-3 as its load. The divider bench holds the chain at 2.4 GHz, then swee
 | `amplitude_v` | 1.2 | 1 | 1.4 | 1.1 | 1.2 |
 | `duty_pct` | 49.957 | 49.89 | 50.059 | 50.301 | 49.866 |
 | `buffer_power_mw` | 4.428 | 3.986 | 4.891 | 3.542 | 5.344 |
-| `cpu_s` | 56.7 | 63 | 65.9 | 60.9 | 64 |
+| `cpu_s` | 56.4 | 55.4 | 56.4 | 59.9 | 59.1 |
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `divider_delay_ps` | 442.96 | 597.21 | 339.51 | 488.33 | 446.41 |
 | `divider_top_ghz` | 6.3665 | 5.5838 | 6.3666 | 5.6662 | 6.3672 |
 | `divider_stress_v` | 2.1051 | 1.9945 | 2.2157 | 1.9994 | 2.1958 |
-| `cpu_s` | 50.6 | 47.8 | 57.6 | 51.5 | 65.8 |
+| `cpu_s` | 37.4 | 35.5 | 40.5 | 36.7 | 39.4 |
 
 ### Start-up and temperature drift
 
@@ -224,20 +225,20 @@ also prints the largest voltage across the bank's switches from the oscillator's
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `bias_settle_us` | 0.119 | 0.134 | 0.1 | 0.165 | 0.09 |
-| `vco_start_ns` | 23.45 | 34.27 | 14.8 | 42.14 | 21.72 |
-| `amplitude_v` | 1.512 | 1.251 | 1.735 | 1.407 | 1.552 |
-| `bank_switch_stress_v` | 2.228 | 2.112 | 2.334 | 1.974 | 2.335 |
+| `vco_start_ns` | 24.23 | 36.65 | 15.11 | 43.75 | 23 |
+| `amplitude_v` | 1.465 | 1.213 | 1.682 | 1.346 | 1.51 |
+| `bank_switch_stress_v` | 1.831 | 1.744 | 1.943 | 1.747 | 1.926 |
 | `bank_switch_stress_bit` | 4 | 4 | 4 | 4 | 4 |
 
 The drift bench chooses the band at -40 °C and tunes it at 125 °C, and the reverse, at the corner's
-process and supply, with vtune within 0.3 to 1.1 V. Its row `drift_margin` is not met at ss_hot and
-sf_cold, and stays on the pending list (`doc/design_failures.rst`, "Fixed search voltage misses the
-drift margin").
+process and supply, with vtune within 0.3 to 1.1 V. The row `drift_margin` needed a varactor twice
+as wide as the first loop's and a search ratio that rises with temperature (`doc/design_failures.rst`,
+"Fixed search voltage misses the drift margin").
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `drift_margin_mhz` | 4.52 | -16.64 | 22.37 | -12.73 | 16.31 |
-| `cpu_s` | 257 | 251 | 249 | 239 | 271 |
+| `drift_margin_mhz` | 33.29 | 5.61 | 73.52 | 16.82 | 47.8 |
+| `cpu_s` | 256 | 275 | 278 | 264 | 267 |
 
 ### Logic
 
@@ -248,27 +249,29 @@ RTL.
 
 ### Run times
 
-| bench | runs in CI | wall or processor time a run |
+| bench | runs in CI | wall time a run, and processor time |
 |---|---|---|
-| loop | 3 corners | 25 to 28 min of wall time a corner, of which the closed-loop ngspice run (`loop_cpu_s`) is 899 to 987 s of processor time |
-| model | 5 corners, and 5 more under `fault_c2_tenth` | 553 to 730 s of processor time (`cpu_s`), of which 123 to 189 s for the noise estimate and 91 to 111 s for the lock-time sweep |
-| vco | 5 corners, and 5 more under `fault_varactor_to_vss` | 218 to 241 s |
-| drift | 5 corners | 239 to 271 s |
-| startup | 5 corners | about 5 min of wall time a corner |
-| pump | 5 corners and 10 mismatch samples at tt | 73 to 119 s a corner |
-| outbuf | 5 corners and 10 mismatch samples at tt | 57 to 66 s a corner |
-| divider | 5 corners | 48 to 66 s |
-| logic, logic_reset | once each, and the logic bench again under `fault_search_sign` | under 30 s |
+| loop | 3 corners | 21 to 23 min; the closed-loop ngspice run alone (`loop_cpu_s`) 651 to 733 s |
+| model | 5 corners, and 5 more under `fault_c2_tenth` | 10 to 11 min; `cpu_s` 585 to 669 s, of which 96 to 134 s for the noise estimate and 81 to 92 s for the lock-time sweep |
+| vco | 5 corners, and 5 more under `fault_varactor_to_vss` | 4.4 to 5.0 min; 257 to 294 s |
+| startup | 5 corners | 5.0 to 5.4 min |
+| drift | 5 corners | 4.3 to 4.7 min; 256 to 278 s |
+| pump | 5 corners and 10 mismatch samples at tt | 1.6 to 2.1 min; 96 to 126 s |
+| outbuf | 5 corners and 10 mismatch samples at tt | 0.8 to 1.0 min; 49 to 60 s |
+| divider | 5 corners | 0.6 to 0.7 min; 36 to 41 s |
+| logic, logic_reset | once each, and the logic bench again under `fault_search_sign` | under 20 s |
 
-The spec stage of the sign-off run took 43 minutes (2560 s) on 8 cores and the whole `.ci/run` 71 minutes (4257 s), above the
-30-minute aim. In this run signoff started the benches in the order of the specification's rows,
-so the three closed-loop runs, which are the longest, started after the oscillator, model and pump
-benches, and the fault runs (27 minutes, mostly the model bench at five corners) followed the spec
-stage. `loop_cpu_s` at tt was 903 s in this run, just above the
-15-minute aim for the closed-loop run, because the pump now stays biased while disabled and the
-detector and output buffer carry more devices; it was 871 s in an earlier design run of a lighter
-deck.
-
+The whole `.ci/run` took 64 minutes (3832 s), above the 30-minute aim: `make test` 0.7 min, the spec stage of
+`signoff run signoff/brusk.toml` 38 min (2272 s), its fault stage 25 min (1509 s), and
+`signoff/capbank.toml` under a minute. Every bench keeps within its own budget of processor time (about 5 minutes a corner
+for vco, pump and outbuf, 10 for the model, 15 for the closed-loop run), but signoff starts the runs
+in the order of the specification's rows. The 30 runs of the pump and output-buffer rows, 20 of them
+mismatch samples, come before the loop's rows, so the three loop runs started 15 minutes into the
+stage, and from 26 minutes on they ran alone on the machine. The fault stage follows the spec stage
+and runs the model bench again at five corners under `fault_c2_tenth`, a few runs at a time. Each
+loop run makes the model bench's block measurements again (about 5 minutes), because benches share
+no results. The closed-loop run is 0.9 us after closing, against 1.2 us before, because the error
+settles to its static offset within about 0.5 us.
 
 ## Using it
 
