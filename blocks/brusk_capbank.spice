@@ -1,9 +1,5 @@
 .subckt brusk_capbank p n b0 b1 b2 b3 b4 vdd vss
 
-* bus wiring
-cw_p p vss 3f $ about 90 um of bank bus
-cw_n n vss 3f $ about 90 um of bank bus
-
 * Off drains are biased at half of vdd by a divider from the inverted bit, which also
 * pulls them to vss when the switch is on. Tying them to vdd would let the coupled swing
 * take them above 2 v. The feed and divider resistors shrink with the bit's weight, so the
