@@ -8,7 +8,7 @@ CROSSINGS := ss_cold,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives
 MODEL_RUN := build/signoff/brusk.sim.model/spec/model/tt
 COMMIT = $(shell git rev-parse --short HEAD)
 
-.PHONY: setup loop lock lint logic vco noise gain-sweep crossings test clean
+.PHONY: setup loop lock lint logic vco noise gain-sweep crossings layout test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -45,6 +45,9 @@ gain-sweep: setup
 crossings: setup
 	signoff sim signoff/crossings/crossings.toml vco startup pump outbuf divider --corner $(CROSSINGS) \
 		--samples 0 -j 2 --out build/crossings
+
+layout:
+	TMPDIR=/tmp magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/brusk_capbank.tcl
 
 test: setup
 	$(PYTHON) -m pytest -q tests

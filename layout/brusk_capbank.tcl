@@ -1,0 +1,407 @@
+set out build/layout
+file mkdir $out
+
+# bit k has 2^k units per side; every array slot holds a bit or a dummy
+set weight {1 2 4 8 16}
+set unit_pitch_x 9.0
+set unit_pitch_y 7.5
+set unit_x0 40.2
+set slots {
+    {4 4 4 4} {4 4 4 4} {4 4 4 4} {4 4 4 4}
+    {3 3 3 3} {3 3 3 3} {2 2 2 2} {0 1 1 d}
+}
+set via_offset {1.0 -1.0 0 0 0}
+
+# switch fingers are odd in number, so the outer stripes are dp on the left and dn on the right
+set switch_fingers {5 5 9 25 25}
+set switch_width {3.2 6.4 7.11 5.12 10.24}
+set switch_y {-65.3 -57.0 -45.0 -33.75 -11.25}
+set clamp_width {0.42 0.5 1 2 5}
+set on_x {-1.4 -0.7 0 0.7 1.4}
+set vss_x 8.7
+
+set res_pitch 1.25
+set res_x0 9.5
+set res_bottom -82.0
+set feed_length {40 40 20 10 5}
+set divider_length {192 96 48 24 12}
+set divider_segments {4 2 2 2 2}
+set group_start {16 12 8 4 0}
+
+set inverter_pitch 3.2
+set output_width {1 1 2 4 8}
+set nfet_y -70.55
+set pfet_top -72.8
+set jog_y -71.8
+set inverter_vss_y -69.2
+set inverter_vdd_y -81.8
+set track_y0 -83.0
+set track_pitch 0.7
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hline {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vline {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# contact with landing pads on both metals
+array set via_size {via1 {0.26 0.32} via2 {0.32 0.32} via3 {0.4 0.4} via4 {1.2 1.2}}
+array set via_metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
+array set pad_grow {via1 {0 0.04} via2 {0.06 0.06} via3 {0.06 0.06} via4 {0.06 0.2}}
+
+proc via {type x y} {
+    lassign $::via_size($type) w h
+    lassign $::via_metals($type) lower upper
+    lassign $::pad_grow($type) grow_lower grow_upper
+    foreach metal [list $lower $upper] grow [list $grow_lower $grow_upper] {
+        set hw [expr {$w / 2.0 + $grow}]
+        set hh [expr {$h / 2.0 + $grow}]
+        rect $metal [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+    }
+    rect $type [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+proc stack {x y from to} {
+    set order {via1 via2 via3 via4}
+    for {set i [expr {$from - 1}]} {$i < $to - 1} {incr i} {
+        via [lindex $order $i] $x $y
+    }
+}
+
+proc place {cell x y {orient ""}} {
+    box values 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    }
+}
+
+proc device {name args} {
+    return [magic::gencell_makecell sky130::$name {*}$args]
+}
+
+proc label_port {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name FreeSans 0.3um 0 0 0 c $layer
+    port make
+}
+
+# substrate and well ties under a metal1 rail
+proc tap {type x1 x2 y} {
+    if {$type eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $cont [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.12}] [expr {$y - 0.17}] [expr {$x2 - 0.12}] [expr {$y + 0.17}]
+    rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.2}] [expr {$y - 0.16}] [expr {$x2 - 0.2}] [expr {$y + 0.16}]
+}
+
+# unused gate contacts are grown to the metal1 minimum area
+proc gate_pad {x edge direction} {
+    set y1 [expr {$edge + $direction * 0.16}]
+    set y2 [expr {$edge + $direction * 0.5}]
+    rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+}
+
+proc stripe_x {fingers i} {
+    if {$fingers == 1} { return [expr {$i == 0 ? -0.22 : 0.22}] }
+    return [expr {($i - $fingers / 2.0) * 0.48}]
+}
+
+# via1 on a source or drain stripe, with the stripe widened for the cut
+proc stripe_via {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+cellname create brusk_capbank
+load brusk_capbank
+tech unlock *
+snap internal
+
+set unit [device sky130_fd_pr__cap_mim_m3_1 w 5.9 l 5.9]
+
+# unit arrays, p on the left and n on the right
+foreach side {-1 1} net {p n} {
+    set orient [expr {$side < 0 ? "h" : ""}]
+    set rows [llength $slots]
+    set bottom_y [expr {-($rows - 1) * $unit_pitch_y}]
+    for {set col 0} {$col < 4} {incr col} {
+        set x [expr {$side * ($unit_x0 + $col * $unit_pitch_x)}]
+        set top_x [expr {$x - $side * 0.73}]
+        vline m5 $top_x [expr {$bottom_y - 0.8}] 6.1 1.6
+        for {set row 0} {$row < $rows} {incr row} {
+            set y [expr {-$row * $unit_pitch_y}]
+            place $unit $x $y $orient
+            via via4 $top_x $y
+            set bit [lindex $slots $row $col]
+            if {$bit eq "d"} {
+                # dummy: bottom plate joins the top through the unit's own via3 strip
+                set strip_x [expr {$x + $side * 3.23}]
+                rect m4 [expr {$x + $side * 2.6}] [expr {$y - 0.7}] [expr {$x + $side * 3.86}] [expr {$y + 0.7}]
+                via via4 $strip_x $y
+                hline m5 $top_x $strip_x $y 1.6
+            }
+        }
+    }
+    set bar_x1 [expr {$side * ($unit_x0 - 0.73 - 0.8)}]
+    set bar_x2 [expr {$side * ($unit_x0 + 3 * $unit_pitch_x - 0.73 + 0.8)}]
+    hline m5 $bar_x1 $bar_x2 5.3 1.6
+    label_port $net m5 [expr {($bar_x1 + $bar_x2) / 2.0}] 5.3
+}
+
+# bottom plate vias, one for each unit
+proc unit_via {side col row bit} {
+    set x [expr {$side * ($::unit_x0 + $col * $::unit_pitch_x + 2.75)}]
+    set y [expr {-$row * $::unit_pitch_y + [lindex $::via_offset $bit]}]
+    via via2 $x $y
+}
+
+foreach side {-1 1} {
+    for {set row 0} {$row < [llength $slots]} {incr row} {
+        set outer {}
+        for {set col 0} {$col < 4} {incr col} {
+            set bit [lindex $slots $row $col]
+            if {$bit eq "d"} continue
+            unit_via $side $col $row $bit
+            dict set outer $bit $col
+        }
+        dict for {bit col} $outer {
+            set collector [expr {$res_x0 + [lindex $group_start $bit] * $res_pitch}]
+            set y [expr {-$row * $unit_pitch_y + [lindex $via_offset $bit]}]
+            set x_far [expr {$side * ($unit_x0 + $col * $unit_pitch_x + 2.75)}]
+            hline m2 $x_far [expr {$side * $collector}] $y 0.4
+            via via2 [expr {$side * $collector}] $y
+        }
+    }
+}
+
+# collectors of the bottom plates, down to the feed resistors
+for {set bit 0} {$bit < 5} {incr bit} {
+    set collector [expr {$res_x0 + [lindex $group_start $bit] * $res_pitch}]
+    set top -1e9
+    for {set row 0} {$row < [llength $slots]} {incr row} {
+        if {$bit in [lindex $slots $row]} {
+            set top [expr {max($top, -$row * $unit_pitch_y + [lindex $via_offset $bit])}]
+        }
+    }
+    set w [lindex $switch_width $bit]
+    set top [expr {max($top, [lindex $switch_y $bit] + $w / 2.0)}]
+    foreach side {-1 1} {
+        vline m3 [expr {$side * $collector}] [expr {$res_bottom + 1.0}] [expr {$top + 0.2}] 0.3
+        stack [expr {$side * $collector}] [expr {$res_bottom + 1.0}] 1 3
+    }
+}
+
+# switches and drain clamps on the axis
+for {set bit 0} {$bit < 5} {incr bit} {
+    set fingers [lindex $switch_fingers $bit]
+    set w [lindex $switch_width $bit]
+    set yc [lindex $switch_y $bit]
+    set wc [lindex $clamp_width $bit]
+    set top [expr {$yc + $w / 2.0}]
+    set bot [expr {$yc - $w / 2.0}]
+    set collector [expr {$res_x0 + [lindex $group_start $bit] * $res_pitch}]
+    set on [lindex $on_x $bit]
+
+    set switch [device sky130_fd_pr__nfet_01v8 w $w l 0.15 nf $fingers guard 0]
+    place $switch 0 $yc
+
+    set edge [stripe_x $fingers $fingers]
+    set clamp_x [expr {$edge + 1.2}]
+    set clamp [device sky130_fd_pr__nfet_01v8 w $wc l 0.15 nf 1 guard 0]
+    set clamp_y [expr {$bot + $wc / 2.0}]
+    place $clamp [expr {-$clamp_x}] $clamp_y
+    place $clamp $clamp_x $clamp_y
+    gate_pad [expr {-$clamp_x}] [expr {$bot + $wc}] 1
+    gate_pad $clamp_x [expr {$bot + $wc}] 1
+
+    # drain bars: dp leaves on the left, dn on the right
+    set y_dp [expr {$top - 0.5}]
+    set y_dn [expr {$bot + $wc + 0.5}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set x [stripe_x $fingers $i]
+        if {$i % 2 == 0} { stripe_via $x $y_dp } else { stripe_via $x $y_dn }
+    }
+    hline m2 [expr {-$collector - 0.2}] [expr {[stripe_x $fingers [expr {$fingers - 1}]] + 0.2}] $y_dp 0.4
+    hline m2 [expr {[stripe_x $fingers 1] - 0.2}] [expr {$collector + 0.2}] $y_dn 0.4
+    via via2 [expr {-$collector}] $y_dp
+    via via2 $collector $y_dn
+
+    # clamp drains meet the outer switch stripes
+    hline m1 [expr {-$clamp_x + 0.1}] [expr {-$edge}] $clamp_y 0.23
+    hline m1 $edge [expr {$clamp_x - 0.1}] $clamp_y 0.23
+
+    # gate bars, tied to the on line at both ends of the fingers
+    rect m1 [expr {-$clamp_x - 0.145}] [expr {$bot - 0.39}] [expr {$clamp_x + 0.145}] [expr {$bot - 0.16}]
+    rect m1 [expr {min(-$edge, $on - 0.145)}] [expr {$top + 0.16}] [expr {max($edge, $on + 0.145)}] [expr {$top + 0.39}]
+    rect m1 [expr {$on - 0.145}] [expr {$bot - 0.48}] [expr {$on + 0.145}] [expr {$bot - 0.16}]
+    rect m1 [expr {$on - 0.145}] [expr {$top + 0.16}] [expr {$on + 0.145}] [expr {$top + 0.48}]
+    stack $on [expr {$bot - 0.32}] 1 3
+    stack $on [expr {$top + 0.32}] 1 3
+    set on_top($bit) [expr {$top + 0.32}]
+
+    # clamp sources and substrate ties to vss
+    set y_vss [expr {$bot - 1.1}]
+    hline m2 [expr {-$vss_x - 0.2}] [expr {$vss_x + 0.2}] $y_vss 0.4
+    foreach side {-1 1} {
+        set source [expr {$side * ($clamp_x + 0.22)}]
+        stripe_via $source $clamp_y
+        vline m2 $source $y_vss $clamp_y 0.26
+        via via2 [expr {$side * $vss_x}] $y_vss
+    }
+    tap p [expr {-$clamp_x - 0.6}] [expr {$clamp_x + 0.6}] $y_vss
+    foreach x [list [expr {-$clamp_x}] 0 $clamp_x] {
+        via via1 $x $y_vss
+    }
+}
+
+foreach side {-1 1} {
+    vline m3 [expr {$side * $vss_x}] [expr {$track_y0 - 0.2}] [expr {[lindex $switch_y 4] - [lindex $switch_width 4] / 2.0 - 0.9}] 0.3
+}
+
+# feed and divider resistors, each a chain of vertical segments with both ends at the bottom
+proc segment {x length} {
+    set cell [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $length guard 0]
+    place $cell $x [expr {$::res_bottom + 2.16 + ($length - 0.16) / 2.0}]
+    return [expr {$::res_bottom + $length - 0.16 + 4.32}]
+}
+
+proc chain {side first count length} {
+    set tops {}
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$side * ($::res_x0 + ($first + $i) * $::res_pitch)}]
+        lappend tops [segment $x $length]
+    }
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set x1 [expr {$side * ($::res_x0 + ($first + $i) * $::res_pitch)}]
+        set x2 [expr {$side * ($::res_x0 + ($first + $i + 1) * $::res_pitch)}]
+        if {$i % 2 == 0} {
+            set y [lindex $tops $i]
+            rect m1 [expr {$x1 - $side * 0.125}] [expr {$y - 0.5}] [expr {$x2 + $side * 0.125}] [expr {$y - 0.03}]
+        } else {
+            rect m1 [expr {$x1 - $side * 0.125}] [expr {$::res_bottom + 0.03}] [expr {$x2 + $side * 0.125}] [expr {$::res_bottom + 0.5}]
+        }
+    }
+}
+
+proc track {t} { return [expr {$::track_y0 - $t * $::track_pitch}] }
+
+proc drop {x t} {
+    vline m1 $x [track $t] [expr {$::res_bottom + 0.5}] 0.26
+    via via1 $x [track $t]
+}
+
+for {set bit 0} {$bit < 5} {incr bit} {
+    set first [lindex $group_start $bit]
+    set segments [lindex $divider_segments $bit]
+    set bias_x [expr {$res_x0 + ($first + 1.5) * $res_pitch}]
+    set end_x [expr {$res_x0 + ($first + 1 + $segments) * $res_pitch}]
+    foreach side {-1 1} {
+        chain $side $first 2 [expr {[lindex $feed_length $bit] / 2.0}]
+        chain $side [expr {$first + 2}] $segments [expr {[lindex $divider_length $bit] / $segments}]
+        set x1 [expr {$side * ($res_x0 + ($first + 1) * $res_pitch)}]
+        set x2 [expr {$side * ($res_x0 + ($first + 2) * $res_pitch)}]
+        rect m1 [expr {$x1 - $side * 0.125}] [expr {$res_bottom + 0.03}] [expr {$x2 + $side * 0.125}] [expr {$res_bottom + 0.5}]
+        drop [expr {$side * $bias_x}] [expr {1 + $bit}]
+    }
+    hline m2 [expr {-$bias_x}] $bias_x [track [expr {1 + $bit}]] 0.4
+    drop [expr {-$end_x}] [expr {6 + $bit}]
+    drop $end_x 0
+}
+hline m2 [expr {-$vss_x - 0.2}] [expr {$res_x0 + 21 * $res_pitch + 0.2}] [track 0] 0.4
+foreach side {-1 1} {
+    via via2 [expr {$side * $vss_x}] [track 0]
+}
+
+# inverters: b to off, off to on
+set nfet [device sky130_fd_pr__nfet_01v8 w 0.5 l 0.15 nf 1 guard 0]
+set inverter_left [expr {-2 * $inverter_pitch - 1.5}]
+set inverter_right [expr {2 * $inverter_pitch + 1.5}]
+hline m2 [expr {-$vss_x - 0.2}] [expr {$vss_x + 0.2}] $inverter_vss_y 0.4
+hline m2 $inverter_left $inverter_right $inverter_vdd_y 0.4
+foreach side {-1 1} {
+    via via2 [expr {$side * $vss_x}] $inverter_vss_y
+}
+tap p $inverter_left $inverter_right $inverter_vss_y
+tap n $inverter_left $inverter_right $inverter_vdd_y
+rect nwell [expr {$inverter_left - 0.4}] [expr {$inverter_vdd_y - 0.6}] [expr {$inverter_right + 0.4}] [expr {$pfet_top + 0.8}]
+for {set x [expr {$inverter_left + 0.5}]} {$x < $inverter_right} {set x [expr {$x + 1.6}]} {
+    via via1 $x $inverter_vss_y
+    via via1 $x $inverter_vdd_y
+}
+label_port vdd m2 0 $inverter_vdd_y
+
+set jog_levels {-68.7 -69.4 -70.1 -69.4 -68.7}
+for {set bit 0} {$bit < 5} {incr bit} {
+    set x [expr {($bit - 2) * $inverter_pitch}]
+    set pfet_in [device sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 guard 0]
+    set wo [lindex $output_width $bit]
+    set pfet_out [device sky130_fd_pr__pfet_01v8 w $wo l 0.15 nf 1 guard 0]
+    set x_in [expr {$x - 0.8}]
+    set x_out [expr {$x + 0.8}]
+    place $nfet $x_in $nfet_y
+    place $nfet $x_out $nfet_y
+    place $pfet_in $x_in [expr {$pfet_top - 0.5}]
+    place $pfet_out $x_out [expr {$pfet_top - $wo / 2.0}]
+    set y_pd [expr {$pfet_top - 0.3}]
+
+    gate_pad $x_in [expr {$nfet_y + 0.25}] 1
+    gate_pad $x_out [expr {$nfet_y + 0.25}] 1
+    gate_pad $x_in [expr {$pfet_top - 1}] -1
+    gate_pad $x_out [expr {$pfet_top - $wo}] -1
+    foreach dx [list $x_in $x_out] {
+        vline m1 $dx [expr {$pfet_top + 0.16}] [expr {$nfet_y - 0.41}] 0.29
+        stripe_via [expr {$dx - 0.22}] $nfet_y
+        vline m2 [expr {$dx - 0.22}] $nfet_y $inverter_vss_y 0.26
+        stripe_via [expr {$dx - 0.22}] $y_pd
+        vline m2 [expr {$dx - 0.22}] $inverter_vdd_y $y_pd 0.26
+        stripe_via [expr {$dx + 0.22}] $nfet_y
+        stripe_via [expr {$dx + 0.22}] $y_pd
+    }
+    label_port b$bit m1 $x_in $jog_y
+
+    # off: input drains to the output gate and down to its divider
+    vline m2 [expr {$x_in + 0.22}] $y_pd $nfet_y 0.26
+    rect m2 [expr {$x_in + 0.09}] [expr {$jog_y - 0.16}] [expr {$x_out + 0.13}] [expr {$jog_y + 0.16}]
+    rect via1 [expr {$x_out - 0.13}] [expr {$jog_y - 0.16}] [expr {$x_out + 0.13}] [expr {$jog_y + 0.16}]
+    set off_x [expr {$x_in + 0.22}]
+    rect m2 [expr {$off_x - 0.16}] [expr {$y_pd - 0.2}] [expr {$off_x + 0.16}] [expr {$y_pd + 0.2}]
+    rect via2 [expr {$off_x - 0.14}] [expr {$y_pd - 0.14}] [expr {$off_x + 0.14}] [expr {$y_pd + 0.14}]
+    vline m3 $off_x [expr {[track [expr {6 + $bit}]] - 0.2}] [expr {$y_pd + 0.2}] 0.34
+    via via2 $off_x [track [expr {6 + $bit}]]
+    set end_x [expr {$res_x0 + ([lindex $group_start $bit] + 1 + [lindex $divider_segments $bit]) * $res_pitch}]
+    hline m2 [expr {-$end_x}] $off_x [track [expr {6 + $bit}]] 0.4
+
+    # on: output drains up to the switch gates
+    set on_x_out [expr {$x_out + 0.22}]
+    foreach y [list $nfet_y $y_pd] {
+        rect m2 [expr {$on_x_out - 0.16}] [expr {$y - 0.2}] [expr {$on_x_out + 0.16}] [expr {$y + 0.2}]
+        rect via2 [expr {$on_x_out - 0.14}] [expr {$y - 0.14}] [expr {$on_x_out + 0.14}] [expr {$y + 0.14}]
+    }
+    set on [lindex $on_x $bit]
+    set jog [lindex $jog_levels $bit]
+    set toward [expr {$on_x_out > $on ? 1 : -1}]
+    vline m3 $on [expr {$jog - 0.15}] $on_top($bit) 0.3
+    hline m3 [expr {$on - $toward * 0.15}] [expr {$on_x_out + $toward * 0.17}] $jog 0.3
+    vline m3 $on_x_out [expr {$y_pd - 0.2}] [expr {$jog + 0.15}] 0.34
+}
+label_port vss m2 0 [track 0]
+
+select top cell
+gds write $out/brusk_capbank.gds
+quit -noprompt
