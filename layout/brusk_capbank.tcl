@@ -5,37 +5,40 @@ file mkdir $out
 set weight {1 2 4 8 16}
 set unit_pitch_x 9.0
 set unit_pitch_y 7.5
-set unit_x0 40.2
 set slots {
+    {0 1 1 d} {2 2 2 2} {3 3 3 3} {3 3 3 3}
     {4 4 4 4} {4 4 4 4} {4 4 4 4} {4 4 4 4}
-    {3 3 3 3} {3 3 3 3} {2 2 2 2} {0 1 1 d}
 }
 set via_offset {1.0 -1.0 0 0 0}
 
 # switch fingers are odd in number, so the outer stripes are dp on the left and dn on the right
 set switch_fingers {5 5 9 25 25}
 set switch_width {3.2 6.4 7.11 5.12 10.24}
-set switch_y {-65.3 -57.0 -45.0 -33.75 -11.25}
+set switch_y {0.9 -6.4 -15.655 -24.27 -34.45}
 set clamp_width {0.42 0.5 1 2 5}
 set on_x {-1.4 -0.7 0 0.7 1.4}
 set vss_x 8.7
 
-set res_pitch 1.25
+set res_pitch 0.9
 set res_x0 9.5
-set res_bottom -82.0
 set feed_length {40 40 20 10 5}
 set divider_length {192 96 48 24 12}
 set divider_segments {4 2 2 2 2}
-set group_start {16 12 8 4 0}
+set group_start {12 9 6 3 0}
+set res_columns 17
+
+# the arrays start just clear of the outer resistor column
+set unit_x0 [expr {$res_x0 + ($res_columns - 1) * $res_pitch + 0.375 + 3.88}]
 
 set inverter_pitch 3.2
 set output_width {1 1 2 4 8}
-set nfet_y -70.55
-set pfet_top -72.8
-set jog_y -71.8
-set inverter_vss_y -69.2
-set inverter_vdd_y -81.8
-set track_y0 -83.0
+set nfet_y -43.35
+set pfet_top [expr {$nfet_y - 2.25}]
+set jog_y [expr {$nfet_y - 1.25}]
+set inverter_vss_y [expr {$nfet_y + 1.35}]
+set inverter_vdd_y [expr {$nfet_y - 11.25}]
+set track_y0 [expr {$nfet_y - 12.45}]
+set res_bottom [expr {$nfet_y - 11.45}]
 set track_pitch 0.7
 
 proc um {value} { return [format %.3fum $value] }
@@ -190,20 +193,26 @@ foreach side {-1 1} {
     }
 }
 
-# collectors of the bottom plates, down to the feed resistors
+# collectors of the bottom plates, down to the top of the feed resistors
+proc feed_top {bit} {
+    return [expr {$::res_bottom + [lindex $::feed_length $bit] - 0.16 + 4.32 - 1.0}]
+}
+
 for {set bit 0} {$bit < 5} {incr bit} {
     set collector [expr {$res_x0 + [lindex $group_start $bit] * $res_pitch}]
-    set top -1e9
+    set w [lindex $switch_width $bit]
+    set top [expr {[lindex $switch_y $bit] + $w / 2.0}]
+    set bottom [feed_top $bit]
     for {set row 0} {$row < [llength $slots]} {incr row} {
         if {$bit in [lindex $slots $row]} {
-            set top [expr {max($top, -$row * $unit_pitch_y + [lindex $via_offset $bit])}]
+            set y [expr {-$row * $unit_pitch_y + [lindex $via_offset $bit]}]
+            set top [expr {max($top, $y)}]
+            set bottom [expr {min($bottom, $y)}]
         }
     }
-    set w [lindex $switch_width $bit]
-    set top [expr {max($top, [lindex $switch_y $bit] + $w / 2.0)}]
     foreach side {-1 1} {
-        vline m3 [expr {$side * $collector}] [expr {$res_bottom + 1.0}] [expr {$top + 0.2}] 0.3
-        stack [expr {$side * $collector}] [expr {$res_bottom + 1.0}] 1 3
+        vline m3 [expr {$side * $collector}] [expr {$bottom - 0.2}] [expr {$top + 0.2}] 0.3
+        stack [expr {$side * $collector}] [feed_top $bit] 1 3
     }
 }
 
@@ -270,11 +279,12 @@ for {set bit 0} {$bit < 5} {incr bit} {
     }
 }
 
+set vss_top [expr {[lindex $switch_y 0] - [lindex $switch_width 0] / 2.0 - 0.9}]
 foreach side {-1 1} {
-    vline m3 [expr {$side * $vss_x}] [expr {$track_y0 - 0.2}] [expr {[lindex $switch_y 4] - [lindex $switch_width 4] / 2.0 - 0.9}] 0.3
+    vline m3 [expr {$side * $vss_x}] [expr {$track_y0 - 0.2}] $vss_top 0.3
 }
 
-# feed and divider resistors, each a chain of vertical segments with both ends at the bottom
+# feed resistors are single segments fed at the top; dividers are chains with both ends at the bottom
 proc segment {x length} {
     set cell [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $length guard 0]
     place $cell $x [expr {$::res_bottom + 2.16 + ($length - 0.16) / 2.0}]
@@ -309,13 +319,13 @@ proc drop {x t} {
 for {set bit 0} {$bit < 5} {incr bit} {
     set first [lindex $group_start $bit]
     set segments [lindex $divider_segments $bit]
-    set bias_x [expr {$res_x0 + ($first + 1.5) * $res_pitch}]
-    set end_x [expr {$res_x0 + ($first + 1 + $segments) * $res_pitch}]
+    set bias_x [expr {$res_x0 + ($first + 0.5) * $res_pitch}]
+    set end_x [expr {$res_x0 + ($first + $segments) * $res_pitch}]
     foreach side {-1 1} {
-        chain $side $first 2 [expr {[lindex $feed_length $bit] / 2.0}]
-        chain $side [expr {$first + 2}] $segments [expr {[lindex $divider_length $bit] / $segments}]
-        set x1 [expr {$side * ($res_x0 + ($first + 1) * $res_pitch)}]
-        set x2 [expr {$side * ($res_x0 + ($first + 2) * $res_pitch)}]
+        chain $side $first 1 [lindex $feed_length $bit]
+        chain $side [expr {$first + 1}] $segments [expr {[lindex $divider_length $bit] / $segments}]
+        set x1 [expr {$side * ($res_x0 + $first * $res_pitch)}]
+        set x2 [expr {$side * ($res_x0 + ($first + 1) * $res_pitch)}]
         rect m1 [expr {$x1 - $side * 0.125}] [expr {$res_bottom + 0.03}] [expr {$x2 + $side * 0.125}] [expr {$res_bottom + 0.5}]
         drop [expr {$side * $bias_x}] [expr {1 + $bit}]
     }
@@ -323,7 +333,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     drop [expr {-$end_x}] [expr {6 + $bit}]
     drop $end_x 0
 }
-hline m2 [expr {-$vss_x - 0.2}] [expr {$res_x0 + 21 * $res_pitch + 0.2}] [track 0] 0.4
+hline m2 [expr {-$vss_x - 0.2}] [expr {$res_x0 + ($res_columns - 1) * $res_pitch + 0.2}] [track 0] 0.4
 foreach side {-1 1} {
     via via2 [expr {$side * $vss_x}] [track 0]
 }
@@ -346,7 +356,10 @@ for {set x [expr {$inverter_left + 0.5}]} {$x < $inverter_right} {set x [expr {$
 }
 label_port vdd m2 0 $inverter_vdd_y
 
-set jog_levels {-68.7 -69.4 -70.1 -69.4 -68.7}
+set jog_levels {}
+foreach step {1.85 1.15 0.45 1.15 1.85} {
+    lappend jog_levels [expr {$nfet_y + $step}]
+}
 for {set bit 0} {$bit < 5} {incr bit} {
     set x [expr {($bit - 2) * $inverter_pitch}]
     set pfet_in [device sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 guard 0]
@@ -384,7 +397,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     rect via2 [expr {$off_x - 0.14}] [expr {$y_pd - 0.14}] [expr {$off_x + 0.14}] [expr {$y_pd + 0.14}]
     vline m3 $off_x [expr {[track [expr {6 + $bit}]] - 0.2}] [expr {$y_pd + 0.2}] 0.34
     via via2 $off_x [track [expr {6 + $bit}]]
-    set end_x [expr {$res_x0 + ([lindex $group_start $bit] + 1 + [lindex $divider_segments $bit]) * $res_pitch}]
+    set end_x [expr {$res_x0 + ([lindex $group_start $bit] + [lindex $divider_segments $bit]) * $res_pitch}]
     hline m2 [expr {-$end_x}] $off_x [track [expr {6 + $bit}]] 0.4
 
     # on: output drains up to the switch gates
