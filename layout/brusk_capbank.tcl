@@ -1,14 +1,17 @@
 set out build/layout
 file mkdir $out
 
-# bit k has 2^k units per side; every array slot holds a bit or a dummy
-set weight {1 2 4 8 16}
+# one slot for each unit of a half, with a ring of dummies so that every real unit has the same neighbours
 set unit_pitch_x 9.0
 set unit_pitch_y 7.5
 set slots {
-    {0 1 1 d} {2 2 2 2} {3 3 3 3} {3 3 3 3}
-    {4 4 4 4} {4 4 4 4} {4 4 4 4} {4 4 4 4}
+    {d d d d d d}
+    {d 0 1 1 d d} {d 2 2 2 2 d} {d 3 3 3 3 d} {d 3 3 3 3 d}
+    {d 4 4 4 4 d} {d 4 4 4 4 d} {d 4 4 4 4 d} {d 4 4 4 4 d}
+    {d d d d d d}
 }
+set columns [llength [lindex $slots 0]]
+set top_row_y 7.5
 set via_offset {1.0 -1.0 0 0 0}
 
 # switch fingers are odd in number, so the outer stripes are dp on the left and dn on the right
@@ -40,6 +43,8 @@ set inverter_vdd_y [expr {$nfet_y - 11.25}]
 set track_y0 [expr {$nfet_y - 12.45}]
 set res_bottom [expr {$nfet_y - 11.45}]
 set track_pitch 0.7
+
+proc row_y {row} { return [expr {$::top_row_y - $row * $::unit_pitch_y}] }
 
 proc um {value} { return [format %.3fum $value] }
 
@@ -102,7 +107,7 @@ proc label_port {name layer x y} {
     port make
 }
 
-# substrate and well ties under a metal1 rail
+# substrate and well ties
 proc tap {type x1 x2 y} {
     if {$type eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
     rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
@@ -133,8 +138,6 @@ proc stripe_via {x y} {
 
 cellname create brusk_capbank
 load brusk_capbank
-tech unlock *
-snap internal
 
 set unit [device sky130_fd_pr__cap_mim_m3_1 w 5.9 l 5.9]
 
@@ -142,13 +145,13 @@ set unit [device sky130_fd_pr__cap_mim_m3_1 w 5.9 l 5.9]
 foreach side {-1 1} net {p n} {
     set orient [expr {$side < 0 ? "h" : ""}]
     set rows [llength $slots]
-    set bottom_y [expr {-($rows - 1) * $unit_pitch_y}]
-    for {set col 0} {$col < 4} {incr col} {
+    set bar_y [expr {$top_row_y + 5.3}]
+    for {set col 0} {$col < $columns} {incr col} {
         set x [expr {$side * ($unit_x0 + $col * $unit_pitch_x)}]
         set top_x [expr {$x - $side * 0.73}]
-        vline m5 $top_x [expr {$bottom_y - 0.8}] 6.1 1.6
+        vline m5 $top_x [expr {[row_y [expr {$rows - 1}]] - 0.8}] [expr {$bar_y + 0.8}] 1.6
         for {set row 0} {$row < $rows} {incr row} {
-            set y [expr {-$row * $unit_pitch_y}]
+            set y [row_y $row]
             place $unit $x $y $orient
             via via4 $top_x $y
             set bit [lindex $slots $row $col]
@@ -162,22 +165,22 @@ foreach side {-1 1} net {p n} {
         }
     }
     set bar_x1 [expr {$side * ($unit_x0 - 0.73 - 0.8)}]
-    set bar_x2 [expr {$side * ($unit_x0 + 3 * $unit_pitch_x - 0.73 + 0.8)}]
-    hline m5 $bar_x1 $bar_x2 5.3 1.6
-    label_port $net m5 [expr {($bar_x1 + $bar_x2) / 2.0}] 5.3
+    set bar_x2 [expr {$side * ($unit_x0 + ($columns - 1) * $unit_pitch_x - 0.73 + 0.8)}]
+    hline m5 $bar_x1 $bar_x2 $bar_y 1.6
+    label_port $net m5 [expr {($bar_x1 + $bar_x2) / 2.0}] $bar_y
 }
 
 # bottom plate vias, one for each unit
 proc unit_via {side col row bit} {
     set x [expr {$side * ($::unit_x0 + $col * $::unit_pitch_x + 2.75)}]
-    set y [expr {-$row * $::unit_pitch_y + [lindex $::via_offset $bit]}]
+    set y [expr {[row_y $row] + [lindex $::via_offset $bit]}]
     via via2 $x $y
 }
 
 foreach side {-1 1} {
     for {set row 0} {$row < [llength $slots]} {incr row} {
         set outer {}
-        for {set col 0} {$col < 4} {incr col} {
+        for {set col 0} {$col < $columns} {incr col} {
             set bit [lindex $slots $row $col]
             if {$bit eq "d"} continue
             unit_via $side $col $row $bit
@@ -185,7 +188,7 @@ foreach side {-1 1} {
         }
         dict for {bit col} $outer {
             set collector [expr {$res_x0 + [lindex $group_start $bit] * $res_pitch}]
-            set y [expr {-$row * $unit_pitch_y + [lindex $via_offset $bit]}]
+            set y [expr {[row_y $row] + [lindex $via_offset $bit]}]
             set x_far [expr {$side * ($unit_x0 + $col * $unit_pitch_x + 2.75)}]
             hline m2 $x_far [expr {$side * $collector}] $y 0.4
             via via2 [expr {$side * $collector}] $y
@@ -205,7 +208,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     set bottom [feed_top $bit]
     for {set row 0} {$row < [llength $slots]} {incr row} {
         if {$bit in [lindex $slots $row]} {
-            set y [expr {-$row * $unit_pitch_y + [lindex $via_offset $bit]}]
+            set y [expr {[row_y $row] + [lindex $via_offset $bit]}]
             set top [expr {max($top, $y)}]
             set bottom [expr {min($bottom, $y)}]
         }
@@ -284,7 +287,7 @@ foreach side {-1 1} {
     vline m3 [expr {$side * $vss_x}] [expr {$track_y0 - 0.2}] $vss_top 0.3
 }
 
-# feed resistors are single segments fed at the top; dividers are chains with both ends at the bottom
+# feed resistors are single segments tapped at the top, and divider chains have both ends at the bottom
 proc segment {x length} {
     set cell [device sky130_fd_pr__res_high_po_0p35 w 0.35 l $length guard 0]
     place $cell $x [expr {$::res_bottom + 2.16 + ($length - 0.16) / 2.0}]
