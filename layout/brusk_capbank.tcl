@@ -1,23 +1,25 @@
 set out build/layout
 file mkdir $out
 
-# one slot for each unit of a half, with a ring of dummies so that every real unit has the same neighbours
+# one slot for each unit of a half, ringed by dummies so that every real unit has the same neighbours
+# each bit's rows are centred on the middle of the array, and a gradient across the axis cancels
+# between the mirrored halves
 set unit_pitch_x 9.0
 set unit_pitch_y 7.5
 set slots {
     {d d d d d d}
-    {d 0 1 1 d d} {d 2 2 2 2 d} {d 3 3 3 3 d} {d 3 3 3 3 d}
-    {d 4 4 4 4 d} {d 4 4 4 4 d} {d 4 4 4 4 d} {d 4 4 4 4 d}
+    {d 3 3 3 3 d} {d 4 4 4 4 d} {d 4 4 4 4 d} {d 0 1 2 2 d}
+    {d d 1 2 2 d} {d 4 4 4 4 d} {d 4 4 4 4 d} {d 3 3 3 3 d}
     {d d d d d d}
 }
 set columns [llength [lindex $slots 0]]
 set top_row_y 7.5
-set via_offset {1.0 -1.0 0 0 0}
+set via_offset {1.5 0 -1.5 0 0}
 
 # switch fingers are odd in number, so the outer stripes are dp on the left and dn on the right
 set switch_fingers {5 5 9 25 25}
 set switch_width {3.2 6.4 7.11 5.12 10.24}
-set switch_y {0.9 -6.4 -15.655 -24.27 -34.45}
+set switch_y {1.6 -6.4 -15.655 -24.27 -34.45}
 set clamp_width {0.42 0.5 1 2 5}
 set on_x {-1.4 -0.7 0 0.7 1.4}
 set vss_x 8.7
