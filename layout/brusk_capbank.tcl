@@ -48,6 +48,8 @@ set track_pitch 0.7
 
 proc row_y {row} { return [expr {$::top_row_y - $row * $::unit_pitch_y}] }
 
+proc res_x {column} { return [expr {$::res_x0 + $column * $::res_pitch}] }
+
 proc um {value} { return [format %.3fum $value] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -189,7 +191,7 @@ foreach side {-1 1} {
             dict set outer $bit $col
         }
         dict for {bit col} $outer {
-            set collector [expr {$res_x0 + [lindex $group_start $bit] * $res_pitch}]
+            set collector [res_x [lindex $group_start $bit]]
             set y [expr {[row_y $row] + [lindex $via_offset $bit]}]
             set x_far [expr {$side * ($unit_x0 + $col * $unit_pitch_x + 2.75)}]
             hline m2 $x_far [expr {$side * $collector}] $y 0.4
@@ -204,7 +206,7 @@ proc feed_top {bit} {
 }
 
 for {set bit 0} {$bit < 5} {incr bit} {
-    set collector [expr {$res_x0 + [lindex $group_start $bit] * $res_pitch}]
+    set collector [res_x [lindex $group_start $bit]]
     set w [lindex $switch_width $bit]
     set top [expr {[lindex $switch_y $bit] + $w / 2.0}]
     set bottom [feed_top $bit]
@@ -229,7 +231,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     set wc [lindex $clamp_width $bit]
     set top [expr {$yc + $w / 2.0}]
     set bot [expr {$yc - $w / 2.0}]
-    set collector [expr {$res_x0 + [lindex $group_start $bit] * $res_pitch}]
+    set collector [res_x [lindex $group_start $bit]]
     set on [lindex $on_x $bit]
 
     set switch [device sky130_fd_pr__nfet_01v8 w $w l 0.15 nf $fingers guard 0]
@@ -299,12 +301,11 @@ proc segment {x length} {
 proc chain {side first count length} {
     set tops {}
     for {set i 0} {$i < $count} {incr i} {
-        set x [expr {$side * ($::res_x0 + ($first + $i) * $::res_pitch)}]
-        lappend tops [segment $x $length]
+        lappend tops [segment [expr {$side * [res_x [expr {$first + $i}]]}] $length]
     }
     for {set i 0} {$i < $count - 1} {incr i} {
-        set x1 [expr {$side * ($::res_x0 + ($first + $i) * $::res_pitch)}]
-        set x2 [expr {$side * ($::res_x0 + ($first + $i + 1) * $::res_pitch)}]
+        set x1 [expr {$side * [res_x [expr {$first + $i}]]}]
+        set x2 [expr {$side * [res_x [expr {$first + $i + 1}]]}]
         if {$i % 2 == 0} {
             set y [lindex $tops $i]
             rect m1 [expr {$x1 - $side * 0.125}] [expr {$y - 0.5}] [expr {$x2 + $side * 0.125}] [expr {$y - 0.03}]
@@ -324,13 +325,13 @@ proc drop {x t} {
 for {set bit 0} {$bit < 5} {incr bit} {
     set first [lindex $group_start $bit]
     set segments [lindex $divider_segments $bit]
-    set bias_x [expr {$res_x0 + ($first + 0.5) * $res_pitch}]
-    set end_x [expr {$res_x0 + ($first + $segments) * $res_pitch}]
+    set bias_x [res_x [expr {$first + 0.5}]]
+    set end_x [res_x [expr {$first + $segments}]]
     foreach side {-1 1} {
         chain $side $first 1 [lindex $feed_length $bit]
         chain $side [expr {$first + 1}] $segments [expr {[lindex $divider_length $bit] / $segments}]
-        set x1 [expr {$side * ($res_x0 + $first * $res_pitch)}]
-        set x2 [expr {$side * ($res_x0 + ($first + 1) * $res_pitch)}]
+        set x1 [expr {$side * [res_x $first]}]
+        set x2 [expr {$side * [res_x [expr {$first + 1}]]}]
         rect m1 [expr {$x1 - $side * 0.125}] [expr {$res_bottom + 0.03}] [expr {$x2 + $side * 0.125}] [expr {$res_bottom + 0.5}]
         drop [expr {$side * $bias_x}] [expr {1 + $bit}]
     }
@@ -338,7 +339,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     drop [expr {-$end_x}] [expr {6 + $bit}]
     drop $end_x 0
 }
-hline m2 [expr {-$vss_x - 0.2}] [expr {$res_x0 + ($res_columns - 1) * $res_pitch + 0.2}] [track 0] 0.4
+hline m2 [expr {-$vss_x - 0.2}] [expr {[res_x [expr {$res_columns - 1}]] + 0.2}] [track 0] 0.4
 foreach side {-1 1} {
     via via2 [expr {$side * $vss_x}] [track 0]
 }
@@ -402,7 +403,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     rect via2 [expr {$off_x - 0.14}] [expr {$y_pd - 0.14}] [expr {$off_x + 0.14}] [expr {$y_pd + 0.14}]
     vline m3 $off_x [expr {[track [expr {6 + $bit}]] - 0.2}] [expr {$y_pd + 0.2}] 0.34
     via via2 $off_x [track [expr {6 + $bit}]]
-    set end_x [expr {$res_x0 + ([lindex $group_start $bit] + [lindex $divider_segments $bit]) * $res_pitch}]
+    set end_x [res_x [expr {[lindex $group_start $bit] + [lindex $divider_segments $bit]}]]
     hline m2 [expr {-$end_x}] $off_x [track [expr {6 + $bit}]] 0.4
 
     # on: output drains up to the switch gates
