@@ -16,16 +16,21 @@ set columns [llength [lindex $slots 0]]
 set top_row_y 7.5
 set via_offset {1.5 0 -1.5 0 0}
 
-# switch fingers are odd in number, so the outer stripes are dp on the left and dn on the right
-set switch_fingers {5 5 9 25 25}
-set switch_width {3.2 6.4 7.11 5.12 10.24}
+# each switch finger is its own device across the axis, with dp tied at the left end and dn at the right
+# fingers keep their own drains, so every bit has the same junction area per um of width, and they
+# alternate so that facing stripes of two fingers carry the same drain
+# shared stripes, or dp facing dn between fingers, took the bank's step error from 0.09 to about 0.19 LSB
+set switch_fingers {1 1 2 4 7}
+set finger_width {16 32 32 32 36.57}
 set switch_y {1.6 -6.4 -15.655 -24.27 -34.45}
 set clamp_width {0.42 0.5 1 2 5}
-set on_x {-1.4 -0.7 0 0.7 1.4}
-set vss_x 8.7
+# on lines are 0.8 apart to clear the via3 pads where they meet the gate straps
+set on_x {-1.6 -0.8 0 0.8 1.6}
+set finger_pitch 1.0
+set vss_x [expr {[tcl::mathfunc::max {*}$finger_width] / 2.0 + 2.6}]
 
 set res_pitch 0.9
-set res_x0 9.5
+set res_x0 [expr {$vss_x + 0.8}]
 set feed_length {40 40 20 10 5}
 set divider_length {192 96 48 24 12}
 set divider_segments {4 2 2 2 2}
@@ -128,11 +133,6 @@ proc gate_pad {x edge direction} {
     rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
 }
 
-proc stripe_x {fingers i} {
-    if {$fingers == 1} { return [expr {$i == 0 ? -0.22 : 0.22}] }
-    return [expr {($i - $fingers / 2.0) * 0.48}]
-}
-
 # via1 on a source or drain stripe, with the stripe widened for the cut
 proc stripe_via {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -200,6 +200,17 @@ foreach side {-1 1} {
     }
 }
 
+# switch blocks: drain exits above the fingers, clamp sources and ties below
+proc finger_y {fingers i} { return [expr {($i - ($fingers - 1) / 2.0) * $::finger_pitch}] }
+
+for {set bit 0} {$bit < 5} {incr bit} {
+    set fingers [lindex $switch_fingers $bit]
+    set reach [expr {[finger_y $fingers [expr {$fingers - 1}]] + 0.22}]
+    set half [expr {max($reach + 0.2, [lindex $clamp_width $bit] / 2.0)}]
+    set exit_y($bit) [expr {[lindex $switch_y $bit] + $half + 0.6}]
+    set vss_y($bit) [expr {[lindex $switch_y $bit] - $half - 1.1}]
+}
+
 # collectors of the bottom plates, down to the top of the feed resistors
 proc feed_top {bit} {
     return [expr {$::res_bottom + [lindex $::feed_length $bit] - 0.16 + 4.32 - 1.0}]
@@ -207,8 +218,7 @@ proc feed_top {bit} {
 
 for {set bit 0} {$bit < 5} {incr bit} {
     set collector [res_x [lindex $group_start $bit]]
-    set w [lindex $switch_width $bit]
-    set top [expr {[lindex $switch_y $bit] + $w / 2.0}]
+    set top $exit_y($bit)
     set bottom [feed_top $bit]
     for {set row 0} {$row < [llength $slots]} {incr row} {
         if {$bit in [lindex $slots $row]} {
@@ -226,67 +236,82 @@ for {set bit 0} {$bit < 5} {incr bit} {
 # switches and drain clamps on the axis
 for {set bit 0} {$bit < 5} {incr bit} {
     set fingers [lindex $switch_fingers $bit]
-    set w [lindex $switch_width $bit]
+    set w [lindex $finger_width $bit]
     set yc [lindex $switch_y $bit]
     set wc [lindex $clamp_width $bit]
-    set top [expr {$yc + $w / 2.0}]
-    set bot [expr {$yc - $w / 2.0}]
     set collector [res_x [lindex $group_start $bit]]
     set on [lindex $on_x $bit]
+    set gate_x [expr {$w / 2.0 + 0.275}]
+    set clamp_x [expr {$w / 2.0 + 1.1}]
+    set clamp_gate_y [expr {$yc - $wc / 2.0 - 0.275}]
 
-    set switch [device sky130_fd_pr__nfet_01v8 w $w l 0.15 nf $fingers guard 0]
-    place $switch 0 $yc
-
-    set edge [stripe_x $fingers $fingers]
-    set clamp_x [expr {$edge + 1.2}]
-    set clamp [device sky130_fd_pr__nfet_01v8 w $wc l 0.15 nf 1 guard 0]
-    set clamp_y [expr {$bot + $wc / 2.0}]
-    place $clamp [expr {-$clamp_x}] $clamp_y
-    place $clamp $clamp_x $clamp_y
-    gate_pad [expr {-$clamp_x}] [expr {$bot + $wc}] 1
-    gate_pad $clamp_x [expr {$bot + $wc}] 1
-
-    # drain bars: dp leaves on the left, dn on the right
-    set y_dp [expr {$top - 0.5}]
-    set y_dn [expr {$bot + $wc + 0.5}]
-    for {set i 0} {$i <= $fingers} {incr i} {
-        set x [stripe_x $fingers $i]
-        if {$i % 2 == 0} { stripe_via $x $y_dp } else { stripe_via $x $y_dn }
+    set switch [device sky130_fd_pr__nfet_01v8 w $w l 0.15 nf 1 guard 0]
+    for {set i 0} {$i < $fingers} {incr i} {
+        place $switch 0 [expr {$yc + [finger_y $fingers $i]}] 90
     }
-    hline m2 [expr {-$collector - 0.2}] [expr {[stripe_x $fingers [expr {$fingers - 1}]] + 0.2}] $y_dp 0.4
-    hline m2 [expr {[stripe_x $fingers 1] - 0.2}] [expr {$collector + 0.2}] $y_dn 0.4
-    via via2 [expr {-$collector}] $y_dp
-    via via2 $collector $y_dn
+    set clamp [device sky130_fd_pr__nfet_01v8 w $wc l 0.15 nf 1 guard 0]
+    place $clamp [expr {-$clamp_x}] $yc
+    place $clamp $clamp_x $yc
 
-    # clamp drains meet the outer switch stripes
-    hline m1 [expr {-$clamp_x + 0.1}] [expr {-$edge}] $clamp_y 0.23
-    hline m1 $edge [expr {$clamp_x - 0.1}] $clamp_y 0.23
+    # drain bars, dp at the left end and dn at the right
+    set bar_x [expr {$w / 2.0 - 0.3}]
+    for {set i 0} {$i < $fingers} {incr i} {
+        set flip [expr {$i % 2 == 0 ? 1 : -1}]
+        foreach side {-1 1} {
+            set x [expr {$side * $bar_x}]
+            set y [expr {$yc + [finger_y $fingers $i] + $side * $flip * 0.22}]
+            rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+            rect via1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+            rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        }
+    }
+    set low_finger [expr {$yc + [finger_y $fingers 0]}]
+    set high_finger [expr {$yc + [finger_y $fingers [expr {$fingers - 1}]]}]
+    foreach side {-1 1} {
+        set y_low [expr {$low_finger + $side * 0.22 - 0.13}]
+        vline m2 [expr {$side * $bar_x}] $y_low [expr {$exit_y($bit) + 0.2}] 0.32
+        hline m2 [expr {$side * ($bar_x + 0.16)}] [expr {$side * ($collector + 0.2)}] $exit_y($bit) 0.4
+        via via2 [expr {$side * $collector}] $exit_y($bit)
+    }
 
-    # gate bars, tied to the on line at both ends of the fingers
-    rect m1 [expr {-$clamp_x - 0.145}] [expr {$bot - 0.39}] [expr {$clamp_x + 0.145}] [expr {$bot - 0.16}]
-    rect m1 [expr {min(-$edge, $on - 0.145)}] [expr {$top + 0.16}] [expr {max($edge, $on + 0.145)}] [expr {$top + 0.39}]
-    rect m1 [expr {$on - 0.145}] [expr {$bot - 0.48}] [expr {$on + 0.145}] [expr {$bot - 0.16}]
-    rect m1 [expr {$on - 0.145}] [expr {$top + 0.16}] [expr {$on + 0.145}] [expr {$top + 0.48}]
-    stack $on [expr {$bot - 0.32}] 1 3
-    stack $on [expr {$top + 0.32}] 1 3
-    set on_top($bit) [expr {$top + 0.32}]
+    # gate bars at both ends, strapped on metal4 below the fingers and tapped by the on line
+    set strap_y [expr {$low_finger - 0.82}]
+    foreach side {-1 1} {
+        rect m1 [expr {$side * ($w / 2.0 + 0.145)}] [expr {min($clamp_gate_y - 0.115, $strap_y - 0.16)}] \
+            [expr {$side * ($w / 2.0 + 0.405)}] [expr {$high_finger + 0.145}]
+        stack [expr {$side * $gate_x}] $strap_y 1 4
+    }
+    hline m4 [expr {-$gate_x}] $gate_x $strap_y 0.52
+    via via3 $on $strap_y
+    set on_top($bit) [expr {$strap_y + 0.26}]
 
-    # clamp sources and substrate ties to vss
-    set y_vss [expr {$bot - 1.1}]
+    # clamp gates join the switch gate bars below the clamp drains
+    foreach side {-1 1} {
+        hline m1 [expr {$side * ($w / 2.0 + 0.16)}] [expr {$side * ($clamp_x + 0.145)}] $clamp_gate_y 0.23
+        gate_pad [expr {$side * $clamp_x}] [expr {$yc + $wc / 2.0}] 1
+    }
+
+    # clamp drains up to the drain exits, sources and substrate ties to vss
+    set y_vss $vss_y($bit)
     hline m2 [expr {-$vss_x - 0.2}] [expr {$vss_x + 0.2}] $y_vss 0.4
     foreach side {-1 1} {
+        set drain [expr {$side * ($clamp_x - 0.22)}]
         set source [expr {$side * ($clamp_x + 0.22)}]
-        stripe_via $source $clamp_y
-        vline m2 $source $y_vss $clamp_y 0.26
+        set drain_y [expr {$yc + $wc / 2.0 - 0.16}]
+        set source_y [expr {$yc - $wc / 2.0 + 0.16}]
+        stripe_via $drain $drain_y
+        vline m2 $drain $drain_y $exit_y($bit) 0.26
+        stripe_via $source $source_y
+        vline m2 $source $y_vss $source_y 0.26
         via via2 [expr {$side * $vss_x}] $y_vss
     }
     tap p [expr {-$clamp_x - 0.6}] [expr {$clamp_x + 0.6}] $y_vss
-    foreach x [list [expr {-$clamp_x}] 0 $clamp_x] {
+    foreach x [list [expr {-$clamp_x}] [expr {-$w / 4.0}] 0 [expr {$w / 4.0}] $clamp_x] {
         via via1 $x $y_vss
     }
 }
 
-set vss_top [expr {[lindex $switch_y 0] - [lindex $switch_width 0] / 2.0 - 0.9}]
+set vss_top [expr {$vss_y(0) + 0.2}]
 foreach side {-1 1} {
     vline m3 [expr {$side * $vss_x}] [expr {$track_y0 - 0.2}] $vss_top 0.3
 }
