@@ -271,8 +271,9 @@ def device_densities(vectors):
     the number of components left out.
 
     A vector whose name extends another's by '.' or '_' is one of that device's components. ngspice
-    gives NaN for the channel noise of a bank switch that is on, with no drain-source voltage, in
-    the ff models at -40 C. That component alone is left out and counted; any other NaN fails.
+    gives NaN for the channel noise of a bank nfet that is on, with no drain-source voltage, in the
+    ff models at -40 C. That component alone is left out and counted; any other NaN fails. The
+    extracted bank numbers its devices afresh, so a bank nfet is known by its model, not its name.
     """
     names = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"]
     if not names:
@@ -290,7 +291,7 @@ def device_densities(vectors):
     for total in result:
         parts = components.get(total, [])
         broken = [name for name in parts if np.any(np.isnan(vectors[name]))]
-        if any(not (".xbank.xms" in name and name.endswith(".id")) for name in broken):
+        if any(not (".xbank." in name and "nfet" in name and name.endswith(".id")) for name in broken):
             raise BenchError(f"NaN noise in {broken[0]}")
         missing += len(broken)
         if np.any(np.isnan(vectors[total])):

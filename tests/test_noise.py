@@ -201,13 +201,20 @@ def test_device_densities_split_flicker():
         noise.device_densities({"frequency": np.array([1e4]), "onoise_spectrum": np.array([1.0])})
 
 
-def test_nan_noise_is_counted_in_a_bank_switch_alone():
+def test_nan_noise_is_counted_in_a_bank_nfet_alone():
     switch = "onoise.m.xvco.xbank.xms0.msky130_fd_pr__nfet_01v8"
     vectors = {"onoise_spectrum": np.array([5.0]), switch: np.array([3.0]), switch + ".id": np.array([np.nan]),
                switch + ".rd": np.array([3.0])}
     densities, missing = noise.device_densities(vectors)
     assert missing == 1
     assert densities[switch][0][0] == pytest.approx(9.0)
+    extracted = "onoise.m.xvco.xbank.x17.msky130_fd_pr__nfet_01v8"
+    vectors = {"onoise_spectrum": np.array([5.0]), extracted: np.array([3.0]), extracted + ".id": np.array([np.nan])}
+    assert noise.device_densities(vectors)[1] == 1
+    inverter = "onoise.m.xvco.xbank.x3.msky130_fd_pr__pfet_01v8"
+    vectors = {"onoise_spectrum": np.array([5.0]), inverter: np.array([3.0]), inverter + ".id": np.array([np.nan])}
+    with pytest.raises(BenchError):
+        noise.device_densities(vectors)
     pair = "onoise.m.xvco.xcore.xmn1.msky130_fd_pr__nfet_01v8"
     vectors = {"onoise_spectrum": np.array([5.0]), pair: np.array([3.0]), pair + ".id": np.array([np.nan])}
     with pytest.raises(BenchError):
