@@ -8,7 +8,7 @@ CROSSINGS := ss_cold,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives
 MODEL_RUN := build/signoff/brusk.sim.model/spec/model/tt
 COMMIT = $(shell git rev-parse --short HEAD)
 
-.PHONY: setup loop lock lint logic vco noise gain-sweep crossings layout test clean
+.PHONY: setup loop lock lint logic vco noise gain-sweep crossings layout layout-plot test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -48,6 +48,9 @@ crossings: setup
 
 layout:
 	TMPDIR=/tmp magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/brusk_capbank.tcl
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/layout/brusk_capbank.gds doc/capbank_layout.png --cell brusk_capbank
 
 test: setup
 	$(PYTHON) -m pytest -q tests
