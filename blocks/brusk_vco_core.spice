@@ -7,7 +7,7 @@ XMikp kickb kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMikn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 
 * tank
-XCt outp outn sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 $ sets band 16 near 2.4 ghz at the search voltage
+XCt outp outn sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ sets band 16 near 2.4 ghz at the search voltage with the drawn bank
 cw_outp outp vss 5f $ about 150 um of tank wiring
 cw_outn outn vss 5f $ about 150 um of tank wiring
 
