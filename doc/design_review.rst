@@ -37,9 +37,9 @@ was eased to make a finding pass.
      - major
      - With a fine range of two band steps, ss_hot and a bank at its DNL limit leave 12 % overlap.
      - Fine range of at least three band steps at tt.
-     - The vco bench's band rows at five corners on the schematic (least overlap 75 % at ss_hot).
-       The same rows on the extracted bank, and the run with one unit 0.5 LSB large, come with the
-       layout.
+     - The vco bench's band rows at five corners, on the extracted bank since it was drawn. One run
+       outside CI with bit 0's units enlarged to a step error of 0.504 LSB at ss_hot gave a least
+       overlap of 86.73 % there, on the schematic (``doc/capbank.rst``, "One unit at the limit").
    * - R4
      - major
      - One count in a 256-cycle window is 0.6 of a band step, so the search can keep a band 1.2
