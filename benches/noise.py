@@ -37,6 +37,7 @@ STEP = 4e-12
 SETTLE_CYCLES = 5
 DRIFT_DEGREE = 4
 ISF_HARMONICS = 5
+ISF_CONDITION_LIMIT = 5.0
 
 # frozen bias points
 PHASES = 32
@@ -58,12 +59,33 @@ OTHER = "other"
 
 
 def kick_schedule(start=T_FIRST_KICK, kicks=KICKS, cycles=KICK_CYCLES, f_guess=F_TARGET):
-    """Kick centres, `cycles` periods apart.
+    """Kick centres, `cycles` periods of f_guess apart.
 
-    The fraction of a cycle is near the golden ratio's, so the kicks spread over the cycle whatever
-    the frequency's small error.
+    The fraction of a cycle is near the golden ratio's, which spreads the kicks over the cycle at
+    f_guess. A frequency error of a few tenths of a percent can bring the fraction to a simple
+    ratio (0.600 for 2.3955 GHz against 2.4 GHz), where the 28 kicks fall on five phases alone, so
+    the phases are checked by kick_phases_usable().
     """
     return start + cycles / f_guess * np.arange(kicks)
+
+
+class ClusteredKicks(waveform.WaveformError):
+    pass
+
+
+def kick_phases_usable(phases, harmonics=ISF_HARMONICS, limit=ISF_CONDITION_LIMIT):
+    """Raise ClusteredKicks unless the kick phases carry a Fourier series of `harmonics` well.
+
+    The measure is the condition number of the series' basis at the phases: about 1.5 for phases
+    spread over the cycle, unbounded when they fall on fewer than 2 * harmonics + 1 places.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if phases.size < 2 * harmonics + 1:
+        raise ClusteredKicks(f"{phases.size} kicks cannot carry {harmonics} harmonics")
+    condition = float(np.linalg.cond(fourier_basis(phases, harmonics)))
+    if not condition <= limit:
+        raise ClusteredKicks(f"kick phases too clustered for {harmonics} harmonics (condition {condition:.3g})")
+    return condition
 
 
 def kick_pwl(centres, charge, width=KICK_WIDTH):
@@ -148,15 +170,16 @@ def fourier_fit(phases, values, harmonics=ISF_HARMONICS):
     if phases.size < 2 * harmonics + 1:
         raise waveform.WaveformError(f"{phases.size} points cannot carry {harmonics} harmonics")
 
-    def basis(x):
-        x = np.asarray(x, dtype=float)
-        rows = [np.ones_like(x)]
-        for n in range(1, harmonics + 1):
-            rows += [np.cos(n * x), np.sin(n * x)]
-        return np.column_stack(rows)
+    coefficients, *_ = np.linalg.lstsq(fourier_basis(phases, harmonics), np.asarray(values, dtype=float), rcond=None)
+    return lambda x: fourier_basis(x, harmonics) @ coefficients
 
-    coefficients, *_ = np.linalg.lstsq(basis(phases), np.asarray(values, dtype=float), rcond=None)
-    return lambda x: basis(x) @ coefficients
+
+def fourier_basis(x, harmonics=ISF_HARMONICS):
+    x = np.asarray(x, dtype=float)
+    rows = [np.ones_like(x)]
+    for n in range(1, harmonics + 1):
+        rows += [np.cos(n * x), np.sin(n * x)]
+    return np.column_stack(rows)
 
 
 def harmonic_power(values, n):
@@ -187,11 +210,11 @@ def group_of(name):
     return OTHER
 
 
-def run_kicks(corner, code, vtune, charge=KICK_CHARGE, name="noise_isf"):
+def run_kicks(corner, code, vtune, charge=KICK_CHARGE, name="noise_isf", f_guess=F_TARGET):
     """One transient of the running oscillator with the kicks; returns its waveforms and the log."""
-    kicks = kick_schedule()
+    kicks = kick_schedule(f_guess=f_guess)
     values = {key: value * corner.vdd for key, value in band_levels(code).items()}
-    stop = kicks[-1] + (KICK_CYCLES + 1) / F_TARGET
+    stop = kicks[-1] + (KICK_CYCLES + 1) / f_guess
     values.update(vtune=f"{vtune:.4f}", kicks=kick_pwl(kicks, charge), step=f"{STEP:.3e}", t_stop=f"{stop:.4e}",
                   name=name)
     log = corner.run("noise_isf.sp", name, values, timeout=1800)
@@ -400,6 +423,15 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
     started = os.times()
     columns, kicks, log = run_kicks(corner, code, vtune)
     tank = tank_figures(columns, kicks, KICK_CHARGE, coil_inductance(log), corner.vdd)
+    kick_runs = 1
+    try:
+        kick_phases_usable(tank["isf_phases"])
+    except ClusteredKicks:
+        # again, spaced for the frequency of the settled cycles before the kicks
+        columns, kicks, log = run_kicks(corner, code, vtune, name="noise_isf_again", f_guess=tank["frequency"])
+        tank = tank_figures(columns, kicks, KICK_CHARGE, coil_inductance(log), corner.vdd)
+        kick_phases_usable(tank["isf_phases"])
+        kick_runs = 2
     if KICK_CHARGE > 0.01 * tank["q_max"]:
         raise BenchError(f"kick of {KICK_CHARGE:.3g} C is over 1 % of q_max {tank['q_max']:.3g} C")
     sources, missing = run_points(corner, code, vtune, tank["frozen"], tank["frequency"])
@@ -431,7 +463,7 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
         "vco_power_mw": tank["power"] * 1e3, "pump_on_ps": pump_on_s * 1e12,
         "divider_delay_ps": divider_delay_s * 1e12,
         "divider_edge_jitter_fs": loop_noise.divider_jitter(divider_delay_s, corner.vdd, inputs.temperature_k) * 1e15,
-        "bank_switch_components_missing": missing,
+        "bank_switch_components_missing": missing, "kick_runs": kick_runs,
         "reference_10khz_dbc": loop_noise.REFERENCE_DBC[0][1], "reference_floor_dbc": loop_noise.REFERENCE_DBC[1][1],
     })
 

@@ -24,8 +24,12 @@ Impulse sensitivity
 One transient of the oscillator at the lock point (band and vtune held, bias, buffer and first
 divider as load) carries 28 triangular current pulses of 10 fC and 20 ps base, injected between outn
 and outp. The first comes at 65 ns, once amplitude and tail bias have settled, and the spacing is
-9.618 cycles, so the kicks land at phases spread over the whole cycle whatever the frequency's small
-error. The step is 4 ps (104 a cycle) with trap.
+9.618 cycles of 2.4 GHz, so the kicks land at phases spread over the whole cycle. A frequency a few
+tenths of a percent off can bring that spacing to a simple ratio of the period (9.600 cycles at
+2.3955 GHz, where the 28 kicks fall on five phases), so the bench checks the condition number of the
+Fourier basis at the kick phases. Above 5 it runs the kicks once more, spaced for the frequency of
+the settled cycles before the first kick, and prints ``kick_runs`` = 2. The step is 4 ps (104 a
+cycle) with trap.
 
 Every zero crossing of the differential tank voltage from just before the first kick is fitted by a
 fourth-order polynomial in the crossing count (the slow drift of the free-running frequency), an

@@ -248,3 +248,26 @@ def test_groups():
     assert noise.group_of("onoise.m.xvco.xcore.xmvn.msky130_fd_pr__nfet_01v8") == "varactors"
     assert noise.group_of("onoise.m.xbias.xmbn1.msky130_fd_pr__nfet_01v8") == "bias"
     assert noise.group_of("onoise.m.xbuf.xm1.msky130_fd_pr__nfet_01v8") == "other"
+
+
+def kick_phases_at(kicks, frequency):
+    return 2 * np.pi * np.mod(kicks * frequency, 1.0)
+
+
+def test_kicks_spread_at_the_guessed_frequency_and_cluster_at_a_simple_ratio():
+    kicks = noise.kick_schedule()
+    assert noise.kick_phases_usable(kick_phases_at(kicks, 2.4e9)) < 2.0
+    # 9.618 cycles of 2.4 GHz are 9.600 cycles of 2.3955 GHz: five phases for 28 kicks
+    clustered = kick_phases_at(kicks, 2.3955e9)
+    assert np.unique(np.round(clustered, 1)).size <= 6
+    with pytest.raises(noise.ClusteredKicks):
+        noise.kick_phases_usable(clustered)
+    again = noise.kick_schedule(f_guess=2.3955e9)
+    assert noise.kick_phases_usable(kick_phases_at(again, 2.3955e9)) < 2.0
+
+
+def test_too_few_kick_phases_fail():
+    with pytest.raises(noise.ClusteredKicks):
+        noise.kick_phases_usable(np.linspace(0, 6, 10))
+    with pytest.raises(noise.ClusteredKicks):
+        noise.kick_phases_usable(np.array([0.1, 0.1, 2.0, 2.0, 4.0, 4.0, 1.0, 1.0, 3.0, 3.0, 5.0, 5.0]))

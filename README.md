@@ -275,7 +275,7 @@ settles to its static offset within about 0.5 us.
 
 ## Using it
 
-The project needs ngspice 45, Icarus Verilog, Verilator, yosys, the SKY130 PDK under `$PDK_ROOT`
+The project needs ngspice 45, Icarus Verilog, Verilator, yosys, Magic, KLayout's Python module, the SKY130 PDK under `$PDK_ROOT`
 and the `signoff` command, which is the project's sign-off. Only a run whose last line reads
 SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and the rows and
 parts still open are listed in `signoff/pending`.
@@ -290,13 +290,16 @@ parts still open are listed in `signoff/pending`.
 | `make lock` | runs the lock-time sweep of the event model around the logic from `tests/cases/parameters_tt.json` |
 | `make logic` | lints the logic and runs its reset test and self-checking bench |
 | `make crossings` | runs the block benches at the corner crossings outside CI (`doc/crossings.rst`) |
-| `.ci/run` | `make test`, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the switched bank in Magic into `build/layout/brusk_capbank.gds` |
+| `make layout-plot` | draws the bank and writes its picture into `doc/capbank_layout.png` |
+| `.ci/run` | `make test` and `make layout`, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a leaf cell, and the two levels above (`brusk_vco`, `brusk_pll`) |
+| `layout/` | the Magic script that draws the switched bank, and the script that pictures it |
 | `rtl/` | the control logic in SystemVerilog, top `brusk_ctrl` |
 | `benches/` | the command benches, their ngspice decks, the cocotb logic bench and the measurement code |
 | `model/` | the linear loop, the event model and its cosimulation, the noise through the loop, the filter fit |
