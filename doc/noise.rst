@@ -27,9 +27,9 @@ and outp. The first comes at 65 ns, once amplitude and tail bias have settled, a
 9.618 cycles of 2.4 GHz, so the kicks land at phases spread over the whole cycle. A frequency a few
 tenths of a percent off can bring that spacing to a simple ratio of the period (9.600 cycles at
 2.3955 GHz, where the 28 kicks fall on five phases), so the bench checks the condition number of the
-Fourier basis at the kick phases. Above 5 it runs the kicks once more, spaced for the frequency of
-the settled cycles before the first kick, and prints ``kick_runs`` = 2. The step is 4 ps (104 a
-cycle) with trap.
+Fourier basis at the kick phases. Above 5 it runs the kicks once more (``noise_isf_again`` in the
+run folder), spaced for the frequency of the settled cycles before the first kick, and fails if the
+phases are still clustered. The step is 4 ps (104 a cycle) with trap.
 
 Every zero crossing of the differential tank voltage from just before the first kick is fitted by a
 fourth-order polynomial in the crossing count (the slow drift of the free-running frequency), an
