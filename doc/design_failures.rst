@@ -617,3 +617,36 @@ from 150 to 166 ps at tt and 185 ps at ff_cold, and the agreement was 29.6, 32.4
 ss_hot and ff_cold against 20 % (loop bench, signoff sim). The model now starts from the transistor
 run's vtune and C2 averaged over the 20 ns before closing, which gave 4.6, 2.8 and 3.1 % from the
 same transistor traces.
+
+Extracted bank twice as slow to simulate
+----------------------------------------
+
+The first drawn bank had its switches as 5 to 25 fingers of 3.2 to 10.24 um, and Magic extracts
+every finger as a transistor of its own, so the extracted bank had 99 MOSFETs against 35 in the
+schematic. A 50 ns transient of the oscillator bench's deck took 30.3 s with it, 16.2 s with the
+schematic bank and 20.5 s with the parallel fingers merged by hand, and the oscillator bench took
+574 to 649 s of processor time a corner against 257 to 294 s. The switches are now 1, 1, 2, 4 and 7
+fingers of 16 to 36.57 um, and the extracted bank has 45 MOSFETs. The vco bench then took 379 s at
+tt and the closed-loop run 1004 s, each in a design run beside five others (signoff sim).
+
+Step error from shared drain stripes
+------------------------------------
+
+With drain stripes shared between neighbouring fingers, the small bits had more junction area per
+um of switch width than the large ones, so their off-state capacitance did not scale with their
+weight, and the largest step error on the extracted layout was about 0.19 LSB. Each finger now has
+drains of its own, and neighbouring fingers are turned so that facing stripes carry the same drain
+net, which brought it to 0.08 to 0.09 LSB (bank bench, signoff sim).
+
+Kick phases on five points of the cycle
+---------------------------------------
+
+The noise estimate spaces its 28 charge kicks 9.618 cycles of 2.4 GHz apart. With the extracted bank
+the kick run at ff_cold ran at 2.3955 GHz, where that spacing is 9.600 cycles, so the kicks fell on
+five phases alone. The five-harmonic Fourier fit through them was unbounded between those phases,
+and the estimate gave isf_rms = 30.7, -74.4 dBc/Hz at 1 MHz and 20.7 ps of jitter (model bench,
+signoff sim at ff_cold). The bench now checks the condition number of the Fourier basis at the
+kick phases and, above 5, runs the kicks again spaced for the frequency measured before the first
+kick. The same run then gave isf_rms = 0.946 and -120.48 dBc/Hz. The earlier spread of the bias
+share at ff_cold between two filters (-119.3 and -114.6 dBc/Hz in all) may have had the same cause,
+since the kick phases depend on the frequency of each run, but those runs were not repeated.
