@@ -6,7 +6,8 @@ the passives with the transistors. The specification's ranges allow other pairin
 each block's shortest bench was run once more at the four corners below. These runs are not part of
 CI and never count as a sign-off. Their rows and limits are copied unchanged from the locked limits
 and the project's own rows. Every figure on this page comes from the transistor schematics, not
-from an extracted layout.
+from an extracted layout. They were run before the bank was drawn, with the schematic bank and the
+core's tank capacitor at 14.3 um, and have not been run again with the extracted bank.
 
 .. list-table::
    :header-rows: 1

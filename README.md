@@ -177,6 +177,19 @@ step (`doc/design_failures.rst`, "Oscillator bench and closed loop 2.5 MHz apart
 
 ![tuning curves](doc/tuning_tt.png)
 
+### Switched bank
+
+The bank is drawn in Magic by `layout/brusk_capbank.tcl` and measures 178.74 by 76.75 um
+(13,718 um²), with 31 units on each side ringed by dummies, placed common-centroid, and the switches
+on the axis between the mirrored halves (`doc/capbank.rst`). `signoff/capbank.toml` checks it with
+the PDK's DRC in KLayout and Magic, LVS in netgen and a capacitance-only extraction, and its bank bench
+gives the largest step error between adjacent codes at 2.4 GHz on the extracted layout. Every bench
+of `signoff/brusk.toml` simulates that extracted bank.
+
+@BANK_TABLE@
+
+![switched bank layout](doc/capbank_layout.png)
+
 ### Pump, output buffer, dividers
 
 The pump bench measures the oscillator gain at its own lock point, the pump currents over vtune 0.3
