@@ -19,52 +19,54 @@ and fine tuning is an NMOS varactor.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 4a45b5b on a fresh clone with an empty HOME
-and 8 cores, which took 64 minutes (3832 s). Its `signoff run signoff/brusk.toml` ended SIGNOFF OPEN: the spec stage met
-23 of its 27 items, and the four it did not are the rows on the pending list whose benches are not
-built yet (`bringup`, `flow_setup`, `flow_hold`, `flow_violations`). Its fault stage caught all three planted faults: `fault_varactor_to_vss` failed
-`bands_overlap` at five corners, `fault_c2_tenth` gave `peaking` of 4.63 to 5.61 dB, and
-`fault_search_sign` gave `logic.failures` = 10. `signoff/capbank.toml` ended SIGNOFF OPEN with
-its one row, `bank_dnl`, on the pending list until the bank is drawn. No block is drawn yet,
-so the transistor figures come from the schematics. The rows `lock_time`, `bandwidth`, `peaking`,
-`jitter`, `vco_phase_noise` and `vco_fom` come from the loop model with block parameters measured on
-the schematics at the same corner, and the noise and jitter figures are estimates from simulated
-sensitivities and device noise. The tables were written from that run's `spec` folder by
+Every figure below comes from one `.ci/run` of commit 3c09103 on a fresh clone with an empty HOME
+and 8 cores, which took 92 minutes (5491 s). Its `signoff run signoff/brusk.toml` ended SIGNOFF OPEN: the spec
+stage met 23 of its 27 items, and the four it did not are the rows on the pending list whose benches
+are not built yet (`bringup`, `flow_setup`, `flow_hold`, `flow_violations`). Its fault stage caught
+all three planted faults: `fault_varactor_to_vss` failed `bands_overlap` at five corners, `fault_c2_tenth` gave `peaking` of 4.62 to 5.61 dB, and `fault_search_sign` gave `logic.failures` = 10. `signoff/capbank.toml` ended SIGNOFF PASS: DRC, LVS and extraction of the drawn bank passed, its row `bank_dnl` was met at three corners, and its planted fault `fault_bank_via` failed LVS.
+
+The switched bank is drawn, and every bench of the loop simulates its extracted layout (capacitance
+only). Every other block is simulated from its schematic, which is why signoff calls those rows met
+on the schematic. So the transistor figures come from the schematics with the extracted bank, and
+the bank's own row comes from its extracted layout. The rows `lock_time`, `bandwidth`, `peaking`,
+`jitter`, `vco_phase_noise` and `vco_fom` come from the loop model with block parameters measured
+the same way at the same corner, and the noise and jitter figures are estimates from simulated
+sensitivities and device noise. The tables were written from that run's `spec` folders by
 `benches/results_table.py`. Rows that are not met yet, and parts not built yet, are listed in
-`signoff/pending`.
+`signoff/pending`. Commits after 3c09103 change only documents.
 
 ### Rows
 
 | row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | status |
 |---|---|---|---|---|---|---|---|---|
-| `bands_low` (GHz) | at most 2.34 | 2.09977 | 1.98858 | 2.17848 | 2.16497 | 2.04183 |  | met on the schematic |
-| `bands_high` (GHz) | at least 2.46 | 2.85842 | 2.76448 | 2.93216 | 2.92345 | 2.78754 |  | met on the schematic |
-| `bands_overlap` (%) | at least 30 | 91.32 | 89.39 | 93.38 | 87.7 | 92.67 |  | met on the schematic |
-| `lock_time` (us) | at most 30 | 24.665 | 25.065 | 23.125 | 24.835 | 23.495 |  | met on the schematic |
-| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.318 | 2.357 | 2.382 | 1.651 | 2.539 |  | met on the schematic |
-| `peaking` (dB) | at most 1.5 | 0.577 | 1.091 | 0.641 | 0.646 | 0.891 |  | met on the schematic |
-| `jitter` (ps) | at most 1.5 | 0.2917 |  |  |  |  |  | met on the schematic |
-| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.37 | -121.32 | -119.4 | -120.9 | -123.01 |  | met on the schematic |
-| `vco_fom` (dB) | at most -172 | -180.84 |  |  |  |  |  | met on the schematic (stretch) |
-| `ref_spur` (dBc) | at most -42 | -92.98 | -93.94 | -91.51 | -93.98 | -95.52 |  | met on the schematic |
-| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -99.16 to -90.55 (10) | met on the schematic |
+| `bands_low` (GHz) | at most 2.34 | 2.10727 | 1.99971 | 2.18117 | 2.17322 | 2.04872 |  | met on the schematic |
+| `bands_high` (GHz) | at least 2.46 | 2.85477 | 2.77145 | 2.91666 | 2.91687 | 2.78581 |  | met on the schematic |
+| `bands_overlap` (%) | at least 30 | 91.31 | 89.17 | 93.46 | 87.88 | 92.46 |  | met on the schematic |
+| `lock_time` (us) | at most 30 | 23.785 | 25.855 | 23.575 | 24.115 | 23.695 |  | met on the schematic |
+| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.331 | 2.379 | 2.367 | 1.605 | 2.544 |  | met on the schematic |
+| `peaking` (dB) | at most 1.5 | 0.578 | 1.113 | 0.642 | 0.658 | 0.886 |  | met on the schematic |
+| `jitter` (ps) | at most 1.5 | 0.2941 |  |  |  |  |  | met on the schematic |
+| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.36 | -121.39 | -120.48 | -121.29 | -122.86 |  | met on the schematic |
+| `vco_fom` (dB) | at most -172 | -180.82 |  |  |  |  |  | met on the schematic (stretch) |
+| `ref_spur` (dBc) | at most -42 | -92.55 | -94.59 | -91.63 | -93.08 | -97.56 |  | met on the schematic |
+| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -98.4 to -90.2 (10) | met on the schematic |
 | `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 48.972 to 50.936 (10) | met on the schematic |
 | `duty_cycle_corners` (%) | at least 47, at most 53 | 49.957 | 49.89 | 50.059 | 50.301 | 49.866 |  | met on the schematic |
-| `power` (mW) | at most 35 | 14.316 |  |  |  |  |  | met on the schematic |
-| `lock_tt` (ps) | at most 20 | 2.09 |  |  |  |  |  | met on the schematic |
-| `lock` (ps) | at most 20 | 2.09 | 2.36 | 6.63 |  |  |  | met on the schematic |
-| `model_agreement` (%) | at most 20 | 4.56 | 4.32 | 2.39 |  |  |  | met on the schematic |
+| `power` (mW) | at most 35 | 14.313 |  |  |  |  |  | met on the schematic |
+| `lock_tt` (ps) | at most 20 | 4.18 |  |  |  |  |  | met on the schematic |
+| `lock` (ps) | at most 20 | 4.18 | 10.29 | 6.67 |  |  |  | met on the schematic |
+| `model_agreement` (%) | at most 20 | 2.48 | 4.09 | 2.69 |  |  |  | met on the schematic |
 | `logic_bench` | at most 0 | 0 |  |  |  |  |  | met |
 | `logic_reset` | at most 0 | 0 |  |  |  |  |  | met |
 | `startup_bias` (us) | at most 1 | 0.119 | 0.134 | 0.1 | 0.165 | 0.09 |  | met on the schematic |
-| `startup_amplitude` (V) | at least 1 | 1.465 | 1.213 | 1.682 | 1.346 | 1.51 |  | met on the schematic |
-| `drift_margin` (MHz) | at least 0 | 33.29 | 5.61 | 73.52 | 16.82 | 47.8 |  | met on the schematic |
-| `tuning_flatness` (%) | at most 10 | 0.01 | 0.59 | 0.04 | 0.03 | 0.06 |  | met on the schematic |
+| `startup_amplitude` (V) | at least 1 | 1.463 | 1.211 | 1.68 | 1.344 | 1.509 |  | met on the schematic |
+| `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 76.98 | 14.91 | 52.11 |  | met on the schematic |
+| `tuning_flatness` (%) | at most 10 | 0.03 | 0.6 | 0.07 | 0.03 | 0.07 |  | met on the schematic |
 | `divider_top` (GHz) | at least 3.19 | 6.3665 | 5.5838 | 6.3666 | 5.6662 | 6.3672 |  | met on the schematic |
 
 The rows `bringup`, `flow_setup`, `flow_hold` and `flow_violations` have no bench yet and are on
-the pending list, with the bank's own row `bank_dnl` in `signoff/capbank.toml`, which waits for the
-drawn bank.
+the pending list. The bank's own row `bank_dnl` is in `signoff/capbank.toml` and is given under
+"Switched bank" below.
 
 ### Closed loop on transistors
 
@@ -87,23 +89,23 @@ phase-error traces as a share of the step.
 |---|---|---|---|
 | `band` | 16 | 10 | 20 |
 | `vtune_search_v` | 0.567 | 0.562 | 0.588 |
-| `vtune_lock_v` | 0.5743 | 0.5492 | 0.5475 |
-| `kvco_lock_mhz_per_v` | 354.4 | 412.4 | 362.47 |
-| `vtune_load_lock_pf` | 2.587 | 3.118 | 2.534 |
-| `icp_lock_ua` | 148.43 | 118.02 | 185.47 |
-| `icp_kvco_ma_mhz_per_v` | 52.605 | 48.671 | 67.23 |
-| `vtune_preset_v` | 0.574 | 0.5486 | 0.5474 |
-| `start_kick_mv` | 13.94 | 9.8 | 28.59 |
-| `trim_frequency_error_mhz` | 0.262 | 0.48 | 0.423 |
-| `frequency_error_at_close_mhz` | 0.029 | 0.135 | 0.063 |
-| `drift_at_close_mhz_per_us` | -0.943 | -4.471 | -0.686 |
-| `first_phase_error_ps` | 149.9 | 150.3 | 149.4 |
-| `static_phase_offset_ps` | -1.14 | 1.92 | -5.62 |
-| `model_static_phase_offset_ps` | -2.14 | 3.42 | -6.68 |
-| `residual_phase_ps` | 2.09 | 2.36 | 6.63 |
-| `agreement_pct` | 4.56 | 4.32 | 2.39 |
-| `power_mw` | 14.316 | 12 | 17.011 |
-| `loop_cpu_s` | 677 | 651 | 733 |
+| `vtune_lock_v` | 0.5647 | 0.5329 | 0.5541 |
+| `kvco_lock_mhz_per_v` | 362.26 | 428.53 | 360.07 |
+| `vtune_load_lock_pf` | 2.634 | 3.202 | 2.485 |
+| `icp_lock_ua` | 148.31 | 117.85 | 185.6 |
+| `icp_kvco_ma_mhz_per_v` | 53.726 | 50.504 | 66.828 |
+| `vtune_preset_v` | 0.5645 | 0.5323 | 0.5539 |
+| `start_kick_mv` | 14.61 | 11.09 | 27.5 |
+| `trim_frequency_error_mhz` | 0.25 | 0.319 | 0.424 |
+| `frequency_error_at_close_mhz` | 0.04 | -0.113 | 0.064 |
+| `drift_at_close_mhz_per_us` | -1.407 | -4.351 | -0.683 |
+| `first_phase_error_ps` | 149.9 | 151.8 | 149.4 |
+| `static_phase_offset_ps` | -4.13 | 9.78 | -5.57 |
+| `model_static_phase_offset_ps` | -4.19 | 5.03 | -6.31 |
+| `residual_phase_ps` | 4.18 | 10.29 | 6.67 |
+| `agreement_pct` | 2.48 | 4.09 | 2.69 |
+| `power_mw` | 14.313 | 11.983 | 17.012 |
+| `loop_cpu_s` | 904 | 885 | 958 |
 
 ![lock transient](doc/lock_tt.png)
 
@@ -122,29 +124,29 @@ equations and the loop-gain sweep at tt.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `band` | 16 | 10 | 20 | 19 | 12 |
-| `vtune_lock_v` | 0.5743 | 0.5492 | 0.5475 | 0.4956 | 0.6113 |
-| `kvco_lock_mhz_per_v` | 354.4 | 412.4 | 362.47 | 333.01 | 394.34 |
-| `kvco_low_end_mhz_per_v` | 373.29 | 423.51 | 358.47 | 333.94 | 402.66 |
-| `kvco_high_end_mhz_per_v` | 342.4 | 378.97 | 343.94 | 278.58 | 383.37 |
-| `bandwidth_lock_mhz` | 2.218 | 2.315 | 2.382 | 1.975 | 2.506 |
-| `bandwidth_low_end_mhz` | 2.318 | 2.357 | 2.358 | 1.981 | 2.539 |
-| `bandwidth_high_end_mhz` | 2.151 | 2.178 | 2.269 | 1.651 | 2.459 |
-| `bandwidth_mhz` | 2.318 | 2.357 | 2.382 | 1.651 | 2.539 |
-| `peaking_db` | 0.577 | 1.091 | 0.641 | 0.646 | 0.891 |
-| `phase_margin_deg` | 60 | 53.5 | 64 | 64 | 55.4 |
-| `icp_r1_over_vdd` | 0.3704 | 0.3711 | 0.3684 | 0.3677 | 0.3719 |
+| `band` | 16 | 10 | 20 | 20 | 12 |
+| `vtune_lock_v` | 0.5647 | 0.5329 | 0.5541 | 0.5347 | 0.6075 |
+| `kvco_lock_mhz_per_v` | 362.26 | 428.53 | 360.07 | 292.57 | 396.79 |
+| `kvco_low_end_mhz_per_v` | 375.58 | 428.01 | 357 | 325.6 | 403.26 |
+| `kvco_high_end_mhz_per_v` | 344.81 | 383.01 | 343.09 | 271.34 | 384.79 |
+| `bandwidth_lock_mhz` | 2.261 | 2.379 | 2.367 | 1.735 | 2.518 |
+| `bandwidth_low_end_mhz` | 2.331 | 2.377 | 2.349 | 1.931 | 2.544 |
+| `bandwidth_high_end_mhz` | 2.166 | 2.198 | 2.263 | 1.605 | 2.467 |
+| `bandwidth_mhz` | 2.331 | 2.379 | 2.367 | 1.605 | 2.544 |
+| `peaking_db` | 0.578 | 1.113 | 0.642 | 0.658 | 0.886 |
+| `phase_margin_deg` | 60 | 53.3 | 64.1 | 64.3 | 55.4 |
+| `icp_r1_over_vdd` | 0.3701 | 0.3706 | 0.3686 | 0.3693 | 0.3717 |
 | `c2_pf` | 368.51 | 412.16 | 326.96 | 368.51 | 368.51 |
 | `hold_resistance_kohm` | 0.921 | 1.262 | 0.688 | 0.843 | 1.03 |
 | `bias_settle_us` | 0.119 | 0.135 | 0.1 | 0.165 | 0.09 |
-| `vco_start_ns` | 23.24 | 35.44 | 14.67 | 43.99 | 22.21 |
-| `pfd_reset_ps` | 210.7 | 271.3 | 170.3 | 238.3 | 210.4 |
+| `vco_start_ns` | 23.01 | 35.35 | 14.51 | 43.31 | 22.17 |
+| `pfd_reset_ps` | 210.7 | 271.4 | 170.3 | 237.9 | 210.4 |
 | `divider_delay_ps` | 443 | 597.2 | 339.5 | 488.3 | 446.4 |
-| `pn_1mhz_dbc` | -122.37 | -121.32 | -119.4 | -120.9 | -123.01 |
-| `fom_db` | -180.84 | -180.62 | -176.96 | -180.45 | -180.75 |
-| `jitter_ps` | 0.2917 | 0.4024 | 0.251 | 0.2784 | 0.3366 |
-| `lock_time_us` | 24.665 | 25.065 | 23.125 | 24.835 | 23.495 |
-| `cpu_s` | 621 | 606 | 669 | 618 | 585 |
+| `pn_1mhz_dbc` | -122.36 | -121.39 | -120.48 | -121.29 | -122.86 |
+| `fom_db` | -180.82 | -180.7 | -178.04 | -180.85 | -180.62 |
+| `jitter_ps` | 0.2941 | 0.409 | 0.2448 | 0.2694 | 0.3379 |
+| `lock_time_us` | 23.785 | 25.855 | 23.575 | 24.115 | 23.695 |
+| `cpu_s` | 850 | 822 | 1029 | 839 | 799 |
 
 ![phase noise by source](doc/phase_noise_tt.png)
 
@@ -157,23 +159,23 @@ step (`doc/design_failures.rst`, "Oscillator bench and closed loop 2.5 MHz apart
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `f_low_ghz` | 2.09977 | 1.98858 | 2.17848 | 2.16497 | 2.04183 |
-| `f_high_ghz` | 2.85842 | 2.76448 | 2.93216 | 2.92345 | 2.78754 |
-| `overlap_min_pct` | 91.32 | 89.39 | 93.38 | 87.7 | 92.67 |
-| `kvco_search_min_mhz_per_v` | 276.65 | 281.41 | 305.48 | 233.27 | 293.22 |
-| `kvco_search_max_mhz_per_v` | 536.8 | 543.32 | 535.8 | 550.03 | 521.02 |
-| `band` | 16 | 10 | 20 | 19 | 12 |
-| `vtune_lock_v` | 0.5837 | 0.5536 | 0.5668 | 0.5036 | 0.6189 |
-| `kvco_lock_mhz_per_v` | 345.71 | 394.74 | 357.33 | 321.41 | 383.97 |
-| `tuning_flatness_signed_pct` | 0.01 | -0.59 | -0.04 | -0.03 | -0.06 |
-| `free_running_drift_mhz_per_us` | -1.12 | -12.596 | 1.725 | 3.773 | -12.392 |
-| `free_running_drift_late_mhz_per_us` | 0.025 | -0.067 | -0.748 | -0 | 0.11 |
-| `pushing_mhz_per_v` | -314.73 | -304.07 | -352.74 | -405.47 | -269.25 |
-| `varactor_gate_sd_max_v` | 1.159 | 1.049 | 1.284 | 1.105 | 1.272 |
-| `varactor_gate_bulk_max_v` | 1.578 | 1.444 | 1.727 | 1.452 | 1.662 |
-| `switch_drain_gate_max_v` | 1.507 | 1.36 | 1.648 | 1.419 | 1.552 |
-| `switch_drain_bulk_max_v` | 1.522 | 1.368 | 1.676 | 1.444 | 1.556 |
-| `cpu_s` | 266 | 262 | 294 | 281 | 257 |
+| `f_low_ghz` | 2.10727 | 1.99971 | 2.18117 | 2.17322 | 2.04872 |
+| `f_high_ghz` | 2.85477 | 2.77145 | 2.91666 | 2.91687 | 2.78581 |
+| `overlap_min_pct` | 91.31 | 89.17 | 93.46 | 87.88 | 92.46 |
+| `kvco_search_min_mhz_per_v` | 281.81 | 285.77 | 307.53 | 234.75 | 299.49 |
+| `kvco_search_max_mhz_per_v` | 538.04 | 535.1 | 529.1 | 569.91 | 520.67 |
+| `band` | 16 | 10 | 20 | 20 | 12 |
+| `vtune_lock_v` | 0.5742 | 0.5374 | 0.573 | 0.5428 | 0.6153 |
+| `kvco_lock_mhz_per_v` | 353.72 | 410.63 | 355.98 | 288.57 | 387.05 |
+| `tuning_flatness_signed_pct` | 0.03 | -0.6 | -0.07 | -0.03 | -0.07 |
+| `free_running_drift_mhz_per_us` | -1.479 | -14.719 | 1.703 | 4.05 | -12.326 |
+| `free_running_drift_late_mhz_per_us` | 0.069 | -0.031 | 0.175 | 0 | 0.026 |
+| `pushing_mhz_per_v` | -317.61 | -309.11 | -353.14 | -383.05 | -270.83 |
+| `varactor_gate_sd_max_v` | 1.165 | 1.057 | 1.289 | 1.109 | 1.28 |
+| `varactor_gate_bulk_max_v` | 1.58 | 1.446 | 1.721 | 1.455 | 1.672 |
+| `switch_drain_gate_max_v` | 1.457 | 1.32 | 1.572 | 1.372 | 1.504 |
+| `switch_drain_bulk_max_v` | 1.471 | 1.327 | 1.598 | 1.393 | 1.509 |
+| `cpu_s` | 394 | 375 | 420 | 387 | 372 |
 
 ![tuning curves](doc/tuning_tt.png)
 
@@ -186,7 +188,22 @@ the PDK's DRC in KLayout and Magic, LVS in netgen and a capacitance-only extract
 gives the largest step error between adjacent codes at 2.4 GHz on the extracted layout. Every bench
 of `signoff/brusk.toml` simulates that extracted bank.
 
-@BANK_TABLE@
+| row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | status |
+|---|---|---|---|---|---|---|---|---|
+| `bank_dnl` (LSB) | at most 0.5 | 0.0873 | 0.0816 | 0.0939 |  |  |  | met |
+
+`dnl_worst_code` is the lower code of the worst step. The step error and capacitances are on the
+extracted layout, from the same CI run.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `dnl_lsb` | 0.0873 | 0.0816 | 0.0939 |
+| `dnl_worst_code` | 7 | 7 | 7 |
+| `lsb_ff` | 30.876 | 35.663 | 26.491 |
+| `cap_code0_ff` | 276.76 | 296.376 | 257.352 |
+| `cap_code31_ff` | 1233.91 | 1401.93 | 1078.57 |
+| `q_code0` | 34.9 | 40.6 | 29.6 |
+| `q_code31` | 37.3 | 22.4 | 77.1 |
 
 ![switched bank layout](doc/capbank_layout.png)
 
@@ -201,14 +218,14 @@ fs_hot near 0.3 V and sf_cold near 1.5 V, where the pump's NMOS input pairs run 
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `icp_ua` | 148.32 | 117.9 | 185.99 | 144.61 | 147.52 |
+| `icp_ua` | 148.18 | 118.18 | 186.09 | 144.43 | 147.89 |
 | `icp_mismatch_pct` | -2.8 | -2.47 | -2.84 | -8.5 | -31.65 |
 | `icp_mismatch_worst_v` | 0.3 | 0.9 | 0.3 | 1.5 | 0.3 |
-| `static_phase_offset_ps` | -1.5 | 0.56 | 1.63 | -6.34 | 5.65 |
-| `spur_dbc` | -92.98 | -93.94 | -91.51 | -93.98 | -95.52 |
-| `pfd_reset_ps` | 226.7 | 290.8 | 181.1 | 254.6 | 222.5 |
-| `pfd_stress_v` | 1.927 | 1.827 | 2.003 | 1.883 | 1.993 |
-| `cpu_s` | 111.5 | 106.9 | 119.4 | 125.6 | 100.4 |
+| `static_phase_offset_ps` | -1.41 | 0.25 | 1.66 | -6.32 | 4.68 |
+| `spur_dbc` | -92.55 | -94.59 | -91.63 | -93.08 | -97.56 |
+| `pfd_reset_ps` | 226.7 | 290.7 | 181 | 254.9 | 222.9 |
+| `pfd_stress_v` | 1.928 | 1.827 | 2.003 | 1.883 | 1.993 |
+| `cpu_s` | 160.3 | 159.3 | 164.4 | 169.5 | 144.5 |
 
 The outbuf bench drives the buffer at 2.4 GHz from sine sources behind 166 ohm a side, at about
 80 % of the start-up bench's tank amplitude, into 200 fF, with the TSPC divide-by-2 and the
@@ -220,14 +237,14 @@ divide-by-3 as its load. The divider bench holds the chain at 2.4 GHz, then swee
 | `amplitude_v` | 1.2 | 1 | 1.4 | 1.1 | 1.2 |
 | `duty_pct` | 49.957 | 49.89 | 50.059 | 50.301 | 49.866 |
 | `buffer_power_mw` | 4.428 | 3.986 | 4.891 | 3.542 | 5.344 |
-| `cpu_s` | 56.4 | 55.4 | 56.4 | 59.9 | 59.1 |
+| `cpu_s` | 60.5 | 59.4 | 59.6 | 55 | 68.3 |
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `divider_delay_ps` | 442.96 | 597.21 | 339.51 | 488.33 | 446.41 |
 | `divider_top_ghz` | 6.3665 | 5.5838 | 6.3666 | 5.6662 | 6.3672 |
 | `divider_stress_v` | 2.1051 | 1.9945 | 2.2157 | 1.9994 | 2.1958 |
-| `cpu_s` | 37.4 | 35.5 | 40.5 | 36.7 | 39.4 |
+| `cpu_s` | 68.3 | 59.4 | 69.9 | 62.7 | 56.6 |
 
 ### Start-up and temperature drift
 
@@ -238,9 +255,9 @@ also prints the largest voltage across the bank's switches from the oscillator's
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `bias_settle_us` | 0.119 | 0.134 | 0.1 | 0.165 | 0.09 |
-| `vco_start_ns` | 24.23 | 36.65 | 15.11 | 43.75 | 23 |
-| `amplitude_v` | 1.465 | 1.213 | 1.682 | 1.346 | 1.51 |
-| `bank_switch_stress_v` | 1.831 | 1.744 | 1.943 | 1.747 | 1.926 |
+| `vco_start_ns` | 24.15 | 36.55 | 15.12 | 43.9 | 22.77 |
+| `amplitude_v` | 1.463 | 1.211 | 1.68 | 1.344 | 1.509 |
+| `bank_switch_stress_v` | 1.832 | 1.746 | 1.941 | 1.744 | 1.928 |
 | `bank_switch_stress_bit` | 4 | 4 | 4 | 4 | 4 |
 
 The drift bench chooses the band at -40 °C and tunes it at 125 °C, and the reverse, at the corner's
@@ -250,8 +267,8 @@ as wide as the first loop's and a search ratio that rises with temperature (`doc
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `drift_margin_mhz` | 33.29 | 5.61 | 73.52 | 16.82 | 47.8 |
-| `cpu_s` | 256 | 275 | 278 | 264 | 267 |
+| `drift_margin_mhz` | 32.64 | 6.98 | 76.98 | 14.91 | 52.11 |
+| `cpu_s` | 360 | 415 | 424 | 387 | 398 |
 
 ### Logic
 
@@ -264,27 +281,28 @@ RTL.
 
 | bench | runs in CI | wall time a run, and processor time |
 |---|---|---|
-| loop | 3 corners | 21 to 23 min; the closed-loop ngspice run alone (`loop_cpu_s`) 651 to 733 s |
-| model | 5 corners, and 5 more under `fault_c2_tenth` | 10 to 11 min; `cpu_s` 585 to 669 s, of which 96 to 134 s for the noise estimate and 81 to 92 s for the lock-time sweep |
-| vco | 5 corners, and 5 more under `fault_varactor_to_vss` | 4.4 to 5.0 min; 257 to 294 s |
-| startup | 5 corners | 5.0 to 5.4 min |
-| drift | 5 corners | 4.3 to 4.7 min; 256 to 278 s |
-| pump | 5 corners and 10 mismatch samples at tt | 1.6 to 2.1 min; 96 to 126 s |
-| outbuf | 5 corners and 10 mismatch samples at tt | 0.8 to 1.0 min; 49 to 60 s |
-| divider | 5 corners | 0.6 to 0.7 min; 36 to 41 s |
-| logic, logic_reset | once each, and the logic bench again under `fault_search_sign` | under 20 s |
+| loop | 3 corners | 29.5 to 33 min; the closed-loop ngspice run alone (`loop_cpu_s`) 885 to 958 s |
+| model | 5 corners, and 5 more under `fault_c2_tenth` | 13.4 to 17.3 min; `cpu_s` 799 to 1029 s, of which 148 to 312 s for the noise estimate (312 s at ff_cold, where the kicks ran twice) and 81 to 95 s for the lock-time sweep |
+| vco | 5 corners, and 5 more under `fault_varactor_to_vss` | 6.4 to 7.2 min; 372 to 420 s |
+| startup | 5 corners | 7.5 to 8.1 min |
+| drift | 5 corners | 6.0 to 7.1 min; 360 to 424 s |
+| pump | 5 corners and 10 mismatch samples at tt | 2.4 to 3.0 min; 139 to 178 s |
+| outbuf | 5 corners and 10 mismatch samples at tt | 0.8 to 1.1 min; 44 to 68 s |
+| divider | 5 corners | 1.0 to 1.2 min; 57 to 70 s |
+| logic, logic_reset | once each, and the logic bench again under `fault_search_sign` | under 30 s |
+| bank | 3 corners in `signoff/capbank.toml` | a few seconds |
 
-The whole `.ci/run` took 64 minutes (3832 s), above the 30-minute aim: `make test` 0.7 min, the spec stage of
-`signoff run signoff/brusk.toml` 38 min (2272 s), its fault stage 25 min (1509 s), and
-`signoff/capbank.toml` under a minute. Every bench keeps within its own budget of processor time (about 5 minutes a corner
-for vco, pump and outbuf, 10 for the model, 15 for the closed-loop run), but signoff starts the runs
-in the order of the specification's rows. The 30 runs of the pump and output-buffer rows, 20 of them
-mismatch samples, come before the loop's rows, so the three loop runs started 15 minutes into the
-stage, and from 26 minutes on they ran alone on the machine. The fault stage follows the spec stage
-and runs the model bench again at five corners under `fault_c2_tenth`, a few runs at a time. Each
-loop run makes the model bench's block measurements again (about 5 minutes), because benches share
-no results. The closed-loop run is 0.9 us after closing, against 1.2 us before, because the error
-settles to its static offset within about 0.5 us.
+The whole `.ci/run` took 92 minutes (5491 s), above the 30-minute aim and within the 120-minute
+limit of the architecture's budget: `make test` and `make layout` about 1 min, the spec stage of
+`signoff run signoff/brusk.toml` 53 min (3170 s), its fault stage 37 min (2244 s), and
+`signoff/capbank.toml` under a minute. The previous CI run, before the bank was drawn, took 64
+minutes. The extracted bank has 45 MOSFETs, 44 resistor segments and 363 wiring capacitors against
+35 MOSFETs and 20 resistors in the schematic, and every oscillator bench is 30 to 50 % slower with
+it. signoff starts the runs in the order of the specification's rows, so the three loop runs
+started 20 minutes into the spec stage, after the vco, model, pump and output-buffer runs, and ran
+alone on the machine for their last 15 minutes or so. The fault stage follows the spec stage and ran
+two runs at a time, so the model bench's five corners under `fault_c2_tenth` took most of it. Each
+loop run makes the model bench's block measurements again, because benches share no results.
 
 ## Using it
 
