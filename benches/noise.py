@@ -423,7 +423,6 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
     started = os.times()
     columns, kicks, log = run_kicks(corner, code, vtune)
     tank = tank_figures(columns, kicks, KICK_CHARGE, coil_inductance(log), corner.vdd)
-    kick_runs = 1
     try:
         kick_phases_usable(tank["isf_phases"])
     except ClusteredKicks:
@@ -431,7 +430,6 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
         columns, kicks, log = run_kicks(corner, code, vtune, name="noise_isf_again", f_guess=tank["frequency"])
         tank = tank_figures(columns, kicks, KICK_CHARGE, coil_inductance(log), corner.vdd)
         kick_phases_usable(tank["isf_phases"])
-        kick_runs = 2
     if KICK_CHARGE > 0.01 * tank["q_max"]:
         raise BenchError(f"kick of {KICK_CHARGE:.3g} C is over 1 % of q_max {tank['q_max']:.3g} C")
     sources, missing = run_points(corner, code, vtune, tank["frozen"], tank["frequency"])
@@ -463,7 +461,7 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
         "vco_power_mw": tank["power"] * 1e3, "pump_on_ps": pump_on_s * 1e12,
         "divider_delay_ps": divider_delay_s * 1e12,
         "divider_edge_jitter_fs": loop_noise.divider_jitter(divider_delay_s, corner.vdd, inputs.temperature_k) * 1e15,
-        "bank_switch_components_missing": missing, "kick_runs": kick_runs,
+        "bank_switch_components_missing": missing,
         "reference_10khz_dbc": loop_noise.REFERENCE_DBC[0][1], "reference_floor_dbc": loop_noise.REFERENCE_DBC[1][1],
     })
 

@@ -5,7 +5,6 @@ import os
 import pathlib
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 

@@ -33,7 +33,8 @@ the bank's own row comes from its extracted layout. The rows `lock_time`, `bandw
 the same way at the same corner, and the noise and jitter figures are estimates from simulated
 sensitivities and device noise. The tables were written from that run's `spec` folders by
 `benches/results_table.py`. Rows that are not met yet, and parts not built yet, are listed in
-`signoff/pending`. Commits after 3c09103 change only documents.
+`signoff/pending`. Commits after 3c09103 change documents, and drop one unused value from the noise
+estimate and one unused import from the layout picture script.
 
 ### Rows
 
