@@ -1,0 +1,97 @@
+#ifndef BRUSK_REGS_H
+#define BRUSK_REGS_H
+
+#include <stdint.h>
+
+/* register offsets on the 8-bit APB address */
+#define BRUSK_CTRL   0x00u
+#define BRUSK_STATUS 0x04u
+#define BRUSK_TIMING 0x08u
+#define BRUSK_SEARCH 0x0Cu
+#define BRUSK_COUNT  0x10u
+#define BRUSK_ID     0x14u
+
+#define BRUSK_ID_VALUE 0x4252534Bu
+
+/* CTRL */
+#define BRUSK_CTRL_ENABLE_SHIFT  0u
+#define BRUSK_CTRL_ENABLE_MASK   0x00000001u
+#define BRUSK_CTRL_RESTART_SHIFT 1u
+#define BRUSK_CTRL_RESTART_MASK  0x00000002u
+#define BRUSK_CTRL_MANUAL_SHIFT  2u
+#define BRUSK_CTRL_MANUAL_MASK   0x00000004u
+
+/* STATUS, loss of lock is sticky and cleared by writing 1 */
+#define BRUSK_STATUS_STATE_SHIFT    0u
+#define BRUSK_STATUS_STATE_MASK     0x00000007u
+#define BRUSK_STATUS_LOCKED_SHIFT   3u
+#define BRUSK_STATUS_LOCKED_MASK    0x00000008u
+#define BRUSK_STATUS_LOST_SHIFT     4u
+#define BRUSK_STATUS_LOST_MASK      0x00000010u
+#define BRUSK_STATUS_CAL_FAIL_SHIFT 5u
+#define BRUSK_STATUS_CAL_FAIL_MASK  0x00000020u
+#define BRUSK_STATUS_BAND_SHIFT     8u
+#define BRUSK_STATUS_BAND_MASK      0x00001F00u
+
+/* TIMING, waits in ref_clk cycles, closing time-out in units of 100 cycles */
+#define BRUSK_TIMING_BIAS_SHIFT     0u
+#define BRUSK_TIMING_BIAS_MASK      0x000000FFu
+#define BRUSK_TIMING_VCO_SHIFT      8u
+#define BRUSK_TIMING_VCO_MASK       0x0000FF00u
+#define BRUSK_TIMING_DECISION_SHIFT 16u
+#define BRUSK_TIMING_DECISION_MASK  0x00FF0000u
+#define BRUSK_TIMING_CLOSE_SHIFT    24u
+#define BRUSK_TIMING_CLOSE_MASK     0xFF000000u
+
+/* SEARCH */
+#define BRUSK_SEARCH_WINDOW_SHIFT      0u
+#define BRUSK_SEARCH_WINDOW_MASK       0x000003FFu
+#define BRUSK_SEARCH_TOLERANCE_SHIFT   12u
+#define BRUSK_SEARCH_TOLERANCE_MASK    0x0000F000u
+#define BRUSK_SEARCH_MANUAL_BAND_SHIFT 16u
+#define BRUSK_SEARCH_MANUAL_BAND_MASK  0x001F0000u
+
+/* COUNT */
+#define BRUSK_COUNT_VALUE_SHIFT 0u
+#define BRUSK_COUNT_VALUE_MASK  0x00000FFFu
+
+#define BRUSK_FIELD_GET(value, field) \
+    (((value) & BRUSK_##field##_MASK) >> BRUSK_##field##_SHIFT)
+#define BRUSK_FIELD_PUT(value, field) \
+    (((uint32_t)(value) << BRUSK_##field##_SHIFT) & BRUSK_##field##_MASK)
+
+/* writable bits of each register */
+#define BRUSK_CTRL_WRITABLE   0x00000007u
+#define BRUSK_STATUS_W1C      0x00000010u
+#define BRUSK_TIMING_WRITABLE 0xFFFFFFFFu
+#define BRUSK_SEARCH_WRITABLE 0x001FF3FFu
+
+/* reset values */
+#define BRUSK_CTRL_RESET   0x00000000u
+#define BRUSK_STATUS_RESET 0x00001000u
+#define BRUSK_TIMING_RESET 0x0A0A323Cu
+#define BRUSK_SEARCH_RESET 0x00102100u
+#define BRUSK_COUNT_RESET  0x00000000u
+#define BRUSK_ID_RESET     BRUSK_ID_VALUE
+
+#define BRUSK_RESET_BAND          16u
+#define BRUSK_RESET_BIAS_WAIT     60u
+#define BRUSK_RESET_VCO_WAIT      50u
+#define BRUSK_RESET_DECISION_WAIT 10u
+#define BRUSK_RESET_CLOSE_TIMEOUT 10u
+#define BRUSK_RESET_WINDOW        256u
+#define BRUSK_RESET_TOLERANCE     2u
+
+#define BRUSK_BANDS              32u
+#define BRUSK_CLOSE_TIMEOUT_UNIT 100u
+
+/* sequencer states, STATUS bits 2:0 */
+#define BRUSK_STATE_RESET    0u
+#define BRUSK_STATE_BIAS     1u
+#define BRUSK_STATE_VCO      2u
+#define BRUSK_STATE_SEARCH   3u
+#define BRUSK_STATE_CLOSE    4u
+#define BRUSK_STATE_LOCKED   5u
+#define BRUSK_STATE_CAL_FAIL 6u
+
+#endif
