@@ -31,6 +31,43 @@ def row_names(folder=CONFIGURATION):
     return names
 
 
+# what each bench's figures come from
+SOURCES = {
+    "loop": "transistors",
+    "vco": "transistors",
+    "pump": "transistors",
+    "outbuf": "transistors",
+    "divider": "transistors",
+    "startup": "transistors",
+    "drift": "transistors",
+    "model": "model",
+    "logic": "RTL, Icarus",
+    "logic_reset": "RTL, Icarus",
+    "bringup": "C driver on the RTL, Verilator",
+    "flow": "routed logic, OpenROAD",
+    "bank": "extracted layout",
+}
+
+# model figures that are noise estimates from simulated sensitivities and device noise
+ESTIMATES = {"model.jitter_ps", "model.pn_1mhz_dbc", "model.fom_db"}
+
+
+def row_sources(folder=CONFIGURATION):
+    """What each row's figure comes from, by the bench that prints it."""
+    sources = {}
+    for path in sorted(folder.glob("*.toml")):
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                bench = spec["figure"].split(".")[0]
+                if bench not in SOURCES:
+                    raise TableError(f"{path}: no source is known for the bench of {spec['figure']}")
+                source = SOURCES[bench]
+                if spec["figure"] in ESTIMATES:
+                    source = "model, estimate"
+                sources[spec["name"]] = source
+    return sources
+
+
 def read_values(path):
     """Figures by row and place ('tt', 'tt sample 3'), with the row's unit."""
     values, units = {}, {}
@@ -68,9 +105,9 @@ def read_status(path, names):
     return status
 
 
-def markdown(values, units, status):
-    head = "| row | limit | " + " | ".join(CORNERS) + " | mismatch samples | status |"
-    lines = [head, "|" + "---|" * (len(CORNERS) + 4)]
+def markdown(values, units, status, sources=None):
+    head = "| row | limit | " + " | ".join(CORNERS) + " | mismatch samples |" + (" from |" if sources else "") + " status |"
+    lines = [head, "|" + "---|" * (len(CORNERS) + 4 + bool(sources))]
     for row in sorted(values, key=lambda name: list(status).index(name) if name in status else len(status)):
         places = values[row]
         samples = sorted(value for place, value in places.items() if "sample" in place)
@@ -78,7 +115,8 @@ def markdown(values, units, status):
         cells = [f"{places[corner]:g}" if corner in places else "" for corner in CORNERS]
         limit, state = status.get(row, ("", "no status"))
         unit = f" ({units[row]})" if units[row] else ""
-        lines.append(f"| `{row}`{unit} | {limit} | " + " | ".join(cells) + f" | {spread} | {state} |")
+        origin = f" {sources.get(row, '')} |" if sources else ""
+        lines.append(f"| `{row}`{unit} | {limit} | " + " | ".join(cells) + f" | {spread} |{origin} {state} |")
     return "\n".join(lines)
 
 
@@ -113,6 +151,7 @@ def main():
     parser.add_argument("spec", type=pathlib.Path, help="spec folder of a run (values.csv and table.md)")
     parser.add_argument("--bench", help="a bench's table of the figures given with --figures")
     parser.add_argument("--figures", default="", help="comma-separated figure names")
+    parser.add_argument("--sources", action="store_true", help="add a column saying what each figure comes from")
     arguments = parser.parse_args()
     if arguments.bench:
         names = [name for name in arguments.figures.split(",") if name]
@@ -120,7 +159,7 @@ def main():
         return
     values, units = read_values(arguments.spec / "values.csv")
     status = read_status(arguments.spec / "table.md", row_names())
-    print(markdown(values, units, status))
+    print(markdown(values, units, status, row_sources() if arguments.sources else None))
 
 
 if __name__ == "__main__":

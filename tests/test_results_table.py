@@ -45,3 +45,30 @@ def test_bench_figures_by_corner_and_a_missing_figure_fails(tmp_path):
         bench_figures(tmp_path, "loop", ["agreement_pct"])
     with pytest.raises(TableError):
         bench_figures(tmp_path, "model", ["band"])
+
+
+def test_source_column_names_model_estimates_and_transistors(tmp_path):
+    from benches.results_table import row_sources
+
+    sources = row_sources()
+    assert sources["jitter"] == "model, estimate"
+    assert sources["bandwidth"] == "model"
+    assert sources["bands_overlap"] == "transistors"
+    assert sources["bank_dnl"] == "extracted layout"
+    assert sources["flow_setup"] == "routed logic, OpenROAD"
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nref_spur,tt,-93,dBc,schematic\n")
+    (tmp_path / "table.md").write_text(TABLE)
+    values, units = read_values(tmp_path / "values.csv")
+    status = read_status(tmp_path / "table.md", {"Reference spur": "ref_spur"})
+    lines = markdown(values, units, status, {"ref_spur": "transistors"}).splitlines()
+    assert lines[0].endswith("| mismatch samples | from | status |")
+    assert lines[1].count("---") == 10
+    assert lines[2].endswith("|  | transistors | met on the schematic |")
+
+
+def test_a_bench_of_unknown_source_fails(tmp_path):
+    from benches.results_table import row_sources
+
+    (tmp_path / "x.toml").write_text('[[spec]]\nname = "odd"\nfigure = "mystery.value"\nabout = "odd"\n')
+    with pytest.raises(TableError):
+        row_sources(tmp_path)
