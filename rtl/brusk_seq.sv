@@ -50,19 +50,28 @@ module brusk_seq (
   logic [2:0]  bit_index;
   logic [4:0]  kept;
   logic [4:0]  best;
-  logic [11:0] best_count;
+  logic        best_below;
   logic [14:0] timer;
-  logic [11:0] count_minus;
-  logic [11:0] count_centre;
-  logic [11:0] count_plus;
+  logic [11:0] distance_minus;
+  logic [11:0] distance_centre;
+  logic [11:0] distance_plus;
+  logic        above_minus;
+  logic        above_centre;
+  logic        above_plus;
+  logic        below_minus;
+  logic        below_centre;
+  logic        below_plus;
   logic        valid_minus;
   logic        valid_centre;
   logic        valid_plus;
   logic        fast;
+  logic        slow;
+  logic [11:0] count_distance;
   logic        faster;
   logic [4:0]  choice;
-  logic [11:0] choice_count;
   logic [11:0] choice_distance;
+  logic        choice_above;
+  logic        choice_below;
   logic [14:0] close_cycles;
   logic [4:0]  neighbour;
   logic        neighbour_valid;
@@ -76,52 +85,66 @@ module brusk_seq (
 
   assign close_cycles = 15'(close_timeout) * 15'd100;
 
+  // Each count is kept as its distance from the window and its side, taken when it is made, so
+  // that the choice among three counts is compares alone and fits one reference cycle at ss.
+  assign slow = count < {2'd0, window};
+  assign count_distance = distance(count, window);
+
   // Nearest of the three codes. Adjacent codes that give the same count on one side of the
   // window are told apart by their order: above the window the higher code is nearer the target,
   // below it the lower one. Any other tie keeps the centre.
   always_comb begin
     choice          = kept;
-    choice_count    = count_centre;
-    choice_distance = distance(count_centre, window);
-    if (valid_plus && (distance(count_plus, window) < choice_distance
-                       || (count_plus == choice_count && count_plus > {2'd0, window}))) begin
+    choice_distance = distance_centre;
+    choice_above    = above_centre;
+    choice_below    = below_centre;
+    if (valid_plus && (distance_plus < choice_distance
+                       || (distance_plus == choice_distance && above_plus && choice_above))) begin
       choice          = kept + 5'd1;
-      choice_count    = count_plus;
-      choice_distance = distance(count_plus, window);
+      choice_distance = distance_plus;
+      choice_above    = above_plus;
+      choice_below    = below_plus;
     end
-    if (valid_minus && (distance(count_minus, window) < choice_distance
-                        || (count_minus == choice_count && count_minus < {2'd0, window}))) begin
+    if (valid_minus && (distance_minus < choice_distance
+                        || (distance_minus == choice_distance && below_minus && choice_below))) begin
       choice          = kept - 5'd1;
-      choice_count    = count_minus;
-      choice_distance = distance(count_minus, window);
+      choice_distance = distance_minus;
+      choice_above    = above_minus;
+      choice_below    = below_minus;
     end
   end
 
   // direction of the retry: the count difference since closing, else the search count
-  assign faster = difference > 6'sd0 || (difference == 6'sd0 && best_count >= {2'd0, window});
+  assign faster = difference > 6'sd0 || (difference == 6'sd0 && !best_below);
   assign neighbour = faster ? best + 5'd1 : best - 5'd1;
   assign neighbour_valid = faster ? best != 5'd31 : best != 5'd0;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      state        <= RESET;
-      step         <= START;
-      bits_done    <= 1'b0;
-      reopen       <= 1'b0;
-      retried      <= 1'b0;
-      bit_index    <= '0;
-      kept         <= '0;
-      best         <= RESET_BAND;
-      best_count   <= '0;
-      timer        <= '0;
-      count_minus  <= '0;
-      count_centre <= '0;
-      count_plus   <= '0;
-      valid_minus  <= 1'b0;
-      valid_centre <= 1'b0;
-      valid_plus   <= 1'b0;
-      count_start  <= 1'b0;
-      band         <= RESET_BAND;
+      state           <= RESET;
+      step            <= START;
+      bits_done       <= 1'b0;
+      reopen          <= 1'b0;
+      retried         <= 1'b0;
+      bit_index       <= '0;
+      kept            <= '0;
+      best            <= RESET_BAND;
+      best_below      <= 1'b1;
+      timer           <= '0;
+      distance_minus  <= '0;
+      distance_centre <= '0;
+      distance_plus   <= '0;
+      above_minus     <= 1'b0;
+      above_centre    <= 1'b0;
+      above_plus      <= 1'b0;
+      below_minus     <= 1'b0;
+      below_centre    <= 1'b0;
+      below_plus      <= 1'b0;
+      valid_minus     <= 1'b0;
+      valid_centre    <= 1'b0;
+      valid_plus      <= 1'b0;
+      count_start     <= 1'b0;
+      band            <= RESET_BAND;
     end else begin
       count_start <= 1'b0;
 
@@ -191,11 +214,15 @@ module brusk_seq (
                       bits_done <= 1'b1;
                       step      <= CHOOSE;
                       if (fast) begin
-                        count_centre <= count;
-                        valid_centre <= 1'b1;
+                        distance_centre <= count_distance;
+                        above_centre    <= fast;
+                        below_centre    <= slow;
+                        valid_centre    <= 1'b1;
                       end else begin
-                        count_plus <= count;
-                        valid_plus <= 1'b1;
+                        distance_plus <= count_distance;
+                        above_plus    <= fast;
+                        below_plus    <= slow;
+                        valid_plus    <= 1'b1;
                       end
                     end else begin
                       bit_index <= bit_index - 3'd1;
@@ -206,14 +233,20 @@ module brusk_seq (
                   end else begin
                     step <= CHOOSE;
                     if (band == kept) begin
-                      count_centre <= count;
-                      valid_centre <= 1'b1;
+                      distance_centre <= count_distance;
+                      above_centre    <= fast;
+                      below_centre    <= slow;
+                      valid_centre    <= 1'b1;
                     end else if (band == kept + 5'd1) begin
-                      count_plus <= count;
-                      valid_plus <= 1'b1;
+                      distance_plus <= count_distance;
+                      above_plus    <= fast;
+                      below_plus    <= slow;
+                      valid_plus    <= 1'b1;
                     end else begin
-                      count_minus <= count;
-                      valid_minus <= 1'b1;
+                      distance_minus <= count_distance;
+                      above_minus    <= fast;
+                      below_minus    <= slow;
+                      valid_minus    <= 1'b1;
                     end
                   end
                 end
@@ -230,7 +263,7 @@ module brusk_seq (
                 else begin
                   band       <= choice;
                   best       <= choice;
-                  best_count <= choice_count;
+                  best_below <= choice_below;
                   timer      <= close_cycles;
                   state      <= choice_distance <= 12'(tolerance) ? CLOSE : CAL_FAIL;
                 end
