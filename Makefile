@@ -8,7 +8,7 @@ CROSSINGS := ss_cold,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives
 MODEL_RUN := build/signoff/brusk.sim.model/spec/model/tt
 COMMIT = $(shell git rev-parse --short HEAD)
 
-.PHONY: setup loop lock lint logic bringup vco noise gain-sweep crossings layout layout-plot test clean
+.PHONY: setup loop lock lint logic flow bringup vco noise gain-sweep crossings layout layout-plot test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore -r requirements.txt
@@ -26,6 +26,9 @@ lint:
 logic: setup lint
 	signoff sim signoff/brusk.toml logic_reset
 	signoff sim signoff/brusk.toml logic
+
+flow:
+	signoff sim signoff/brusk.toml flow
 
 bringup: setup
 	signoff sim signoff/brusk.toml bringup

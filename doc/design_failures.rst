@@ -650,3 +650,16 @@ kick phases and, above 5, runs the kicks again spaced for the frequency measured
 kick. The same run then gave isf_rms = 0.946 and -120.48 dBc/Hz. The earlier spread of the bias
 share at ff_cold between two filters (-119.3 and -114.6 dBc/Hz in all) may have had the same cause,
 since the kick phases depend on the frequency of each run, but those runs were not repeated.
+
+Band choice too slow at the slow corner
+---------------------------------------
+
+The first routed logic missed setup at the slow corner by 1.40 ns on 38 endpoints, all in the band
+search. In the step that chooses among three counts, each count's distance from the window was
+subtracted, compared with the others and then with the tolerance in one reference cycle, and the
+retry's direction compared the kept count with the window at the end of the closing time-out. Each
+path held about 25 cells. Flow settings (synthesis against the slow Liberty, without the kit's adder
+mapping) left 1.4 to 1.9 ns of negative slack. Each count is now kept as its distance from the window
+and its side, taken when the count is made, and the kept band keeps only its side for the retry. The
+routed logic then has 0.41 ns of setup slack at the slow corner, and the logic bench gives the same
+search results.

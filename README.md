@@ -307,8 +307,8 @@ loop run makes the model bench's block measurements again, because benches share
 
 ## Using it
 
-The project needs ngspice 45, Icarus Verilog, Verilator, yosys, Magic, KLayout's Python module, the SKY130 PDK under `$PDK_ROOT`
-and the `signoff` command, which is the project's sign-off. Only a run whose last line reads
+The project needs ngspice 45, Icarus Verilog, Verilator, gcc, yosys, Magic, KLayout's Python module, the
+SKY130 PDK under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` and the `signoff` command, which is the project's sign-off. Only a run whose last line reads
 SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and the rows and
 parts still open are listed in `signoff/pending`.
 
@@ -321,6 +321,8 @@ parts still open are listed in `signoff/pending`.
 | `make gain-sweep` | runs the model bench at tt and writes the loop-gain sweep table into `doc/loop_model.rst` |
 | `make lock` | runs the lock-time sweep of the event model around the logic from `tests/cases/parameters_tt.json` |
 | `make logic` | lints the logic and runs its reset test and self-checking bench |
+| `make flow` | takes the logic through the OpenROAD flow and times the routed block at the slow and fast corners (`doc/flow.rst`) |
+| `make bringup` | builds the C bring-up driver and runs its cases against the RTL in Verilator (`doc/bringup.rst`) |
 | `make crossings` | runs the block benches at the corner crossings outside CI (`doc/crossings.rst`) |
 | `make layout` | draws the switched bank in Magic into `build/layout/brusk_capbank.gds` |
 | `make layout-plot` | draws the bank and writes its picture into `doc/capbank_layout.png` |
@@ -331,10 +333,12 @@ parts still open are listed in `signoff/pending`.
 | folder | contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a leaf cell, and the two levels above (`brusk_vco`, `brusk_pll`) |
-| `layout/` | the Magic script that draws the switched bank, and the script that pictures it |
+| `layout/` | the Magic script that draws the switched bank, the script that pictures it, and the area estimate of the blocks not drawn yet |
 | `rtl/` | the control logic in SystemVerilog, top `brusk_ctrl` |
+| `flow/` | the logic's configuration and constraints for the OpenROAD flow, and its timing and layout checks |
+| `sw/` | the C bring-up driver and register map, and its Verilator harness under `sw/sim/` |
 | `benches/` | the command benches, their ngspice decks, the cocotb logic bench and the measurement code |
 | `model/` | the linear loop, the event model and its cosimulation, the noise through the loop, the filter fit |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review table, the design failures met, the bench, model, noise and logic pages, and plots |
+| `doc/` | the datasheet, the design review table, the design failures met, the bench, model, noise, logic, flow and bring-up pages, and plots |
 | `tests/` | unit tests, their inputs under `tests/cases/`, and the planted faults under `tests/faults/` |
