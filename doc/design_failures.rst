@@ -661,5 +661,5 @@ retry's direction compared the kept count with the window at the end of the clos
 path held about 25 cells. Flow settings (synthesis against the slow Liberty, without the kit's adder
 mapping) left 1.4 to 1.9 ns of negative slack. Each count is now kept as its distance from the window
 and its side, taken when the count is made, and the kept band keeps only its side for the retry. The
-routed logic then has 0.41 ns of setup slack at the slow corner, and the logic bench gives the same
-search results.
+routed logic then has 0.41 ns of setup slack at the slow corner, and the logic bench prints the same
+search sweep and figures as before, but for its processor time.

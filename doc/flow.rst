@@ -107,7 +107,7 @@ Figures
 Results
 -------
 
-The figures below come from ``signoff sim signoff/brusk.toml flow`` on commit @@COMMIT@@ with
+The figures below come from ``signoff sim signoff/brusk.toml flow`` on commit 3038da8 with the flow files of e44b449 and
 ``FLOW_CORES`` at 2 (OpenROAD 26Q2, Yosys 0.69), a design run and not a sign-off. The flow took
 808 s of wall time, and the bench 1375 s of processor time. Global routing with its repairs took
 3.7 minutes and detailed routing 7.9 minutes, and the detailed router's pin access, which both
