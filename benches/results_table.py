@@ -48,8 +48,14 @@ SOURCES = {
     "bank": "extracted layout",
 }
 
-# model figures that are noise estimates from simulated sensitivities and device noise
-ESTIMATES = {"model.jitter_ps", "model.pn_1mhz_dbc", "model.fom_db"}
+# figures whose source differs from their bench's: the noise estimates, and the comparison of the
+# transistor run with the model
+FIGURE_SOURCES = {
+    "model.jitter_ps": "model, estimate",
+    "model.pn_1mhz_dbc": "model, estimate",
+    "model.fom_db": "model, estimate",
+    "loop.agreement_pct": "transistors against the model",
+}
 
 
 def row_sources(folder=CONFIGURATION):
@@ -61,10 +67,7 @@ def row_sources(folder=CONFIGURATION):
                 bench = spec["figure"].split(".")[0]
                 if bench not in SOURCES:
                     raise TableError(f"{path}: no source is known for the bench of {spec['figure']}")
-                source = SOURCES[bench]
-                if spec["figure"] in ESTIMATES:
-                    source = "model, estimate"
-                sources[spec["name"]] = source
+                sources[spec["name"]] = FIGURE_SOURCES.get(spec["figure"], SOURCES[bench])
     return sources
 
 

@@ -54,6 +54,7 @@ def test_source_column_names_model_estimates_and_transistors(tmp_path):
     assert sources["jitter"] == "model, estimate"
     assert sources["bandwidth"] == "model"
     assert sources["bands_overlap"] == "transistors"
+    assert sources["model_agreement"] == "transistors against the model"
     assert sources["bank_dnl"] == "extracted layout"
     assert sources["flow_setup"] == "routed logic, OpenROAD"
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nref_spur,tt,-93,dBc,schematic\n")
