@@ -48,7 +48,7 @@ def main():
     axis.set_ylim(-170, -80)
     axis.set_xlabel("offset from 2.4 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title("Phase noise by source at tt, estimate on the transistor schematic", fontsize=10)
+    axis.set_title("Phase noise by source at tt, estimate on the schematics with the extracted bank", fontsize=10)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, ncol=2, loc="lower left")
     figure.text(0.01, 0.01, arguments.run, fontsize=6, color="0.3")

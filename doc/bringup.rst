@@ -221,8 +221,7 @@ neighbour. The band check accepts it only if its own count lies within the toler
 Results
 ~~~~~~~
 
-The figures below are from ``signoff sim signoff/brusk.toml bringup`` on the working tree over
-commit 2b6493f. The bench prints them as ``name = number`` lines. ``failures`` is the sum of failed
+The figures below are from the bringup bench in the CI run (``.ci/run``) of commit 0712c76. The bench prints them as ``name = number`` lines. ``failures`` is the sum of failed
 checks over the cases, and the bringup row allows none.
 
 .. list-table::
@@ -254,10 +253,10 @@ checks over the cases, and the bringup row allows none.
      - 22.48
      - enable write to the rise of locked
    * - ``cpu_s``
-     - 15.9
+     - 21.9
      - the build and the four cases, of which the cases take under 0.1 s
 
-The run took 10 s of wall time. ``cpu_s`` lay between 15 and 18 s in the runs made here, nearly all
-of it in the C++ compiler. ``tests/test_bringup_bench.py`` tests the output parser, the handling of
+The run took 13 s of wall time while the other benches shared the machine. ``cpu_s`` is nearly all
+the C++ compiler's. ``tests/test_bringup_bench.py`` tests the output parser, the handling of
 a crashed case and of a harness that cannot run, and the stand-in file writer, and builds and runs
 the harness once, including its refusal of incomplete stand-in files. It takes about 10 s.

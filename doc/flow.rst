@@ -107,9 +107,10 @@ Figures
 Results
 -------
 
-The figures below come from ``signoff sim signoff/brusk.toml flow`` on commit 3038da8 with the flow files of e44b449 and
-``FLOW_CORES`` at 2 (OpenROAD 26Q2, Yosys 0.69), a design run and not a sign-off. The flow took
-808 s of wall time, and the bench 1375 s of processor time. Global routing with its repairs took
+The figures below come from the flow bench in the CI run (``.ci/run``) of commit 0712c76, with
+``FLOW_CORES`` at 2 (OpenROAD 26Q2, Yosys 0.69), while the other benches shared the machine. The
+flow took 802 s of wall time, and the bench 1292 s of processor time. A design run of the same
+files with ``signoff sim`` gave the same figures in 808 s, in which global routing with its repairs took
 3.7 minutes and detailed routing 7.9 minutes, and the detailed router's pin access, which both
 steps make, took 3 minutes of each.
 
@@ -143,9 +144,9 @@ steps make, took 3 minutes of each.
    * - ``cell_count``
      - 1923
    * - ``cell_area_um2``
-     - 19708
+     - 19707.7
    * - ``core_area_um2``
-     - 41853
+     - 41852.6
 
 The worst setup path at the slow corner is in ``brusk_seq``. The band search keeps each count as its
 distance from the window and its side when the count is made, so the choice among three counts in

@@ -19,55 +19,61 @@ and fine tuning is an NMOS varactor.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 3c09103 on a fresh clone with an empty HOME
-and 8 cores, which took 92 minutes (5491 s). Its `signoff run signoff/brusk.toml` ended SIGNOFF OPEN: the spec
-stage met 23 of its 27 items, and the four it did not are the rows on the pending list whose benches
-are not built yet (`bringup`, `flow_setup`, `flow_hold`, `flow_violations`). Its fault stage caught
-all three planted faults: `fault_varactor_to_vss` failed `bands_overlap` at five corners, `fault_c2_tenth` gave `peaking` of 4.62 to 5.61 dB, and `fault_search_sign` gave `logic.failures` = 10. `signoff/capbank.toml` ended SIGNOFF PASS: DRC, LVS and extraction of the drawn bank passed, its row `bank_dnl` was met at three corners, and its planted fault `fault_bank_via` failed LVS.
+Every figure below comes from one `.ci/run` of commit 0712c76 on a fresh clone with an empty HOME,
+on 8 cores of an Intel Xeon at 2.00 GHz, which took 78 minutes (4658 s). Its `signoff run
+signoff/brusk.toml` ended SIGNOFF PASS: the spec stage met all 27 items, and the fault stage caught
+all three planted faults (`fault_varactor_to_vss` failed `bands_overlap` at five corners,
+`fault_c2_tenth` gave `peaking` of 4.62 to 5.61 dB, and `fault_search_sign` gave `logic.failures` =
+10). `signoff/capbank.toml` ended SIGNOFF PASS: DRC, LVS and extraction of the drawn bank passed, its
+row `bank_dnl` was met at three corners, and its planted fault `fault_bank_via` failed LVS. Every
+analog figure is the same as in the previous CI run of commit 3c09103, since no circuit changed.
 
 The switched bank is drawn, and every bench of the loop simulates its extracted layout (capacitance
 only). Every other block is simulated from its schematic, which is why signoff calls those rows met
-on the schematic. So the transistor figures come from the schematics with the extracted bank, and
-the bank's own row comes from its extracted layout. The rows `lock_time`, `bandwidth`, `peaking`,
-`jitter`, `vco_phase_noise` and `vco_fom` come from the loop model with block parameters measured
-the same way at the same corner, and the noise and jitter figures are estimates from simulated
-sensitivities and device noise. The tables were written from that run's `spec` folders by
-`benches/results_table.py`. Rows that are not met yet, and parts not built yet, are listed in
-`signoff/pending`. Commits after 3c09103 change documents, and drop one unused value from the noise
-estimate and one unused import from the layout picture script.
+on the schematic. The "from" column says what each figure comes from: "transistors" are the
+schematics with the extracted bank, the bank's own row comes from its extracted layout, and "model"
+is the loop model with block parameters measured the same way at the same corner. The noise and
+jitter figures are estimates from simulated sensitivities and device noise. The logic's rows come
+from its RTL, its routed block and the bring-up code. The tables were written from that run's `spec`
+folders by `benches/results_table.py`, and `doc/datasheet.md` holds the same tables. The parts of the
+specification still open, with their reasons, are listed in `signoff/pending`. The commits after
+0712c76 change documents and the source column of the results table.
 
 ### Rows
 
-| row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | status |
-|---|---|---|---|---|---|---|---|---|
-| `bands_low` (GHz) | at most 2.34 | 2.10727 | 1.99971 | 2.18117 | 2.17322 | 2.04872 |  | met on the schematic |
-| `bands_high` (GHz) | at least 2.46 | 2.85477 | 2.77145 | 2.91666 | 2.91687 | 2.78581 |  | met on the schematic |
-| `bands_overlap` (%) | at least 30 | 91.31 | 89.17 | 93.46 | 87.88 | 92.46 |  | met on the schematic |
-| `lock_time` (us) | at most 30 | 23.785 | 25.855 | 23.575 | 24.115 | 23.695 |  | met on the schematic |
-| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.331 | 2.379 | 2.367 | 1.605 | 2.544 |  | met on the schematic |
-| `peaking` (dB) | at most 1.5 | 0.578 | 1.113 | 0.642 | 0.658 | 0.886 |  | met on the schematic |
-| `jitter` (ps) | at most 1.5 | 0.2941 |  |  |  |  |  | met on the schematic |
-| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.36 | -121.39 | -120.48 | -121.29 | -122.86 |  | met on the schematic |
-| `vco_fom` (dB) | at most -172 | -180.82 |  |  |  |  |  | met on the schematic (stretch) |
-| `ref_spur` (dBc) | at most -42 | -92.55 | -94.59 | -91.63 | -93.08 | -97.56 |  | met on the schematic |
-| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -98.4 to -90.2 (10) | met on the schematic |
-| `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 48.972 to 50.936 (10) | met on the schematic |
-| `duty_cycle_corners` (%) | at least 47, at most 53 | 49.957 | 49.89 | 50.059 | 50.301 | 49.866 |  | met on the schematic |
-| `power` (mW) | at most 35 | 14.313 |  |  |  |  |  | met on the schematic |
-| `lock_tt` (ps) | at most 20 | 4.18 |  |  |  |  |  | met on the schematic |
-| `lock` (ps) | at most 20 | 4.18 | 10.29 | 6.67 |  |  |  | met on the schematic |
-| `model_agreement` (%) | at most 20 | 2.48 | 4.09 | 2.69 |  |  |  | met on the schematic |
-| `logic_bench` | at most 0 | 0 |  |  |  |  |  | met |
-| `logic_reset` | at most 0 | 0 |  |  |  |  |  | met |
-| `startup_bias` (us) | at most 1 | 0.119 | 0.134 | 0.1 | 0.165 | 0.09 |  | met on the schematic |
-| `startup_amplitude` (V) | at least 1 | 1.463 | 1.211 | 1.68 | 1.344 | 1.509 |  | met on the schematic |
-| `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 76.98 | 14.91 | 52.11 |  | met on the schematic |
-| `tuning_flatness` (%) | at most 10 | 0.03 | 0.6 | 0.07 | 0.03 | 0.07 |  | met on the schematic |
-| `divider_top` (GHz) | at least 3.19 | 6.3665 | 5.5838 | 6.3666 | 5.6662 | 6.3672 |  | met on the schematic |
+| row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | from | status |
+|---|---|---|---|---|---|---|---|---|---|
+| `power` (mW) | at most 35 | 14.313 |  |  |  |  |  | transistors | met on the schematic |
+| `lock_tt` (ps) | at most 20 | 4.18 |  |  |  |  |  | transistors | met on the schematic |
+| `lock` (ps) | at most 20 | 4.18 | 10.29 | 6.67 |  |  |  | transistors | met on the schematic |
+| `model_agreement` (%) | at most 20 | 2.48 | 4.09 | 2.69 |  |  |  | transistors against the model | met on the schematic |
+| `flow_setup` (ns) | at least 0 | 0.4066 |  |  |  |  |  | routed logic, OpenROAD | met |
+| `flow_hold` (ns) | at least 0 | 0.1442 |  |  |  |  |  | routed logic, OpenROAD | met |
+| `flow_violations` | at most 0 | 0 |  |  |  |  |  | routed logic, OpenROAD | met |
+| `lock_time` (us) | at most 30 | 23.785 | 25.855 | 23.575 | 24.115 | 23.695 |  | model | met on the schematic |
+| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.331 | 2.379 | 2.367 | 1.605 | 2.544 |  | model | met on the schematic |
+| `peaking` (dB) | at most 1.5 | 0.578 | 1.113 | 0.642 | 0.658 | 0.886 |  | model | met on the schematic |
+| `jitter` (ps) | at most 1.5 | 0.2941 |  |  |  |  |  | model, estimate | met on the schematic |
+| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.36 | -121.39 | -120.48 | -121.29 | -122.86 |  | model, estimate | met on the schematic |
+| `vco_fom` (dB) | at most -172 | -180.82 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
+| `bands_low` (GHz) | at most 2.34 | 2.10727 | 1.99971 | 2.18117 | 2.17322 | 2.04872 |  | transistors | met on the schematic |
+| `bands_high` (GHz) | at least 2.46 | 2.85477 | 2.77145 | 2.91666 | 2.91687 | 2.78581 |  | transistors | met on the schematic |
+| `bands_overlap` (%) | at least 30 | 91.31 | 89.17 | 93.46 | 87.88 | 92.46 |  | transistors | met on the schematic |
+| `ref_spur` (dBc) | at most -42 | -92.55 | -94.59 | -91.63 | -93.08 | -97.56 |  | transistors | met on the schematic |
+| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -98.4 to -90.2 (10) | transistors | met on the schematic |
+| `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 48.972 to 50.936 (10) | transistors | met on the schematic |
+| `duty_cycle_corners` (%) | at least 47, at most 53 | 49.957 | 49.89 | 50.059 | 50.301 | 49.866 |  | transistors | met on the schematic |
+| `logic_bench` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
+| `logic_reset` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
+| `bringup` | at most 0 | 0 |  |  |  |  |  | C driver on the RTL, Verilator | met |
+| `startup_bias` (us) | at most 1 | 0.119 | 0.134 | 0.1 | 0.165 | 0.09 |  | transistors | met on the schematic |
+| `startup_amplitude` (V) | at least 1 | 1.463 | 1.211 | 1.68 | 1.344 | 1.509 |  | transistors | met on the schematic |
+| `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 76.98 | 14.91 | 52.11 |  | transistors | met on the schematic |
+| `tuning_flatness` (%) | at most 10 | 0.03 | 0.6 | 0.07 | 0.03 | 0.07 |  | transistors | met on the schematic |
+| `divider_top` (GHz) | at least 3.19 | 6.3665 | 5.5838 | 6.3666 | 5.6662 | 6.3672 |  | transistors | met on the schematic |
 
-The rows `bringup`, `flow_setup`, `flow_hold` and `flow_violations` have no bench yet and are on
-the pending list. The bank's own row `bank_dnl` is in `signoff/capbank.toml` and is given under
-"Switched bank" below.
+The bank's own row `bank_dnl` is in `signoff/capbank.toml` and is given under "Switched bank"
+below.
 
 ### Closed loop on transistors
 
@@ -106,7 +112,7 @@ phase-error traces as a share of the step.
 | `residual_phase_ps` | 4.18 | 10.29 | 6.67 |
 | `agreement_pct` | 2.48 | 4.09 | 2.69 |
 | `power_mw` | 14.313 | 11.983 | 17.012 |
-| `loop_cpu_s` | 904 | 885 | 958 |
+| `loop_cpu_s` | 974 | 1001 | 1177 |
 
 ![lock transient](doc/lock_tt.png)
 
@@ -147,7 +153,7 @@ equations and the loop-gain sweep at tt.
 | `fom_db` | -180.82 | -180.7 | -178.04 | -180.85 | -180.62 |
 | `jitter_ps` | 0.2941 | 0.409 | 0.2448 | 0.2694 | 0.3379 |
 | `lock_time_us` | 23.785 | 25.855 | 23.575 | 24.115 | 23.695 |
-| `cpu_s` | 850 | 822 | 1029 | 839 | 799 |
+| `cpu_s` | 836 | 807 | 987 | 845 | 748 |
 
 ![phase noise by source](doc/phase_noise_tt.png)
 
@@ -176,7 +182,7 @@ step (`doc/design_failures.rst`, "Oscillator bench and closed loop 2.5 MHz apart
 | `varactor_gate_bulk_max_v` | 1.58 | 1.446 | 1.721 | 1.455 | 1.672 |
 | `switch_drain_gate_max_v` | 1.457 | 1.32 | 1.572 | 1.372 | 1.504 |
 | `switch_drain_bulk_max_v` | 1.471 | 1.327 | 1.598 | 1.393 | 1.509 |
-| `cpu_s` | 394 | 375 | 420 | 387 | 372 |
+| `cpu_s` | 329 | 316 | 360 | 355 | 349 |
 
 ![tuning curves](doc/tuning_tt.png)
 
@@ -189,9 +195,9 @@ the PDK's DRC in KLayout and Magic, LVS in netgen and a capacitance-only extract
 gives the largest step error between adjacent codes at 2.4 GHz on the extracted layout. Every bench
 of `signoff/brusk.toml` simulates that extracted bank.
 
-| row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | status |
-|---|---|---|---|---|---|---|---|---|
-| `bank_dnl` (LSB) | at most 0.5 | 0.0873 | 0.0816 | 0.0939 |  |  |  | met |
+| row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | from | status |
+|---|---|---|---|---|---|---|---|---|---|
+| `bank_dnl` (LSB) | at most 0.5 | 0.0873 | 0.0816 | 0.0939 |  |  |  | extracted layout | met |
 
 `dnl_worst_code` is the lower code of the worst step. The step error and capacitances are on the
 extracted layout, from the same CI run.
@@ -226,7 +232,7 @@ fs_hot near 0.3 V and sf_cold near 1.5 V, where the pump's NMOS input pairs run 
 | `spur_dbc` | -92.55 | -94.59 | -91.63 | -93.08 | -97.56 |
 | `pfd_reset_ps` | 226.7 | 290.7 | 181 | 254.9 | 222.9 |
 | `pfd_stress_v` | 1.928 | 1.827 | 2.003 | 1.883 | 1.993 |
-| `cpu_s` | 160.3 | 159.3 | 164.4 | 169.5 | 144.5 |
+| `cpu_s` | 158.6 | 148.6 | 136.4 | 115.1 | 112.1 |
 
 The outbuf bench drives the buffer at 2.4 GHz from sine sources behind 166 ohm a side, at about
 80 % of the start-up bench's tank amplitude, into 200 fF, with the TSPC divide-by-2 and the
@@ -238,14 +244,14 @@ divide-by-3 as its load. The divider bench holds the chain at 2.4 GHz, then swee
 | `amplitude_v` | 1.2 | 1 | 1.4 | 1.1 | 1.2 |
 | `duty_pct` | 49.957 | 49.89 | 50.059 | 50.301 | 49.866 |
 | `buffer_power_mw` | 4.428 | 3.986 | 4.891 | 3.542 | 5.344 |
-| `cpu_s` | 60.5 | 59.4 | 59.6 | 55 | 68.3 |
+| `cpu_s` | 42.3 | 37.3 | 44.7 | 52.6 | 45.2 |
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `divider_delay_ps` | 442.96 | 597.21 | 339.51 | 488.33 | 446.41 |
 | `divider_top_ghz` | 6.3665 | 5.5838 | 6.3666 | 5.6662 | 6.3672 |
 | `divider_stress_v` | 2.1051 | 1.9945 | 2.2157 | 1.9994 | 2.1958 |
-| `cpu_s` | 68.3 | 59.4 | 69.9 | 62.7 | 56.6 |
+| `cpu_s` | 66.9 | 62.2 | 66.4 | 64.9 | 49 |
 
 ### Start-up and temperature drift
 
@@ -269,7 +275,7 @@ as wide as the first loop's and a search ratio that rises with temperature (`doc
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `drift_margin_mhz` | 32.64 | 6.98 | 76.98 | 14.91 | 52.11 |
-| `cpu_s` | 360 | 415 | 424 | 387 | 398 |
+| `cpu_s` | 321 | 368 | 382 | 337 | 346 |
 
 ### Logic
 
@@ -278,32 +284,78 @@ stand-ins for the analog blocks (13 cases, `logic.failures`) and by a reset test
 (`logic_reset.unknown_outputs`). The model bench's lock time closes the event model around the same
 RTL.
 
+The flow bench takes the logic through the kit's stock OpenROAD flow on sky130hd with two threads
+and times the routed block at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty,
+one corner at a time, with a 5 % derate (`doc/flow.rst`). `violations` is the sum of the detailed
+router's DRC violations, the antenna violations and the unrouted nets.
+
+| figure | value |
+|---|---|
+| `setup_slack_ns` | 0.4066 |
+| `hold_slack_ns` | 0.1442 |
+| `setup_slack_slow_ns` | 0.4066 |
+| `setup_slack_fast_ns` | 1.7991 |
+| `hold_slack_slow_ns` | 0.2156 |
+| `hold_slack_fast_ns` | 0.1442 |
+| `drc_violations` | 0 |
+| `antenna_violations` | 0 |
+| `unrouted_nets` | 0 |
+| `violations` | 0 |
+| `cell_count` | 1923 |
+| `cell_area_um2` | 19707.7 |
+| `core_area_um2` | 41852.6 |
+| `flow_wall_s` | 802.5 |
+| `cpu_s` | 1292.3 |
+
+The bringup bench builds the C driver in `sw/` with gcc and runs its four cases against the RTL in
+Verilator, with a stand-in for the analog blocks whose figures come from the loop model's parameter
+file `tests/cases/parameters_tt.json` (`doc/bringup.rst`).
+
+| figure | value |
+|---|---|
+| `cases` | 4 |
+| `failures` | 0 |
+| `cold_start_failures` | 0 |
+| `forced_cal_fail_failures` | 0 |
+| `loss_recovery_failures` | 0 |
+| `registers_failures` | 0 |
+| `lock_time_us` | 22.48 |
+| `cpu_s` | 21.9 |
+
 ### Run times
+
+The wall time of each run is taken from its run folder's files, and its processor time is the
+`cpu_s` that it prints, both from the same CI run, in which the runs shared the machine.
 
 | bench | runs in CI | wall time a run, and processor time |
 |---|---|---|
-| loop | 3 corners | 29.5 to 33 min; the closed-loop ngspice run alone (`loop_cpu_s`) 885 to 958 s |
-| model | 5 corners, and 5 more under `fault_c2_tenth` | 13.4 to 17.3 min; `cpu_s` 799 to 1029 s, of which 148 to 312 s for the noise estimate (312 s at ff_cold, where the kicks ran twice) and 81 to 95 s for the lock-time sweep |
-| vco | 5 corners, and 5 more under `fault_varactor_to_vss` | 6.4 to 7.2 min; 372 to 420 s |
-| startup | 5 corners | 7.5 to 8.1 min |
-| drift | 5 corners | 6.0 to 7.1 min; 360 to 424 s |
-| pump | 5 corners and 10 mismatch samples at tt | 2.4 to 3.0 min; 139 to 178 s |
-| outbuf | 5 corners and 10 mismatch samples at tt | 0.8 to 1.1 min; 44 to 68 s |
-| divider | 5 corners | 1.0 to 1.2 min; 57 to 70 s |
-| logic, logic_reset | once each, and the logic bench again under `fault_search_sign` | under 30 s |
+| loop | 3 corners | 32.6 to 37.4 min; the closed-loop ngspice run alone (`loop_cpu_s`) 974 to 1177 s |
+| flow | once | 13.5 min; 1292 s on two threads |
+| model | 5 corners, and 5 more under `fault_c2_tenth` | 12.7 to 18.0 min; 748 to 987 s |
+| vco | 5 corners, and 5 more under `fault_varactor_to_vss` | 5.4 to 6.1 min; 316 to 360 s |
+| startup | 5 corners | 6.8 to 7.8 min |
+| drift | 5 corners | 5.4 to 6.4 min; 321 to 382 s |
+| pump | 5 corners and 10 mismatch samples at tt | 1.9 to 2.9 min; 112 to 166 s |
+| outbuf | 5 corners and 10 mismatch samples at tt | 0.6 to 1.1 min; 37 to 63 s |
+| divider | 5 corners | 0.9 to 1.2 min; 49 to 67 s |
+| logic, logic_reset, bringup | once each, and the logic bench again under `fault_search_sign` | under 30 s |
 | bank | 3 corners in `signoff/capbank.toml` | a few seconds |
 
-The whole `.ci/run` took 92 minutes (5491 s), above the 30-minute aim and within the 120-minute
-limit of the architecture's budget: `make test` and `make layout` about 1 min, the spec stage of
-`signoff run signoff/brusk.toml` 53 min (3170 s), its fault stage 37 min (2244 s), and
-`signoff/capbank.toml` under a minute. The previous CI run, before the bank was drawn, took 64
-minutes. The extracted bank has 45 MOSFETs, 44 resistor segments and 363 wiring capacitors against
-35 MOSFETs and 20 resistors in the schematic, and every oscillator bench is 30 to 50 % slower with
-it. signoff starts the runs in the order of the specification's rows, so the three loop runs
-started 20 minutes into the spec stage, after the vco, model, pump and output-buffer runs, and ran
-alone on the machine for their last 15 minutes or so. The fault stage follows the spec stage and ran
-two runs at a time, so the model bench's five corners under `fault_c2_tenth` took most of it. Each
-loop run makes the model bench's block measurements again, because benches share no results.
+| stage of `.ci/run` | wall time |
+|---|---|
+| `make test` (384 cases) | 58 s |
+| `make layout` | 3 s |
+| spec stage of `signoff run signoff/brusk.toml` | 2770 s (46 min) |
+| fault stage of `signoff run signoff/brusk.toml` | 1809 s (30 min) |
+| `signoff run signoff/capbank.toml` | 17 s |
+| whole `.ci/run` | 4658 s (78 min) |
+
+The whole `.ci/run` is above the 30-minute aim of the specification and within the 120-minute limit
+of the architecture's budget. The three loop runs and the model bench's five corners under
+`fault_c2_tenth` set it. Each loop run makes the model bench's block measurements again, because
+benches share no results. The flow bench runs beside the loop runs and adds nothing to the wall
+time on 8 cores. On a machine two to three times slower, the same run would take about 2.6 to 3.9
+hours, beyond the limit.
 
 ## Using it
 

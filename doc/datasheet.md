@@ -1,0 +1,320 @@
+# Brusk 2.4 GHz clock synthesiser
+
+Brusk is an integer-N charge-pump PLL on SKY130 that multiplies a 100 MHz reference by 24 to clock a
+2.4 GS/s time-interleaved ADC. It runs from one 1.8 V supply (±5 %) over −40 to 125 °C, with a loop
+bandwidth near 2 MHz. The oscillator is a sinusoidal-switched class-C LC VCO. Its two NMOS tail
+devices take their gates from the tank through MIM feedback capacitors and sit near threshold, so
+the tail current flows in squared-sine pulses and is nearly zero at the tank's zero crossings, where
+the impulse sensitivity function peaks (*Sinusoidal-switched serial-coupled CMOS LC quadrature VCO*,
+sections 2 and 3). Coarse tuning is a 5-bit binary bank of MIM capacitors with NMOS switches, and
+fine tuning is an NMOS varactor.
+
+The IP is two parts. `brusk_pll` holds every analog block, and `brusk_ctrl` is the control logic,
+synthesised to sky130_fd_sc_hd. The logic brings the analog blocks up in order, chooses the band by
+counting the divided clock against the reference, closes the loop and watches it for loss of lock.
+
+## Block diagram
+
+```
+ ref_in 100 MHz ─► PFD ═up/dn═► CP ─► LPF ─ vtune ─► VCO core ══ tank: coil ∥ capbank ∥ varactors
+                   ▲    │ up_mon/dn_mon  ▲ icp    ▲ vmid, hold          ║ outp/outn
+                   │    ▼            BIAS ───────┴─ vb, ib_buf         ▼
+ div_out ◄──────── ÷4 ◄── ÷3 ◄── TSPC ÷2 ◄── clk_div ── OUTBUF ── clk_out ──► ADC (200 fF)
+   │                                                  ▲ band[4:0], en_vco, kick, hold, cp_en
+   └──► brusk_ctrl (ref_clk domain, APB3): sequencer, band search, lock and loss of lock
+```
+
+| block | cell | function |
+|---|---|---|
+| oscillator core | `brusk_vco_core` | complementary cross-coupled pair, class-C tail fed from the tank, NMOS varactors on vtune |
+| switched bank | `brusk_capbank` | 5-bit binary MIM bank with NMOS switches, drawn in Magic |
+| coil | `brusk_coil` | pi model of 2 nH with Q of 10 to 12, kept outside the IP |
+| phase detector | `brusk_pfd` | tri-state detector with a reset delay, and the monitor outputs |
+| charge pump | `brusk_cp` | current steering, idle branch held at the filter voltage by a unity-gain buffer |
+| loop filter | `brusk_lpf` | third-order passive filter, hold switches to the search voltage |
+| dividers | `brusk_div2`, `brusk_div3`, `brusk_div4` | TSPC divide-by-2, then divide-by-3 and divide-by-4 |
+| output buffer | `brusk_outbuf` | CML isolation stage, then a CML-to-CMOS stage driving 200 fF |
+| bias | `brusk_bias` | beta multiplier with start-up, the pump reference from vmid across a resistor |
+| control logic | `brusk_ctrl` | sequencer, band search, lock detector, APB3 registers |
+
+## Pins
+
+### Analog top, `brusk_pll`
+
+| pin | direction | function |
+|---|---|---|
+| ref_in | in | 100 MHz reference, CMOS levels |
+| clk_out | out | 2.4 GHz clock to the ADC, rated for 200 fF |
+| div_out | out | divided clock, nominally 100 MHz, to the logic's edge counter |
+| up_mon, dn_mon | out | phase detector monitors, to the lock detector |
+| en_bias | in | enables the bias |
+| en_vco | in | enables the oscillator and the output buffer |
+| kick | in | raises the tail bias to start the oscillator |
+| band0 to band4 | in | bank code, band4 the most significant; a higher code lowers the frequency |
+| hold | in | ties vtune to the search voltage while high |
+| cp_en | in | enables the phase detector and the pump |
+| vdd, vss | supply | 1.8 V ±5 % and ground |
+
+Every logic input enters its block through an inverter inside it, so it can be driven by a
+standard cell of the logic directly.
+
+### Control logic, `brusk_ctrl`
+
+| pin | direction | function |
+|---|---|---|
+| ref_clk | in | 100 MHz reference, the clock of the logic and of APB |
+| rst_n | in | asynchronous reset, active low |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | APB3 request |
+| prdata[31:0], pready, pslverr | out | APB3 response, pready always high |
+| div_out | in | from `brusk_pll` |
+| up_mon, dn_mon | in | from `brusk_pll` |
+| en_bias, en_vco, kick, hold, cp_en, band[4:0] | out | to `brusk_pll` |
+| locked | out | lock flag |
+
+## Registers
+
+Every register is 32 bits wide. Bits not listed read 0 and ignore writes. Any other address gives
+PSLVERR and changes nothing. `sw/brusk_regs.h` holds the same map for the bring-up code.
+
+| address | register | bits | field | access | reset | function |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | enable | RW | 0 | starts the sequence, clearing it returns to RESET with every block off |
+| | | 1 | restart | RW | 0 | a loss of lock after the closing time-out restarts the search |
+| | | 2 | manual | RW | 0 | closes on the manual band with no search |
+| 0x04 | STATUS | 2:0 | state | RO | 0 | RESET 0, BIAS 1, VCO 2, SEARCH 3, CLOSE 4, LOCKED 5, CAL_FAIL 6 |
+| | | 3 | locked | RO | 0 | lock detector's flag |
+| | | 4 | loss of lock | W1C | 0 | sticky, a new loss wins over a clear in the same cycle |
+| | | 5 | cal_fail | RO | 0 | no band reaches the target |
+| | | 12:8 | band | RO | 16 | bank code in use |
+| 0x08 | TIMING | 7:0 | bias wait | RW | 60 | ref_clk cycles |
+| | | 15:8 | oscillator wait | RW | 50 | ref_clk cycles, kick high |
+| | | 23:16 | decision wait | RW | 10 | ref_clk cycles before each count |
+| | | 31:24 | closing time-out | RW | 10 | units of 100 ref_clk cycles |
+| 0x0C | SEARCH | 9:0 | window W | RW | 256 | ref_clk cycles a count, also the target count |
+| | | 15:12 | tolerance | RW | 2 | counts, one band at W = 256 |
+| | | 20:16 | manual band | RW | 16 | |
+| 0x10 | COUNT | 11:0 | last count | RO | 0 | div_out edges in the last window |
+| 0x14 | ID | 31:0 | identity | RO | 0x4252534B | "BRSK" |
+
+The sequence, the search and the lock detector are described in the logic page (*Control logic*,
+sections "Sequence", "Band search" and "Lock detector").
+
+## Operating conditions and corners
+
+| parameter | min | typ | max |
+|---|---|---|---|
+| supply vdd | 1.71 V | 1.8 V | 1.89 V |
+| junction temperature | −40 °C | 27 °C | 125 °C |
+| reference frequency | | 100 MHz | |
+| output frequency | | 2.4 GHz | |
+| load on clk_out | | 200 fF | |
+| coil, series inductance | 1.94 nH | 2 nH | 2.06 nH |
+| coil Q at 2.4 GHz | 10 | 11 | 12 |
+
+Every row is judged at these corners of the kit's models. The passives follow the process (slow
+passives with the slow corner), and the coil's low Q and high inductance go with the slow corner.
+
+| corner | MOS | vdd | temperature | resistors and MIM | coil Q | coil inductance |
+|---|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 °C | typical | 11 | 2 nH |
+| ss_hot | ss | 1.71 V | 125 °C | high | 10 | +3 % |
+| ff_cold | ff | 1.89 V | −40 °C | low | 12 | −3 % |
+| sf_cold | sf | 1.71 V | −40 °C | typical | 11 | 2 nH |
+| fs_hot | fs | 1.89 V | 125 °C | typical | 11 | 2 nH |
+
+The mismatch rows run ten samples with fixed seeds at tt.
+
+## Performance
+
+Every figure in this section comes from one run of the project's CI (`.ci/run`) on commit 0712c76,
+on a fresh clone with an empty HOME and 8 cores, in which `signoff run signoff/brusk.toml` and
+`signoff run signoff/capbank.toml` both ended SIGNOFF PASS. The tables were written from that run's
+`spec` folders by `benches/results_table.py`, as are the README's.
+
+The "from" column says what each figure comes from. "transistors" means the schematics of every
+block with the switched bank's extracted layout (capacitance only) in its place, "extracted layout"
+the bank's own extracted layout, and "model" the loop model with its parameters measured from the
+same blocks at the same corner. Noise figures are estimates from simulated sensitivities and device
+noise, and say so. The status column is the sign-off's own verdict.
+
+| row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | from | status |
+|---|---|---|---|---|---|---|---|---|---|
+| `power` (mW) | at most 35 | 14.313 |  |  |  |  |  | transistors | met on the schematic |
+| `lock_tt` (ps) | at most 20 | 4.18 |  |  |  |  |  | transistors | met on the schematic |
+| `lock` (ps) | at most 20 | 4.18 | 10.29 | 6.67 |  |  |  | transistors | met on the schematic |
+| `model_agreement` (%) | at most 20 | 2.48 | 4.09 | 2.69 |  |  |  | transistors against the model | met on the schematic |
+| `flow_setup` (ns) | at least 0 | 0.4066 |  |  |  |  |  | routed logic, OpenROAD | met |
+| `flow_hold` (ns) | at least 0 | 0.1442 |  |  |  |  |  | routed logic, OpenROAD | met |
+| `flow_violations` | at most 0 | 0 |  |  |  |  |  | routed logic, OpenROAD | met |
+| `lock_time` (us) | at most 30 | 23.785 | 25.855 | 23.575 | 24.115 | 23.695 |  | model | met on the schematic |
+| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.331 | 2.379 | 2.367 | 1.605 | 2.544 |  | model | met on the schematic |
+| `peaking` (dB) | at most 1.5 | 0.578 | 1.113 | 0.642 | 0.658 | 0.886 |  | model | met on the schematic |
+| `jitter` (ps) | at most 1.5 | 0.2941 |  |  |  |  |  | model, estimate | met on the schematic |
+| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.36 | -121.39 | -120.48 | -121.29 | -122.86 |  | model, estimate | met on the schematic |
+| `vco_fom` (dB) | at most -172 | -180.82 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
+| `bands_low` (GHz) | at most 2.34 | 2.10727 | 1.99971 | 2.18117 | 2.17322 | 2.04872 |  | transistors | met on the schematic |
+| `bands_high` (GHz) | at least 2.46 | 2.85477 | 2.77145 | 2.91666 | 2.91687 | 2.78581 |  | transistors | met on the schematic |
+| `bands_overlap` (%) | at least 30 | 91.31 | 89.17 | 93.46 | 87.88 | 92.46 |  | transistors | met on the schematic |
+| `ref_spur` (dBc) | at most -42 | -92.55 | -94.59 | -91.63 | -93.08 | -97.56 |  | transistors | met on the schematic |
+| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -98.4 to -90.2 (10) | transistors | met on the schematic |
+| `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 48.972 to 50.936 (10) | transistors | met on the schematic |
+| `duty_cycle_corners` (%) | at least 47, at most 53 | 49.957 | 49.89 | 50.059 | 50.301 | 49.866 |  | transistors | met on the schematic |
+| `logic_bench` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
+| `logic_reset` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
+| `bringup` | at most 0 | 0 |  |  |  |  |  | C driver on the RTL, Verilator | met |
+| `startup_bias` (us) | at most 1 | 0.119 | 0.134 | 0.1 | 0.165 | 0.09 |  | transistors | met on the schematic |
+| `startup_amplitude` (V) | at least 1 | 1.463 | 1.211 | 1.68 | 1.344 | 1.509 |  | transistors | met on the schematic |
+| `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 76.98 | 14.91 | 52.11 |  | transistors | met on the schematic |
+| `tuning_flatness` (%) | at most 10 | 0.03 | 0.6 | 0.07 | 0.03 | 0.07 |  | transistors | met on the schematic |
+| `divider_top` (GHz) | at least 3.19 | 6.3665 | 5.5838 | 6.3666 | 5.6662 | 6.3672 |  | transistors | met on the schematic |
+
+The switched bank's own row, on its extracted layout:
+
+| row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | from | status |
+|---|---|---|---|---|---|---|---|---|---|
+| `bank_dnl` (LSB) | at most 0.5 | 0.0873 | 0.0816 | 0.0939 |  |  |  | extracted layout | met |
+
+The jitter row integrates from 10 kHz to 20 MHz with an ideal supply, and with the reference noise
+stated as an input (−145 dBc/Hz at 10 kHz, −155 dBc/Hz from 100 kHz). The output buffer and the
+phase detector's timing noise are not in it yet.
+
+### Loop and oscillator figures
+
+Oscillator (vco bench, transistors):
+
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `band` | 16 | 10 | 20 | 20 | 12 |
+| `vtune_lock_v` | 0.5742 | 0.5374 | 0.573 | 0.5428 | 0.6153 |
+| `kvco_lock_mhz_per_v` | 353.72 | 410.63 | 355.98 | 288.57 | 387.05 |
+| `pushing_mhz_per_v` | -317.61 | -309.11 | -353.14 | -383.05 | -270.83 |
+
+Loop (model bench; the noise figures are estimates):
+
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `bandwidth_mhz` | 2.331 | 2.379 | 2.367 | 1.605 | 2.544 |
+| `peaking_db` | 0.578 | 1.113 | 0.642 | 0.658 | 0.886 |
+| `phase_margin_deg` | 60 | 53.3 | 64.1 | 64.3 | 55.4 |
+| `lock_time_us` | 23.785 | 25.855 | 23.575 | 24.115 | 23.695 |
+| `jitter_ps` | 0.2941 | 0.409 | 0.2448 | 0.2694 | 0.3379 |
+| `pn_1mhz_dbc` | -122.36 | -121.39 | -120.48 | -121.29 | -122.86 |
+
+Pump and detector (pump bench, transistors):
+
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `icp_ua` | 148.18 | 118.18 | 186.09 | 144.43 | 147.89 |
+| `icp_mismatch_pct` | -2.8 | -2.47 | -2.84 | -8.5 | -31.65 |
+| `static_phase_offset_ps` | -1.41 | 0.25 | 1.66 | -6.32 | 4.68 |
+| `spur_dbc` | -92.55 | -94.59 | -91.63 | -93.08 | -97.56 |
+
+`pushing_mhz_per_v` is the oscillator's frequency change for a change of vdd at the lock point. It
+is large because the varactor gates sit on the tank, whose common mode follows the supply, so the
+oscillator needs a quiet supply (see "Known limitations").
+
+## Power
+
+The loop bench gives the power of the analog blocks in lock from the supply, and the outbuf bench
+the output buffer's share, both on transistors.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `power_mw` | 14.313 | 11.983 | 17.012 |
+
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `buffer_power_mw` | 4.428 | 3.986 | 4.891 | 3.542 | 5.344 |
+
+The power-down current is not measured by a bench yet (see "Known limitations").
+
+## Area
+
+The switched bank is drawn and measured from its layout. The control logic is measured from the
+routed block of the flow bench. The other blocks are not drawn yet, so their area is an estimate
+from their device sizes (`layout/area.py`): each device's footprint with its contacts and spacing,
+then four times that for transistors (wells, taps, guard rings and wiring), 1.3 times for resistors
+and 1.15 times for MIM arrays. For the bank the same estimate gives 8,503 um² against the drawn
+13,718 um², so the estimates may be low by as much. The coil is outside the IP and is not counted.
+
+| part | area (um²) | obtained from |
+|---|---|---|
+| switched bank `brusk_capbank` | 13,718 (178.74 by 76.75 um) | drawn layout, measured |
+| control logic `brusk_ctrl` | 41,853 core, of which 19,708 in 1,923 standard cells | routed block of the flow bench |
+| every other block of `brusk_pll` | 265,148 | estimate, table below |
+| all, without the coil | about 320,700 | bank and logic measured, the rest estimated |
+
+| block | devices | MOS (um²) | MIM (um²) | resistors (um²) | estimate with overheads (um²) |
+|---|---|---|---|---|---|
+| `brusk_vco_core` | 28 | 3,944 | 2,399 | 118 | 18,688 |
+| `brusk_bias` | 38 | 771 | 1,674 | 738 | 5,966 |
+| `brusk_pfd` | 73 | 241 | 0 | 0 | 965 |
+| `brusk_cp` | 34 | 2,121 | 1,106 | 20 | 9,783 |
+| `brusk_lpf` | 82 | 163 | 193,202 | 1,653 | 224,985 |
+| `brusk_div2` | 11 | 22 | 0 | 0 | 88 |
+| `brusk_div3` | 22 | 36 | 0 | 0 | 145 |
+| `brusk_div4` | 20 | 36 | 0 | 0 | 142 |
+| `brusk_outbuf` | 41 | 371 | 1,319 | 1,064 | 4,386 |
+| all of the above |  |  |  |  | 265,148 |
+
+The loop filter's C2 (368 pF of MIM) is most of the area.
+
+## Bring-up
+
+`sw/` holds the register map (`brusk_regs.h`) and a small C99 driver (`brusk.h`, `brusk.c`) that
+reaches the block through two bus callbacks and a wait. It enables the IP, sets the waits and the
+search, calibrates and waits for lock, reads status and band, retries once on a known band after a
+failed search, and clears and recovers a loss of lock. The bring-up page (*Bring-up driver*) lists
+its functions and return codes. The bringup bench builds it with gcc and runs it against the RTL in
+Verilator with a behavioural stand-in for the analog blocks.
+
+A typical start is:
+
+1. Release rst_n with the reference running. Every block is off, hold is high and the band is 16.
+2. Read ID (0x4252534B).
+3. Write CTRL with enable set, and restart set if a loss of lock should restart the search.
+4. Poll STATUS until the state is LOCKED with locked set (about 23 us), or CAL_FAIL.
+5. While running, poll STATUS bit 4 and clear it by writing 1 after a loss of lock.
+
+## Integration notes
+
+- APB runs on ref_clk, so the registers can be read and written only while the reference runs.
+- The coil (2 nH, Q of 10 to 12 at 2.4 GHz) is outside the IP, between outp and outn of the
+  oscillator, and the tank's rows hold for ±3 % of its inductance.
+- clk_out is rated for 200 fF. A larger load slows its edges and moves its duty cycle.
+- The logic inputs of `brusk_pll` are CMOS levels on vdd, and each enters its block through an
+  inverter.
+- The reference spur row is judged with an ideal supply. Supply ripple reaches the oscillator
+  through its pushing, so the supply of `brusk_pll` needs its own decoupling.
+
+## Known limitations
+
+Each of these is open in this release, with the check that shows it. The findings R22 to R30 are
+those of the design review's section "Review of the loop over corners", and `signoff/pending` lists
+the open items of the specification.
+
+| limitation | figure | where it shows |
+|---|---|---|
+| The divide-by-3 and the phase detector are dynamic logic whose floating nodes are kicked past the rails, beyond the devices' 1.98 V rating. | divide-by-3 1.995 to 2.216 V over the five corners, phase detector 2.003 V at ff_cold and 1.993 V at fs_hot | divider and pump benches (`divider_stress_v`, `pfd_stress_v`) |
+| The supply tunes the oscillator, because the varactor gates sit on the tank whose common mode follows vdd. The jitter and spur rows assume an ideal supply. | −271 to −383 MHz/V over the five corners | vco bench (`pushing_mhz_per_v`) |
+| The jitter estimate leaves out the output buffer's noise and the phase detector's timing noise. | not estimated | model bench (`doc/noise.rst`) |
+| With every enable low and hold high, the state after reset, the search divider's header and the bank's drain dividers still draw current. | 0.943 mA at tt (operating point of `brusk_pll`, design review finding R25) | no bench yet |
+| If the reference stops while locked, `locked` stays high and vtune runs to the end of its window, about 60 MHz low at tt. | hand estimate, design review finding R23 | no bench yet |
+| A single error sample of the lock detector restarts the search when CTRL bit 1 is set, and clk_out then runs across the bands for about 19 us with only `locked` low. There is no clock-valid output. | design review finding R24 | logic bench (`doc/logic.rst`) |
+| The drift row takes only the band that the search returns at each temperature. A neighbouring band that the search can return within its tolerance may not reach 2.4 GHz after the die warms. | about −3 to −5 MHz at ss_hot (hand estimate, design review finding R22) | drift bench (`drift_margin_mhz`) |
+| The pump's up and down currents part by more than 3 % near the ends of the vtune window at the skewed corners. | −31.65 % at fs_hot near 0.3 V, −8.5 % at sf_cold near 1.5 V, within 3 % at the other corners | pump bench (`icp_mismatch_pct`) |
+| The closed loop on transistors runs in CI at tt, ss_hot and ff_cold only. At sf_cold the whole deck's initial operating point does not converge. | design review finding R30 | loop bench |
+
+## Plots
+
+The tuning curves, the lock transient and the phase noise come from the CI run named above and
+say so in their titles. The bank's picture is drawn from the GDS that `make layout` writes
+(`make layout-plot`).
+
+![tuning curves at tt](tuning_tt.png)
+
+![lock transient at tt](lock_tt.png)
+
+![phase noise by source at tt](phase_noise_tt.png)
+
+![switched bank layout](capbank_layout.png)
