@@ -381,9 +381,11 @@ Clock domains and timing exceptions
 
 The Gray counter is the only logic on div_out. Its value changes by one bit an edge, so a sample
 taken at any moment by ref_clk is either the old or the new count. The paths from the Gray counter to
-the first synchroniser flop and from up_mon and dn_mon to the falling-edge flops are asynchronous and
-must be excluded from timing. The path from the falling-edge flops to the next flop is a half-cycle
-path of 5 ns. rst_n reaches the div_out flops without a synchroniser, which is safe because the
+the first synchroniser flop and from up_mon and dn_mon to the falling-edge flops are asynchronous, so
+they get no hold check. Their setup is replaced by a maximum delay (5 ns for the Gray bits, under one
+div_out period, so that the bits of one count cannot skew into the next, and 2 ns for the monitors),
+as the Logic flow page gives under "Constraints". The path from the falling-edge flops to the next
+flop is a half-cycle path of 5 ns. rst_n reaches the div_out flops without a synchroniser, which is safe because the
 first increment changes bit 0 alone.
 
 Verification
