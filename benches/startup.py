@@ -1,5 +1,6 @@
 """Start-up bench: bias and oscillator from power-off with the sequencer's BIAS and VCO waits."""
 
+import os
 import pathlib
 import sys
 
@@ -68,6 +69,7 @@ def deck_values(search, t_bias, t_vco, t_kick_off, t_stop, t_max):
 
 
 def main():
+    started = os.times()
     corner = Corner()
     values = deck_values(search_voltage(corner), T_BIAS, T_VCO, T_KICK_OFF, T_STOP,
                          1 / (F_HIGHEST * STEPS_PER_CYCLE))
@@ -99,6 +101,8 @@ def main():
     print(f"bank_switch_stress_v = {stress[worst_bit][0]:.3f}")
     print(f"bank_switch_stress_bit = {worst_bit}")
     print("bank switch stress between {} and {}".format(*stress[worst_bit][1]))
+    finished = os.times()
+    print(f"cpu_s = {finished.children_user - started.children_user + finished.children_system - started.children_system:.0f}")
 
 
 if __name__ == "__main__":
