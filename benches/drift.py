@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
-from benches.loop import F_TARGET, search_band, measure_band  # noqa: E402
+from benches.plan import F_TARGET, search_band, measure_band  # noqa: E402
 from benches.spice import VTUNE_WINDOW, BenchError, Corner, search_voltage  # noqa: E402
 
 COLD = -40

@@ -491,19 +491,19 @@ def main():
     arguments = parser.parse_args()
     corner = Corner()
 
-    from benches import loop as loop_bench
+    from benches import blocks, plan
     code = arguments.band
     if code is None:
-        code, _ = loop_bench.search_band(corner, round(search_voltage(corner), 3))
+        code, _ = plan.search_band(corner, round(search_voltage(corner), 3))
     vtune, gain = arguments.vtune, arguments.kvco_mhz
     if vtune is None or gain is None:
-        band = loop_bench.measure_band(corner, code, loop_bench.SWEEP)
-        found, slope = loop_bench.lock_point(loop_bench.SWEEP, [band[level][0] for level in loop_bench.SWEEP])
+        band = plan.measure_band(corner, code, plan.SWEEP)
+        found, slope = plan.lock_point(plan.SWEEP, [band[level][0] for level in plan.SWEEP])
         vtune = found if vtune is None else vtune
         gain = slope / 1e6 if gain is None else gain
     if not VTUNE_WINDOW[0] <= vtune <= VTUNE_WINDOW[1]:
         raise BenchError(f"lock point {vtune:.3f} V lies outside the vtune window")
-    icp = arguments.icp_ua * 1e-6 if arguments.icp_ua else 0.5 * sum(loop_bench.measure_pump(corner, vtune))
+    icp = arguments.icp_ua * 1e-6 if arguments.icp_ua else 0.5 * sum(blocks.measure_pump(corner, vtune))
 
     loop = Loop(icp=icp, kvco_hz_per_v=gain * 1e6, divide=DIVIDE, filter=DESIGN_FILTER)
     print(f"band = {code}")

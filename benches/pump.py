@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
 from benches.figures import FigureError, read_figures  # noqa: E402
-from benches.loop import F_TARGET, binary_search  # noqa: E402
+from benches.plan import F_TARGET, binary_search  # noqa: E402
 from benches.spice import BenchError, Corner, search_voltage  # noqa: E402
 
 F_REF = 100e6

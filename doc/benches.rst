@@ -36,8 +36,8 @@ Tuning step and supply pushing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The band is chosen from the sweep by the sequencer's search at the search voltage, and the lock
-point is interpolated on that band's four levels, with the search and interpolation code of the loop
-bench. A second run holds that band and vtune from start, steps vtune by 20 mV at 150 ns and steps
+point is interpolated on that band's four levels. Both steps use the code in ``benches/plan.py``.
+A second run holds that band and vtune from start, steps vtune by 20 mV at 150 ns and steps
 vdd by 20 mV at 351 ns. The gain comes from the frequency 5 to 25 ns after the vtune step against
 the 40 ns before it. The flatness is the change of the frequency from 5 to 25 ns after the step to
 160 to 200 ns after it, as a share of the change that the step made. A slow path from vtune to
@@ -257,7 +257,7 @@ in each segment. The first segment lasts 45 ns for start-up, a later band segmen
 segment 20 ns, and the frequency is taken over the last 8 ns of each.
 
 Bands 8 and 24 at the search voltage give a law for the bank, with 1/f² linear in the
-code. The sequencer's search (``binary_search`` of the loop bench) run on that law gives a guess.
+code. The sequencer's search (``binary_search`` in ``benches/plan.py``) run on that law gives a guess.
 The guess and its two neighbours are then measured, and the search is run again on the measured
 frequencies until it keeps a band that was measured. At the kept band, two pump-node levels 20 mV
 apart about the expected lock point give Kvco and the lock vtune, and the charge that flows into

@@ -1,6 +1,6 @@
 import pytest
 
-from benches.loop import F_TARGET, binary_search, lock_point
+from benches.plan import F_TARGET, binary_search, lock_point
 from benches.spice import BenchError
 
 

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from benches import waveform
-from benches.model import (T_LEVEL, T_SETTLE, Tuning, band_step, level_windows, search_ends, staircase,
-                           staircase_figures, worst_of)
+from benches.blocks import (T_LEVEL, T_SETTLE, Tuning, band_step, level_windows, search_ends, staircase,
+                            staircase_figures)
+from benches.model import worst_of
 from benches.spice import BenchError
 
 F_START = 2.38e9

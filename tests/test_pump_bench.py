@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import waveform
-from benches.loop import F_TARGET
+from benches.plan import F_TARGET
 from benches.pump import (PERIOD, bank_law, cycle_charges, lock_from_pair, pulse_widths, spur_dbc, subckt_devices,
                           tone_amplitude, worst_mismatch, worst_stress, zero_crossing)
 from benches.spice import BenchError

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from benches import waveform
-from benches.loop import (DIVIDE, STEP_V, T_CLOSE, T_STEP, T_STEP_STOP, closing_drift, closing_frequency, start_kick,
-                          step_figures)
+from benches.loop import T_CLOSE, closing_drift, closing_frequency, start_kick
+from benches.plan import DIVIDE, STEP_V, T_STEP, T_STEP_STOP, step_figures
 from benches.spice import BenchError
 
 F_BEFORE = 2.40e9

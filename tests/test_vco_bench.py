@@ -3,11 +3,11 @@ import pytest
 
 from benches import waveform
 from benches.figures import FigureError
-from benches.loop import STEP_V, T_STEP, step_figures
+from benches.plan import STEP_V, T_STEP, step_figures
 from benches.spice import VTUNE_WINDOW, BenchError
-from benches.vco import (BITS, PUSH_SETTLE, PUSH_WINDOW, STRESS_CODE, T_CODE, T_STRESS, T_WINDOW, band_overlaps, push_figures,
-                         search_gain, sweep_frequencies, sweep_levels, sweep_order, sweep_plan, switch_commands,
-                         switch_stress, varactor_stress)
+from benches.sweep import (BITS, STRESS_CODE, T_CODE, T_STRESS, T_WINDOW, search_gain, sweep_frequencies, sweep_levels,
+                           sweep_order, sweep_plan, switch_commands)
+from benches.vco import PUSH_SETTLE, PUSH_WINDOW, band_overlaps, push_figures, switch_stress, varactor_stress
 
 STEP = 1e-12
 
