@@ -12,19 +12,20 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
+from benches.plan import DIVIDE, F_REF, F_TARGET  # noqa: E402
 from benches.spice import VTUNE_WINDOW, BenchError, Corner, band_levels, search_voltage  # noqa: E402
 from model import noise as loop_noise  # noqa: E402
 from model.linear import Filter, Loop  # noqa: E402
 
-F_REF = 100e6
-DIVIDE = 24
-F_TARGET = F_REF * DIVIDE
 OFFSET = 1e6
 
 # Stated defaults for a standalone run: the pfd's reset overlap at tt, a divider delay for the
 # ripple chain of /2, /3 and /4, and brusk_lpf with the varactor load on vtune.
 PUMP_ON_S = 206e-12
 DIVIDER_DELAY_S = 400e-12
+
+# vtune levels of the band's sweep when the lock point is not given
+LOCK_LEVELS = [0.3, 0.5, 0.7, 0.9, 1.1]
 DESIGN_FILTER = Filter(c1=1.0e-12, r1=8.44e3, c2=196e-12, r3=404.0, c3=3.9e-12 + 1.3e-12)
 
 # kicks
@@ -497,8 +498,8 @@ def main():
         code, _ = plan.search_band(corner, round(search_voltage(corner), 3))
     vtune, gain = arguments.vtune, arguments.kvco_mhz
     if vtune is None or gain is None:
-        band = plan.measure_band(corner, code, plan.SWEEP)
-        found, slope = plan.lock_point(plan.SWEEP, [band[level][0] for level in plan.SWEEP])
+        band = plan.measure_band(corner, code, LOCK_LEVELS)
+        found, slope = plan.lock_point(LOCK_LEVELS, [band[level][0] for level in LOCK_LEVELS])
         vtune = found if vtune is None else vtune
         gain = slope / 1e6 if gain is None else gain
     if not VTUNE_WINDOW[0] <= vtune <= VTUNE_WINDOW[1]:

@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
+from benches.plan import STEPS_PER_CYCLE  # noqa: E402
 from benches.spice import BenchError, Corner, band_levels, search_voltage  # noqa: E402
 
 T_BIAS = 200e-9
@@ -16,7 +17,6 @@ T_VCO = T_BIAS + 0.6e-6
 T_KICK_OFF = T_VCO + 0.5e-6
 T_STOP = T_KICK_OFF + 100e-9
 RESET_BAND = 16
-STEPS_PER_CYCLE = 50
 F_HIGHEST = 2.66e9
 
 

@@ -95,7 +95,7 @@ schematics (no block is drawn yet). Each corner is one run of
 ``signoff sim signoff/brusk.toml model --corner CORNER`` on commit 3090b9c. The rows ``bandwidth``
 (1.5 to 3 MHz) and ``peaking`` (at most 1.5 dB) are met at every corner, at the lock point and at
 both ends of the lock range. The processor time is that of the whole bench, ngspice included, on
-one thread while the machine was shared. The band search, reused from the loop bench, takes most
+one thread while the machine was shared. The band search, from the benches' frequency plan (``benches/plan.py``), takes most
 of it. A second run at tt on commit 4f8bad7, through ``make gain-sweep``, gave the same figures in
 286 s.
 

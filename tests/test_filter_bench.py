@@ -16,7 +16,7 @@ def series_rc(f):
 def gain_for(ratio):
     """Icp * Kvco that puts the crossover of a series R-C at `ratio` times its zero."""
     omega = ratio / (R * C)
-    return DIVIDE * omega / (2 * np.pi * R * np.sqrt(1 + 1 / ratio**2))
+    return DIVIDE * omega / (R * np.sqrt(1 + 1 / ratio**2))
 
 
 def sweep():
