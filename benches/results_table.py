@@ -40,6 +40,8 @@ SOURCES = {
     "divider": "transistors",
     "startup": "transistors",
     "drift": "transistors",
+    "search": "transistors",
+    "power_down": "transistors",
     "model": "model",
     "logic": "RTL, Icarus",
     "logic_reset": "RTL, Icarus",

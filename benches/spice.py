@@ -12,12 +12,17 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-# hold rises at SEARCH_HOLD with the filter nodes at SEARCH_START, the top of the window, and the
-# search voltage is the mean over the last SEARCH_AVERAGE of the run
-SEARCH_HOLD = 20e-9
+# en_bias rises at SEARCH_EDGE with hold already high, as after reset, and the filter nodes at
+# SEARCH_START, the top of the window. the search voltage is the mean over the last SEARCH_AVERAGE
+# of the run.
+SEARCH_EDGE = 1e-9
 SEARCH_STOP = 3e-6
 SEARCH_START = 1.1
 SEARCH_AVERAGE = 100e-9
+
+# c2 has settled once it stays within SEARCH_BAND of the search voltage. at the steepest kvco at
+# the search voltage (570 mhz/v at sf_cold) 5 mv moves the oscillator by 2.9 mhz, under a third of
+# one count of the search (9.4 mhz) and about a sixth of a band step.
 SEARCH_BAND = 5e-3
 SEARCH_DRIFT = 1e-3
 LOCK_STOP = 200e-9
@@ -74,12 +79,12 @@ def band_levels(code):
     return {f"b{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
-def search_figures(time, zero, vtune, supply, hold=SEARCH_HOLD, average=SEARCH_AVERAGE, band=SEARCH_BAND):
+def search_figures(time, zero, vtune, supply, edge=SEARCH_EDGE, average=SEARCH_AVERAGE, band=SEARCH_BAND):
     """Search voltage on C2 at the end of the run, vtune's offset from it, the supply current then,
-    and the time from hold rising until C2 stays within `band` of its final value."""
+    and the time from en_bias rising at `edge` until C2 stays within `band` of its final value."""
     time = np.asarray(time, dtype=float)
     zero = np.asarray(zero, dtype=float)
-    if time[-1] - average <= hold:
+    if time[-1] - average <= edge:
         raise waveform.WaveformError("the run ends before the search voltage can be read")
     late = time[-1] - average, time[-1]
     final = waveform.average(time, zero, *late)
@@ -90,16 +95,19 @@ def search_figures(time, zero, vtune, supply, hold=SEARCH_HOLD, average=SEARCH_A
     outside = np.nonzero(np.abs(zero - final) > band)[0]
     settled = time[outside[-1] + 1] if outside.size else time[0]
     return {"search": final, "offset": waveform.average(time, vtune, *late) - final,
-            "current": -waveform.average(time, supply, *late), "settle": max(settled - hold, 0.0)}
+            "current": -waveform.average(time, supply, *late), "settle": max(settled - edge, 0.0)}
 
 
 def search_voltage(corner, temperature=None, start=SEARCH_START, figures=False):
-    """Voltage on C2 that brusk_lpf settles to while hold is high, at the corner's own temperature
-    or at the one given. With `figures`, the whole dictionary of search_figures() is returned."""
+    """Voltage on C2 that brusk_lpf settles to while hold and en_bias are high, at the corner's own
+    temperature or at the one given. With `figures`, the whole dictionary of search_figures() is
+    returned."""
     tag = "search" if temperature is None else f"search_t{temperature:g}"
+    if start != SEARCH_START:
+        tag += f"_from{start:g}"
     line = "* corner temperature" if temperature is None else f".temp {temperature:g}"
-    values = {"temperature": line, "start": f"{start:.3f}", "t_hold": f"{SEARCH_HOLD:.4e}",
-              "t_hold_end": f"{SEARCH_HOLD + 100e-12:.4e}", "t_stop": f"{SEARCH_STOP:.4e}", "name": tag}
+    values = {"temperature": line, "start": f"{start:.3f}", "hold": "{vdd}", "t_en": f"{SEARCH_EDGE:.4e}",
+              "t_en_end": f"{SEARCH_EDGE + 100e-12:.4e}", "t_stop": f"{SEARCH_STOP:.4e}", "name": tag}
     corner.run("search.sp", tag, values, timeout=300)
     columns = waveform.read_wrdata(corner.folder / f"{tag}.txt", COLUMNS)
     result = search_figures(columns["time"], columns["zero"], columns["vtune"], columns["supply"])
@@ -111,8 +119,9 @@ def search_voltage(corner, temperature=None, start=SEARCH_START, figures=False):
 def lock_figures(corner, start=SEARCH_START):
     """Filter supply current and the level of vsearch with hold low, from the filter nodes at
     `start`, each the mean over the last SEARCH_AVERAGE of a short run."""
-    values = {"temperature": "* corner temperature", "start": f"{start:.3f}", "t_hold": "1",
-              "t_hold_end": "1.1", "t_stop": f"{LOCK_STOP:.4e}", "name": "lock"}
+    values = {"temperature": "* corner temperature", "start": f"{start:.3f}", "hold": "0",
+              "t_en": f"{SEARCH_EDGE:.4e}", "t_en_end": f"{SEARCH_EDGE + 100e-12:.4e}",
+              "t_stop": f"{LOCK_STOP:.4e}", "name": "lock"}
     corner.run("search.sp", "lock", values, timeout=300)
     columns = waveform.read_wrdata(corner.folder / "lock.txt", COLUMNS)
     late = LOCK_STOP - SEARCH_AVERAGE, columns["time"][-1]

@@ -34,8 +34,11 @@ XCvb vb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf holds vb against kickbac
 XMibp ib_buf vp vdd vdd sky130_fd_pr__pfet_01v8 w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58 $ 10x unit plus vds correction
 
 * mid-supply divider
-XRmidt vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 4 ua
-XRmidb vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ same as the top half
+* the foot switch leaves vmid at vdd while the bias is off. at 4 ua vmid then took 0.74 us to
+* settle to 1 % at ss_hot, longer than the bias wait, so the divider draws 16 ua and settles in 0.24 us.
+XRmidt vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 16 ua
+XRmidb vmid mid_foot vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same as the top half
+XMmidf mid_foot eni vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 100 ohm, vmid 0.5 mv high. l=0.25 leaks far less than 0.15 when off
 XCmidt vmid vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ split so vmid keeps tracking vdd
 XCmidb vmid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ same as the top cap
 

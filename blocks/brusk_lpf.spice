@@ -1,11 +1,17 @@
 * brusk_lpf: third-order passive loop filter with hold switches
-.subckt brusk_lpf vcp vtune vmid hold vdd vss
+.subckt brusk_lpf vcp vtune vmid hold en vdd vss
 
 * hold inputs
 XMhi1n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic inverter
 XMhi1p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nmos for a centred trip point
 XMhi2n hold_t hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic inverter
 XMhi2p hold_t hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nmos for a centred trip point
+
+* search divider enable, low while hold and en are both high
+XMsen1n search_n hold sen vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, twice the inverter's nmos
+XMsen2n sen en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, twice the inverter's nmos
+XMsen1p search_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as the hold inverter's pmos
+XMsen2p search_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as the hold inverter's pmos
 
 * r1 and c2 are the reference filter scaled by 7.35, for icp 148 ua and kvco 350 mhz/v
 * measured at tt. the varactors draw a large current at twice the oscillator frequency, so most
@@ -83,31 +89,45 @@ XC3b vtune vss sky130_fd_pr__cap_mim_m3_1 w=42.66 l=42.66 $ two of 3.67 pf
 * is plain poly, whose resistance rises faster with temperature than the high_po of the upper
 * leg, so the ratio rises from about 0.308 at -40 c to 0.324 at 125 c (0.315 at 27 c). a
 * steeper rise would take the lock point at ss_hot into the flat top of the varactor's curve.
-* the divider draws about 800 ua while hold is high, so that c2 settles at the search voltage
-* within about 1 us of reset, before the first count.
-* the header is off in lock, which leaves vsearch at vss and the hold gates under 0.6 v.
+* the divider draws about 1.6 ma while hold and en are high. c2 starts from vss when en_bias
+* rises and must settle at the search voltage within 1.18 us, before the first band count. at
+* half this current and with an 8 um gate to c2 it missed that by 0.47 to 0.75 us at ss_hot.
+* the header is off in lock and in power-down, which leaves vsearch at vss and the hold gates
+* under 0.6 v.
 * vmid is not used here, the port stays for the top level.
-XMshead shead hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ about 40 ohm, counted in the upper leg
-XRs1 shead s1 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit, 185 ohm
-XRs2 s1 s2 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
-XRs3 s2 s3 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
-XRs4 s3 s4 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
-XRs5 s4 s5 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
-XRs6 s5 s6 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
-XRs7 s6 s7 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
-XRs8 s7 vsearch vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
-XRs9 vsearch s9 sky130_fd_pr__res_generic_po w=5 l=18 $ plain poly, about 1000 ppm/k against 470 for high_po above
-XRs10 s9 s10 sky130_fd_pr__res_generic_po w=5 l=18 $ plain poly unit
-XRs11 s10 s11 sky130_fd_pr__res_generic_po w=5 l=18 $ plain poly unit
-XRs12 s11 vss sky130_fd_pr__res_generic_po w=5 l=18 $ plain poly unit
+XMshead shead search_n vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.25 ad=72.5 as=72.5 pd=500.58 ps=500.58 $ about 20 ohm, counted in the upper leg. at l=0.15 a third of this width leaked 3 ua at fs_hot when off
+XRs1a shead s1 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit, two of 185 ohm in parallel
+XRs1b shead s1 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs2a s1 s2 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs2b s1 s2 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs3a s2 s3 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs3b s2 s3 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs4a s3 s4 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs4b s3 s4 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs5a s4 s5 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs5b s4 s5 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs6a s5 s6 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs6b s5 s6 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs7a s6 s7 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs7b s6 s7 vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs8a s7 vsearch vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs8b s7 vsearch vss sky130_fd_pr__res_high_po w=12.6 l=5.9 $ unit
+XRs9a vsearch s9 sky130_fd_pr__res_generic_po w=5 l=18 $ plain poly, about 1000 ppm/k against 470 for high_po above
+XRs9b vsearch s9 sky130_fd_pr__res_generic_po w=5 l=18 $ plain poly unit
+XRs10a s9 s10 sky130_fd_pr__res_generic_po w=5 l=18 $ plain poly unit
+XRs10b s9 s10 sky130_fd_pr__res_generic_po w=5 l=18 $ plain poly unit
+XRs11a s10 s11 sky130_fd_pr__res_generic_po w=5 l=18 $ plain poly unit
+XRs11b s10 s11 sky130_fd_pr__res_generic_po w=5 l=18 $ plain poly unit
+XRs12a s11 vss sky130_fd_pr__res_generic_po w=5 l=18 $ plain poly unit
+XRs12b s11 vss sky130_fd_pr__res_generic_po w=5 l=18 $ plain poly unit
 
 * hold to the search voltage
 * c2 has a gate of its own, because through r1 it took about 4.5 us to settle and the first
 * band decision then saw vtune 0.1 to 0.25 v low
 XMtgcn vcp hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ well below the divider's own resistance
 XMtgcp vcp hold_b vsearch vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos half of the gate
-XMtgzn zero hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 75 ohm, c2 settles with the divider in about 0.2 us
-XMtgzp zero hold_b vsearch vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos half of the gate
+XMtgzn zero hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 25 ohm, at 8 um c2 took 0.45 us longer from the top of the window at ss_hot
+XMtgzp zero hold_b vsearch vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ pmos half of the gate
 XMtgtn vtune hold_t vsearch vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ c3 and the varactors, so small
 XMtgtp vtune hold_b vsearch vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pmos half of the gate
 

@@ -3,6 +3,8 @@
 * enable input
 XMen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum gate load
 XMen_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced edge
+XMen2_n en_on en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, drives one switch
+XMen2_p en_on en_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, drives one switch
 
 * bias mirror
 XMib ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for low tail vdsat
@@ -36,8 +38,11 @@ XMd2_p clk_div d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 * duty sense
 * The lower leg is 4 % long, so the loop holds the mean of clk_out near 49 %. The edges into
 * 200 fF leave about 1 % less area under the high phase than the mid-rail crossings show.
+* clk_out is parked high while disabled and drew 44 uA through the sense legs, so their foot
+* is switched.
 XRfilt_out clk_out filt vss sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kohm, 1 ns with the lower leg
-XRfilt_bot filt vss vss sky130_fd_pr__res_high_po w=0.69 l=41.7 $ quarter-scale sense level for the pmos pair
+XRfilt_bot filt filt_foot vss sky130_fd_pr__res_high_po w=0.69 l=41.7 $ quarter-scale sense level for the pmos pair
+XMfilt_on filt_foot en_on vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 30 ohm, small beside the 20 kohm leg
 XCfilt filt vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 ff ripple filter
 XMref_on ref_top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, drop under 3 mv
 XRref_1 ref_top ref_c vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm unit

@@ -17,5 +17,5 @@ xdiv4 div6_out div_out vdd vss brusk_div4
 * detector, pump and filter
 xpfd ref_in div_out up upb dn dnb up_mon dn_mon cp_en vdd vss brusk_pfd
 xcp up upb dn dnb vcp icp cp_en vdd vss brusk_cp
-xlpf vcp vtune vmid hold vdd vss brusk_lpf
+xlpf vcp vtune vmid hold en_bias vdd vss brusk_lpf
 .ends brusk_pll

@@ -1,12 +1,15 @@
 import pathlib
+import re
 
 import numpy as np
 import pytest
 
 from benches import waveform
-from benches.spice import SEARCH_HOLD, Corner, lock_figures, search_figures, search_voltage
+from benches.search import BIAS_WAIT, DECISION_WAIT, FIRST_COUNT, VCO_WAIT, precharge_margin
+from benches.spice import SEARCH_EDGE, BenchError, Corner, lock_figures, search_figures, search_voltage
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture
@@ -21,7 +24,7 @@ def corner(tmp_path, monkeypatch):
 
 def settling(final, start, tau, stop=1.5e-6):
     time = np.linspace(0, stop, 3001)
-    zero = np.where(time < SEARCH_HOLD, start, final + (start - final) * np.exp(-(time - SEARCH_HOLD) / tau))
+    zero = np.where(time < SEARCH_EDGE, start, final + (start - final) * np.exp(-(time - SEARCH_EDGE) / tau))
     return time, zero
 
 
@@ -45,6 +48,36 @@ def test_voltage_still_moving_fails():
     time, zero = settling(0.5, 1.1, 600e-9)
     with pytest.raises(waveform.WaveformError, match="still moving"):
         search_figures(time, zero, zero, np.zeros(time.size))
+
+
+def test_precharge_margin_of_a_known_settling():
+    time, zero = settling(0.56, 0.0, 150e-9, stop=3e-6)
+    settle = search_figures(time, zero, zero, np.full(time.size, -1.6e-3))["settle"]
+    assert settle == pytest.approx(150e-9 * np.log(0.56 / 5e-3), rel=0.01)
+    margin, slowest = precharge_margin({"low": settle})
+    assert margin == pytest.approx(1.18e-6 - 150e-9 * np.log(0.56 / 5e-3), abs=5e-9)
+    assert slowest == "low"
+
+
+def test_precharge_margin_takes_the_slower_start_in_either_order():
+    assert precharge_margin({"low": 0.7e-6, "high": 0.9e-6}) == (pytest.approx(0.28e-6), "high")
+    assert precharge_margin({"low": 0.9e-6, "high": 0.7e-6}) == (pytest.approx(0.28e-6), "low")
+
+
+def test_late_settling_gives_a_negative_margin():
+    assert precharge_margin({"low": 1.5e-6, "high": 1.2e-6})[0] == pytest.approx(-0.32e-6)
+
+
+def test_precharge_margin_without_settling_fails():
+    with pytest.raises(BenchError):
+        precharge_margin({})
+
+
+def test_first_count_follows_the_reset_waits_of_the_logic():
+    text = (ROOT / "rtl" / "brusk_apb.sv").read_text()
+    waits = {name: int(value) for name, value in re.findall(r"(\w+_wait)\s*<=\s*8'd(\d+);", text)}
+    assert waits == {"bias_wait": BIAS_WAIT, "vco_wait": VCO_WAIT, "decision_wait": DECISION_WAIT}
+    assert FIRST_COUNT == pytest.approx(1.18e-6)
 
 
 def test_deck_reads_the_stand_in_divider(corner):

@@ -4,9 +4,12 @@ loop filter: transimpedance from the pump node to vtune with the varactor load, 
 
 vdd vdd 0 {vdd}
 vmid vmid 0 {vdd/2}
+
+* bias enabled throughout, hold high for the first two operating points
+ren vdd en 1k
 vhold hold_src 0 {vdd}
 rhold hold_src hold 1k
-xlpf vcp vtune vmid hold vdd 0 brusk_lpf
+xlpf vcp vtune vmid hold en vdd 0 brusk_lpf
 
 * test current into the pump node, and a dc feed that holds it at the lock point once hold is low
 * and opens above a few hertz, so the off hold gates leak as they do in lock

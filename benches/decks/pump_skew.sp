@@ -28,7 +28,7 @@ xbias en_bias vdd 0 icp ib_buf vb vmid brusk_bias
 xpfd ref div up upb dn dnb up_mon dn_mon cp_en vdd 0 brusk_pfd
 xcp up upb dn dnb vctrl icp cp_en vdd 0 brusk_cp
 vmeter vctrl vcp 0
-xlpf vcp vtune vmid hold vdd 0 brusk_lpf
+xlpf vcp vtune vmid hold en_bias vdd 0 brusk_lpf
 
 * next stages: the varactors as their measured load on vtune, the output buffer's bias, the logic
 cvaractor vtune 0 @load@

@@ -25,7 +25,7 @@ rb4 vb4 b4 1k
 vcp vcp 0 pwl(@vcp@)
 vhold hold_src 0 0
 rhold hold_src hold 1k
-xlpf vcp filter_vtune vmid hold vdd 0 brusk_lpf
+xlpf vcp filter_vtune vmid hold en_bias vdd 0 brusk_lpf
 vmeter filter_vtune vtune 0
 
 xbias en_bias vdd 0 icp ib_buf vb vmid brusk_bias

@@ -1,19 +1,19 @@
-loop filter search voltage after hold rises
+loop filter search voltage after en_bias rises with hold high
 .include @header@
 .include @netlist@
 @temperature@
 
-* supplies, enables and hold, 1 kohm source impedance
+* supplies, enable and hold, 1 kohm source impedance
 vdd vdd 0 {vdd}
 vdd_filter vdd_filter 0 {vdd}
-ven ven 0 {vdd}
+ven ven 0 pwl(0 0 @t_en@ 0 @t_en_end@ {vdd})
 ren_bias ven en_bias 1k
-vhold vhold 0 pwl(0 0 @t_hold@ 0 @t_hold_end@ {vdd})
+vhold vhold 0 @hold@
 rhold vhold hold 1k
 
-* bias for vmid, and the filter
+* bias for vmid, and the filter, whose search divider runs from en_bias
 xbias en_bias vdd 0 icp ib_buf vb vmid brusk_bias
-xlpf vcp vtune vmid hold vdd_filter 0 brusk_lpf
+xlpf vcp vtune vmid hold en_bias vdd_filter 0 brusk_lpf
 
 * next stages
 xicp_load icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

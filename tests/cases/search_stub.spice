@@ -12,7 +12,7 @@ ricp vdd icp 10k
 rib vdd ib_buf 10k
 .ends
 * 0.54 v at 1.8 v from 7 kohm, with 20 pf on c2 and 1.3 pf on vtune
-.subckt brusk_lpf vcp vtune vmid hold vdd vss
+.subckt brusk_lpf vcp vtune vmid hold en vdd vss
 rtop vdd vsearch 23.333k
 rbottom vsearch vss 10k
 rzero vsearch zero 1
