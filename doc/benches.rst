@@ -583,3 +583,17 @@ the sequencer's band search at each on the transistor oscillator, and tunes the 
 ends of the 0.3 to 1.1 V window at the other temperature. Its figure ``drift_margin_mhz`` is the
 least of the four margins by which the high ends clear 2.4 GHz from above and the low ends from
 below. The figures of both benches at each corner are in the README, from the run named there.
+
+Filter bench
+------------
+
+The filter bench (``python3 benches/filter.py``) takes the .ac of ``brusk_lpf`` alone at the corner,
+from a test current into the pump node to vtune, with hold low and the nodes at the search voltage.
+The varactors are a fixed 2.6 pF on vtune, and the loop gain is the one the filter was sized for,
+Icp of 148 uA times Kvco of 350 MHz/V over the divide ratio of 24, as the filter's netlist states.
+The measured gain and load at each corner belong to the model bench, so this bench moves only with
+the filter's own resistors, capacitors and hold switches. It prints the open loop's crossover
+(``filter_crossover_mhz``) and phase margin there (``filter_phase_margin_deg``), which the project's
+row ``filter_phase_margin`` holds at 50 degrees or more at every corner. The run takes a few
+seconds a corner, so the planted fault with C2 at a tenth of its value is aimed at this row rather
+than at the model's peaking.
