@@ -35,6 +35,7 @@ def row_names(folder=CONFIGURATION):
 SOURCES = {
     "loop": "transistors",
     "vco": "transistors",
+    "tuning": "transistors",
     "pump": "transistors",
     "outbuf": "transistors",
     "divider": "transistors",

@@ -129,14 +129,17 @@ class Timer:
     def __init__(self):
         self.seconds = 0.0
 
-    def run(self, corner, *arguments, **keywords):
+    def call(self, function, *arguments, **keywords):
         started = os.times()
         try:
-            return corner.run(*arguments, **keywords)
+            return function(*arguments, **keywords)
         finally:
             finished = os.times()
             self.seconds += (finished.children_user - started.children_user) + \
                 (finished.children_system - started.children_system)
+
+    def run(self, corner, *arguments, **keywords):
+        return self.call(corner.run, *arguments, **keywords)
 
 
 def band_sweep(corner, search, timer):

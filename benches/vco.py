@@ -1,4 +1,4 @@
-"""Oscillator bench: band sweep, gain at the search voltage, tuning path, pushing and device stress."""
+"""Oscillator bench: band sweep, gain at the search voltage and device stress."""
 
 import math
 import pathlib
@@ -10,17 +10,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
 from benches.figures import FigureError, read_figures  # noqa: E402
-from benches.plan import (F_TARGET, STEP_V, STEPS_PER_CYCLE, T_STEP, binary_search,  # noqa: E402
-                          lock_point, step_figures)
-from benches.spice import VTUNE_WINDOW, BenchError, Corner, band_levels, search_voltage  # noqa: E402
-from benches.sweep import BITS, EDGE, Timer, band_sweep, covered, search_gain, switch_label  # noqa: E402
-
-# the longest tuning step run that the bench's time allows, then a supply step
-T_STEP_END = T_STEP + 200e-9
-T_PUSH = T_STEP_END + 1e-9
-PUSH_V = 0.02
-PUSH_SETTLE = 5e-9
-PUSH_WINDOW = 10e-9
+from benches.plan import F_TARGET, STEPS_PER_CYCLE, binary_search  # noqa: E402
+from benches.spice import VTUNE_WINDOW, BenchError, Corner, search_voltage  # noqa: E402
+from benches.sweep import BITS, Timer, band_sweep, covered, search_gain, switch_label  # noqa: E402
 
 
 def band_overlaps(bands):
@@ -70,18 +62,6 @@ def switch_stress(log, count):
     return tuple(max(abs(values[label]) for label in labels[pair]) for pair in ("dg", "db"))
 
 
-def push_figures(time, tank, t_push, push_v):
-    """Supply pushing in Hz/V from the frequency either side of a supply step, less the drift that
-    the two windows ahead of the step show, and that drift in Hz/s."""
-    covered(time, t_push - 2 * PUSH_WINDOW, t_push + PUSH_SETTLE + PUSH_WINDOW)
-    earlier = waveform.window_frequency(time, tank, t_push - 2 * PUSH_WINDOW, t_push - PUSH_WINDOW)
-    before = waveform.window_frequency(time, tank, t_push - PUSH_WINDOW, t_push)
-    after = waveform.window_frequency(time, tank, t_push + PUSH_SETTLE, t_push + PUSH_SETTLE + PUSH_WINDOW)
-    rate = (before - earlier) / PUSH_WINDOW
-    expected = before + rate * (PUSH_SETTLE + PUSH_WINDOW)
-    return (after - expected) / push_v, rate
-
-
 def write_tuning(path, frequencies):
     with open(path, "w") as handle:
         handle.write("code,vtune_v,f_hz\n")
@@ -126,38 +106,10 @@ def main():
     print(f"varactor_gate_bulk_max_v = {gate_bulk:.3f}")
     print(f"switch_drain_gate_max_v = {drain_gate:.3f}")
     print(f"switch_drain_bulk_max_v = {drain_bulk:.3f}")
-    sys.stdout.flush()
 
-    # search and lock point, as the sequencer and the loop bench take them
+    # the band that the sequencer's search keeps, from the sweep
     code = binary_search(lambda trial: search_gain(frequencies[trial], levels)[0])
-    curve = [frequencies[code][level] for level in levels]
-    try:
-        guess, _ = lock_point(levels, curve)
-    except BenchError as error:
-        print(f"band {code}: {error}; the steps are taken at the search voltage", file=sys.stderr)
-        guess = search
-
-    # tuning step, free-running drift and supply step on one run
-    values = {key: value * corner.vdd for key, value in band_levels(code).items()}
-    values.update(vtune=f"{guess:.4f}", vtune_after=f"{guess + STEP_V:.4f}", t_step=f"{T_STEP:.4e}",
-                  t_step_end=f"{T_STEP + EDGE:.4e}", t_push=f"{T_PUSH:.4e}", t_push_end=f"{T_PUSH + EDGE:.4e}",
-                  push_v=f"{PUSH_V:.3f}", t_max=f"{t_max:.4e}",
-                  t_stop=f"{T_PUSH + PUSH_SETTLE + PUSH_WINDOW + 1e-9:.4e}")
-    timer.run(corner, "vco_push.sp", "vco_push", values, timeout=1800)
-    run = waveform.read_wrdata(corner.folder / "vco_push.txt", ["tank", "vtune", "ivtune"])
-    step = step_figures(run["time"], run["tank"], run["vtune"], run["ivtune"], stop=T_STEP_END)
-    pushing, late_drift = push_figures(run["time"], run["tank"], T_PUSH, PUSH_V)
-    lock = step["vtune"] + (F_TARGET - step["frequency"]) / step["gain"]
-
     print(f"band = {code}")
-    print(f"vtune_step_v = {step['vtune']:.4f}")
-    print(f"vtune_lock_v = {lock:.4f}")
-    print(f"kvco_lock_mhz_per_v = {step['gain'] / 1e6:.2f}")
-    print(f"tuning_flatness_signed_pct = {100 * step['flatness']:.2f}")
-    print(f"tuning_flatness_pct = {100 * abs(step['flatness']):.2f}")
-    print(f"free_running_drift_mhz_per_us = {step['drift'] / 1e12:.3f}")
-    print(f"free_running_drift_late_mhz_per_us = {late_drift / 1e12:.3f}")
-    print(f"pushing_mhz_per_v = {pushing / 1e6:.2f}")
     print(f"cpu_s = {math.ceil(timer.seconds)}")
 
 

@@ -6,8 +6,8 @@ Oscillator bench
 
 The vco bench (``python3 benches/vco.py``, bench ``vco`` in the sign-off configuration) measures the
 oscillator on the transistor schematics of the core, the band bank, the coil and the bias, with the
-output buffer and the first divider loading the tank as they do in the loop. It makes two ngspice
-runs a corner, both with trap integration and at least 50 steps a cycle of 2.4 GHz. The tank starts
+output buffer and the first divider loading the tank as they do in the loop. It makes one ngspice
+run a corner, the band sweep, and the tuning bench below makes its others, all with trap integration and at least 50 steps a cycle of 2.4 GHz. The tank starts
 from an initial condition, kick is released at 4 ns, and the logic inputs are driven through 1 kohm
 from sources with 100 ps edges.
 
@@ -35,15 +35,18 @@ bench at tt (``CORNER=`` picks another corner) and plots that file into ``doc/tu
 Tuning step and supply pushing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The band is chosen from the sweep by the sequencer's search at the search voltage, and the lock
-point is interpolated on that band's four levels. Both steps use the code in ``benches/plan.py``.
-A second run holds that band and vtune from start, steps vtune by 20 mV at 150 ns and steps
+The tuning bench (``python3 benches/tuning.py``, bench ``tuning``) runs the sequencer's search on
+the transistor oscillator at the search voltage, one short run a trial code, and measures the kept
+band at the sweep's four levels, on which the lock point is interpolated. Both steps use the code in
+``benches/plan.py``. The vco bench gives the band that the same search keeps on its sweep. The
+tuning bench was split from the vco bench so that the planted varactor fault, which fails the band
+rows, reruns only the sweep. A last run holds the band and vtune from start, steps vtune by 20 mV at 150 ns and steps
 vdd by 20 mV at 351 ns. The gain comes from the frequency 5 to 25 ns after the vtune step against
 the 40 ns before it. The flatness is the change of the frequency from 5 to 25 ns after the step to
 160 to 200 ns after it, as a share of the change that the step made. A slow path from vtune to
 frequency (bias networks, amplitude, rectification) shows as flatness of either sign. The step is
-followed for 200 ns rather than 1 us, because 1 us would take about 200 s of processor time more
-than the bench's budget of about 4 minutes a corner.
+followed for 200 ns rather than 1 us, because 1 us would take about 200 s more processor time a
+corner.
 
 If 2.4 GHz lies outside the chosen band, the steps are taken at the search voltage and the bench
 says so on its error output.
@@ -76,21 +79,26 @@ Figures
    * - ``switch_drain_gate_max_v``, ``switch_drain_bulk_max_v``
      - largest magnitude of the drain (either side) of every bank switch against its gate and bulk
        inside the four measurement windows of code 0
-   * - ``band``, ``vtune_step_v``, ``vtune_lock_v``, ``kvco_lock_mhz_per_v``
-     - band kept by the search, vtune before the step, the lock point corrected with the measured
+   * - ``band``
+     - band kept by the sequencer's search on the sweep (vco bench) or on the short runs (tuning
+       bench)
+   * - ``vtune_step_v``, ``vtune_lock_v``, ``kvco_lock_mhz_per_v``
+     - tuning bench: vtune before the step, the lock point corrected with the measured
        gain, and that gain
    * - ``tuning_flatness_pct``, ``tuning_flatness_signed_pct``
-     - flatness, as a magnitude (row ``tuning_flatness``, at most 10 % at every corner) and with its
+     - tuning bench: flatness, as a magnitude (row ``tuning_flatness``, at most 10 % at every corner) and with its
        sign
    * - ``free_running_drift_mhz_per_us``
-     - frequency change from 70 to 110 ns to 110 to 150 ns after start, with vtune held and no loop
+     - tuning bench: frequency change from 70 to 110 ns to 110 to 150 ns after start, with vtune held and no loop
    * - ``free_running_drift_late_mhz_per_us``
      - the same over the two 10 ns windows before the supply step (331 to 351 ns after start), which
        follow the vtune step
    * - ``pushing_mhz_per_v``
-     - supply pushing at the lock point
+     - tuning bench: supply pushing at the lock point
+   * - ``search_cpu_s``
+     - tuning bench: processor time of the search and the lock-point runs
    * - ``cpu_s``
-     - processor time of the two ngspice runs, from the operating system's child times
+     - processor time of the bench's ngspice runs, from the operating system's child times
 
 The stress figures are judged at ff_cold against the 1.98 V rating of the 1.8 V devices and are
 printed at every corner. They are taken inside the measurement windows only, because each 100 ps

@@ -163,7 +163,7 @@ after 2 us at tt.
      - The varactor gates sit on the tank, with source and drain on vtune. No bias network lies
        between vtune and the frequency.
      - The loop bench prints tuning_flatness_pct, the change of frequency from 5 to 25 ns after a
-       20 mV step to 130 to 150 ns after it, on the oscillator fed by the filter. The vco bench's
+       20 mV step to 130 to 150 ns after it, on the oscillator fed by the filter. The tuning bench's
        row tuning_flatness holds it within 10 % at five corners, over 200 ns after the step.
    * - R12
      - major
@@ -195,7 +195,7 @@ after 2 us at tt.
      - minor
      - The varactor taps were fractions of vdd, about 60 to 85 MHz/V of supply pushing.
      - The taps are gone with the gates on the tank. The tank's common mode still follows vdd.
-     - The vco bench prints the pushing at the lock point: -182 to -285 MHz/V over five corners,
+     - The tuning bench prints the pushing at the lock point: -182 to -285 MHz/V over five corners,
        about three times the estimate for the old taps. A design run at tt traces a third of it
        to the tank's common mode and the rest to the amplitude (``doc/benches.rst``).
    * - R16
@@ -246,5 +246,5 @@ after 2 us at tt.
        places on C1 and C3 from the start.
      - The loop bench prints drift_at_close_mhz_per_us and frequency_error_at_close_mhz from the
        divider's edges before closing in the closed-loop run. The drift at closing is still above the 0.1 MHz/us aim at tt and ss_hot, because
-       charge leaves the filter slowly while the pump is disabled. The vco bench prints the drift
+       charge leaves the filter slowly while the pump is disabled. The tuning bench prints the drift
        70 to 150 ns and 331 to 351 ns after start at five corners, not over the whole microsecond.

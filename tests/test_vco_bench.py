@@ -7,7 +7,8 @@ from benches.plan import STEP_V, T_STEP, step_figures
 from benches.spice import VTUNE_WINDOW, BenchError
 from benches.sweep import (BITS, STRESS_CODE, T_CODE, T_STRESS, T_WINDOW, search_gain, sweep_frequencies, sweep_levels,
                            sweep_order, sweep_plan, switch_commands)
-from benches.vco import PUSH_SETTLE, PUSH_WINDOW, band_overlaps, push_figures, switch_stress, varactor_stress
+from benches.tuning import PUSH_SETTLE, PUSH_WINDOW, push_figures
+from benches.vco import band_overlaps, switch_stress, varactor_stress
 
 STEP = 1e-12
 

@@ -296,7 +296,7 @@ the open items of the specification.
 | limitation | figure | where it shows |
 |---|---|---|
 | The divide-by-3 and the phase detector are dynamic logic whose floating nodes are kicked past the rails, beyond the devices' 1.98 V rating. | divide-by-3 1.995 to 2.216 V over the five corners, phase detector 2.003 V at ff_cold and 1.993 V at fs_hot | divider and pump benches (`divider_stress_v`, `pfd_stress_v`) |
-| The supply tunes the oscillator, because the varactor gates sit on the tank whose common mode follows vdd. The jitter and spur rows assume an ideal supply. | −271 to −383 MHz/V over the five corners | vco bench (`pushing_mhz_per_v`) |
+| The supply tunes the oscillator, because the varactor gates sit on the tank whose common mode follows vdd. The jitter and spur rows assume an ideal supply. | −271 to −383 MHz/V over the five corners | tuning bench (`pushing_mhz_per_v`) |
 | The jitter estimate leaves out the output buffer's noise and the phase detector's timing noise. | not estimated | model bench (`doc/noise.rst`) |
 | With every enable low and hold high, the state after reset, the search divider's header and the bank's drain dividers still draw current. | 0.943 mA at tt (operating point of `brusk_pll`, design review finding R25) | no bench yet |
 | If the reference stops while locked, `locked` stays high and vtune runs to the end of its window, about 60 MHz low at tt. | hand estimate, design review finding R23 | no bench yet |
