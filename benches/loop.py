@@ -137,6 +137,7 @@ def main():
     parser.add_argument("--run-us", type=float, default=T_RUN * 1e6,
                         help="length of the closed-loop run after the pump is enabled")
     arguments = parser.parse_args()
+    started = os.times()
     corner = Corner()
 
     # the model bench's block measurements give the band, the lock point and the model's parameters
@@ -170,6 +171,8 @@ def main():
     print(f"c2_at_close_v = {closing['zero']:.4f}")
     print(f"model_static_phase_offset_ps = {np.mean(model_errors[-RESIDUAL_CYCLES:]) * 1e12:.2f}")
     print(f"agreement_pct = {agreement_pct(model_errors, loop['errors'], loop['first_error']):.2f}")
+    finished = os.times()
+    print(f"cpu_s = {sum(finished[k] - started[k] for k in range(4)):.0f}")
 
 
 if __name__ == "__main__":

@@ -153,13 +153,54 @@ def bench_markdown(table, names):
     return "\n".join(lines)
 
 
+def run_times(folder):
+    """Wall and processor time of every run of every bench under a spec folder, by bench.
+
+    The wall time is from the command file's creation to the command log's last write, and the
+    processor time is the cpu_s that the bench prints.
+    """
+    from benches.figures import FigureError, read_figures
+
+    times = {}
+    for log in sorted(folder.glob("*/*/command.log")):
+        command = log.with_name("command.log.cmd")
+        if not command.exists():
+            raise TableError(f"{log.parent}: no command.log.cmd beside the log")
+        try:
+            cpu = read_figures(log.read_text(), ["cpu_s"])["cpu_s"]
+        except FigureError as error:
+            raise TableError(f"{log}: {error}") from error
+        wall = log.stat().st_mtime - command.stat().st_mtime
+        if wall < 0:
+            raise TableError(f"{log.parent}: the log is older than its command")
+        times.setdefault(log.parent.parent.name, []).append((wall, cpu))
+    if not times:
+        raise TableError(f"no run under {folder}")
+    return times
+
+
+def times_markdown(times):
+    lines = ["| bench | runs | wall time a run (s) | processor time a run (s) | processor time in all (s) |",
+             "|---|---|---|---|---|"]
+    for bench in sorted(times, key=lambda name: -sum(cpu for _, cpu in times[name])):
+        walls = [wall for wall, _ in times[bench]]
+        cpus = [cpu for _, cpu in times[bench]]
+        lines.append(f"| {bench} | {len(walls)} | {min(walls):.0f} to {max(walls):.0f} | "
+                     f"{min(cpus):.0f} to {max(cpus):.0f} | {sum(cpus):.0f} |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=pathlib.Path, help="spec folder of a run (values.csv and table.md)")
     parser.add_argument("--bench", help="a bench's table of the figures given with --figures")
     parser.add_argument("--figures", default="", help="comma-separated figure names")
     parser.add_argument("--sources", action="store_true", help="add a column saying what each figure comes from")
+    parser.add_argument("--times", action="store_true", help="the wall and processor time of each bench's runs")
     arguments = parser.parse_args()
+    if arguments.times:
+        print(times_markdown(run_times(arguments.spec)))
+        return
     if arguments.bench:
         names = [name for name in arguments.figures.split(",") if name]
         print(bench_markdown(bench_figures(arguments.spec, arguments.bench, names), names))

@@ -248,3 +248,100 @@ after 2 us at tt.
        divider's edges before closing in the closed-loop run. The drift at closing is still above the 0.1 MHz/us aim at tt and ss_hot, because
        charge leaves the filter slowly while the pump is disabled. The tuning bench prints the drift
        70 to 150 ns and 331 to 351 ns after start at five corners, not over the whole microsecond.
+
+Review of the loop over corners
+-------------------------------
+
+The design that met 23 of the 27 items of the sign-off at five corners, with the drawn bank
+extracted into every bench, was read again with the lock transients at tt, ss_hot and ff_cold.
+R25 was confirmed by an operating point of ``brusk_pll`` at tt, R27 and R28 by the crossings' vco,
+startup and divider benches, R29 from the sign-off's own run records, and R30 by the loop bench
+run once at sf_cold and fs_hot. R22, R23, R24 and R26 are not built yet, and each stands on the
+pending list as ``review_r22``, ``review_r23``, ``review_r24`` and ``review_r26``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R22
+     - major
+     - The drift row takes only the band that the search returns at each temperature extreme. A band
+       0.6 step on the wrong side at ss_hot (step 19.96 MHz, margin 6.98 MHz) leaves about -3 to
+       -5 MHz after warm-up (hand estimate), and bandwidth, peaking and pump mismatch are never taken
+       at the drifted lock points near the window's ends.
+     - The fine range covers one step plus the drift on each side of the search voltage, or the
+       search places the band with the drift in mind.
+     - Not built yet (``review_r22`` on the pending list).
+   * - R23
+     - major
+     - A reference that stops while locked leaves ``locked`` high, because the lock detector, the
+       sequencer and APB all run on ``ref_clk``, while vtune falls to the bottom of the window.
+     - A reference watchdog clocked by ``div_out`` clears ``locked``, sets a sticky status bit and
+       holds the filter at the search voltage.
+     - Not built yet (``review_r23`` on the pending list).
+   * - R24
+     - major
+     - One error sample in LOCKED restarts the search, ``clk_out`` then sweeps the bands with only
+       ``locked`` low, and the first count after a restart comes before C2 has left the old lock
+       voltage.
+     - A clock-valid output and an output gate, a programmable count of error samples, and the cold
+       start's settling wait before the first count after a restart.
+     - Not built yet (``review_r24`` on the pending list).
+   * - R25
+     - major
+     - After reset (every enable low, hold high) ``brusk_pll`` drew 0.943 mA at tt, mostly the search
+       divider, whose header was on whenever hold was high, and the bank's drain dividers.
+     - The search divider runs only while hold and ``en_bias`` are both high, the bank's supply is
+       switched by ``en_vco`` outside the drawn bank, the mid-supply divider and the buffer's duty
+       sense switch off with their enables, and C2's precharge was made faster so that it settles
+       within the sequencer's waits from ``en_bias``.
+     - The power_down bench (operating point of ``brusk_pll`` at the reset values of the logic) at
+       five corners, with the row ``power_down`` at tt, and the search bench's
+       ``precharge_margin_us`` with the row ``precharge_margin`` at five corners. POWER_DOWN_FIGURES
+   * - R26
+     - major
+     - The tank is fed from vdd, so the supply pushes the oscillator by -271 to -383 MHz/V at the lock
+       point, and the jitter and spur rows leave out the supply, the output buffer and the detector.
+     - Pushing cut tenfold by a feed that does not follow vdd or a regulated oscillator supply, and
+       the jitter and spur estimates take in every path to the ADC.
+     - Not built yet (``review_r26`` on the pending list). The tuning bench prints
+       ``pushing_mhz_per_v`` at five corners.
+   * - R27
+     - minor
+     - The crossings were last run with the schematic bank and an older tank capacitor, so the
+       pending row on the oscillator stopping at ss_cold described another design.
+     - The crossings' configuration takes the drawn bank, the crossings are run again, and ss at
+       -40 C is held in CI by rows of the vco and startup benches at ss_hot with the temperature set
+       to -40 C.
+     - ``make crossings`` on the drawn bank (``doc/crossings.rst``), and the rows
+       ``bands_overlap_cold`` and ``startup_amplitude_cold``. CROSSINGS_FIGURES
+   * - R28
+     - major
+     - The divide-by-3 and the detector were dynamic logic whose floating nodes were kicked 0.1 to
+       0.3 V past the rails, up to 2.216 V against the 1.98 V rating.
+     - Static CMOS flip-flops in the divide-by-3, the divide-by-4 and the detector. The TSPC
+       divide-by-2 alone stays dynamic.
+     - The divider bench prints ``stress_div2_v``, ``stress_div3_v`` and ``stress_div4_v``, and the
+       pump bench ``stress_pfd_v``, against the rows ``divider_stress`` and ``detector_stress`` at
+       five corners. STRESS_FIGURES
+   * - R29
+     - major
+     - A planted fault reruns its row at every corner on a share of the cores, and C2 at a tenth
+       reran the model bench for 30 of CI's 78 minutes.
+     - Each fault is aimed at the shortest bench whose row it fails. C2 at a tenth fails the filter
+       bench's phase margin at the design gain, and the band sweep is a bench of its own (vco), apart
+       from the tuning step (tuning), so the varactor fault reruns only the sweep.
+     - The row ``filter_phase_margin`` and CI's fault stage, whose time the README records with every
+       stage's and bench's. FAULT_FIGURES
+   * - R30
+     - major
+     - The closed loop had run only at tt, ss_hot and ff_cold. At sf_cold the transient's initial
+       operating point with the deck's initial conditions failed every stepping method.
+     - The whole deck starts from a state that converges at every corner. LOOP_START
+     - The loop bench run once at sf_cold and fs_hot. LOOP_FIGURES The lock rows stay at tt, ss_hot
+       and ff_cold in CI.

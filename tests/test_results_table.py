@@ -1,5 +1,8 @@
+import os
+
 import pytest
 
+from benches import results_table
 from benches.results_table import TableError, markdown, read_status, read_values
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -73,3 +76,50 @@ def test_a_bench_of_unknown_source_fails(tmp_path):
     (tmp_path / "x.toml").write_text('[[spec]]\nname = "odd"\nfigure = "mystery.value"\nabout = "odd"\n')
     with pytest.raises(TableError):
         row_sources(tmp_path)
+
+
+def write_run(folder, bench, corner, wall, cpu):
+    run = folder / bench / corner
+    run.mkdir(parents=True)
+    (run / "command.log.cmd").write_text("python3 benches/x.py\n")
+    log = run / "command.log"
+    log.write_text("figure = 1\n" + ("" if cpu is None else f"cpu_s = {cpu}\n"))
+    os.utime(run / "command.log.cmd", (1000, 1000))
+    os.utime(log, (1000 + wall, 1000 + wall))
+
+
+def test_run_times_by_bench(tmp_path):
+    write_run(tmp_path, "vco", "tt", 300, 290.5)
+    write_run(tmp_path, "vco", "ss_hot", 120, 100)
+    write_run(tmp_path, "filter", "tt", 3, 2.5)
+    times = results_table.run_times(tmp_path)
+    assert sorted(times["vco"]) == [(120, 100), (300, 290.5)]
+    table = results_table.times_markdown(times)
+    lines = table.splitlines()
+    assert lines[2] == "| vco | 2 | 120 to 300 | 100 to 290 | 390 |"
+    assert lines[3].startswith("| filter | 1 | 3 to 3 |")
+
+
+def test_run_times_order_by_processor_time_either_way(tmp_path):
+    write_run(tmp_path, "alpha", "tt", 10, 5)
+    write_run(tmp_path, "beta", "tt", 10, 50)
+    lines = results_table.times_markdown(results_table.run_times(tmp_path)).splitlines()
+    assert lines[2].startswith("| beta |") and lines[3].startswith("| alpha |")
+
+
+def test_run_without_processor_time_fails(tmp_path):
+    write_run(tmp_path, "vco", "tt", 300, None)
+    with pytest.raises(results_table.TableError):
+        results_table.run_times(tmp_path)
+
+
+def test_run_without_command_file_fails(tmp_path):
+    write_run(tmp_path, "vco", "tt", 300, 10)
+    (tmp_path / "vco" / "tt" / "command.log.cmd").unlink()
+    with pytest.raises(results_table.TableError):
+        results_table.run_times(tmp_path)
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(results_table.TableError):
+        results_table.run_times(tmp_path)
