@@ -578,10 +578,15 @@ Search voltage and drift benches
 While hold is high, brusk_lpf ties C1, C2 and vtune to its search voltage, about 0.31 of vdd from a
 divider that is switched off in lock. The divider's lower leg is plain poly, so the ratio rises from
 0.308 at -40 °C to 0.324 at 125 °C at tt. The search bench (``python3 benches/search.py``) runs the
-filter with the bias block, raises hold through 1 kohm at 20 ns with C2, C1 and vtune starting at 0
-or 1.1 V, and reads the search voltage and the filter's own supply current as the mean over the last
-100 ns of a 3 us run. The settling time runs from hold rising until C2 stays within 5 mV of that
-value. The search voltage is read at -40, 27 and 125 °C, and the settling at the corner's own
+filter with the bias block, raises en_bias through 1 kohm at 1 ns with hold already high, as after
+reset, and with C2, C1 and vtune starting at 0 or 1.1 V. It reads the search voltage and the
+filter's own supply current as the mean over the last 100 ns of a 3 us run. The search divider runs
+only while hold and en_bias are both high, so the precharge of C2 starts with en_bias. The settling
+time runs from en_bias rising until C2 stays within 5 mV of the search voltage, and
+``precharge_margin_us`` is what is left of the 1.18 us from en_bias to the start of the first count
+(the reset waits of 60, 50 and 10 reference cycles, less the two cycles of the counter's
+synchroniser) after the slower of the two starts. The project's row ``precharge_margin`` holds it
+at zero or more at every corner. The search voltage is read at -40, 27 and 125 °C, and the settling at the corner's own
 temperature. A last run keeps hold low for 200 ns from 1.1 V and reads the filter's current and
 vsearch in lock. The other benches search the band at the search voltage measured in the same way
 (``search_voltage`` in ``benches/spice.py``).
@@ -605,3 +610,15 @@ the filter's own resistors, capacitors and hold switches. It prints the open loo
 row ``filter_phase_margin`` holds at 50 degrees or more at every corner. The run takes a few
 seconds a corner, so the planted fault with C2 at a tenth of its value is aimed at this row rather
 than at the model's peaking.
+
+Power-down bench
+----------------
+
+The power_down bench (``python3 benches/power_down.py``) takes an operating point of ``brusk_pll``
+with every logic input at the sequencer's reset value (en_bias, en_vco, kick and cp_en low, hold
+high, band 16) and the reference input held low, and prints the current into the IP's vdd pin as
+``power_down_ua``. The logic inputs come from sources of their own through 1 kohm, so their current
+is not counted. The project's row ``power_down`` holds it at 10 uA or less at tt, and the other
+corners are printed for the datasheet. An operating point leaves the dynamic nodes of the TSPC
+divide-by-2 wherever the solver puts them, so its share of the figure is an estimate of what a
+parked clock leaves on them.
