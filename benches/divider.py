@@ -1,4 +1,4 @@
-"""Divider chain timing for the loop model, and the largest voltage across any divider device."""
+"""Divider chain timing for the loop model, and the largest voltage across each divider stage's devices."""
 
 import pathlib
 import re
@@ -10,7 +10,9 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
+from benches.outbuf import AMPLITUDE  # noqa: E402
 from benches.spice import BenchError, Corner  # noqa: E402
+from benches.stress import largest_stress  # noqa: E402
 
 DIVIDE = 24
 RATIOS = (2, 3, 4)
@@ -18,31 +20,25 @@ F_START = 2.4e9
 F_END = 6.4e9
 HELD_CYCLES = 120
 RAMP_CYCLES = 480
-EDGE = 50e-12
 STEPS_PER_CYCLE = 50
 SKIPPED_PERIODS = 2
+# the buffer's first clock edges come while it starts, and its clock is judged from this edge on
+BUFFER_SETTLE_EDGES = 12
 
 # stress is taken up to 1.2 times the highest band (2.66 GHz at tt), the toggle margin of the /2
 STRESS_TOP_HZ = 1.2 * 2.66e9
 
 STAGES = [("xdiv2", "brusk_div2", "clk_div", "div2_out"), ("xdiv3", "brusk_div3", "div2_out", "div6_out"),
           ("xdiv4", "brusk_div4", "div6_out", "div_out")]
-PAIRS = [(0, 1), (0, 2), (0, 3), (1, 2), (1, 3), (2, 3)]
-TERMINALS = "dgsb"
 
 
-def clock_points(vdd):
-    """PWL points of a clock held at F_START and then swept geometrically up to F_END."""
-    points = [(0.0, 0.0)]
-    start = 100e-12
+def phase_points():
+    """PWL points of the tank's phase in cycles, held at F_START and then swept geometrically up to
+    F_END, one straight segment a cycle."""
     frequencies = [F_START] * HELD_CYCLES
     frequencies += list(F_START * (F_END / F_START) ** (np.arange(1, RAMP_CYCLES + 1) / RAMP_CYCLES))
-    for frequency in frequencies:
-        period = 1 / frequency
-        points += [(start, 0.0), (start + EDGE, vdd), (start + period / 2, vdd),
-                   (start + period / 2 + EDGE, 0.0)]
-        start += period
-    return points, start
+    starts = np.concatenate(([0.0], np.cumsum(1 / np.array(frequencies))))
+    return [(time, float(cycle)) for cycle, time in enumerate(starts)], float(starts[-1])
 
 
 def clean_edges(time, value, low, high, rising=True):
@@ -124,20 +120,46 @@ def first_miscount(inputs, outputs, ratio, skipped):
     return None
 
 
-def top_frequency(clock, stages, skipped):
-    """Clock frequency where the first stage miscounts, and whether any stage did.
+def frequency_at(cycles, time):
+    """Frequency of the cycle, among those starting at `cycles`, that holds `time`."""
+    cycles = np.asarray(cycles, dtype=float)
+    if cycles.size < 2:
+        raise waveform.WaveformError("too few cycles to give the frequency")
+    index = int(np.clip(np.searchsorted(cycles, time) - 1, 0, cycles.size - 2))
+    return 1 / (cycles[index + 1] - cycles[index])
 
-    `stages` holds (input edges, output edges, ratio) for each stage. Where every stage divided
-    exactly to the end of the sweep, the frequency at the end is returned as a lower bound.
+
+def buffer_stop(cycles, clock, start=0.0, tolerance=0.25):
+    """Time of the first clock period from `start` on that is not one tank cycle long within
+    `tolerance`, or None.
+
+    The buffer in front of the chain has a top frequency of its own. Past it, clk_div loses edges
+    and the chain's count is no longer a test of the chain.
     """
-    clock = np.asarray(clock)
+    clock = np.asarray(clock, dtype=float)
+    for first, second in zip(clock[:-1], clock[1:]):
+        if first >= start and abs((second - first) * frequency_at(cycles, first) - 1) > tolerance:
+            return float(first)
+    return None
+
+
+def top_frequency(clock, stages, skipped, cycles=None, start=0.0):
+    """Tank frequency where the first stage miscounts, and whether any stage did.
+
+    `stages` holds (input edges, output edges, ratio) for each stage, and `cycles` the start of each
+    tank cycle (by default the clock edges). Where every stage divided exactly to the end of the
+    sweep, or until the clock stopped following the tank after `start`, the frequency there is
+    returned as a lower bound.
+    """
+    clock = np.asarray(clock, dtype=float)
+    cycles = clock if cycles is None else np.asarray(cycles, dtype=float)
     failures = [first_miscount(inputs, outputs, ratio, skipped) for inputs, outputs, ratio in stages]
     failures = [time for time in failures if time is not None]
-    stop = min(failures) if failures else clock[-1]
-    near = clock[clock <= stop][-3:]
-    if near.size < 3:
-        raise waveform.WaveformError("too few clock edges to give the frequency")
-    return 2 / (near[-1] - near[0]), bool(failures)
+    limit = buffer_stop(cycles, clock, start)
+    end = limit if limit is not None else clock[-1]
+    if failures and min(failures) <= end:
+        return frequency_at(cycles, min(failures)), True
+    return frequency_at(cycles, end), False
 
 
 def parse_devices(text, cells):
@@ -168,56 +190,47 @@ def parse_devices(text, cells):
 
 
 def stage_nodes(devices):
-    """Each device's terminals as top-level node names."""
-    named = []
+    """Each stage's devices with their terminals as top-level node names, in STAGES order."""
+    stages = []
     for instance, cell, clock, output in STAGES:
         ports, transistors = devices[cell]
         outside = dict(zip(ports, [clock, output, "vdd", "0"]))
+        named = []
         for name, terminals in transistors:
             nodes = [outside.get(node, f"{instance}.{node}") for node in terminals]
             named.append((f"{instance}.{name}", nodes))
-    return named
-
-
-def largest_stress(columns, named, stop):
-    """Largest |v(a) - v(b)| over every terminal pair of every device, up to time `stop`."""
-    keep = columns["time"] <= stop
-    worst = (0.0, "", "")
-    for name, nodes in named:
-        for first, second in PAIRS:
-            if nodes[first] == nodes[second]:
-                continue
-            value = np.max(np.abs(columns[nodes[first]][keep] - columns[nodes[second]][keep]))
-            if value > worst[0]:
-                worst = (float(value), name, TERMINALS[first] + TERMINALS[second])
-    return worst
+        stages.append(named)
+    return stages
 
 
 def divider_timing(corner):
-    """Chain delay (s), top input frequency (Hz) and largest device voltage (V) at the corner."""
+    """Chain delay (s), top input frequency (Hz) and each stage's largest device voltage (V) at the
+    corner."""
+    if corner.name not in AMPLITUDE:
+        raise BenchError(f"no tank amplitude for corner {corner.name}")
     cells = [cell for _, cell, _, _ in STAGES]
-    named = stage_nodes(parse_devices(pathlib.Path(corner.netlist).read_text(), cells))
-    nodes = sorted({node for _, terminals in named for node in terminals} - {"0"})
-    points, stop = clock_points(corner.vdd)
-    clock = "\n".join(f"+ {time:.5e} {value:.4f}" for time, value in points)
+    stages = stage_nodes(parse_devices(pathlib.Path(corner.netlist).read_text(), cells))
+    nodes = sorted({node for named in stages for _, terminals in named for node in terminals} - {"0", "vdd"})
+    points, stop = phase_points()
+    phase = "\n".join(f"+ {time:.6e} {cycle:.1f}" for time, cycle in points)
     step = 1 / (STEPS_PER_CYCLE * F_START)
-    values = {"clock": clock, "nodes": " ".join(f"v({node})" for node in nodes),
-              "step": f"{step:.4e}", "stop": f"{stop:.5e}"}
+    values = {"phase": phase, "amplitude": AMPLITUDE[corner.name], "nodes": " ".join(f"v({node})" for node in nodes),
+              "step": f"{step:.4e}", "stop": f"{stop:.6e}"}
     corner.run("divider.sp", "divider", values, timeout=1200)
     columns = waveform.read_wrdata(corner.folder / "divider.txt", nodes)
-    return analyse(columns, named, corner.vdd)
+    return analyse(columns, stages, corner.vdd, [time for time, _ in points])
 
 
-def analyse(columns, named, vdd):
-    columns = dict(columns, **{"0": np.zeros(columns["time"].size)})
+def analyse(columns, stages, vdd, cycles):
+    columns = dict(columns, **{"0": 0.0, "vdd": vdd})
     low, high = 0.3 * vdd, 0.7 * vdd
     chain = [clean_edges(columns["time"], columns[node], low, high)
              for node in ("clk_div", "div2_out", "div6_out", "div_out")]
     if chain[0].size < HELD_CYCLES:
         raise waveform.WaveformError(f"{chain[0].size} clock edges, expected {HELD_CYCLES} or more")
     held = chain[0][HELD_CYCLES - 1]
-    stages = [(chain[index], chain[index + 1], ratio) for index, ratio in enumerate(RATIOS)]
-    failed_at = [first_miscount(inputs, outputs, ratio, SKIPPED_PERIODS) for inputs, outputs, ratio in stages]
+    counted = [(chain[index], chain[index + 1], ratio) for index, ratio in enumerate(RATIOS)]
+    failed_at = [first_miscount(inputs, outputs, ratio, SKIPPED_PERIODS) for inputs, outputs, ratio in counted]
     if any(time is not None and time < held for time in failed_at):
         raise waveform.WaveformError(f"the chain does not divide by {DIVIDE} at {F_START / 1e9:.1f} GHz")
     settled = chain[-1][SKIPPED_PERIODS:]
@@ -225,13 +238,14 @@ def analyse(columns, named, vdd):
     if settled.size < 2:
         raise waveform.WaveformError(f"{settled.size} settled output edges at {F_START / 1e9:.1f} GHz")
     delays = chain_delay(chain[:-1], settled)
-    top, failed = top_frequency(chain[0], stages, SKIPPED_PERIODS)
+    top, failed = top_frequency(chain[0], counted, SKIPPED_PERIODS, cycles, start=chain[0][BUFFER_SETTLE_EDGES])
 
-    faster = chain[0][1:][1 / np.diff(chain[0]) > STRESS_TOP_HZ]
+    cycles = np.asarray(cycles, dtype=float)
+    faster = cycles[1:][1 / np.diff(cycles) > STRESS_TOP_HZ]
     stress_stop = faster[0] if faster.size else columns["time"][-1]
-    stress, device, pair = largest_stress(columns, named, stress_stop)
+    stress = [largest_stress(columns, named, stress_stop) for named in stages]
     return {"delay_s": float(np.mean(delays)), "delay_spread_s": float(np.ptp(delays)), "top_hz": top,
-            "top_found": failed, "stress_v": stress, "stress_device": device, "stress_pair": pair}
+            "top_found": failed, "stress": stress}
 
 
 def main():
@@ -241,8 +255,10 @@ def main():
     print(f"divider_delay_spread_ps = {timing['delay_spread_s'] * 1e12:.2f}")
     print(f"divider_top_ghz = {timing['top_hz'] / 1e9:.4f}")
     print(f"divider_top_found = {int(timing['top_found'])}")
-    print(f"divider_stress_v = {timing['stress_v']:.4f}")
-    print(f"# largest stress on {timing['stress_device']} ({timing['stress_pair']})")
+    for (_, cell, _, _), (volts, device, pair) in zip(STAGES, timing["stress"]):
+        print(f"stress_{cell.removeprefix('brusk_')}_v = {volts:.4f}")
+        print(f"# largest stress in {cell} on {device} ({pair})")
+    print(f"divider_stress_v = {max(volts for volts, _, _ in timing['stress']):.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 

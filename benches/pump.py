@@ -12,6 +12,7 @@ from benches import waveform  # noqa: E402
 from benches.figures import FigureError, read_figures  # noqa: E402
 from benches.loop import F_TARGET, binary_search  # noqa: E402
 from benches.spice import BenchError, Corner, search_voltage  # noqa: E402
+from benches.stress import largest_stress  # noqa: E402
 
 F_REF = 100e6
 PERIOD = 1 / F_REF
@@ -368,6 +369,8 @@ def main():
     pins, charges, reference, columns = skew_run(corner, "spur", source, vtune, load, SPUR_SETTLE + SPUR_CYCLES,
                                                  probes)
     stress, _ = detector_stress(corner, "spur", devices, probes)
+    pfd_nodes = waveform.read_wrdata(corner.folder / "spur_nodes.txt", [net for net, _ in probes])
+    pfd_stress = largest_stress(dict(pfd_nodes, vdd=corner.vdd, vss=0.0), devices.items())
     time = columns["time"]
     start = reference[SPUR_SETTLE] - LEAD
     ripple = tone_amplitude(time, columns["vtune"], F_REF, start, SPUR_CYCLES)
@@ -403,6 +406,8 @@ def main():
     print(f"dn_width_ps = {down_width * 1e12:.1f}")
     print(f"pfd_reset_ps = {min(up_width, down_width) * 1e12:.1f}")
     print(f"pfd_stress_v = {stress:.3f}")
+    print(f"stress_pfd_v = {pfd_stress[0]:.4f}")
+    print(f"# largest stress in brusk_pfd on {pfd_stress[1]} ({pfd_stress[2]})")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -1,15 +1,13 @@
 .subckt brusk_pfd ref div up upb dn dnb up_mon dn_mon en vdd vss
 
 * enable
-XMen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ min size, gate load only
-XMen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ min size, gate load only
-XMenb_p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one nand input
-XMenb_n en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives one nand input
+XMen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one nor input
+XMen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives one nor input
 
 * clock inputs
-* both clocks are squared up by two inverters before the flip-flops. taken straight into the
-* flip-flops, the divider's 67 ps edge reached them about 14 ps later than the reference's 17 ps edge
-* at equal mid-supply crossings, which was most of the static phase offset.
+* both clocks are squared up by two inverters before the flip-flops, whose two clock phases they
+* also give. taken straight into the flip-flops, the divider's slower edge arrived later than the
+* reference's at equal mid-supply crossings, which was most of the static phase offset.
 XMiref1_p ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so a slow edge adds little delay
 XMiref1_n ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, so a slow edge adds little delay
 XMiref2_p ref_i ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the clock gates
@@ -19,38 +17,67 @@ XMidiv1_n div_b div vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 XMidiv2_p div_i div_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the clock gates
 XMidiv2_n div_i div_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the clock gates
 
-* ref flip-flop, d tied high
-XMref_rp pstack_ref rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ blocks precharge during reset
-XMref_ck pre_ref ref_i pstack_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ precharge, slow is fine, small to cut clock coupling
-XMref_rn pre_ref rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast reset pull-down
-XMref_lp qb_ref pre_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset path sets overlap
-XMref_ln qb_ref ref_i nstack_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast clock edge, stacked
-XMref_ls nstack_ref pre_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast clock edge, stacked
-XMref_qp q_ref qb_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives nand, tg and buffer
+* ref flip-flop, d tied high, master open while ref is low
+XMref_mt m_ref ref_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its gate edge kicks m
+XMref_mr m_ref rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears the master in reset
+XMref_mip mb_ref m_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the slave gate
+XMref_min mb_ref m_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the slave gate
+XMref_mfp mf_ref mb_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the node while closed
+XMref_mfn mf_ref mb_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the node while closed
+XMref_mhn mf_ref ref_i m_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum hold gate
+XMref_mhp mf_ref ref_b m_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum hold gate
+XMref_stn mb_ref ref_i s_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave gate, fast clock edge
+XMref_stp mb_ref ref_b s_ref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave gate, fast clock edge
+XMref_sr s_ref rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sets the slave in reset before rst falls
+XMref_srp ss_ref rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor, rst next to vdd
+XMref_ssp qs_ref s_ref ss_ref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor, two in series
+XMref_ssn qs_ref s_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor, fast clock edge
+XMref_srn qs_ref rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor, fast reset
+XMref_sfp sf_ref qs_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the node while closed
+XMref_sfn sf_ref qs_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the node while closed
+XMref_shn sf_ref ref_b s_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum hold gate
+XMref_shp sf_ref ref_i s_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum hold gate
+XMref_bp qb_ref qs_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives q and the and gate
+XMref_bn qb_ref qs_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives q and the and gate
+XMref_qp q_ref qb_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the output stage and the and gate
 XMref_qn q_ref qb_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall ends the pulse
 
-* div flip-flop, d tied high
-XMdiv_rp pstack_div rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ blocks precharge during reset
-XMdiv_ck pre_div div_i pstack_div vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ precharge, slow is fine, small to cut clock coupling
-XMdiv_rn pre_div rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast reset pull-down
-XMdiv_lp qb_div pre_div vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset path sets overlap
-XMdiv_ln qb_div div_i nstack_div vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast clock edge, stacked
-XMdiv_ls nstack_div pre_div vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast clock edge, stacked
-XMdiv_qp q_div qb_div vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives nand, tg and buffer
+* div flip-flop, d tied high, master open while div is low
+XMdiv_mt m_div div_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its gate edge kicks m
+XMdiv_mr m_div rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears the master in reset
+XMdiv_mip mb_div m_div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the slave gate
+XMdiv_min mb_div m_div vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the slave gate
+XMdiv_mfp mf_div mb_div vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the node while closed
+XMdiv_mfn mf_div mb_div vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the node while closed
+XMdiv_mhn mf_div div_i m_div vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum hold gate
+XMdiv_mhp mf_div div_b m_div vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum hold gate
+XMdiv_stn mb_div div_i s_div vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave gate, fast clock edge
+XMdiv_stp mb_div div_b s_div vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave gate, fast clock edge
+XMdiv_sr s_div rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sets the slave in reset before rst falls
+XMdiv_srp ss_div rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor, rst next to vdd
+XMdiv_ssp qs_div s_div ss_div vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor, two in series
+XMdiv_ssn qs_div s_div vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor, fast clock edge
+XMdiv_srn qs_div rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor, fast reset
+XMdiv_sfp sf_div qs_div vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the node while closed
+XMdiv_sfn sf_div qs_div vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the node while closed
+XMdiv_shn sf_div div_b s_div vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum hold gate
+XMdiv_shp sf_div div_i s_div vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum hold gate
+XMdiv_bp qb_div qs_div vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives q, the same as the ref side
+XMdiv_bn qb_div qs_div vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives q, the same as the ref side
+XMdiv_qp q_div qb_div vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the output stage and the and gate
 XMdiv_qn q_div qb_div vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall ends the pulse
 
 * reset when both outputs are high or when disabled
-XMboth_pr both_b q_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ min size
-XMboth_pd both_b q_div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ min size
-XMboth_nr bstack q_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast reset
-XMboth_nd both_b q_div bstack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast reset
-* the stack node is pulled up while q_ref is low, so it never floats. left floating, the falling outputs
-* kicked it to -0.23 v at ff_cold with both_b high, 2.1 v across the upper device.
-XMboth_keep bstack q_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ catches the kick as q_ref falls
-XMrst_pb rst both_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives four reset gates
-XMrst_pe rst en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds reset when disabled
-XMrst_nb rst both_b rstack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast reset
-XMrst_ne rstack en_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast reset
+* the and is a transmission gate with a pull-down, so it has no stack node that can float
+XMand_tn q_div q_ref both vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes q_div while q_ref is high
+XMand_tp q_div qb_ref both vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes q_div while q_ref is high
+XMand_pd both qb_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds both low while q_ref is low
+XMrst_pe rstack en_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nor, en_b is static so it sits next to vdd
+XMrst_pb rst_b both rstack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nor, two in series
+XMrst_nb rst_b both vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast reset
+XMrst_ne rst_b en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds reset when disabled
+XMrst_p rst rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two nor inputs and two reset gates
+XMrst_n rst rst_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two nor inputs and two reset gates
 
 * up drives, complement delayed through an always-on gate
 XMup_mp up_mid q_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two inverters
@@ -77,29 +104,32 @@ XMdnm_p dn_mon dn_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 XMdnm_n dn_mon dn_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 ff monitor load
 
 * node capacitance against clock coupling
-* the clock and reset edges kicked floating and lightly loaded nodes up to 0.3 v past the rails at
-* ff_cold. gate capacitance toward the rail each node is kicked away from cuts those kicks.
-XMcap_pstack_ref vss pstack_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcap_pstack_div vss pstack_div vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcap_pre_ref vss pre_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcap_pre_ref_low vdd pre_ref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMcap_pre_div vss pre_div vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcap_pre_div_low vdd pre_div vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMcap_qb_ref vss qb_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcap_qb_div vss qb_div vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcap_ref_b vss ref_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcap_div_b vss div_b vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.6 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 0.8 um wider than ref_b's, see below
+* the clock and reset edges kicked the latch nodes up to 0.2 v past the rails at ff_cold through the
+* gates' overlap, and a fast driver on ref overshoots it by 0.1 v. every such node carries about 5 ff.
+XCref ref vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ slows a sharp edge from outside
+XCdiv div vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ slows a sharp edge from outside
+XCm_ref m_ref vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCmb_ref mb_ref vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCmf_ref mf_ref vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCs_ref s_ref vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCsf_ref sf_ref vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCss_ref ss_ref vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCm_div m_div vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCmb_div mb_div vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCmf_div mf_div vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCs_div s_div vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCsf_div sf_div vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCss_div ss_div vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCrst_b rst_b vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 XMcap_ref_i vss ref_i vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMcap_div_i vss div_i vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMcap_both_b vss both_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcap_bstack vss bstack vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcap_rst vss rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcap_en_b vss en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fixed skew
-* the extra 0.8 um of gate on div_b delays the divider clock by about 8 ps at tt. it cancels the
-* charge that the pump's switches leave at the lock point (vtune near 0.55 v), so the static phase
-* offset is within 3 ps at tt, ss_hot and ff_cold. it is a designed delay and no trim.
+* the extra 2.6 um of gate on ref_b delays the reference clock. it cancels the charge that the pump's
+* switches leave at the lock point (vtune near 0.55 v), and it is a designed delay and no trim.
+XMcap_ref_b vss ref_b vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.6 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ 2.6 um wider than div_b's
+XMcap_div_b vss div_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads
 cw_ref ref vss 5f $ 50 um met2 from the reference input

@@ -276,10 +276,11 @@ Static phase offset
 
 The detector and pump then drive the loop filter, with the measured varactor load as a capacitor on
 vtune in place of the oscillator, whose 2.4 GHz steps would cost several times the run. The
-reference and divider clocks reach the detector through two kit inverters each. The divider's second
-inverter is the size of the output stage of brusk_div4 and carries the 26 fF of div_out, which gives
-the 67 ps edge (20 to 80 %, tt) that div_out shows in the closed loop. The reference edge is 17 ps.
-cp_en rises 5 ns before the first reference edge, and the filter starts at the lock vtune.
+reference reaches the detector through two kit inverters, which stand for the off-chip reference
+behind its own input buffer, with a 17 ps edge. The divider clock is the output of brusk_div4
+itself, clocked at 400 MHz and loaded with the logic's 20 fF, so the detector sees div_out's own
+edge. The deck sets the divide-by-4's state so that div rises on the first 400 MHz edge. cp_en
+rises 5 ns before the first reference edge, and the filter starts at the lock vtune.
 
 The skew is t_div − t_ref at mid-supply on the detector's pins, the same measure as the loop bench's
 phase error. The charge of a cycle is the pump output current integrated over one reference period
@@ -302,7 +303,8 @@ cycle means, and
 
 with f_ref = 100 MHz. The same run gives the reset pulse width (``pfd_reset_ps``, the shorter of the
 up and dn pulses at mid-supply on the pump's gates) and the largest voltage between any two terminals
-of any detector device (``pfd_stress_v``).
+of any detector device over the whole run (``stress_pfd_v``, held to 1.98 V by the row
+``detector_stress``). ``pfd_stress_v`` gives the same figure from the bench's own older code.
 
 Figures
 ~~~~~~~
@@ -332,7 +334,7 @@ Figures
      - charge of the first cycle after cp_en less that of the last, in ps of icp
    * - ``vtune_ripple_uv``
      - V_fref
-   * - ``pfd_reset_ps``, ``pfd_stress_v``
+   * - ``pfd_reset_ps``, ``stress_pfd_v``
      - reset pulse width, worst terminal-pair voltage of the detector
    * - ``cpu_s``
      - processor time of the run's ngspice processes
@@ -524,45 +526,58 @@ Divider bench
 -------------
 
 The divider bench (``benches/divider.py``) drives the chain brusk_div2, brusk_div3 and brusk_div4
-from two kit inverters sized like the buffer's divider tap, and loads div_out with the PFD (disabled)
-and 20 fF for the logic. The clock is held at 2.4 GHz for 120 cycles and then swept up geometrically
-to 6.4 GHz over 480 cycles in the same transient, with trap integration and a largest step of
-1/50 of a 2.4 GHz cycle. ``divider_timing(corner)`` gives the figures to
-the loop model.
+from brusk_outbuf, whose clk_div tap drives the divide-by-2 as in brusk_pll. The buffer is fed with
+the bias block, its clk_out carries 200 fF, and its input is a tank stand-in of two sine sources
+about vdd/2, each behind 166 ohm, at the outbuf bench's amplitude for the corner. div_out is loaded
+with the PFD (disabled) and 20 fF for the logic. The tank's phase is a piecewise-linear source in
+cycles, held at 2.4 GHz for 120 cycles and then swept up geometrically to 6.4 GHz over 480 cycles
+in the same transient, with trap integration and a largest step of 1/50 of a 2.4 GHz cycle.
+``divider_timing(corner)`` gives the figures to the loop model.
 
 ==========================  ======================================================================
 figure                      meaning
 ==========================  ======================================================================
 divider_delay_ps            clk_div rising edge to div_out rising edge at 2.4 GHz, through the
                             rising edge of each stage that triggered the next
-divider_top_ghz             clock frequency at the start of the first output period of any stage
+divider_top_ghz             tank frequency at the start of the first output period of any stage
                             that does not hold exactly 2, 3 or 4 input edges
-divider_top_found           0 where every stage divided exactly to the end of the sweep, so
-                            divider_top_ghz is only a lower bound
-divider_stress_v            largest voltage between any two terminals of any divider transistor,
-                            up to a clock of 3.19 GHz
+divider_top_found           0 where every stage divided exactly to the end of the sweep, or until
+                            clk_div stopped following the tank, so divider_top_ghz is only a
+                            lower bound
+stress_div2_v               largest voltage between any two terminals of any transistor of
+                            brusk_div2, up to a clock of 3.19 GHz
+stress_div3_v               the same for brusk_div3
+stress_div4_v               the same for brusk_div4
+divider_stress_v            the largest of the three, held to 1.98 V by the row divider_stress
 cpu_s                       processor time of the ngspice run
 ==========================  ======================================================================
 
 Each stage is counted against its own input, because the chain's delay is longer than one clock
 period and a count of clock edges between div_out edges would change by one during the sweep. The
 project row divider_top holds divider_top_ghz to at least 3.19 GHz, 1.2 times the highest band.
+The buffer has a top frequency of its own, near 5.5 GHz at tt. A clk_div period that is not one
+tank cycle long within 25 % (after the buffer's first 12 edges) ends the count, and a stage that
+miscounts after it does not set the top frequency.
 
 The results below are from ``signoff sim signoff/brusk.toml divider`` on the schematic. A top
-frequency marked as a bound is the end of the sweep, where every stage still divided exactly.
+frequency marked as a bound is where the sweep ended or clk_div stopped following the tank, with
+every stage still dividing exactly.
 
-========  ===========  ===================  ===========  ==========
-corner    delay (ps)   top (GHz)            stress (V)   cpu (s)
-========  ===========  ===================  ===========  ==========
-tt        428.91       6.37 or more         2.105        49.9
-ss_hot    580.69       5.58                 1.995        49.9
-ff_cold   327.68       6.37 or more         2.216        47.3
-sf_cold   470.28       5.67                 1.999        43.3
-fs_hot    434.07       6.37 or more         2.196        60.0
-========  ===========  ===================  ===========  ==========
+========  ===========  ============  ========  ========  ========  ==========
+corner    delay (ps)   top (GHz)     div2 (V)  div3 (V)  div4 (V)  cpu (s)
+========  ===========  ============  ========  ========  ========  ==========
+tt        1161.7       5.47          2.085     1.963     1.859     121.5
+ss_hot    1682.7       4.35          2.022     1.852     1.760     111.3
+ff_cold   818.3        6.4 or more   2.190     2.065     1.956     146.9
+sf_cold   1382.2       3.69          2.069     1.881     1.771     101.9
+fs_hot    1093.5       6.33          2.178     2.043     1.947     97.8
+========  ===========  ============  ========  ========  ========  ==========
 
-Clock coupling drives the dynamic nodes of the TSPC stages up to about 0.3 V past the rails, so
-the stress figure is above the 1.98 V that every device must hold at ff_cold.
+The divide-by-3 sets the top frequency at tt and fs_hot, the divide-by-4 at ss_hot and the
+divide-by-2 at sf_cold. The divide-by-2's dynamic nodes are kicked up to about 0.3 V past the
+rails, and the static divide-by-3's small latch nodes and NOR output about 0.15 V at ff_cold and
+fs_hot, so the row divider_stress is not met (see the design failures page, section "Overstress in
+the static divider and detector flip-flops").
 
 Search voltage and drift benches
 --------------------------------

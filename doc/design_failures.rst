@@ -663,3 +663,64 @@ mapping) left 1.4 to 1.9 ns of negative slack. Each count is now kept as its dis
 and its side, taken when the count is made, and the kept band keeps only its side for the retry. The
 routed logic then has 0.41 ns of setup slack at the slow corner, and the logic bench prints the same
 search sweep and figures as before, but for its processor time.
+
+Overstress in the static divider and detector flip-flops
+--------------------------------------------------------
+
+The divide-by-3, the divide-by-4 and the detector's flip-flops were rebuilt as static master-slave
+flip-flops of transmission gates and inverters, with no floating node, because the dynamic stages
+could not be held within the 1.98 V rating. The static nodes are still kicked past the rails at
+ff_cold, where the 1.89 V supply leaves 90 mV. A clock or data edge couples through the gate overlap
+of every device on a node. The small latch nodes (two or three minimum gates and their diffusions)
+and the outputs of lightly loaded inverters moved 0.1 to 0.17 V past the rail, and even the output
+buffer's clk_div reached 1.994 V. The figures below are at ff_cold from ``signoff sim`` on the
+schematic, the divider bench with brusk_outbuf driving the chain and the pump bench with brusk_div4
+driving the detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - divide-by-3 (V)
+     - divide-by-4 (V)
+     - top at ss_hot (GHz)
+   * - static flip-flops, no added capacitance
+     - 2.065
+     - 2.060
+     - 4.73
+   * - about 5 fF of MIM on every inner node of the divide-by-4, 3 fF on every inner node and clock
+       phase of the divide-by-3, wider feedback PMOS
+     - 2.016
+     - 1.968
+     - 3.02
+   * - divide-by-3 capacitance on its data path nodes only (2 fF), 1 um NOR pull-ups
+     - 2.037
+     - 1.977
+     - 3.24
+   * - as above, with 2 fF on the four feedback inverter outputs too
+     - 2.007
+     - 1.977
+     - 3.15
+
+The capacitance that keeps the divide-by-3 within the rating also takes its top frequency below the
+row's 3.19 GHz, so the divide-by-3 is kept without added capacitance and stays above 1.98 V at
+ff_cold. The divide-by-4 keeps its capacitance, and 5 fF on its clock input cuts the overshoot of
+the divide-by-3's output, which its clock inverter sees on its gate, to give 1.956 V.
+
+The detector's first static version gave 2.100 V (pump bench, ff_cold), where the gate edge of the
+device that loads the master kicked the master node. With about 5 fF on each latch node, the reset
+loop oscillated while both clocks were high, because the master was not cleared within the reset
+pulse and the slave passed its one again after the reset. The master is now cleared by a minimum
+NMOS on its node and the slave set by a minimum PMOS, so both hold their reset state before rst
+falls. That gave 1.984 V, and 8 fF on the slave node with 5 fF on both and rst_b gave 1.974 V, but
+the reset pulse grew to 344 ps at tt and 462 ps at ss_hot. Without the capacitor on both and with
+wider reset gates, the pulse is 201 ps at ff_cold and 323 ps at ss_hot at the same 1.974 V.
+
+With div_out now taken from brusk_div4 itself, the detector's fixed skew moved from div_b to ref_b,
+where 2.6 um more gate than on div_b gives a static phase offset of -6.09, -2.87, -2.58, -18.85 and
+3.52 ps at tt, ss_hot, ff_cold, sf_cold and fs_hot (pump bench). The spread between sf_cold and
+fs_hot is larger than before (-6.32 to 4.68 ps), and a fixed delay cannot take it out.
+
+The TSPC divide-by-2 is unchanged. Driven by the output buffer, it reaches 2.19 V at ff_cold between
+the precharged node and the input latch node, and its clock devices see clk_div at 1.994 V from the
+buffer itself. This is open.

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.divider import (chain_delay, clean_edges, largest_stress, parse_devices, top_frequency)
+from benches.divider import (buffer_stop, chain_delay, clean_edges, largest_stress, parse_devices, stage_nodes,
+                             top_frequency)
 from benches.spice import BenchError
 from benches.waveform import WaveformError
 
@@ -141,3 +142,54 @@ def test_largest_stress_picks_the_worst_device(order):
     stress, device, pair = largest_stress(columns, devices, 1e-9)
     assert stress == pytest.approx(2.1, abs=0.01)
     assert (device, pair) == ("x.m1", "ds")
+
+
+def test_stage_nodes_keep_each_stage_apart():
+    text = """.subckt brusk_div2 clk out vdd vss
+XMn1 out clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+.subckt brusk_div3 clk out vdd vss
+XMp1 q clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMn1 out q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+.subckt brusk_div4 clk out vdd vss
+XMn1 out clk s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+    stages = stage_nodes(parse_devices(text, ["brusk_div2", "brusk_div3", "brusk_div4"]))
+    assert stages == [[("xdiv2.xmn1", ["div2_out", "clk_div", "0", "0"])],
+                      [("xdiv3.xmp1", ["xdiv3.q", "div2_out", "vdd", "vdd"]),
+                       ("xdiv3.xmn1", ["div6_out", "xdiv3.q", "0", "0"])],
+                      [("xdiv4.xmn1", ["div_out", "div6_out", "xdiv4.s", "0"])]]
+
+
+def test_buffer_stop_at_a_lost_clock_edge():
+    cycles, _ = swept_clock()
+    clock = np.delete(cycles, 1800)
+    assert buffer_stop(cycles, clock) == pytest.approx(cycles[1799], abs=1e-15)
+    assert buffer_stop(cycles, cycles) is None
+
+
+def test_miscount_after_the_buffer_stops_is_a_lower_bound():
+    cycles, frequencies = swept_clock()
+    clock = np.concatenate((cycles[:1800], cycles[1850:]))
+    output = np.concatenate((clock[0:1801:24], clock[1801::23]))
+    top, found = top_frequency(clock, [(clock, output, 24)], 2, cycles)
+    assert not found
+    assert top == pytest.approx(frequencies[1799], rel=1e-3)
+
+
+def test_miscount_before_the_buffer_stops_is_found():
+    cycles, frequencies = swept_clock()
+    clock = np.concatenate((cycles[:2000], cycles[2050:]))
+    output = np.concatenate((cycles[0:1489:24], cycles[1511::23]))
+    top, found = top_frequency(clock, [(clock, output, 24)], 2, cycles)
+    assert found
+    assert top == pytest.approx(frequencies[1487], rel=1e-3)
+
+
+def test_buffer_start_is_not_judged():
+    cycles, _ = swept_clock()
+    clock = np.concatenate(([cycles[0] - 0.3 / 2.4e9], cycles))
+    assert buffer_stop(cycles, clock) == pytest.approx(clock[0])
+    assert buffer_stop(cycles, clock, start=cycles[5]) is None

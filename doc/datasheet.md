@@ -29,10 +29,10 @@ counting the divided clock against the reference, closes the loop and watches it
 | oscillator core | `brusk_vco_core` | complementary cross-coupled pair, class-C tail fed from the tank, NMOS varactors on vtune |
 | switched bank | `brusk_capbank` | 5-bit binary MIM bank with NMOS switches, drawn in Magic |
 | coil | `brusk_coil` | pi model of 2 nH with Q of 10 to 12, kept outside the IP |
-| phase detector | `brusk_pfd` | tri-state detector with a reset delay, and the monitor outputs |
+| phase detector | `brusk_pfd` | tri-state detector of static flip-flops with a reset delay, and the monitor outputs |
 | charge pump | `brusk_cp` | current steering, idle branch held at the filter voltage by a unity-gain buffer |
 | loop filter | `brusk_lpf` | third-order passive filter, hold switches to the search voltage |
-| dividers | `brusk_div2`, `brusk_div3`, `brusk_div4` | TSPC divide-by-2, then divide-by-3 and divide-by-4 |
+| dividers | `brusk_div2`, `brusk_div3`, `brusk_div4` | TSPC divide-by-2, then static divide-by-3 and divide-by-4 |
 | output buffer | `brusk_outbuf` | CML isolation stage, then a CML-to-CMOS stage driving 200 fF |
 | bias | `brusk_bias` | beta multiplier with start-up, the pump reference from vmid across a resistor |
 | control logic | `brusk_ctrl` | sequencer, band search, lock detector, APB3 registers |
@@ -241,21 +241,21 @@ and 1.15 times for MIM arrays. For the bank the same estimate gives 8,503 um² a
 |---|---|---|
 | switched bank `brusk_capbank` | 13,718 (178.74 by 76.75 um) | drawn layout, measured |
 | control logic `brusk_ctrl` | 41,853 core, of which 19,708 in 1,923 standard cells | routed block of the flow bench |
-| every other block of `brusk_pll` | 265,148 | estimate, table below |
-| all, without the coil | about 320,700 | bank and logic measured, the rest estimated |
+| every other block of `brusk_pll` | 265,684 | estimate, table below |
+| all, without the coil | about 321,300 | bank and logic measured, the rest estimated |
 
 | block | devices | MOS (um²) | MIM (um²) | resistors (um²) | estimate with overheads (um²) |
 |---|---|---|---|---|---|
 | `brusk_vco_core` | 28 | 3,944 | 2,399 | 118 | 18,688 |
 | `brusk_bias` | 38 | 771 | 1,674 | 738 | 5,966 |
-| `brusk_pfd` | 73 | 241 | 0 | 0 | 965 |
+| `brusk_pfd` | 105 | 255 | 92 | 0 | 1,127 |
 | `brusk_cp` | 34 | 2,121 | 1,106 | 20 | 9,783 |
 | `brusk_lpf` | 82 | 163 | 193,202 | 1,653 | 224,985 |
 | `brusk_div2` | 11 | 22 | 0 | 0 | 88 |
-| `brusk_div3` | 22 | 36 | 0 | 0 | 145 |
-| `brusk_div4` | 20 | 36 | 0 | 0 | 142 |
+| `brusk_div3` | 42 | 71 | 0 | 0 | 286 |
+| `brusk_div4` | 58 | 69 | 88 | 0 | 375 |
 | `brusk_outbuf` | 41 | 371 | 1,319 | 1,064 | 4,386 |
-| all of the above |  |  |  |  | 265,148 |
+| all of the above |  |  |  |  | 265,684 |
 
 The loop filter's C2 (368 pF of MIM) is most of the area.
 
@@ -295,7 +295,7 @@ the open items of the specification.
 
 | limitation | figure | where it shows |
 |---|---|---|
-| The divide-by-3 and the phase detector are dynamic logic whose floating nodes are kicked past the rails, beyond the devices' 1.98 V rating. | divide-by-3 1.995 to 2.216 V over the five corners, phase detector 2.003 V at ff_cold and 1.993 V at fs_hot | divider and pump benches (`divider_stress_v`, `pfd_stress_v`) |
+| The TSPC divide-by-2 and the static divide-by-3 are kicked past the rails by their clock edges, beyond the devices' 1.98 V rating. The divide-by-4 and the phase detector hold it. | divide-by-2 2.022 to 2.190 V over the five corners, divide-by-3 2.065 V at ff_cold and 2.043 V at fs_hot | divider bench (`stress_div2_v`, `stress_div3_v`), row `divider_stress` |
 | The supply tunes the oscillator, because the varactor gates sit on the tank whose common mode follows vdd. The jitter and spur rows assume an ideal supply. | −271 to −383 MHz/V over the five corners | vco bench (`pushing_mhz_per_v`) |
 | The jitter estimate leaves out the output buffer's noise and the phase detector's timing noise. | not estimated | model bench (`doc/noise.rst`) |
 | With every enable low and hold high, the state after reset, the search divider's header and the bank's drain dividers still draw current. | 0.943 mA at tt (operating point of `brusk_pll`, design review finding R25) | no bench yet |
