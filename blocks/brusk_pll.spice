@@ -10,7 +10,16 @@ xvco outp outn vtune vb kick en_vco band0 band1 band2 band3 band4 vdd vss brusk_
 xbuf outp outn ib_buf en_vco clk_out clk_div vdd vss brusk_outbuf
 
 * feedback divider, 2 x 3 x 4
-xdiv2 clk_div div2_out vdd vss brusk_div2
+* the divide-by-2 is the one dynamic stage. once the oscillator stops, its floating nodes drift
+* to mid-supply and drew about 20 ua through the gates behind them, so its supply is switched
+* with en_vco. the rail is clamped to vss when off, because leakage alone left it near 0.65 v at
+* ff_cold and the divide-by-3's clock gates behind it drew 250 ua.
+XMdiv_inv_p en_vco_b en_vco vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XMdiv_inv_n en_vco_b en_vco vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+XMdiv_head vdd_div2 en_vco_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ about 40 ohm, some 10 mv at the stage's 0.3 ma
+XMdiv_clamp vdd_div2 en_vco_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off rail at vss, so the clock of the divide-by-3 sits low
+XCdiv_dec vdd_div2 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf holds the rail through the clock edges
+xdiv2 clk_div div2_out vdd_div2 vss brusk_div2
 xdiv3 div2_out div6_out vdd vss brusk_div3
 xdiv4 div6_out div_out vdd vss brusk_div4
 
