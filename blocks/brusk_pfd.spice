@@ -5,23 +5,26 @@ XMen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives one nor input
 
 * clock inputs
+* the first gate of each is a nor with en_b, so both flip-flops see their clock high while disabled.
+* with the clock low, the master's set fought the reset's clear for about 37 ua on each side.
 * both clocks are squared up by two inverters before the flip-flops, whose two clock phases they
 * also give. taken straight into the flip-flops, the divider's slower edge arrived later than the
 * reference's at equal mid-supply crossings, which was most of the static phase offset.
-XMiref1_p ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so a slow edge adds little delay
+XMiref1_pe ref_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nor with en_b, static, so it sits next to vdd
+XMiref1_p ref_b ref ref_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rising ref_b is the idle edge, so a weak pull-up serves and couples less of the input edge
 XMiref1_n ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, so a slow edge adds little delay
+XMiref1_ne ref_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the clock high inside while disabled
 XMiref2_p ref_i ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the clock gates
 XMiref2_n ref_i ref_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the clock gates
-XMidiv1_p div_b div vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so a slow edge adds little delay
+XMidiv1_pe div_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nor with en_b, static, so it sits next to vdd
+XMidiv1_p div_b div div_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rising div_b is the idle edge, so a weak pull-up serves and couples less of the input edge
 XMidiv1_n div_b div vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, so a slow edge adds little delay
+XMidiv1_ne div_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the clock high inside while disabled
 XMidiv2_p div_i div_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the clock gates
 XMidiv2_n div_i div_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the clock gates
 
 * ref flip-flop, d tied high, master open while ref is low
-* the master's set is cut while rst is high. with cp_en low, rst stays high and the clear and set
-* fought through minimum devices for about 37 ua on each side while the clock was low.
-XMref_mg mt_ref rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off in reset, so the clear never fights the set
-XMref_mt m_ref ref_i mt_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its gate edge kicks m
+XMref_mt m_ref ref_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its gate edge kicks m
 XMref_mr m_ref rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears the master in reset
 XMref_mip mb_ref m_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the slave gate
 XMref_min mb_ref m_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the slave gate
@@ -46,8 +49,7 @@ XMref_qp q_ref qb_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 XMref_qn q_ref qb_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall ends the pulse
 
 * div flip-flop, d tied high, master open while div is low
-XMdiv_mg mt_div rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off in reset, so the clear never fights the set
-XMdiv_mt m_div div_i mt_div vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its gate edge kicks m
+XMdiv_mt m_div div_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its gate edge kicks m
 XMdiv_mr m_div rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears the master in reset
 XMdiv_mip mb_div m_div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the slave gate
 XMdiv_min mb_div m_div vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the slave gate
