@@ -25,7 +25,10 @@ SKIPPED_PERIODS = 2
 # the buffer's first clock edges come while it starts, and its clock is judged from this edge on
 BUFFER_SETTLE_EDGES = 12
 
-# stress is taken up to 1.2 times the highest band (2.66 GHz at tt), the toggle margin of the /2
+# stress is taken up to 1.2 times the highest band (2.66 GHz at tt), the toggle margin of the /2,
+# and from the clock edge at which the divider is judged. before it the nodes still leave the
+# deck's operating point, which at sf_cold put 2.6 v across the divide-by-2's stack, a state the
+# product never passes through because its divide-by-2 starts from a clamped rail.
 STRESS_TOP_HZ = 1.2 * 2.66e9
 
 STAGES = [("xdiv2", "brusk_div2", "clk_div", "div2_out"), ("xdiv3", "brusk_div3", "div2_out", "div6_out"),
@@ -243,7 +246,8 @@ def analyse(columns, stages, vdd, cycles):
     cycles = np.asarray(cycles, dtype=float)
     faster = cycles[1:][1 / np.diff(cycles) > STRESS_TOP_HZ]
     stress_stop = faster[0] if faster.size else columns["time"][-1]
-    stress = [largest_stress(columns, named, stress_stop) for named in stages]
+    stress_start = chain[0][BUFFER_SETTLE_EDGES]
+    stress = [largest_stress(columns, named, stress_stop, stress_start) for named in stages]
     return {"delay_s": float(np.mean(delays)), "delay_spread_s": float(np.ptp(delays)), "top_hz": top,
             "top_found": failed, "stress": stress}
 

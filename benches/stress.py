@@ -8,21 +8,22 @@ TERMINALS = "dgsb"
 PAIRS = [(0, 1), (0, 2), (0, 3), (1, 2), (1, 3), (2, 3)]
 
 
-def largest_stress(columns, devices, stop=None):
+def largest_stress(columns, devices, stop=None, start=None):
     """Largest |v(a) - v(b)| over every terminal pair of every device, as (volts, device, pair).
 
     `columns` maps each net to its waveform or to a constant (a supply), with "time" beside the
-    waveforms when `stop` is given. `devices` holds (name, [drain, gate, source, bulk]) in nets of
+    waveforms when `start` or `stop` is given. `devices` holds (name, [drain, gate, source, bulk]) in nets of
     `columns`. The pair is named by its terminals, "ds" for drain to source.
     """
     devices = list(devices)
     if not devices:
         raise BenchError("no device to judge")
     keep = slice(None)
-    if stop is not None:
-        keep = np.asarray(columns["time"]) <= stop
+    if stop is not None or start is not None:
+        time = np.asarray(columns["time"])
+        keep = (time <= (time[-1] if stop is None else stop)) & (time >= (time[0] if start is None else start))
         if not np.any(keep):
-            raise BenchError(f"no sample before {stop:.4g} s")
+            raise BenchError(f"no sample between {start} and {stop} s")
     worst = (-1.0, "", "")
     for name, nets in devices:
         if len(nets) != 4:

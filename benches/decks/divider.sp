@@ -31,7 +31,9 @@ cclk_out clk_out 0 200f
 xpfd low div_out up upb dn dnb up_mon dn_mon low vdd 0 brusk_pfd
 cdiv_out div_out 0 20f
 
-.options klu
+* rshunt gives the dynamic nodes a path at the operating point, which otherwise failed every
+* stepping method at sf_cold and left the run near the bench's time limit
+.options klu rshunt=1e12
 .control
 set numdgt=12
 save @nodes@
