@@ -25,7 +25,7 @@ vlow low 0 0
 ren_bias high en_bias 1k
 ren_vco high en_vco 1k
 rhold low hold 1k
-vkick kick_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
+vkick kick_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 9.6n {vdd} 9.7n 0)
 rkick kick_src kick 1k
 rb0 @b0@ band0 1k
 rb1 @b1@ band1 1k
@@ -47,11 +47,26 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends bench_inverter
 
-* filter precharged near the lock voltage, tank nudged to start
-.ic v(xpll.vcp)=@vtune@ v(xpll.vtune)=@vtune@ v(xpll.xlpf.zero)=@zero@
-+ v(xpll.outp)={vdd/2+0.1} v(xpll.outn)={vdd/2-0.1}
+* start from the operating point
+* the deck starts from its own operating point with no .ic, kick low, the filter nodes held at
+* their presets and the buffer's duty integrator (sbias) held at vss, as when the buffer is parked.
+* without these the operating point failed every stepping method at sf_cold or ff_cold, on a tank
+* or filter set by .ic, on kick, on the duty loop or on the floating filter, and the transient
+* operating point that ngspice falls back to had not reached 20 ns after 600 s. kick rises at
+* 0.5 ns while the tank is damped. the holds and the damping, each 1 siemens, are released by
+* 5.5 ns and the tank is kicked after that, so the varactors' charge at start-up still lands on
+* vtune. the last pwl point is needed because a b-source pwl extends its last segment.
+bpre_vcp xpll.vcp 0 i = (v(xpll.vcp) - @vtune@) * pwl(time, 0, 1, 5n, 1, 5.5n, 0, 1, 0)
+bpre_vtune xpll.vtune 0 i = (v(xpll.vtune) - @vtune@) * pwl(time, 0, 1, 5n, 1, 5.5n, 0, 1, 0)
+bpre_zero xpll.xlpf.zero 0 i = (v(xpll.xlpf.zero) - @zero@) * pwl(time, 0, 1, 5n, 1, 5.5n, 0, 1, 0)
+bpre_sbias xpll.xbuf.sbias 0 i = v(xpll.xbuf.sbias) * pwl(time, 0, 1, 5n, 1, 5.5n, 0, 1, 0)
+bpre_tank xpll.outp xpll.outn i = v(xpll.outp, xpll.outn) * pwl(time, 0, 1, 5n, 1, 5.5n, 0, 1, 0)
+ikick xpll.outn xpll.outp pulse(0 4m 5.6n 20p 20p 100p 1)
 
-.options klu
+* rshunt gives the dividers' dynamic nodes a path to ground at the operating point. at sf_cold
+* the stepping methods still fail, and the transient operating point that follows then ends within
+* seconds instead of about 9 minutes. 1e12 ohm is a millisecond on those nodes.
+.options klu rshunt=1e12
 .control
 save v(ref_src) v(ref_in) v(div_out) v(xpll.vtune) v(xpll.xlpf.zero) i(vdd)
 stop when time > @t_place@
