@@ -6,6 +6,9 @@ rds d s 1e12
 .subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
 rds d s 1e12
 .ends
+.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1
+rleak c0 c1 1e12
+.ends
 .subckt brusk_bias en vdd vss icp ib_buf vb vmid
 rdraw vdd vss 360k
 ricp icp vss 1meg
