@@ -22,8 +22,9 @@ HELD_CYCLES = 120
 RAMP_CYCLES = 480
 STEPS_PER_CYCLE = 50
 SKIPPED_PERIODS = 2
-# the buffer's first clock edges come while it starts, and its clock is judged from this edge on
-BUFFER_SETTLE_EDGES = 12
+# the buffer's first clock edges come while it starts, and the chain is judged from this edge on.
+# at ss_cold one of the first 13 edges was a runt, 2.5 ns late.
+BUFFER_SETTLE_EDGES = 24
 
 # stress is taken up to 1.2 times the highest band (2.66 GHz at tt), the toggle margin of the /2,
 # and from the clock edge at which the divider is judged. before it the nodes still leave the
@@ -232,6 +233,8 @@ def analyse(columns, stages, vdd, cycles):
     if chain[0].size < HELD_CYCLES:
         raise waveform.WaveformError(f"{chain[0].size} clock edges, expected {HELD_CYCLES} or more")
     held = chain[0][HELD_CYCLES - 1]
+    settled_clock = chain[0][BUFFER_SETTLE_EDGES]
+    chain = [edges[edges >= settled_clock] for edges in chain]
     counted = [(chain[index], chain[index + 1], ratio) for index, ratio in enumerate(RATIOS)]
     failed_at = [first_miscount(inputs, outputs, ratio, SKIPPED_PERIODS) for inputs, outputs, ratio in counted]
     if any(time is not None and time < held for time in failed_at):
@@ -241,12 +244,12 @@ def analyse(columns, stages, vdd, cycles):
     if settled.size < 2:
         raise waveform.WaveformError(f"{settled.size} settled output edges at {F_START / 1e9:.1f} GHz")
     delays = chain_delay(chain[:-1], settled)
-    top, failed = top_frequency(chain[0], counted, SKIPPED_PERIODS, cycles, start=chain[0][BUFFER_SETTLE_EDGES])
+    top, failed = top_frequency(chain[0], counted, SKIPPED_PERIODS, cycles, start=settled_clock)
 
     cycles = np.asarray(cycles, dtype=float)
     faster = cycles[1:][1 / np.diff(cycles) > STRESS_TOP_HZ]
     stress_stop = faster[0] if faster.size else columns["time"][-1]
-    stress_start = chain[0][BUFFER_SETTLE_EDGES]
+    stress_start = settled_clock
     stress = [largest_stress(columns, named, stress_stop, stress_start) for named in stages]
     return {"delay_s": float(np.mean(delays)), "delay_spread_s": float(np.ptp(delays)), "top_hz": top,
             "top_found": failed, "stress": stress}
