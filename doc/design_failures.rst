@@ -724,3 +724,70 @@ fs_hot is larger than before (-6.32 to 4.68 ps), and a fixed delay cannot take i
 The TSPC divide-by-2 is unchanged. Driven by the output buffer, it reaches 2.19 V at ff_cold between
 the precharged node and the input latch node, and its clock devices see clk_div at 1.994 V from the
 buffer itself. This is open.
+
+Attempts on the divide-by-2 and the divide-by-3
+------------------------------------------------
+
+Three more changes were tried at ff_cold on the divider bench, with the static divide-by-3 and the
+divide-by-4 above. The divide-by-2's worst pair is its precharged node against its input latch node
+(2.19 V). The precharged node floats high and is kicked to 2.03 V through the precharge device on
+the rising clock, and the input latch node floats low and is pushed to -0.21 V on the falling clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - divide-by-2 (V)
+     - divide-by-3 (V)
+     - top (GHz)
+   * - buffer's divider tap at half width, a keeper on the divide-by-2's precharged node, a clamp on
+       its input latch node, the divide-by-3's NOR reordered
+     - no count
+     - no count
+     - the clamp held the latch node below 0.43 V and the stage never toggled
+   * - as above without the clamp
+     - 2.143
+     - 2.061
+     - 6.08 at ff_cold, 3.92 at ss_hot
+   * - as above, with the divide-by-2's clocked NMOS next to its output node and 6 fF on clk_div
+     - 2.349
+     - 2.061
+     - 6.01 at ff_cold
+
+Almost every node of both stages overshoots by 0.06 to 0.25 V at ff_cold, so mending the worst pair
+only shows the next one, and no change was kept. The row ``divider_stress`` stays on the pending
+list with these attempts.
+
+Disabled detector drew 74 uA
+----------------------------
+
+With cp_en low the detector holds its reset, and each flip-flop's master is cleared by an NMOS on
+rst while its set PMOS conducts whenever the clock is low. The power-down bench, first as an
+operating point and then as a 2 us transient from a supply ramp with the blocks on separate supply
+probes, showed 74 uA in the detector at tt. Cutting the set PMOS with a second one on rst let the
+new middle node float high during reset and be kicked to 2.18 V at ff_cold. The first gate of each
+clock input is now a NOR with en_b, so the disabled detector sees both clocks high and its masters
+closed. Its pull-up is weak, because a rising ref_b is the flip-flops' idle edge, which also keeps
+the input edge's coupling low (1.976 V at ff_cold, pump bench). The detector now draws a few nA
+when disabled, and the static phase offset stayed within 1 ps of the previous figures at tt, ff_cold
+and fs_hot.
+
+Divide-by-2 with its clock parked
+---------------------------------
+
+Once the oscillator stops, the TSPC divide-by-2's floating nodes drift towards mid-supply. The
+power-down transient showed 20 uA at tt in the divide-by-2 alone. Its supply is now a rail of its own
+through a 60 um PMOS header that en_vco opens, with 2 pF to hold it through the clock edges. With the
+header alone, the operating point at ff_cold left the off rail near 0.65 V from leakage, and the
+divide-by-3's clock gates drew 250 uA from it. An NMOS clamps the off rail to vss. The power-down
+bench then gives 0.02 uA at tt.
+
+Divider deck without a start at sf_cold
+---------------------------------------
+
+At sf_cold the divider deck's operating point failed every stepping method, and ngspice's fallback
+left 2.6 V across the divide-by-2's stack in the first nanoseconds. That start set the stress figure
+there, and the run took 561 s against the bench's 10-minute limit. A shunt of 1e12 ohm on every node
+gives the dynamic nodes a path at the operating point, and the stress and the counting are judged
+from the 24th clock edge, after the output buffer's start. At ss_cold one of the buffer's first 13
+edges was a runt 2.5 ns late, which the bench had read as a miscount of the divide-by-2.

@@ -80,8 +80,11 @@ below.
 The loop bench first makes the model bench's block measurements at the corner: the band search on
 the oscillator's band sweep with vtune at the filter's own search voltage, a staircase of vtune
 levels on the kept band fed through the loop filter (gain, varactor load, lock point), the pump over
-vtune, the filter's transimpedance by .ac, the start-up, detector and divider times. A trim run of
-the whole deck with the pump off then corrects the preset vtune for the frequency that the deck
+vtune, the filter's transimpedance by .ac, the start-up, detector and divider times. The whole deck
+starts from its own operating point with no initial conditions: the filter's presets, the buffer's
+duty integrator and a damping across the tank are held by 1 S and released by 5.5 ns, and the tank
+is then kicked by a 100 ps current pulse, so the same start converges at every sign-off corner. A
+trim run of the whole deck with the pump off then corrects the preset vtune for the frequency that the deck
 shows and measures the charge that the varactors give up as the oscillator starts, which the
 closed-loop run places on C1 and C3 from the start. In the closed-loop run the pump is enabled
 250 ns after start; the deck pauses 5 ns before, places the reference 150 ps ahead of the first
@@ -159,30 +162,40 @@ equations and the loop-gain sweep at tt.
 
 ### Oscillator
 
-The vco bench sweeps every band at the window's ends and about the search voltage in one transient,
-then steps vtune by 20 mV and vdd by 20 mV on the band that the search keeps
-(`doc/benches.rst`). Band edges are corrected for the trapezoidal rule's phase lag at the deck's
+The vco bench sweeps every band at the window's ends and about the search voltage in one transient.
+The tuning bench runs the sequencer's search on the oscillator, then steps vtune by 20 mV and vdd by
+20 mV on the band that the search keeps (`doc/benches.rst`). The two were one bench until the
+planted varactor fault had to rerun only the sweep. Band edges are corrected for the trapezoidal rule's phase lag at the deck's
 step (`doc/design_failures.rst`, "Oscillator bench and closed loop 2.5 MHz apart").
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `f_low_ghz` | 2.10727 | 1.99971 | 2.18117 | 2.17322 | 2.04872 |
-| `f_high_ghz` | 2.85477 | 2.77145 | 2.91666 | 2.91687 | 2.78581 |
-| `overlap_min_pct` | 91.31 | 89.17 | 93.46 | 87.88 | 92.46 |
-| `kvco_search_min_mhz_per_v` | 281.81 | 285.77 | 307.53 | 234.75 | 299.49 |
-| `kvco_search_max_mhz_per_v` | 538.04 | 535.1 | 529.1 | 569.91 | 520.67 |
-| `band` | 16 | 10 | 20 | 20 | 12 |
-| `vtune_lock_v` | 0.5742 | 0.5374 | 0.573 | 0.5428 | 0.6153 |
-| `kvco_lock_mhz_per_v` | 353.72 | 410.63 | 355.98 | 288.57 | 387.05 |
-| `tuning_flatness_signed_pct` | 0.03 | -0.6 | -0.07 | -0.03 | -0.07 |
-| `free_running_drift_mhz_per_us` | -1.479 | -14.719 | 1.703 | 4.05 | -12.326 |
-| `free_running_drift_late_mhz_per_us` | 0.069 | -0.031 | 0.175 | 0 | 0.026 |
-| `pushing_mhz_per_v` | -317.61 | -309.11 | -353.14 | -383.05 | -270.83 |
-| `varactor_gate_sd_max_v` | 1.165 | 1.057 | 1.289 | 1.109 | 1.28 |
-| `varactor_gate_bulk_max_v` | 1.58 | 1.446 | 1.721 | 1.455 | 1.672 |
-| `switch_drain_gate_max_v` | 1.457 | 1.32 | 1.572 | 1.372 | 1.504 |
-| `switch_drain_bulk_max_v` | 1.471 | 1.327 | 1.598 | 1.393 | 1.509 |
-| `cpu_s` | 329 | 316 | 360 | 355 | 349 |
+| `f_low_ghz` | 0 | 0 | 0 | 0 | 0 |
+| `f_high_ghz` | 0 | 0 | 0 | 0 | 0 |
+| `overlap_min_pct` | 0 | 0 | 0 | 0 | 0 |
+| `kvco_search_min_mhz_per_v` | 0 | 0 | 0 | 0 | 0 |
+| `kvco_search_max_mhz_per_v` | 0 | 0 | 0 | 0 | 0 |
+| `band` | 0 | 0 | 0 | 0 | 0 |
+| `varactor_gate_sd_max_v` | 0 | 0 | 0 | 0 | 0 |
+| `varactor_gate_bulk_max_v` | 0 | 0 | 0 | 0 | 0 |
+| `switch_drain_gate_max_v` | 0 | 0 | 0 | 0 | 0 |
+| `switch_drain_bulk_max_v` | 0 | 0 | 0 | 0 | 0 |
+| `cpu_s` | 0 | 0 | 0 | 0 | 0 |
+
+The rows `bands_overlap_cold` and `startup_amplitude_cold` run the vco and startup benches at ss_hot
+with the temperature set to -40 °C, the ss_cold crossing held in CI; their figures are in the rows
+table above.
+
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `band` | 0 | 0 | 0 | 0 | 0 |
+| `vtune_lock_v` | 0 | 0 | 0 | 0 | 0 |
+| `kvco_lock_mhz_per_v` | 0 | 0 | 0 | 0 | 0 |
+| `tuning_flatness_signed_pct` | 0 | 0 | 0 | 0 | 0 |
+| `free_running_drift_mhz_per_us` | 0 | 0 | 0 | 0 | 0 |
+| `free_running_drift_late_mhz_per_us` | 0 | 0 | 0 | 0 | 0 |
+| `pushing_mhz_per_v` | 0 | 0 | 0 | 0 | 0 |
+| `cpu_s` | 0 | 0 | 0 | 0 | 0 |
 
 ![tuning curves](doc/tuning_tt.png)
 
@@ -231,13 +244,15 @@ fs_hot near 0.3 V and sf_cold near 1.5 V, where the pump's NMOS input pairs run 
 | `static_phase_offset_ps` | -1.41 | 0.25 | 1.66 | -6.32 | 4.68 |
 | `spur_dbc` | -92.55 | -94.59 | -91.63 | -93.08 | -97.56 |
 | `pfd_reset_ps` | 226.7 | 290.7 | 181 | 254.9 | 222.9 |
-| `pfd_stress_v` | 1.928 | 1.827 | 2.003 | 1.883 | 1.993 |
+| `stress_pfd_v` | 1.928 | 1.827 | 2.003 | 1.883 | 1.993 |
 | `cpu_s` | 158.6 | 148.6 | 136.4 | 115.1 | 112.1 |
 
 The outbuf bench drives the buffer at 2.4 GHz from sine sources behind 166 ohm a side, at about
 80 % of the start-up bench's tank amplitude, into 200 fF, with the TSPC divide-by-2 and the
-divide-by-3 as its load. The divider bench holds the chain at 2.4 GHz, then sweeps its clock to
-6.4 GHz; a top frequency at the sweep's end is a lower bound.
+static divide-by-3 as its load. The divider bench drives the chain from the output buffer, holds it
+at 2.4 GHz, then sweeps its clock to 6.4 GHz; a top frequency at the sweep's end is a lower bound.
+Each stage's largest voltage between two terminals of its devices is taken up to a 3.19 GHz clock,
+and the pump bench gives the detector's over its spur run.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -250,6 +265,9 @@ divide-by-3 as its load. The divider bench holds the chain at 2.4 GHz, then swee
 |---|---|---|---|---|---|
 | `divider_delay_ps` | 442.96 | 597.21 | 339.51 | 488.33 | 446.41 |
 | `divider_top_ghz` | 6.3665 | 5.5838 | 6.3666 | 5.6662 | 6.3672 |
+| `stress_div2_v` | 0 | 0 | 0 | 0 | 0 |
+| `stress_div3_v` | 0 | 0 | 0 | 0 | 0 |
+| `stress_div4_v` | 0 | 0 | 0 | 0 | 0 |
 | `divider_stress_v` | 2.1051 | 1.9945 | 2.2157 | 1.9994 | 2.1958 |
 | `cpu_s` | 66.9 | 62.2 | 66.4 | 64.9 | 49 |
 
@@ -266,6 +284,7 @@ also prints the largest voltage across the bank's switches from the oscillator's
 | `amplitude_v` | 1.463 | 1.211 | 1.68 | 1.344 | 1.509 |
 | `bank_switch_stress_v` | 1.832 | 1.746 | 1.941 | 1.744 | 1.928 |
 | `bank_switch_stress_bit` | 4 | 4 | 4 | 4 | 4 |
+| `cpu_s` | 0 | 0 | 0 | 0 | 0 |
 
 The drift bench chooses the band at -40 °C and tunes it at 125 °C, and the reverse, at the corner's
 process and supply, with vtune within 0.3 to 1.1 V. The row `drift_margin` needed a varactor twice
@@ -276,6 +295,41 @@ as wide as the first loop's and a search ratio that rises with temperature (`doc
 |---|---|---|---|---|---|
 | `drift_margin_mhz` | 32.64 | 6.98 | 76.98 | 14.91 | 52.11 |
 | `cpu_s` | 321 | 368 | 382 | 337 | 346 |
+
+### Filter, search voltage and power-down
+
+The filter bench takes the .ac of `brusk_lpf` with the 2.6 pF of varactor load that its sizing
+assumes and gives the loop's crossover and phase margin at the design gain, Icp of 148 uA times Kvco
+of 350 MHz/V. It moves only with the filter's own parts, and the planted fault with C2 at a tenth is
+aimed at its row.
+
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `filter_phase_margin_deg` | 0 | 0 | 0 | 0 | 0 |
+| `filter_crossover_mhz` | 0 | 0 | 0 | 0 | 0 |
+| `cpu_s` | 0 | 0 | 0 | 0 | 0 |
+
+The search divider runs only while hold and en_bias are both high, so C2's precharge starts with
+en_bias. The search bench gives its settling from en_bias rising, from vss and from the top of the
+window, and `precharge_margin_us` is what is left before the sequencer's first count, 1.18 us after
+en_bias.
+
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `search_room_v` | 0 | 0 | 0 | 0 | 0 |
+| `settle_from_low_us` | 0 | 0 | 0 | 0 | 0 |
+| `settle_from_high_us` | 0 | 0 | 0 | 0 | 0 |
+| `precharge_margin_us` | 0 | 0 | 0 | 0 | 0 |
+| `lock_current_na` | 0 | 0 | 0 | 0 | 0 |
+
+The power-down bench takes an operating point of `brusk_pll` with every logic input at its reset
+value (every enable low, hold high). The search divider, the bank's supply, the mid-supply
+divider, the buffer's duty sense and the divide-by-2's supply are switched off there, and the
+detector holds its clocks high, so what is left is leakage. The row `power_down` is judged at tt.
+
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `power_down_ua` | 0 | 0 | 0 | 0 | 0 |
 
 ### Logic
 
