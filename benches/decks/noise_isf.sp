@@ -38,6 +38,9 @@ cdiv2_out div2_out 0 10f
 ikick outn outp pwl(@kicks@)
 
 .ic v(outp)={vdd/2+0.1} v(outn)={vdd/2-0.1}
+* rshunt gives every node a path at the operating point, which with the tank's initial condition
+* failed every stepping method at sf_cold
+.options rshunt=1e12
 .control
 set numdgt=15
 save v(outp) v(outn) v(xvco.xcore.top) v(xvco.xcore.tg1) v(xvco.xcore.tg2) v(xvco.xcore.src1) v(xvco.xcore.src2) i(vdd_vco)

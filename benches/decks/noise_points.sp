@@ -51,6 +51,9 @@ lsrc1 hold_src1 xvco.xcore.src1 1k
 vsrc2 hold_src2 0 dc 0
 lsrc2 hold_src2 xvco.xcore.src2 1k
 
+* rshunt gives every node a path at the operating point, which with the tank's initial condition
+* failed every stepping method at sf_cold
+.options rshunt=1e12
 .control
 set filetype=ascii
 @points@

@@ -40,6 +40,9 @@ cclk_out clk_out 0 200f
 cdiv2_out div2_out 0 10f
 
 .ic v(outp)={vdd/2+0.1} v(outn)={vdd/2-0.1}
+* rshunt gives every node a path at the operating point, which with the tank's initial condition
+* failed every stepping method at sf_cold
+.options rshunt=1e12
 .control
 save v(outp) v(outn) v(vtune) i(vmeter)
 tran 1p @t_stop@ 0 @t_max@
