@@ -123,10 +123,16 @@ A row is met where the figure lies inside its limit.
      - not measured
    * - ``divider_top`` (``divider.divider_top_ghz``, GHz)
      - at least 3.19
-     - DIV_TOP
+     - 2.6473 or more, missed
+     - 6.1062, met
+     - 5.0701, met
+     - 6.3869 or more, met
    * - ``divider_stress`` (``divider.divider_stress_v``, V)
      - at most 1.98
-     - DIV_STRESS
+     - 2.0858, missed
+     - 1.9852, missed
+     - 2.0124, missed
+     - 2.1971, missed
    * - ``detector_stress`` (``pump.stress_pfd_v``, V)
      - at most 1.98
      - not measured
@@ -169,6 +175,16 @@ Other figures of the same runs:
      - 0.43
      - not measured
      - not measured
+   * - divider chain delay (divider, ps)
+     - 1795.2
+     - 959.8
+     - 1425.1
+     - 961.85
+   * - largest voltage in the divide-by-2, divide-by-3 and divide-by-4 (divider, V)
+     - 2.086, 1.898, 1.772
+     - 1.985, 1.845, 1.766
+     - 2.012, 1.852, 1.769
+     - 2.197, 2.063, 1.946
 
 Processor time
 --------------
@@ -204,7 +220,10 @@ Each bench prints its own processor time (``cpu_s``).
      - 76.3
      - 80.1
    * - divider
-     - DIV_CPU
+     - 114.1
+     - 104.2
+     - 82.5
+     - 89.3
 
 Findings
 --------
@@ -234,7 +253,12 @@ the bench rather than measured failures of the blocks. They stand on the pending
 The divider at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~
 
-DIV_FINDING
+At ss_cold the output buffer, driven at the 1.0 V of tank swing that the startup bench's amplitude
+gives there, stops following the tank above 2.65 GHz, and no divider stage miscounts before that.
+The bench therefore gives 2.6473 GHz as a lower bound, below the row's 3.19 GHz. The highest band
+reaches 2.8166 GHz at ss_cold, so the search's counts of the top codes would come from a buffer that
+misses edges at this corner. The closed loop and the search were not run here to show it. The chain
+delay also grows to 1.8 ns. This stands on the pending list as ``crossing_divider_top_ss_cold``.
 
 Device voltage
 ~~~~~~~~~~~~~~

@@ -298,11 +298,13 @@ pending list as ``review_r22``, ``review_r23``, ``review_r24`` and ``review_r26`
        divider, whose header was on whenever hold was high, and the bank's drain dividers.
      - The search divider runs only while hold and ``en_bias`` are both high, the bank's supply is
        switched by ``en_vco`` outside the drawn bank, the mid-supply divider and the buffer's duty
-       sense switch off with their enables, and C2's precharge was made faster so that it settles
+       sense switch off with their enables, the divide-by-2 has a supply of its own that ``en_vco``
+       switches and clamps, the disabled detector holds its clocks high, and C2's precharge was made faster so that it settles
        within the sequencer's waits from ``en_bias``.
      - The power_down bench (operating point of ``brusk_pll`` at the reset values of the logic) at
        five corners, with the row ``power_down`` at tt, and the search bench's
-       ``precharge_margin_us`` with the row ``precharge_margin`` at five corners. POWER_DOWN_FIGURES
+       ``precharge_margin_us`` with the row ``precharge_margin`` at five corners. In the CI run of commit 6922a2e
+       the power-down current is 0.018 uA at tt and the least precharge margin 0.315 us at ss_hot.
    * - R26
      - major
      - The tank is fed from vdd, so the supply pushes the oscillator by -271 to -383 MHz/V at the lock
@@ -319,7 +321,8 @@ pending list as ``review_r22``, ``review_r23``, ``review_r24`` and ``review_r26`
        -40 C is held in CI by rows of the vco and startup benches at ss_hot with the temperature set
        to -40 C.
      - ``make crossings`` on the drawn bank (``doc/crossings.rst``), and the rows
-       ``bands_overlap_cold`` and ``startup_amplitude_cold``. CROSSINGS_FIGURES
+       ``bands_overlap_cold`` and ``startup_amplitude_cold``. On the drawn bank the oscillator runs in every band at ss_cold,
+       and the band rows are met there (least overlap 80.83 %, start 291 ns after en_vco).
    * - R28
      - major
      - The divide-by-3 and the detector were dynamic logic whose floating nodes were kicked 0.1 to
@@ -328,7 +331,10 @@ pending list as ``review_r22``, ``review_r23``, ``review_r24`` and ``review_r26`
        divide-by-2 alone stays dynamic.
      - The divider bench prints ``stress_div2_v``, ``stress_div3_v`` and ``stress_div4_v``, and the
        pump bench ``stress_pfd_v``, against the rows ``divider_stress`` and ``detector_stress`` at
-       five corners. STRESS_FIGURES
+       five corners. In the CI run of commit 6922a2e the divide-by-4 and
+       the detector hold 1.98 V (detector 1.976 V at ff_cold), while the divide-by-2 reaches 1.987 to
+       2.191 V and the divide-by-3 2.065 V at ff_cold and 2.043 V at fs_hot. ``divider_stress`` is on
+       the pending list with its attempts (``doc/design_failures.rst``).
    * - R29
      - major
      - A planted fault reruns its row at every corner on a share of the cores, and C2 at a tenth
@@ -337,11 +343,21 @@ pending list as ``review_r22``, ``review_r23``, ``review_r24`` and ``review_r26`
        bench's phase margin at the design gain, and the band sweep is a bench of its own (vco), apart
        from the tuning step (tuning), so the varactor fault reruns only the sweep.
      - The row ``filter_phase_margin`` and CI's fault stage, whose time the README records with every
-       stage's and bench's. FAULT_FIGURES
+       stage's and bench's. In the CI run of commit 6922a2e the fault
+       stage's four corners that finished took 9.3 minutes, C2 at a tenth gave 31.2 to 37.3
+       degrees of margin, and the varactor fault's sf_cold run met the operating-point failure that
+       the decks' shunt now mends, so the 15-minute aim is not yet shown by a whole run.
    * - R30
      - major
      - The closed loop had run only at tt, ss_hot and ff_cold. At sf_cold the transient's initial
        operating point with the deck's initial conditions failed every stepping method.
-     - The whole deck starts from a state that converges at every corner. LOOP_START
-     - The loop bench run once at sf_cold and fs_hot. LOOP_FIGURES The lock rows stay at tt, ss_hot
+     - The whole deck starts from a state that converges at every corner: its own
+       operating point with no initial conditions, the filter's presets, the buffer's duty
+       integrator and a damping across the tank held by 1 S and released by 5.5 ns, then a 100 ps
+       current kick on the tank, and a 1e12 ohm shunt on every node for the dynamic nodes.
+     - The loop bench run once at sf_cold and fs_hot. With the new start on the blocks as they stood before the
+       static dividers and the power-down switches, the loop locked at sf_cold (residual 10.64 ps,
+       agreement 12.27 %) and fs_hot (5.24 ps, 3.89 %). On the blocks of commit 6922a2e the loop locked at fs_hot
+       (residual 1.05 ps, agreement 3.79 %, ``signoff sim``), and the same run at sf_cold stopped in
+       the staircase deck's operating point, which the shunt later added to the band, push, staircase and noise decks mends. The lock rows stay at tt, ss_hot
        and ff_cold in CI.

@@ -19,58 +19,74 @@ and fine tuning is an NMOS varactor.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 0712c76 on a fresh clone with an empty HOME,
-on 8 cores of an Intel Xeon at 2.00 GHz, which took 78 minutes (4658 s). Its `signoff run
-signoff/brusk.toml` ended SIGNOFF PASS: the spec stage met all 27 items, and the fault stage caught
-all three planted faults (`fault_varactor_to_vss` failed `bands_overlap` at five corners,
-`fault_c2_tenth` gave `peaking` of 4.62 to 5.61 dB, and `fault_search_sign` gave `logic.failures` =
-10). `signoff/capbank.toml` ended SIGNOFF PASS: DRC, LVS and extraction of the drawn bank passed, its
-row `bank_dnl` was met at three corners, and its planted fault `fault_bank_via` failed LVS. Every
-analog figure is the same as in the previous CI run of commit 3c09103, since no circuit changed.
+The figures below come from one `.ci/run` of commit 6922a2e on a fresh clone with an empty HOME, on
+8 cores of an Intel Xeon at 2.00 GHz. That run is not green. Its spec stage met every row at tt,
+ss_hot, ff_cold and fs_hot, but at sf_cold the drift, tuning and model benches stopped: the band,
+push and staircase decks' operating point with the tank's initial condition failed every stepping
+method there, and ngspice's fallback ran past the drift bench's 1200 s run limit and the 30-minute
+limit of the tuning and model benches. So `drift_margin`, `tuning_flatness`, `lock_time`,
+`bandwidth`, `peaking` and `vco_phase_noise` have no sf_cold figure in it, and `divider_stress` is
+missed (it is on the pending list with its attempts). In its fault stage `fault_c2_tenth` failed
+`filter_phase_margin` at five corners and `fault_search_sign` failed `logic_bench`, and
+`fault_varactor_to_vss` failed `bands_overlap` at four corners while its sf_cold run, which met
+the same operating-point failure, was still running when this page was written.
 
-The switched bank is drawn, and every bench of the loop simulates its extracted layout (capacitance
-only). Every other block is simulated from its schematic, which is why signoff calls those rows met
-on the schematic. The "from" column says what each figure comes from: "transistors" are the
-schematics with the extracted bank, the bank's own row comes from its extracted layout, and "model"
-is the loop model with block parameters measured the same way at the same corner. The noise and
-jitter figures are estimates from simulated sensitivities and device noise. The logic's rows come
-from its RTL, its routed block and the bring-up code. The tables were written from that run's `spec`
-folders by `benches/results_table.py`, and `doc/datasheet.md` holds the same tables. The parts of the
-specification still open, with their reasons, are listed in `signoff/pending`. The commits after
-0712c76 change documents and the source column of the results table.
+Commits d5fbedf and 140d200 give every node of the band, push, sweep, staircase and noise decks a
+1e12 ohm shunt, with which the operating point converges at once. With them, `signoff sim
+signoff/brusk.toml drift tuning --corner sf_cold` gave `drift_margin_mhz` = 14.91 (the same as
+before the power-down changes) and `tuning_flatness_pct` = 0.03, and the model bench at sf_cold is
+given below the loop model's table. No whole `.ci/run` of those commits was made.
+
+Every block but the switched bank is simulated from its schematic, and the bank from its extracted
+layout (capacitance only), which is why signoff calls those rows met on the schematic. The "from"
+column says what each figure comes from: "transistors" are the schematics with the extracted bank,
+"model" is the loop model with block parameters measured the same way at the same corner, and the
+filter bench's margin is taken at the filter's fixed design gain. The noise and jitter figures are
+estimates from simulated sensitivities and device noise. The logic's rows come from its RTL, its
+routed block and the bring-up code. The tables were written from that run's `spec` folder by
+`benches/results_table.py`, with the sf_cold cells of the stopped benches entered as not measured.
+The bank's tables are those of the CI run of commit 0712c76, as the bank has not changed. The parts
+of the specification still open, with their reasons, are listed in `signoff/pending`.
 
 ### Rows
 
 | row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| `power` (mW) | at most 35 | 14.313 |  |  |  |  |  | transistors | met on the schematic |
-| `lock_tt` (ps) | at most 20 | 4.18 |  |  |  |  |  | transistors | met on the schematic |
-| `lock` (ps) | at most 20 | 4.18 | 10.29 | 6.67 |  |  |  | transistors | met on the schematic |
-| `model_agreement` (%) | at most 20 | 2.48 | 4.09 | 2.69 |  |  |  | transistors against the model | met on the schematic |
+| `power` (mW) | at most 35 | 14.539 |  |  |  |  |  | transistors | met on the schematic |
+| `lock_tt` (ps) | at most 20 | 9.14 |  |  |  |  |  | transistors | met on the schematic |
+| `lock` (ps) | at most 20 | 9.14 | 10.93 | 11.03 |  |  |  | transistors | met on the schematic |
+| `model_agreement` (%) | at most 20 | 9.05 | 5.7 | 9.35 |  |  |  | transistors against the model | met on the schematic |
 | `flow_setup` (ns) | at least 0 | 0.4066 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `flow_hold` (ns) | at least 0 | 0.1442 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `flow_violations` | at most 0 | 0 |  |  |  |  |  | routed logic, OpenROAD | met |
-| `lock_time` (us) | at most 30 | 23.785 | 25.855 | 23.575 | 24.115 | 23.695 |  | model | met on the schematic |
-| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.331 | 2.379 | 2.367 | 1.605 | 2.544 |  | model | met on the schematic |
-| `peaking` (dB) | at most 1.5 | 0.578 | 1.113 | 0.642 | 0.658 | 0.886 |  | model | met on the schematic |
-| `jitter` (ps) | at most 1.5 | 0.2941 |  |  |  |  |  | model, estimate | met on the schematic |
-| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.36 | -121.39 | -120.48 | -121.29 | -122.86 |  | model, estimate | met on the schematic |
-| `vco_fom` (dB) | at most -172 | -180.82 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
-| `bands_low` (GHz) | at most 2.34 | 2.10727 | 1.99971 | 2.18117 | 2.17322 | 2.04872 |  | transistors | met on the schematic |
-| `bands_high` (GHz) | at least 2.46 | 2.85477 | 2.77145 | 2.91666 | 2.91687 | 2.78581 |  | transistors | met on the schematic |
-| `bands_overlap` (%) | at least 30 | 91.31 | 89.17 | 93.46 | 87.88 | 92.46 |  | transistors | met on the schematic |
-| `ref_spur` (dBc) | at most -42 | -92.55 | -94.59 | -91.63 | -93.08 | -97.56 |  | transistors | met on the schematic |
-| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -98.4 to -90.2 (10) | transistors | met on the schematic |
-| `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 48.972 to 50.936 (10) | transistors | met on the schematic |
-| `duty_cycle_corners` (%) | at least 47, at most 53 | 49.957 | 49.89 | 50.059 | 50.301 | 49.866 |  | transistors | met on the schematic |
+| `jitter` (ps) | at most 1.5 | 0.2924 |  |  |  |  |  | model, estimate | met on the schematic |
+| `lock_time` (us) | at most 30 | 23.785 | 25.855 | 23.575 | not measured | 23.695 |  | model | not measured at sf_cold in this run |
+| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.332 | 2.38 | 2.368 | not measured | 2.546 |  | model | not measured at sf_cold in this run |
+| `peaking` (dB) | at most 1.5 | 0.579 | 1.116 | 0.641 | not measured | 0.887 |  | model | not measured at sf_cold in this run |
+| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.35 | -121.39 | -120.5 | not measured | -122.85 |  | model, estimate | not measured at sf_cold in this run |
+| `vco_fom` (dB) | at most -172 | -180.81 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
+| `bands_low` (GHz) | at most 2.34 | 2.10728 | 1.99972 | 2.18117 | 2.17322 | 2.04873 |  | transistors | met on the schematic |
+| `bands_high` (GHz) | at least 2.46 | 2.85473 | 2.77143 | 2.91667 | 2.91684 | 2.7858 |  | transistors | met on the schematic |
+| `bands_overlap` (%) | at least 30 | 91.31 | 89.18 | 93.46 | 87.89 | 92.46 |  | transistors | met on the schematic |
+| `ref_spur` (dBc) | at most -42 | -97.23 | -101.5 | -93.52 | -97.19 | -104.45 |  | transistors | met on the schematic |
+| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -102.6 to -84.32 (10) | transistors | met on the schematic |
+| `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 49.504 to 50.707 (10) | transistors | met on the schematic |
+| `duty_cycle_corners` (%) | at least 47, at most 53 | 49.924 | 49.848 | 50.032 | 50.276 | 49.825 |  | transistors | met on the schematic |
 | `logic_bench` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
 | `logic_reset` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
 | `bringup` | at most 0 | 0 |  |  |  |  |  | C driver on the RTL, Verilator | met |
-| `startup_bias` (us) | at most 1 | 0.119 | 0.134 | 0.1 | 0.165 | 0.09 |  | transistors | met on the schematic |
-| `startup_amplitude` (V) | at least 1 | 1.463 | 1.211 | 1.68 | 1.344 | 1.509 |  | transistors | met on the schematic |
-| `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 76.98 | 14.91 | 52.11 |  | transistors | met on the schematic |
-| `tuning_flatness` (%) | at most 10 | 0.03 | 0.6 | 0.07 | 0.03 | 0.07 |  | transistors | met on the schematic |
-| `divider_top` (GHz) | at least 3.19 | 6.3665 | 5.5838 | 6.3666 | 5.6662 | 6.3672 |  | transistors | met on the schematic |
+| `precharge_margin` (us) | at least 0 | 0.608 | 0.315 | 0.808 | 0.621 | 0.584 |  | transistors | met on the schematic |
+| `power_down` (uA) | at most 10 | 0.018 |  |  |  |  |  | transistors | met on the schematic |
+| `startup_bias` (us) | at most 1 | 0.185 | 0.237 | 0.143 | 0.181 | 0.195 |  | transistors | met on the schematic |
+| `startup_amplitude` (V) | at least 1 | 1.463 | 1.212 | 1.68 | 1.344 | 1.509 |  | transistors | met on the schematic |
+| `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 64.13 | not measured | 52.11 |  | transistors | not measured at sf_cold in this run |
+| `tuning_flatness` (%) | at most 10 | 0.01 | 0.5 | 0.07 | not measured | 0.08 |  | transistors | not measured at sf_cold in this run |
+| `bands_overlap_cold` (%) | at least 30 |  | 80.83 at −40 °C |  |  |  |  | transistors | met on the schematic |
+| `startup_amplitude_cold` (V) | at least 1 |  | 1.24 at −40 °C |  |  |  |  | transistors | met on the schematic |
+| `filter_phase_margin` (deg) | at least 50 | 61.27 | 53.72 | 66.72 | 62.1 | 59.46 |  | transistors, fixed design gain | met on the schematic |
+| `divider_top` (GHz) | at least 3.19 | 5.5019 | 4.3497 | 6.3869 | 3.7316 | 6.4 |  | transistors | met on the schematic |
+| `divider_stress` (V) | at most 1.98 | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |  | transistors | missed on the schematic |
+| `detector_stress` (V) | at most 1.98 | 1.8871 | 1.792 | 1.9757 | 1.7912 | 1.9743 |  | transistors | met on the schematic |
 
 The bank's own row `bank_dnl` is in `signoff/capbank.toml` and is given under "Switched bank"
 below.
@@ -100,22 +116,22 @@ phase-error traces as a share of the step.
 | `band` | 16 | 10 | 20 |
 | `vtune_search_v` | 0.567 | 0.562 | 0.588 |
 | `vtune_lock_v` | 0.5647 | 0.5329 | 0.5541 |
-| `kvco_lock_mhz_per_v` | 362.26 | 428.53 | 360.07 |
-| `vtune_load_lock_pf` | 2.634 | 3.202 | 2.485 |
-| `icp_lock_ua` | 148.31 | 117.85 | 185.6 |
-| `icp_kvco_ma_mhz_per_v` | 53.726 | 50.504 | 66.828 |
+| `kvco_lock_mhz_per_v` | 362.26 | 428.55 | 360.07 |
+| `vtune_load_lock_pf` | 2.637 | 3.208 | 2.484 |
+| `icp_lock_ua` | 148.38 | 117.92 | 185.66 |
+| `icp_kvco_ma_mhz_per_v` | 53.751 | 50.536 | 66.853 |
 | `vtune_preset_v` | 0.5645 | 0.5323 | 0.5539 |
-| `start_kick_mv` | 14.61 | 11.09 | 27.5 |
-| `trim_frequency_error_mhz` | 0.25 | 0.319 | 0.424 |
-| `frequency_error_at_close_mhz` | 0.04 | -0.113 | 0.064 |
-| `drift_at_close_mhz_per_us` | -1.407 | -4.351 | -0.683 |
-| `first_phase_error_ps` | 149.9 | 151.8 | 149.4 |
-| `static_phase_offset_ps` | -4.13 | 9.78 | -5.57 |
-| `model_static_phase_offset_ps` | -4.19 | 5.03 | -6.31 |
-| `residual_phase_ps` | 4.18 | 10.29 | 6.67 |
-| `agreement_pct` | 2.48 | 4.09 | 2.69 |
-| `power_mw` | 14.313 | 11.983 | 17.012 |
-| `loop_cpu_s` | 974 | 1001 | 1177 |
+| `start_kick_mv` | 20.51 | 7.07 | 38.23 |
+| `trim_frequency_error_mhz` | 0.356 | -0.179 | 0.585 |
+| `frequency_error_at_close_mhz` | 0.017 | -0.52 | 0.102 |
+| `drift_at_close_mhz_per_us` | -1.727 | -0.126 | -1.568 |
+| `first_phase_error_ps` | 150.2 | 154.3 | 149.7 |
+| `static_phase_offset_ps` | -8.88 | 10.25 | -10.22 |
+| `model_static_phase_offset_ps` | -4.13 | 6.08 | -6.58 |
+| `residual_phase_ps` | 9.14 | 10.93 | 11.03 |
+| `agreement_pct` | 9.05 | 5.7 | 9.35 |
+| `power_mw` | 14.539 | 12.208 | 17.243 |
+| `loop_cpu_s` | 1296 | 1300 | 1420 |
 
 ![lock transient](doc/lock_tt.png)
 
@@ -134,29 +150,29 @@ equations and the loop-gain sweep at tt.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `band` | 16 | 10 | 20 | 20 | 12 |
-| `vtune_lock_v` | 0.5647 | 0.5329 | 0.5541 | 0.5347 | 0.6075 |
-| `kvco_lock_mhz_per_v` | 362.26 | 428.53 | 360.07 | 292.57 | 396.79 |
-| `kvco_low_end_mhz_per_v` | 375.58 | 428.01 | 357 | 325.6 | 403.26 |
-| `kvco_high_end_mhz_per_v` | 344.81 | 383.01 | 343.09 | 271.34 | 384.79 |
-| `bandwidth_lock_mhz` | 2.261 | 2.379 | 2.367 | 1.735 | 2.518 |
-| `bandwidth_low_end_mhz` | 2.331 | 2.377 | 2.349 | 1.931 | 2.544 |
-| `bandwidth_high_end_mhz` | 2.166 | 2.198 | 2.263 | 1.605 | 2.467 |
-| `bandwidth_mhz` | 2.331 | 2.379 | 2.367 | 1.605 | 2.544 |
-| `peaking_db` | 0.578 | 1.113 | 0.642 | 0.658 | 0.886 |
-| `phase_margin_deg` | 60 | 53.3 | 64.1 | 64.3 | 55.4 |
-| `icp_r1_over_vdd` | 0.3701 | 0.3706 | 0.3686 | 0.3693 | 0.3717 |
-| `c2_pf` | 368.51 | 412.16 | 326.96 | 368.51 | 368.51 |
-| `hold_resistance_kohm` | 0.921 | 1.262 | 0.688 | 0.843 | 1.03 |
-| `bias_settle_us` | 0.119 | 0.135 | 0.1 | 0.165 | 0.09 |
-| `vco_start_ns` | 23.01 | 35.35 | 14.51 | 43.31 | 22.17 |
-| `pfd_reset_ps` | 210.7 | 271.4 | 170.3 | 237.9 | 210.4 |
-| `divider_delay_ps` | 443 | 597.2 | 339.5 | 488.3 | 446.4 |
-| `pn_1mhz_dbc` | -122.36 | -121.39 | -120.48 | -121.29 | -122.86 |
-| `fom_db` | -180.82 | -180.7 | -178.04 | -180.85 | -180.62 |
-| `jitter_ps` | 0.2941 | 0.409 | 0.2448 | 0.2694 | 0.3379 |
-| `lock_time_us` | 23.785 | 25.855 | 23.575 | 24.115 | 23.695 |
-| `cpu_s` | 836 | 807 | 987 | 845 | 748 |
+| `band` | 16 | 10 | 20 | not measured | 12 |
+| `vtune_lock_v` | 0.5647 | 0.5329 | 0.5541 | not measured | 0.6075 |
+| `kvco_lock_mhz_per_v` | 362.26 | 428.55 | 360.07 | not measured | 396.79 |
+| `kvco_low_end_mhz_per_v` | 375.56 | 428.02 | 357.02 | not measured | 403.26 |
+| `kvco_high_end_mhz_per_v` | 344.83 | 382.98 | 343.09 | not measured | 384.79 |
+| `bandwidth_lock_mhz` | 2.262 | 2.38 | 2.368 | not measured | 2.52 |
+| `bandwidth_low_end_mhz` | 2.332 | 2.378 | 2.35 | not measured | 2.546 |
+| `bandwidth_high_end_mhz` | 2.167 | 2.199 | 2.264 | not measured | 2.469 |
+| `bandwidth_mhz` | 2.332 | 2.38 | 2.368 | not measured | 2.546 |
+| `peaking_db` | 0.579 | 1.116 | 0.641 | not measured | 0.887 |
+| `phase_margin_deg` | 59.9 | 53.3 | 64.1 | not measured | 55.4 |
+| `icp_r1_over_vdd` | 0.3703 | 0.3708 | 0.3687 | not measured | 0.372 |
+| `c2_pf` | 368.53 | 412.18 | 326.97 | not measured | 368.53 |
+| `hold_resistance_kohm` | 0.679 | 0.961 | 0.49 | not measured | 0.77 |
+| `bias_settle_us` | 0.175 | 0.211 | 0.138 | not measured | 0.183 |
+| `vco_start_ns` | 22.8 | 34.89 | 14.21 | not measured | 22.38 |
+| `pfd_reset_ps` | 203.6 | 271.6 | 154.6 | not measured | 198.5 |
+| `divider_delay_ps` | 1157 | 1677 | 814.1 | not measured | 1089 |
+| `pn_1mhz_dbc` | -122.35 | -121.39 | -120.5 | not measured | -122.85 |
+| `fom_db` | -180.81 | -180.7 | -178.06 | not measured | -180.61 |
+| `jitter_ps` | 0.2924 | 0.4099 | 0.2409 | not measured | 0.3347 |
+| `lock_time_us` | 23.785 | 25.855 | 23.575 | not measured | 23.695 |
+| `cpu_s` | 792 | 799 | 1040 | not measured | 759 |
 
 ![phase noise by source](doc/phase_noise_tt.png)
 
@@ -170,17 +186,17 @@ step (`doc/design_failures.rst`, "Oscillator bench and closed loop 2.5 MHz apart
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `f_low_ghz` | 0 | 0 | 0 | 0 | 0 |
-| `f_high_ghz` | 0 | 0 | 0 | 0 | 0 |
-| `overlap_min_pct` | 0 | 0 | 0 | 0 | 0 |
-| `kvco_search_min_mhz_per_v` | 0 | 0 | 0 | 0 | 0 |
-| `kvco_search_max_mhz_per_v` | 0 | 0 | 0 | 0 | 0 |
-| `band` | 0 | 0 | 0 | 0 | 0 |
-| `varactor_gate_sd_max_v` | 0 | 0 | 0 | 0 | 0 |
-| `varactor_gate_bulk_max_v` | 0 | 0 | 0 | 0 | 0 |
-| `switch_drain_gate_max_v` | 0 | 0 | 0 | 0 | 0 |
-| `switch_drain_bulk_max_v` | 0 | 0 | 0 | 0 | 0 |
-| `cpu_s` | 0 | 0 | 0 | 0 | 0 |
+| `f_low_ghz` | 2.10728 | 1.99972 | 2.18117 | 2.17322 | 2.04873 |
+| `f_high_ghz` | 2.85473 | 2.77143 | 2.91667 | 2.91684 | 2.7858 |
+| `overlap_min_pct` | 91.31 | 89.18 | 93.46 | 87.89 | 92.46 |
+| `kvco_search_min_mhz_per_v` | 281.84 | 285.63 | 307.61 | 234.78 | 299.4 |
+| `kvco_search_max_mhz_per_v` | 538.42 | 534.76 | 528.46 | 569.27 | 521.42 |
+| `band` | 16 | 10 | 20 | 20 | 12 |
+| `varactor_gate_sd_max_v` | 1.165 | 1.057 | 1.289 | 1.109 | 1.28 |
+| `varactor_gate_bulk_max_v` | 1.58 | 1.446 | 1.72 | 1.456 | 1.673 |
+| `switch_drain_gate_max_v` | 1.455 | 1.319 | 1.571 | 1.369 | 1.503 |
+| `switch_drain_bulk_max_v` | 1.47 | 1.326 | 1.596 | 1.392 | 1.507 |
+| `cpu_s` | 252 | 182 | 233 | 180 | 237 |
 
 The rows `bands_overlap_cold` and `startup_amplitude_cold` run the vco and startup benches at ss_hot
 with the temperature set to -40 °C, the ss_cold crossing held in CI; their figures are in the rows
@@ -188,14 +204,14 @@ table above.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `band` | 0 | 0 | 0 | 0 | 0 |
-| `vtune_lock_v` | 0 | 0 | 0 | 0 | 0 |
-| `kvco_lock_mhz_per_v` | 0 | 0 | 0 | 0 | 0 |
-| `tuning_flatness_signed_pct` | 0 | 0 | 0 | 0 | 0 |
-| `free_running_drift_mhz_per_us` | 0 | 0 | 0 | 0 | 0 |
-| `free_running_drift_late_mhz_per_us` | 0 | 0 | 0 | 0 | 0 |
-| `pushing_mhz_per_v` | 0 | 0 | 0 | 0 | 0 |
-| `cpu_s` | 0 | 0 | 0 | 0 | 0 |
+| `band` | 16 | 11 | 21 | not measured | 12 |
+| `vtune_lock_v` | 0.5744 | 0.5819 | 0.6109 | not measured | 0.6155 |
+| `kvco_lock_mhz_per_v` | 360.04 | 381.17 | 342.81 | not measured | 392.03 |
+| `tuning_flatness_signed_pct` | 0.01 | -0.5 | -0.07 | not measured | -0.08 |
+| `free_running_drift_mhz_per_us` | -1.843 | -10.24 | 1.774 | not measured | -13.021 |
+| `free_running_drift_late_mhz_per_us` | 0.065 | -0.012 | -0.11 | not measured | -0.59 |
+| `pushing_mhz_per_v` | -318.48 | -300.88 | -349.58 | not measured | -269.18 |
+| `cpu_s` | 350 | 354 | 439 | not measured | 348 |
 
 ![tuning curves](doc/tuning_tt.png)
 
@@ -238,14 +254,14 @@ fs_hot near 0.3 V and sf_cold near 1.5 V, where the pump's NMOS input pairs run 
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `icp_ua` | 148.18 | 118.18 | 186.09 | 144.43 | 147.89 |
-| `icp_mismatch_pct` | -2.8 | -2.47 | -2.84 | -8.5 | -31.65 |
-| `icp_mismatch_worst_v` | 0.3 | 0.9 | 0.3 | 1.5 | 0.3 |
-| `static_phase_offset_ps` | -1.41 | 0.25 | 1.66 | -6.32 | 4.68 |
-| `spur_dbc` | -92.55 | -94.59 | -91.63 | -93.08 | -97.56 |
-| `pfd_reset_ps` | 226.7 | 290.7 | 181 | 254.9 | 222.9 |
-| `stress_pfd_v` | 1.928 | 1.827 | 2.003 | 1.883 | 1.993 |
-| `cpu_s` | 158.6 | 148.6 | 136.4 | 115.1 | 112.1 |
+| `icp_ua` | 148.25 | 118.26 | 186.16 | 144.3 | 147.98 |
+| `icp_mismatch_pct` | -2.8 | -2.45 | -2.84 | -8.51 | -31.68 |
+| `icp_mismatch_worst_v` | 0.3 | 0.3 | 0.3 | 1.5 | 0.3 |
+| `static_phase_offset_ps` | -6.66 | -3.36 | -3.47 | -19.26 | 3.19 |
+| `spur_dbc` | -97.23 | -101.5 | -93.52 | -97.19 | -104.45 |
+| `pfd_reset_ps` | 253.4 | 322.7 | 200.6 | 310.6 | 231.5 |
+| `stress_pfd_v` | 1.8871 | 1.792 | 1.9757 | 1.7912 | 1.9743 |
+| `cpu_s` | 179 | 158.1 | 157.4 | 143.9 | 181.7 |
 
 The outbuf bench drives the buffer at 2.4 GHz from sine sources behind 166 ohm a side, at about
 80 % of the start-up bench's tank amplitude, into 200 fF, with the TSPC divide-by-2 and the
@@ -257,19 +273,19 @@ and the pump bench gives the detector's over its spur run.
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `amplitude_v` | 1.2 | 1 | 1.4 | 1.1 | 1.2 |
-| `duty_pct` | 49.957 | 49.89 | 50.059 | 50.301 | 49.866 |
-| `buffer_power_mw` | 4.428 | 3.986 | 4.891 | 3.542 | 5.344 |
-| `cpu_s` | 42.3 | 37.3 | 44.7 | 52.6 | 45.2 |
+| `duty_pct` | 49.924 | 49.848 | 50.032 | 50.276 | 49.825 |
+| `buffer_power_mw` | 4.428 | 3.985 | 4.891 | 3.542 | 5.344 |
+| `cpu_s` | 83.7 | 82.9 | 80.8 | 76.8 | 70.1 |
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `divider_delay_ps` | 442.96 | 597.21 | 339.51 | 488.33 | 446.41 |
-| `divider_top_ghz` | 6.3665 | 5.5838 | 6.3666 | 5.6662 | 6.3672 |
-| `stress_div2_v` | 0 | 0 | 0 | 0 | 0 |
-| `stress_div3_v` | 0 | 0 | 0 | 0 | 0 |
-| `stress_div4_v` | 0 | 0 | 0 | 0 | 0 |
-| `divider_stress_v` | 2.1051 | 1.9945 | 2.2157 | 1.9994 | 2.1958 |
-| `cpu_s` | 66.9 | 62.2 | 66.4 | 64.9 | 49 |
+| `divider_delay_ps` | 1156.93 | 1677.14 | 814.12 | 1376.38 | 1089.44 |
+| `divider_top_ghz` | 5.5019 | 4.3497 | 6.3869 | 3.7316 | 6.4 |
+| `stress_div2_v` | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |
+| `stress_div3_v` | 1.9629 | 1.8516 | 2.0647 | 1.8811 | 2.0425 |
+| `stress_div4_v` | 1.8588 | 1.7599 | 1.9564 | 1.7707 | 1.9471 |
+| `divider_stress_v` | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |
+| `cpu_s` | 96.9 | 75.9 | 105.4 | 78.9 | 78.8 |
 
 ### Start-up and temperature drift
 
@@ -279,12 +295,12 @@ also prints the largest voltage across the bank's switches from the oscillator's
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `bias_settle_us` | 0.119 | 0.134 | 0.1 | 0.165 | 0.09 |
-| `vco_start_ns` | 24.15 | 36.55 | 15.12 | 43.9 | 22.77 |
-| `amplitude_v` | 1.463 | 1.211 | 1.68 | 1.344 | 1.509 |
-| `bank_switch_stress_v` | 1.832 | 1.746 | 1.941 | 1.744 | 1.928 |
+| `bias_settle_us` | 0.185 | 0.237 | 0.143 | 0.181 | 0.195 |
+| `vco_start_ns` | 23.82 | 36.6 | 14.67 | 43.73 | 23.2 |
+| `amplitude_v` | 1.463 | 1.212 | 1.68 | 1.344 | 1.509 |
+| `bank_switch_stress_v` | 1.83 | 1.743 | 1.939 | 1.743 | 1.924 |
 | `bank_switch_stress_bit` | 4 | 4 | 4 | 4 | 4 |
-| `cpu_s` | 0 | 0 | 0 | 0 | 0 |
+| `cpu_s` | 449 | 489 | 452 | 508 | 459 |
 
 The drift bench chooses the band at -40 °C and tunes it at 125 °C, and the reverse, at the corner's
 process and supply, with vtune within 0.3 to 1.1 V. The row `drift_margin` needed a varactor twice
@@ -293,8 +309,8 @@ as wide as the first loop's and a search ratio that rises with temperature (`doc
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `drift_margin_mhz` | 32.64 | 6.98 | 76.98 | 14.91 | 52.11 |
-| `cpu_s` | 321 | 368 | 382 | 337 | 346 |
+| `drift_margin_mhz` | 32.64 | 6.98 | 64.13 | not measured | 52.11 |
+| `cpu_s` | 406 | 370 | 349 | not measured | 386 |
 
 ### Filter, search voltage and power-down
 
@@ -305,9 +321,9 @@ aimed at its row.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `filter_phase_margin_deg` | 0 | 0 | 0 | 0 | 0 |
-| `filter_crossover_mhz` | 0 | 0 | 0 | 0 | 0 |
-| `cpu_s` | 0 | 0 | 0 | 0 | 0 |
+| `filter_phase_margin_deg` | 61.27 | 53.72 | 66.72 | 62.1 | 59.46 |
+| `filter_crossover_mhz` | 1.3634 | 1.4984 | 1.2006 | 1.3364 | 1.4184 |
+| `cpu_s` | 2.7 | 2.6 | 3.9 | 3.7 | 3.2 |
 
 The search divider runs only while hold and en_bias are both high, so C2's precharge starts with
 en_bias. The search bench gives its settling from en_bias rising, from vss and from the top of the
@@ -316,20 +332,20 @@ en_bias.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `search_room_v` | 0 | 0 | 0 | 0 | 0 |
-| `settle_from_low_us` | 0 | 0 | 0 | 0 | 0 |
-| `settle_from_high_us` | 0 | 0 | 0 | 0 | 0 |
-| `precharge_margin_us` | 0 | 0 | 0 | 0 | 0 |
-| `lock_current_na` | 0 | 0 | 0 | 0 | 0 |
+| `search_room_v` | 0.5672 | 0.5462 | 0.6015 | 0.537 | 0.597 |
+| `settle_from_low_us` | 0.519 | 0.756 | 0.359 | 0.473 | 0.585 |
+| `settle_from_high_us` | 0.572 | 0.865 | 0.372 | 0.559 | 0.596 |
+| `precharge_margin_us` | 0.608 | 0.315 | 0.808 | 0.621 | 0.584 |
+| `lock_current_na` | 0.11 | 7.61 | 0.23 | 0.13 | 87.44 |
 
 The power-down bench takes an operating point of `brusk_pll` with every logic input at its reset
 value (every enable low, hold high). The search divider, the bank's supply, the mid-supply
 divider, the buffer's duty sense and the divide-by-2's supply are switched off there, and the
 detector holds its clocks high, so what is left is leakage. The row `power_down` is judged at tt.
 
-| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| `power_down_ua` | 0 | 0 | 0 | 0 | 0 |
+| figure | tt |
+|---|---|
+| `power_down_ua` | 0.018 |
 
 ### Logic
 
@@ -358,8 +374,8 @@ router's DRC violations, the antenna violations and the unrouted nets.
 | `cell_count` | 1923 |
 | `cell_area_um2` | 19707.7 |
 | `core_area_um2` | 41852.6 |
-| `flow_wall_s` | 802.5 |
-| `cpu_s` | 1292.3 |
+| `flow_wall_s` | 738.9 |
+| `cpu_s` | 1229.6 |
 
 The bringup bench builds the C driver in `sw/` with gcc and runs its four cases against the RTL in
 Verilator, with a stand-in for the analog blocks whose figures come from the loop model's parameter
@@ -374,42 +390,48 @@ file `tests/cases/parameters_tt.json` (`doc/bringup.rst`).
 | `loss_recovery_failures` | 0 |
 | `registers_failures` | 0 |
 | `lock_time_us` | 22.48 |
-| `cpu_s` | 21.9 |
+| `cpu_s` | 26.2 |
 
 ### Run times
 
-The wall time of each run is taken from its run folder's files, and its processor time is the
-`cpu_s` that it prints, both from the same CI run, in which the runs shared the machine.
+The run named above ran on 8 cores of an Intel(R) Xeon(R) Processor @ 2.00GHz, as `.ci/run` prints.
+The wall time of each run is taken from its run folder's files and its processor time is the
+`cpu_s` that it prints, while the runs shared the machine. The table was written by
+`benches/results_table.py --times` from the run's folders, with the runs that printed no figure
+entered by hand.
 
-| bench | runs in CI | wall time a run, and processor time |
-|---|---|---|
-| loop | 3 corners | 32.6 to 37.4 min; the closed-loop ngspice run alone (`loop_cpu_s`) 974 to 1177 s |
-| flow | once | 13.5 min; 1292 s on two threads |
-| model | 5 corners, and 5 more under `fault_c2_tenth` | 12.7 to 18.0 min; 748 to 987 s |
-| vco | 5 corners, and 5 more under `fault_varactor_to_vss` | 5.4 to 6.1 min; 316 to 360 s |
-| startup | 5 corners | 6.8 to 7.8 min |
-| drift | 5 corners | 5.4 to 6.4 min; 321 to 382 s |
-| pump | 5 corners and 10 mismatch samples at tt | 1.9 to 2.9 min; 112 to 166 s |
-| outbuf | 5 corners and 10 mismatch samples at tt | 0.6 to 1.1 min; 37 to 63 s |
-| divider | 5 corners | 0.9 to 1.2 min; 49 to 67 s |
-| logic, logic_reset, bringup | once each, and the logic bench again under `fault_search_sign` | under 30 s |
-| bank | 3 corners in `signoff/capbank.toml` | a few seconds |
+| bench | runs | wall time a run | processor time a run | runs that stopped |
+|---|---|---|---|---|
+| loop | 3 | 38.9 to 42.8 min | 2197 to 2424 s | |
+| model | 5 | 12.8 to 19.6 min | 759 to 1040 s | sf_cold, at the 30-minute limit |
+| flow | 1 | 12.5 min | 1230 s on two threads | |
+| startup | 6 | 7.6 to 8.7 min | 443 to 508 s | |
+| drift | 5 | 5.9 to 6.8 min | 349 to 406 s | sf_cold, at a run's 1200 s limit after 25 min |
+| tuning | 5 | 5.9 to 7.4 min | 348 to 439 s | sf_cold, at the 30-minute limit |
+| vco | 6 | 3.1 to 4.5 min | 180 to 261 s | |
+| pump | 15 | 2.5 to 3.5 min | 144 to 202 s | |
+| outbuf | 15 | 0.8 to 1.6 min | 47 to 90 s | |
+| divider | 5 | 1.3 to 1.8 min | 76 to 105 s | |
+| search | 5 | 0.2 to 0.3 min | 12 to 14 s | |
+| filter | 5 | under 0.1 min | 3 to 4 s | |
+| logic, logic_reset, bringup, power_down | 1 each | under 0.5 min | 0 to 26 s | |
+| vco under `fault_varactor_to_vss` | 5 | 2.8 to 3.4 min | 169 to 203 s | sf_cold still running at 30 min |
+| filter under `fault_c2_tenth` | 5 | under 0.1 min | 2 s | |
+| logic under `fault_search_sign` | 1 | 0.1 min | 7 s | |
 
 | stage of `.ci/run` | wall time |
 |---|---|
-| `make test` (384 cases) | 58 s |
-| `make layout` | 3 s |
-| spec stage of `signoff run signoff/brusk.toml` | 2770 s (46 min) |
-| fault stage of `signoff run signoff/brusk.toml` | 1809 s (30 min) |
-| `signoff run signoff/capbank.toml` | 17 s |
-| whole `.ci/run` | 4658 s (78 min) |
+| `make test` (440 cases) | 67 s |
+| `make layout` | 4 s |
+| spec stage of `signoff run signoff/brusk.toml` | 4230 s (70.5 min), of which every other run had ended after 56 min |
+| fault stage of `signoff run signoff/brusk.toml` | the four corners that finished took 9.3 min; the sf_cold run was still going at 30 min |
+| `signoff run signoff/capbank.toml` | not reached when this page was written |
 
-The whole `.ci/run` is above the 30-minute aim of the specification and within the 120-minute limit
-of the architecture's budget. The three loop runs and the model bench's five corners under
-`fault_c2_tenth` set it. Each loop run makes the model bench's block measurements again, because
-benches share no results. The flow bench runs beside the loop runs and adds nothing to the wall
-time on 8 cores. On a machine two to three times slower, the same run would take about 2.6 to 3.9
-hours, beyond the limit.
+Without the stopped runs the spec stage would have ended after the last loop run and the startup
+and drift benches, about 56 minutes in, and the fault stage, now the band sweep alone under the
+varactor fault, after about 9.5 minutes (three rounds of about 3 minutes on its two cores), which
+would put the whole run near 67 minutes on this machine. That is an estimate from the run's own
+figures, not a measured run.
 
 ## Using it
 
@@ -443,7 +465,7 @@ parts still open are listed in `signoff/pending`.
 | `rtl/` | the control logic in SystemVerilog, top `brusk_ctrl` |
 | `flow/` | the logic's configuration and constraints for the OpenROAD flow, and its timing and layout checks |
 | `sw/` | the C bring-up driver and register map, and its Verilator harness under `sw/sim/` |
-| `benches/` | the command benches, their ngspice decks, the cocotb logic bench and the measurement code |
+| `benches/` | the command benches and their ngspice decks, the cocotb logic bench, and below them the frequency plan, band search and step measurement (`plan.py`), the band sweep (`sweep.py`), the block measurements that the loop and model benches share (`blocks.py`) and the device stress (`stress.py`) |
 | `model/` | the linear loop, the event model and its cosimulation, the noise through the loop, the filter fit |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table, the design failures met, the bench, model, noise, logic, flow and bring-up pages, and plots |

@@ -126,10 +126,12 @@ The mismatch rows run ten samples with fixed seeds at tt.
 
 ## Performance
 
-Every figure in this section comes from one run of the project's CI (`.ci/run`) on commit 0712c76,
-on a fresh clone with an empty HOME and 8 cores, in which `signoff run signoff/brusk.toml` and
-`signoff run signoff/capbank.toml` both ended SIGNOFF PASS. The tables were written from that run's
-`spec` folders by `benches/results_table.py`, as are the README's.
+Every figure in this section comes from one run of the project's CI (`.ci/run`) on commit 6922a2e,
+on a fresh clone with an empty HOME and 8 cores, as do the README's. That run is not green: at
+sf_cold the drift, tuning and model benches stopped on an operating point that did not converge,
+which later commits mend (README, "Results"), so those rows have no sf_cold figure here, and the row
+`divider_stress` is missed. The bank's own row comes from the CI run of commit 0712c76, as the bank
+has not changed. The tables were written from the runs' `spec` folders by `benches/results_table.py`.
 
 The "from" column says what each figure comes from. "transistors" means the schematics of every
 block with the switched bank's extracted layout (capacitance only) in its place, "extracted layout"
@@ -139,34 +141,41 @@ noise, and say so. The status column is the sign-off's own verdict.
 
 | row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| `power` (mW) | at most 35 | 14.313 |  |  |  |  |  | transistors | met on the schematic |
-| `lock_tt` (ps) | at most 20 | 4.18 |  |  |  |  |  | transistors | met on the schematic |
-| `lock` (ps) | at most 20 | 4.18 | 10.29 | 6.67 |  |  |  | transistors | met on the schematic |
-| `model_agreement` (%) | at most 20 | 2.48 | 4.09 | 2.69 |  |  |  | transistors against the model | met on the schematic |
+| `power` (mW) | at most 35 | 14.539 |  |  |  |  |  | transistors | met on the schematic |
+| `lock_tt` (ps) | at most 20 | 9.14 |  |  |  |  |  | transistors | met on the schematic |
+| `lock` (ps) | at most 20 | 9.14 | 10.93 | 11.03 |  |  |  | transistors | met on the schematic |
+| `model_agreement` (%) | at most 20 | 9.05 | 5.7 | 9.35 |  |  |  | transistors against the model | met on the schematic |
 | `flow_setup` (ns) | at least 0 | 0.4066 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `flow_hold` (ns) | at least 0 | 0.1442 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `flow_violations` | at most 0 | 0 |  |  |  |  |  | routed logic, OpenROAD | met |
-| `lock_time` (us) | at most 30 | 23.785 | 25.855 | 23.575 | 24.115 | 23.695 |  | model | met on the schematic |
-| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.331 | 2.379 | 2.367 | 1.605 | 2.544 |  | model | met on the schematic |
-| `peaking` (dB) | at most 1.5 | 0.578 | 1.113 | 0.642 | 0.658 | 0.886 |  | model | met on the schematic |
-| `jitter` (ps) | at most 1.5 | 0.2941 |  |  |  |  |  | model, estimate | met on the schematic |
-| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.36 | -121.39 | -120.48 | -121.29 | -122.86 |  | model, estimate | met on the schematic |
-| `vco_fom` (dB) | at most -172 | -180.82 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
-| `bands_low` (GHz) | at most 2.34 | 2.10727 | 1.99971 | 2.18117 | 2.17322 | 2.04872 |  | transistors | met on the schematic |
-| `bands_high` (GHz) | at least 2.46 | 2.85477 | 2.77145 | 2.91666 | 2.91687 | 2.78581 |  | transistors | met on the schematic |
-| `bands_overlap` (%) | at least 30 | 91.31 | 89.17 | 93.46 | 87.88 | 92.46 |  | transistors | met on the schematic |
-| `ref_spur` (dBc) | at most -42 | -92.55 | -94.59 | -91.63 | -93.08 | -97.56 |  | transistors | met on the schematic |
-| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -98.4 to -90.2 (10) | transistors | met on the schematic |
-| `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 48.972 to 50.936 (10) | transistors | met on the schematic |
-| `duty_cycle_corners` (%) | at least 47, at most 53 | 49.957 | 49.89 | 50.059 | 50.301 | 49.866 |  | transistors | met on the schematic |
+| `jitter` (ps) | at most 1.5 | 0.2924 |  |  |  |  |  | model, estimate | met on the schematic |
+| `lock_time` (us) | at most 30 | 23.785 | 25.855 | 23.575 | not measured | 23.695 |  | model | not measured at sf_cold in this run |
+| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.332 | 2.38 | 2.368 | not measured | 2.546 |  | model | not measured at sf_cold in this run |
+| `peaking` (dB) | at most 1.5 | 0.579 | 1.116 | 0.641 | not measured | 0.887 |  | model | not measured at sf_cold in this run |
+| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.35 | -121.39 | -120.5 | not measured | -122.85 |  | model, estimate | not measured at sf_cold in this run |
+| `vco_fom` (dB) | at most -172 | -180.81 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
+| `bands_low` (GHz) | at most 2.34 | 2.10728 | 1.99972 | 2.18117 | 2.17322 | 2.04873 |  | transistors | met on the schematic |
+| `bands_high` (GHz) | at least 2.46 | 2.85473 | 2.77143 | 2.91667 | 2.91684 | 2.7858 |  | transistors | met on the schematic |
+| `bands_overlap` (%) | at least 30 | 91.31 | 89.18 | 93.46 | 87.89 | 92.46 |  | transistors | met on the schematic |
+| `ref_spur` (dBc) | at most -42 | -97.23 | -101.5 | -93.52 | -97.19 | -104.45 |  | transistors | met on the schematic |
+| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -102.6 to -84.32 (10) | transistors | met on the schematic |
+| `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 49.504 to 50.707 (10) | transistors | met on the schematic |
+| `duty_cycle_corners` (%) | at least 47, at most 53 | 49.924 | 49.848 | 50.032 | 50.276 | 49.825 |  | transistors | met on the schematic |
 | `logic_bench` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
 | `logic_reset` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
 | `bringup` | at most 0 | 0 |  |  |  |  |  | C driver on the RTL, Verilator | met |
-| `startup_bias` (us) | at most 1 | 0.119 | 0.134 | 0.1 | 0.165 | 0.09 |  | transistors | met on the schematic |
-| `startup_amplitude` (V) | at least 1 | 1.463 | 1.211 | 1.68 | 1.344 | 1.509 |  | transistors | met on the schematic |
-| `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 76.98 | 14.91 | 52.11 |  | transistors | met on the schematic |
-| `tuning_flatness` (%) | at most 10 | 0.03 | 0.6 | 0.07 | 0.03 | 0.07 |  | transistors | met on the schematic |
-| `divider_top` (GHz) | at least 3.19 | 6.3665 | 5.5838 | 6.3666 | 5.6662 | 6.3672 |  | transistors | met on the schematic |
+| `precharge_margin` (us) | at least 0 | 0.608 | 0.315 | 0.808 | 0.621 | 0.584 |  | transistors | met on the schematic |
+| `power_down` (uA) | at most 10 | 0.018 |  |  |  |  |  | transistors | met on the schematic |
+| `startup_bias` (us) | at most 1 | 0.185 | 0.237 | 0.143 | 0.181 | 0.195 |  | transistors | met on the schematic |
+| `startup_amplitude` (V) | at least 1 | 1.463 | 1.212 | 1.68 | 1.344 | 1.509 |  | transistors | met on the schematic |
+| `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 64.13 | not measured | 52.11 |  | transistors | not measured at sf_cold in this run |
+| `tuning_flatness` (%) | at most 10 | 0.01 | 0.5 | 0.07 | not measured | 0.08 |  | transistors | not measured at sf_cold in this run |
+| `bands_overlap_cold` (%) | at least 30 |  | 80.83 at −40 °C |  |  |  |  | transistors | met on the schematic |
+| `startup_amplitude_cold` (V) | at least 1 |  | 1.24 at −40 °C |  |  |  |  | transistors | met on the schematic |
+| `filter_phase_margin` (deg) | at least 50 | 61.27 | 53.72 | 66.72 | 62.1 | 59.46 |  | transistors, fixed design gain | met on the schematic |
+| `divider_top` (GHz) | at least 3.19 | 5.5019 | 4.3497 | 6.3869 | 3.7316 | 6.4 |  | transistors | met on the schematic |
+| `divider_stress` (V) | at most 1.98 | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |  | transistors | missed on the schematic |
+| `detector_stress` (V) | at most 1.98 | 1.8871 | 1.792 | 1.9757 | 1.7912 | 1.9743 |  | transistors | met on the schematic |
 
 The switched bank's own row, on its extracted layout:
 
@@ -180,34 +189,34 @@ phase detector's timing noise are not in it yet.
 
 ### Loop and oscillator figures
 
-Oscillator (vco bench, transistors):
+Oscillator at the lock point (tuning bench, transistors):
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `band` | 16 | 10 | 20 | 20 | 12 |
-| `vtune_lock_v` | 0.5742 | 0.5374 | 0.573 | 0.5428 | 0.6153 |
-| `kvco_lock_mhz_per_v` | 353.72 | 410.63 | 355.98 | 288.57 | 387.05 |
-| `pushing_mhz_per_v` | -317.61 | -309.11 | -353.14 | -383.05 | -270.83 |
+| `band` | 16 | 11 | 21 | not measured | 12 |
+| `vtune_lock_v` | 0.5744 | 0.5819 | 0.6109 | not measured | 0.6155 |
+| `kvco_lock_mhz_per_v` | 360.04 | 381.17 | 342.81 | not measured | 392.03 |
+| `pushing_mhz_per_v` | -318.48 | -300.88 | -349.58 | not measured | -269.18 |
 
 Loop (model bench; the noise figures are estimates):
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `bandwidth_mhz` | 2.331 | 2.379 | 2.367 | 1.605 | 2.544 |
-| `peaking_db` | 0.578 | 1.113 | 0.642 | 0.658 | 0.886 |
-| `phase_margin_deg` | 60 | 53.3 | 64.1 | 64.3 | 55.4 |
-| `lock_time_us` | 23.785 | 25.855 | 23.575 | 24.115 | 23.695 |
-| `jitter_ps` | 0.2941 | 0.409 | 0.2448 | 0.2694 | 0.3379 |
-| `pn_1mhz_dbc` | -122.36 | -121.39 | -120.48 | -121.29 | -122.86 |
+| `bandwidth_mhz` | 2.332 | 2.38 | 2.368 | not measured | 2.546 |
+| `peaking_db` | 0.579 | 1.116 | 0.641 | not measured | 0.887 |
+| `phase_margin_deg` | 59.9 | 53.3 | 64.1 | not measured | 55.4 |
+| `lock_time_us` | 23.785 | 25.855 | 23.575 | not measured | 23.695 |
+| `jitter_ps` | 0.2924 | 0.4099 | 0.2409 | not measured | 0.3347 |
+| `pn_1mhz_dbc` | -122.35 | -121.39 | -120.5 | not measured | -122.85 |
 
 Pump and detector (pump bench, transistors):
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `icp_ua` | 148.18 | 118.18 | 186.09 | 144.43 | 147.89 |
-| `icp_mismatch_pct` | -2.8 | -2.47 | -2.84 | -8.5 | -31.65 |
-| `static_phase_offset_ps` | -1.41 | 0.25 | 1.66 | -6.32 | 4.68 |
-| `spur_dbc` | -92.55 | -94.59 | -91.63 | -93.08 | -97.56 |
+| `icp_ua` | 148.25 | 118.26 | 186.16 | 144.3 | 147.98 |
+| `icp_mismatch_pct` | -2.8 | -2.45 | -2.84 | -8.51 | -31.68 |
+| `static_phase_offset_ps` | -6.66 | -3.36 | -3.47 | -19.26 | 3.19 |
+| `spur_dbc` | -97.23 | -101.5 | -93.52 | -97.19 | -104.45 |
 
 `pushing_mhz_per_v` is the oscillator's frequency change for a change of vdd at the lock point. It
 is large because the varactor gates sit on the tank, whose common mode follows the supply, so the
@@ -220,13 +229,24 @@ the output buffer's share, both on transistors.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `power_mw` | 14.313 | 11.983 | 17.012 |
+| `power_mw` | 14.539 | 12.208 | 17.243 |
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `buffer_power_mw` | 4.428 | 3.986 | 4.891 | 3.542 | 5.344 |
+| `buffer_power_mw` | 4.428 | 3.985 | 4.891 | 3.542 | 5.344 |
 
-The power-down current is not measured by a bench yet (see "Known limitations").
+With every logic input at its reset value (every enable low, hold high) the search divider, the
+bank's supply, the mid-supply divider, the buffer's duty sense and the divide-by-2's supply are off,
+and the detector holds its clocks high. The power-down bench takes the operating point of
+`brusk_pll` there, on transistors, and the row `power_down` (at most 10 uA) is judged at tt.
+
+| figure | tt |
+|---|---|
+| `power_down_ua` | 0.018 |
+
+A `signoff sim` of the power-down bench on commit a326941, with the same blocks, gave 0.018, 0.388,
+0.004, 0.000 and 10.619 uA at tt, ss_hot, ff_cold, sf_cold and fs_hot, the last of it device leakage
+at 125 °C.
 
 ## Area
 
@@ -296,14 +316,14 @@ the open items of the specification.
 | limitation | figure | where it shows |
 |---|---|---|
 | The TSPC divide-by-2 and the static divide-by-3 are kicked past the rails by their clock edges, beyond the devices' 1.98 V rating. The divide-by-4 and the phase detector hold it. | divide-by-2 2.022 to 2.190 V over the five corners, divide-by-3 2.065 V at ff_cold and 2.043 V at fs_hot | divider bench (`stress_div2_v`, `stress_div3_v`), row `divider_stress` |
+| At the ss_cold crossing (ss, −40 °C, 1.71 V, slow passives) the output buffer stops following a 1.0 V tank above 2.65 GHz, below the 2.82 GHz of the highest band there. | divider_top 2.6473 GHz or more at ss_cold | divider bench at the crossings (`doc/crossings.rst`) |
 | The supply tunes the oscillator, because the varactor gates sit on the tank whose common mode follows vdd. The jitter and spur rows assume an ideal supply. | −271 to −383 MHz/V over the five corners | tuning bench (`pushing_mhz_per_v`) |
 | The jitter estimate leaves out the output buffer's noise and the phase detector's timing noise. | not estimated | model bench (`doc/noise.rst`) |
-| With every enable low and hold high, the state after reset, the search divider's header and the bank's drain dividers still draw current. | 0.943 mA at tt (operating point of `brusk_pll`, design review finding R25) | no bench yet |
 | If the reference stops while locked, `locked` stays high and vtune runs to the end of its window, about 60 MHz low at tt. | hand estimate, design review finding R23 | no bench yet |
 | A single error sample of the lock detector restarts the search when CTRL bit 1 is set, and clk_out then runs across the bands for about 19 us with only `locked` low. There is no clock-valid output. | design review finding R24 | logic bench (`doc/logic.rst`) |
 | The drift row takes only the band that the search returns at each temperature. A neighbouring band that the search can return within its tolerance may not reach 2.4 GHz after the die warms. | about −3 to −5 MHz at ss_hot (hand estimate, design review finding R22) | drift bench (`drift_margin_mhz`) |
 | The pump's up and down currents part by more than 3 % near the ends of the vtune window at the skewed corners. | −31.65 % at fs_hot near 0.3 V, −8.5 % at sf_cold near 1.5 V, within 3 % at the other corners | pump bench (`icp_mismatch_pct`) |
-| The closed loop on transistors runs in CI at tt, ss_hot and ff_cold only. At sf_cold the whole deck's initial operating point does not converge. | design review finding R30 | loop bench |
+| The closed loop on transistors runs in CI at tt, ss_hot and ff_cold only. It was run once at sf_cold and fs_hot with the deck's new start before the static dividers, the detector's enable gates and the power-down switches, and once at fs_hot after them. | sf_cold 10.64 ps and 12.27 % agreement on the earlier blocks; fs_hot 1.05 ps and 3.79 % on commit 6922a2e (`signoff sim`) | loop bench (README, "Closed loop on transistors") |
 
 ## Plots
 
