@@ -138,6 +138,14 @@ phase-error traces as a share of the step.
 `loop_cpu_s` is the processor time of the closed-loop ngspice run alone, from the operating
 system's child times, while the other benches of the same sign-off run shared the machine.
 
+The lock rows run at tt, ss_hot and ff_cold in CI. The loop bench was also run once at the other two
+sign-off corners with `signoff sim signoff/brusk.toml loop`. With the new start on the blocks as
+they stood before the static dividers, the detector's enable gates and the power-down switches, it
+locked at sf_cold (residual 10.64 ps, agreement 12.27 %, 11.43 mW) and at fs_hot (5.24 ps, 3.89 %,
+16.82 mW). On the blocks of commit 6922a2e it locked at fs_hot (residual 1.05 ps, agreement 3.79 %,
+static phase offset 0.59 ps, 17.08 mW), and its sf_cold run stopped in the staircase deck's
+operating point, which the shunt of commit 140d200 mends; the loop was not run at sf_cold again.
+
 ### Loop model
 
 The model bench makes the same block measurements, then gives the closed-loop bandwidth and peaking
@@ -175,6 +183,11 @@ equations and the loop-gain sweep at tt.
 | `cpu_s` | 792 | 799 | 1040 | not measured | 759 |
 
 ![phase noise by source](doc/phase_noise_tt.png)
+
+At sf_cold the model bench of the CI run stopped (see "Results"). With the decks' shunt of commit
+140d200, `signoff sim signoff/brusk.toml model --corner sf_cold` gave `lock_time_us` = 24.135,
+`bandwidth_mhz` = 1.606, `peaking_db` = 0.657, `jitter_ps` = 0.271 and `pn_1mhz_dbc` = -121.3 (an
+estimate), every row met.
 
 ### Oscillator
 
