@@ -346,7 +346,8 @@ pending list as ``review_r22``, ``review_r23``, ``review_r24`` and ``review_r26`
        stage's and bench's. In the CI run of commit 6922a2e the fault
        stage's four corners that finished took 9.3 minutes, C2 at a tenth gave 31.2 to 37.3
        degrees of margin, and the varactor fault's sf_cold run met the operating-point failure that
-       the decks' shunt now mends, so the 15-minute aim is not yet shown by a whole run.
+       the decks' shunt now mends and stopped at 30 minutes (fault stage 1988 s), so the 15-minute
+       aim is not yet shown by a whole run.
    * - R30
      - major
      - The closed loop had run only at tt, ss_hot and ff_cold. At sf_cold the transient's initial

@@ -28,8 +28,9 @@ limit of the tuning and model benches. So `drift_margin`, `tuning_flatness`, `lo
 `bandwidth`, `peaking` and `vco_phase_noise` have no sf_cold figure in it, and `divider_stress` is
 missed (it is on the pending list with its attempts). In its fault stage `fault_c2_tenth` failed
 `filter_phase_margin` at five corners and `fault_search_sign` failed `logic_bench`, and
-`fault_varactor_to_vss` failed `bands_overlap` at four corners while its sf_cold run, which met
-the same operating-point failure, was still running when this page was written.
+`fault_varactor_to_vss` failed `bands_overlap` at four corners, but its sf_cold run met the same
+operating-point failure and stopped at the 30-minute limit, so signoff did not count the fault as
+caught. The fault stage took 1988 s, and `signoff run signoff/brusk.toml` ended SIGNOFF FAIL.
 
 Commits d5fbedf and 140d200 give every node of the band, push, sweep, staircase and noise decks a
 1e12 ohm shunt, with which the operating point converges at once. With them, `signoff sim
@@ -428,7 +429,7 @@ entered by hand.
 | search | 5 | 0.2 to 0.3 min | 12 to 14 s | |
 | filter | 5 | under 0.1 min | 3 to 4 s | |
 | logic, logic_reset, bringup, power_down | 1 each | under 0.5 min | 0 to 26 s | |
-| vco under `fault_varactor_to_vss` | 5 | 2.8 to 3.4 min | 169 to 203 s | sf_cold still running at 30 min |
+| vco under `fault_varactor_to_vss` | 5 | 2.8 to 3.4 min | 169 to 203 s | sf_cold, at the 30-minute limit |
 | filter under `fault_c2_tenth` | 5 | under 0.1 min | 2 s | |
 | logic under `fault_search_sign` | 1 | 0.1 min | 7 s | |
 
@@ -437,7 +438,7 @@ entered by hand.
 | `make test` (440 cases) | 67 s |
 | `make layout` | 4 s |
 | spec stage of `signoff run signoff/brusk.toml` | 4230 s (70.5 min), of which every other run had ended after 56 min |
-| fault stage of `signoff run signoff/brusk.toml` | the four corners that finished took 9.3 min; the sf_cold run was still going at 30 min |
+| fault stage of `signoff run signoff/brusk.toml` | 1988 s (33 min); the four corners that finished took 9.3 min, and the sf_cold run stopped at 30 min |
 | `signoff run signoff/capbank.toml` | not reached when this page was written |
 
 Without the stopped runs the spec stage would have ended after the last loop run and the startup
