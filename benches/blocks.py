@@ -225,9 +225,13 @@ def tuning_table(sweep, code, stair_levels, stair_frequencies):
     return {"codes": sorted(sweep["frequencies"]), "vtune_v": grid.tolist(), "f_hz": rows}
 
 
-def measure(corner, timer):
+def measure(corner, timer, start=True):
     """Block figures at the corner: the parameters of the model, and the linear loop's results at
-    the lock point and the two ends of the search error."""
+    the lock point and the two ends of the search error.
+
+    Without start the power-up run is left out, and with it the bias and oscillator start times,
+    which only a cold start of the model needs.
+    """
     search = round(search_voltage(corner), 3)
 
     # every band, the search as the sequencer makes it, and the kept band in detail
@@ -261,7 +265,8 @@ def measure(corner, timer):
     leak_conductance = float(np.real(1 / z_pump[0] - 1 / fitted.pump_impedance(2j * np.pi * f[0])))
     lock_load = tuning.load_at(lock)
 
-    bias_settle, vco_start = measure_start(corner, search)
+    if start:
+        bias_settle, vco_start = measure_start(corner, search)
     reset = measure_reset(corner, lock, lock_load)
     divider = divider_timing(corner)
 
@@ -284,9 +289,10 @@ def measure(corner, timer):
                    "c3_f": fitted.c3 - lock_load, "vtune_load_f": lock_load},
         "filter_leak_a": hold["filter_leak_a"], "filter_leak_s": leak_conductance,
         "hold_resistance_ohm": hold["hold_resistance_ohm"],
-        "bias_settle_s": bias_settle, "vco_start_s": vco_start, "pfd_reset_s": reset,
-        "divider_delay_s": divider["delay_s"], "divider_top_hz": divider["top_hz"],
+        "pfd_reset_s": reset, "divider_delay_s": divider["delay_s"], "divider_top_hz": divider["top_hz"],
     }
+    if start:
+        parameters.update(bias_settle_s=bias_settle, vco_start_s=vco_start)
     with open(corner.folder / "parameters.json", "w") as handle:
         json.dump(parameters, handle, indent=1)
     with open(corner.folder / "transimpedance.csv", "w") as handle:
@@ -320,9 +326,10 @@ def measure(corner, timer):
                f"filter_leak_ns = {leak_conductance * 1e9:.3f}",
                f"hold_vtune_v = {hold['hold_vtune_v']:.4f}",
                f"hold_resistance_kohm = {hold['hold_resistance_ohm'] / 1e3:.3f}",
-               f"bias_settle_us = {bias_settle * 1e6:.3f}", f"vco_start_ns = {vco_start * 1e9:.2f}",
                f"pfd_reset_ps = {reset * 1e12:.1f}", f"divider_delay_ps = {divider['delay_s'] * 1e12:.1f}",
                f"divider_top_ghz = {divider['top_hz'] / 1e9:.3f}",
                f"icp_r1_over_vdd = {icp_lock * fitted.r1 / corner.vdd:.4f}",
                f"icp_kvco_ma_mhz_per_v = {icp_lock * results['lock']['kvco'] / 1e3:.3f}"]
+    if start:
+        report += [f"bias_settle_us = {bias_settle * 1e6:.3f}", f"vco_start_ns = {vco_start * 1e9:.2f}"]
     return parameters, results, report

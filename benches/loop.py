@@ -140,8 +140,9 @@ def main():
     started = os.times()
     corner = Corner()
 
-    # the model bench's block measurements give the band, the lock point and the model's parameters
-    parameters, _, report = measure(corner, Timer())
+    # the model bench's block measurements give the band, the lock point and the model's parameters.
+    # the loop starts from a preset state, so the power-up run is left out
+    parameters, _, report = measure(corner, Timer(), start=False)
     print("\n".join(report))
     sys.stdout.flush()
     code, vtune, gain = parameters["band_lock"], parameters["vtune_lock_v"], parameters["kvco_hz_per_v"]

@@ -42,6 +42,12 @@ def number(data, key, low=None, above=None):
     return float(value)
 
 
+def _start_figure(data, key, required):
+    if not required and isinstance(data, dict) and key not in data:
+        return None
+    return number(data, key, low=0)
+
+
 def _vector(data, key, length=None, low=None):
     if not isinstance(data, dict) or key not in data:
         raise ParameterError(f"parameter {key} is missing")
@@ -82,11 +88,13 @@ class Parameters:
     pfd_reset: float
     divider_delay: float
     divider_top: float
-    bias_settle: float
-    vco_start: float
+    bias_settle: float | None
+    vco_start: float | None
 
     @classmethod
-    def from_dict(cls, data):
+    def from_dict(cls, data, cold_start=True):
+        """Checked parameters. Without cold_start the bias and oscillator start times may be
+        absent, for a loop that starts from a preset state and never powers up."""
         if not isinstance(data, dict):
             raise ParameterError("parameters are not a mapping")
         divide = number(data, "divide", above=1)
@@ -137,8 +145,8 @@ class Parameters:
             pfd_reset=number(data, "pfd_reset_s", above=0),
             divider_delay=number(data, "divider_delay_s", low=0),
             divider_top=number(data, "divider_top_hz", above=0),
-            bias_settle=number(data, "bias_settle_s", low=0),
-            vco_start=number(data, "vco_start_s", low=0))
+            bias_settle=_start_figure(data, "bias_settle_s", cold_start),
+            vco_start=_start_figure(data, "vco_start_s", cold_start))
 
     def frequency(self, band, vtune):
         """f(band, vtune), linear between the grid's points and beyond its ends."""
@@ -381,6 +389,8 @@ class EventLoop:
         if new.hold != old.hold:
             self.network = self.networks[1 if new.hold else 0]
         if new.en_bias and not old.en_bias:
+            if self.p.bias_settle is None or self.p.vco_start is None:
+                raise ParameterError("a cold start needs bias_settle_s and vco_start_s")
             self.bias_ready = now + self.p.bias_settle
         if old.en_bias and not new.en_bias:
             self.bias_ready = None
@@ -632,6 +642,8 @@ def step_response(parameters, band, vtune_start, zero_start, phase_step_s, durat
     vcp and vtune at vtune_start, C2 at zero_start, and the first reference edge phase_step_s
     ahead of the divider's edge. The pump gives no current for pump_start_s after that start.
     """
+    if isinstance(parameters, dict):
+        parameters = Parameters.from_dict(parameters, cold_start=False)
     loop = EventLoop(parameters, time=0.0, reference_start=max(0.0, -phase_step_s) + 1e-9,
                      pump_start=pump_start_s)
     loop.preset(band, vtune_start, zero_start, phase_step_s)

@@ -284,3 +284,27 @@ def test_pump_start_holds_the_error_until_the_pump_runs():
     assert errors[:10] == pytest.approx([150e-12] * 10, abs=1e-16)
     assert errors[12] < errors[10] - 0.5e-12
     assert step_response(simple(), 16, V0, V0, 150e-12, 0.3e-6)[2] < 149.5e-12
+
+
+def test_step_response_needs_no_start_times():
+    data = simple()
+    full = step_response(data, 16, V0, V0, 150e-12, 0.3e-6)
+    for key in ("bias_settle_s", "vco_start_s"):
+        data.pop(key)
+    assert np.allclose(step_response(data, 16, V0, V0, 150e-12, 0.3e-6), full, equal_nan=True)
+
+
+@pytest.mark.parametrize("key", ["bias_settle_s", "vco_start_s"])
+def test_cold_start_without_start_times_fails(key):
+    data = simple()
+    data.pop(key)
+    with pytest.raises(ParameterError):
+        Parameters.from_dict(data)
+    loop = EventLoop(Parameters.from_dict(data, cold_start=False))
+    with pytest.raises(ParameterError):
+        loop.advance(1e-7, Inputs(en_bias=1, band=16))
+
+
+def test_garbled_start_time_fails_without_cold_start():
+    with pytest.raises(ParameterError):
+        Parameters.from_dict(simple(vco_start_s=-1e-9), cold_start=False)
