@@ -343,11 +343,10 @@ pending list as ``review_r22``, ``review_r23``, ``review_r24`` and ``review_r26`
        bench's phase margin at the design gain, and the band sweep is a bench of its own (vco), apart
        from the tuning step (tuning), so the varactor fault reruns only the sweep.
      - The row ``filter_phase_margin`` and CI's fault stage, whose time the README records with every
-       stage's and bench's. In the CI run of commit 6922a2e the fault
-       stage's four corners that finished took 9.3 minutes, C2 at a tenth gave 31.2 to 37.3
-       degrees of margin, and the varactor fault's sf_cold run met the operating-point failure that
-       the decks' shunt now mends and stopped at 30 minutes (fault stage 1988 s), so the 15-minute
-       aim is not yet shown by a whole run.
+       stage's and bench's. In the CI runs of a3e8334 and c23e480 the fault stage took 793 s and
+       712 s with the three faults caught, under the 15-minute aim. The whole runs took 5724 s and
+       5231 s, over the 75-minute aim, and neither was made on a quiet machine, so the whole-run
+       aim is not yet shown.
    * - R30
      - major
      - The closed loop had run only at tt, ss_hot and ff_cold. At sf_cold the transient's initial

@@ -19,24 +19,22 @@ and fine tuning is an NMOS varactor.
 
 ## Results
 
-The figures below come from one `.ci/run` of commit 6922a2e on a fresh clone with an empty HOME, on
-8 cores of an Intel Xeon at 2.00 GHz. That run is not green. Its spec stage met every row at tt,
-ss_hot, ff_cold and fs_hot, but at sf_cold the drift, tuning and model benches stopped: the band,
-push and staircase decks' operating point with the tank's initial condition failed every stepping
-method there, and ngspice's fallback ran past the drift bench's 1200 s run limit and the 30-minute
-limit of the tuning and model benches. So `drift_margin`, `tuning_flatness`, `lock_time`,
-`bandwidth`, `peaking` and `vco_phase_noise` have no sf_cold figure in it, and `divider_stress` is
-missed (it is on the pending list with its attempts). In its fault stage `fault_c2_tenth` failed
-`filter_phase_margin` at five corners and `fault_search_sign` failed `logic_bench`, and
-`fault_varactor_to_vss` failed `bands_overlap` at four corners, but its sf_cold run met the same
-operating-point failure and stopped at the 30-minute limit, so signoff did not count the fault as
-caught. The fault stage took 1988 s, and `signoff run signoff/brusk.toml` ended SIGNOFF FAIL.
+The figures below come from one `.ci/run` of commit a3e8334 on a fresh clone with an empty HOME, on
+8 cores of an Intel Xeon at 2.00 GHz. That run is not green. For its first 27 minutes other
+simulations shared the machine at the same priority, and the model bench at ff_cold passed its
+30-minute limit in its noise estimate, so `lock_time`, `bandwidth`, `peaking` and `vco_phase_noise`
+have no ff_cold figure in it. Every other row was met at every corner where it runs, apart from
+`divider_stress`, which is missed and on the pending list with its attempts. The shunt on the band,
+push, sweep, staircase and noise decks ended the sf_cold stops of the run before, and the drift,
+tuning and model benches gave sf_cold figures. In the fault stage (793 s) `fault_c2_tenth` failed
+`filter_phase_margin` at five corners, `fault_search_sign` failed `logic_bench`, and
+`fault_varactor_to_vss` failed `bands_overlap` at five corners. `signoff run signoff/brusk.toml`
+ended SIGNOFF FAIL on the ff_cold model rows, so `signoff/capbank.toml` was not reached.
 
-Commits d5fbedf and 140d200 give every node of the band, push, sweep, staircase and noise decks a
-1e12 ohm shunt, with which the operating point converges at once. With them, `signoff sim
-signoff/brusk.toml drift tuning --corner sf_cold` gave `drift_margin_mhz` = 14.91 (the same as
-before the power-down changes) and `tuning_flatness_pct` = 0.03, and the model bench at sf_cold is
-given below the loop model's table. No whole `.ci/run` of those commits was made.
+A second `.ci/run`, of c23e480, met every row that the first met, the model rows at ff_cold
+included, and caught the three faults in 712 s, but its flow bench passed its time limit (see Run
+times) and it also ended SIGNOFF FAIL. Its run folder was not kept, so the tables come from the
+first run.
 
 Every block but the switched bank is simulated from its schematic, and the bank from its extracted
 layout (capacitance only), which is why signoff calls those rows met on the schematic. The "from"
@@ -45,7 +43,7 @@ column says what each figure comes from: "transistors" are the schematics with t
 filter bench's margin is taken at the filter's fixed design gain. The noise and jitter figures are
 estimates from simulated sensitivities and device noise. The logic's rows come from its RTL, its
 routed block and the bring-up code. The tables were written from that run's `spec` folder by
-`benches/results_table.py`, with the sf_cold cells of the stopped benches entered as not measured.
+`benches/results_table.py`, with the ff_cold cells of the stopped model bench entered as not measured.
 The bank's tables are those of the CI run of commit 0712c76, as the bank has not changed. The parts
 of the specification still open, with their reasons, are listed in `signoff/pending`.
 
@@ -56,19 +54,19 @@ of the specification still open, with their reasons, are listed in `signoff/pend
 | `power` (mW) | at most 35 | 14.539 |  |  |  |  |  | transistors | met on the schematic |
 | `lock_tt` (ps) | at most 20 | 9.14 |  |  |  |  |  | transistors | met on the schematic |
 | `lock` (ps) | at most 20 | 9.14 | 10.93 | 11.03 |  |  |  | transistors | met on the schematic |
-| `model_agreement` (%) | at most 20 | 9.05 | 5.7 | 9.35 |  |  |  | transistors against the model | met on the schematic |
+| `model_agreement` (%) | at most 20 | 9.05 | 5.7 | 9.32 |  |  |  | transistors against the model | met on the schematic |
 | `flow_setup` (ns) | at least 0 | 0.4066 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `flow_hold` (ns) | at least 0 | 0.1442 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `flow_violations` | at most 0 | 0 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `jitter` (ps) | at most 1.5 | 0.2924 |  |  |  |  |  | model, estimate | met on the schematic |
-| `lock_time` (us) | at most 30 | 23.785 | 25.855 | 23.575 | not measured | 23.695 |  | model | not measured at sf_cold in this run |
-| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.332 | 2.38 | 2.368 | not measured | 2.546 |  | model | not measured at sf_cold in this run |
-| `peaking` (dB) | at most 1.5 | 0.579 | 1.116 | 0.641 | not measured | 0.887 |  | model | not measured at sf_cold in this run |
-| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.35 | -121.39 | -120.5 | not measured | -122.85 |  | model, estimate | not measured at sf_cold in this run |
+| `lock_time` (us) | at most 30 | 23.785 | 25.855 | not measured | 24.135 | 23.695 |  | model | not measured at ff_cold in this run (the bench passed its 30-minute limit) |
+| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.332 | 2.38 | not measured | 1.606 | 2.546 |  | model | not measured at ff_cold in this run (the bench passed its 30-minute limit) |
+| `peaking` (dB) | at most 1.5 | 0.579 | 1.116 | not measured | 0.657 | 0.887 |  | model | not measured at ff_cold in this run (the bench passed its 30-minute limit) |
+| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.35 | -121.39 | not measured | -121.3 | -122.85 |  | model, estimate | not measured at ff_cold in this run (the bench passed its 30-minute limit) |
 | `vco_fom` (dB) | at most -172 | -180.81 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
 | `bands_low` (GHz) | at most 2.34 | 2.10728 | 1.99972 | 2.18117 | 2.17322 | 2.04873 |  | transistors | met on the schematic |
 | `bands_high` (GHz) | at least 2.46 | 2.85473 | 2.77143 | 2.91667 | 2.91684 | 2.7858 |  | transistors | met on the schematic |
-| `bands_overlap` (%) | at least 30 | 91.31 | 89.18 | 93.46 | 87.89 | 92.46 |  | transistors | met on the schematic |
+| `bands_overlap` (%) | at least 30 | 91.31 | 89.18 | 93.45 | 87.88 | 92.46 |  | transistors | met on the schematic |
 | `ref_spur` (dBc) | at most -42 | -97.23 | -101.5 | -93.52 | -97.19 | -104.45 |  | transistors | met on the schematic |
 | `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -102.6 to -84.32 (10) | transistors | met on the schematic |
 | `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 49.504 to 50.707 (10) | transistors | met on the schematic |
@@ -80,10 +78,10 @@ of the specification still open, with their reasons, are listed in `signoff/pend
 | `power_down` (uA) | at most 10 | 0.018 |  |  |  |  |  | transistors | met on the schematic |
 | `startup_bias` (us) | at most 1 | 0.185 | 0.237 | 0.143 | 0.181 | 0.195 |  | transistors | met on the schematic |
 | `startup_amplitude` (V) | at least 1 | 1.463 | 1.212 | 1.68 | 1.344 | 1.509 |  | transistors | met on the schematic |
-| `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 64.13 | not measured | 52.11 |  | transistors | not measured at sf_cold in this run |
-| `tuning_flatness` (%) | at most 10 | 0.01 | 0.5 | 0.07 | not measured | 0.08 |  | transistors | not measured at sf_cold in this run |
 | `bands_overlap_cold` (%) | at least 30 |  | 80.83 at −40 °C |  |  |  |  | transistors | met on the schematic |
 | `startup_amplitude_cold` (V) | at least 1 |  | 1.24 at −40 °C |  |  |  |  | transistors | met on the schematic |
+| `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 64.12 | 14.91 | 52.11 |  | transistors | met on the schematic |
+| `tuning_flatness` (%) | at most 10 | 0.01 | 0.5 | 0.09 | 0.03 | 0.08 |  | transistors | met on the schematic |
 | `filter_phase_margin` (deg) | at least 50 | 61.27 | 53.72 | 66.72 | 62.1 | 59.46 |  | transistors, fixed design gain | met on the schematic |
 | `divider_top` (GHz) | at least 3.19 | 5.5019 | 4.3497 | 6.3869 | 3.7316 | 6.4 |  | transistors | met on the schematic |
 | `divider_stress` (V) | at most 1.98 | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |  | transistors | missed on the schematic |
@@ -97,7 +95,8 @@ below.
 The loop bench first makes the model bench's block measurements at the corner: the band search on
 the oscillator's band sweep with vtune at the filter's own search voltage, a staircase of vtune
 levels on the kept band fed through the loop filter (gain, varactor load, lock point), the pump over
-vtune, the filter's transimpedance by .ac, the start-up, detector and divider times. The whole deck
+vtune, the filter's transimpedance by .ac, the detector and divider times. It leaves out the
+power-up run, whose bias and oscillator start times only the model's cold start uses. The whole deck
 starts from its own operating point with no initial conditions: the filter's presets, the buffer's
 duty integrator and a damping across the tank are held by 1 S and released by 5.5 ns, and the tank
 is then kicked by a 100 ps current pulse, so the same start converges at every sign-off corner. A
@@ -117,10 +116,10 @@ phase-error traces as a share of the step.
 | `band` | 16 | 10 | 20 |
 | `vtune_search_v` | 0.567 | 0.562 | 0.588 |
 | `vtune_lock_v` | 0.5647 | 0.5329 | 0.5541 |
-| `kvco_lock_mhz_per_v` | 362.26 | 428.55 | 360.07 |
-| `vtune_load_lock_pf` | 2.637 | 3.208 | 2.484 |
+| `kvco_lock_mhz_per_v` | 362.26 | 428.55 | 360.12 |
+| `vtune_load_lock_pf` | 2.637 | 3.208 | 2.487 |
 | `icp_lock_ua` | 148.38 | 117.92 | 185.66 |
-| `icp_kvco_ma_mhz_per_v` | 53.751 | 50.536 | 66.853 |
+| `icp_kvco_ma_mhz_per_v` | 53.751 | 50.536 | 66.861 |
 | `vtune_preset_v` | 0.5645 | 0.5323 | 0.5539 |
 | `start_kick_mv` | 20.51 | 7.07 | 38.23 |
 | `trim_frequency_error_mhz` | 0.356 | -0.179 | 0.585 |
@@ -128,11 +127,11 @@ phase-error traces as a share of the step.
 | `drift_at_close_mhz_per_us` | -1.727 | -0.126 | -1.568 |
 | `first_phase_error_ps` | 150.2 | 154.3 | 149.7 |
 | `static_phase_offset_ps` | -8.88 | 10.25 | -10.22 |
-| `model_static_phase_offset_ps` | -4.13 | 6.08 | -6.58 |
+| `model_static_phase_offset_ps` | -4.13 | 6.08 | -6.59 |
 | `residual_phase_ps` | 9.14 | 10.93 | 11.03 |
-| `agreement_pct` | 9.05 | 5.7 | 9.35 |
+| `agreement_pct` | 9.05 | 5.7 | 9.32 |
 | `power_mw` | 14.539 | 12.208 | 17.243 |
-| `loop_cpu_s` | 1296 | 1300 | 1420 |
+| `loop_cpu_s` | 1921 | 1799 | 1991 |
 
 ![lock transient](doc/lock_tt.png)
 
@@ -159,29 +158,29 @@ equations and the loop-gain sweep at tt.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `band` | 16 | 10 | 20 | not measured | 12 |
-| `vtune_lock_v` | 0.5647 | 0.5329 | 0.5541 | not measured | 0.6075 |
-| `kvco_lock_mhz_per_v` | 362.26 | 428.55 | 360.07 | not measured | 396.79 |
-| `kvco_low_end_mhz_per_v` | 375.56 | 428.02 | 357.02 | not measured | 403.26 |
-| `kvco_high_end_mhz_per_v` | 344.83 | 382.98 | 343.09 | not measured | 384.79 |
-| `bandwidth_lock_mhz` | 2.262 | 2.38 | 2.368 | not measured | 2.52 |
-| `bandwidth_low_end_mhz` | 2.332 | 2.378 | 2.35 | not measured | 2.546 |
-| `bandwidth_high_end_mhz` | 2.167 | 2.199 | 2.264 | not measured | 2.469 |
-| `bandwidth_mhz` | 2.332 | 2.38 | 2.368 | not measured | 2.546 |
-| `peaking_db` | 0.579 | 1.116 | 0.641 | not measured | 0.887 |
-| `phase_margin_deg` | 59.9 | 53.3 | 64.1 | not measured | 55.4 |
-| `icp_r1_over_vdd` | 0.3703 | 0.3708 | 0.3687 | not measured | 0.372 |
-| `c2_pf` | 368.53 | 412.18 | 326.97 | not measured | 368.53 |
-| `hold_resistance_kohm` | 0.679 | 0.961 | 0.49 | not measured | 0.77 |
-| `bias_settle_us` | 0.175 | 0.211 | 0.138 | not measured | 0.183 |
-| `vco_start_ns` | 22.8 | 34.89 | 14.21 | not measured | 22.38 |
-| `pfd_reset_ps` | 203.6 | 271.6 | 154.6 | not measured | 198.5 |
-| `divider_delay_ps` | 1157 | 1677 | 814.1 | not measured | 1089 |
-| `pn_1mhz_dbc` | -122.35 | -121.39 | -120.5 | not measured | -122.85 |
-| `fom_db` | -180.81 | -180.7 | -178.06 | not measured | -180.61 |
-| `jitter_ps` | 0.2924 | 0.4099 | 0.2409 | not measured | 0.3347 |
-| `lock_time_us` | 23.785 | 25.855 | 23.575 | not measured | 23.695 |
-| `cpu_s` | 792 | 799 | 1040 | not measured | 759 |
+| `band` | 16 | 10 | 20 | 20 | 12 |
+| `vtune_lock_v` | 0.5647 | 0.5329 | 0.5541 | 0.5348 | 0.6075 |
+| `kvco_lock_mhz_per_v` | 362.26 | 428.55 | 360.12 | 292.51 | 396.79 |
+| `kvco_low_end_mhz_per_v` | 375.56 | 428.02 | 357.05 | 325.53 | 403.26 |
+| `kvco_high_end_mhz_per_v` | 344.83 | 382.98 | 343.03 | 271.31 | 384.79 |
+| `bandwidth_lock_mhz` | 2.262 | 2.38 | 2.368 | 1.736 | 2.52 |
+| `bandwidth_low_end_mhz` | 2.332 | 2.378 | 2.35 | 1.932 | 2.546 |
+| `bandwidth_high_end_mhz` | 2.167 | 2.199 | 2.263 | 1.606 | 2.469 |
+| `bandwidth_mhz` | 2.332 | 2.38 | 2.368 | 1.606 | 2.546 |
+| `peaking_db` | 0.579 | 1.116 | 0.642 | 0.657 | 0.887 |
+| `phase_margin_deg` | 59.9 | 53.3 | 64.1 | 64.3 | 55.4 |
+| `icp_r1_over_vdd` | 0.3703 | 0.3708 | 0.3687 | 0.3694 | 0.372 |
+| `c2_pf` | 368.53 | 412.18 | 326.97 | 368.53 | 368.53 |
+| `hold_resistance_kohm` | 0.679 | 0.961 | 0.49 | 0.613 | 0.77 |
+| `bias_settle_us` | 0.175 | 0.211 | 0.138 | 0.171 | 0.183 |
+| `vco_start_ns` | 22.8 | 34.89 | 14.21 | 41.68 | 22.38 |
+| `pfd_reset_ps` | 203.6 | 271.6 | 154.6 | 242 | 198.5 |
+| `divider_delay_ps` | 1157 | 1677 | 814.1 | 1376 | 1089 |
+| `pn_1mhz_dbc` | -122.35 | -121.39 | not measured | -121.3 | -122.85 |
+| `fom_db` | -180.81 | -180.7 | not measured | -180.87 | -180.61 |
+| `jitter_ps` | 0.2924 | 0.4099 | not measured | 0.271 | 0.3347 |
+| `lock_time_us` | 23.785 | 25.855 | not measured | 24.135 | 23.695 |
+| `cpu_s` | 986 | 930 | not measured | 1028 | 1054 |
 
 ![phase noise by source](doc/phase_noise_tt.png)
 
@@ -202,15 +201,15 @@ step (`doc/design_failures.rst`, "Oscillator bench and closed loop 2.5 MHz apart
 |---|---|---|---|---|---|
 | `f_low_ghz` | 2.10728 | 1.99972 | 2.18117 | 2.17322 | 2.04873 |
 | `f_high_ghz` | 2.85473 | 2.77143 | 2.91667 | 2.91684 | 2.7858 |
-| `overlap_min_pct` | 91.31 | 89.18 | 93.46 | 87.89 | 92.46 |
-| `kvco_search_min_mhz_per_v` | 281.84 | 285.63 | 307.61 | 234.78 | 299.4 |
-| `kvco_search_max_mhz_per_v` | 538.42 | 534.76 | 528.46 | 569.27 | 521.42 |
+| `overlap_min_pct` | 91.31 | 89.18 | 93.45 | 87.88 | 92.46 |
+| `kvco_search_min_mhz_per_v` | 281.84 | 285.63 | 307.62 | 234.77 | 299.4 |
+| `kvco_search_max_mhz_per_v` | 538.42 | 534.76 | 528.47 | 569.27 | 521.42 |
 | `band` | 16 | 10 | 20 | 20 | 12 |
 | `varactor_gate_sd_max_v` | 1.165 | 1.057 | 1.289 | 1.109 | 1.28 |
 | `varactor_gate_bulk_max_v` | 1.58 | 1.446 | 1.72 | 1.456 | 1.673 |
 | `switch_drain_gate_max_v` | 1.455 | 1.319 | 1.571 | 1.369 | 1.503 |
 | `switch_drain_bulk_max_v` | 1.47 | 1.326 | 1.596 | 1.392 | 1.507 |
-| `cpu_s` | 252 | 182 | 233 | 180 | 237 |
+| `cpu_s` | 292 | 277 | 334 | 302 | 291 |
 
 The rows `bands_overlap_cold` and `startup_amplitude_cold` run the vco and startup benches at ss_hot
 with the temperature set to -40 °C, the ss_cold crossing held in CI; their figures are in the rows
@@ -218,14 +217,14 @@ table above.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `band` | 16 | 11 | 21 | not measured | 12 |
-| `vtune_lock_v` | 0.5744 | 0.5819 | 0.6109 | not measured | 0.6155 |
-| `kvco_lock_mhz_per_v` | 360.04 | 381.17 | 342.81 | not measured | 392.03 |
-| `tuning_flatness_signed_pct` | 0.01 | -0.5 | -0.07 | not measured | -0.08 |
-| `free_running_drift_mhz_per_us` | -1.843 | -10.24 | 1.774 | not measured | -13.021 |
-| `free_running_drift_late_mhz_per_us` | 0.065 | -0.012 | -0.11 | not measured | -0.59 |
-| `pushing_mhz_per_v` | -318.48 | -300.88 | -349.58 | not measured | -269.18 |
-| `cpu_s` | 350 | 354 | 439 | not measured | 348 |
+| `band` | 16 | 11 | 21 | 20 | 12 |
+| `vtune_lock_v` | 0.5744 | 0.5819 | 0.6109 | 0.5429 | 0.6155 |
+| `kvco_lock_mhz_per_v` | 360.04 | 381.17 | 342.9 | 290.39 | 392.03 |
+| `tuning_flatness_signed_pct` | 0.01 | -0.5 | -0.09 | -0.03 | -0.08 |
+| `free_running_drift_mhz_per_us` | -1.843 | -10.24 | 1.775 | 4.008 | -13.021 |
+| `free_running_drift_late_mhz_per_us` | 0.065 | -0.012 | -0.041 | 0 | -0.59 |
+| `pushing_mhz_per_v` | -318.48 | -300.88 | -349.61 | -384.49 | -269.18 |
+| `cpu_s` | 505 | 476 | 517 | 442 | 451 |
 
 ![tuning curves](doc/tuning_tt.png)
 
@@ -275,7 +274,7 @@ fs_hot near 0.3 V and sf_cold near 1.5 V, where the pump's NMOS input pairs run 
 | `spur_dbc` | -97.23 | -101.5 | -93.52 | -97.19 | -104.45 |
 | `pfd_reset_ps` | 253.4 | 322.7 | 200.6 | 310.6 | 231.5 |
 | `stress_pfd_v` | 1.8871 | 1.792 | 1.9757 | 1.7912 | 1.9743 |
-| `cpu_s` | 179 | 158.1 | 157.4 | 143.9 | 181.7 |
+| `cpu_s` | 220.4 | 228.3 | 257.1 | 239.5 | 234.6 |
 
 The outbuf bench drives the buffer at 2.4 GHz from sine sources behind 166 ohm a side, at about
 80 % of the start-up bench's tank amplitude, into 200 fF, with the TSPC divide-by-2 and the
@@ -289,7 +288,7 @@ and the pump bench gives the detector's over its spur run.
 | `amplitude_v` | 1.2 | 1 | 1.4 | 1.1 | 1.2 |
 | `duty_pct` | 49.924 | 49.848 | 50.032 | 50.276 | 49.825 |
 | `buffer_power_mw` | 4.428 | 3.985 | 4.891 | 3.542 | 5.344 |
-| `cpu_s` | 83.7 | 82.9 | 80.8 | 76.8 | 70.1 |
+| `cpu_s` | 82.1 | 82.6 | 85.7 | 87.1 | 78.1 |
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -299,7 +298,7 @@ and the pump bench gives the detector's over its spur run.
 | `stress_div3_v` | 1.9629 | 1.8516 | 2.0647 | 1.8811 | 2.0425 |
 | `stress_div4_v` | 1.8588 | 1.7599 | 1.9564 | 1.7707 | 1.9471 |
 | `divider_stress_v` | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |
-| `cpu_s` | 96.9 | 75.9 | 105.4 | 78.9 | 78.8 |
+| `cpu_s` | 163.3 | 148.2 | 169.4 | 137.5 | 137.9 |
 
 ### Start-up and temperature drift
 
@@ -314,7 +313,7 @@ also prints the largest voltage across the bank's switches from the oscillator's
 | `amplitude_v` | 1.463 | 1.212 | 1.68 | 1.344 | 1.509 |
 | `bank_switch_stress_v` | 1.83 | 1.743 | 1.939 | 1.743 | 1.924 |
 | `bank_switch_stress_bit` | 4 | 4 | 4 | 4 | 4 |
-| `cpu_s` | 449 | 489 | 452 | 508 | 459 |
+| `cpu_s` | 536 | 544 | 599 | 510 | 572 |
 
 The drift bench chooses the band at -40 °C and tunes it at 125 °C, and the reverse, at the corner's
 process and supply, with vtune within 0.3 to 1.1 V. The row `drift_margin` needed a varactor twice
@@ -323,8 +322,8 @@ as wide as the first loop's and a search ratio that rises with temperature (`doc
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `drift_margin_mhz` | 32.64 | 6.98 | 64.13 | not measured | 52.11 |
-| `cpu_s` | 406 | 370 | 349 | not measured | 386 |
+| `drift_margin_mhz` | 32.64 | 6.98 | 64.12 | 14.91 | 52.11 |
+| `cpu_s` | 422 | 525 | 504 | 476 | 504 |
 
 ### Filter, search voltage and power-down
 
@@ -337,7 +336,7 @@ aimed at its row.
 |---|---|---|---|---|---|
 | `filter_phase_margin_deg` | 61.27 | 53.72 | 66.72 | 62.1 | 59.46 |
 | `filter_crossover_mhz` | 1.3634 | 1.4984 | 1.2006 | 1.3364 | 1.4184 |
-| `cpu_s` | 2.7 | 2.6 | 3.9 | 3.7 | 3.2 |
+| `cpu_s` | 2.6 | 2.3 | 3.4 | 3.4 | 3.2 |
 
 The search divider runs only while hold and en_bias are both high, so C2's precharge starts with
 en_bias. The search bench gives its settling from en_bias rising, from vss and from the top of the
@@ -388,8 +387,8 @@ router's DRC violations, the antenna violations and the unrouted nets.
 | `cell_count` | 1923 |
 | `cell_area_um2` | 19707.7 |
 | `core_area_um2` | 41852.6 |
-| `flow_wall_s` | 738.9 |
-| `cpu_s` | 1229.6 |
+| `flow_wall_s` | 761 |
+| `cpu_s` | 1193.9 |
 
 The bringup bench builds the C driver in `sw/` with gcc and runs its four cases against the RTL in
 Verilator, with a stand-in for the analog blocks whose figures come from the loop model's parameter
@@ -404,48 +403,50 @@ file `tests/cases/parameters_tt.json` (`doc/bringup.rst`).
 | `loss_recovery_failures` | 0 |
 | `registers_failures` | 0 |
 | `lock_time_us` | 22.48 |
-| `cpu_s` | 26.2 |
+| `cpu_s` | 24.9 |
 
 ### Run times
 
-The run named above ran on 8 cores of an Intel(R) Xeon(R) Processor @ 2.00GHz, as `.ci/run` prints.
-The wall time of each run is taken from its run folder's files and its processor time is the
-`cpu_s` that it prints, while the runs shared the machine. The table was written by
-`benches/results_table.py --times` from the run's folders, with the runs that printed no figure
-entered by hand.
+Both runs below ran on 8 cores of an Intel(R) Xeon(R) Processor @ 2.00GHz, as `.ci/run` prints.
+The wall time of each bench run is taken from its run folder's files and its processor time is the
+`cpu_s` that it prints. The bench table comes from the run of a3e8334, for the first 27 minutes of
+which other simulations shared the machine at the same priority, so its wall times are long.
 
 | bench | runs | wall time a run | processor time a run | runs that stopped |
 |---|---|---|---|---|
-| loop | 3 | 38.9 to 42.8 min | 2197 to 2424 s | |
-| model | 5 | 12.8 to 19.6 min | 759 to 1040 s | sf_cold, at the 30-minute limit |
-| flow | 1 | 12.5 min | 1230 s on two threads | |
-| startup | 6 | 7.6 to 8.7 min | 443 to 508 s | |
-| drift | 5 | 5.9 to 6.8 min | 349 to 406 s | sf_cold, at a run's 1200 s limit after 25 min |
-| tuning | 5 | 5.9 to 7.4 min | 348 to 439 s | sf_cold, at the 30-minute limit |
-| vco | 6 | 3.1 to 4.5 min | 180 to 261 s | |
-| pump | 15 | 2.5 to 3.5 min | 144 to 202 s | |
-| outbuf | 15 | 0.8 to 1.6 min | 47 to 90 s | |
-| divider | 5 | 1.3 to 1.8 min | 76 to 105 s | |
+| loop | 3 | 63.2 to 70.1 min | 2911 to 3288 s (the power-up run included) | |
+| model | 5 | 24.6 to 29.6 min | 930 to 1054 s | ff_cold, at the 30-minute limit |
+| flow | 1 | 12.8 min | 1194 s on two threads | |
+| startup | 6 | 9.0 to 10.9 min | 491 to 599 s | |
+| drift | 5 | 7.6 to 9.4 min | 422 to 525 s | |
+| tuning | 5 | 7.7 to 9.1 min | 442 to 517 s | |
+| vco | 6 | 4.8 to 6.2 min | 265 to 334 s | |
+| pump | 15 | 3.9 to 4.7 min | 202 to 274 s | |
+| outbuf | 15 | 1.4 to 1.6 min | 78 to 92 s | |
+| divider | 5 | 2.4 to 3.1 min | 138 to 169 s | |
 | search | 5 | 0.2 to 0.3 min | 12 to 14 s | |
-| filter | 5 | under 0.1 min | 3 to 4 s | |
-| logic, logic_reset, bringup, power_down | 1 each | under 0.5 min | 0 to 26 s | |
-| vco under `fault_varactor_to_vss` | 5 | 2.8 to 3.4 min | 169 to 203 s | sf_cold, at the 30-minute limit |
-| filter under `fault_c2_tenth` | 5 | under 0.1 min | 2 s | |
-| logic under `fault_search_sign` | 1 | 0.1 min | 7 s | |
+| filter | 5 | under 0.1 min | 2 to 3 s | |
+| logic, logic_reset, bringup, power_down | 1 each | under 0.5 min | 0 to 25 s | |
+| vco under `fault_varactor_to_vss` | 5 | 4.0 to 4.9 min | 240 to 295 s | |
 
-| stage of `.ci/run` | wall time |
-|---|---|
-| `make test` (440 cases) | 67 s |
-| `make layout` | 4 s |
-| spec stage of `signoff run signoff/brusk.toml` | 4230 s (70.5 min), of which every other run had ended after 56 min |
-| fault stage of `signoff run signoff/brusk.toml` | 1988 s (33 min); the four corners that finished took 9.3 min, and the sf_cold run stopped at 30 min |
-| `signoff run signoff/capbank.toml` | not reached when this page was written |
+| stage of `.ci/run` | a3e8334 | c23e480 |
+|---|---|---|
+| `make test` | 56 s (440 cases) | 71 s (443 cases) |
+| `make layout` | 3 s | 4 s |
+| spec stage of `signoff run signoff/brusk.toml` | 4871 s (81 min) | 4444 s (74 min) |
+| fault stage of `signoff run signoff/brusk.toml` | 793 s (13.2 min), three faults caught | 712 s (11.9 min), three faults caught |
+| `signoff run signoff/capbank.toml` | not reached | not reached |
+| whole run | 5724 s, SIGNOFF FAIL | 5231 s, SIGNOFF FAIL |
 
-Without the stopped runs the spec stage would have ended after the last loop run and the startup
-and drift benches, about 56 minutes in, and the fault stage, now the band sweep alone under the
-varactor fault, after about 9.5 minutes (three rounds of about 3 minutes on its two cores), which
-would put the whole run near 67 minutes on this machine. That is an estimate from the run's own
-figures, not a measured run.
+The spec stage is bound by the processor time of all its runs, about 31000 s in the run of
+a3e8334, or 65 minutes on 8 cores. The loop bench of c23e480 leaves out the power-up run, about
+400 s of each loop run, which only the model's cold start uses.
+
+The run of c23e480 was made with other simulations at the lowest scheduling priority. That setting
+also reached the flow bench's router, which runs in a session of its own, so the router was starved
+and the flow passed its 3300 s limit, and its three rows gave no value. Every other row of that run
+held as in the run of a3e8334. Neither run measures the project on a quiet machine, and a whole
+`.ci/run` on a quiet machine is still to be made.
 
 ## Using it
 
