@@ -22,6 +22,9 @@ T_CLOSE = 250e-9
 T_TRIM = 300e-9
 T_RUN = 0.9e-6
 RESIDUAL_CYCLES = 20
+TAIL_EDGES = 9
+SETTLED = 0.5e-12
+HYSTERESIS = 0.2e-12
 
 
 def loop_values(corner, code, vtune, zero, stop, name, close=T_CLOSE):
@@ -111,6 +114,49 @@ def start_kick(time, difference, stop, window=10e-9, spacing=100e-9):
     return float(last - offset + np.sum(means - offset) * window / tau)
 
 
+def last_turn(errors, hysteresis):
+    """Index of the last extreme of the trace from which it then moved back by more than
+    `hysteresis`, or 0 if it never turned. Smaller reversals are the edges' own jitter."""
+    turn, extreme, direction = 0, 0, 0
+    for index in range(1, len(errors)):
+        move = errors[index] - errors[extreme]
+        if direction == 0:
+            if abs(move) > hysteresis:
+                direction = 1 if move > 0 else -1
+                extreme = index
+        elif move * direction > 0:
+            extreme = index
+        elif -move * direction > hysteresis:
+            turn, extreme, direction = extreme, index, -direction
+    return turn
+
+
+def settled_offset(errors, settled=SETTLED, least=TAIL_EDGES):
+    """Phase error that the trace tends to once the R1-C2 tail has gone.
+
+    The tail runs from the last turning point of the trace to its end, where it decays without
+    ringing. Three equal window means of that stretch give its ratio from window to window, and
+    the decay still to come is the rest of that geometric series. A stretch under three times
+    `least` edges, or one that moves less than `settled` from its first to its last window, has
+    settled, and the mean of the last RESIDUAL_CYCLES edges is then the offset.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < max(RESIDUAL_CYCLES, 3 * least) or not np.all(np.isfinite(errors)):
+        raise BenchError(f"a phase-error trace of {errors.size} edges, or one with a gap, gives no settled offset")
+    tail = errors[last_turn(errors, HYSTERESIS):]
+    length = tail.size // 3
+    if length < least:
+        return float(np.mean(errors[-RESIDUAL_CYCLES:]))
+    tail = tail[tail.size - 3 * length:]
+    first, middle, last = (float(np.mean(tail[k * length:(k + 1) * length])) for k in range(3))
+    if abs(last - first) < settled:
+        return float(np.mean(errors[-RESIDUAL_CYCLES:]))
+    ratio = (last - middle) / (middle - first)
+    if not 0 < ratio < 1:
+        raise BenchError(f"the phase error's tail does not decay (window ratio {ratio:.3f})")
+    return last + (last - middle) * ratio / (1 - ratio)
+
+
 def closing_frequency(divider_edges, close=T_CLOSE):
     """Oscillator frequency over the 100 ns before `close`, from the divider's edges."""
     edges = np.asarray(divider_edges)
@@ -156,6 +202,7 @@ def main():
     print(f"first_phase_error_ps = {loop['first_error'] * 1e12:.1f}")
     print(f"loop_cpu_s = {loop['cpu']:.0f}")
     print(f"static_phase_offset_ps = {loop['offset'] * 1e12:.2f}")
+    print(f"settled_offset_ps = {settled_offset(loop['errors']) * 1e12:.2f}")
     print(f"residual_phase_ps = {loop['residual'] * 1e12:.2f}")
     print(f"power_mw = {loop['power'] * 1e3:.3f}")
     sys.stdout.flush()
