@@ -361,3 +361,78 @@ pending list as ``review_r22``, ``review_r23``, ``review_r24`` and ``review_r26`
        (residual 1.05 ps, agreement 3.79 %, ``signoff sim``), and the same run at sf_cold stopped in
        the staircase deck's operating point, which the shunt later added to the band, push, staircase and noise decks mends. The lock rows stay at tt, ss_hot
        and ff_cold in CI.
+
+Review of the loop at the skewed corners, and of the quadrature mode
+--------------------------------------------------------------------
+
+The design of commit 9f24fa4 was read again with its ``.ci/run`` repeated on a quiet machine, and
+the loop and power-down benches were run once at the corners that CI had left out. The plan's
+quadrature mode was read by hand calculation and small numerical models of two coupled tanks and
+of the linear loop. R34 to R37 belong to the quadrature mode, which is not built yet, and each
+stands on the pending list as ``review_r34`` to ``review_r37``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R31
+     - major
+     - At sf_cold the closed loop settled 25.0 ps off (residual 25.27 ps against the lock rows'
+       20 ps) and the model 22 ps apart from it (agreement 25.26 %), while the pump bench gave a
+       static phase offset of -19.26 ps there and -6.66 to +3.19 ps at the other corners. CI ran
+       the loop at tt, ss_hot and ff_cold only.
+     - @R31_FIX@
+     - @R31_COVER@
+   * - R32
+     - minor
+     - The stage and bench times in the README came from runs that shared the machine with other
+       simulations, three to five times longer than a quiet run of the same commit.
+     - Stage and bench times are taken from a ``.ci/run`` with nothing else running.
+     - The README's run-time table, from such a run (@R32_RUN@).
+   * - R33
+     - minor
+     - With every logic input at its reset value ``brusk_pll`` drew 10.154 uA at fs_hot, where the
+       wide headers of the search divider, the bank and the divide-by-2 leak at 125 C, and the
+       power-down bench ran at tt alone.
+     - @R33_FIX@
+     - The row ``power_down_corners`` (at most 10 uA at five corners). @R33_COVER@
+   * - R34
+     - blocker
+     - In quadrature mode both tanks' varactors load one vtune, which gives 1.71 dB of peaking at
+       ss_hot with the single mode's filter, and an idle Q tank near vdd still loads vtune in
+       single mode.
+     - The filter sized for both modes, the idle Q tank held at a defined common mode, and
+       bandwidth and peaking rows in quadrature mode.
+     - Not built yet (``review_r34`` on the pending list).
+   * - R35
+     - major
+     - The quadrature benches as first planned add 7000 to 8500 s of processor time to a spec stage
+       of 8900 s.
+     - One forced wrong-rotation start a corner, the band sweeps of both tanks in one ngspice
+       process, and the quadrature benches within 4000 s together.
+     - Not built yet (``review_r35`` on the pending list).
+   * - R36
+     - major
+     - Coil mismatch of 0.2 % and the spread of two buffers' duty add up to about 3 degrees of
+       quadrature error against the 2 degree row.
+     - The error taken between rising edges, a shared duty reference for the two buffers, coupling
+       of at least 0.9 and the coil's mismatch in the mismatch run.
+     - Not built yet (``review_r36`` on the pending list).
+   * - R37
+     - major
+     - With coupling of zero phase both rotations are stable, and a start in the wrong one swaps I
+       and Q and searches bands about 110 MHz off.
+     - A coupling phase of fixed sign, a forced wrong-rotation start at every corner, and a rotation
+       detector read before the search.
+     - Not built yet (``review_r37`` on the pending list).
+   * - R38
+     - major
+     - The pump bench's static phase offset did not predict the loop's settled offset (-3.36 against
+       +10.25 ps at ss_hot), and its spread over the corners was wider than the lock window.
+     - @R38_FIX@
+     - @R38_COVER@
