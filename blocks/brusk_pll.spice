@@ -16,7 +16,7 @@ xbuf outp outn ib_buf en_vco clk_out clk_div vdd vss brusk_outbuf
 * ff_cold and the divide-by-3's clock gates behind it drew 250 ua.
 XMdiv_inv_p en_vco_b en_vco vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 XMdiv_inv_n en_vco_b en_vco vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
-XMdiv_head vdd_div2 en_vco_b vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 ad=29 as=29 pd=200.58 ps=200.58 $ 13 to 18 mv at 0.3 ma over the corners. 60 um at l=0.15 leaked 2.3 ua at fs_hot when off
+XMdiv_head vdd_div2 en_vco_b vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 ad=29 as=29 pd=200.58 ps=200.58 $ about 50 ohm, under 6 mv at the stage's 45 to 58 ua. 60 um at l=0.15 leaked 2.3 ua at fs_hot when off
 XMdiv_clamp vdd_div2 en_vco_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off rail at vss, so the clock of the divide-by-3 sits low
 XCdiv_dec vdd_div2 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf holds the rail through the clock edges
 xdiv2 clk_div div2_out vdd_div2 vss brusk_div2

@@ -633,7 +633,8 @@ The power_down bench (``python3 benches/power_down.py``) takes an operating poin
 with every logic input at the sequencer's reset value (en_bias, en_vco, kick and cp_en low, hold
 high, band 16) and the reference input held low, and prints the current into the IP's vdd pin as
 ``power_down_ua``. The logic inputs come from sources of their own through 1 kohm, so their current
-is not counted. The project's row ``power_down`` holds it at 10 uA or less at tt, and the other
-corners are printed for the datasheet. An operating point leaves the dynamic nodes of the TSPC
-divide-by-2 wherever the solver puts them, so its share of the figure is an estimate of what a
-parked clock leaves on them.
+is not counted. The row ``power_down`` holds it at 10 uA or less at tt, which the specification
+names, and the project's row ``power_down_corners`` holds the same limit at every corner, because
+the leakage of the low-threshold and minimum-length devices peaks at fs_hot. An operating point
+leaves the dynamic nodes of the TSPC divide-by-2 wherever the solver puts them, so its share of the
+figure is an estimate of what a parked clock leaves on them.

@@ -782,6 +782,68 @@ header alone, the operating point at ff_cold left the off rail near 0.65 V from 
 divide-by-3's clock gates drew 250 uA from it. An NMOS clamps the off rail to vss. The power-down
 bench then gives 0.02 uA at tt.
 
+Power-down leakage at fs_hot
+----------------------------
+
+The power_down bench gave 0.018 uA at tt but 10.154 uA at fs_hot, 0.374 uA at ss_hot, 0.004 uA at
+ff_cold and 0 at sf_cold (``signoff sim signoff/brusk.toml power_down`` at each corner, commit
+73b71c8, schematic). An operating point of the same deck with a zero-volt source in each block's
+supply gave the split below at fs_hot. The headers of the search divider and of the bank, both at
+l = 0.25 um, leaked 1.9 nA and 1.5 nA there. The divide-by-2's header, 60 um at l = 0.15 um,
+leaked 2.29 uA into its clamp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block at fs_hot
+     - 60 um header at l = 0.15 um (uA)
+     - 100 um header at l = 0.25 um (uA)
+   * - pump
+     - 4.208
+     - 4.208
+   * - divide-by-2 header
+     - 2.285
+     - 0.002
+   * - detector
+     - 1.198
+     - 1.198
+   * - output buffer
+     - 1.014
+     - 1.014
+   * - divide-by-4
+     - 0.631
+     - 0.631
+   * - divide-by-3
+     - 0.474
+     - 0.474
+   * - oscillator, bank and bank header
+     - 0.151
+     - 0.151
+   * - bias
+     - 0.105
+     - 0.105
+   * - filter and search divider
+     - 0.088
+     - 0.088
+   * - total
+     - 10.154
+     - 7.871
+
+The divide-by-2's header is now 100 um at l = 0.25 um. A transient of the divider deck's chain at
+2.4 GHz with the header in the divide-by-2's supply gave a stage current of 45 to 58 uA and a rail
+drop of 2.25 to 3.02 mV on average and 4.75 to 5.65 mV at its peak over the five corners, against
+2.37 to 3.20 mV and 4.96 to 5.93 mV with the old header. The power_down bench then gives 0.012 uA
+at tt, 0.28 uA at ss_hot, 0.002 uA at ff_cold, 0 at sf_cold and 7.871 uA at fs_hot (commit
+c9601e9, schematic).
+
+Most of the rest flows in the pump. With hold high, vcp is tied to the search divider's lower leg
+at vss, so the low-threshold up switch, held off, has 1.84 V across it and passes 4.1 uA from the
+low-threshold up source and idle buffer behind it. The same operating point with both up switches
+at standard threshold gave 0.11 uA in the pump and 4.05 uA in all, but the switches are
+low-threshold for their overdrive at the top of the vtune window, so that change was not kept
+without the pump and loop benches. The minimum-length logic of the detector, the output buffer and
+the dividers draws the other 3.3 uA.
+
 Divider deck without a start at sf_cold
 ---------------------------------------
 
