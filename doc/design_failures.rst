@@ -8,7 +8,7 @@ Bias start-up latched at sf_cold
 --------------------------------
 
 The first start-up device pulled the PMOS gate line of the beta multiplier to the NMOS gate line. At
-sf_cold, Vthn plus |Vthp| is about 1.8 V, above the 1.71 V supply, so that short made a stable state
+sf_cold, the NMOS threshold plus the PMOS threshold magnitude is about 1.8 V, above the 1.71 V supply, so that short made a stable state
 near 0.3 uA and the reference never started. The other corners looked correct. The start-up device
 now pulls the PMOS gate line to vss, and a sense device releases it once the NMOS gate line has risen.
 
@@ -16,7 +16,7 @@ No headroom for an NMOS pass device in the pump reference
 ---------------------------------------------------------
 
 The pump reference was first a PMOS mirror diode above an NMOS pass device whose source sat at vmid.
-|Vthp| is close to 1 V in these models, so at 1.71 V the pass device was left in triode and its gate
+The PMOS threshold magnitude is close to 1 V in these models, so at 1.71 V the pass device was left in triode and its gate
 would have had to rise above the supply. The amplifier now drives the gates of a cascoded PMOS mirror
 directly, and the reference leg puts vmid across R_icp.
 
