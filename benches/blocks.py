@@ -9,7 +9,7 @@ from benches import waveform
 from benches.divider import divider_timing
 from benches.figures import FigureError, read_figures
 from benches.plan import DIVIDE, F_REF, F_TARGET, STEPS_PER_CYCLE, binary_search
-from benches.pump import pulse_widths, skew_run
+from benches.pump import pulse_widths, skew_run, zero_crossing
 from benches.spice import VTUNE_WINDOW, BenchError, band_levels, search_voltage
 from benches.startup import deck_values, envelope_start, settling_time
 from benches.sweep import band_sweep, search_gain
@@ -21,6 +21,13 @@ PUMP_SWEEP = (0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5)
 AC_POINTS_PER_DECADE = 100
 FIT_TOLERANCE = 0.02
 RESET_CYCLES = 6
+
+# pin skews of the charge curve: a 150 ps step and its undershoot, closer near the offsets that the
+# pump bench finds (-19 to +3 ps)
+CURVE_SKEWS = (-60e-12, -35e-12, -20e-12, -10e-12, 0.0, 15e-12, 50e-12, 110e-12, 200e-12)
+CURVE_CYCLES = 2
+IC_SHIFTS = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)
+IC_TOLERANCE = 1e-3
 
 # the off hold gates leak at 125 C (about 11 megohm at fs_hot), which bends the pump node's phase
 # below about 10 khz, so the fit starts above that; the loop itself takes the whole sweep
@@ -199,11 +206,55 @@ def loop_at(icp, kvco, sweep):
 
 
 def measure_reset(corner, vtune, load):
-    """Width of the detector's reset pulse, from a short run of the detector and pump at equal edges."""
-    _, _, _, columns = skew_run(corner, "reset", 0.0, vtune, load, RESET_CYCLES)
+    """Width of the detector's reset pulse, from a short run of the detector and pump at equal edges,
+    and that run's pin skew."""
+    pin, _, _, columns = skew_run(corner, "reset", 0.0, vtune, load, RESET_CYCLES)
     time, threshold = columns["time"], corner.vdd / 2
     widths = [np.median(pulse_widths(time, columns[name], threshold)[1:]) for name in ("up", "dn")]
-    return float(min(widths))
+    return float(min(widths)), pin
+
+
+def measure_curve(corner, vtune, load, path_skew):
+    def run(name, skew):
+        # at sf_cold the deck's operating point can miss its .ic on the filter and start vtune near
+        # 0.25 V, so such a run is repeated with vtune a few millivolts away, where it holds
+        for shift in IC_SHIFTS:
+            pin, charges, _, columns = skew_run(corner, name, skew, vtune + shift, load, CURVE_CYCLES)
+            if abs(columns["vtune"][0] - vtune - shift) < IC_TOLERANCE:
+                return pin, charges
+        raise BenchError(f"{name}: vtune does not start at {vtune:.4f} V within {max(IC_SHIFTS) * 1e3:.0f} mV")
+
+    return charge_curve(run, path_skew)
+
+
+def charge_curve(run, path_skew, skews=CURVE_SKEWS):
+    """Charge of a settled reference period against the skew at the detector's pins, one run a skew.
+
+    run(name, source_skew) gives the pin skew and the charge of each period. path_skew is the pin
+    skew at equal source edges, so that each run lands near its pin skew.
+    """
+    pins, charges = [], []
+    for index, skew in enumerate(skews):
+        pin, charge = run(f"curve{index}", skew - path_skew)
+        pins.append(float(pin))
+        charges.append(float(charge[-1]))
+    order = np.argsort(pins)
+    pins, charges = np.array(pins)[order], np.array(charges)[order]
+    if not np.all(np.isfinite(pins)) or not np.all(np.isfinite(charges)):
+        raise BenchError("charge curve holds a value that is not finite")
+    if np.any(np.diff(pins) <= 0):
+        raise BenchError("two runs of the charge curve met the detector at one skew")
+    if np.any(np.diff(charges) <= 0):
+        raise BenchError("charge a period does not rise with the divider's delay")
+    return pins, charges
+
+
+def curve_zero(pins, charges):
+    """Skew of zero charge and the slope between the two runs either side of it."""
+    zero = zero_crossing(pins, charges)
+    above = int(np.clip(np.searchsorted(charges, 0.0, side="right"), 1, len(pins) - 1))
+    slope = (charges[above] - charges[above - 1]) / (pins[above] - pins[above - 1])
+    return zero, float(slope)
 
 
 def tuning_table(sweep, code, stair_levels, stair_frequencies):
@@ -267,7 +318,12 @@ def measure(corner, timer, start=True):
 
     if start:
         bias_settle, vco_start = measure_start(corner, search)
-    reset = measure_reset(corner, lock, lock_load)
+    reset, path_skew = measure_reset(corner, lock, lock_load)
+    before = os.times()
+    curve_skews, curve_charges = measure_curve(corner, lock, lock_load, path_skew)
+    after = os.times()
+    curve_cpu = after.children_user - before.children_user + after.children_system - before.children_system
+    curve_offset, curve_slope = curve_zero(curve_skews, curve_charges)
     divider = divider_timing(corner)
 
     # linear loop at the lock point and the two ends
@@ -285,6 +341,7 @@ def measure(corner, timer, start=True):
         "tuning": tuning_table(sweep, code, tuning.levels, tuning.frequencies),
         "icp_up_a": pump["lock"][0], "icp_dn_a": pump["lock"][1],
         "icp_vtune": {"vtune_v": list(PUMP_SWEEP), "up_a": list(sweep_up), "dn_a": list(sweep_dn)},
+        "charge_skew": {"vtune_v": lock, "skew_s": curve_skews.tolist(), "charge_c": curve_charges.tolist()},
         "filter": {"c1_f": fitted.c1, "r1_ohm": fitted.r1, "c2_f": fitted.c2, "r3_ohm": fitted.r3,
                    "c3_f": fitted.c3 - lock_load, "vtune_load_f": lock_load},
         "filter_leak_a": hold["filter_leak_a"], "filter_leak_s": leak_conductance,
@@ -326,7 +383,12 @@ def measure(corner, timer, start=True):
                f"filter_leak_ns = {leak_conductance * 1e9:.3f}",
                f"hold_vtune_v = {hold['hold_vtune_v']:.4f}",
                f"hold_resistance_kohm = {hold['hold_resistance_ohm'] / 1e3:.3f}",
-               f"pfd_reset_ps = {reset * 1e12:.1f}", f"divider_delay_ps = {divider['delay_s'] * 1e12:.1f}",
+               f"pfd_reset_ps = {reset * 1e12:.1f}",
+               f"curve_zero_skew_ps = {curve_offset * 1e12:.2f}", f"curve_slope_ua = {curve_slope * 1e6:.1f}",
+               f"curve_slope_over_icp = {curve_slope / icp_lock:.4f}", f"curve_cpu_s = {curve_cpu:.1f}"]
+    report.append("# charge curve, skew ps: charge fC: " + ", ".join(
+        f"{skew * 1e12:.1f}: {charge * 1e15:.3f}" for skew, charge in zip(curve_skews, curve_charges)))
+    report += [f"divider_delay_ps = {divider['delay_s'] * 1e12:.1f}",
                f"divider_top_ghz = {divider['top_hz'] / 1e9:.3f}",
                f"icp_r1_over_vdd = {icp_lock * fitted.r1 / corner.vdd:.4f}",
                f"icp_kvco_ma_mhz_per_v = {icp_lock * results['lock']['kvco'] / 1e3:.3f}"]

@@ -27,11 +27,6 @@ modes. This is the state space of the linear model's filter (``model/linear.py``
 its matrix exponential. In the circuit a third hold gate ties vcp too, and with R3 at a few
 hundred ohms the model leaves it out.
 
-The pump current is up times ``icp_vtune.up_a`` less dn times ``icp_vtune.dn_a``, both read at the
-vcp voltage at the start of the interval. While a pump pulse lasts, intervals are cut to 1 ns so
-that the current follows vcp. The up current stops above vdd and the down current below 0 V. The
-pump is off unless cp_en is high and the bias is ready.
-
 Oscillator and divider
 ----------------------
 
@@ -53,12 +48,45 @@ The oscillator starts ``vco_start_s`` after the latest of three events: en_vco r
 becoming ready ``bias_settle_s`` after en_bias, and kick being asserted while en_vco is high. No
 divider edge comes before that. Dropping en_vco or en_bias stops the oscillator and its divider.
 
-PFD
----
+PFD and pump
+------------
 
 A rising reference edge sets up and a rising div_out edge sets dn. Once both are set, both clear
 ``pfd_reset_s`` later, and edges that arrive during the reset are lost. The PFD is enabled by
 cp_en, as in ``brusk_pll``, so up_mon and dn_mon stay low while cp_en is low.
+
+The PFD and the pump together are described by the charge that one comparison delivers to the
+filter against the skew s = t_div - t_ref of its two edges. The curve :math:`Q_m(s)` is
+``charge_skew`` in the parameters (``skew_s`` in s, ``charge_c`` in C), measured at the detector's
+pins with vtune at ``charge_skew.vtune_v``. It includes the static phase offset, which is the skew of
+zero charge. Between its points the charge is linear in s, and beyond its ends it follows the slope
+of the end segment, because acquisition and a cold start reach skews of nanoseconds while the curve
+covers about -60 to +200 ps. Away from the measured vtune the charge is scaled by the mean of the
+up and down currents of ``icp_vtune``:
+
+.. math::
+
+   Q(s) = Q_m(s)\, \frac{\bar I(v_{cp})}{\bar I(v_m)}, \qquad
+   \bar I(v) = \tfrac{1}{2}\left(I_{up}(v) + I_{dn}(v)\right)
+
+The timing of the charge follows the PFD. From the first edge to the second the pump gives
+``icp_vtune.up_a`` while only up is set and ``icp_vtune.dn_a`` while only dn is set, read at vcp at
+the start of each interval. During the reset, when both are set, it gives the rest of the
+comparison's charge as a constant current:
+
+.. math::
+
+   i_{reset} = \frac{Q(s) - q_1}{t_{reset}}
+
+where :math:`q_1` is the charge given since the first edge, :math:`t_{reset}` is ``pfd_reset_s``,
+and vcp is read as the second edge arrives. Every comparison therefore delivers exactly Q(s). With a
+curve equal to Icp·s and equal up and down currents, the reset current is zero and the pump is the
+plain pulse-width pump. While a pulse lasts, intervals are cut to 1 ns so that the current follows
+vcp. A current that would raise vcp stops above vdd, and one that would lower it stops below 0 V.
+The pump is off unless cp_en is high and the bias is ready.
+
+A curve with fewer than three points, skews that do not increase, or a charge that does not rise
+with the skew is refused with a ``ParameterError``, as is a file without the curve.
 
 Interface
 ---------

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 CODES = range(32)
+CURVE_POINTS = 3
 
 
 class ParameterError(ValueError):
@@ -66,6 +67,22 @@ def _increasing(values, key):
     return values
 
 
+def _charge_curve(data):
+    curve = data.get("charge_skew")
+    if curve is None:
+        raise ParameterError("parameter charge_skew is missing")
+    if not isinstance(curve, dict):
+        raise ParameterError("parameter charge_skew is not a mapping of skew_s, charge_c and vtune_v")
+    skew = _vector(curve, "skew_s")
+    charge = _vector(curve, "charge_c", skew.size)
+    if skew.size < CURVE_POINTS:
+        raise ParameterError(f"parameter charge_skew has {skew.size} points, needs at least {CURVE_POINTS}")
+    _increasing(skew, "charge_skew.skew_s")
+    if np.any(np.diff(charge) <= 0):
+        raise ParameterError("parameter charge_skew.charge_c does not rise with the skew")
+    return skew, charge, number(curve, "vtune_v", low=0)
+
+
 @dataclass(frozen=True, eq=False)
 class Parameters:
     f_ref: float
@@ -78,6 +95,9 @@ class Parameters:
     pump_vtune: np.ndarray
     pump_up: np.ndarray
     pump_dn: np.ndarray
+    charge_skew: np.ndarray
+    charge: np.ndarray
+    charge_vtune: float
     c1: float
     r1: float
     c2: float
@@ -121,6 +141,9 @@ class Parameters:
         pump_vtune = _increasing(_vector(pump, "vtune_v"), "icp_vtune.vtune_v")
         pump_up = _vector(pump, "up_a", pump_vtune.size, low=0)
         pump_dn = _vector(pump, "dn_a", pump_vtune.size, low=0)
+        charge_skew, charge, charge_vtune = _charge_curve(data)
+        if np.interp(charge_vtune, pump_vtune, pump_up + pump_dn) <= 0:
+            raise ParameterError("the pump gives no current at charge_skew.vtune_v")
 
         values = data.get("filter")
         if values is None:
@@ -140,6 +163,7 @@ class Parameters:
             f_ref=number(data, "f_ref_hz", above=0), divide=int(divide), vdd=number(data, "vdd", above=0),
             vtune_search=number(data, "vtune_search_v", low=0), codes=tuple(int(code) for code in codes),
             tuning_vtune=vtune, tuning_f=table, pump_vtune=pump_vtune, pump_up=pump_up, pump_dn=pump_dn,
+            charge_skew=charge_skew, charge=charge, charge_vtune=charge_vtune,
             c1=c1, r1=r1, c2=c2, r3=r3, c3=c3, vtune_load=load,
             hold_resistance=number(data, "hold_resistance_ohm", above=0),
             pfd_reset=number(data, "pfd_reset_s", above=0),
@@ -151,6 +175,22 @@ class Parameters:
     def frequency(self, band, vtune):
         """f(band, vtune), linear between the grid's points and beyond its ends."""
         return Tuning(self, band).frequency(vtune)
+
+    def pump_current(self, vcp):
+        """Mean of the up and down currents at vcp."""
+        return 0.5 * float(np.interp(vcp, self.pump_vtune, self.pump_up + self.pump_dn))
+
+    def cycle_charge(self, skew, vcp):
+        """Charge of one comparison at skew t_div - t_ref: the measured curve, linear between its points
+        and continuing its end slopes, scaled by the mean pump current at vcp against the curve's own."""
+        points, charges = self.charge_skew, self.charge
+        if skew < points[0]:
+            charge = charges[0] + (skew - points[0]) * (charges[1] - charges[0]) / (points[1] - points[0])
+        elif skew > points[-1]:
+            charge = charges[-1] + (skew - points[-1]) * (charges[-1] - charges[-2]) / (points[-1] - points[-2])
+        else:
+            charge = np.interp(skew, points, charges)
+        return float(charge) * self.pump_current(vcp) / self.pump_current(self.charge_vtune)
 
 
 def _phi(z):
@@ -330,6 +370,9 @@ class EventLoop:
         self.next_level = 1
         self.remaining = 0.0
         self.up = self.dn = False
+        self.set_at = {}
+        self.delivered = 0.0
+        self.overlap_current = 0.0
         self.resetting = False
         self.pfd_epoch = 0
         self.reference_edges = []
@@ -429,11 +472,14 @@ class EventLoop:
         if self.t < self.pump_ready:
             return 0.0
         vcp = float(self.x[0])
-        current = 0.0
-        if self.up and vcp < self.p.vdd:
-            current += float(np.interp(vcp, self.p.pump_vtune, self.p.pump_up))
-        if self.dn and vcp > 0:
-            current -= float(np.interp(vcp, self.p.pump_vtune, self.p.pump_dn))
+        if self.resetting:
+            current = self.overlap_current
+        elif self.up:
+            current = float(np.interp(vcp, self.p.pump_vtune, self.p.pump_up))
+        else:
+            current = -float(np.interp(vcp, self.p.pump_vtune, self.p.pump_dn))
+        if (current > 0 and vcp >= self.p.vdd) or (current < 0 and vcp <= 0):
+            return 0.0
         return current
 
     def _integrate(self, stop):
@@ -446,6 +492,7 @@ class EventLoop:
                 tau = min(tau, self.PUMP_STEP)
             if not self.running:
                 self.x, _ = network.propagate(self.x, current, tau)
+                self.delivered += current * tau
                 self.t = stop if tau == stop - self.t else self.t + tau
                 continue
 
@@ -462,11 +509,13 @@ class EventLoop:
                 tau = self._crossing(current, tau, segment)
                 after, _ = network.propagate(self.x, current, tau)
                 self.x = after
+                self.delivered += current * tau
                 self.t += tau
                 self._toggle()
                 return False
             self.remaining -= cycles
             self.x = after
+            self.delivered += current * tau
             self.t = stop if tau == stop - self.t else self.t + tau
         return True
 
@@ -576,11 +625,19 @@ class EventLoop:
     def _pfd_edge(self, side):
         if not self.inputs.cp_en or self.resetting or getattr(self, side):
             return
+        if not (self.up or self.dn):
+            self.set_at = {}
+            self.delivered = 0.0
         setattr(self, side, True)
+        self.set_at[side] = self.t
         self._emit(f"{side}_mon", 1)
         if self.up and self.dn:
             self.resetting = True
             self._push(self.t + self.p.pfd_reset, "reset", self.pfd_epoch)
+
+            # the reset overlap brings the comparison's charge to the measured curve
+            charge = self.p.cycle_charge(self.set_at["dn"] - self.set_at["up"], float(self.x[0]))
+            self.overlap_current = (charge - self.delivered) / self.p.pfd_reset
 
     # preset start for a closed-loop step
 

@@ -23,6 +23,7 @@ def simple(**changes):
         "f_ref_hz": 1e8, "divide": 24, "vdd": 1.8, "vtune_search_v": V0,
         "tuning": {"codes": [16], "vtune_v": [0.0, 2.0], "f_hz": [[F0 - KVCO * V0, F0 + KVCO * (2.0 - V0)]]},
         "icp_vtune": {"vtune_v": [0.6], "up_a": [100e-6], "dn_a": [100e-6]},
+        "charge_skew": {"vtune_v": 0.6, "skew_s": [-1e-9, 0.0, 1e-9], "charge_c": [-100e-15, 0.0, 100e-15]},
         "filter": {"c1_f": 1e-12, "r1_ohm": 10e3, "c2_f": 200e-12, "r3_ohm": 500.0, "c3_f": 4e-12,
                    "vtune_load_f": 1e-12},
         "hold_resistance_ohm": 14e3, "pfd_reset_s": 200e-12, "divider_delay_s": 300e-12,
@@ -182,11 +183,52 @@ def test_pfd_pulses_with_reset_width(step, first, second):
     assert falls["up_mon"] == falls["dn_mon"] == pytest.approx(rises[second] + 200e-12, abs=1e-18)
 
 
-def test_mismatch_gives_a_static_offset_of_the_right_sign():
-    parameters = simple(icp_vtune={"vtune_v": [0.6], "up_a": [95e-6], "dn_a": [105e-6]})
-    errors = step_response(parameters, 16, V0, V0, 0.0, 15e-6)
-    # up must run longer than dn by 10 % of the reset width: the divider lags by about 20 ps
-    assert np.mean(errors[-50:]) == pytest.approx(200e-12 * 10 / 95, rel=0.1)
+def linear_curve(current, zero=0.0, skews=(-60e-12, -20e-12, 0.0, 20e-12, 200e-12)):
+    return {"vtune_v": V0, "skew_s": list(skews), "charge_c": [current * (skew - zero) for skew in skews]}
+
+
+@pytest.mark.parametrize("zero", [-20e-12, 15e-12])
+def test_a_curve_with_an_offset_settles_at_its_zero(zero):
+    errors = step_response(simple(charge_skew=linear_curve(100e-6, zero)), 16, V0, V0, 150e-12, 15e-6)
+    assert np.mean(errors[-50:]) == pytest.approx(zero, abs=0.3e-12)
+
+
+def test_a_curve_equal_to_icp_times_skew_reproduces_the_pulse_width_pump():
+    case = json.loads((CASES / "step_linear_pump.json").read_text())
+    parameters = case["parameters"]
+    icp = parameters["icp_vtune"]["up_a"][0]
+    assert parameters["icp_vtune"]["dn_a"][0] == icp
+    parameters["charge_skew"] = dict(linear_curve(icp), vtune_v=case["vtune_v"])
+    for run in case["cases"]:
+        errors = step_response(parameters, case["band"], case["vtune_v"], case["vtune_v"], run["phase_step_s"],
+                               run["duration_s"])
+        assert errors.size == len(run["errors_s"])
+        assert np.max(np.abs(errors - np.array(run["errors_s"]))) < 0.01e-12
+
+
+def test_cycle_charge_follows_the_curve_and_continues_its_end_slopes():
+    curve = {"vtune_v": V0, "skew_s": [-50e-12, 0.0, 10e-12, 100e-12], "charge_c": [-4e-15, 1e-15, 2e-15, 20e-15]}
+    checked = Parameters.from_dict(simple(charge_skew=curve))
+    assert checked.cycle_charge(0.0, V0) == pytest.approx(1e-15, rel=1e-12)
+    assert checked.cycle_charge(5e-12, V0) == pytest.approx(1.5e-15, rel=1e-12)
+    assert checked.cycle_charge(-150e-12, V0) == pytest.approx(-14e-15, rel=1e-12)
+    assert checked.cycle_charge(1.1e-9, V0) == pytest.approx(220e-15, rel=1e-12)
+
+
+def test_cycle_charge_scales_with_the_pump_current_at_vcp():
+    pump = {"vtune_v": [0.2, 1.0], "up_a": [50e-6, 150e-6], "dn_a": [70e-6, 130e-6]}
+    checked = Parameters.from_dict(simple(icp_vtune=pump, charge_skew=linear_curve(100e-6)))
+    assert checked.cycle_charge(100e-12, V0) == pytest.approx(10e-15, rel=1e-12)
+    assert checked.cycle_charge(100e-12, 0.2) == pytest.approx(6e-15, rel=1e-12)
+
+
+def test_each_comparison_delivers_the_curve_charge():
+    curve = {"vtune_v": V0, "skew_s": [-100e-12, 0.0, 100e-12], "charge_c": [-5e-15, 3e-15, 12e-15]}
+    loop = EventLoop(simple(charge_skew=curve, c1_f=100e-12, c2_f=0.0, c3_f=0.0, vtune_load_f=0.0,
+                            r1_ohm=0.0), reference_start=1e-9)
+    loop.preset(16, V0, V0, 40e-12)
+    loop.advance(1.5e-9, loop.inputs)
+    assert (loop.vtune - V0) * 100e-12 == pytest.approx(0.4 * 12e-15 + 0.6 * 3e-15, rel=1e-6)
 
 
 def test_hold_charges_c2_through_its_own_gate_and_through_r1():
@@ -219,6 +261,14 @@ def test_tt_parameters_lock_from_a_phase_step():
     lambda data: data["tuning"].update(vtune_v=[1.0, 0.5]),
     lambda data: data["icp_vtune"].update(up_a=[float("nan")]),
     lambda data: data.update(vco_start_s=True),
+    lambda data: data.pop("charge_skew"),
+    lambda data: data.update(charge_skew=[0.0, 1.0]),
+    lambda data: data["charge_skew"].pop("vtune_v"),
+    lambda data: data["charge_skew"].update(skew_s=[1e-9, 0.0, -1e-9]),
+    lambda data: data["charge_skew"].update(skew_s=[-1e-9, 1e-9], charge_c=[-1e-13, 1e-13]),
+    lambda data: data["charge_skew"].update(charge_c=[-1e-13, 2e-13, 1e-13]),
+    lambda data: data["charge_skew"].update(charge_c=[-1e-13, 0.0]),
+    lambda data: data["charge_skew"].update(charge_c=[-1e-13, None, 1e-13]),
 ])
 def test_missing_or_garbled_parameter_fails(change):
     data = copy.deepcopy(simple())

@@ -20,7 +20,9 @@ SOURCE = (
     "from the 0.27 us time constant of C2 through its own hold gate and the search divider in a run "
     "of the filter alone at tt (196 pF, so 1.4 kohm). "
     "divider_delay_s and divider_top_hz are not measured: the delay is an estimate of three TSPC "
-    "stages and the top frequency is the divider's target, 1.2 times the highest band. Written by "
+    "stages and the top frequency is the divider's target, 1.2 times the highest band. charge_skew is "
+    "not measured: it is the charge that the two pump currents give over the up and down pulses with "
+    "the reset overlap, which is what the event model took before it read a measured curve. Written by "
     "tests/cases/parameters_tt.py.")
 
 
@@ -34,6 +36,11 @@ def tuning_table():
         offset = inverse.get(code, intercept + slope * code) - inverse[17]
         rows.append([round(1e9 / np.sqrt(value + offset), 1) for value in base])
     return {"codes": list(range(32)), "vtune_v": VTUNE, "f_hz": rows}
+
+
+def charge_curve(up, down, reset, skews=(-1e-9, 0.0, 1e-9)):
+    """Up for the skew and the overlap, down for the overlap, or the other way round for a negative skew."""
+    return [up * (max(skew, 0) + reset) - down * (max(-skew, 0) + reset) for skew in skews]
 
 
 def parameters():
@@ -52,6 +59,8 @@ def parameters():
         "icp_up_a": 147.434e-6,
         "icp_dn_a": 148.271e-6,
         "icp_vtune": {"vtune_v": [0.5599], "up_a": [147.434e-6], "dn_a": [148.271e-6]},
+        "charge_skew": {"vtune_v": 0.5599, "skew_s": [-1e-9, 0.0, 1e-9],
+                        "charge_c": charge_curve(147.434e-6, 148.271e-6, 206e-12)},
         "filter": {"c1_f": 1.0e-12, "r1_ohm": 8.44e3, "c2_f": 196e-12, "r3_ohm": 404.0, "c3_f": 3.9e-12,
                    "vtune_load_f": 1.29e-12},
         "hold_resistance_ohm": 1.4e3,
