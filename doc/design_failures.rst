@@ -618,6 +618,18 @@ ss_hot and ff_cold against 20 % (loop bench, signoff sim). The model now starts 
 run's vtune and C2 averaged over the 20 ns before closing, which gave 4.6, 2.8 and 3.1 % from the
 same transistor traces.
 
+Model without the detector's offset
+-----------------------------------
+
+The event model took the pump as its up and down currents times the pulse widths, so its only offset
+came from the current mismatch during the reset. At sf_cold it settled at -3.4 ps after the 150 ps
+step while the transistors settled at -25.0 ps, an agreement of 25.1 % against the 20 % row, and at
+tt it gave 9.4 %. The detector and pump give their zero charge at -20.2 ps at sf_cold and -6.6 ps
+at tt, and near zero their charge rises 1.36 and 1.25 times as fast with the skew as the dc pump
+current would give. The model now delivers in each comparison the charge of a curve measured at the
+corner over -60 to +200 ps of skew, which gave 7.44 % at sf_cold and 1.54 % at tt in the loop bench
+(commit 87a481c, schematic). The earlier model's figures are from the same transistor traces.
+
 Extracted bank twice as slow to simulate
 ----------------------------------------
 

@@ -69,7 +69,7 @@ up and down currents of ``icp_vtune``:
    Q(s) = Q_m(s)\, \frac{\bar I(v_{cp})}{\bar I(v_m)}, \qquad
    \bar I(v) = \tfrac{1}{2}\left(I_{up}(v) + I_{dn}(v)\right)
 
-The timing of the charge follows the PFD. From the first edge to the second the pump gives
+where :math:`v_m` is ``charge_skew.vtune_v``. The timing of the charge follows the PFD. From the first edge to the second the pump gives
 ``icp_vtune.up_a`` while only up is set and ``icp_vtune.dn_a`` while only dn is set, read at vcp at
 the start of each interval. During the reset, when both are set, it gives the rest of the
 comparison's charge as a constant current:
@@ -235,6 +235,33 @@ common edges is an error.
 At tt, from band 17 with vtune and C2 both at 0.5695 V and a 150 ps step, the model's error falls
 below 20 ps within 0.2 us, swings to -13 ps and ends at -5 ps after 1.2 us. These figures come
 from the model alone.
+
+Against the whole transistor deck, with the charge curve measured at the same corner, the model
+gives the figures below (``signoff sim signoff/brusk.toml loop --corner sf_cold,tt`` on commit
+87a481c, schematic). The transistor figures come from the same run. The earlier model of commit
+73b71c8, which took the pump as its currents times the pulse widths, gives 25.09 % at sf_cold and
+9.35 % at tt on the same traces and settles at -3.37 and -3.78 ps (run outside the bench from the
+closing state that the bench prints, rounded to 0.1 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - sf_cold
+     - tt
+   * - zero of the charge curve (ps)
+     - -20.17
+     - -6.59
+   * - transistors, mean of the last 20 errors (ps)
+     - -25.03
+     - -8.88
+   * - model, mean of the last 20 errors (ps)
+     - -22.49
+     - -10.78
+   * - agreement (% of the 150 ps step)
+     - 7.44
+     - 1.54
 
 Functions for the benches
 -------------------------

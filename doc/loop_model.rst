@@ -35,6 +35,19 @@ and the bench prints it as the dc current that the pump must supply in lock to h
 (``filter_leak_na``, negative where the pump must sink it) and as a conductance at 1 kHz
 (``filter_leak_ns``).
 
+The detector and pump are run together into the filter, with vtune at the lock point and the
+measured varactor load on it, at nine skews of the divider's clock against the reference. Each run
+lasts two reference periods and gives the charge of the second period against the skew at the
+detector's pins (t_div - t_ref at half the supply). The skews run from -60 to +200 ps, the range
+that a 150 ps phase step and its undershoot cover, and lie 10 to 15 ps apart from -35 to +15 ps,
+where the static offsets of the corners fall. The runs are placed from the pin skew of the
+reset-width run, which has equal source edges. The bench prints the skew of zero charge
+(``curve_zero_skew_ps``), the slope between the two runs either side of it (``curve_slope_ua``), that
+slope over the mean pump current at the lock point, and the curve itself on a comment line. At sf_cold
+the operating point of the skew deck can miss its initial condition on the filter and leave vtune
+near 0.25 V, so a run whose vtune does not start within 1 mV of the value asked for is repeated 1
+and then 2 mV either side, and the bench fails if none of them holds.
+
 .. list-table:: Parameters written to ``parameters.json``
    :header-rows: 1
    :widths: 25 75
@@ -53,6 +66,9 @@ and the bench prints it as the dc current that the pump must supply in lock to h
      - staircase, at the two ends of the lock range
    * - ``icp_up_a``, ``icp_dn_a``, ``icp_vtune``
      - pump operating points at the lock point and at 0.3 to 1.5 V in steps of 0.2 V
+   * - ``charge_skew``
+     - charge of one reference period against the pin skew (``skew_s``, ``charge_c``), detector and
+       pump at the lock point (``vtune_v``)
    * - ``filter``
      - fit to the .ac sweep with the load at the lock point (``c3_f`` excludes the load)
    * - ``filter_leak_a``, ``filter_leak_s``
@@ -82,6 +98,17 @@ with C3 including the varactor load. The model computes the loop at the lock poi
 of the lock range. The row ``bandwidth`` takes the one of the three bandwidths with the smallest
 margin as a ratio (bandwidth over 1.5 MHz, or 3 MHz over bandwidth, whichever is less), and the row
 ``peaking`` takes the largest peaking.
+
+The pump gain Icp is the mean of the dc up and down currents, and not the slope of the charge
+curve near its zero, which the event model uses. Between the two runs either side of its zero the
+curve's slope is 185.6 uA against a dc current of 148.4 uA at tt, and 196.4 uA against 144.6 uA at
+sf_cold, while from 50 to 200 ps it lies within 6 % of the dc current. With the slope near zero the
+bandwidth at the lock point would be 2.76 MHz at tt and 2.36 MHz at sf_cold in place of 2.26 and
+1.74 MHz, with 57.0 and 61.6 degrees of margin in place of 60.7 and 65.8 (linear model on the
+parameters and transimpedance of ``signoff sim signoff/brusk.toml loop --corner sf_cold,tt`` on
+commit 87a481c, schematic). At fs_hot, where the dc current gives 2.55 MHz, that gain would
+probably take the bandwidth past its 3 MHz limit. The slope is measured at the lock point only, and
+the change concerns the filter and the pump current as much as the model, so it is left open here.
 
 Results
 -------
