@@ -628,7 +628,9 @@ tt it gave 9.4 %. The detector and pump give their zero charge at -20.2 ps at sf
 at tt, and near zero their charge rises 1.36 and 1.25 times as fast with the skew as the dc pump
 current would give. The model now delivers in each comparison the charge of a curve measured at the
 corner over -60 to +200 ps of skew, which gave 7.44 % at sf_cold and 1.54 % at tt in the loop bench
-(commit 87a481c, schematic). The earlier model's figures are from the same transistor traces.
+(commit 87a481c, schematic), and at most 7.83 % over the five corners. The earlier model's figures
+are from the same transistor traces. At ss_hot the transistors still settle at +10.3 ps against the
+curve's zero of -3.8 ps, which is open.
 
 Extracted bank twice as slow to simulate
 ----------------------------------------

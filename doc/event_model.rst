@@ -237,31 +237,56 @@ below 20 ps within 0.2 us, swings to -13 ps and ends at -5 ps after 1.2 us. Thes
 from the model alone.
 
 Against the whole transistor deck, with the charge curve measured at the same corner, the model
-gives the figures below (``signoff sim signoff/brusk.toml loop --corner sf_cold,tt`` on commit
-87a481c, schematic). The transistor figures come from the same run. The earlier model of commit
-73b71c8, which took the pump as its currents times the pulse widths, gives 25.09 % at sf_cold and
-9.35 % at tt on the same traces and settles at -3.37 and -3.78 ps (run outside the bench from the
-closing state that the bench prints, rounded to 0.1 mV).
+gives the figures below (``signoff sim signoff/brusk.toml loop`` at each corner on commit 87a481c,
+schematic). The transistor figures come from the same runs. The earlier model of commit 73b71c8,
+which took the pump as its currents times the pulse widths, was run outside the bench on the same
+traces from the closing state that the bench prints (rounded to 0.1 mV).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 12 12 12 12 12
 
    * - Figure
-     - sf_cold
      - tt
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
    * - zero of the charge curve (ps)
-     - -20.17
      - -6.59
+     - -3.77
+     - -3.30
+     - -20.17
+     - 3.51
    * - transistors, mean of the last 20 errors (ps)
-     - -25.03
      - -8.88
+     - 10.25
+     - -10.22
+     - -25.03
+     - 0.59
    * - model, mean of the last 20 errors (ps)
-     - -22.49
      - -10.78
+     - -0.97
+     - -9.65
+     - -22.49
+     - 1.79
    * - agreement (% of the 150 ps step)
-     - 7.44
      - 1.54
+     - 7.83
+     - 3.30
+     - 7.44
+     - 2.17
+   * - earlier model, agreement (%)
+     - 9.35
+     - 5.75
+     - 8.98
+     - 25.09
+     - 3.99
+
+At ss_hot the transistors settle 14 ps above the curve's zero, and the earlier model's pulse-width
+mismatch happened to come closer there. The curve's testbench drives the detector's div input from
+a divide-by-4 on a clean clock rather than from the running divider chain, and whether that accounts
+for the gap has not been checked.
 
 Functions for the benches
 -------------------------
