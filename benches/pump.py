@@ -1,5 +1,6 @@
 """Pump bench: reference spur with the oscillator's own gain, pump currents and static phase offset."""
 
+import json
 import os
 import pathlib
 import sys
@@ -29,9 +30,12 @@ KVCO_STEP = 0.02
 GAIN_GUESS = 180e6
 SEARCH_TRIES = 3
 
+# varactors' current on vtune, settled within 1 % by 200 ns at ss_hot
+T_LEAK = 250e-9
+T_LEAK_WINDOW = 50e-9
+
 # detector and pump at a fixed skew
-T_ENABLE = 5e-9
-T_FIRST = 10e-9
+T_ENABLE = 6e-9
 OFFSET_CYCLES = 2
 SPUR_CYCLES = 3
 SPUR_SETTLE = 3
@@ -39,6 +43,17 @@ LEAD = 3e-9
 BRACKET = 5e-12
 OFFSET_TRIES = 5
 T_MAX = 10e-12
+
+# divider chain from a tank-like clock
+T_PLACE = 17e-9
+T_SLACK = 0.5e-9
+REF_DELAY = 100e-12
+TANK_FILE = "tank.json"
+BUFFER_NODES = ("sbias", "filt", "boost_g")
+BUFFER_START = {"sbias": 0.42, "filt": 0.25, "boost_g": 0.5}
+BUFFER_FILE = "buffer.json"
+T_BUFFER = 100e-9
+TANK_BAND = 16
 
 
 def bank_law(codes, frequencies):
@@ -77,7 +92,7 @@ def oscillator_run(corner, name, segments):
         levels = [corner.vdd * ((code >> bit) & 1) for code, _, _ in segments]
         values[f"b{bit}"] = stepped(levels, starts)
     corner.run("pump_vco.sp", name, values, timeout=900)
-    columns = waveform.read_wrdata(corner.folder / f"{name}.txt", ["tank", "vtune", "current"])
+    columns = waveform.read_wrdata(corner.folder / f"{name}.txt", ["tank", "vtune", "current", "sum"])
     time, tank = columns["time"], columns["tank"]
     frequencies, levels = [], []
     for end in ends:
@@ -117,7 +132,8 @@ def search_and_gain(corner, search):
     charge = waveform.step_charge(time, columns["current"], columns["tank"], starts[-1], T_LEVEL - T_WINDOW,
                                   T_WINDOW)
     load = charge / (levels[-1] - levels[-2])
-    return {"band": code, "f_search": measured[code], "gain": gain, "vtune": lock, "load": load}
+    amplitude, common = write_tank(corner.folder / TANK_FILE, columns, starts[-1] + T_LEVEL)
+    return {"amplitude": amplitude, "common": common, "band": code, "f_search": measured[code], "gain": gain, "vtune": lock, "load": load}
 
 
 def lock_from_pair(levels, frequencies):
@@ -132,6 +148,25 @@ def lock_from_pair(levels, frequencies):
     if abs(lock - 0.5 * (low + high)) > 2 * (high - low) + 0.03:
         raise BenchError(f"lock point {lock:.3f} V lies too far from the levels measured")
     return gain, lock
+
+
+def varactor_leak(corner, code, vtune):
+    """Mean current that the varactors draw from vtune held at the lock point with the tank running,
+    over whole cycles in the last T_LEAK_WINDOW of a run of T_LEAK."""
+    values = {"name": "leak", "t_stop": f"{T_LEAK:.4e}", "vtune": f"{vtune:.4f}"}
+    for bit in range(5):
+        values[f"b{bit}"] = f"0 {corner.vdd * ((code >> bit) & 1):.4f}"
+    corner.run("pump_leak.sp", "leak", values, timeout=900)
+    columns = waveform.read_wrdata(corner.folder / "leak.txt", ["tank", "current"])
+    start, stop = waveform.whole_cycles(columns["time"], columns["tank"], T_LEAK - T_LEAK_WINDOW, T_LEAK)
+    return waveform.average(columns["time"], columns["current"], start, stop)
+
+
+def loop_offset(offset, leak, slope, period=PERIOD):
+    """Skew at which the pump's charge a cycle makes up for a steady current drawn from vtune."""
+    if slope <= 0:
+        raise BenchError(f"charge slope of {slope * 1e6:.1f} uA does not rise with the skew")
+    return offset + leak * period / slope
 
 
 def pump_currents(corner):
@@ -223,6 +258,25 @@ def pulse_widths(time, value, threshold):
     return np.array(widths)
 
 
+def edge_delays(time, start, end, threshold, start_rising=True, end_rising=True):
+    """Delay from every edge of `start` to the next edge of `end` that follows it within one
+    reference period, each taken where the waveform crosses `threshold` in its direction."""
+    def edges(value, rising):
+        value = np.asarray(value, dtype=float)
+        return waveform.rising_edges(time, value, threshold) if rising else \
+            waveform.rising_edges(time, -value, -threshold)
+
+    starts, ends = edges(start, start_rising), edges(end, end_rising)
+    delays = []
+    for edge in starts:
+        later = ends[(ends > edge) & (ends < edge + PERIOD)]
+        if later.size:
+            delays.append(later[0] - edge)
+    if not delays:
+        raise waveform.WaveformError("no edge follows the start edges")
+    return np.array(delays)
+
+
 def subckt_devices(text, name):
     """Terminal nets (drain, gate, source, bulk) of every kit transistor in one subcircuit."""
     lines = []
@@ -268,18 +322,84 @@ def worst_stress(devices, voltages):
     return worst, where
 
 
-def skew_run(corner, name, skew, vtune, load, cycles, probes=()):
-    """Detector and pump at one source skew of the divider clock. Returns the skew at the detector's
-    pins (t_div - t_ref at vdd/2), the charge of each reference period, the reference edges and the
-    waveform."""
-    values = {"name": name, "t_ref": f"{T_FIRST:.6e}", "t_div": f"{T_FIRST + skew:.6e}",
-              "t_en": f"{T_ENABLE:.4e}", "t_en_end": f"{T_ENABLE + 50e-12:.4e}", "vtune": f"{vtune:.4f}",
-              "load": f"{load:.4e}", "t_stop": f"{T_FIRST + cycles * PERIOD:.6e}", "t_max": f"{T_MAX:.1e}",
+def tank_drive(corner, vtune):
+    """Peak differential amplitude and common mode of the tank, from the bench's own oscillator run
+    at the kept band if there is one, otherwise from a start-up run at TANK_BAND and vtune."""
+    path = corner.folder / TANK_FILE
+    if not path.exists():
+        columns, _, _, _ = oscillator_run(corner, "tank", [(TANK_BAND, vtune, T_START)])
+        write_tank(path, columns, T_START)
+    try:
+        drive = json.loads(path.read_text())
+        amplitude, common = float(drive["amplitude_v"]), float(drive["common_v"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"tank drive in {path} cannot be read: {error}") from error
+    if not 0 < amplitude < 2 * corner.vdd or not 0 < common < corner.vdd:
+        raise BenchError(f"tank drive of {amplitude:.3f} V about {common:.3f} V is not a running tank")
+    return amplitude, common
+
+
+def write_tank(path, columns, end):
+    """Tank amplitude and common mode over the last T_WINDOW before `end`, into a file that skew_run
+    reads."""
+    time = columns["time"]
+    start, stop = waveform.whole_cycles(time, columns["tank"], end - T_WINDOW, end)
+    inside = (time >= start) & (time <= stop)
+    amplitude = 0.5 * float(np.ptp(columns["tank"][inside]))
+    common = 0.5 * waveform.average(time, columns["sum"], start, stop)
+    path.write_text(json.dumps({"amplitude_v": amplitude, "common_v": common}))
+    return amplitude, common
+
+
+def buffer_state(corner, vtune, load):
+    """Levels of the output buffer's slow nodes (BUFFER_NODES) to start a skew run from: where the
+    last run left them, or, before the first, where a run of T_BUFFER from BUFFER_START leaves them."""
+    path = corner.folder / BUFFER_FILE
+    if not path.exists():
+        start = {node: fraction * corner.vdd for node, fraction in BUFFER_START.items()}
+        skew_deck(corner, "buffer", 0.0, vtune, load, 1, (), T_BUFFER, start)
+    try:
+        state = json.loads(path.read_text())
+        levels = {node: float(state[node]) for node in BUFFER_NODES}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"buffer state in {path} cannot be read: {error}") from error
+    for node, level in levels.items():
+        if not 0 <= level <= corner.vdd:
+            raise BenchError(f"buffer node {node} at {level:.3f} V lies outside the supply")
+    return levels
+
+
+def skew_deck(corner, name, skew, vtune, load, cycles, probes, place, state):
+    """One run of the skew deck, placed after `place` with the buffer's slow nodes starting at
+    `state`; keeps their final levels for the next run."""
+    amplitude, common = tank_drive(corner, vtune)
+    values = {"name": name, "t_place": f"{place:.4e}", "skew": f"{skew:.6e}", "ref_delay": f"{REF_DELAY:.4e}",
+              "half": f"{corner.vdd / 2:.4f}", "tank_half": f"{amplitude / 2:.4f}", "tank_cm": f"{common:.4f}",
+              "t_en": f"{T_ENABLE:.4e}", "vtune": f"{vtune:.4f}", "load": f"{load:.4e}",
+              "t_last": f"{cycles * PERIOD - LEAD + T_SLACK:.6e}",
+              "t_stop": f"{place + (cycles + 2) * PERIOD:.6e}", "t_max": f"{T_MAX:.1e}",
               "probes": " ".join(vector for _, vector in probes), "stress": ""}
+    values.update({node: f"{level:.4f}" for node, level in state.items()})
     if probes:
         values["stress"] = f"wrdata {corner.folder}/{name}_nodes.txt " + values["probes"]
     corner.run("pump_skew.sp", name, values, timeout=900)
-    columns = waveform.read_wrdata(corner.folder / f"{name}.txt", ["ref", "div", "up", "dn", "vtune", "current"])
+    columns = waveform.read_wrdata(corner.folder / f"{name}.txt",
+                                   ["ref", "div", "up", "dn", "vtune", "current"] + list(BUFFER_NODES))
+    state = {node: float(columns[node][-1]) for node in BUFFER_NODES}
+    (corner.folder / BUFFER_FILE).write_text(json.dumps(state))
+    return columns
+
+
+def skew_run(corner, name, skew, vtune, load, cycles, probes=()):
+    """Detector and pump at one source skew of the reference, with the divider chain running. Returns
+    the skew at the detector's pins (t_div - t_ref at vdd/2), the charge of each reference period, the
+    reference edges and the waveform.
+
+    The deck enables the pump T_ENABLE ahead of a divider edge once the chain runs, and places the
+    first reference edge on that divider edge less the skew, so `cycles` counts periods from there.
+    """
+    state = buffer_state(corner, vtune, load)
+    columns = skew_deck(corner, name, skew, vtune, load, cycles, probes, T_PLACE, state)
     time = columns["time"]
     threshold = corner.vdd / 2
     reference = waveform.rising_edges(time, columns["ref"], threshold)
@@ -341,6 +461,25 @@ def detector_probes(devices):
     return [(net, f"v({PFD_PORTS[net]})" if net in PFD_PORTS else f"v(xpfd.{net})") for net in nets]
 
 
+def detector_paths(nodes, threshold, cycles=SPUR_CYCLES):
+    """Median over the last `cycles` reference periods of each path of the detector, from its pin to
+    the pump's switch gates at `threshold`, and the width of the pulse at each output switch's gate."""
+    missing = sorted({"time", "ref", "div", "q_ref", "q_div", "upb", "dn"} - set(nodes))
+    if missing:
+        raise BenchError(f"detector paths need the nodes {missing}")
+    time = nodes["time"]
+    paths = {"ref_to_q": ("ref", True, "q_ref", True), "div_to_q": ("div", True, "q_div", True),
+             "ref_to_upb": ("ref", True, "upb", False), "div_to_dn": ("div", True, "dn", True)}
+    result = {}
+    for name, (start, start_rising, end, end_rising) in paths.items():
+        delays = edge_delays(time, nodes[start], nodes[end], threshold, start_rising, end_rising)
+        result[name] = float(np.median(delays[-cycles:]))
+    result["upb_low"] = float(np.median(pulse_widths(time, -np.asarray(nodes["upb"]), -threshold)[-cycles:]))
+    result["dn_high"] = float(np.median(pulse_widths(time, nodes["dn"], threshold)[-cycles:]))
+    result["path_skew"] = result["div_to_dn"] - result["ref_to_upb"]
+    return result
+
+
 def detector_stress(corner, name, devices, probes):
     """Worst terminal-pair voltage over the detector's devices in a run made with its nets probed."""
     nodes = waveform.read_wrdata(corner.folder / f"{name}_nodes.txt", [net for net, _ in probes])
@@ -364,6 +503,7 @@ def main():
     mismatch, worst_level = worst_mismatch(levels, up, down)
 
     offset, source, slope, first_cycle, runs = static_offset(corner, vtune, load, icp)
+    leak = varactor_leak(corner, oscillator["band"], vtune)
     devices = subckt_devices(pathlib.Path(corner.netlist).read_text(), "brusk_pfd")
     probes = detector_probes(devices)
     pins, charges, reference, columns = skew_run(corner, "spur", source, vtune, load, SPUR_SETTLE + SPUR_CYCLES,
@@ -377,6 +517,7 @@ def main():
     threshold = corner.vdd / 2
     up_width = float(np.median(pulse_widths(time, columns["up"], threshold)[SPUR_SETTLE:]))
     down_width = float(np.median(pulse_widths(time, columns["dn"], threshold)[SPUR_SETTLE:]))
+    paths = detector_paths(pfd_nodes, threshold)
     finished = os.times()
     cpu = (finished.children_user - started.children_user) + (finished.children_system - started.children_system)
 
@@ -386,6 +527,8 @@ def main():
     print(f"vtune_lock_v = {vtune:.4f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
     print(f"vtune_load_pf = {load * 1e12:.3f}")
+    print(f"tank_amplitude_v = {oscillator['amplitude']:.3f}")
+    print(f"tank_common_v = {oscillator['common']:.3f}")
     for level, source_current, sink_current in zip(SWEEP_MV, up, down):
         print(f"icp_up_{level}mv_ua = {source_current * 1e6:.2f}")
         print(f"icp_dn_{level}mv_ua = {sink_current * 1e6:.2f}")
@@ -398,6 +541,8 @@ def main():
     print(f"static_phase_offset_ps = {offset * 1e12:.2f}")
     print(f"charge_slope_ua = {slope * 1e6:.1f}")
     print(f"offset_runs = {runs}")
+    print(f"vtune_leak_na = {leak * 1e9:.1f}")
+    print(f"loop_offset_ps = {loop_offset(offset, leak, slope) * 1e12:.2f}")
     print(f"first_cycle_error_ps = {first_cycle / icp * 1e12:.2f}")
     print(f"spur_cycle_charge_ps = {np.mean(charges[SPUR_SETTLE:]) / icp * 1e12:.3f}")
     print(f"vtune_ripple_uv = {ripple * 1e6:.3f}")
@@ -405,6 +550,8 @@ def main():
     print(f"up_width_ps = {up_width * 1e12:.1f}")
     print(f"dn_width_ps = {down_width * 1e12:.1f}")
     print(f"pfd_reset_ps = {min(up_width, down_width) * 1e12:.1f}")
+    for name, value in paths.items():
+        print(f"{name}_ps = {value * 1e12:.1f}")
     print(f"pfd_stress_v = {stress:.3f}")
     print(f"stress_pfd_v = {pfd_stress[0]:.4f}")
     print(f"# largest stress in brusk_pfd on {pfd_stress[1]} ({pfd_stress[2]})")

@@ -86,26 +86,31 @@ XMrst_p rst rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XMrst_n rst rst_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two nor inputs and two reset gates
 
 * up drives, complement delayed through an always-on gate
+* each pair of pump switches shares a source node, so the two gates of a pair must cross where both
+* switches conduct: low for the pmos pair, high for the nmos pair. crossed at mid-supply, both were
+* off for a moment, the shared node moved by about 80 mv, and the next switch passed that charge to
+* vctrl by an amount that followed the switch thresholds. that was most of the offset's spread over
+* the skewed corners.
 XMup_mp up_mid q_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two inverters
 XMup_mn up_mid q_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two inverters
-XMup_p up up_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives pump switch gate
-XMup_n up up_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives pump switch gate
+XMup_p up up_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow rise, so up and upb cross low
+XMup_n up up_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast fall, so up and upb cross low
 XMup_tn up_pass vdd q_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches one inverter delay
 XMup_tp up_pass vss q_ref vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches one inverter delay
-XMupb_p upb up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives pump switch gate
-XMupb_n upb up_pass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives pump switch gate
+XMupb_p upb up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow rise, so up and upb cross low
+XMupb_n upb up_pass vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast fall, so up and upb cross low
 XMupm_p up_mon up_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ff monitor load
 XMupm_n up_mon up_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 ff monitor load
 
 * dn drives
 XMdn_mp dn_mid q_div vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two inverters
 XMdn_mn dn_mid q_div vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two inverters
-XMdn_p dn dn_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives pump switch gate
-XMdn_n dn dn_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives pump switch gate
+XMdn_p dn dn_mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fast rise, so dn and dnb cross high
+XMdn_n dn dn_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow fall, so dn and dnb cross high
 XMdn_tn dn_pass vdd q_div vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches one inverter delay
 XMdn_tp dn_pass vss q_div vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches one inverter delay
-XMdnb_p dnb dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives pump switch gate
-XMdnb_n dnb dn_pass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives pump switch gate
+XMdnb_p dnb dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fast rise, so dn and dnb cross high
+XMdnb_n dnb dn_pass vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow fall, so dn and dnb cross high
 XMdnm_p dn_mon dn_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ff monitor load
 XMdnm_n dn_mon dn_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 ff monitor load
 
@@ -127,14 +132,17 @@ XCs_div s_div vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCsf_div sf_div vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 XCss_div ss_div vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 XCrst_b rst_b vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-XMcap_ref_i vss ref_i vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMcap_ref_i vss ref_i vss vss sky130_fd_pr__nfet_01v8 w=4.15 l=0.6 ad=1.204 as=1.204 pd=8.88 ps=8.88 $ 1.15 um over div_i's, see the skew below
 XMcap_div_i vss div_i vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMcap_en_b vss en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fixed skew
-* the extra 2.6 um of gate on ref_b delays the reference clock. it cancels the charge that the pump's
-* switches leave at the lock point (vtune near 0.55 v), and it is a designed delay and no trim.
-XMcap_ref_b vss ref_b vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.6 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ 2.6 um wider than div_b's
+* the extra gate on ref_b delays the reference clock against the divider's slower edge on div, which
+* also drives the logic, and against the flip-flops' unequal loads. the extra gate on ref_i adds a
+* delay that grows at sf and shrinks at fs (+15 and -10 ps against tt for 3 um), where the nmos and
+* pmos switch pairs part in speed and the pump needs the dn pulse earlier at sf. both are designed
+* delays and no trim.
+XMcap_ref_b vss ref_b vss vss sky130_fd_pr__nfet_01v8 w=6.1 l=0.6 ad=1.769 as=1.769 pd=12.78 ps=12.78 $ 4.1 um over div_b's, centres the offset at tt
 XMcap_div_b vss div_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads

@@ -1,12 +1,16 @@
+import json
 import math
+import pathlib
+import shutil
 
 import numpy as np
 import pytest
 
 from benches import waveform
 from benches.plan import F_TARGET
-from benches.pump import (PERIOD, bank_law, cycle_charges, lock_from_pair, pulse_widths, spur_dbc, subckt_devices,
-                          tone_amplitude, worst_mismatch, worst_stress, zero_crossing)
+from benches.pump import (BUFFER_FILE, PERIOD, TANK_FILE, bank_law, buffer_state, cycle_charges, detector_paths,
+                          edge_delays, lock_from_pair, loop_offset, pulse_widths, spur_dbc, subckt_devices, tank_drive,
+                          tone_amplitude, worst_mismatch, worst_stress, write_tank, zero_crossing)
 from benches.spice import BenchError
 
 
@@ -190,3 +194,124 @@ def test_worst_stress_in_either_order(reverse):
 def test_worst_stress_with_a_missing_net_fails():
     with pytest.raises(BenchError):
         worst_stress({"XMa": ["x", "ref", "vdd", "vdd"]}, {"vdd": 1.8, "ref": 0.0})
+
+
+class FakeCorner:
+    def __init__(self, folder, vdd=1.8):
+        self.folder, self.vdd = folder, vdd
+
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def tank_columns(amplitude=1.2, common=0.75, frequency=2.4e9, stop=20e-9):
+    time = np.arange(0, stop, 1e-12)
+    tank = amplitude * np.sin(2 * np.pi * frequency * time)
+    return {"time": time, "tank": tank, "sum": 2 * common + 0.01 * tank}
+
+
+def test_write_tank_of_a_known_sine(tmp_path):
+    amplitude, common = write_tank(tmp_path / TANK_FILE, tank_columns(), 20e-9)
+    assert amplitude == pytest.approx(1.2, rel=1e-3)
+    assert common == pytest.approx(0.75, abs=1e-3)
+    assert tank_drive(FakeCorner(tmp_path), 0.55) == pytest.approx((amplitude, common))
+
+
+def test_write_tank_without_a_whole_cycle_fails(tmp_path):
+    columns = tank_columns(stop=0.3e-9)
+    with pytest.raises(waveform.WaveformError):
+        write_tank(tmp_path / TANK_FILE, columns, 0.3e-9)
+
+
+def test_tank_drive_garbled_fails(tmp_path):
+    shutil.copy(CASES / "pump_tank_garbled.json", tmp_path / TANK_FILE)
+    with pytest.raises(BenchError):
+        tank_drive(FakeCorner(tmp_path), 0.55)
+
+
+def test_tank_drive_of_a_stopped_tank_fails(tmp_path):
+    (tmp_path / TANK_FILE).write_text(json.dumps({"amplitude_v": 0.0, "common_v": 0.75}))
+    with pytest.raises(BenchError):
+        tank_drive(FakeCorner(tmp_path), 0.55)
+
+
+def test_buffer_state_reads_the_last_run(tmp_path):
+    (tmp_path / BUFFER_FILE).write_text(json.dumps({"sbias": 0.84, "filt": 0.45, "boost_g": 0.9}))
+    assert buffer_state(FakeCorner(tmp_path), 0.55, 2e-12) == {"sbias": 0.84, "filt": 0.45, "boost_g": 0.9}
+
+
+def test_buffer_state_with_a_node_missing_fails(tmp_path):
+    shutil.copy(CASES / "pump_buffer_short.json", tmp_path / BUFFER_FILE)
+    with pytest.raises(BenchError):
+        buffer_state(FakeCorner(tmp_path), 0.55, 2e-12)
+
+
+def test_buffer_state_outside_the_supply_fails(tmp_path):
+    (tmp_path / BUFFER_FILE).write_text(json.dumps({"sbias": 2.5, "filt": 0.45, "boost_g": 0.9}))
+    with pytest.raises(BenchError):
+        buffer_state(FakeCorner(tmp_path), 0.55, 2e-12)
+
+
+def step(time, rises, falls, high=1.8, edge=20e-12):
+    """Logic waveform with linear edges whose mid-points are at the given times."""
+    value = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        value += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - fall) / edge + 0.5, 0, 1)
+    return high * value
+
+
+def test_edge_delays_of_known_edges():
+    time = np.arange(0, 30e-9, 0.5e-12)
+    ref = step(time, [1e-9, 11e-9, 21e-9], [6e-9, 16e-9, 26e-9])
+    upb = 1.8 - step(time, [1.45e-9, 11.45e-9, 21.45e-9], [1.75e-9, 11.75e-9, 21.75e-9])
+    on = edge_delays(time, ref, upb, 0.9, True, False)
+    off = edge_delays(time, ref, upb, 0.9, True, True)
+    assert np.allclose(on, 450e-12, atol=0.5e-12)
+    assert np.allclose(off, 750e-12, atol=0.5e-12)
+
+
+def test_edge_delays_without_a_following_edge_fails():
+    time = np.arange(0, 10e-9, 1e-12)
+    ref = step(time, [1e-9], [6e-9])
+    with pytest.raises(waveform.WaveformError):
+        edge_delays(time, ref, np.zeros_like(time), 0.9)
+
+
+def detector_nodes(ref_to_upb, div_to_dn, skew=-3e-12):
+    time = np.arange(0, 40e-9, 0.5e-12)
+    refs = np.array([5e-9, 15e-9, 25e-9, 35e-9])
+    divs = refs + skew
+    reset = refs + 0.8e-9
+    return {"time": time, "ref": step(time, refs, refs + 5e-9), "div": step(time, divs, divs + 5e-9),
+            "q_ref": step(time, refs + 0.4e-9, reset), "q_div": step(time, divs + 0.38e-9, reset),
+            "upb": 1.8 - step(time, refs + ref_to_upb, reset + 0.1e-9),
+            "dn": step(time, divs + div_to_dn, reset + 0.08e-9)}
+
+
+@pytest.mark.parametrize("ref_to_upb, div_to_dn", [(470e-12, 480e-12), (480e-12, 470e-12)])
+def test_detector_paths_of_known_delays_in_either_order(ref_to_upb, div_to_dn):
+    paths = detector_paths(detector_nodes(ref_to_upb, div_to_dn), 0.9)
+    assert paths["ref_to_q"] == pytest.approx(400e-12, abs=0.5e-12)
+    assert paths["div_to_q"] == pytest.approx(380e-12, abs=0.5e-12)
+    assert paths["ref_to_upb"] == pytest.approx(ref_to_upb, abs=0.5e-12)
+    assert paths["div_to_dn"] == pytest.approx(div_to_dn, abs=0.5e-12)
+    assert paths["path_skew"] == pytest.approx(div_to_dn - ref_to_upb, abs=0.5e-12)
+    assert paths["upb_low"] == pytest.approx(900e-12 - ref_to_upb, abs=0.5e-12)
+    assert paths["dn_high"] == pytest.approx(880e-12 + 3e-12 - div_to_dn, abs=0.5e-12)
+
+
+def test_detector_paths_with_a_node_missing_fails():
+    nodes = detector_nodes(470e-12, 480e-12)
+    del nodes["q_div"]
+    with pytest.raises(BenchError):
+        detector_paths(nodes, 0.9)
+
+
+def test_loop_offset_of_a_known_leak():
+    assert loop_offset(-2e-12, 200e-9, 150e-6) == pytest.approx(-2e-12 + 200e-9 * 10e-9 / 150e-6, rel=1e-9)
+    assert loop_offset(1e-12, -100e-9, 200e-6) == pytest.approx(1e-12 - 5e-12, rel=1e-9)
+
+
+def test_loop_offset_with_a_falling_slope_fails():
+    with pytest.raises(BenchError):
+        loop_offset(0.0, 200e-9, -150e-6)

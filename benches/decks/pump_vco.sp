@@ -42,6 +42,6 @@ xbuf_n vdd outn buf_tail 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd
 .control
 save v(outp) v(outn) v(vtune) i(vmeter)
 tran 4p @t_stop@ 0 4p
-wrdata @dir@/@name@.txt v(outp)-v(outn) v(vtune) i(vmeter)
+wrdata @dir@/@name@.txt v(outp)-v(outn) v(vtune) i(vmeter) v(outp)+v(outn)
 .endc
 .end
