@@ -30,10 +30,6 @@ KVCO_STEP = 0.02
 GAIN_GUESS = 180e6
 SEARCH_TRIES = 3
 
-# varactors' current on vtune, settled within 1 % by 200 ns at ss_hot
-T_LEAK = 250e-9
-T_LEAK_WINDOW = 50e-9
-
 # detector and pump at a fixed skew
 T_ENABLE = 6e-9
 OFFSET_CYCLES = 2
@@ -148,25 +144,6 @@ def lock_from_pair(levels, frequencies):
     if abs(lock - 0.5 * (low + high)) > 2 * (high - low) + 0.03:
         raise BenchError(f"lock point {lock:.3f} V lies too far from the levels measured")
     return gain, lock
-
-
-def varactor_leak(corner, code, vtune):
-    """Mean current that the varactors draw from vtune held at the lock point with the tank running,
-    over whole cycles in the last T_LEAK_WINDOW of a run of T_LEAK."""
-    values = {"name": "leak", "t_stop": f"{T_LEAK:.4e}", "vtune": f"{vtune:.4f}"}
-    for bit in range(5):
-        values[f"b{bit}"] = f"0 {corner.vdd * ((code >> bit) & 1):.4f}"
-    corner.run("pump_leak.sp", "leak", values, timeout=900)
-    columns = waveform.read_wrdata(corner.folder / "leak.txt", ["tank", "current"])
-    start, stop = waveform.whole_cycles(columns["time"], columns["tank"], T_LEAK - T_LEAK_WINDOW, T_LEAK)
-    return waveform.average(columns["time"], columns["current"], start, stop)
-
-
-def loop_offset(offset, leak, slope, period=PERIOD):
-    """Skew at which the pump's charge a cycle makes up for a steady current drawn from vtune."""
-    if slope <= 0:
-        raise BenchError(f"charge slope of {slope * 1e6:.1f} uA does not rise with the skew")
-    return offset + leak * period / slope
 
 
 def pump_currents(corner):
@@ -503,7 +480,6 @@ def main():
     mismatch, worst_level = worst_mismatch(levels, up, down)
 
     offset, source, slope, first_cycle, runs = static_offset(corner, vtune, load, icp)
-    leak = varactor_leak(corner, oscillator["band"], vtune)
     devices = subckt_devices(pathlib.Path(corner.netlist).read_text(), "brusk_pfd")
     probes = detector_probes(devices)
     pins, charges, reference, columns = skew_run(corner, "spur", source, vtune, load, SPUR_SETTLE + SPUR_CYCLES,
@@ -541,8 +517,6 @@ def main():
     print(f"static_phase_offset_ps = {offset * 1e12:.2f}")
     print(f"charge_slope_ua = {slope * 1e6:.1f}")
     print(f"offset_runs = {runs}")
-    print(f"vtune_leak_na = {leak * 1e9:.1f}")
-    print(f"loop_offset_ps = {loop_offset(offset, leak, slope) * 1e12:.2f}")
     print(f"first_cycle_error_ps = {first_cycle / icp * 1e12:.2f}")
     print(f"spur_cycle_charge_ps = {np.mean(charges[SPUR_SETTLE:]) / icp * 1e12:.3f}")
     print(f"vtune_ripple_uv = {ripple * 1e6:.3f}")

@@ -9,7 +9,7 @@ import pytest
 from benches import waveform
 from benches.plan import F_TARGET
 from benches.pump import (BUFFER_FILE, PERIOD, TANK_FILE, bank_law, buffer_state, cycle_charges, detector_paths,
-                          edge_delays, lock_from_pair, loop_offset, pulse_widths, spur_dbc, subckt_devices, tank_drive,
+                          edge_delays, lock_from_pair, pulse_widths, spur_dbc, subckt_devices, tank_drive,
                           tone_amplitude, worst_mismatch, worst_stress, write_tank, zero_crossing)
 from benches.spice import BenchError
 
@@ -306,12 +306,3 @@ def test_detector_paths_with_a_node_missing_fails():
     with pytest.raises(BenchError):
         detector_paths(nodes, 0.9)
 
-
-def test_loop_offset_of_a_known_leak():
-    assert loop_offset(-2e-12, 200e-9, 150e-6) == pytest.approx(-2e-12 + 200e-9 * 10e-9 / 150e-6, rel=1e-9)
-    assert loop_offset(1e-12, -100e-9, 200e-6) == pytest.approx(1e-12 - 5e-12, rel=1e-9)
-
-
-def test_loop_offset_with_a_falling_slope_fails():
-    with pytest.raises(BenchError):
-        loop_offset(0.0, 200e-9, -150e-6)
