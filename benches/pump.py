@@ -129,7 +129,8 @@ def search_and_gain(corner, search):
                                   T_WINDOW)
     load = charge / (levels[-1] - levels[-2])
     amplitude, common = write_tank(corner.folder / TANK_FILE, columns, starts[-1] + T_LEVEL)
-    return {"amplitude": amplitude, "common": common, "band": code, "f_search": measured[code], "gain": gain, "vtune": lock, "load": load}
+    return {"band": code, "f_search": measured[code], "gain": gain, "vtune": lock, "load": load,
+            "amplitude": amplitude, "common": common}
 
 
 def lock_from_pair(levels, frequencies):

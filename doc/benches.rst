@@ -252,8 +252,8 @@ Pump bench
 
 The pump bench (``benches/pump.py``) measures the reference spur with the oscillator gain of its own
 corner, the pump currents and the static phase offset of the detector and pump. It uses brusk_pfd,
-brusk_cp, brusk_lpf, brusk_bias, brusk_vco_core, brusk_capbank and brusk_coil, and each run covers one
-corner or one mismatch sample.
+brusk_cp, brusk_lpf, brusk_bias, brusk_vco_core, brusk_capbank, brusk_coil, brusk_outbuf and the three
+dividers, and each run covers one corner or one mismatch sample.
 
 Band and gain
 ~~~~~~~~~~~~~
@@ -283,19 +283,38 @@ Static phase offset
 ~~~~~~~~~~~~~~~~~~~
 
 The detector and pump then drive the loop filter, with the measured varactor load as a capacitor on
-vtune in place of the oscillator, whose 2.4 GHz steps would cost several times the run. The
-reference reaches the detector through two kit inverters, which stand for the off-chip reference
-behind its own input buffer, with a 17 ps edge. The divider clock is the output of brusk_div4
-itself, clocked at 400 MHz and loaded with the logic's 20 fF, so the detector sees div_out's own
-edge. The deck sets the divide-by-4's state so that div rises on the first 400 MHz edge. cp_en
-rises 5 ns before the first reference edge, and the filter starts at the lock vtune.
+vtune in place of the oscillator. The detector's div input comes from the divider chain as in
+brusk_pll: brusk_outbuf's clk_div drives the TSPC divide-by-2 on its switched rail, then the
+divide-by-3 and the divide-by-4, with the ADC's 200 fF on clk_out and the logic's 20 fF on div. Two
+sines at 2.4 GHz stand for the tank, each side through 166 ohm (half the tank's parallel resistance
+of 332 ohm at resonance), at the peak differential amplitude and the common mode that the oscillator
+has at the kept band and the lock vtune of the same corner. The running oscillator was not used,
+because its frequency would follow the ripple on vtune and its start-up alone costs 45 ns of each
+run. Without the band search (for example when the model bench calls the skew run), the drive comes
+from a 45 ns start-up run at band 16 and the given vtune.
+
+The reference reaches the detector through two kit inverters, which stand for the off-chip reference
+behind its own input buffer. The deck pauses at 17 ns, once the chain runs, raises cp_en 0.5 ns
+after the divider's last edge so far and places the first reference edge on the next divider edge
+less the set skew, so the skew is set on the reference alone. The output buffer's duty integrator
+settles with a time constant of about 14 ns, and the divider's edges drifted by 2 ps a cycle while it
+did. The first run of a corner therefore runs 100 ns to settle it, and every run starts the
+integrator, its sense filter and its start-up follower at the levels that the previous run ended
+with. The pin skews of the cycles of one run then agree within 0.3 ps.
 
 The skew is t_div − t_ref at mid-supply on the detector's pins, the same measure as the loop bench's
 phase error. The charge of a cycle is the pump output current integrated over one reference period
 that starts 3 ns ahead of a reference edge. A first run at equal source edges predicts the zero of
 the charge from its charge and icp, and two runs 5 ps either side of that prediction follow. The
 static phase offset is interpolated between the two runs of opposite charge. Further runs follow the
-line through the nearest two until the charge has taken both signs.
+line through the nearest two until the charge has taken both signs. The row ``static_phase_offset``
+holds it within ±5 ps at every corner.
+
+The spur run below also gives the detector's paths at mid-supply, as medians over its last three
+cycles: from each pin to its flip-flop's output (``ref_to_q_ps``, ``div_to_q_ps``), from each pin to
+the gate of its output switch as that switch turns on (``ref_to_upb_ps``, ``div_to_dn_ps``), their
+difference (``path_skew_ps``), and the width of the pulse on each output switch's gate
+(``upb_low_ps``, ``dn_high_ps``).
 
 Spur
 ~~~~
@@ -337,7 +356,14 @@ Figures
    * - ``icp_mismatch_pct``, ``icp_mismatch_worst_v``
      - largest up-down mismatch over 0.3 to 1.5 V and the vctrl where it falls
    * - ``static_phase_offset_ps``
-     - t_div − t_ref of zero pump charge a cycle at the lock vtune
+     - t_div − t_ref of zero pump charge a cycle at the lock vtune, held by the row
+       ``static_phase_offset`` (every corner) within ±5 ps
+   * - ``tank_amplitude_v``, ``tank_common_v``
+     - peak differential amplitude and common mode of the tank that drive the divider chain
+   * - ``ref_to_q_ps``, ``div_to_q_ps``, ``ref_to_upb_ps``, ``div_to_dn_ps``, ``path_skew_ps``
+     - detector paths from the pins at mid-supply, in the spur run
+   * - ``upb_low_ps``, ``dn_high_ps``
+     - pulse widths on the output switches' gates at mid-supply
    * - ``first_cycle_error_ps``
      - charge of the first cycle after cp_en less that of the last, in ps of icp
    * - ``vtune_ripple_uv``
@@ -475,6 +501,99 @@ the saturation region there. At the lock vtune it is within 0.6 % at every corne
 this bench reads the oscillator behind the filter, with the varactors' ripple on vtune, and finds
 frequencies 4 to 6 MHz above those of the loop bench's sweep with vtune held by a source, so at
 ff_cold it keeps band 24 where the loop bench keeps band 23.
+
+Offset with the divider chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the transistor schematics, from ``signoff sim signoff/brusk.toml pump
+--samples 0`` on the tree of commit c4e89ca, while other simulations shared the machine. The paths
+are measured from each pin at mid-supply: from ref to upb falling (the PMOS output switch turning on)
+and from div to dn rising.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 13
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
+   * - static_phase_offset_ps
+     - 3.33
+     - 0.15
+     - 3.66
+     - 0.63
+     - −3.18
+   * - charge_slope_ua
+     - 182.0
+     - 148.5
+     - 224.3
+     - 179.3
+     - 185.4
+   * - ref_to_q_ps, div_to_q_ps
+     - 402.4, 366.8
+     - 538.5, 491.7
+     - 308.6, 280.0
+     - 468.5, 433.2
+     - 378.4, 340.9
+   * - ref_to_upb_ps, div_to_dn_ps
+     - 479.2, 476.4
+     - 638.4, 641.5
+     - 363.8, 361.7
+     - 562.0, 542.6
+     - 448.1, 455.9
+   * - upb_low_ps, dn_high_ps
+     - 319.3, 301.2
+     - 423.0, 392.4
+     - 251.0, 238.1
+     - 356.1, 353.4
+     - 311.4, 294.1
+   * - spur_dbc
+     - −91.71
+     - −92.87
+     - −92.93
+     - −95.05
+     - −102.00
+   * - stress_pfd_v
+     - 1.8808
+     - 1.7870
+     - 1.9755
+     - 1.7910
+     - 1.9723
+   * - cpu_s
+     - 129.3
+     - 116.4
+     - 138.7
+     - 150.6
+     - 151.2
+
+The detector's paths do not match: the reference reaches its flip-flop's output 29 to 47 ps after the
+divider at every corner, by design, because the gates on ref_b and ref_i hold it back. What the
+offset needs is the skew at which the pump's charge is zero, and that depends on the switch pairs.
+At zero charge the gate pulse on dn is 3 to 31 ps shorter than that on upb, as the NMOS output
+switch passes a higher current early in its pulse, and the two come closest at sf_cold, where the
+path from div to dn is 19.4 ps the faster.
+
+Offset in the closed loop
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench reads its offset as the mean phase error over the last 20 reference cycles. With the
+detector of commit c4e89ca, ``signoff sim signoff/brusk.toml loop`` gives −3.35 ps at sf_cold
+(``residual_phase_ps`` 3.43, ``agreement_pct`` 12.05) and +18.48 ps at ss_hot (18.85 ps and 8.80 %),
+against 0.63 and 0.15 ps from the pump bench. Over the last 20 cycles C2 moves by −0.05 mV/us at
+ss_hot, which is 19 nA through R1, or 1.1 ps of the mean, so the R1·C2 tail does not account for the
+difference there. A one-off copy of the skew deck with the running oscillator on vtune in place of
+the capacitor, at the loop's band 10 and vtune 0.533 V, balances at +1.5 ps, so the oscillator's
+coupling into the detector and pump is worth 1.4 ps (that deck is not kept). The loop at ss_hot therefore supplies a steady net charge of about
+2.5 fC a cycle, some 250 nA, that leaves vtune's network, and it does not at sf_cold. The filter's own
+leakage at the lock point is 0.3 nA (``filter_leak_a`` of the same loop run). The varactors are the
+remaining load on vtune. With vtune held by a source and the tank running at the lock band, the pump
+bench of commit e02eb70 read 197 nA at ss_hot, but the same measurement gives 308 nA at sf_cold and 445 nA at tt, which the
+loop does not show there, so a held vtune is no stand-in for the loop and the bench does not print
+that current. The path of the 250 nA at ss_hot is still open, and the pump bench's offset predicts
+the loop's within 4 ps at sf_cold but not at ss_hot.
 
 Output buffer bench
 -------------------

@@ -791,3 +791,52 @@ there, and the run took 561 s against the bench's 10-minute limit. A shunt of 1e
 gives the dynamic nodes a path at the operating point, and the stress and the counting are judged
 from the 24th clock edge, after the output buffer's start. At ss_cold one of the buffer's first 13
 edges was a runt 2.5 ns late, which the bench had read as a miscount of the divide-by-2.
+
+Static phase offset of 20 ps at sf_cold
+---------------------------------------
+
+With the divider chain running, the detector and pump settled 20 ps off at sf_cold, and within 7 ps
+at the other corners, and the closed loop settled 25 ps off there. Each pair of pump switches shares
+a source node, and the detector crossed the two gates of a pair near mid-supply, where both switches
+of the pair were off for a moment. The shared node moved by about 80 mV and the next switch passed
+that charge to vctrl, by an amount that followed the switch thresholds. At zero charge the pump
+needed the gate pulse on dn 20 ps narrower than that on upb at tt, but 11 ps wider at sf_cold. The
+detector's own paths differed as well: the div pin, which also drives the logic, reached div_b 12 to
+14 ps later than the ref pin reached ref_b, and the ref flip-flop was 8 ps slower, as only it drives
+the gates of the reset's transmission gate. The extra gate on ref_b took out about 20 ps at every
+corner.
+
+The last drivers of up and upb now fall fast and rise slowly, and those of dn and dnb rise fast and
+fall slowly, so each pair crosses where both switches conduct and the shared nodes move by 10 to
+25 mV. That alone cut the offset's spread over tt, sf_cold and fs_hot from 23 to 9 ps. A gate on
+ref_i 1.15 um wider than div_i's adds a delay that grows at sf and shrinks at fs, and the gate on
+ref_b, now 4.1 um wider than div_b's, centres the offset. Skewing the PMOS pair's drivers further
+(1.5 and 5 um), or the NMOS pair's (8 um pull-ups), left the spread at 9 to 11 ps. The pump bench
+now gives −3.18 to +3.66 ps over the five corners, and the closed loop at sf_cold settles at −3.35 ps
+with a residual of 3.43 ps.
+
+Pump bench offset read on an unsettled divider
+----------------------------------------------
+
+The first skew deck with the divider chain read the skew from the first cycles after the operating
+point, while the output buffer's duty integrator was still settling. The divider's edges moved by up
+to 8 ps between the two cycles whose mean is the pin skew, and sf_cold read −24.4 ps where the settled
+chain gives −20. The integrator's time constant is about 14 ns, so the first run of a corner now
+runs 100 ns to settle it, and every run starts the buffer's slow nodes where the previous one ended.
+
+Skew deck without an operating point at sf_cold
+-----------------------------------------------
+
+With the chain in the deck, the operating point at sf_cold failed every stepping method, and the
+transient operating point ran for minutes and left vtune at 0.23 V. Two loops were to blame: the
+output buffer's duty loop, closed through the slicer at its trip point, and the detector's latches
+for several of the drive sizings tried. The slicer's output now starts low, the integrator near its
+settled level, and the detector's nodes are guessed in their disabled state.
+
+Pump enabled into the past
+--------------------------
+
+The first placement raised cp_en 0.5 ns after the divider's last edge before the pause, which had
+already passed, so the altered source stepped at once and the bench inverter kicked cp_en to
+−0.48 V. The detector's stress figure read 2.28 V at tt and 2.41 V at ff_cold from that kick. The
+deck now raises cp_en 6 ns ahead of a divider edge that is still to come.

@@ -276,6 +276,23 @@ fs_hot near 0.3 V and sf_cold near 1.5 V, where the pump's NMOS input pairs run 
 | `stress_pfd_v` | 1.8871 | 1.792 | 1.9757 | 1.7912 | 1.9743 |
 | `cpu_s` | 220.4 | 228.3 | 257.1 | 239.5 | 234.6 |
 
+The static phase offsets above are from the detector of commit a3e8334, with the divider clock of
+the offset runs taken from brusk_div4 alone. The pump bench now drives the detector's div input from
+the running divider chain, and with the detector's drives and skew gates of commit c4e89ca,
+`signoff sim signoff/brusk.toml pump --samples 0` gives (schematic, shared machine):
+
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `static_phase_offset_ps` | 3.33 | 0.15 | 3.66 | 0.63 | -3.18 |
+| `spur_dbc` | -91.71 | -92.87 | -92.93 | -95.05 | -102 |
+| `stress_pfd_v` | 1.8808 | 1.787 | 1.9755 | 1.791 | 1.9723 |
+| `cpu_s` | 129.3 | 116.4 | 138.7 | 150.6 | 151.2 |
+
+On the same commit the loop bench settles at -3.35 ps at sf_cold (`residual_phase_ps` 3.43,
+`agreement_pct` 12.05) and at +18.48 ps at ss_hot (18.85 ps, 8.8 %). The gap at ss_hot is a steady
+charge that the loop delivers to vtune's network, not the R1·C2 tail (Benches, "Pump bench", "Offset
+in the closed loop").
+
 The outbuf bench drives the buffer at 2.4 GHz from sine sources behind 166 ohm a side, at about
 80 % of the start-up bench's tank amplitude, into 200 fF, with the TSPC divide-by-2 and the
 static divide-by-3 as its load. The divider bench drives the chain from the output buffer, holds it
