@@ -580,9 +580,9 @@ Offset in the closed loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The loop bench reads its offset as the mean phase error over the last 20 reference cycles. With the
-detector of commit c4e89ca, ``signoff sim signoff/brusk.toml loop`` gives −3.35 ps at sf_cold
-(``residual_phase_ps`` 3.43, ``agreement_pct`` 12.05) and +18.48 ps at ss_hot (18.85 ps and 8.80 %),
-against 0.63 and 0.15 ps from the pump bench. Over the last 20 cycles C2 moves by −0.05 mV/us at
+detector of commit c4e89ca, ``signoff sim signoff/brusk.toml loop`` gives −0.35 (tt), +18.48
+(ss_hot), −2.08 (ff_cold), −3.35 (sf_cold) and −4.78 ps (fs_hot), so at four corners the loop sits
+1.6 to 5.7 ps below the pump bench and at ss_hot 18.3 ps above it. Over the last 20 cycles C2 moves by −0.05 mV/us at
 ss_hot, which is 19 nA through R1, or 1.1 ps of the mean, so the R1·C2 tail does not account for the
 difference there. A one-off copy of the skew deck with the running oscillator on vtune in place of
 the capacitor, at the loop's band 10 and vtune 0.533 V, balances at +1.5 ps, so the oscillator's

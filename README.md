@@ -288,10 +288,18 @@ the running divider chain, and with the detector's drives and skew gates of comm
 | `stress_pfd_v` | 1.8808 | 1.787 | 1.9755 | 1.791 | 1.9723 |
 | `cpu_s` | 129.3 | 116.4 | 138.7 | 150.6 | 151.2 |
 
-On the same commit the loop bench settles at -3.35 ps at sf_cold (`residual_phase_ps` 3.43,
-`agreement_pct` 12.05) and at +18.48 ps at ss_hot (18.85 ps, 8.8 %). The gap at ss_hot is a steady
-charge that the loop delivers to vtune's network, not the R1·C2 tail (Benches, "Pump bench", "Offset
-in the closed loop").
+On the same commit `signoff sim signoff/brusk.toml loop` gives (schematic):
+
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `static_phase_offset_ps` | -0.35 | 18.48 | -2.08 | -3.35 | -4.78 |
+| `residual_phase_ps` | 0.59 | 18.85 | 2.59 | 3.43 | 4.89 |
+| `agreement_pct` | 4.48 | 8.8 | 3.69 | 12.05 | 8 |
+| `power_mw` | 14.544 | 12.213 | 17.249 | 11.633 | 17.089 |
+
+The loop settles 1.6 to 5.7 ps below the pump bench's offset at four corners. The gap at ss_hot is a
+steady charge that the loop delivers to vtune's network, not the R1·C2 tail (Benches, "Pump bench",
+"Offset in the closed loop").
 
 The outbuf bench drives the buffer at 2.4 GHz from sine sources behind 166 ohm a side, at about
 80 % of the start-up bench's tank amplitude, into 200 fF, with the TSPC divide-by-2 and the
