@@ -27,7 +27,7 @@ rhold low hold 1k
 xbuf outp outn ib_buf en_vco clk_out clk_div vdd 0 brusk_outbuf
 xdiv_inv_p en_vco_b en_vco vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiv_inv_n en_vco_b en_vco 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdiv_head vdd_div2 en_vco_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xdiv_head vdd_div2 en_vco_b vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 ad=29 as=29 pd=200.58 ps=200.58
 xdiv_clamp vdd_div2 en_vco_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiv_dec vdd_div2 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xdiv2 clk_div div2_out vdd_div2 0 brusk_div2
@@ -67,9 +67,16 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.5
 * the operating point failed every stepping method at sf_cold with the buffer's duty loop closed
 * through the slicer at its trip point. the slicer's output starts low, which opens that loop, and
 * the integrator starts near its settled level.
-.ic v(vcp)=@vtune@ v(vtune)=@vtune@ v(xlpf.zero)=@vtune@
+* the filter and the integrator are held at their levels by 1 siemens, released by 5.5 ns, as in the
+* loop deck. set by .ic they failed every stepping method at sf_cold for some lock points, and the
+* transient operating point that followed took 4 to 12 minutes a run.
+bhold_vcp vcp 0 i = (v(vcp) - @vtune@) * pwl(time, 0, 1, 5n, 1, 5.5n, 0, 1, 0)
+bhold_vtune vtune 0 i = (v(vtune) - @vtune@) * pwl(time, 0, 1, 5n, 1, 5.5n, 0, 1, 0)
+bhold_zero xlpf.zero 0 i = (v(xlpf.zero) - @vtune@) * pwl(time, 0, 1, 5n, 1, 5.5n, 0, 1, 0)
+bhold_sbias xbuf.sbias 0 i = (v(xbuf.sbias) - @sbias@) * pwl(time, 0, 1, 5n, 1, 5.5n, 0, 1, 0)
+bhold_filt xbuf.filt 0 i = (v(xbuf.filt) - @filt@) * pwl(time, 0, 1, 5n, 1, 5.5n, 0, 1, 0)
+bhold_boost xbuf.boost_g 0 i = (v(xbuf.boost_g) - @boost_g@) * pwl(time, 0, 1, 5n, 1, 5.5n, 0, 1, 0)
 .ic v(xdiv3.q1)=0 v(xdiv3.q2)=0 v(xbuf.s1)=0
-.ic v(xbuf.sbias)=@sbias@ v(xbuf.filt)=@filt@ v(xbuf.boost_g)=@boost_g@
 
 * the detector disabled and in reset, as a guess for the operating point, which failed at sf_cold
 * without it for several sizings of the detector
