@@ -909,6 +909,17 @@ output buffer's duty loop, closed through the slicer at its trip point, and the 
 for several of the drive sizings tried. The slicer's output now starts low, the integrator near its
 settled level, and the detector's nodes are guessed in their disabled state.
 
+Skew deck at the model's lock points at sf_cold
+-----------------------------------------------
+
+The loop bench's charge curve runs the skew deck at its own lock vtune (0.5348 V at sf_cold), and
+there the operating point with the filter and the buffer's integrator set by .ic failed every
+stepping method again. The transient operating point that followed took 4 to 12 minutes a run, the
+first curve run came out with vtune at 0.27 V, and the loop bench failed at sf_cold. Outside the
+bench the same deck converged at some lock points and not at others 1 mV away. The filter and the
+integrator are now held at their levels by 1 S and released by 5.5 ns, as in the loop deck, and the
+operating point converged in about 14 s a run for vtune of 0.45 to 1.05 V at sf_cold.
+
 Pump enabled into the past
 --------------------------
 

@@ -95,56 +95,50 @@ below.
 The loop bench first makes the model bench's block measurements at the corner: the band search on
 the oscillator's band sweep with vtune at the filter's own search voltage, a staircase of vtune
 levels on the kept band fed through the loop filter (gain, varactor load, lock point), the pump over
-vtune, the filter's transimpedance by .ac, the detector and divider times. It leaves out the
-power-up run, whose bias and oscillator start times only the model's cold start uses. The whole deck
-starts from its own operating point with no initial conditions: the filter's presets, the buffer's
-duty integrator and a damping across the tank are held by 1 S and released by 5.5 ns, and the tank
-is then kicked by a 100 ps current pulse, so the same start converges at every sign-off corner. A
-trim run of the whole deck with the pump off then corrects the preset vtune for the frequency that the deck
-shows and measures the charge that the varactors give up as the oscillator starts, which the
-closed-loop run places on C1 and C3 from the start. In the closed-loop run the pump is enabled
-250 ns after start; the deck pauses 5 ns before, places the reference 150 ps ahead of the first
-divider edge after closing from the edges so far, and resumes for 0.9 us more, with trap
-integration, at least 50 steps a cycle of 2.4 GHz, and KLU. In the CI run below the error stays
-within 5 ps of its mean over the last 20 cycles from about 0.5 us after closing at tt, ss_hot and
-ff_cold, so those cycles read the settled loop. The event model then runs from the same
-band, vtune, C2 voltage and phase step, and `agreement_pct` is the largest difference of the two
-phase-error traces as a share of the step.
+vtune, the filter's transimpedance by .ac, the detector's reset width and its charge curve, and the
+divider times. It leaves out the power-up run, whose bias and oscillator start times only the
+model's cold start uses. The whole deck starts from its own operating point with no initial
+conditions: the filter's presets, the buffer's duty integrator and a damping across the tank are
+held by 1 S and released by 5.5 ns, and the tank is then kicked by a 100 ps current pulse, so the
+same start converges at every sign-off corner. A trim run of the whole deck with the pump off then
+corrects the preset vtune for the frequency that the deck shows and measures the charge that the
+varactors give up as the oscillator starts, which the closed-loop run places on C1 and C3 from the
+start. In the closed-loop run the pump is enabled 250 ns after start; the deck pauses 5 ns before,
+places the reference 150 ps ahead of the first divider edge after closing from the edges so far,
+and resumes for 0.9 us more, with trap integration, at least 50 steps a cycle of 2.4 GHz, and KLU.
+The event model then runs from the same band, vtune, C2 voltage and phase step, with the detector
+and pump as their measured charge a cycle against the input skew (`doc/event_model.rst`), and
+`agreement_pct` is the largest difference of the two phase-error traces as a share of the step.
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| `band` | 16 | 10 | 20 |
-| `vtune_search_v` | 0.567 | 0.562 | 0.588 |
-| `vtune_lock_v` | 0.5647 | 0.5329 | 0.5541 |
-| `kvco_lock_mhz_per_v` | 362.26 | 428.55 | 360.12 |
-| `vtune_load_lock_pf` | 2.637 | 3.208 | 2.487 |
-| `icp_lock_ua` | 148.38 | 117.92 | 185.66 |
-| `icp_kvco_ma_mhz_per_v` | 53.751 | 50.536 | 66.861 |
-| `vtune_preset_v` | 0.5645 | 0.5323 | 0.5539 |
-| `start_kick_mv` | 20.51 | 7.07 | 38.23 |
-| `trim_frequency_error_mhz` | 0.356 | -0.179 | 0.585 |
-| `frequency_error_at_close_mhz` | 0.017 | -0.52 | 0.102 |
-| `drift_at_close_mhz_per_us` | -1.727 | -0.126 | -1.568 |
-| `first_phase_error_ps` | 150.2 | 154.3 | 149.7 |
-| `static_phase_offset_ps` | -8.88 | 10.25 | -10.22 |
-| `model_static_phase_offset_ps` | -4.13 | 6.08 | -6.59 |
-| `residual_phase_ps` | 9.14 | 10.93 | 11.03 |
-| `agreement_pct` | 9.05 | 5.7 | 9.32 |
-| `power_mw` | 14.539 | 12.208 | 17.243 |
-| `loop_cpu_s` | 1921 | 1799 | 1991 |
+`static_phase_offset_ps` is the mean phase error over the last 20 reference cycles.
+`settled_offset_ps` removes what is left of the R1·C2 tail: from the trace's last turning point
+(a reversal of more than 0.2 ps) to its end, three equal window means give the tail's ratio from
+window to window, and the rest of that geometric series is added to the last window. A stretch too
+short or too flat to hold a tail (under 27 edges, or moving less than 0.5 ps) counts as settled.
+`curve_zero_skew_ps` is the skew of zero charge on the charge curve that the model takes, from the
+skew deck of the pump bench at the loop's own band and lock vtune.
+
+The rows `lock` and `model_agreement` run at tt, ss_hot and ff_cold and the rows `lock_skewed` and
+`model_agreement_skewed` at sf_cold and fs_hot, so CI runs the closed loop at every sign-off corner.
+
+@LOOP_TABLE@
 
 ![lock transient](doc/lock_tt.png)
 
 `loop_cpu_s` is the processor time of the closed-loop ngspice run alone, from the operating
-system's child times, while the other benches of the same sign-off run shared the machine.
+system's child times, and `cpu_s` that of the whole bench.
 
-The lock rows run at tt, ss_hot and ff_cold in CI. The loop bench was also run once at the other two
-sign-off corners with `signoff sim signoff/brusk.toml loop`. With the new start on the blocks as
-they stood before the static dividers, the detector's enable gates and the power-down switches, it
-locked at sf_cold (residual 10.64 ps, agreement 12.27 %, 11.43 mW) and at fs_hot (5.24 ps, 3.89 %,
-16.82 mW). On the blocks of commit 6922a2e it locked at fs_hot (residual 1.05 ps, agreement 3.79 %,
-static phase offset 0.59 ps, 17.08 mW), and its sf_cold run stopped in the staircase deck's
-operating point, which the shunt of commit 140d200 mends; the loop was not run at sf_cold again.
+The pump bench's static phase offset and the loop's settled offset at each corner, from the same CI
+run:
+
+@OFFSET_TABLE@
+
+The two agree within 4 ps at every corner but ss_hot, where the loop settles about 18 ps later than
+the bench's balance. The detector and pump with the running oscillator on vtune in place of the
+capacitor balance within 1.4 ps of the bench there, and the R1·C2 tail and the filter's own leakage
+account for about 1 ps, so the loop at ss_hot delivers a steady net charge of about 2.5 fC a cycle
+(some 250 nA) that leaves vtune's network and that no bench reproduces. Its path is not found, and
+it stands on `signoff/pending` (`doc/benches.rst`, "Offset in the closed loop").
 
 ### Loop model
 
@@ -261,45 +255,21 @@ extracted layout, from the same CI run.
 The pump bench measures the oscillator gain at its own lock point, the pump currents over vtune 0.3
 to 1.5 V, the static phase offset of detector and pump (the skew of zero charge a cycle) and the
 100 MHz ripple on vtune in lock, with the measured varactor load on vtune, from which `spur_dbc` is
-20·log(Kvco·V_ref/(2·f_ref)). `icp_mismatch_pct` is the worst over 0.3 to 1.5 V; at the lock point
-the mismatch is within 0.6 % at every corner, and the 3 % target over the whole range is missed at
-fs_hot near 0.3 V and sf_cold near 1.5 V, where the pump's NMOS input pairs run out of range.
+20·log(Kvco·V_ref/(2·f_ref)). The detector's div input is driven by the running divider chain as in
+`brusk_pll`: the output buffer from two 2.4 GHz sines at the tank's amplitude and common mode, each
+through 166 ohm, then the divide-by-2 on its switched rail, the divide-by-3 and the divide-by-4 with
+the logic's load, and the skew is set on the reference's edge (`doc/benches.rst`). The spur run also
+gives each path from a pin to the gate of its output switch at mid-supply, and the pulse widths on
+those gates. `icp_mismatch_pct` is the worst over 0.3 to 1.5 V; at the lock point the mismatch is
+within 0.6 % at every corner, and the 3 % target over the whole range is missed at fs_hot near
+0.3 V and sf_cold near 1.5 V, where the pump's NMOS input pairs run out of range.
 
-| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| `icp_ua` | 148.25 | 118.26 | 186.16 | 144.3 | 147.98 |
-| `icp_mismatch_pct` | -2.8 | -2.45 | -2.84 | -8.51 | -31.68 |
-| `icp_mismatch_worst_v` | 0.3 | 0.3 | 0.3 | 1.5 | 0.3 |
-| `static_phase_offset_ps` | -6.66 | -3.36 | -3.47 | -19.26 | 3.19 |
-| `spur_dbc` | -97.23 | -101.5 | -93.52 | -97.19 | -104.45 |
-| `pfd_reset_ps` | 253.4 | 322.7 | 200.6 | 310.6 | 231.5 |
-| `stress_pfd_v` | 1.8871 | 1.792 | 1.9757 | 1.7912 | 1.9743 |
-| `cpu_s` | 220.4 | 228.3 | 257.1 | 239.5 | 234.6 |
+@PUMP_TABLE@
 
-The static phase offsets above are from the detector of commit a3e8334, with the divider clock of
-the offset runs taken from brusk_div4 alone. The pump bench now drives the detector's div input from
-the running divider chain, and with the detector's drives and skew gates of commit c4e89ca,
-`signoff sim signoff/brusk.toml pump --samples 0` gives (schematic, shared machine):
-
-| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| `static_phase_offset_ps` | 3.33 | 0.15 | 3.66 | 0.63 | -3.18 |
-| `spur_dbc` | -91.71 | -92.87 | -92.93 | -95.05 | -102 |
-| `stress_pfd_v` | 1.8808 | 1.787 | 1.9755 | 1.791 | 1.9723 |
-| `cpu_s` | 129.3 | 116.4 | 138.7 | 150.6 | 151.2 |
-
-On the same commit `signoff sim signoff/brusk.toml loop` gives (schematic):
-
-| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| `static_phase_offset_ps` | -0.35 | 18.48 | -2.08 | -3.35 | -4.78 |
-| `residual_phase_ps` | 0.59 | 18.85 | 2.59 | 3.43 | 4.89 |
-| `agreement_pct` | 4.48 | 8.8 | 3.69 | 12.05 | 8 |
-| `power_mw` | 14.544 | 12.213 | 17.249 | 11.633 | 17.089 |
-
-The loop settles 1.6 to 5.7 ps below the pump bench's offset at four corners. The gap at ss_hot is a
-steady charge that the loop delivers to vtune's network, not the R1·C2 tail (Benches, "Pump bench",
-"Offset in the closed loop").
+The detector's output drives were sized so that each pair of pump switches crosses where both of
+its switches conduct (the PMOS pair low, the NMOS pair high), which took the spread of the offset
+over tt, sf_cold and fs_hot from 23 to 9 ps, and two gate loads on the reference's path centre it
+(`doc/design_failures.rst`, "Static phase offset of 20 ps at sf_cold").
 
 The outbuf bench drives the buffer at 2.4 GHz from sine sources behind 166 ohm a side, at about
 80 % of the start-up bench's tank amplitude, into 200 fF, with the TSPC divide-by-2 and the
