@@ -369,7 +369,8 @@ The design of commit 9f24fa4 was read again with its ``.ci/run`` repeated on a q
 the loop and power-down benches were run once at the corners that CI had left out. The plan's
 quadrature mode was read by hand calculation and small numerical models of two coupled tanks and
 of the linear loop. R34 to R37 belong to the quadrature mode, which is not built yet, and each
-stands on the pending list as ``review_r34`` to ``review_r37``.
+stands on the pending list as ``review_r34`` to ``review_r37``. The gap that R38 found at ss_hot
+is measured but its cause is not found, and it stands there as ``review_r38``.
 
 .. list-table::
    :header-rows: 1
@@ -386,21 +387,32 @@ stands on the pending list as ``review_r34`` to ``review_r37``.
        20 ps) and the model 22 ps apart from it (agreement 25.26 %), while the pump bench gave a
        static phase offset of -19.26 ps there and -6.66 to +3.19 ps at the other corners. CI ran
        the loop at tt, ss_hot and ff_cold only.
-     - @R31_FIX@
-     - @R31_COVER@
+     - The detector's output drives are sized so that each pair of pump switches crosses where
+       both of its switches conduct, and gate loads on the reference's path, whose delay grows at sf
+       and shrinks at fs, centre the balance. The pump bench drives the detector's div input from the
+       running divider chain. The event model takes the detector and pump as their measured charge
+       a cycle against the input skew, offset included.
+     - The rows ``lock_skewed`` and ``model_agreement_skewed`` at sf_cold and fs_hot, with
+       ``lock`` and ``model_agreement`` at the other three corners, so CI runs the loop at five
+       corners, and the row ``static_phase_offset`` on the pump bench at five corners. In the CI run
+       of commit 62ced39 the loop's residual is 0.66 to 18.85 ps (3.52 ps at sf_cold), the agreement
+       1.10 to 9.48 %, and the pump bench's offset -3.25 to +3.62 ps.
    * - R32
      - minor
      - The stage and bench times in the README came from runs that shared the machine with other
        simulations, three to five times longer than a quiet run of the same commit.
      - Stage and bench times are taken from a ``.ci/run`` with nothing else running.
-     - The README's run-time table, from such a run (@R32_RUN@).
+     - The README's run-time table, from such a run (the CI run of commit 62ced39, with nothing else running).
    * - R33
      - minor
      - With every logic input at its reset value ``brusk_pll`` drew 10.154 uA at fs_hot, where the
        wide headers of the search divider, the bank and the divide-by-2 leak at 125 C, and the
        power-down bench ran at tt alone.
-     - @R33_FIX@
-     - The row ``power_down_corners`` (at most 10 uA at five corners). @R33_COVER@
+     - The divide-by-2's header is 100 um at l = 0.25, which cut its off leakage at fs_hot from
+       2.29 uA to 1.5 nA. The search divider's and the bank's headers leaked 2 nA between them. What
+       is left at fs_hot flows mostly through the pump's low-threshold up switch, which hold ties to
+       the search divider's lower leg, and through the minimum-length logic.
+     - The row ``power_down_corners`` (at most 10 uA at five corners). In the CI run of commit 62ced39 the power-down current is 0.012 uA at tt and at most 7.898 uA (fs_hot) over five corners.
    * - R34
      - blocker
      - In quadrature mode both tanks' varactors load one vtune, which gives 1.71 dB of peaking at
@@ -434,5 +446,12 @@ stands on the pending list as ``review_r34`` to ``review_r37``.
      - major
      - The pump bench's static phase offset did not predict the loop's settled offset (-3.36 against
        +10.25 ps at ss_hot), and its spread over the corners was wider than the lock window.
-     - @R38_FIX@
-     - @R38_COVER@
+     - The pump bench drives the detector's div input from the running divider chain and sets
+       the skew on the reference, the row ``static_phase_offset`` holds its offset within 5 ps, and
+       the loop bench prints its settled offset with the R1·C2 tail removed
+       (``settled_offset_ps``), which the README sets beside it.
+     - ``static_phase_offset`` at five corners and the loop's ``settled_offset_ps``. In the CI
+       run of commit 62ced39 the loop settles 1.5 to 3.6 ps below the bench at tt, sf_cold and fs_hot and 5.4 ps below it at ff_cold. At
+       ss_hot the loop settles at +18.49 ps against +0.54 ps, from a steady charge of about
+       2.5 fC a cycle that leaves vtune's network in the loop alone. Its path is not found, and it
+       stands on the pending list as ``review_r38``.

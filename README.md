@@ -19,22 +19,15 @@ and fine tuning is an NMOS varactor.
 
 ## Results
 
-The figures below come from one `.ci/run` of commit a3e8334 on a fresh clone with an empty HOME, on
-8 cores of an Intel Xeon at 2.00 GHz. That run is not green. For its first 27 minutes other
-simulations shared the machine at the same priority, and the model bench at ff_cold passed its
-30-minute limit in its noise estimate, so `lock_time`, `bandwidth`, `peaking` and `vco_phase_noise`
-have no ff_cold figure in it. Every other row was met at every corner where it runs, apart from
-`divider_stress`, which is missed and on the pending list with its attempts. The shunt on the band,
-push, sweep, staircase and noise decks ended the sf_cold stops of the run before, and the drift,
-tuning and model benches gave sf_cold figures. In the fault stage (793 s) `fault_c2_tenth` failed
-`filter_phase_margin` at five corners, `fault_search_sign` failed `logic_bench`, and
-`fault_varactor_to_vss` failed `bands_overlap` at five corners. `signoff run signoff/brusk.toml`
-ended SIGNOFF FAIL on the ff_cold model rows, so `signoff/capbank.toml` was not reached.
-
-A second `.ci/run`, of c23e480, met every row that the first met, the model rows at ff_cold
-included, and caught the three faults in 712 s, but its flow bench passed its time limit (see Run
-times) and it also ended SIGNOFF FAIL. Its run folder was not kept, so the tables come from the
-first run.
+The figures below come from one `.ci/run` of commit 62ced39 on a fresh clone with an empty HOME, on
+8 cores of an AMD EPYC, with nothing else running on the machine. That run is green:
+`signoff run signoff/brusk.toml` ended SIGNOFF OPEN, with 37 of the 38 items of its spec stage met
+and the one left, `divider_stress`, missed and on the pending list with its attempts, and
+`signoff run signoff/capbank.toml` ended SIGNOFF PASS. Every other row is met at every corner where
+it runs. The closed loop on transistors runs at all five sign-off corners. In the fault stage
+`fault_c2_tenth` failed `filter_phase_margin`, `fault_search_sign` failed `logic_bench`, and
+`fault_varactor_to_vss` failed `bands_overlap`. The commits after 62ced39 change only the
+documents.
 
 Every block but the switched bank is simulated from its schematic, and the bank from its extracted
 layout (capacitance only), which is why signoff calls those rows met on the schematic. The "from"
@@ -43,7 +36,7 @@ column says what each figure comes from: "transistors" are the schematics with t
 filter bench's margin is taken at the filter's fixed design gain. The noise and jitter figures are
 estimates from simulated sensitivities and device noise. The logic's rows come from its RTL, its
 routed block and the bring-up code. The tables were written from that run's `spec` folder by
-`benches/results_table.py`, with the ff_cold cells of the stopped model bench entered as not measured.
+`benches/results_table.py`, with the two cells of the rows at ss and −40 °C entered from its values.
 The bank's tables are those of the CI run of commit 0712c76, as the bank has not changed. The parts
 of the specification still open, with their reasons, are listed in `signoff/pending`.
 
@@ -51,31 +44,34 @@ of the specification still open, with their reasons, are listed in `signoff/pend
 
 | row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| `power` (mW) | at most 35 | 14.539 |  |  |  |  |  | transistors | met on the schematic |
-| `lock_tt` (ps) | at most 20 | 9.14 |  |  |  |  |  | transistors | met on the schematic |
-| `lock` (ps) | at most 20 | 9.14 | 10.93 | 11.03 |  |  |  | transistors | met on the schematic |
-| `model_agreement` (%) | at most 20 | 9.05 | 5.7 | 9.32 |  |  |  | transistors against the model | met on the schematic |
+| `power` (mW) | at most 35 | 14.544 |  |  |  |  |  | transistors | met on the schematic |
+| `lock_tt` (ps) | at most 20 | 0.66 |  |  |  |  |  | transistors | met on the schematic |
+| `lock` (ps) | at most 20 | 0.66 | 18.85 | 2.62 |  |  |  | transistors | met on the schematic |
+| `model_agreement` (%) | at most 20 | 1.1 | 9.48 | 3.32 |  |  |  | transistors against the model | met on the schematic |
+| `lock_skewed` (ps) | at most 20 |  |  |  | 3.52 | 4.86 |  | transistors | met on the schematic |
+| `model_agreement_skewed` (%) | at most 20 |  |  |  | 6.85 | 2.03 |  | transistors against the model | met on the schematic |
 | `flow_setup` (ns) | at least 0 | 0.4066 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `flow_hold` (ns) | at least 0 | 0.1442 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `flow_violations` | at most 0 | 0 |  |  |  |  |  | routed logic, OpenROAD | met |
-| `jitter` (ps) | at most 1.5 | 0.2924 |  |  |  |  |  | model, estimate | met on the schematic |
-| `lock_time` (us) | at most 30 | 23.785 | 25.855 | not measured | 24.135 | 23.695 |  | model | not measured at ff_cold in this run (the bench passed its 30-minute limit) |
-| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.332 | 2.38 | not measured | 1.606 | 2.546 |  | model | not measured at ff_cold in this run (the bench passed its 30-minute limit) |
-| `peaking` (dB) | at most 1.5 | 0.579 | 1.116 | not measured | 0.657 | 0.887 |  | model | not measured at ff_cold in this run (the bench passed its 30-minute limit) |
-| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.35 | -121.39 | not measured | -121.3 | -122.85 |  | model, estimate | not measured at ff_cold in this run (the bench passed its 30-minute limit) |
+| `lock_time` (us) | at most 30 | 23.375 | 25.345 | 23.305 | 23.885 | 23.385 |  | model | met on the schematic |
+| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.332 | 2.38 | 2.368 | 1.606 | 2.546 |  | model | met on the schematic |
+| `peaking` (dB) | at most 1.5 | 0.579 | 1.116 | 0.642 | 0.657 | 0.887 |  | model | met on the schematic |
+| `jitter` (ps) | at most 1.5 | 0.2954 |  |  |  |  |  | model, estimate | met on the schematic |
+| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.35 | -121.39 | -120.5 | -121.3 | -122.85 |  | model, estimate | met on the schematic |
 | `vco_fom` (dB) | at most -172 | -180.81 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
 | `bands_low` (GHz) | at most 2.34 | 2.10728 | 1.99972 | 2.18117 | 2.17322 | 2.04873 |  | transistors | met on the schematic |
 | `bands_high` (GHz) | at least 2.46 | 2.85473 | 2.77143 | 2.91667 | 2.91684 | 2.7858 |  | transistors | met on the schematic |
 | `bands_overlap` (%) | at least 30 | 91.31 | 89.18 | 93.45 | 87.88 | 92.46 |  | transistors | met on the schematic |
-| `ref_spur` (dBc) | at most -42 | -97.23 | -101.5 | -93.52 | -97.19 | -104.45 |  | transistors | met on the schematic |
-| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -102.6 to -84.32 (10) | transistors | met on the schematic |
+| `ref_spur` (dBc) | at most -42 | -91.82 | -93.27 | -92.87 | -95.12 | -101.99 |  | transistors | met on the schematic |
+| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -95.99 to -90.08 (10) | transistors | met on the schematic |
 | `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 49.504 to 50.707 (10) | transistors | met on the schematic |
 | `duty_cycle_corners` (%) | at least 47, at most 53 | 49.924 | 49.848 | 50.032 | 50.276 | 49.825 |  | transistors | met on the schematic |
 | `logic_bench` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
 | `logic_reset` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
 | `bringup` | at most 0 | 0 |  |  |  |  |  | C driver on the RTL, Verilator | met |
 | `precharge_margin` (us) | at least 0 | 0.608 | 0.315 | 0.808 | 0.621 | 0.584 |  | transistors | met on the schematic |
-| `power_down` (uA) | at most 10 | 0.018 |  |  |  |  |  | transistors | met on the schematic |
+| `power_down` (uA) | at most 10 | 0.012 |  |  |  |  |  | transistors | met on the schematic |
+| `power_down_corners` (uA) | at most 10 | 0.012 | 0.306 | 0.002 | 0 | 7.898 |  | transistors | met on the schematic |
 | `startup_bias` (us) | at most 1 | 0.185 | 0.237 | 0.143 | 0.181 | 0.195 |  | transistors | met on the schematic |
 | `startup_amplitude` (V) | at least 1 | 1.463 | 1.212 | 1.68 | 1.344 | 1.509 |  | transistors | met on the schematic |
 | `bands_overlap_cold` (%) | at least 30 |  | 80.83 at −40 °C |  |  |  |  | transistors | met on the schematic |
@@ -85,7 +81,8 @@ of the specification still open, with their reasons, are listed in `signoff/pend
 | `filter_phase_margin` (deg) | at least 50 | 61.27 | 53.72 | 66.72 | 62.1 | 59.46 |  | transistors, fixed design gain | met on the schematic |
 | `divider_top` (GHz) | at least 3.19 | 5.5019 | 4.3497 | 6.3869 | 3.7316 | 6.4 |  | transistors | met on the schematic |
 | `divider_stress` (V) | at most 1.98 | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |  | transistors | missed on the schematic |
-| `detector_stress` (V) | at most 1.98 | 1.8871 | 1.792 | 1.9757 | 1.7912 | 1.9743 |  | transistors | met on the schematic |
+| `detector_stress` (V) | at most 1.98 | 1.881 | 1.7875 | 1.9755 | 1.7933 | 1.9722 |  | transistors | met on the schematic |
+| `static_phase_offset` (ps) | at least -5, at most 5 | 3.3 | 0.54 | 3.62 | 0.37 | -3.25 |  | transistors | met on the schematic |
 
 The bank's own row `bank_dnl` is in `signoff/capbank.toml` and is given under "Switched bank"
 below.
@@ -121,7 +118,29 @@ skew deck of the pump bench at the loop's own band and lock vtune.
 The rows `lock` and `model_agreement` run at tt, ss_hot and ff_cold and the rows `lock_skewed` and
 `model_agreement_skewed` at sf_cold and fs_hot, so CI runs the closed loop at every sign-off corner.
 
-@LOOP_TABLE@
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `band` | 16 | 10 | 20 | 20 | 12 |
+| `vtune_lock_v` | 0.5647 | 0.5329 | 0.5541 | 0.5348 | 0.6075 |
+| `kvco_lock_mhz_per_v` | 362.26 | 428.55 | 360.12 | 292.51 | 396.79 |
+| `icp_lock_ua` | 148.38 | 117.92 | 185.66 | 144.65 | 147.66 |
+| `curve_zero_skew_ps` | 3.07 | 1.32 | 4.21 | 0.38 | -2.81 |
+| `curve_slope_ua` | 182.6 | 146.5 | 219 | 185.1 | 187.4 |
+| `curve_slope_over_icp` | 1.2304 | 1.2422 | 1.1798 | 1.2797 | 1.2694 |
+| `vtune_preset_v` | 0.5645 | 0.5323 | 0.5539 | 0.5341 | 0.6072 |
+| `start_kick_mv` | 20.49 | 7.09 | 38.15 | 10.07 | 5.15 |
+| `trim_frequency_error_mhz` | 0.356 | -0.178 | 0.586 | 0.262 | 0.178 |
+| `frequency_error_at_close_mhz` | 0.017 | -0.528 | 0.102 | -0.031 | -0.014 |
+| `drift_at_close_mhz_per_us` | -1.694 | -0.101 | -1.482 | -0.554 | -1.122 |
+| `first_phase_error_ps` | 150.2 | 154.3 | 149.7 | 150.1 | 150.3 |
+| `static_phase_offset_ps` | -0.34 | 18.49 | -2.09 | -3.37 | -4.74 |
+| `settled_offset_ps` | -0.34 | 18.49 | -1.74 | -2.95 | -4.74 |
+| `model_static_phase_offset_ps` | -0.83 | 4.33 | -1.45 | -1.17 | -4.64 |
+| `residual_phase_ps` | 0.66 | 18.85 | 2.62 | 3.52 | 4.86 |
+| `agreement_pct` | 1.1 | 9.48 | 3.32 | 6.85 | 2.03 |
+| `power_mw` | 14.544 | 12.213 | 17.249 | 11.633 | 17.089 |
+| `loop_cpu_s` | 434 | 413 | 481 | 469 | 438 |
+| `cpu_s` | 982 | 925 | 1075 | 1031 | 990 |
 
 ![lock transient](doc/lock_tt.png)
 
@@ -131,10 +150,14 @@ system's child times, and `cpu_s` that of the whole bench.
 The pump bench's static phase offset and the loop's settled offset at each corner, from the same CI
 run:
 
-@OFFSET_TABLE@
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| pump bench `static_phase_offset_ps` | 3.3 | 0.54 | 3.62 | 0.37 | -3.25 |
+| loop bench `settled_offset_ps` | -0.34 | 18.49 | -1.74 | -2.95 | -4.74 |
+| loop less pump bench (ps) | -3.64 | 17.95 | -5.36 | -3.32 | -1.49 |
 
-The two agree within 4 ps at every corner but ss_hot, where the loop settles about 18 ps later than
-the bench's balance. The detector and pump with the running oscillator on vtune in place of the
+The loop settles 1.5 to 3.6 ps below the bench's balance at tt, sf_cold and fs_hot and 5.4 ps below
+it at ff_cold, against the 5 ps that the plan asks. At ss_hot it settles about 18 ps above it. The detector and pump with the running oscillator on vtune in place of the
 capacitor balance within 1.4 ps of the bench there, and the R1·C2 tail and the filter's own leakage
 account for about 1 ps, so the loop at ss_hot delivers a steady net charge of about 2.5 fC a cycle
 (some 250 nA) that leaves vtune's network and that no bench reproduces. Its path is not found, and
@@ -149,6 +172,15 @@ lock time from a cold start with the event model closed around the logic in Icar
 (`doc/event_model.rst`), the worst over 16 divider phases at closing. The reference noise is a
 stated input: -145 dBc/Hz at 10 kHz and -155 dBc/Hz from 100 kHz. `doc/loop_model.rst` has the
 equations and the loop-gain sweep at tt.
+
+The event model takes the detector and pump as their charge a reference cycle against the input
+skew, measured at nine skews from -60 to +200 ps at the lock point, offset included, and continued
+with the end segments' slopes beyond them. Near zero skew the curve rises 1.1 to 1.4 times as fast
+as the pump's DC current, and from 50 to 200 ps within 6 % of it (`curve_slope_over_icp`). The
+linear model keeps the DC current as its pump gain, so its bandwidth and peaking describe the loop
+for errors of tens of picoseconds. For smaller errors the loop's gain is higher by that ratio, which
+would put the bandwidth at the lock point near 2.8 MHz at tt (`doc/loop_model.rst`). No row judges
+the bandwidth at the small-signal gain yet.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -168,13 +200,15 @@ equations and the loop-gain sweep at tt.
 | `hold_resistance_kohm` | 0.679 | 0.961 | 0.49 | 0.613 | 0.77 |
 | `bias_settle_us` | 0.175 | 0.211 | 0.138 | 0.171 | 0.183 |
 | `vco_start_ns` | 22.8 | 34.89 | 14.21 | 41.68 | 22.38 |
-| `pfd_reset_ps` | 203.6 | 271.6 | 154.6 | 242 | 198.5 |
+| `pfd_reset_ps` | 213.6 | 262.5 | 174.7 | 261.2 | 191.9 |
 | `divider_delay_ps` | 1157 | 1677 | 814.1 | 1376 | 1089 |
-| `pn_1mhz_dbc` | -122.35 | -121.39 | not measured | -121.3 | -122.85 |
-| `fom_db` | -180.81 | -180.7 | not measured | -180.87 | -180.61 |
-| `jitter_ps` | 0.2924 | 0.4099 | not measured | 0.271 | 0.3347 |
-| `lock_time_us` | 23.785 | 25.855 | not measured | 24.135 | 23.695 |
-| `cpu_s` | 986 | 930 | not measured | 1028 | 1054 |
+| `curve_zero_skew_ps` | 3.07 | 1.32 | 4.21 | 0.38 | -2.81 |
+| `curve_slope_over_icp` | 1.2304 | 1.2422 | 1.1798 | 1.2797 | 1.2694 |
+| `pn_1mhz_dbc` | -122.35 | -121.39 | -120.5 | -121.3 | -122.85 |
+| `fom_db` | -180.81 | -180.7 | -178.06 | -180.87 | -180.61 |
+| `jitter_ps` | 0.2954 | 0.4067 | 0.2461 | 0.2768 | 0.3327 |
+| `lock_time_us` | 23.375 | 25.345 | 23.305 | 23.885 | 23.385 |
+| `cpu_s` | 561 | 536 | 641 | 548 | 527 |
 
 ![phase noise by source](doc/phase_noise_tt.png)
 
@@ -203,7 +237,7 @@ step (`doc/design_failures.rst`, "Oscillator bench and closed loop 2.5 MHz apart
 | `varactor_gate_bulk_max_v` | 1.58 | 1.446 | 1.72 | 1.456 | 1.673 |
 | `switch_drain_gate_max_v` | 1.455 | 1.319 | 1.571 | 1.369 | 1.503 |
 | `switch_drain_bulk_max_v` | 1.47 | 1.326 | 1.596 | 1.392 | 1.507 |
-| `cpu_s` | 292 | 277 | 334 | 302 | 291 |
+| `cpu_s` | 89 | 86 | 107 | 95 | 107 |
 
 The rows `bands_overlap_cold` and `startup_amplitude_cold` run the vco and startup benches at ss_hot
 with the temperature set to -40 °C, the ss_cold crossing held in CI; their figures are in the rows
@@ -218,7 +252,7 @@ table above.
 | `free_running_drift_mhz_per_us` | -1.843 | -10.24 | 1.775 | 4.008 | -13.021 |
 | `free_running_drift_late_mhz_per_us` | 0.065 | -0.012 | -0.041 | 0 | -0.59 |
 | `pushing_mhz_per_v` | -318.48 | -300.88 | -349.61 | -384.49 | -269.18 |
-| `cpu_s` | 505 | 476 | 517 | 442 | 451 |
+| `cpu_s` | 158 | 150 | 176 | 154 | 152 |
 
 ![tuning curves](doc/tuning_tt.png)
 
@@ -264,7 +298,26 @@ those gates. `icp_mismatch_pct` is the worst over 0.3 to 1.5 V; at the lock poin
 within 0.6 % at every corner, and the 3 % target over the whole range is missed at fs_hot near
 0.3 V and sf_cold near 1.5 V, where the pump's NMOS input pairs run out of range.
 
-@PUMP_TABLE@
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `icp_ua` | 148.25 | 118.26 | 186.16 | 144.3 | 147.98 |
+| `icp_mismatch_pct` | -2.8 | -2.45 | -2.84 | -8.51 | -31.68 |
+| `icp_mismatch_worst_v` | 0.3 | 0.3 | 0.3 | 1.5 | 0.3 |
+| `static_phase_offset_ps` | 3.3 | 0.54 | 3.62 | 0.37 | -3.25 |
+| `charge_slope_ua` | 185.2 | 147.1 | 224.5 | 181.3 | 184.6 |
+| `tank_amplitude_v` | 1.439 | 1.224 | 1.636 | 1.299 | 1.507 |
+| `tank_common_v` | 0.761 | 0.748 | 0.792 | 0.661 | 0.854 |
+| `ref_to_q_ps` | 402.4 | 538.5 | 308.6 | 468.5 | 378.4 |
+| `div_to_q_ps` | 366.9 | 491.7 | 280 | 433.1 | 340.9 |
+| `ref_to_upb_ps` | 479.2 | 638.4 | 363.8 | 562 | 448.1 |
+| `div_to_dn_ps` | 476.4 | 641.3 | 361.8 | 542.5 | 455.9 |
+| `path_skew_ps` | -2.8 | 2.9 | -2 | -19.5 | 7.9 |
+| `upb_low_ps` | 319.1 | 422.6 | 251 | 356 | 311.4 |
+| `dn_high_ps` | 301.4 | 392.8 | 238 | 353.7 | 294.1 |
+| `spur_dbc` | -91.82 | -93.27 | -92.87 | -95.12 | -101.99 |
+| `pfd_reset_ps` | 209.5 | 265.8 | 162.3 | 259.1 | 179.7 |
+| `stress_pfd_v` | 1.881 | 1.7875 | 1.9755 | 1.7933 | 1.9722 |
+| `cpu_s` | 164.5 | 144 | 160.9 | 150.1 | 150.5 |
 
 The detector's output drives were sized so that each pair of pump switches crosses where both of
 its switches conduct (the PMOS pair low, the NMOS pair high), which took the spread of the offset
@@ -283,17 +336,17 @@ and the pump bench gives the detector's over its spur run.
 | `amplitude_v` | 1.2 | 1 | 1.4 | 1.1 | 1.2 |
 | `duty_pct` | 49.924 | 49.848 | 50.032 | 50.276 | 49.825 |
 | `buffer_power_mw` | 4.428 | 3.985 | 4.891 | 3.542 | 5.344 |
-| `cpu_s` | 82.1 | 82.6 | 85.7 | 87.1 | 78.1 |
+| `cpu_s` | 30.4 | 29.6 | 31.7 | 30.2 | 29.5 |
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `divider_delay_ps` | 1156.93 | 1677.14 | 814.12 | 1376.38 | 1089.44 |
 | `divider_top_ghz` | 5.5019 | 4.3497 | 6.3869 | 3.7316 | 6.4 |
 | `stress_div2_v` | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |
-| `stress_div3_v` | 1.9629 | 1.8516 | 2.0647 | 1.8811 | 2.0425 |
-| `stress_div4_v` | 1.8588 | 1.7599 | 1.9564 | 1.7707 | 1.9471 |
+| `stress_div3_v` | 1.9629 | 1.8516 | 2.0641 | 1.8811 | 2.0425 |
+| `stress_div4_v` | 1.8588 | 1.7599 | 1.9565 | 1.7707 | 1.9471 |
 | `divider_stress_v` | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |
-| `cpu_s` | 163.3 | 148.2 | 169.4 | 137.5 | 137.9 |
+| `cpu_s` | 50.4 | 47.7 | 49.9 | 45.2 | 46.3 |
 
 ### Start-up and temperature drift
 
@@ -308,7 +361,7 @@ also prints the largest voltage across the bank's switches from the oscillator's
 | `amplitude_v` | 1.463 | 1.212 | 1.68 | 1.344 | 1.509 |
 | `bank_switch_stress_v` | 1.83 | 1.743 | 1.939 | 1.743 | 1.924 |
 | `bank_switch_stress_bit` | 4 | 4 | 4 | 4 | 4 |
-| `cpu_s` | 536 | 544 | 599 | 510 | 572 |
+| `cpu_s` | 175 | 162 | 188 | 168 | 166 |
 
 The drift bench chooses the band at -40 °C and tunes it at 125 °C, and the reverse, at the corner's
 process and supply, with vtune within 0.3 to 1.1 V. The row `drift_margin` needed a varactor twice
@@ -318,7 +371,7 @@ as wide as the first loop's and a search ratio that rises with temperature (`doc
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `drift_margin_mhz` | 32.64 | 6.98 | 64.12 | 14.91 | 52.11 |
-| `cpu_s` | 422 | 525 | 504 | 476 | 504 |
+| `cpu_s` | 136 | 164 | 168 | 155 | 161 |
 
 ### Filter, search voltage and power-down
 
@@ -331,7 +384,7 @@ aimed at its row.
 |---|---|---|---|---|---|
 | `filter_phase_margin_deg` | 61.27 | 53.72 | 66.72 | 62.1 | 59.46 |
 | `filter_crossover_mhz` | 1.3634 | 1.4984 | 1.2006 | 1.3364 | 1.4184 |
-| `cpu_s` | 2.6 | 2.3 | 3.4 | 3.4 | 3.2 |
+| `cpu_s` | 1.4 | 2.1 | 1.5 | 2.2 | 1.2 |
 
 The search divider runs only while hold and en_bias are both high, so C2's precharge starts with
 en_bias. The search bench gives its settling from en_bias rising, from vss and from the top of the
@@ -349,11 +402,15 @@ en_bias.
 The power-down bench takes an operating point of `brusk_pll` with every logic input at its reset
 value (every enable low, hold high). The search divider, the bank's supply, the mid-supply
 divider, the buffer's duty sense and the divide-by-2's supply are switched off there, and the
-detector holds its clocks high, so what is left is leakage. The row `power_down` is judged at tt.
+detector holds its clocks high, so what is left is leakage. The row `power_down` is judged at tt
+and the row `power_down_corners` at every corner. At fs_hot most of what is left flows through the
+pump's low-threshold up switch, which hold ties to the search divider's lower leg at vss, and
+through the minimum-length logic (`doc/design_failures.rst`, "Power-down leakage at fs_hot").
 
-| figure | tt |
-|---|---|
-| `power_down_ua` | 0.018 |
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `power_down_ua` | 0.012 | 0.306 | 0.002 | 0 | 7.898 |
+| `cpu_s` | 1.1 | 1 | 1.4 | 1.1 | 1.2 |
 
 ### Logic
 
@@ -367,7 +424,7 @@ and times the routed block at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40
 one corner at a time, with a 5 % derate (`doc/flow.rst`). `violations` is the sum of the detailed
 router's DRC violations, the antenna violations and the unrouted nets.
 
-| figure | value |
+| figure | tt |
 |---|---|
 | `setup_slack_ns` | 0.4066 |
 | `hold_slack_ns` | 0.1442 |
@@ -382,14 +439,14 @@ router's DRC violations, the antenna violations and the unrouted nets.
 | `cell_count` | 1923 |
 | `cell_area_um2` | 19707.7 |
 | `core_area_um2` | 41852.6 |
-| `flow_wall_s` | 761 |
-| `cpu_s` | 1193.9 |
+| `flow_wall_s` | 322.2 |
+| `cpu_s` | 523.6 |
 
 The bringup bench builds the C driver in `sw/` with gcc and runs its four cases against the RTL in
 Verilator, with a stand-in for the analog blocks whose figures come from the loop model's parameter
 file `tests/cases/parameters_tt.json` (`doc/bringup.rst`).
 
-| figure | value |
+| figure | tt |
 |---|---|
 | `cases` | 4 |
 | `failures` | 0 |
@@ -398,50 +455,48 @@ file `tests/cases/parameters_tt.json` (`doc/bringup.rst`).
 | `loss_recovery_failures` | 0 |
 | `registers_failures` | 0 |
 | `lock_time_us` | 22.48 |
-| `cpu_s` | 24.9 |
+| `cpu_s` | 10.1 |
 
 ### Run times
 
-Both runs below ran on 8 cores of an Intel(R) Xeon(R) Processor @ 2.00GHz, as `.ci/run` prints.
-The wall time of each bench run is taken from its run folder's files and its processor time is the
-`cpu_s` that it prints. The bench table comes from the run of a3e8334, for the first 27 minutes of
-which other simulations shared the machine at the same priority, so its wall times are long.
+The run below is the `.ci/run` of commit 62ced39 on 8 cores of an AMD EPYC, as `.ci/run` prints,
+with nothing else running on the machine. The wall time of each bench run is taken from its run
+folder's files and its processor time is the `cpu_s` that it prints.
 
-| bench | runs | wall time a run | processor time a run | runs that stopped |
+| bench | runs | wall time a run (s) | processor time a run (s) | processor time in all (s) |
 |---|---|---|---|---|
-| loop | 3 | 63.2 to 70.1 min | 2911 to 3288 s (the power-up run included) | |
-| model | 5 | 24.6 to 29.6 min | 930 to 1054 s | ff_cold, at the 30-minute limit |
-| flow | 1 | 12.8 min | 1194 s on two threads | |
-| startup | 6 | 9.0 to 10.9 min | 491 to 599 s | |
-| drift | 5 | 7.6 to 9.4 min | 422 to 525 s | |
-| tuning | 5 | 7.7 to 9.1 min | 442 to 517 s | |
-| vco | 6 | 4.8 to 6.2 min | 265 to 334 s | |
-| pump | 15 | 3.9 to 4.7 min | 202 to 274 s | |
-| outbuf | 15 | 1.4 to 1.6 min | 78 to 92 s | |
-| divider | 5 | 2.4 to 3.1 min | 138 to 169 s | |
-| search | 5 | 0.2 to 0.3 min | 12 to 14 s | |
-| filter | 5 | under 0.1 min | 2 to 3 s | |
-| logic, logic_reset, bringup, power_down | 1 each | under 0.5 min | 0 to 25 s | |
-| vco under `fault_varactor_to_vss` | 5 | 4.0 to 4.9 min | 240 to 295 s | |
+| loop | 5 | 955 to 1107 | 925 to 1075 | 5003 |
+| model | 5 | 529 to 645 | 527 to 641 | 2813 |
+| pump | 15 | 137 to 166 | 135 to 164 | 2184 |
+| startup | 6 | 153 to 191 | 150 to 188 | 1009 |
+| tuning | 5 | 152 to 178 | 150 to 176 | 790 |
+| drift | 5 | 137 to 169 | 136 to 168 | 784 |
+| vco | 6 | 87 to 109 | 86 to 107 | 570 |
+| flow | 1 | 327 to 327 | 524 to 524 | 524 |
+| outbuf | 15 | 28 to 33 | 27 to 32 | 442 |
+| divider | 5 | 46 to 52 | 45 to 50 | 239 |
+| search | 5 | 5 to 6 | 5 to 5 | 26 |
+| bringup | 1 | 6 to 6 | 10 to 10 | 10 |
+| filter | 5 | 1 to 3 | 1 to 2 | 8 |
+| logic | 1 | 7 to 7 | 7 to 7 | 7 |
+| power_down | 5 | 1 to 2 | 1 to 1 | 6 |
+| logic_reset | 1 | 0 to 0 | 0 to 0 | 0 |
 
-| stage of `.ci/run` | a3e8334 | c23e480 |
-|---|---|---|
-| `make test` | 56 s (440 cases) | 71 s (443 cases) |
-| `make layout` | 3 s | 4 s |
-| spec stage of `signoff run signoff/brusk.toml` | 4871 s (81 min) | 4444 s (74 min) |
-| fault stage of `signoff run signoff/brusk.toml` | 793 s (13.2 min), three faults caught | 712 s (11.9 min), three faults caught |
-| `signoff run signoff/capbank.toml` | not reached | not reached |
-| whole run | 5724 s, SIGNOFF FAIL | 5231 s, SIGNOFF FAIL |
+| stage of `.ci/run` | 62ced39 |
+|---|---|
+| `make test` | 26 s (488 cases) |
+| `make layout` | 1 s |
+| spec stage of `signoff run signoff/brusk.toml` | 1853 s (30.9 min) |
+| fault stage of `signoff run signoff/brusk.toml` | 273 s (4.6 min), three faults caught |
+| `signoff run signoff/capbank.toml` | 8 s |
+| whole run | 2162 s (36.0 min), SIGNOFF OPEN and SIGNOFF PASS |
 
-The spec stage is bound by the processor time of all its runs, about 31000 s in the run of
-a3e8334, or 65 minutes on 8 cores. The loop bench of c23e480 leaves out the power-up run, about
-400 s of each loop run, which only the model's cold start uses.
-
-The run of c23e480 was made with other simulations at the lowest scheduling priority. That setting
-also reached the flow bench's router, which runs in a session of its own, so the router was starved
-and the flow passed its 3300 s limit, and its three rows gave no value. Every other row of that run
-held as in the run of a3e8334. Neither run measures the project on a quiet machine, and a whole
-`.ci/run` on a quiet machine is still to be made.
+The spec stage held about 14400 s of processor time, or 30 minutes on 8 cores, so it is bound by
+the processor time of its runs rather than by the longest one. The five loop runs, 925 to 1075 s
+each, start first. Earlier runs of this project on an Intel Xeon at 2.00 GHz took three to four
+times as long a bench while other simulations shared the machine, and a quiet run of commit
+9f24fa4 on 8 cores took 24.8 minutes with the loop at three corners. On a machine three times
+slower this run would take about 108 minutes, near CI's 120-minute limit.
 
 ## Using it
 

@@ -126,12 +126,12 @@ The mismatch rows run ten samples with fixed seeds at tt.
 
 ## Performance
 
-Every figure in this section comes from one run of the project's CI (`.ci/run`) on commit 6922a2e,
-on a fresh clone with an empty HOME and 8 cores, as do the README's. That run is not green: at
-sf_cold the drift, tuning and model benches stopped on an operating point that did not converge,
-which later commits mend (README, "Results"), so those rows have no sf_cold figure here, and the row
-`divider_stress` is missed. The bank's own row comes from the CI run of commit 0712c76, as the bank
-has not changed. The tables were written from the runs' `spec` folders by `benches/results_table.py`.
+Every figure in this section comes from one run of the project's CI (`.ci/run`) on commit 62ced39,
+on a fresh clone with an empty HOME and 8 cores with nothing else running, as do the README's. That
+run is green. Every row is met at every corner where it runs except `divider_stress`, which is
+missed and open with its attempts. The bank's own row comes from the CI run of commit 0712c76, as
+the bank has not changed. The tables were written from the runs' `spec` folders by
+`benches/results_table.py`.
 
 The "from" column says what each figure comes from. "transistors" means the schematics of every
 block with the switched bank's extracted layout (capacitance only) in its place, "extracted layout"
@@ -141,41 +141,45 @@ noise, and say so. The status column is the sign-off's own verdict.
 
 | row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| `power` (mW) | at most 35 | 14.539 |  |  |  |  |  | transistors | met on the schematic |
-| `lock_tt` (ps) | at most 20 | 9.14 |  |  |  |  |  | transistors | met on the schematic |
-| `lock` (ps) | at most 20 | 9.14 | 10.93 | 11.03 |  |  |  | transistors | met on the schematic |
-| `model_agreement` (%) | at most 20 | 9.05 | 5.7 | 9.35 |  |  |  | transistors against the model | met on the schematic |
+| `power` (mW) | at most 35 | 14.544 |  |  |  |  |  | transistors | met on the schematic |
+| `lock_tt` (ps) | at most 20 | 0.66 |  |  |  |  |  | transistors | met on the schematic |
+| `lock` (ps) | at most 20 | 0.66 | 18.85 | 2.62 |  |  |  | transistors | met on the schematic |
+| `model_agreement` (%) | at most 20 | 1.1 | 9.48 | 3.32 |  |  |  | transistors against the model | met on the schematic |
+| `lock_skewed` (ps) | at most 20 |  |  |  | 3.52 | 4.86 |  | transistors | met on the schematic |
+| `model_agreement_skewed` (%) | at most 20 |  |  |  | 6.85 | 2.03 |  | transistors against the model | met on the schematic |
 | `flow_setup` (ns) | at least 0 | 0.4066 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `flow_hold` (ns) | at least 0 | 0.1442 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `flow_violations` | at most 0 | 0 |  |  |  |  |  | routed logic, OpenROAD | met |
-| `jitter` (ps) | at most 1.5 | 0.2924 |  |  |  |  |  | model, estimate | met on the schematic |
-| `lock_time` (us) | at most 30 | 23.785 | 25.855 | 23.575 | not measured | 23.695 |  | model | not measured at sf_cold in this run |
-| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.332 | 2.38 | 2.368 | not measured | 2.546 |  | model | not measured at sf_cold in this run |
-| `peaking` (dB) | at most 1.5 | 0.579 | 1.116 | 0.641 | not measured | 0.887 |  | model | not measured at sf_cold in this run |
-| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.35 | -121.39 | -120.5 | not measured | -122.85 |  | model, estimate | not measured at sf_cold in this run |
+| `lock_time` (us) | at most 30 | 23.375 | 25.345 | 23.305 | 23.885 | 23.385 |  | model | met on the schematic |
+| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.332 | 2.38 | 2.368 | 1.606 | 2.546 |  | model | met on the schematic |
+| `peaking` (dB) | at most 1.5 | 0.579 | 1.116 | 0.642 | 0.657 | 0.887 |  | model | met on the schematic |
+| `jitter` (ps) | at most 1.5 | 0.2954 |  |  |  |  |  | model, estimate | met on the schematic |
+| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.35 | -121.39 | -120.5 | -121.3 | -122.85 |  | model, estimate | met on the schematic |
 | `vco_fom` (dB) | at most -172 | -180.81 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
 | `bands_low` (GHz) | at most 2.34 | 2.10728 | 1.99972 | 2.18117 | 2.17322 | 2.04873 |  | transistors | met on the schematic |
 | `bands_high` (GHz) | at least 2.46 | 2.85473 | 2.77143 | 2.91667 | 2.91684 | 2.7858 |  | transistors | met on the schematic |
-| `bands_overlap` (%) | at least 30 | 91.31 | 89.18 | 93.46 | 87.89 | 92.46 |  | transistors | met on the schematic |
-| `ref_spur` (dBc) | at most -42 | -97.23 | -101.5 | -93.52 | -97.19 | -104.45 |  | transistors | met on the schematic |
-| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -102.6 to -84.32 (10) | transistors | met on the schematic |
+| `bands_overlap` (%) | at least 30 | 91.31 | 89.18 | 93.45 | 87.88 | 92.46 |  | transistors | met on the schematic |
+| `ref_spur` (dBc) | at most -42 | -91.82 | -93.27 | -92.87 | -95.12 | -101.99 |  | transistors | met on the schematic |
+| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -95.99 to -90.08 (10) | transistors | met on the schematic |
 | `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 49.504 to 50.707 (10) | transistors | met on the schematic |
 | `duty_cycle_corners` (%) | at least 47, at most 53 | 49.924 | 49.848 | 50.032 | 50.276 | 49.825 |  | transistors | met on the schematic |
 | `logic_bench` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
 | `logic_reset` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
 | `bringup` | at most 0 | 0 |  |  |  |  |  | C driver on the RTL, Verilator | met |
 | `precharge_margin` (us) | at least 0 | 0.608 | 0.315 | 0.808 | 0.621 | 0.584 |  | transistors | met on the schematic |
-| `power_down` (uA) | at most 10 | 0.018 |  |  |  |  |  | transistors | met on the schematic |
+| `power_down` (uA) | at most 10 | 0.012 |  |  |  |  |  | transistors | met on the schematic |
+| `power_down_corners` (uA) | at most 10 | 0.012 | 0.306 | 0.002 | 0 | 7.898 |  | transistors | met on the schematic |
 | `startup_bias` (us) | at most 1 | 0.185 | 0.237 | 0.143 | 0.181 | 0.195 |  | transistors | met on the schematic |
 | `startup_amplitude` (V) | at least 1 | 1.463 | 1.212 | 1.68 | 1.344 | 1.509 |  | transistors | met on the schematic |
-| `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 64.13 | not measured | 52.11 |  | transistors | not measured at sf_cold in this run |
-| `tuning_flatness` (%) | at most 10 | 0.01 | 0.5 | 0.07 | not measured | 0.08 |  | transistors | not measured at sf_cold in this run |
 | `bands_overlap_cold` (%) | at least 30 |  | 80.83 at −40 °C |  |  |  |  | transistors | met on the schematic |
 | `startup_amplitude_cold` (V) | at least 1 |  | 1.24 at −40 °C |  |  |  |  | transistors | met on the schematic |
+| `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 64.12 | 14.91 | 52.11 |  | transistors | met on the schematic |
+| `tuning_flatness` (%) | at most 10 | 0.01 | 0.5 | 0.09 | 0.03 | 0.08 |  | transistors | met on the schematic |
 | `filter_phase_margin` (deg) | at least 50 | 61.27 | 53.72 | 66.72 | 62.1 | 59.46 |  | transistors, fixed design gain | met on the schematic |
 | `divider_top` (GHz) | at least 3.19 | 5.5019 | 4.3497 | 6.3869 | 3.7316 | 6.4 |  | transistors | met on the schematic |
 | `divider_stress` (V) | at most 1.98 | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |  | transistors | missed on the schematic |
-| `detector_stress` (V) | at most 1.98 | 1.8871 | 1.792 | 1.9757 | 1.7912 | 1.9743 |  | transistors | met on the schematic |
+| `detector_stress` (V) | at most 1.98 | 1.881 | 1.7875 | 1.9755 | 1.7933 | 1.9722 |  | transistors | met on the schematic |
+| `static_phase_offset` (ps) | at least -5, at most 5 | 3.3 | 0.54 | 3.62 | 0.37 | -3.25 |  | transistors | met on the schematic |
 
 The switched bank's own row, on its extracted layout:
 
@@ -193,21 +197,21 @@ Oscillator at the lock point (tuning bench, transistors):
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `band` | 16 | 11 | 21 | not measured | 12 |
-| `vtune_lock_v` | 0.5744 | 0.5819 | 0.6109 | not measured | 0.6155 |
-| `kvco_lock_mhz_per_v` | 360.04 | 381.17 | 342.81 | not measured | 392.03 |
-| `pushing_mhz_per_v` | -318.48 | -300.88 | -349.58 | not measured | -269.18 |
+| `band` | 16 | 11 | 21 | 20 | 12 |
+| `vtune_lock_v` | 0.5744 | 0.5819 | 0.6109 | 0.5429 | 0.6155 |
+| `kvco_lock_mhz_per_v` | 360.04 | 381.17 | 342.9 | 290.39 | 392.03 |
+| `pushing_mhz_per_v` | -318.48 | -300.88 | -349.61 | -384.49 | -269.18 |
 
 Loop (model bench; the noise figures are estimates):
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `bandwidth_mhz` | 2.332 | 2.38 | 2.368 | not measured | 2.546 |
-| `peaking_db` | 0.579 | 1.116 | 0.641 | not measured | 0.887 |
-| `phase_margin_deg` | 59.9 | 53.3 | 64.1 | not measured | 55.4 |
-| `lock_time_us` | 23.785 | 25.855 | 23.575 | not measured | 23.695 |
-| `jitter_ps` | 0.2924 | 0.4099 | 0.2409 | not measured | 0.3347 |
-| `pn_1mhz_dbc` | -122.35 | -121.39 | -120.5 | not measured | -122.85 |
+| `bandwidth_mhz` | 2.332 | 2.38 | 2.368 | 1.606 | 2.546 |
+| `peaking_db` | 0.579 | 1.116 | 0.642 | 0.657 | 0.887 |
+| `phase_margin_deg` | 59.9 | 53.3 | 64.1 | 64.3 | 55.4 |
+| `lock_time_us` | 23.375 | 25.345 | 23.305 | 23.885 | 23.385 |
+| `jitter_ps` | 0.2954 | 0.4067 | 0.2461 | 0.2768 | 0.3327 |
+| `pn_1mhz_dbc` | -122.35 | -121.39 | -120.5 | -121.3 | -122.85 |
 
 Pump and detector (pump bench, transistors):
 
@@ -215,8 +219,8 @@ Pump and detector (pump bench, transistors):
 |---|---|---|---|---|---|
 | `icp_ua` | 148.25 | 118.26 | 186.16 | 144.3 | 147.98 |
 | `icp_mismatch_pct` | -2.8 | -2.45 | -2.84 | -8.51 | -31.68 |
-| `static_phase_offset_ps` | -6.66 | -3.36 | -3.47 | -19.26 | 3.19 |
-| `spur_dbc` | -97.23 | -101.5 | -93.52 | -97.19 | -104.45 |
+| `static_phase_offset_ps` | 3.3 | 0.54 | 3.62 | 0.37 | -3.25 |
+| `spur_dbc` | -91.82 | -93.27 | -92.87 | -95.12 | -101.99 |
 
 `pushing_mhz_per_v` is the oscillator's frequency change for a change of vdd at the lock point. It
 is large because the varactor gates sit on the tank, whose common mode follows the supply, so the
@@ -227,9 +231,9 @@ oscillator needs a quiet supply (see "Known limitations").
 The loop bench gives the power of the analog blocks in lock from the supply, and the outbuf bench
 the output buffer's share, both on transistors.
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| `power_mw` | 14.539 | 12.208 | 17.243 |
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `power_mw` | 14.544 | 12.213 | 17.249 | 11.633 | 17.089 |
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -238,15 +242,13 @@ the output buffer's share, both on transistors.
 With every logic input at its reset value (every enable low, hold high) the search divider, the
 bank's supply, the mid-supply divider, the buffer's duty sense and the divide-by-2's supply are off,
 and the detector holds its clocks high. The power-down bench takes the operating point of
-`brusk_pll` there, on transistors, and the row `power_down` (at most 10 uA) is judged at tt.
+`brusk_pll` there, on transistors. The row `power_down` (at most 10 uA) is judged at tt and the row
+`power_down_corners` at every corner. What flows at 125 °C is device leakage, most of it through the
+pump's low-threshold up switch and the minimum-length logic.
 
-| figure | tt |
-|---|---|
-| `power_down_ua` | 0.018 |
-
-A `signoff sim` of the power-down bench on commit a326941, with the same blocks, gave 0.018, 0.388,
-0.004, 0.000 and 10.619 uA at tt, ss_hot, ff_cold, sf_cold and fs_hot, the last of it device leakage
-at 125 °C.
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| `power_down_ua` | 0.012 | 0.306 | 0.002 | 0 | 7.898 |
 
 ## Area
 
@@ -310,8 +312,9 @@ A typical start is:
 ## Known limitations
 
 Each of these is open in this release, with the check that shows it. The findings R22 to R30 are
-those of the design review's section "Review of the loop over corners", and `signoff/pending` lists
-the open items of the specification.
+those of the design review's section "Review of the loop over corners", R31 to R38 those of its
+section "Review of the loop at the skewed corners, and of the quadrature mode", and
+`signoff/pending` lists the open items of the specification.
 
 | limitation | figure | where it shows |
 |---|---|---|
@@ -323,7 +326,8 @@ the open items of the specification.
 | A single error sample of the lock detector restarts the search when CTRL bit 1 is set, and clk_out then runs across the bands for about 19 us with only `locked` low. There is no clock-valid output. | design review finding R24 | logic bench (`doc/logic.rst`) |
 | The drift row takes only the band that the search returns at each temperature. A neighbouring band that the search can return within its tolerance may not reach 2.4 GHz after the die warms. | about −3 to −5 MHz at ss_hot (hand estimate, design review finding R22) | drift bench (`drift_margin_mhz`) |
 | The pump's up and down currents part by more than 3 % near the ends of the vtune window at the skewed corners. | −31.65 % at fs_hot near 0.3 V, −8.5 % at sf_cold near 1.5 V, within 3 % at the other corners | pump bench (`icp_mismatch_pct`) |
-| The closed loop on transistors runs in CI at tt, ss_hot and ff_cold only. It was run once at sf_cold and fs_hot with the deck's new start before the static dividers, the detector's enable gates and the power-down switches, and once at fs_hot after them. | sf_cold 10.64 ps and 12.27 % agreement on the earlier blocks; fs_hot 1.05 ps and 3.79 % on commit 6922a2e (`signoff sim`) | loop bench (README, "Closed loop on transistors") |
+| At ss_hot the closed loop settles about 18 ps later than the detector and pump balance in their bench, from a steady charge of about 2.5 fC a cycle that leaves vtune's network in the loop alone and whose path is not found. The lock row holds there, with less margin than at the other corners. | loop +18.49 ps against +0.54 ps from the pump bench; residual 18.85 ps against the 20 ps row | loop bench (`settled_offset_ps`) against pump bench (`static_phase_offset_ps`) |
+| The linear model takes the pump's DC current as its gain. Near zero skew the detector and pump give 1.1 to 1.4 times that charge a picosecond, so for errors of a few picoseconds the loop's bandwidth is higher than the `bandwidth` row gives. | near 2.8 MHz at the lock point at tt with the small-signal gain (model, `doc/loop_model.rst`) | loop and model benches (`curve_slope_over_icp`) |
 
 ## Plots
 
