@@ -1,8 +1,10 @@
 """Pump bench: reference spur with the oscillator's own gain, pump currents and static phase offset."""
 
 import json
+import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -50,6 +52,13 @@ BUFFER_START = {"sbias": 0.42, "filt": 0.25, "boost_g": 0.5}
 BUFFER_FILE = "buffer.json"
 T_BUFFER = 100e-9
 TANK_BAND = 16
+
+# a tone on the board supply through the package, measured once the oscillator has started
+RIPPLE = 1e-3
+T_RIPPLE = 60e-9
+RIPPLE_CYCLES = 4
+RIPPLE_FLOOR = 0.1
+T_RIPPLE_SLACK = 1e-9
 
 
 def bank_law(codes, frequencies):
@@ -220,6 +229,79 @@ def spur_dbc(gain, amplitude, f_ref=F_REF):
     if gain <= 0 or amplitude <= 0:
         raise BenchError("spur needs a positive gain and a positive ripple")
     return 20 * np.log10(gain * amplitude / (2 * f_ref))
+
+
+def fm_deviation(crossings, frequency, start, cycles):
+    """Peak phase deviation in radians at `frequency` of a carrier given by its rising crossings,
+    over `cycles` whole cycles of the tone from `start`.
+
+    The carrier's phase advances by one turn from crossing to crossing. A quadratic in time takes
+    out the carrier, its offset from any nominal frequency and a slow drift, and the tone is fitted
+    with them. Amplitude modulation leaves the crossings where they are, so it gives no deviation.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or crossings.size < 2 or not np.all(np.isfinite(crossings)):
+        raise waveform.WaveformError("the carrier's crossings are missing or not finite")
+    if np.any(np.diff(crossings) <= 0):
+        raise waveform.WaveformError("the carrier's crossings do not follow one another in time")
+    if cycles < 2 or frequency <= 0:
+        raise waveform.WaveformError("the tone needs a positive frequency and two whole cycles")
+    stop = start + cycles / frequency
+    if crossings[0] > start or crossings[-1] < stop:
+        raise waveform.WaveformError("the crossings do not cover the whole cycles of the tone")
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if inside.size < 8 * cycles:
+        raise waveform.WaveformError(f"{inside.size} crossings over {cycles} cycles of the tone, too few to fit it")
+    phase = 2 * np.pi * np.arange(inside.size)
+    tone = (inside - start) * frequency
+    basis = np.column_stack([np.ones_like(tone), tone, tone ** 2, np.cos(2 * np.pi * tone),
+                             np.sin(2 * np.pi * tone)])
+    coefficients = np.linalg.lstsq(basis, phase, rcond=None)[0]
+    return float(np.hypot(coefficients[3], coefficients[4]))
+
+
+def sideband_dbc(deviation):
+    """First sideband of a tone's phase modulation against the carrier, J1/J0 of the peak deviation."""
+    if not math.isfinite(deviation) or deviation <= 0:
+        raise BenchError(f"phase deviation of {deviation} rad gives no sideband")
+    if deviation >= 2:
+        raise BenchError(f"phase deviation of {deviation:.3f} rad is not a small tone on the carrier")
+    half = deviation / 2
+    j0 = sum((-1) ** m * half ** (2 * m) / math.factorial(m) ** 2 for m in range(12))
+    j1 = sum((-1) ** m * half ** (2 * m + 1) / (math.factorial(m) * math.factorial(m + 1)) for m in range(12))
+    return 20 * math.log10(j1 / j0)
+
+
+def mismatch_sample(header):
+    """Whether a run is one mismatch sample, from the kit's mismatch switch in its header."""
+    switches = re.findall(r"^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)", header, re.IGNORECASE | re.MULTILINE)
+    if not switches:
+        raise BenchError("the header sets no mismatch switch")
+    try:
+        return float(switches[-1]) != 0
+    except ValueError as error:
+        raise BenchError(f"mismatch switch '{switches[-1]}' is not a number") from error
+
+
+def supply_run(corner, band, vtune):
+    """The oscillator at `band` with the pump node at `vtune` and RIPPLE at F_REF on the board supply,
+    through the package into brusk_decap. Returns the tone on the IP's vdd and on vtune, the peak
+    deviation of the tank's frequency, the sideband and the run's processor time."""
+    values = {"name": "supply", "ripple": f"{RIPPLE:.4e}", "f_ripple": f"{F_REF:.4e}", "vcp": f"{vtune:.4f}",
+              "t_stop": f"{T_RIPPLE + RIPPLE_CYCLES * PERIOD + T_RIPPLE_SLACK:.4e}"}
+    values.update({f"b{bit}": f"{corner.vdd * ((band >> bit) & 1):.4f}" for bit in range(5)})
+    before = os.times()
+    corner.run("pump_supply.sp", "supply", values, timeout=900)
+    after = os.times()
+    columns = waveform.read_wrdata(corner.folder / "supply.txt", ["tank", "vdd", "vtune"])
+    time = columns["time"]
+    ripple = tone_amplitude(time, columns["vdd"], F_REF, T_RIPPLE, RIPPLE_CYCLES)
+    if ripple < RIPPLE_FLOOR * RIPPLE:
+        raise BenchError(f"only {ripple * 1e6:.1f} uV of the supply tone reaches the IP's vdd")
+    deviation = fm_deviation(waveform.rising_edges(time, columns["tank"], 0.0), F_REF, T_RIPPLE, RIPPLE_CYCLES)
+    return {"ripple": ripple, "vtune": tone_amplitude(time, columns["vtune"], F_REF, T_RIPPLE, RIPPLE_CYCLES),
+            "deviation": deviation * F_REF, "sideband": sideband_dbc(deviation),
+            "cpu": (after.children_user - before.children_user) + (after.children_system - before.children_system)}
 
 
 def pulse_widths(time, value, threshold):
@@ -479,6 +561,9 @@ def main():
     up_lock, down_lock = float(np.interp(vtune, levels, up)), float(np.interp(vtune, levels, down))
     icp = 0.5 * (up_lock + down_lock)
     mismatch, worst_level = worst_mismatch(levels, up, down)
+    supply = None
+    if not mismatch_sample(pathlib.Path(corner.header).read_text()):
+        supply = supply_run(corner, oscillator["band"], vtune)
 
     offset, source, slope, first_cycle, runs = static_offset(corner, vtune, load, icp)
     devices = subckt_devices(pathlib.Path(corner.netlist).read_text(), "brusk_pfd")
@@ -530,6 +615,15 @@ def main():
     print(f"pfd_stress_v = {stress:.3f}")
     print(f"stress_pfd_v = {pfd_stress[0]:.4f}")
     print(f"# largest stress in brusk_pfd on {pfd_stress[1]} ({pfd_stress[2]})")
+    if supply is not None:
+        print(f"supply_ripple_uv = {supply['ripple'] * 1e6:.1f}")
+        print(f"supply_vtune_ripple_uv = {supply['vtune'] * 1e6:.2f}")
+        print(f"supply_fm_khz = {supply['deviation'] / 1e3:.2f}")
+        print(f"supply_pushing_mhz_per_v = {supply['deviation'] / supply['ripple'] / 1e6:.1f}")
+        print(f"supply_spur_dbc = {supply['sideband']:.2f}")
+        print(f"supply_cpu_s = {supply['cpu']:.1f}")
+    else:
+        print("# mismatch sample: no supply run")
     print(f"cpu_s = {cpu:.1f}")
 
 

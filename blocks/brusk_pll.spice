@@ -2,6 +2,9 @@
 .subckt brusk_pll ref_in clk_out div_out up_mon dn_mon en_bias en_vco kick band0 band1 band2 band3 band4
 + hold cp_en vdd vss
 
+* supply decoupling
+xdecap vdd vss brusk_decap
+
 * references
 xbias en_bias vdd vss icp ib_buf vb vmid brusk_bias
 

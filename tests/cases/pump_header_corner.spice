@@ -1,0 +1,7 @@
+* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param mismatch_factor=1
+.option seed=1
+.temp 27
+.param vdd=1.8
