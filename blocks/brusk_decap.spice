@@ -2,8 +2,8 @@
 .subckt brusk_decap vdd vss
 * 20 units of 19.8 pf, 396 pf in all on about 45,300 um2, the mim stacked over the nmos. each
 * unit has its own 24.8 ohm resistor, 1.24 ohm for the array, which with the package's 0.5 ohm
-* holds the package's 1 nh against 396 pf (253 mhz) to a q near 0.9. a larger array cannot
-* fit: the 100 mhz ripple falls only above about 5 nf.
+* holds the package's 1 nh against 396 pf (253 mhz) to a q near 0.9. the 100 mhz ripple would
+* fall only above about 5 nf, which does not fit.
 XRd00 vdd d00 sky130_fd_pr__res_generic_po w=2 l=1 $ 24.8 ohm, twenty in parallel for 1.24 ohm of damping
 XMd00 vss d00 vss vss sky130_fd_pr__nfet_01v8 w=200 l=10 ad=58 as=58 pd=400.58 ps=400.58 $ 15.8 pf on 2,265 um2. at l=10 the drawn channel adds about 13 ohm (hand estimate), which damps further
 XCd00 d00 vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pf in the same footprint, stacked over the nmos

@@ -252,8 +252,8 @@ Pump bench
 
 The pump bench (``benches/pump.py``) measures the reference spur with the oscillator gain of its own
 corner, the pump currents and the static phase offset of the detector and pump. It uses brusk_pfd,
-brusk_cp, brusk_lpf, brusk_bias, brusk_vco_core, brusk_capbank, brusk_coil, brusk_outbuf and the three
-dividers, and each run covers one corner or one mismatch sample.
+brusk_cp, brusk_lpf, brusk_bias, brusk_vco_core, brusk_capbank, brusk_coil, brusk_outbuf, the three
+dividers and, in its supply run, brusk_decap. Each run covers one corner or one mismatch sample.
 
 Band and gain
 ~~~~~~~~~~~~~
@@ -333,6 +333,82 @@ up and dn pulses at mid-supply on the pump's gates) and the largest voltage betw
 of any detector device over the whole run (``stress_pfd_v``, held to 1.98 V by the row
 ``detector_stress``). ``pfd_stress_v`` gives the same figure from the bench's own older code.
 
+Supply tone
+~~~~~~~~~~~
+
+The supply run (``benches/decks/pump_supply.sp``) feeds the IP's vdd from a board supply at the
+corner's level plus 1 mV peak at 100 MHz, through a package model of 1 nH in series with 0.5 ohm. On the IP's side of the package sit brusk_decap and the blocks of the
+oscillator runs: the core, the bank and its supply switch, the bias, the loop filter and the output
+buffer's input pair. The band and the pump-node level are those of the lock point found above, and
+the pump node is held by a quiet source as in those runs. The logic inputs come through 1 kohm from
+a quiet bench supply. The run lasts 101 ns, and the measurement takes the four tone cycles from
+60 ns, 15 ns after the start-up time that the oscillator runs allow.
+
+The frequency modulation is read from the tank's rising zero crossings of v(outp) − v(outn). The
+carrier's phase advances by one turn from crossing to crossing, and a least-squares fit of a
+quadratic in time and the 100 MHz tone to that phase gives the peak phase deviation β. The quadratic
+takes out the carrier, its offset from 2.4 GHz and a slow drift. In the runs below the package's DC
+drop was about 2.5 mV and the carrier sat 1.6 to 1.9 MHz above 2.4 GHz. Amplitude modulation leaves the crossings in place, so it does not count. The sideband
+at 2.4 GHz ± 100 MHz is
+
+.. math::
+
+   \mathrm{supply\_spur\_dbc} = 20 \log_{10} \frac{J_1(\beta)}{J_0(\beta)}
+
+which is 20·log(β/2) for a small tone. The tone reached on the IP's vdd is its 100 MHz component over
+the same cycles, less a straight line through the cycle means, and a run where less than a tenth of
+the board's tone arrives fails. The row ``supply_spur`` holds the sideband to −42 dBc at every
+corner. A mismatch sample, which the bench knows from the kit's mismatch switch in its header, makes
+no supply run, which keeps the ten samples' processor time as it was, and the row is judged at the
+five corners.
+
+brusk_decap is 396 pF between vdd and vss in 20 units, each an NMOS in inversion (15.8 pF) with a MIM
+plate stacked over it (4.1 pF), behind its own 24.8 ohm poly resistor. The 1.24 ohm of the array
+and the package's 0.5 ohm hold the resonance of 1 nH with 396 pF near 253 MHz to a Q of about 0.9,
+so the ripple at 100 MHz rises by only 1.10 times and its peak near 184 MHz by 1.24 times (.ac of
+the package and brusk_decap alone at tt). A tone at 100 MHz would fall only with more than about
+5 nF (hand estimate), which does not fit, so the sideband is set by the oscillator's pushing. The kit's MOS models
+leave out gate tunnelling, so the power-down bench does not see the array's gate leakage, and the
+drawn array's channel resistance, about 13 ohm a unit by hand estimate, will add to the damping.
+The NMOS footprints come to about 45,300 um² with the MIM stacked above them, before taps. The
+area estimate of ``layout/area.py``, which counts every MOS device four times over for wells and
+guard rings and the MIM beside it, gives 229,758 um² for the cell.
+
+The run holds the oscillator alone. The divider chain, the detector and the output buffer draw their
+own currents at 100 MHz and 2.4 GHz through the same package, and neither that ripple nor the pump's
+own supply rejection is measured here.
+
+The figures below come from the transistor schematics, from ``signoff sim signoff/brusk.toml pump
+--corner tt,ss_hot -j 2`` at commit fd9a178, on a machine shared with other simulations. The
+oscillator is the one whose tank is fed from vdd through 87 ohm. The pushing at 100 MHz is the
+magnitude of the deviation per volt of tone on the IP's vdd, and its sign is not taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - ``supply_ripple_uv``
+     - 1100.3
+     - 1082.0
+   * - ``supply_vtune_ripple_uv``
+     - 109.24
+     - 85.13
+   * - ``supply_fm_khz``
+     - 293.68
+     - 257.77
+   * - ``supply_pushing_mhz_per_v``
+     - 266.9
+     - 238.2
+   * - ``supply_spur_dbc``
+     - −56.66
+     - −57.80
+   * - ``supply_cpu_s``
+     - 31.1
+     - 33.2
+
 Figures
 ~~~~~~~
 
@@ -370,6 +446,15 @@ Figures
      - V_fref
    * - ``pfd_reset_ps``, ``stress_pfd_v``
      - reset pulse width, worst terminal-pair voltage of the detector
+   * - ``supply_spur_dbc``
+     - sideband at 2.4 GHz ± 100 MHz from 1 mV of 100 MHz on the board supply, held by the row
+       ``supply_spur`` (every corner) at most −42 dBc
+   * - ``supply_ripple_uv``, ``supply_vtune_ripple_uv``
+     - 100 MHz tone reached on the IP's vdd and on vtune in the supply run
+   * - ``supply_fm_khz``, ``supply_pushing_mhz_per_v``
+     - peak frequency deviation at 100 MHz, and its magnitude per volt of tone on the IP's vdd
+   * - ``supply_cpu_s``
+     - processor time of the supply run
    * - ``cpu_s``
      - processor time of the run's ngspice processes
 

@@ -57,3 +57,6 @@ rdn_mon dn_mon vss 1meg
 .subckt brusk_cp up upb dn dnb vctrl icp en vdd vss
 rvctrl vctrl vss 1meg
 .ends
+.subckt brusk_decap vdd vss
+rleak vdd vss 1e12
+.ends
