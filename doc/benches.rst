@@ -379,35 +379,59 @@ own currents at 100 MHz and 2.4 GHz through the same package, and neither that r
 own supply rejection is measured here.
 
 The figures below come from the transistor schematics, from ``signoff sim signoff/brusk.toml pump
---corner tt,ss_hot -j 2`` at commit fd9a178, on a machine shared with other simulations. The
-oscillator is the one whose tank is fed from vdd through 87 ohm. The pushing at 100 MHz is the
-magnitude of the deviation per volt of tone on the IP's vdd, and its sign is not taken.
+--corner tt,ss_hot -j 2`` at commit fd9a178, and from the same command with ``--corner
+ff_cold,sf_cold -j 2 --samples 0`` and ``--corner fs_hot --samples 0`` at commit 0d5173f, whose bench
+and cells are the same, on a machine shared with other simulations. The oscillator is the one whose
+tank is fed from vdd through 87 ohm. The pushing at 100 MHz is the magnitude of the deviation per
+volt of tone on the IP's vdd, and its sign is not taken. The sideband meets the row at every corner
+and misses the target of −60 dBc in the budgets of *Brusk architecture* at all five.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 30 14 14 14 14 14
 
    * - Figure
      - tt
      - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
    * - ``supply_ripple_uv``
      - 1100.3
      - 1082.0
+     - 1111.6
+     - 1103.2
+     - 1093.9
    * - ``supply_vtune_ripple_uv``
      - 109.24
      - 85.13
+     - 111.85
+     - 102.84
+     - 101.02
    * - ``supply_fm_khz``
      - 293.68
      - 257.77
+     - 361.25
+     - 410.18
+     - 205.98
    * - ``supply_pushing_mhz_per_v``
      - 266.9
      - 238.2
+     - 325.0
+     - 371.8
+     - 188.3
    * - ``supply_spur_dbc``
      - −56.66
      - −57.80
+     - −54.86
+     - −53.76
+     - −59.74
    * - ``supply_cpu_s``
      - 31.1
      - 33.2
+     - 29.0
+     - 27.8
+     - 28.8
 
 Figures
 ~~~~~~~
