@@ -14,6 +14,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import waveform  # noqa: E402
 from benches.plan import DIVIDE, F_REF, F_TARGET  # noqa: E402
 from benches.spice import VTUNE_WINDOW, BenchError, Corner, band_levels, search_voltage  # noqa: E402
+from benches.sweep import EDGE  # noqa: E402
+from benches.tuning import PUSH_SETTLE, PUSH_V, PUSH_WINDOW, push_figures  # noqa: E402
 from model import noise as loop_noise  # noqa: E402
 from model.linear import Filter, Loop  # noqa: E402
 
@@ -46,6 +48,28 @@ FLICKER_F = 1e4
 WHITE_F = 1e6
 CARRIER_HARMONICS = 5
 FROZEN_NODES = ["top", "tg1", "tg2", "src1", "src2"]
+
+# supply step for the pushing, after the kicks and the tail bias's recovery from the last one
+PUSH_GAP = 5e-9
+
+# edges frozen for the buffer's and the detector's timing noise: each node of the path with the
+# direction of its crossing, the last node being the one that the next stage samples
+EDGE_SWEEP = "dec 5 1e3 1e11"
+BUFFER_PATH = [("xbuf.s1", 1), ("xbuf.s2", -1), ("clk_out", 1)]
+BUFFER_PORTS = ["clk_out", "clk_div"]
+DETECTOR_PATHS = {
+    "up": [("xpfd.ref_b", -1), ("xpfd.ref_i", 1), ("xpfd.s_ref", -1), ("xpfd.qs_ref", 1), ("xpfd.qb_ref", -1),
+           ("xpfd.q_ref", 1), ("xpfd.up_pass", 1), ("upb", -1)],
+    "dn": [("xpfd.div_b", -1), ("xpfd.div_i", 1), ("xpfd.s_div", -1), ("xpfd.qs_div", 1), ("xpfd.qb_div", -1),
+           ("xpfd.q_div", 1), ("xpfd.dn_mid", -1), ("dn", 1)],
+}
+DETECTOR_PINS = {"up": "ref", "dn": "div"}
+DETECTOR_PORTS = ["ref", "div", "ref_mid", "div_mid", "up", "upb", "dn", "dnb", "up_mon", "dn_mon"]
+# the deck's clocks rise at 2, 12 and 22 ns, and the last edge is frozen
+DETECTOR_LAST_EDGE = 22e-9
+DETECTOR_STOP = 24e-9
+DETECTOR_STEP = 2e-12
+DETECTOR_LEAD = 100e-12
 
 GROUPS = [
     ("varactors", ("xvco.xcore.xmvp", "xvco.xcore.xmvn")),
@@ -211,16 +235,31 @@ def group_of(name):
     return OTHER
 
 
-def run_kicks(corner, code, vtune, charge=KICK_CHARGE, name="noise_isf", f_guess=F_TARGET):
-    """One transient of the running oscillator with the kicks; returns its waveforms and the log."""
+def isf_schedule(f_guess=F_TARGET):
+    """Kick centres, the end of the kicks' stretch, the supply step and the end of the run."""
     kicks = kick_schedule(f_guess=f_guess)
+    kick_end = kicks[-1] + (KICK_CYCLES + 1) / f_guess
+    t_push = kick_end + PUSH_GAP + 2 * PUSH_WINDOW
+    return kicks, kick_end, t_push, t_push + PUSH_SETTLE + PUSH_WINDOW + 1e-9
+
+
+def run_kicks(corner, code, vtune, buffer_nodes, charge=KICK_CHARGE, name="noise_isf", f_guess=F_TARGET):
+    """One transient of the running oscillator with the kicks, then a supply step; returns its
+    waveforms, the buffer's nodes among them, the schedule and the log."""
+    kicks, kick_end, t_push, stop = isf_schedule(f_guess)
     values = {key: value * corner.vdd for key, value in band_levels(code).items()}
-    stop = kicks[-1] + (KICK_CYCLES + 1) / f_guess
     values.update(vtune=f"{vtune:.4f}", kicks=kick_pwl(kicks, charge), step=f"{STEP:.3e}", t_stop=f"{stop:.4e}",
-                  name=name)
+                  t_push=f"{t_push:.4e}", t_push_end=f"{t_push + EDGE:.4e}", push_v=f"{PUSH_V:.3f}",
+                  buffer=" ".join(f"v({node})" for node in buffer_nodes), name=name)
     log = corner.run("noise_isf.sp", name, values, timeout=1800)
-    names = ["outp", "outn"] + FROZEN_NODES + ["supply"]
-    return waveform.read_wrdata(corner.folder / f"{name}.txt", names), kicks, log
+    names = ["outp", "outn"] + FROZEN_NODES + ["supply"] + list(buffer_nodes)
+    columns = waveform.read_wrdata(corner.folder / f"{name}.txt", names)
+    return columns, {"kicks": kicks, "kick_end": kick_end, "t_push": t_push}, log
+
+
+def until(columns, stop):
+    keep = columns["time"] < stop
+    return {name: values[keep] for name, values in columns.items()}
 
 
 def tank_figures(columns, kicks, charge, inductance, vdd):
@@ -384,6 +423,203 @@ def run_pump(corner, vtune, name="noise_pump"):
     return vectors["frequency"], vectors["onoise_spectrum"] ** 2
 
 
+def subckt_nodes(text, name):
+    """Inner nodes of a subcircuit in a netlist: every net of its devices that is not a port."""
+    lines, inside, ports = [], False, []
+    for raw in text.lower().splitlines():
+        line = raw.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.startswith(".subckt") and line.split()[1] == name:
+            inside, ports = True, line.split()[2:]
+        elif line.startswith(".ends") and inside:
+            break
+        elif inside and line and not line.startswith("*"):
+            lines.append(line)
+    if not inside:
+        raise BenchError(f"no subcircuit {name} in the netlist")
+    nodes = set()
+    for line in lines:
+        fields = [field for field in line.split() if "=" not in field]
+        if fields[0][0] in "rcl":
+            nodes.update(fields[1:3])
+        elif fields[0][0] == "x":
+            nodes.update(fields[1:-1])
+    nodes -= set(ports) | {"0"}
+    if not nodes:
+        raise BenchError(f"subcircuit {name} has no inner node")
+    return sorted(nodes)
+
+
+def crossing(time, value, level, direction, start, stop):
+    """Last crossing of level in the given direction (1 rising, -1 falling) within [start, stop], and
+    the slew there in V/s."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    above = value >= 0
+    index = np.nonzero((above[:-1] != above[1:]) & (direction * (value[1:] - value[:-1]) > 0))[0]
+    fraction = -value[index] / (value[index + 1] - value[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    inside = np.nonzero((times >= start) & (times <= stop))[0]
+    if inside.size == 0:
+        raise waveform.WaveformError(f"no {'rising' if direction > 0 else 'falling'} crossing of "
+                                     f"{level:.3f} V between {start:.4g} and {stop:.4g} s")
+    k = index[inside[-1]]
+    slew = abs(value[k + 1] - value[k]) / (time[k + 1] - time[k])
+    return float(times[inside[-1]]), float(slew)
+
+
+def path_points(columns, path, level, start, stop):
+    """Each node of a path at its crossing within [start, stop]: node, time and slew."""
+    points = []
+    for node, direction in path:
+        if node not in columns:
+            raise waveform.WaveformError(f"no waveform of {node}")
+        at, slew = crossing(columns["time"], columns[node], level, direction, start, stop)
+        points.append({"node": node, "time": at, "slew": slew})
+    return points
+
+
+def hold_lines(nodes):
+    lines = []
+    for k, node in enumerate(nodes):
+        lines += [f"vhold{k} hold{k} 0 dc 0", f"lhold{k} hold{k} {node} 1k"]
+    return "\n".join(lines)
+
+
+def frozen_commands(columns, nodes, points, sources, source, folder, prefix):
+    """Control lines that hold every node at each point's time and run .noise at its node."""
+    lines = []
+    for k, point in enumerate(points):
+        for name, column in sources.items():
+            lines.append(f"alter {name} dc = {np.interp(point['time'], columns['time'], columns[column]):.6f}")
+        for index, node in enumerate(nodes):
+            lines.append(f"alter vhold{index} dc = {np.interp(point['time'], columns['time'], columns[node]):.6f}")
+        lines += [f"noise v({point['node']}) {source} {EDGE_SWEEP} 1", "setplot previous",
+                  f"write {folder}/{prefix}{k}.raw", "destroy all"]
+    return "\n".join(lines)
+
+
+def band_power(f, density):
+    """Integral of a density over its sweep, as a power law between neighbouring points."""
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if f.size < 2 or np.any(np.diff(f) <= 0) or f.size != density.size:
+        raise ValueError("frequency grid must rise and match the density")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ValueError("density is not finite and positive")
+    total = 0.0
+    for k in range(f.size - 1):
+        f1, f2, s1, s2 = f[k], f[k + 1], density[k], density[k + 1]
+        if s1 <= 0 or s2 <= 0 or abs(s1 - s2) <= 1e-9 * max(s1, s2):
+            total += 0.5 * (s1 + s2) * (f2 - f1)
+            continue
+        slope = np.log(s2 / s1) / np.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += s1 * f1 * np.log(f2 / f1)
+        else:
+            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return float(total)
+
+
+def block_density(vectors, prefixes):
+    """Total and flicker density of the devices whose names hold one of the prefixes."""
+    densities, missing = device_densities(vectors)
+    if missing:
+        raise BenchError(f"{missing} noise components are NaN")
+    chosen = [name for name in densities if any(prefix in name for prefix in prefixes)]
+    if not chosen:
+        raise BenchError(f"no device of {', '.join(prefixes)} in the noise spectrum")
+    total = sum(densities[name][0] for name in chosen)
+    flicker = sum(densities[name][1] for name in chosen)
+    return total, flicker
+
+
+def log_interp(x, f, density):
+    density = np.asarray(density, dtype=float)
+    if np.all(density > 0):
+        return float(np.exp(np.interp(np.log(x), np.log(f), np.log(density))))
+    return float(np.interp(np.log(x), np.log(f), density))
+
+
+def edge_noise(f, total, flicker, slew, swing):
+    """Timing noise of one node at its crossing from its frozen noise density: the white variance
+    (s^2) and the flicker's timing density at FLICKER_F times FLICKER_F (s^2), so S_t(f) = that / f.
+
+    A node integrates its noise current only over its transition, t_e = swing / slew, so its frozen
+    density is held below f_e = 1 / (pi^2 t_e) at no more than its level there. For a capacitive node
+    that gives exactly the variance that a white current builds over t_e, S_i t_e / (2 C^2).
+    """
+    if not slew > 0 or not swing > 0:
+        raise ValueError(f"slew {slew:.3g} V/s and swing {swing:.3g} V must be positive")
+    f = np.asarray(f, dtype=float)
+    total = np.asarray(total, dtype=float)
+    flicker = np.asarray(flicker, dtype=float)
+    if f.size < 2 or f.size != total.size or f.size != flicker.size:
+        raise ValueError("frequency grid must match the densities")
+    if not (np.all(np.isfinite(total)) and np.all(np.isfinite(flicker))) or np.any(total < 0) or np.any(flicker < 0):
+        raise ValueError("noise density is not finite and positive")
+    edge = 1 / (np.pi ** 2 * swing / slew)
+    if not f[0] <= FLICKER_F < edge <= f[-1]:
+        raise ValueError(f"sweep {f[0]:.3g} to {f[-1]:.3g} Hz does not hold {FLICKER_F:g} Hz and the edge's "
+                         f"{edge:.3g} Hz")
+    white = np.clip(total - flicker, 0.0, None)
+    at_edge = log_interp(edge, f, white)
+    grid = np.union1d(f, [edge])
+    held = np.array([log_interp(x, f, white) for x in grid])
+    held = np.where(grid < edge, np.minimum(held, at_edge), held)
+    slow = log_interp(FLICKER_F, f, flicker) * min(1.0, at_edge / log_interp(FLICKER_F, f, white))
+    return band_power(grid, held) / slew ** 2, slow * FLICKER_F / slew ** 2
+
+
+def path_noise(folder, prefix, points, prefixes, swing):
+    """Sum over a path's frozen points of each node's timing noise, and the points' figures."""
+    variance, flicker = 0.0, 0.0
+    for k, point in enumerate(points):
+        vectors = read_raw(folder / f"{prefix}{k}.raw")
+        if "frequency" not in vectors:
+            raise BenchError(f"{prefix}{k}.raw lacks the frequency")
+        total, slow = block_density(vectors, prefixes)
+        white, fl = edge_noise(vectors["frequency"], total, slow, point["slew"], swing)
+        point.update(white_s2=white, flicker_s2=fl)
+        variance += white
+        flicker += fl
+    return loop_noise.EdgeNoise(sigma_s=float(np.sqrt(variance)), flicker_s2=flicker)
+
+
+def buffer_noise(corner, columns, nodes, before, period, name="noise_buffer"):
+    """Timing noise of clk_out's rising edge, frozen at the last one before `before`."""
+    level = corner.vdd / 2
+    edge, _ = crossing(columns["time"], columns["clk_out"], level, 1, before - 2 * period, before)
+    points = path_points(columns, BUFFER_PATH, level, edge - period / 2, edge)
+    values = {"holds": hold_lines(nodes),
+              "points": frozen_commands(columns, nodes, points, {"vp": "outp", "vn": "outn"}, "vp",
+                                        corner.folder, "noise_buffer_point")}
+    corner.run("noise_buffer.sp", name, values, timeout=900)
+    return path_noise(corner.folder, "noise_buffer_point", points, ("xbuf.", "xbias."), corner.vdd), points
+
+
+def detector_noise(corner, vtune, nodes, name="noise_detector"):
+    """Timing noise of the detector's two paths from the pins to the pump switch gates."""
+    values = {"vctrl": f"{vtune:.4f}", "nodes": " ".join(f"v({node})" for node in ["ref_src", "div_src"] + nodes),
+              "t_stop": f"{DETECTOR_STOP:.4e}", "t_max": f"{DETECTOR_STEP:.4e}", "name": name}
+    corner.run("noise_detector.sp", name, values, timeout=900)
+    columns = waveform.read_wrdata(corner.folder / f"{name}.txt", ["ref_src", "div_src"] + nodes)
+    level = corner.vdd / 2
+    points = []
+    for side, path in DETECTOR_PATHS.items():
+        pin, _ = crossing(columns["time"], columns[DETECTOR_PINS[side]], level, 1, DETECTOR_LAST_EDGE,
+                          DETECTOR_STOP)
+        node, direction = path[-1]
+        out, _ = crossing(columns["time"], columns[node], level, direction, pin, pin + 0.4 / F_REF)
+        points += [dict(point, side=side) for point in path_points(columns, path, level, pin - DETECTOR_LEAD, out)]
+    values = {"vctrl": f"{vtune:.4f}", "holds": hold_lines(nodes),
+              "points": frozen_commands(columns, nodes, points, {"vref_src": "ref_src", "vdiv_src": "div_src"},
+                                        "vref_src", corner.folder, "noise_detector_point")}
+    corner.run("noise_detector_points.sp", f"{name}_points", values, timeout=900)
+    return path_noise(corner.folder, "noise_detector_point", points, ("xpfd.",), corner.vdd), points
+
+
 def header_temperature(header):
     match = re.search(r"^\.temp\s+(\S+)", pathlib.Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
     if not match:
@@ -422,24 +658,39 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
     BenchError, WaveformError or ValueError.
     """
     started = os.times()
-    columns, kicks, log = run_kicks(corner, code, vtune)
-    tank = tank_figures(columns, kicks, KICK_CHARGE, coil_inductance(log), corner.vdd)
+    netlist = pathlib.Path(corner.netlist).read_text()
+    buffer_nodes = BUFFER_PORTS + [f"xbuf.{node}" for node in subckt_nodes(netlist, "brusk_outbuf")]
+    columns, schedule, log = run_kicks(corner, code, vtune, buffer_nodes)
+    tank = tank_figures(until(columns, schedule["kick_end"]), schedule["kicks"], KICK_CHARGE, coil_inductance(log),
+                        corner.vdd)
     try:
         kick_phases_usable(tank["isf_phases"])
     except ClusteredKicks:
         # again, spaced for the frequency of the settled cycles before the kicks
-        columns, kicks, log = run_kicks(corner, code, vtune, name="noise_isf_again", f_guess=tank["frequency"])
-        tank = tank_figures(columns, kicks, KICK_CHARGE, coil_inductance(log), corner.vdd)
+        columns, schedule, log = run_kicks(corner, code, vtune, buffer_nodes, name="noise_isf_again",
+                                           f_guess=tank["frequency"])
+        tank = tank_figures(until(columns, schedule["kick_end"]), schedule["kicks"], KICK_CHARGE,
+                            coil_inductance(log), corner.vdd)
         kick_phases_usable(tank["isf_phases"])
     if KICK_CHARGE > 0.01 * tank["q_max"]:
         raise BenchError(f"kick of {KICK_CHARGE:.3g} C is over 1 % of q_max {tank['q_max']:.3g} C")
+    pushing, push_drift = push_figures(columns["time"], columns["outp"] - columns["outn"], schedule["t_push"], PUSH_V)
+    isf_done = os.times()
+
+    buffer, buffer_points = buffer_noise(corner, columns, buffer_nodes, schedule["kicks"][0], tank["period"])
+    buffer_done = os.times()
+    detector_nodes = DETECTOR_PORTS + [f"xpfd.{node}" for node in subckt_nodes(netlist, "brusk_pfd")]
+    detector, detector_points = detector_noise(corner, vtune, detector_nodes)
+    detector_done = os.times()
+
     sources, missing = run_points(corner, code, vtune, tank["frozen"], tank["frequency"])
     isf, white, flicker = oscillator_noise(tank, sources)
     oscillator = loop_noise.Oscillator(white=white, flicker=flicker)
     pump_frequency, pump_density = run_pump(corner, vtune)
     inputs = loop_noise.Inputs(temperature_k=header_temperature(corner.header), pump_frequency=pump_frequency,
                                pump_density=pump_density, pump_on_s=pump_on_s,
-                               f_ref=F_REF, divider_delay_s=divider_delay_s, vdd=corner.vdd)
+                               f_ref=F_REF, divider_delay_s=divider_delay_s, vdd=corner.vdd,
+                               buffer=buffer, detector=detector, pushing_hz_per_v=pushing)
 
     grid = loop_noise.jitter_grid()
     spectra = loop_noise.output_noise(loop, oscillator, inputs, grid)
@@ -454,6 +705,21 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
     figures["jitter_vco_ps"] = loop_noise.integrated_jitter(grid, vco, F_TARGET) * 1e12
     for name, spectrum in spectra.items():
         figures[f"jitter_{name}_ps"] = loop_noise.integrated_jitter(grid, spectrum, F_TARGET) * 1e12
+    supply_alone = spectra["supply"] * (100e-9 / inputs.supply_v) ** 2
+    figures["jitter_per_100nv_ps"] = loop_noise.integrated_jitter(grid, supply_alone, F_TARGET) * 1e12
+    figures.update({
+        "pushing_mhz_per_v": pushing / 1e6, "push_drift_mhz_per_us": push_drift / 1e12,
+        "supply_noise_nv": inputs.supply_v * 1e9,
+        "buffer_edge_jitter_fs": buffer.sigma_s * 1e15, "detector_edge_jitter_fs": detector.sigma_s * 1e15,
+        "buffer_flicker_fs2": buffer.flicker_s2 * 1e30, "detector_flicker_fs2": detector.flicker_s2 * 1e30,
+        "isf_cpu_s": cpu_between(started, isf_done), "buffer_noise_cpu_s": cpu_between(isf_done, buffer_done),
+        "detector_noise_cpu_s": cpu_between(buffer_done, detector_done),
+    })
+    for name, points in (("buffer", buffer_points), ("detector", detector_points)):
+        for point in points:
+            label = point["node"].split(".")[-1]
+            figures[f"{name}_{label}_slew_v_per_ns"] = point["slew"] * 1e-9
+            figures[f"{name}_{label}_jitter_fs"] = np.sqrt(point["white_s2"]) * 1e15
     figures.update({
         "vco_frequency_ghz": tank["frequency"] / 1e9, "amplitude_v": tank["amplitude"],
         "tank_capacitance_pf": tank["capacitance"] * 1e12, "q_max_pc": tank["q_max"] * 1e12,
@@ -469,9 +735,12 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
     plot_grid = np.logspace(3, 8, 201)
     write_spectra(corner.folder / "phase_noise.csv", plot_grid, oscillator,
                   loop_noise.output_noise(loop, oscillator, inputs, plot_grid))
-    finished = os.times()
-    figures["noise_cpu_s"] = sum(finished[k] - started[k] for k in range(4))
+    figures["noise_cpu_s"] = cpu_between(started, os.times())
     return figures
+
+
+def cpu_between(start, stop):
+    return float(sum(stop[k] - start[k] for k in range(4)))
 
 
 def write_spectra(path, f, oscillator, spectra):

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-INPUTS = ["pump", "r1", "r3", "divider", "reference"]
+INPUTS = ["pump", "r1", "r3", "divider", "reference", "detector", "buffer", "supply"]
 
 
 def main():

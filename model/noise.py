@@ -14,6 +14,16 @@ REFERENCE_DBC = ((10e3, -145.0), (100e3, -155.0))
 DIVIDER_EDGE_S = 30e-12
 DIVIDER_NODE_F = 5e-15
 
+# stated white noise on vdd (V/rtHz)
+SUPPLY_NOISE_V = 100e-9
+
+
+@dataclass(frozen=True)
+class EdgeNoise:
+    """Timing noise of a sampled edge: white rms sigma_s (s) and flicker, S_t(f) = flicker_s2 / f."""
+    sigma_s: float
+    flicker_s2: float = 0.0
+
 
 @dataclass(frozen=True)
 class Oscillator:
@@ -37,6 +47,10 @@ class Inputs:
     f_ref: float = 100e6
     divider_delay_s: float = 0.0
     vdd: float = 1.8
+    buffer: EdgeNoise = None
+    detector: EdgeNoise = None
+    pushing_hz_per_v: float = None
+    supply_v: float = SUPPLY_NOISE_V
 
 
 def reference_ssb(f):
@@ -57,6 +71,32 @@ def divider_jitter(delay, vdd, temperature, edge=DIVIDER_EDGE_S, node=DIVIDER_NO
     if delay <= 0 or vdd <= 0:
         raise ValueError("divider delay and vdd must be positive")
     return float(np.sqrt(delay * edge * BOLTZMANN * temperature / node) / vdd)
+
+
+def edge_ssb(edge, rate, f):
+    """Single-sideband phase noise (1/Hz) of an edge sampled at `rate`.
+
+    Each edge's white timing noise is independent of the next, so it spreads over the Nyquist band
+    of the edges, L = (2 pi rate)^2 sigma^2 / rate. The flicker part is slow beside the rate and is
+    sampled as it is.
+    """
+    if edge is None:
+        raise ValueError("edge noise is not given")
+    if not (np.isfinite(edge.sigma_s) and edge.sigma_s >= 0 and np.isfinite(edge.flicker_s2)
+            and edge.flicker_s2 >= 0):
+        raise ValueError(f"edge noise {edge} is not finite and positive")
+    f = np.asarray(f, dtype=float)
+    return (2 * np.pi * rate) ** 2 * (edge.sigma_s ** 2 / rate + 0.5 * edge.flicker_s2 / f)
+
+
+def supply_ssb(pushing, density, f):
+    """Single-sideband phase noise (1/Hz) of the free-running oscillator from white noise on vdd."""
+    if pushing is None or not np.isfinite(pushing):
+        raise ValueError("supply pushing is not given")
+    if not (np.isfinite(density) and density >= 0):
+        raise ValueError(f"supply noise {density} is not finite and positive")
+    f = np.asarray(f, dtype=float)
+    return 0.5 * (pushing * density) ** 2 / f ** 2
 
 
 def resistor_transfers(loop_filter, f):
@@ -115,6 +155,9 @@ def output_noise(loop, oscillator, inputs, f):
     result["r3"] = 0.5 * thermal * loop.filter.r3 * np.abs(from_r3) ** 2 * tuning * high_pass
     result["divider"] = (2 * np.pi * inputs.f_ref * sigma) ** 2 / inputs.f_ref * np.ones_like(f) * low_pass
     result["reference"] = reference_ssb(f) * low_pass
+    result["detector"] = edge_ssb(inputs.detector, inputs.f_ref, f) * low_pass
+    result["buffer"] = edge_ssb(inputs.buffer, inputs.f_ref * loop.divide, f)
+    result["supply"] = supply_ssb(inputs.pushing_hz_per_v, inputs.supply_v, f) * high_pass
     return result
 
 

@@ -126,7 +126,8 @@ def loop_and_inputs(density=1e-22):
     frequency = np.logspace(3, 11, 81)
     inputs = loop_noise.Inputs(temperature_k=300.0, pump_frequency=frequency,
                                pump_density=np.full(frequency.size, density), pump_on_s=200e-12,
-                               divider_delay_s=400e-12)
+                               divider_delay_s=400e-12, buffer=loop_noise.EdgeNoise(100e-15),
+                               detector=loop_noise.EdgeNoise(300e-15), pushing_hz_per_v=-300e6)
     return loop, inputs
 
 

@@ -3,9 +3,9 @@ vco at the lock point: small charge kicks into the running tank for its impulse 
 .include @netlist@
 .include @root@/blocks/brusk_vco.spice
 
-* supplies and logic levels, 1 kohm source impedance
-vdd vdd 0 {vdd}
-vdd_vco vdd_vco 0 {vdd}
+* supplies, which step once the kicks are over, and logic levels, 1 kohm source impedance
+vdd vdd 0 pwl(0 {vdd} @t_push@ {vdd} @t_push_end@ {vdd+@push_v@})
+vdd_vco vdd_vco 0 pwl(0 {vdd} @t_push@ {vdd} @t_push_end@ {vdd+@push_v@})
 ven ven 0 {vdd}
 ren_bias ven en_bias 1k
 ren_vco ven en_vco 1k
@@ -43,9 +43,9 @@ ikick outn outp pwl(@kicks@)
 .options rshunt=1e12
 .control
 set numdgt=15
-save v(outp) v(outn) v(xvco.xcore.top) v(xvco.xcore.tg1) v(xvco.xcore.tg2) v(xvco.xcore.src1) v(xvco.xcore.src2) i(vdd_vco)
+save v(outp) v(outn) v(xvco.xcore.top) v(xvco.xcore.tg1) v(xvco.xcore.tg2) v(xvco.xcore.src1) v(xvco.xcore.src2) i(vdd_vco) @buffer@
 tran @step@ @t_stop@ 0 @step@
 show l.xvco.xcoil.lser : inductance
-wrdata @dir@/@name@.txt v(outp) v(outn) v(xvco.xcore.top) v(xvco.xcore.tg1) v(xvco.xcore.tg2) v(xvco.xcore.src1) v(xvco.xcore.src2) i(vdd_vco)
+wrdata @dir@/@name@.txt v(outp) v(outn) v(xvco.xcore.top) v(xvco.xcore.tg1) v(xvco.xcore.tg2) v(xvco.xcore.src1) v(xvco.xcore.src2) i(vdd_vco) @buffer@
 .endc
 .end
