@@ -56,6 +56,7 @@ PUSH_GAP = 5e-9
 # direction of its crossing, the last node being the one that the next stage samples
 EDGE_SWEEP = "dec 5 1e3 1e11"
 BUFFER_PATH = [("xbuf.s1", 1), ("xbuf.s2", -1), ("clk_out", 1)]
+SUPPLY_NETS = {"vdd", "vss", "0"}
 BUFFER_PORTS = ["clk_out", "clk_div"]
 DETECTOR_PATHS = {
     "up": [("xpfd.ref_b", -1), ("xpfd.ref_i", 1), ("xpfd.s_ref", -1), ("xpfd.qs_ref", 1), ("xpfd.qb_ref", -1),
@@ -329,7 +330,11 @@ def read_raw(path, allow_nan=False):
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
-def device_densities(vectors):
+def bank_switch_channel(name):
+    return ".xbank." in name and "nfet" in name and name.endswith(".id")
+
+
+def device_densities(vectors, left_out=bank_switch_channel):
     """Total and flicker density (A^2/Hz) of each noise source in a spectrum, keyed by device, and
     the number of components left out.
 
@@ -337,6 +342,7 @@ def device_densities(vectors):
     gives NaN for the channel noise of a bank nfet that is on, with no drain-source voltage, in the
     ff models at -40 C. That component alone is left out and counted; any other NaN fails. The
     extracted bank numbers its devices afresh, so a bank nfet is known by its model, not its name.
+    left_out names the components that may be left out.
     """
     names = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"]
     if not names:
@@ -354,7 +360,7 @@ def device_densities(vectors):
     for total in result:
         parts = components.get(total, [])
         broken = [name for name in parts if np.any(np.isnan(vectors[name]))]
-        if any(not (".xbank." in name and "nfet" in name and name.endswith(".id")) for name in broken):
+        if any(not left_out(name) for name in broken):
             raise BenchError(f"NaN noise in {broken[0]}")
         missing += len(broken)
         if np.any(np.isnan(vectors[total])):
@@ -423,8 +429,8 @@ def run_pump(corner, vtune, name="noise_pump"):
     return vectors["frequency"], vectors["onoise_spectrum"] ** 2
 
 
-def subckt_nodes(text, name):
-    """Inner nodes of a subcircuit in a netlist: every net of its devices that is not a port."""
+def subckt_devices(text, name):
+    """Devices of a subcircuit in a netlist, each with its terminals, and the subcircuit's ports."""
     lines, inside, ports = [], False, []
     for raw in text.lower().splitlines():
         line = raw.split("$")[0].strip()
@@ -438,17 +444,63 @@ def subckt_nodes(text, name):
             lines.append(line)
     if not inside:
         raise BenchError(f"no subcircuit {name} in the netlist")
-    nodes = set()
+    devices = {}
     for line in lines:
         fields = [field for field in line.split() if "=" not in field]
         if fields[0][0] in "rcl":
-            nodes.update(fields[1:3])
+            devices[fields[0]] = fields[1:3]
         elif fields[0][0] == "x":
-            nodes.update(fields[1:-1])
-    nodes -= set(ports) | {"0"}
+            devices[fields[0]] = fields[1:-1]
+    return devices, ports
+
+
+def subckt_nodes(text, name):
+    """Inner nodes of a subcircuit in a netlist: every net of its devices that is not a port."""
+    devices, ports = subckt_devices(text, name)
+    nodes = {node for terminals in devices.values() for node in terminals} - set(ports) - {"0"}
     if not nodes:
         raise BenchError(f"subcircuit {name} has no inner node")
     return sorted(nodes)
+
+
+def channel_terminals(terminals):
+    # a transistor's drain and source, both ends of a resistor or a capacitor
+    return [terminals[0], terminals[2]] if len(terminals) == 4 else terminals[:2]
+
+
+def stage_devices(devices, node, stops):
+    """Devices channel-connected to a node through drains, sources, resistors and capacitors, short of
+    the supplies and of the nodes in stops."""
+    found, queue, seen = set(), [node], {node}
+    while queue:
+        current = queue.pop()
+        for device, terminals in devices.items():
+            ends = channel_terminals(terminals)
+            if current not in ends:
+                continue
+            found.add(device)
+            for end in ends:
+                if end not in seen and end not in SUPPLY_NETS and end not in stops:
+                    seen.add(end)
+                    queue.append(end)
+    if not found:
+        raise BenchError(f"no device drives {node}")
+    return found
+
+
+def local_name(node, prefix):
+    return node[len(prefix):] if node.startswith(prefix) else node
+
+
+def stage_points(points, devices, prefix):
+    """Each point counts its own stage's devices alone, its input's noise being counted upstream, and
+    knows the devices with a terminal on its node."""
+    stops = {local_name(point["node"], prefix) for point in points}
+    for point in points:
+        node = local_name(point["node"], prefix)
+        point["devices"] = stage_devices(devices, node, stops)
+        point["touching"] = {device for device, terminals in devices.items() if node in terminals}
+    return points
 
 
 def crossing(time, value, level, direction, start, stop):
@@ -522,17 +574,28 @@ def band_power(f, density):
     return float(total)
 
 
-def block_density(vectors, prefixes):
-    """Total and flicker density of the devices whose names hold one of the prefixes."""
-    densities, missing = device_densities(vectors)
-    if missing:
-        raise BenchError(f"{missing} noise components are NaN")
-    chosen = [name for name in densities if any(prefix in name for prefix in prefixes)]
+def block_density(vectors, prefixes, devices=None, touching=()):
+    """Total and flicker density of the devices whose names hold one of the prefixes, all of them or
+    those named in devices, and the number of NaN components left out.
+
+    ngspice gives NaN for the channel noise of a device that is on with no drain-source voltage in the
+    ff models at -40 C. That component alone is left out and counted for a device with no terminal on
+    the frozen node (those in touching); any other NaN fails.
+    """
+    def device(name):
+        prefix = next((prefix for prefix in prefixes if prefix in name), None)
+        return None if prefix is None else name.split(prefix, 1)[1].split(".")[0]
+
+    def channel(name):
+        return name.endswith(".id") and device(name) not in touching
+
+    densities, missing = device_densities(vectors, left_out=channel)
+    chosen = [name for name in densities if device(name) is not None and (devices is None or device(name) in devices)]
     if not chosen:
         raise BenchError(f"no device of {', '.join(prefixes)} in the noise spectrum")
     total = sum(densities[name][0] for name in chosen)
     flicker = sum(densities[name][1] for name in chosen)
-    return total, flicker
+    return total, flicker, missing
 
 
 def log_interp(x, f, density):
@@ -573,33 +636,45 @@ def edge_noise(f, total, flicker, slew, swing):
 
 
 def path_noise(folder, prefix, points, prefixes, swing):
-    """Sum over a path's frozen points of each node's timing noise, and the points' figures."""
-    variance, flicker = 0.0, 0.0
+    """Sum over a path's frozen points of each node's timing noise, and the NaN components left out.
+
+    A point counts the devices in its 'devices' of the first prefix, or every device of the prefixes
+    without them.
+    """
+    variance, flicker, missing = 0.0, 0.0, 0
     for k, point in enumerate(points):
-        vectors = read_raw(folder / f"{prefix}{k}.raw")
-        if "frequency" not in vectors:
+        vectors = read_raw(folder / f"{prefix}{k}.raw", allow_nan=True)
+        if "frequency" not in vectors or np.any(np.isnan(vectors["frequency"])):
             raise BenchError(f"{prefix}{k}.raw lacks the frequency")
-        total, slow = block_density(vectors, prefixes)
+        devices = point.get("devices")
+        total, slow, left = block_density(vectors, prefixes if devices is None else prefixes[:1], devices,
+                                          point.get("touching", ()))
         white, fl = edge_noise(vectors["frequency"], total, slow, point["slew"], swing)
         point.update(white_s2=white, flicker_s2=fl)
         variance += white
         flicker += fl
-    return loop_noise.EdgeNoise(sigma_s=float(np.sqrt(variance)), flicker_s2=flicker)
+        missing += left
+    return loop_noise.EdgeNoise(sigma_s=float(np.sqrt(variance)), flicker_s2=flicker), missing
 
 
-def buffer_noise(corner, columns, nodes, before, period, name="noise_buffer"):
-    """Timing noise of clk_out's rising edge, frozen at the last one before `before`."""
+def buffer_noise(corner, columns, nodes, devices, before, period, name="noise_buffer"):
+    """Timing noise of clk_out's rising edge, frozen at the last one before `before`.
+
+    The slicer's output counts every device of the buffer and of the bias, because the noise of the
+    input stage and of the slicer's bias reaches the edge through it.
+    """
     level = corner.vdd / 2
     edge, _ = crossing(columns["time"], columns["clk_out"], level, 1, before - 2 * period, before)
-    points = path_points(columns, BUFFER_PATH, level, edge - period / 2, edge)
+    points = stage_points(path_points(columns, BUFFER_PATH, level, edge - period / 2, edge), devices, "xbuf.")
+    points[0]["devices"] = None
     values = {"holds": hold_lines(nodes),
               "points": frozen_commands(columns, nodes, points, {"vp": "outp", "vn": "outn"}, "vp",
                                         corner.folder, "noise_buffer_point")}
     corner.run("noise_buffer.sp", name, values, timeout=900)
-    return path_noise(corner.folder, "noise_buffer_point", points, ("xbuf.", "xbias."), corner.vdd), points
+    return path_noise(corner.folder, "noise_buffer_point", points, ("xbuf.", "xbias."), corner.vdd) + (points,)
 
 
-def detector_noise(corner, vtune, nodes, name="noise_detector"):
+def detector_noise(corner, vtune, nodes, devices, name="noise_detector"):
     """Timing noise of the detector's two paths from the pins to the pump switch gates."""
     values = {"vctrl": f"{vtune:.4f}", "nodes": " ".join(f"v({node})" for node in ["ref_src", "div_src"] + nodes),
               "t_stop": f"{DETECTOR_STOP:.4e}", "t_max": f"{DETECTOR_STEP:.4e}", "name": name}
@@ -613,11 +688,12 @@ def detector_noise(corner, vtune, nodes, name="noise_detector"):
         node, direction = path[-1]
         out, _ = crossing(columns["time"], columns[node], level, direction, pin, pin + 0.4 / F_REF)
         points += [dict(point, side=side) for point in path_points(columns, path, level, pin - DETECTOR_LEAD, out)]
+    stage_points(points, devices, "xpfd.")
     values = {"vctrl": f"{vtune:.4f}", "holds": hold_lines(nodes),
               "points": frozen_commands(columns, nodes, points, {"vref_src": "ref_src", "vdiv_src": "div_src"},
                                         "vref_src", corner.folder, "noise_detector_point")}
     corner.run("noise_detector_points.sp", f"{name}_points", values, timeout=900)
-    return path_noise(corner.folder, "noise_detector_point", points, ("xpfd.",), corner.vdd), points
+    return path_noise(corner.folder, "noise_detector_point", points, ("xpfd.",), corner.vdd) + (points,)
 
 
 def header_temperature(header):
@@ -659,6 +735,7 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
     """
     started = os.times()
     netlist = pathlib.Path(corner.netlist).read_text()
+    buffer_devices, _ = subckt_devices(netlist, "brusk_outbuf")
     buffer_nodes = BUFFER_PORTS + [f"xbuf.{node}" for node in subckt_nodes(netlist, "brusk_outbuf")]
     columns, schedule, log = run_kicks(corner, code, vtune, buffer_nodes)
     tank = tank_figures(until(columns, schedule["kick_end"]), schedule["kicks"], KICK_CHARGE, coil_inductance(log),
@@ -677,10 +754,12 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
     pushing, push_drift = push_figures(columns["time"], columns["outp"] - columns["outn"], schedule["t_push"], PUSH_V)
     isf_done = os.times()
 
-    buffer, buffer_points = buffer_noise(corner, columns, buffer_nodes, schedule["kicks"][0], tank["period"])
+    buffer, buffer_missing, buffer_points = buffer_noise(corner, columns, buffer_nodes, buffer_devices,
+                                                         schedule["kicks"][0], tank["period"])
     buffer_done = os.times()
+    detector_devices, _ = subckt_devices(netlist, "brusk_pfd")
     detector_nodes = DETECTOR_PORTS + [f"xpfd.{node}" for node in subckt_nodes(netlist, "brusk_pfd")]
-    detector, detector_points = detector_noise(corner, vtune, detector_nodes)
+    detector, detector_missing, detector_points = detector_noise(corner, vtune, detector_nodes, detector_devices)
     detector_done = os.times()
 
     sources, missing = run_points(corner, code, vtune, tank["frozen"], tank["frequency"])
@@ -712,6 +791,7 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
         "supply_noise_nv": inputs.supply_v * 1e9,
         "buffer_edge_jitter_fs": buffer.sigma_s * 1e15, "detector_edge_jitter_fs": detector.sigma_s * 1e15,
         "buffer_flicker_fs2": buffer.flicker_s2 * 1e30, "detector_flicker_fs2": detector.flicker_s2 * 1e30,
+        "buffer_components_missing": buffer_missing, "detector_components_missing": detector_missing,
         "isf_cpu_s": cpu_between(started, isf_done), "buffer_noise_cpu_s": cpu_between(isf_done, buffer_done),
         "detector_noise_cpu_s": cpu_between(buffer_done, detector_done),
     })

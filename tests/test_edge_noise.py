@@ -176,10 +176,17 @@ def test_path_noise_adds_the_block_devices_of_each_point(tmp_path):
             "onoise.m.xcp.xm1.msky130_fd_pr__nfet_01v8": 100 * own,
             "onoise.m.xcp.xm1.msky130_fd_pr__nfet_01v8.1overf": np.zeros(SWEEP.size)})
     points = [{"node": "a", "slew": 10e9}, {"node": "b", "slew": 10e9}]
-    edge = noise.path_noise(tmp_path, "edge", points, ("xpfd.",), 1.8)
+    edge, missing = noise.path_noise(tmp_path, "edge", points, ("xpfd.",), 1.8)
     single, _ = noise.edge_noise(SWEEP, own, np.zeros(SWEEP.size), 10e9, 1.8)
     assert points[1]["white_s2"] == pytest.approx(2 * single, rel=1e-3)
     assert edge.sigma_s == pytest.approx(np.sqrt(3 * single), rel=1e-3)
+    assert missing == 0
+    # a point that names its stage counts that stage alone, and fails when none of it is there
+    staged = [{"node": "a", "slew": 10e9, "devices": {"xm1"}}, {"node": "b", "slew": 10e9, "devices": {"xm1"}}]
+    edge, _ = noise.path_noise(tmp_path, "edge", staged, ("xpfd.",), 1.8)
+    assert edge.sigma_s == pytest.approx(np.sqrt(3 * single), rel=1e-3)
+    with pytest.raises(BenchError):
+        noise.path_noise(tmp_path, "edge", [dict(staged[0], devices={"xm2"})], ("xpfd.",), 1.8)
     with pytest.raises(BenchError):
         noise.path_noise(tmp_path, "edge", points, ("xbuf.",), 1.8)
     with pytest.raises(BenchError):
@@ -266,3 +273,41 @@ def test_isf_run_is_cut_before_the_supply_step():
     cut = noise.until(columns, 2.0)
     assert list(cut["time"]) == [0.0, 1.0]
     assert list(cut["outp"]) == [4.0, 5.0]
+
+
+def test_stage_of_a_node_stops_at_the_supplies_and_the_other_path_nodes():
+    devices, ports = noise.subckt_devices(NETLIST, "chain")
+    assert ports == ["in", "out", "en", "vdd", "vss"]
+    assert devices["xm2"] == ["mid", "in", "vdd", "vdd"]
+    # mid is driven by xm1 and xm2 and reaches nothing else through a channel
+    assert noise.stage_devices(devices, "mid", {"mid", "out"}) == {"xm1", "xm2"}
+    assert noise.stage_devices(devices, "out", {"mid", "out"}) == {"xm3", "cw"}
+    # the resistor and the capacitor on tap form one stage
+    assert noise.stage_devices(devices, "tap", set()) == {"xr1", "xc1"}
+    with pytest.raises(BenchError):
+        noise.stage_devices(devices, "nokit_node", set())
+
+
+def nan_spectrum(tmp_path, device):
+    own = node_density(SWEEP)
+    vectors = {"onoise.m.xbuf.xm1.msky130_fd_pr__nfet_01v8": own,
+               "onoise.m.xbuf.xm1.msky130_fd_pr__nfet_01v8.id": own,
+               "onoise.m.xbuf.xm1.msky130_fd_pr__nfet_01v8.1overf": np.zeros(SWEEP.size),
+               f"onoise.m.xbuf.{device}.msky130_fd_pr__nfet_01v8": np.full(SWEEP.size, np.nan),
+               f"onoise.m.xbuf.{device}.msky130_fd_pr__nfet_01v8.id": np.full(SWEEP.size, np.nan),
+               f"onoise.m.xbuf.{device}.msky130_fd_pr__nfet_01v8.1overf": 4 * own}
+    write_raw(tmp_path / "edge0.raw", SWEEP, vectors)
+    return own
+
+
+def test_nan_channel_noise_is_left_out_only_off_the_node(tmp_path):
+    own = nan_spectrum(tmp_path, "xm9")
+    point = {"node": "a", "slew": 10e9, "touching": {"xm1"}}
+    edge, missing = noise.path_noise(tmp_path, "edge", [point], ("xbuf.",), 1.8)
+    assert missing == 1
+    # the left-out device keeps its flicker component, counted as flicker
+    white, _ = noise.edge_noise(SWEEP, own, np.zeros(SWEEP.size), 10e9, 1.8)
+    assert edge.sigma_s == pytest.approx(np.sqrt(white), rel=1e-3)
+    assert edge.flicker_s2 > 0
+    with pytest.raises(BenchError):
+        noise.path_noise(tmp_path, "edge", [dict(point, touching={"xm9"})], ("xbuf.",), 1.8)
