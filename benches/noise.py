@@ -791,7 +791,7 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
         "supply_noise_nv": inputs.supply_v * 1e9,
         "buffer_edge_jitter_fs": buffer.sigma_s * 1e15, "detector_edge_jitter_fs": detector.sigma_s * 1e15,
         "buffer_flicker_fs2": buffer.flicker_s2 * 1e30, "detector_flicker_fs2": detector.flicker_s2 * 1e30,
-        "buffer_components_missing": buffer_missing, "detector_components_missing": detector_missing,
+        "buffer_components_missing": float(buffer_missing), "detector_components_missing": float(detector_missing),
         "isf_cpu_s": cpu_between(started, isf_done), "buffer_noise_cpu_s": cpu_between(isf_done, buffer_done),
         "detector_noise_cpu_s": cpu_between(buffer_done, detector_done),
     })

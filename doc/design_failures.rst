@@ -927,3 +927,31 @@ The first placement raised cp_en 0.5 ns after the divider's last edge before the
 already passed, so the altered source stepped at once and the bench inverter kicked cp_en to
 −0.48 V. The detector's stress figure read 2.28 V at tt and 2.41 V at ff_cold from that kick. The
 deck now raises cp_en 6 ns ahead of a divider edge that is still to come.
+
+Buffer noise counted twice at sf_cold
+-------------------------------------
+
+The first edge estimate counted every device of the buffer at every frozen node. At sf_cold the
+slicer is still switching when s2 crosses, so the input stage's noise reached s2 through the gain of
+two stages as well as s1 through one, and s2 alone read 473 fs against 47 fs at tt, 533 fs for the
+whole edge. Each node past the slicer now counts only the devices channel-connected to it, and the
+edge is 247 fs at sf_cold (``buffer_noise`` of ``benches/noise.py`` at commit f8148b4, run outside
+signoff at band 20 and 0.5348 V).
+
+NaN noise of the buffer's output nfet at ff_cold
+------------------------------------------------
+
+At ff_cold the buffer's output nfet is on with no drain-source voltage while s1 crosses, and ngspice
+gives NaN for its channel noise at −40 °C, so the first estimate stopped there. That component is now
+left out and counted when its device has no terminal on the frozen node, and any other NaN fails.
+
+Jitter row missed once the supply is counted
+--------------------------------------------
+
+With 100 nV/√Hz of white noise on vdd taken through the pushing that the model bench measures
+(−320.5 MHz/V at tt), the jitter estimate at tt is 2.66 ps against the 1.5 ps row, 2.64 ps of it from
+the supply (``signoff sim signoff/brusk.toml model --corner tt,ss_hot -j 2`` at commit f8148b4). The
+tank is fed from vdd through its feed resistors, so its common mode and the varactors follow the
+supply. The fix is the feed of design review finding R26, whose current does not follow vdd. The row
+holds once the pushing is within about ±178 MHz/V, and the supply meets its 0.15 ps share within
+about ±18 MHz/V.

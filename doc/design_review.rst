@@ -311,7 +311,10 @@ pending list as ``review_r22``, ``review_r23``, ``review_r24`` and ``review_r26`
        point, and the jitter and spur rows leave out the supply, the output buffer and the detector.
      - Pushing cut tenfold by a feed that does not follow vdd or a regulated oscillator supply, and
        the jitter and spur estimates take in every path to the ADC.
-     - Not built yet (``review_r26`` on the pending list). The tuning bench prints
+     - The jitter estimate takes in the output buffer, the detector's timing noise and 100 nV/√Hz of
+       supply noise through the pushing that the model bench measures (``doc/noise.rst``), and the
+       row ``jitter`` is missed at tt until the pushing falls (``jitter`` on the pending list). The
+       feed and the spur's supply path are not built yet (``review_r26``). The tuning bench prints
        ``pushing_mhz_per_v`` at five corners.
    * - R27
      - minor

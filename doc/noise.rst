@@ -7,8 +7,9 @@ from two simulated quantities by the method of Hajimiri and Lee (*A general theo
 electrical oscillators*): the impulse sensitivity function
 (ISF) of the running tank, measured with small charge kicks, and the noise current of every device
 into the tank at points of the cycle, from ``.noise``. The loop then shapes this noise and the noise
-of the pump, the filter resistors, the divider and the reference through its closed-loop response.
-The jitter of a noiseless transient is never used as random jitter.
+of the pump, the filter resistors, the divider, the detector, the supply and the reference through
+its closed-loop response, and the output buffer adds its own noise outside the loop. The jitter of a
+noiseless transient is never used as random jitter.
 
 The code is ``benches/noise.py`` (simulations and the oscillator) and ``model/noise.py`` (the loop).
 The model bench calls ``benches.noise.estimate(corner, code, vtune, loop, pump_on_s, divider_delay_s)``
@@ -118,8 +119,69 @@ adds kT/C of noise at a node (C = 5 fF), turned into time by the slew vdd/t_edge
 so σ² = (t_d/t_edge)(kT/C)/(vdd/t_edge)². With t_d = 400 ps at 1.8 V this is about 55 fs an edge,
 white and sampled at f_ref.
 
-The jitter is √(2∫L(f)df)/(2πf0) over 10 kHz to 20 MHz, by source and in total. The output buffer
-and the PFD's own timing noise are not included.
+Edge timing noise
+~~~~~~~~~~~~~~~~~
+
+The output buffer and the detector are driven circuits, so their noise is timing noise of their
+edges. Each path is taken node by node. A transient gives every node's waveform, and at the moment
+when one node of the path crosses mid-supply every node of the block is held at its waveform's value
+through a 1 kH inductor, as the oscillator's inner nodes are, with the driving inputs held by
+sources. ``.noise`` then gives the voltage density at that node from 1 kHz to 100 GHz, and the
+waveform gives its slew there.
+
+Each node counts the devices of its own stage: those reached from the node through drains, sources,
+resistors and capacitors, short of the supplies and of the path's other nodes. The noise of an
+upstream stage that is still switching also reaches the node through its gain, but that noise is
+counted at its own node already. The buffer's slicer output s1 is the exception. It counts every
+device of the buffer and of brusk_bias, because the noise of the CML stage, the coupling network and
+the duty loop's integrator reaches the edge through the slicer's input, which is not a switching
+node. ngspice gives NaN for the channel noise of a device that is on with no drain-source voltage in
+the ff models at −40 °C (the buffer's output nfet while clk_out is low). Such a component is left out
+and counted (``buffer_components_missing``, ``detector_components_missing``) when its device has no
+terminal on the frozen node, and any other NaN fails.
+
+A frozen node would integrate its noise current over its own time constant, which is far longer
+than its edge. A switching node integrates only over its transition, t_e = vdd/slew, so the density
+is held below f_e = 1/(π²t_e) at no more than its level at f_e. For a node that is a capacitance
+charged by a white current S_i this gives exactly S_i·t_e/(2C²), the variance that the current
+builds over the transition. The white part of the held density, integrated, over the slew squared is
+the node's timing variance σ². Its flicker part (the ``1overf`` components at 10 kHz, scaled by the
+same hold at f_e) over the slew squared gives a timing density that falls as 1/f. The nodes of a path
+add in power.
+
+Each edge's white timing noise is independent of the next, so a path sampled at rate f_s gives
+L = (2πf_s)²σ²/f_s over its Nyquist band, and the flicker gives L = (2πf_s)²S_t(f)/2.
+
+============ =========================================== =========================================
+path         transient                                   nodes, each at its crossing
+============ =========================================== =========================================
+buffer       the kicked oscillator run above, at the     s1 rising, s2 falling, clk_out rising
+             last rising clk_out edge before the first   (the tank held by sources, 200 fF and the
+             kick, f_s = f0                              wire on clk_out, the divide-by-2 on
+                                                         clk_div)
+detector up  ``noise_detector``: brusk_pfd with          ref_b, ref_i, s_ref, qs_ref, qb_ref,
+             brusk_cp at the lock vtune, ref and div     q_ref, up_pass, upb (the up switch's gate)
+             from 50 ps edges through two kit
+             inverters each, together, f_s = f_ref
+detector dn  the same run                                div_b, div_i, s_div, qs_div, qb_div,
+                                                         q_div, dn_mid, dn (the down switch's gate)
+============ =========================================== =========================================
+
+The detector counts its own devices alone. The pump's noise is the pump's source above and the
+reference's buffer is in the stated reference. The two detector paths add in power. The reset path
+moves both pulses' ends alike and leaves no net charge, so it is left out.
+
+Supply
+~~~~~~
+
+The kicked oscillator run ends with a 20 mV step on vdd (oscillator, bias, buffer and first divider
+together) 25 ns after the kicks' stretch, and ``push_figures`` of the tuning bench gives the pushing
+from the frequency either side of it, less the drift ahead of it. The kick fit and the frozen points
+use the run up to the kicks' end only. White noise of SUPPLY_NOISE_V = 100 nV/√Hz on vdd is then
+frequency noise of K_push·100 nV/√Hz, L = (K_push·v_n)²/(2f²) free-running, through the loop's
+high-pass. ``jitter_per_100nv_ps`` is the supply's part alone at 100 nV/√Hz.
+
+The jitter is √(2∫L(f)df)/(2πf0) over 10 kHz to 20 MHz, by source and in total.
 
 Results
 -------
@@ -185,7 +247,64 @@ ss_hot the lower Icp and higher Kvco raise both.
 
 .. image:: phase_noise_tt.png
 
-The plot comes from the run at tt (``make noise`` makes it again from a fresh run).
+The plot comes from the model bench at tt of commit f8148b4 and includes the buffer, the detector
+and the supply (``make noise`` makes it again from a fresh run).
+
+Buffer, detector and supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are estimates on the schematics with the extracted bank, from
+``signoff sim signoff/brusk.toml model --corner tt,ss_hot -j 2`` at commit f8148b4, on the
+oscillator whose tank is fed from vdd. The other figures of those runs (lock point, bandwidth,
+peaking, lock time, oscillator phase noise) equal the README's.
+
+================================== ========= =========
+figure                                    tt    ss_hot
+================================== ========= =========
+pushing at lock (MHz/V)               -320.5    -310.2
+supply alone at 100 nV/√Hz (ps)        2.643     2.629
+buffer edge, white (fs)                145.5     148.8
+buffer flicker (fs²)                    3.48      2.85
+detector edge, both paths (fs)         329.2     512.0
+detector flicker (fs²)                  1448      4151
+jitter, buffer (ps)                    0.019     0.020
+jitter, detector (ps)                  0.119     0.201
+jitter, pump (ps)                      0.173     0.247
+jitter, R1 (ps)                        0.206     0.289
+jitter, oscillator (ps)                0.089     0.102
+jitter, reference (ps)                 0.067     0.070
+jitter, total (ps)                     2.663     2.668
+jitter, total less supply (ps)         0.323     0.457
+processor time, detector runs (s)       14.0      16.7
+processor time, buffer run (s)           0.8       1.2
+processor time, kicked run (s)          64.3      76.4
+================================== ========= =========
+
+The supply dominates. White noise of 100 nV/√Hz through −320 MHz/V gives 2.64 ps at tt, so the
+``jitter`` row (1.5 ps at tt) is missed until the pushing is within about ±178 MHz/V, and the
+supply's 0.15 ps share in the architecture's noise and jitter budget needs ±18 MHz/V. At ±30 MHz/V
+the supply gives about 0.25 ps. The loop's \|1 − H\|² at tt is 0.5 at 1 MHz and peaks near 1.7 at
+3 MHz, so the supply gives about twice the 1.4 ps of a hand estimate that takes the loop as a sharp
+cut at 2 MHz.
+
+The detector's two paths of eight nodes give 329 fs an edge at tt, and their flicker, mostly from the
+flip-flops' slave nodes s_ref and s_div and from dn_mid, rises above the white part below about
+100 kHz. Together with the pump they give 0.21 ps against the budget's 0.25 ps for the detector
+and pump. The buffer's edge is 146 fs at tt, nearly all at the slicer's output, where the input
+stage's and the duty loop's noise comes in, and it gives 0.02 ps, well within the 0.1 ps share.
+
+The same functions of commit f8148b4, run outside signoff with the header of each corner and the
+lock point of the README's loop table (band 20 at 0.5541 V, band 20 at 0.5348 V, band 12 at
+0.6075 V), give the following. At ff_cold one NaN component (the buffer's output nfet while s1
+crosses) is left out.
+
+================================== ========= ========= =========
+figure                               ff_cold   sf_cold    fs_hot
+================================== ========= ========= =========
+pushing at lock (MHz/V)               -349.2    -398.8    -269.4
+buffer edge, white (fs)                100.3     247.2     107.5
+detector edge, both paths (fs)         329.9     254.4     354.5
+================================== ========= ========= =========
 
 Checks and limits
 -----------------
@@ -215,4 +334,6 @@ The estimate leaves out these effects:
 - the sign of each device's transfer to the tank, which is taken as constant over the cycle,
 - noise on vtune from anything but the pump and the filter resistors (vtune is held by a source in
   the oscillator's runs),
-- the output buffer, the PFD's timing noise and the bias's noise outside the pump.
+- the bias's noise outside the pump and the buffer,
+- supply noise on any path but the oscillator's pushing (the buffer's and the detector's delays
+  also follow vdd).

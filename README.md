@@ -171,7 +171,11 @@ leave (the row takes the worst), the phase-noise and jitter estimates (`doc/nois
 lock time from a cold start with the event model closed around the logic in Icarus
 (`doc/event_model.rst`), the worst over 16 divider phases at closing. The reference noise is a
 stated input: -145 dBc/Hz at 10 kHz and -155 dBc/Hz from 100 kHz. `doc/loop_model.rst` has the
-equations and the loop-gain sweep at tt.
+equations and the loop-gain sweep at tt. The `jitter_ps` figures below are those of the CI run, before
+the estimate counted the output buffer, the detector's timing noise and 100 nV/√Hz of supply noise
+through the measured pushing. With them the model bench at commit f8148b4 gives 2.663 ps at tt and
+2.668 ps at ss_hot, 2.64 ps of it from the supply at −320.5 MHz/V, and the row `jitter` is missed
+(`doc/noise.rst`).
 
 The event model takes the detector and pump as their charge a reference cycle against the input
 skew, measured at nine skews from -60 to +200 ps at the lock point, offset included, and continued

@@ -187,9 +187,20 @@ The switched bank's own row, on its extracted layout:
 |---|---|---|---|---|---|---|---|---|---|
 | `bank_dnl` (LSB) | at most 0.5 | 0.0873 | 0.0816 | 0.0939 |  |  |  | extracted layout | met |
 
-The jitter row integrates from 10 kHz to 20 MHz with an ideal supply, and with the reference noise
-stated as an input (−145 dBc/Hz at 10 kHz, −155 dBc/Hz from 100 kHz). The output buffer and the
-phase detector's timing noise are not in it yet.
+The jitter row integrates from 10 kHz to 20 MHz, with the reference noise stated as an input
+(−145 dBc/Hz at 10 kHz, −155 dBc/Hz from 100 kHz). The figure in the table above is that of the CI
+run, with an ideal supply and without the output buffer and the phase detector's timing noise. The
+estimate now counts both, and 100 nV/√Hz of white noise on vdd through the measured pushing. The
+model bench at commit f8148b4 gives 2.66 ps at tt, 2.64 ps of it from the supply, so the row is
+missed until the pushing falls (`doc/noise.rst`).
+
+| figure (model bench, commit f8148b4, estimate) | tt | ss_hot |
+|---|---|---|
+| pushing at lock (MHz/V) | −320.5 | −310.2 |
+| jitter per 100 nV/√Hz of supply noise (ps) | 2.643 | 2.629 |
+| jitter from the output buffer (ps) | 0.019 | 0.020 |
+| jitter from the phase detector (ps) | 0.119 | 0.201 |
+| jitter, total (ps) | 2.663 | 2.668 |
 
 ### Loop and oscillator figures
 
@@ -320,8 +331,7 @@ section "Review of the loop at the skewed corners, and of the quadrature mode", 
 |---|---|---|
 | The TSPC divide-by-2 and the static divide-by-3 are kicked past the rails by their clock edges, beyond the devices' 1.98 V rating. The divide-by-4 and the phase detector hold it. | divide-by-2 2.022 to 2.190 V over the five corners, divide-by-3 2.065 V at ff_cold and 2.043 V at fs_hot | divider bench (`stress_div2_v`, `stress_div3_v`), row `divider_stress` |
 | At the ss_cold crossing (ss, −40 °C, 1.71 V, slow passives) the output buffer stops following a 1.0 V tank above 2.65 GHz, below the 2.82 GHz of the highest band there. | divider_top 2.6473 GHz or more at ss_cold | divider bench at the crossings (`doc/crossings.rst`) |
-| The supply tunes the oscillator, because the varactor gates sit on the tank whose common mode follows vdd. The jitter and spur rows assume an ideal supply. | −271 to −383 MHz/V over the five corners | tuning bench (`pushing_mhz_per_v`) |
-| The jitter estimate leaves out the output buffer's noise and the phase detector's timing noise. | not estimated | model bench (`doc/noise.rst`) |
+| The supply tunes the oscillator, because the varactor gates sit on the tank whose common mode follows vdd. The spur row assumes an ideal supply, and the jitter row counts 100 nV/√Hz of white supply noise, which gives 2.64 ps at tt and misses the row. | −271 to −383 MHz/V over the five corners; 2.643 ps per 100 nV/√Hz at tt | tuning bench (`pushing_mhz_per_v`), model bench (`jitter_per_100nv_ps`) |
 | If the reference stops while locked, `locked` stays high and vtune runs to the end of its window, about 60 MHz low at tt. | hand estimate, design review finding R23 | no bench yet |
 | A single error sample of the lock detector restarts the search when CTRL bit 1 is set, and clk_out then runs across the bands for about 19 us with only `locked` low. There is no clock-valid output. | design review finding R24 | logic bench (`doc/logic.rst`) |
 | The drift row takes only the band that the search returns at each temperature. A neighbouring band that the search can return within its tolerance may not reach 2.4 GHz after the die warms. | about −3 to −5 MHz at ss_hot (hand estimate, design review finding R22) | drift bench (`drift_margin_mhz`) |
