@@ -94,7 +94,7 @@ Figures
      - the same over the two 10 ns windows before the supply step (331 to 351 ns after start), which
        follow the vtune step
    * - ``pushing_mhz_per_v``
-     - tuning bench: supply pushing at the lock point
+     - tuning bench: supply pushing at the lock point (row ``pushing``, within ±30 MHz/V at every corner)
    * - ``search_cpu_s``
      - tuning bench: processor time of the search and the lock-point runs
    * - ``cpu_s``

@@ -927,3 +927,76 @@ The first placement raised cp_en 0.5 ns after the divider's last edge before the
 already passed, so the altered source stepped at once and the bench inverter kicked cp_en to
 −0.48 V. The detector's stress figure read 2.28 V at tt and 2.41 V at ff_cold from that kick. The
 deck now raises cp_en 6 ns ahead of a divider edge that is still to come.
+
+PMOS current feed for the oscillator tank
+-----------------------------------------
+
+The tank is fed from vdd through the res_high_po feed, so a supply step reaches top and the tank's
+common mode, which tunes the varactors. The tuning bench's deck was run at tt with one supply
+stepped at a time and the others held, at the band and lock point of ``signoff sim
+signoff/brusk.toml tuning --corner tt`` on commit a777390 (schematic, extracted bank). The core's
+feed alone gave −315.25 MHz/V of the −318.48 MHz/V with every supply stepped. The bank's header gave
+−3.33 MHz/V, the bias −0.14 MHz/V, the rest of the core (logic and kick switch) −0.06 MHz/V and the
+output buffer with the divide-by-2 +0.01 MHz/V. The core sat at 4.43 mA with top at 1.542 V, which
+moved 0.68 V per volt of supply.
+
+Five PMOS feeds were tried in place of the resistors, each with forty w = 100 um, l = 1 um devices
+from vdd to top and a diode-connected PMOS copy whose current came from NMOS devices on vb. They
+were run in copies of the same deck, which the project does not keep, at the bench's lock points of
+tt, sf_cold and ss_hot (the same command at those corners), every supply stepped. The table gives
+the pushing with the bench's 5 ns settle and 150 ns after the step, and the tank amplitude (peak
+differential) before the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - feed
+     - tt (MHz/V)
+     - sf_cold (MHz/V)
+     - ss_hot (MHz/V)
+     - amplitude tt, sf_cold, ss_hot (V)
+   * - four w = 40 um, l = 0.25 um copies of the bias replica, ratio 20, gate filter (res_high_po,
+       w = 0.35 um, l = 100 um) bypassed during kick
+     - −57.9 at 5 ns
+     - −98.3 at 5 ns
+     - −84.5 at 5 ns
+     - 1.276, 1.251, 1.177
+   * - four l = 1 um copies, ratio 20, no filter
+     - −49.0, −42.8
+     - −53.5, −37.1
+     - −32.2, −58.6
+     - 1.139, 1.099, 0.870
+   * - four l = 0.25 um copies, ratio 20, no filter
+     - −46.0, −64.9
+     - −6.2, −17.7
+     - −61.4, −121.9
+     - 1.068, 0.796, 1.037
+   * - twelve l = 0.25 um copies under a cascode biased from vdd through a resistor, ratio 8
+     - −31.8, −29.2
+     - 1.5, −4.2
+     - not run
+     - 0.990, 0.728
+   * - five l = 1 um copies, ratio 20, and a cascode on the vb leg of brusk_bias
+     - −69.4, −45.5
+     - −104.3, −106.1
+     - −52.2, −82.9
+     - 1.279, 1.234, 1.004
+
+None of them holds 30 MHz/V at the three corners with the amplitude kept. At 1.71 V the feed has 0.2
+to 0.3 V left between top and vdd, where its output resistance is 0.7 to 3.6 kohm in a DC sweep (w =
+4000 um, l = 1 um, about 2.9 mA, sf_cold and ss_hot), and the core's own resistance at top is about
+100 to 125 ohm. The feed current also follows vdd through the reference leg. The drain of an NMOS
+copy on vb moves with vdd, and in a DC sweep its current moved by 39 % a volt at l = 0.25 um and 11
+% at l = 1 um (tt, 0.5 V). vb itself follows vdd, which gave −11.6 MHz/V at tt with the cascoded
+feed once its gate had settled. A cascode for the reference leg has little room below the PMOS
+diode's 1.29 V at sf_cold, which is the likely reason that the amplitude fell to 0.728 V there.
+Copies at l = 1 um do not track the tail replica over the corners, so the feed fell at ss_hot and
+the amplitude with it. Copies at l = 0.25 um gave about a quarter less current at sf_cold than at
+tt, and there the amplitude decayed from 1.41 V to 0.80 V as the feed's gate settled. The feed's
+gate capacitance (about 34 pF by hand) against its gate-drain overlap makes the gate lag a supply
+step, with a tail of tens of nanoseconds with the diode alone and of microseconds with the filter,
+so the bench's 5 ns reading was not the settled one. The resistor feed settles within the bench's 5
+ns (−320.1 MHz/V at tt and −377.2 MHz/V at sf_cold 150 ns after the step). A mirrored feed without a
+gate filter also brings the reference leg's noise to top, multiplied by the mirror ratio, and the
+phase-noise estimate does not follow that common-mode path. The resistor feed is kept, and the
+pushing row stays open.
