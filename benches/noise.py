@@ -52,6 +52,14 @@ FROZEN_NODES = ["top", "tg1", "tg2", "src1", "src2"]
 # supply step for the pushing, after the kicks and the tail bias's recovery from the last one
 PUSH_GAP = 5e-9
 
+# current step into top after the supply step's windows, about 15 mV through the feed at tt
+TOP_CURRENT = 0.5e-3
+TOP_STEP_MIN = 3e-3
+
+# noise at top, on an evenly spread subset of the frozen points
+TOP_POINTS = 8
+TOP_SWEEP = "dec 10 1e4 2e7"
+
 # edges frozen for the buffer's and the detector's timing noise: each node of the path with the
 # direction of its crossing, the last node being the one that the next stage samples
 EDGE_SWEEP = "dec 5 1e3 1e11"
@@ -80,6 +88,7 @@ GROUPS = [
     ("bank", ("xvco.xbank.",)),
     ("feed", ("xvco.xcore.xrt",)),
     ("bias", ("xbias.",)),
+    ("regulator", ("xvco.xldo.",)),
 ]
 OTHER = "other"
 
@@ -241,21 +250,45 @@ def isf_schedule(f_guess=F_TARGET):
     kicks = kick_schedule(f_guess=f_guess)
     kick_end = kicks[-1] + (KICK_CYCLES + 1) / f_guess
     t_push = kick_end + PUSH_GAP + 2 * PUSH_WINDOW
-    return kicks, kick_end, t_push, t_push + PUSH_SETTLE + PUSH_WINDOW + 1e-9
+    return kicks, kick_end, t_push, top_step_time(t_push) + PUSH_SETTLE + PUSH_WINDOW + 1e-9
+
+
+def top_step_time(t_push):
+    """The step into top, whose two windows ahead of it follow the supply step's window after it."""
+    return t_push + PUSH_SETTLE + 3 * PUSH_WINDOW
+
+
+def top_figures(time, tank, top, t_step, minimum=TOP_STEP_MIN):
+    """Sensitivity of the frequency to top in Hz/V and the step of top in V.
+
+    The frequency and top's mean voltage are each taken over the supply step's windows, less the
+    drift that the two windows ahead of the step show.
+    """
+    if top is None or len(top) != len(time):
+        raise waveform.WaveformError("no waveform of top")
+    change, _ = push_figures(time, tank, t_step, 1.0)
+    earlier, before, after = (waveform.average(time, top, start, start + PUSH_WINDOW) for start in
+                              (t_step - 2 * PUSH_WINDOW, t_step - PUSH_WINDOW, t_step + PUSH_SETTLE))
+    step = after - before - (before - earlier) * (PUSH_SETTLE + PUSH_WINDOW) / PUSH_WINDOW
+    if not abs(step) >= minimum:
+        raise waveform.WaveformError(f"top moved by {step * 1e3:.3g} mV, less than {minimum * 1e3:.3g} mV")
+    return change / step, step
 
 
 def run_kicks(corner, code, vtune, buffer_nodes, charge=KICK_CHARGE, name="noise_isf", f_guess=F_TARGET):
     """One transient of the running oscillator with the kicks, then a supply step; returns its
     waveforms, the buffer's nodes among them, the schedule and the log."""
     kicks, kick_end, t_push, stop = isf_schedule(f_guess)
+    t_top = top_step_time(t_push)
     values = {key: value * corner.vdd for key, value in band_levels(code).items()}
     values.update(vtune=f"{vtune:.4f}", kicks=kick_pwl(kicks, charge), step=f"{STEP:.3e}", t_stop=f"{stop:.4e}",
                   t_push=f"{t_push:.4e}", t_push_end=f"{t_push + EDGE:.4e}", push_v=f"{PUSH_V:.3f}",
+                  t_top=f"{t_top:.4e}", t_top_end=f"{t_top + EDGE:.4e}", top_current=f"{TOP_CURRENT:.4e}",
                   buffer=" ".join(f"v({node})" for node in buffer_nodes), name=name)
     log = corner.run("noise_isf.sp", name, values, timeout=1800)
     names = ["outp", "outn"] + FROZEN_NODES + ["supply"] + list(buffer_nodes)
     columns = waveform.read_wrdata(corner.folder / f"{name}.txt", names)
-    return columns, {"kicks": kicks, "kick_end": kick_end, "t_push": t_push}, log
+    return columns, {"kicks": kicks, "kick_end": kick_end, "t_push": t_push, "t_top": t_top}, log
 
 
 def until(columns, stop):
@@ -418,6 +451,57 @@ def run_points(corner, code, vtune, frozen, frequency, name="noise_points"):
             for n in range(1, CARRIER_HARMONICS + 1):
                 entry[n][k] = high[device][0][n - 1]
     return sources, missing
+
+
+def top_point_indices(count, points=TOP_POINTS):
+    if count < points or count % points:
+        raise BenchError(f"{count} frozen points cannot be spread evenly over {points}")
+    return list(range(0, count, count // points))
+
+
+def top_commands(frozen, indices, folder):
+    """Control lines that hold the cycle at each chosen point and run .noise at top."""
+    lines = []
+    for k, index in enumerate(indices):
+        lines.append(f"alter vp dc = {frozen['outp'][index]:.6f}")
+        lines.append(f"alter vn dc = {frozen['outn'][index]:.6f}")
+        for node in FROZEN_NODES:
+            lines.append(f"alter v{node} dc = {frozen[node][index]:.6f}")
+        lines += [f"noise v(xvco.xcore.top) vp {TOP_SWEEP} 1", "setplot previous",
+                  f"write {folder}/noise_top{k}.raw", "destroy all"]
+    return "\n".join(lines)
+
+
+def top_densities(folder, points):
+    """Noise density at top (V^2/Hz) of each group, averaged over the points, its frequencies, and
+    the count of components left out."""
+    grid, groups, missing = None, {}, 0
+    for k in range(points):
+        vectors = read_raw(folder / f"noise_top{k}.raw", allow_nan=True)
+        f = vectors.get("frequency")
+        if f is None or np.any(np.isnan(f)):
+            raise BenchError(f"noise_top{k}.raw lacks the frequency")
+        if grid is None:
+            grid = f
+        elif f.size != grid.size or not np.allclose(f, grid, rtol=1e-9):
+            raise BenchError(f"noise_top{k}.raw has another frequency grid")
+        densities, left = device_densities(vectors)
+        missing += left
+        for device, (density, _) in densities.items():
+            group = group_of(device)
+            groups[group] = groups.get(group, 0.0) + density / points
+    if grid is None or grid.size < 2 or grid[0] > FLICKER_F * 1.0001 or grid[-1] < OFFSET:
+        raise BenchError("the noise at top does not cover 10 kHz to 1 MHz")
+    return grid, groups, missing
+
+
+def run_top(corner, code, vtune, frozen, name="noise_top"):
+    """Noise at top at an evenly spread subset of the frozen points, by group."""
+    indices = top_point_indices(len(frozen["outp"]))
+    values = {key: value * corner.vdd for key, value in band_levels(code).items()}
+    values.update(vtune=f"{vtune:.4f}", points=top_commands(frozen, indices, corner.folder))
+    corner.run("noise_points.sp", name, values, timeout=1800)
+    return top_densities(corner.folder, len(indices))
 
 
 def run_pump(corner, vtune, name="noise_pump"):
@@ -752,6 +836,8 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
     if KICK_CHARGE > 0.01 * tank["q_max"]:
         raise BenchError(f"kick of {KICK_CHARGE:.3g} C is over 1 % of q_max {tank['q_max']:.3g} C")
     pushing, push_drift = push_figures(columns["time"], columns["outp"] - columns["outn"], schedule["t_push"], PUSH_V)
+    top_hz_per_v, top_step = top_figures(columns["time"], columns["outp"] - columns["outn"], columns.get("top"),
+                                         schedule["t_top"])
     isf_done = os.times()
 
     buffer, buffer_missing, buffer_points = buffer_noise(corner, columns, buffer_nodes, buffer_devices,
@@ -764,7 +850,11 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
 
     sources, missing = run_points(corner, code, vtune, tank["frozen"], tank["frequency"])
     isf, white, flicker = oscillator_noise(tank, sources)
-    oscillator = loop_noise.Oscillator(white=white, flicker=flicker)
+    points_done = os.times()
+    top_frequency, top_density, top_missing = run_top(corner, code, vtune, tank["frozen"])
+    top_done = os.times()
+    top = loop_noise.TopNoise(frequency=top_frequency, density=top_density, hz_per_v=top_hz_per_v)
+    oscillator = loop_noise.Oscillator(white=white, flicker=flicker, top=top)
     pump_frequency, pump_density = run_pump(corner, vtune)
     inputs = loop_noise.Inputs(temperature_k=header_temperature(corner.header), pump_frequency=pump_frequency,
                                pump_density=pump_density, pump_on_s=pump_on_s,
@@ -779,15 +869,25 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
     figures["fom_db"] = to_db(pn) - 20 * np.log10(tank["frequency"] / OFFSET) + 10 * np.log10(tank["power"] / 1e-3)
     for group in sorted(white):
         figures[f"pn_1mhz_{group}_dbc"] = to_db(float(oscillator.ssb(OFFSET, group)))
+    figures["pn_top_dbc"] = to_db(float(top.ssb(OFFSET)))
+    figures["top_noise_nv"] = float(np.sqrt(top.density_at(OFFSET))) * 1e9
+    for group in sorted(top_density):
+        figures[f"pn_top_{group}_dbc"] = to_db(float(top.ssb(OFFSET, group)))
+        figures[f"top_noise_{group}_nv"] = float(np.sqrt(top.density_at(OFFSET, group))) * 1e9
     figures["jitter_ps"] = loop_noise.integrated_jitter(grid, sum(spectra.values()), F_TARGET) * 1e12
     vco = sum(spectrum for name, spectrum in spectra.items() if name.startswith("vco_"))
     figures["jitter_vco_ps"] = loop_noise.integrated_jitter(grid, vco, F_TARGET) * 1e12
+    through_top = sum(spectrum for name, spectrum in spectra.items() if name.startswith("vco_top_"))
+    figures["jitter_top_ps"] = loop_noise.integrated_jitter(grid, through_top, F_TARGET) * 1e12
     for name, spectrum in spectra.items():
         figures[f"jitter_{name}_ps"] = loop_noise.integrated_jitter(grid, spectrum, F_TARGET) * 1e12
     supply_alone = spectra["supply"] * (100e-9 / inputs.supply_v) ** 2
     figures["jitter_per_100nv_ps"] = loop_noise.integrated_jitter(grid, supply_alone, F_TARGET) * 1e12
     figures.update({
         "pushing_mhz_per_v": pushing / 1e6, "push_drift_mhz_per_us": push_drift / 1e12,
+        "top_sensitivity_mhz_per_v": top_hz_per_v / 1e6, "top_step_mv": top_step * 1e3,
+        "top_components_missing": float(top_missing), "points_cpu_s": cpu_between(detector_done, points_done),
+        "top_noise_cpu_s": cpu_between(points_done, top_done),
         "supply_noise_nv": inputs.supply_v * 1e9,
         "buffer_edge_jitter_fs": buffer.sigma_s * 1e15, "detector_edge_jitter_fs": detector.sigma_s * 1e15,
         "buffer_flicker_fs2": buffer.flicker_s2 * 1e30, "detector_flicker_fs2": detector.flicker_s2 * 1e30,

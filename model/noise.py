@@ -26,15 +26,62 @@ class EdgeNoise:
 
 
 @dataclass(frozen=True)
+class TopNoise:
+    """Noise density at the core's top node (V^2/Hz) of each group over its frequencies, and the
+    oscillator's sensitivity to top (Hz/V)."""
+    frequency: np.ndarray
+    density: dict
+    hz_per_v: float
+
+    def density_at(self, f, group=None):
+        """Density at f, log-log between the sweep's points and held at its ends."""
+        frequency = np.asarray(self.frequency, dtype=float)
+        if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+            raise ValueError("noise at top needs a rising frequency grid")
+        if not self.density:
+            raise ValueError("noise at top lists no group")
+        names = self.density if group is None else [group]
+        total = 0.0
+        for name in names:
+            density = np.asarray(self.density[name], dtype=float)
+            if density.shape != frequency.shape or not np.all(np.isfinite(density)) or np.any(density < 0):
+                raise ValueError(f"noise at top of {name} is not finite and positive")
+            # a tiny floor keeps the logarithm of a silent group finite
+            floor = np.maximum(density, 1e-60)
+            total = total + np.exp(np.interp(np.log(f), np.log(frequency), np.log(floor)))
+        return total
+
+    def ssb(self, f, group=None):
+        """Single-sideband phase noise (1/Hz) of the free-running oscillator from the noise at top."""
+        if self.hz_per_v is None or not np.isfinite(self.hz_per_v):
+            raise ValueError("sensitivity to top is not given")
+        f = np.asarray(f, dtype=float)
+        return 0.5 * self.hz_per_v ** 2 * self.density_at(f, group) / f ** 2
+
+
+@dataclass(frozen=True)
 class Oscillator:
-    """Free-running phase noise of each source: L(f) = white / f^2 + flicker / f^3 (1/Hz)."""
+    """Free-running phase noise of each source: L(f) = white / f^2 + flicker / f^3 (1/Hz) through the
+    tank, and the noise at top through the tank's common mode (sources named top_<group>)."""
     white: dict
     flicker: dict
+    top: TopNoise
+
+    def sources(self):
+        if self.top is None:
+            raise ValueError("noise at top is not given")
+        return list(self.white) + [f"top_{group}" for group in self.top.density]
 
     def ssb(self, f, source=None):
         f = np.asarray(f, dtype=float)
-        names = self.white if source is None else [source]
-        return sum(self.white[name] / f ** 2 + self.flicker.get(name, 0.0) / f ** 3 for name in names)
+        names = self.sources() if source is None else [source]
+        total = 0.0
+        for name in names:
+            if name.startswith("top_"):
+                total = total + self.top.ssb(f, name.removeprefix("top_"))
+            else:
+                total = total + self.white[name] / f ** 2 + self.flicker.get(name, 0.0) / f ** 3
+        return total
 
 
 @dataclass(frozen=True)
@@ -148,7 +195,7 @@ def output_noise(loop, oscillator, inputs, f):
     sigma = divider_jitter(inputs.divider_delay_s, inputs.vdd, inputs.temperature_k)
 
     result = {}
-    for name in oscillator.white:
+    for name in oscillator.sources():
         result[f"vco_{name}"] = oscillator.ssb(f, name) * high_pass
     result["pump"] = 0.5 * pump_density(inputs, f) * (2 * np.pi / loop.icp) ** 2 * low_pass
     result["r1"] = 0.5 * thermal * loop.filter.r1 * np.abs(from_r1) ** 2 * tuning * high_pass

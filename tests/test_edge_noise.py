@@ -26,6 +26,9 @@ xm3 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 """
 
 
+SILENT_TOP = loop_noise.TopNoise(frequency=np.array([1e3, 1e9]), density={"feed": np.zeros(2)}, hz_per_v=0.0)
+
+
 def node_density(f, current=1e-23, capacitance=20e-15, resistance=1e7):
     """Noise voltage of a white current into a capacitor with a large resistor across it."""
     return current / ((2 * np.pi * f * capacitance) ** 2 + 1 / resistance ** 2)
@@ -232,7 +235,7 @@ def inputs_with(**changes):
 def test_buffer_detector_and_supply_reach_the_output():
     from model.linear import Loop
     loop = Loop(icp=150e-6, kvco_hz_per_v=180e6, divide=24, filter=noise.DESIGN_FILTER)
-    oscillator = loop_noise.Oscillator(white={"coil": 1e-2}, flicker={})
+    oscillator = loop_noise.Oscillator(white={"coil": 1e-2}, flicker={}, top=SILENT_TOP)
     f = np.array([10e3, 100e6])
     spectra = loop_noise.output_noise(loop, oscillator, inputs_with(), f)
     # the buffer is outside the loop, sampled at the carrier
@@ -253,7 +256,7 @@ def test_buffer_detector_and_supply_reach_the_output():
 def test_supply_jitter_scales_with_the_noise_density():
     from model.linear import Loop
     loop = Loop(icp=150e-6, kvco_hz_per_v=180e6, divide=24, filter=noise.DESIGN_FILTER)
-    oscillator = loop_noise.Oscillator(white={"coil": 1e-2}, flicker={})
+    oscillator = loop_noise.Oscillator(white={"coil": 1e-2}, flicker={}, top=SILENT_TOP)
     grid = loop_noise.jitter_grid()
     jitter = [loop_noise.integrated_jitter(grid, loop_noise.output_noise(
         loop, oscillator, inputs_with(supply_v=density), grid)["supply"], 2.4e9) for density in (100e-9, 200e-9)]

@@ -14,6 +14,9 @@ Q_MAX = CAPACITANCE * AMPLITUDE
 FOUR_KT_1K = 4 * 1.380649e-23 * 300 / 1e3
 
 
+SILENT_TOP = loop_noise.TopNoise(frequency=np.array([1e3, 1e9]), density={"feed": np.zeros(2)}, hz_per_v=0.0)
+
+
 def true_isf(x):
     return 0.9 * np.cos(x - 0.6) + 0.2 * np.cos(3 * x)
 
@@ -133,7 +136,7 @@ def loop_and_inputs(density=1e-22):
 
 def test_reference_and_pump_in_band():
     loop, inputs = loop_and_inputs()
-    oscillator = loop_noise.Oscillator(white={"coil": 1e-2}, flicker={})
+    oscillator = loop_noise.Oscillator(white={"coil": 1e-2}, flicker={}, top=SILENT_TOP)
     spectra = loop_noise.output_noise(loop, oscillator, inputs, np.array([10e3, 100e6]))
     assert 10 * np.log10(spectra["reference"][0]) == pytest.approx(-145 + 20 * np.log10(24), abs=0.05)
     # a flat on-state spectrum folds to duty times itself

@@ -37,6 +37,9 @@ cdiv2_out div2_out 0 10f
 * charge kicks, positive into outp and out of outn
 ikick outn outp pwl(@kicks@)
 
+* current step into the core's top once the supply step has settled
+itop 0 xvco.xcore.top pwl(0 0 @t_top@ 0 @t_top_end@ @top_current@)
+
 .ic v(outp)={vdd/2+0.1} v(outn)={vdd/2-0.1}
 * rshunt gives every node a path at the operating point, which with the tank's initial condition
 * failed every stepping method at sf_cold
