@@ -52,12 +52,12 @@ FROZEN_NODES = ["top", "tg1", "tg2", "src1", "src2"]
 # supply step for the pushing, after the kicks and the tail bias's recovery from the last one
 PUSH_GAP = 5e-9
 
-# current step into top after the supply step's windows, about 15 mV through the feed at tt
-TOP_CURRENT = 0.5e-3
+# current step into top after the supply step's windows, about 16 mV through the feed at tt
+TOP_CURRENT = 0.4e-3
 TOP_STEP_MIN = 3e-3
 
-# noise at top, on an evenly spread subset of the frozen points
-TOP_POINTS = 8
+# noise at top, on every frozen point
+TOP_POINTS = 32
 TOP_SWEEP = "dec 10 1e4 2e7"
 
 # edges frozen for the buffer's and the detector's timing noise: each node of the path with the
@@ -397,7 +397,7 @@ def device_densities(vectors, left_out=bank_switch_channel):
             raise BenchError(f"NaN noise in {broken[0]}")
         missing += len(broken)
         if np.any(np.isnan(vectors[total])):
-            if parts and not broken:
+            if not parts or not broken:
                 raise BenchError(f"NaN noise in {total}")
             density = sum((vectors[name] ** 2 for name in parts if name not in broken), np.zeros_like(vectors[total]))
         else:
@@ -496,11 +496,11 @@ def top_densities(folder, points):
 
 
 def run_top(corner, code, vtune, frozen, name="noise_top"):
-    """Noise at top at an evenly spread subset of the frozen points, by group."""
+    """Noise at top at TOP_POINTS of the frozen points, spread evenly, by group."""
     indices = top_point_indices(len(frozen["outp"]))
     values = {key: value * corner.vdd for key, value in band_levels(code).items()}
     values.update(vtune=f"{vtune:.4f}", points=top_commands(frozen, indices, corner.folder))
-    corner.run("noise_points.sp", name, values, timeout=1800)
+    corner.run("noise_top.sp", name, values, timeout=1800)
     return top_densities(corner.folder, len(indices))
 
 

@@ -32,6 +32,9 @@ def main():
     missing = [name for name in INPUTS + ["vco_free_running", "total"] if name not in columns]
     if missing:
         raise SystemExit(f"{arguments.csv}: no column for {', '.join(missing)}")
+    through_top = [name for name in columns if name.startswith("vco_top_")]
+    if not through_top:
+        raise SystemExit(f"{arguments.csv}: no column of the noise at top")
     f = data[:, 0]
 
     # the oscillator's groups add up to one closed-loop trace
@@ -41,6 +44,8 @@ def main():
     axis.semilogx(f, columns["vco_free_running"], color="grey", linestyle="--", linewidth=0.9,
                   label="vco, free-running")
     axis.semilogx(f, vco, linewidth=1.0, label="vco")
+    axis.semilogx(f, 10 * np.log10(sum(10 ** (columns[name] / 10) for name in through_top)), linewidth=1.0,
+                  linestyle=":", label="vco, through top")
     for name in INPUTS:
         axis.semilogx(f, columns[name], linewidth=1.0, label=name)
     axis.semilogx(f, columns["total"], color="black", linewidth=1.6, label="total")

@@ -82,8 +82,50 @@ coil        series resistance and substrate resistors of brusk_coil
 bank        every device of brusk_capbank
 feed        supply feed resistors XRt0 to XRt2
 bias        brusk_bias, whose noise reaches the tail gates through vb
+regulator   every device of the oscillator's regulator (xldo in brusk_vco), once it is
+            placed, and empty before
 other       output buffer, first divider, enable and kick logic
 =========== ==========================================================================
+
+Common mode through top
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The varactors' gates sit on the tank and their channels on vtune, and the tank's common mode follows
+the node top that feeds the cross-coupled pair. Noise on top therefore tunes the oscillator, and
+neither the differential short-circuit current above nor the differential kicks see it. This path is
+taken as frequency noise K_top·v_n(f), where v_n is the noise density at top and K_top the
+oscillator's sensitivity to top, so that
+
+    L(Δf) = (K_top·v_n(Δf))² / (2Δf²)
+
+free-running, through the loop's high-pass like the oscillator's other sources. It is part of the
+free-running oscillator, so ``pn_1mhz_dbc``, ``fom_db`` and ``jitter_ps`` include it.
+
+K_top comes from the kicked oscillator run. After the supply step's window a 0.5 mA current step
+(100 ps edge) is injected into top, and the frequency and top's mean voltage are taken over
+``push_figures``' windows around it, each less the drift that the two windows ahead of it show.
+K_top is the change of frequency over the change of top. A step of top under 3 mV, or a missing
+trace, fails. The step adds 35 ns to the run.
+
+v_n comes from ``.noise`` with top as the output, at 8 of the 32 frozen points of the cycle (every
+fourth) in the deck of the device noise, from 10 kHz to 20 MHz at 10 points a decade (which holds
+1 MHz). Each device's density at top is grouped as above and averaged over the points. Outside the
+sweep the density is held at its end values. The regulator's devices are grouped once the regulator
+feeds top, and its part alone is then printed.
+
+================================ ==============================================================
+figure                           meaning
+================================ ==============================================================
+``top_sensitivity_mhz_per_v``    K_top at the lock point
+``top_step_mv``                  step of top's mean voltage that K_top comes from
+``top_noise_nv``                 noise density at top at 1 MHz, every group (nV/√Hz)
+``top_noise_<group>_nv``         the same, one group
+``pn_top_dbc``                   L(1 MHz) through top, free-running, every group
+``pn_top_<group>_dbc``           the same, one group
+``jitter_top_ps``                jitter through top, closed loop, every group
+``jitter_vco_top_<group>_ps``    the same, one group
+``top_noise_cpu_s``              processor time of the ``.noise`` run at top
+================================ ==============================================================
 
 Power and figure of merit
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -329,8 +371,8 @@ and the bank is 17 dB or more below the total at the other corners.
 
 The estimate leaves out these effects:
 
-- the common-mode response of the tank, through which low-frequency noise of the tail can move the
-  frequency by way of the varactors (only the differential ISF is measured),
+- the common-mode response of the tank to noise that does not reach top, such as the tail's
+  low-frequency noise at the tail sources (top is the only common-mode path counted),
 - the sign of each device's transfer to the tank, which is taken as constant over the cycle,
 - noise on vtune from anything but the pump and the filter resistors (vtune is held by a source in
   the oscillator's runs),
