@@ -955,3 +955,16 @@ tank is fed from vdd through its feed resistors, so its common mode and the vara
 supply. The fix is the feed of design review finding R26, whose current does not follow vdd. The row
 holds once the pushing is within about ±178 MHz/V, and the supply meets its 0.15 ps share within
 about ±18 MHz/V.
+
+Figure of merit missed once the noise at top is counted
+-------------------------------------------------------
+
+With the noise at top taken through the oscillator's sensitivity to top (−465.5 MHz/V at tt), the
+oscillator's estimate at 1 MHz is −108.08 dBc/Hz at tt and −108.14 dBc/Hz at ss_hot against the
+−108 dBc/Hz row, and the figure of merit at tt is −166.54 dB against the −172 dB row
+(``signoff sim signoff/brusk.toml model --corner tt,ss_hot -j 2`` at commit af56827). Nearly all of
+it is the bias's noise on vb, which reaches top through the tails at 11.2 nV/√Hz. A vb step on the
+schematic moves the frequency far less than top's change times that sensitivity, so this part is
+overstated for a source inside the core. No fix is made yet. A sensitivity of the frequency to vb
+of its own, in place of the path through top, or a filter on vb would settle it.
+

@@ -101,17 +101,27 @@ oscillator's sensitivity to top, so that
 free-running, through the loop's high-pass like the oscillator's other sources. It is part of the
 free-running oscillator, so ``pn_1mhz_dbc``, ``fom_db`` and ``jitter_ps`` include it.
 
-K_top comes from the kicked oscillator run. After the supply step's window a 0.5 mA current step
+K_top comes from the kicked oscillator run. After the supply step's window a 0.4 mA current step
 (100 ps edge) is injected into top, and the frequency and top's mean voltage are taken over
 ``push_figures``' windows around it, each less the drift that the two windows ahead of it show.
 K_top is the change of frequency over the change of top. A step of top under 3 mV, or a missing
 trace, fails. The step adds 35 ns to the run.
 
-v_n comes from ``.noise`` with top as the output, at 8 of the 32 frozen points of the cycle (every
-fourth) in the deck of the device noise, from 10 kHz to 20 MHz at 10 points a decade (which holds
-1 MHz). Each device's density at top is grouped as above and averaged over the points. Outside the
-sweep the density is held at its end values. The regulator's devices are grouped once the regulator
-feeds top, and its part alone is then printed.
+v_n comes from ``.noise`` with top as the output at each of the 32 frozen points of the cycle, from
+10 kHz to 20 MHz at 10 points a decade (which holds 1 MHz). The deck (``noise_top.sp``) is that of
+the device noise, except that the tank is held at the waveform through 1 kH inductors, as the inner
+nodes are, in place of voltage sources. Sources would short the tank's common mode at the noise
+frequencies and keep the noise of the tail and of the bias away from top. Each device's density at
+top is grouped as above and averaged over the points. Outside the sweep the density is held at its
+end values. The regulator's devices are grouped once the regulator feeds top, and its part alone is
+then printed.
+
+K_top is exact for noise that reaches the oscillator through top alone, which is the feed's and the
+regulator's. The core's own devices also move the tank's common mode and amplitude directly, so for
+them the path through top is a rough estimate, and its error can have either sign (see the checks
+below). The average of the density over the cycle is also an upper bound for a source that is slow
+beside the cycle (the bias, the feed, every flicker component), because it adds the transfers of
+the points in power where their mean would apply.
 
 ================================ ==============================================================
 figure                           meaning
@@ -125,6 +135,8 @@ figure                           meaning
 ``jitter_top_ps``                jitter through top, closed loop, every group
 ``jitter_vco_top_<group>_ps``    the same, one group
 ``top_noise_cpu_s``              processor time of the ``.noise`` run at top
+``points_cpu_s``                 processor time of the device noise run into the tank
+``top_components_missing``       NaN channel components of bank switches left out at top
 ================================ ==============================================================
 
 Power and figure of merit
@@ -289,8 +301,8 @@ ss_hot the lower Icp and higher Kvco raise both.
 
 .. image:: phase_noise_tt.png
 
-The plot comes from the model bench at tt of commit f8148b4 and includes the buffer, the detector
-and the supply (``make noise`` makes it again from a fresh run).
+The plot comes from the model bench at tt of commit af56827 and includes the buffer, the detector,
+the supply and the noise at top (``make noise`` makes it again from a fresh run).
 
 Buffer, detector and supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -347,6 +359,57 @@ pushing at lock (MHz/V)               -349.2    -398.8    -269.4
 buffer edge, white (fs)                100.3     247.2     107.5
 detector edge, both paths (fs)         329.9     254.4     354.5
 ================================== ========= ========= =========
+
+Common mode through top, results
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are estimates on the schematics with the extracted bank, from
+``signoff sim signoff/brusk.toml model --corner tt,ss_hot -j 2`` at commit af56827, on the
+oscillator whose top is fed from vdd through its feed resistors. The lock point, bandwidth, peaking
+and lock time equal the README's, and the pushing and the jitter of the pump, R1, the reference, the
+buffer and the detector equal the table above. The density is at 1 MHz and L is free-running at
+1 MHz.
+
+================================== ========= =========
+figure                                    tt    ss_hot
+================================== ========= =========
+K_top (MHz/V)                         -465.5    -458.2
+step of top (mV)                       15.63     17.88
+noise at top, total (nV/√Hz)           11.75     11.81
+noise at top, bias                     11.19     11.18
+noise at top, tail                     3.334     3.464
+noise at top, pair                     1.229     1.346
+noise at top, feed                     0.570     0.755
+noise at top, coil                     0.071     0.069
+L through top, total (dBc/Hz)         -108.2    -108.3
+L through top, bias                   -108.7    -108.8
+L through top, tail                   -119.2    -119.0
+L through top, pair                   -127.9    -127.2
+L through top, feed                   -134.5    -132.2
+L(1 MHz), whole oscillator            -108.08   -108.14
+FoM (dB)                              -166.54   -167.45
+jitter through top (ps)                0.429     0.423
+jitter through top, bias (ps)          0.408     0.400
+jitter through top, tail (ps)          0.121     0.126
+jitter, oscillator (ps)                0.438     0.435
+jitter, total (ps)                     2.697     2.702
+processor time, noise at top (s)        12.6      12.8
+processor time, kicked run (s)          70.2      68.2
+================================== ========= =========
+
+The bank, the varactors and the other devices give under 0.01 nV/√Hz at top, and no component was
+left out. Through top the bias dominates, at 30 nV/√Hz on vb and about 0.37 V/V from vb to top in
+power over the cycle. With it the oscillator is at −108.1 dBc/Hz against the −108 dBc/Hz row, and
+the figure of merit misses the −172 dB row at tt. Without the bias's part the oscillator would be
+about −117.0 dBc/Hz at tt and −116.5 dBc/Hz at ss_hot.
+
+Two design runs of the kicked deck at tt (commit af56827, schematic, band 16 at 0.5647 V, no kicks)
+checked K_top against steps inside the core. A 30 µA step into vb raised vb by about 26 mV and
+lowered top by about 3 mV, which at K_top would be +1.4 MHz, but the frequency moved by under
+0.1 MHz. A 0.2 mA step out of each tail source lowered top by about 4.0 mV and raised the frequency
+by 4.75 MHz, 2.6 times what K_top gives. The bias's part through top is therefore far above what vb
+does to the frequency, and the tail's may be below it. The drift of the settling tail bias limits
+both runs to about 0.5 mV and 0.05 MHz.
 
 Checks and limits
 -----------------
