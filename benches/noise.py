@@ -52,7 +52,7 @@ FROZEN_NODES = ["top", "tg1", "tg2", "src1", "src2"]
 # supply step for the pushing, after the kicks and the tail bias's recovery from the last one
 PUSH_GAP = 5e-9
 
-# current step into top after the supply step's windows, about 16 mV through the feed at tt
+# current step into top after the supply step's windows, 16 mV at tt and 18 mV at ss_hot
 TOP_CURRENT = 0.4e-3
 TOP_STEP_MIN = 3e-3
 
@@ -500,6 +500,9 @@ def run_top(corner, code, vtune, frozen, name="noise_top"):
     indices = top_point_indices(len(frozen["outp"]))
     values = {key: value * corner.vdd for key, value in band_levels(code).items()}
     values.update(vtune=f"{vtune:.4f}", points=top_commands(frozen, indices, corner.folder))
+    # a spectrum left from an earlier run must not stand in for one that this run failed to write
+    for stale in corner.folder.glob("noise_top*.raw"):
+        stale.unlink()
     corner.run("noise_top.sp", name, values, timeout=1800)
     return top_densities(corner.folder, len(indices))
 

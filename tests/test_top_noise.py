@@ -103,6 +103,25 @@ def test_missing_or_garbled_top_noise_fails(tmp_path):
         noise.top_densities(tmp_path, 1)
 
 
+class SilentCorner:
+    vdd = 1.8
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def run(self, deck, name, values, timeout):
+        assert deck == "noise_top.sp"
+        assert values["points"].count("noise v(xvco.xcore.top)") == noise.PHASES
+
+
+def test_spectra_of_an_earlier_run_are_not_read(tmp_path):
+    write_top_point(tmp_path, 0, np.full(SWEEP.size, 1e-18), np.full(SWEEP.size, 4e-18))
+    frozen = {node: np.full(noise.PHASES, 0.5) for node in ["outp", "outn"] + noise.FROZEN_NODES}
+    with pytest.raises(BenchError):
+        noise.run_top(SilentCorner(tmp_path), 16, 0.56, frozen)
+    assert not (tmp_path / "noise_top0.raw").exists()
+
+
 def test_regulator_devices_are_grouped():
     assert noise.group_of("onoise.m.xvco.xldo.xmpass.msky130_fd_pr__pfet_01v8") == "regulator"
     assert noise.group_of("onoise_r.xvco.xcore.xrt1.rx") == "feed"
