@@ -1028,3 +1028,16 @@ ns (−320.1 MHz/V at tt and −377.2 MHz/V at sf_cold 150 ns after the step). A
 gate filter also brings the reference leg's noise to top, multiplied by the mirror ratio, and the
 phase-noise estimate does not follow that common-mode path. The resistor feed is kept, and the
 pushing row stays open.
+
+Figure of merit missed once the noise at top is counted
+-------------------------------------------------------
+
+With the noise at top taken through the oscillator's sensitivity to top (−465.5 MHz/V at tt), the
+oscillator's estimate at 1 MHz is −108.08 dBc/Hz at tt and −108.14 dBc/Hz at ss_hot against the
+−108 dBc/Hz row, and the figure of merit at tt is −166.54 dB against the −172 dB row
+(``signoff sim signoff/brusk.toml model --corner tt,ss_hot -j 2`` at commit af56827). Nearly all of
+it is the bias's noise on vb, which reaches top through the tails at 11.2 nV/√Hz. A vb step on the
+schematic moves the frequency far less than top's change times that sensitivity, so this part is
+overstated for a source inside the core. No fix is made yet. A sensitivity of the frequency to vb
+of its own, in place of the path through top, or a filter on vb would settle it.
+
