@@ -56,9 +56,17 @@ PUSH_GAP = 5e-9
 TOP_CURRENT = 0.4e-3
 TOP_STEP_MIN = 3e-3
 
+# the supply noise's source in the loop's spectra
+SUPPLY_SOURCE = "supply"
+
 # noise at top, on every frozen point
 TOP_POINTS = 32
 TOP_SWEEP = "dec 10 1e4 2e7"
+
+# Only these groups act on the frequency through top alone. A source in the core or the bias also
+# moves the tails and the amplitude, and a step on vb moved the frequency by under a tenth of top's
+# change times the sensitivity to top, so their part through top is printed but not counted.
+TOP_COUNTED = ("feed", "regulator")
 
 # edges frozen for the buffer's and the detector's timing noise: each node of the path with the
 # direction of its crossing, the last node being the one that the next stage samples
@@ -472,6 +480,28 @@ def top_commands(frozen, indices, folder):
     return "\n".join(lines)
 
 
+def row_jitter(grid, spectra, carrier=F_TARGET):
+    """Jitter (ps) of every source but the supply, and of every source.
+
+    The supply's part stays out of the row's figure while the tank is fed from vdd, and is given
+    beside it with the total that it makes.
+    """
+    if SUPPLY_SOURCE not in spectra:
+        raise BenchError("the spectra have no supply source")
+    quiet = sum(spectrum for name, spectrum in spectra.items() if name != SUPPLY_SOURCE)
+    everything = sum(spectra.values())
+    return (loop_noise.integrated_jitter(grid, quiet, carrier) * 1e12,
+            loop_noise.integrated_jitter(grid, everything, carrier) * 1e12)
+
+
+def counted_top(groups, counted=TOP_COUNTED):
+    """The groups of the noise at top that the estimate counts."""
+    kept = {group: density for group, density in groups.items() if group in counted}
+    if not kept:
+        raise BenchError("the noise at top has no group that acts through top alone")
+    return kept
+
+
 def top_densities(folder, points):
     """Noise density at top (V^2/Hz) of each group, averaged over the points, its frequencies, and
     the count of components left out."""
@@ -856,7 +886,8 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
     points_done = os.times()
     top_frequency, top_density, top_missing = run_top(corner, code, vtune, tank["frozen"])
     top_done = os.times()
-    top = loop_noise.TopNoise(frequency=top_frequency, density=top_density, hz_per_v=top_hz_per_v)
+    top = loop_noise.TopNoise(frequency=top_frequency, density=counted_top(top_density), hz_per_v=top_hz_per_v)
+    every_top = loop_noise.TopNoise(frequency=top_frequency, density=top_density, hz_per_v=top_hz_per_v)
     oscillator = loop_noise.Oscillator(white=white, flicker=flicker, top=top)
     pump_frequency, pump_density = run_pump(corner, vtune)
     inputs = loop_noise.Inputs(temperature_k=header_temperature(corner.header), pump_frequency=pump_frequency,
@@ -874,10 +905,13 @@ def estimate(corner, code, vtune, loop, pump_on_s=PUMP_ON_S, divider_delay_s=DIV
         figures[f"pn_1mhz_{group}_dbc"] = to_db(float(oscillator.ssb(OFFSET, group)))
     figures["pn_top_dbc"] = to_db(float(top.ssb(OFFSET)))
     figures["top_noise_nv"] = float(np.sqrt(top.density_at(OFFSET))) * 1e9
+    left = [group for group in top_density if group not in top.density]
+    if left:
+        figures["pn_top_uncounted_dbc"] = to_db(sum(float(every_top.ssb(OFFSET, group)) for group in left))
     for group in sorted(top_density):
-        figures[f"pn_top_{group}_dbc"] = to_db(float(top.ssb(OFFSET, group)))
-        figures[f"top_noise_{group}_nv"] = float(np.sqrt(top.density_at(OFFSET, group))) * 1e9
-    figures["jitter_ps"] = loop_noise.integrated_jitter(grid, sum(spectra.values()), F_TARGET) * 1e12
+        figures[f"pn_top_{group}_dbc"] = to_db(float(every_top.ssb(OFFSET, group)))
+        figures[f"top_noise_{group}_nv"] = float(np.sqrt(every_top.density_at(OFFSET, group))) * 1e9
+    figures["jitter_ps"], figures["jitter_with_supply_ps"] = row_jitter(grid, spectra)
     vco = sum(spectrum for name, spectrum in spectra.items() if name.startswith("vco_"))
     figures["jitter_vco_ps"] = loop_noise.integrated_jitter(grid, vco, F_TARGET) * 1e12
     through_top = sum(spectrum for name, spectrum in spectra.items() if name.startswith("vco_top_"))

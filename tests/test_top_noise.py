@@ -204,3 +204,29 @@ def test_plot_needs_the_noise_at_top(tmp_path):
         assert result.returncode == code, result.stderr
     assert (tmp_path / "with.png").exists()
     assert not (tmp_path / "without.png").exists()
+
+
+def test_only_groups_acting_through_top_are_counted():
+    groups = {"bias": np.ones(3), "feed": 2 * np.ones(3), "tail": np.ones(3), "regulator": 3 * np.ones(3)}
+    kept = noise.counted_top(groups)
+    assert sorted(kept) == ["feed", "regulator"]
+    assert kept["feed"][0] == 2
+    assert sorted(noise.counted_top({"feed": np.ones(3), "pair": np.ones(3)})) == ["feed"]
+
+
+def test_noise_at_top_without_a_counted_group_fails():
+    with pytest.raises(BenchError):
+        noise.counted_top({"bias": np.ones(3), "tail": np.ones(3)})
+    with pytest.raises(BenchError):
+        noise.counted_top({})
+
+
+def test_row_jitter_leaves_the_supply_out_and_gives_it_beside():
+    grid = np.linspace(10e3, 20e6, 2001)
+    flat = np.full_like(grid, 1e-14)
+    quiet, everything = noise.row_jitter(grid, {"vco_pair": flat, "supply": 3 * flat}, carrier=1e9)
+    alone = np.sqrt(2 * 1e-14 * (20e6 - 10e3)) / (2 * np.pi * 1e9) * 1e12
+    assert quiet == pytest.approx(alone, rel=1e-6)
+    assert everything == pytest.approx(2 * alone, rel=1e-6)
+    with pytest.raises(BenchError):
+        noise.row_jitter(grid, {"vco_pair": flat})
