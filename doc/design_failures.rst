@@ -1041,3 +1041,22 @@ schematic moves the frequency far less than top's change times that sensitivity,
 overstated for a source inside the core. No fix is made yet. A sensitivity of the frequency to vb
 of its own, in place of the path through top, or a filter on vb would settle it.
 
+
+Regulated oscillator supply
+---------------------------
+
+A regulator from vb (PMOS pass device 1000/0.25 um, a 240 uA error amplifier on a low-threshold
+pair, vb behind 1 Mohm and a 5 pF MOS capacitor as its reference, 120 pF at the output) fed the
+tank through twelve feed resistors in place of the three from vdd. It was tried and not kept. The
+tuning bench gave a pushing of −17.90 (tt), −19.51 (ss_hot), −17.37 (ff_cold) and −9.41 MHz/V
+(fs_hot), read 150 ns after the supply step, and the drift margin at ss_hot rose to 24.52 MHz.
+Three faults remained. The regulator's own output noise was 29 to 41 nV/√Hz at 1 MHz over the five
+corners, most of it the 1 Mohm resistor (its MOS capacitor is barely inverted at vb), the
+amplifier's pair and loads and the feedback resistors, and the bias's noise reached vreg through the
+amplifier's unfiltered tail. The model bench gave −93.46 dBc/Hz at 1 MHz, a figure of merit of
+−151.87 dB and 2.73 ps of jitter at tt. At −40 °C the regulator's loop and the core's amplitude
+swung against each other until the tank stopped (sf_cold, ss and ff at −40 °C), and the startup
+bench found no oscillation there. A regulator for this tank needs its noise at 1 MHz under about
+5 nV/√Hz, because the tank's common mode tunes it at about −465 MHz/V, and more phase margin with the
+core as its load. These figures come from ``signoff sim`` runs of the tuning, drift, startup, vco,
+model and ldo benches on that design, whose sources were not kept. The pushing row stays open.
