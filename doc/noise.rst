@@ -98,8 +98,10 @@ oscillator's sensitivity to top, so that
 
     L(Δf) = (K_top·v_n(Δf))² / (2Δf²)
 
-free-running, through the loop's high-pass like the oscillator's other sources. It is part of the
-free-running oscillator, so ``pn_1mhz_dbc``, ``fom_db`` and ``jitter_ps`` include it.
+free-running, through the loop's high-pass like the oscillator's other sources. The groups that act
+through top alone, the feed and the regulator (``TOP_COUNTED``), are part of the free-running
+oscillator, so ``pn_1mhz_dbc``, ``fom_db`` and ``jitter_ps`` include them. The other groups are
+printed through top but not counted, for the reason given below.
 
 K_top comes from the kicked oscillator run. After the supply step's window a 0.4 mA current step
 (100 ps edge) is injected into top, and the frequency and top's mean voltage are taken over
@@ -122,6 +124,13 @@ them the path through top is a rough estimate, and its error can have either sig
 below). The average of the density over the cycle is also an upper bound for a source that is slow
 beside the cycle (the bias, the feed, every flicker component), because it adds the transfers of
 the points in power where their mean would apply.
+
+A 30 uA step into vb on the schematic at tt raised vb by about 26 mV and lowered top by about 3 mV,
+which through K_top predicts 1.4 MHz, while the frequency moved by under 0.1 MHz. A 0.2 mA step out
+of each tail source moved it 2.6 times as far as K_top predicts. The bias's and the core's own parts
+through top are therefore printed (``pn_top_<group>_dbc``, and ``pn_top_uncounted_dbc`` for their sum)
+and left out of the oscillator's figures, and each of them still needs a sensitivity of its own.
+Counted through top, the bias alone would give −108.7 dBc/Hz at tt (commit af56827).
 
 ================================ ==============================================================
 figure                           meaning
@@ -234,6 +243,10 @@ from the frequency either side of it, less the drift ahead of it. The kick fit a
 use the run up to the kicks' end only. White noise of SUPPLY_NOISE_V = 100 nV/√Hz on vdd is then
 frequency noise of K_push·100 nV/√Hz, L = (K_push·v_n)²/(2f²) free-running, through the loop's
 high-pass. ``jitter_per_100nv_ps`` is the supply's part alone at 100 nV/√Hz.
+
+While the tank is fed from vdd the pushing is about −320 MHz/V, and the supply's part alone is over
+2.6 ps. The row's figure ``jitter_ps`` then takes every source but the supply, and
+``jitter_with_supply_ps`` gives the total with it.
 
 The jitter is √(2∫L(f)df)/(2πf0) over 10 kHz to 20 MHz, by source and in total.
 
