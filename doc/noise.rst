@@ -139,8 +139,9 @@ figure                           meaning
 ``top_step_mv``                  step of top's mean voltage that K_top comes from
 ``top_noise_nv``                 noise density at top at 1 MHz, every group (nV/√Hz)
 ``top_noise_<group>_nv``         the same, one group
-``pn_top_dbc``                   L(1 MHz) through top, free-running, every group
+``pn_top_dbc``                   L(1 MHz) through top, free-running, the counted groups
 ``pn_top_<group>_dbc``           the same, one group
+``pn_top_uncounted_dbc``         the same, the groups left out of the oscillator's figures
 ``jitter_top_ps``                jitter through top, closed loop, every group
 ``jitter_vco_top_<group>_ps``    the same, one group
 ``top_noise_cpu_s``              processor time of the ``.noise`` run at top
