@@ -19,15 +19,15 @@ and fine tuning is an NMOS varactor.
 
 ## Results
 
-The figures below come from one `.ci/run` of commit 62ced39 on a fresh clone with an empty HOME, on
+The figures below come from one `.ci/run` of commit b14d1eb on a fresh clone with an empty HOME, on
 8 cores of an AMD EPYC, with nothing else running on the machine. That run is green:
-`signoff run signoff/brusk.toml` ended SIGNOFF OPEN, with 37 of the 38 items of its spec stage met
-and the one left, `divider_stress`, missed and on the pending list with its attempts, and
-`signoff run signoff/capbank.toml` ended SIGNOFF PASS. Every other row is met at every corner where
-it runs. The closed loop on transistors runs at all five sign-off corners. In the fault stage
-`fault_c2_tenth` failed `filter_phase_margin`, `fault_search_sign` failed `logic_bench`, and
-`fault_varactor_to_vss` failed `bands_overlap`. The commits after 62ced39 change only the
-documents.
+`signoff run signoff/brusk.toml` ended SIGNOFF OPEN, with 38 of the 40 items of its spec stage met
+and the two left, `divider_stress` and `pushing`, missed and on the pending list with their
+attempts, and `signoff run signoff/capbank.toml` ended SIGNOFF PASS. Every other row is met at every
+corner where it runs. The closed loop on transistors runs at all five sign-off corners. In the fault
+stage `fault_c2_tenth` failed `filter_phase_margin`, `fault_search_sign` failed `logic_bench`, and
+`fault_varactor_to_vss` failed `bands_overlap`. The commits after b14d1eb change only the documents
+and the noise plot, which was drawn from that run's model bench at tt.
 
 Every block but the switched bank is simulated from its schematic, and the bank from its extracted
 layout (capacitance only), which is why signoff calls those rows met on the schematic. The "from"
@@ -56,9 +56,9 @@ of the specification still open, with their reasons, are listed in `signoff/pend
 | `lock_time` (us) | at most 30 | 23.375 | 25.345 | 23.305 | 23.885 | 23.385 |  | model | met on the schematic |
 | `bandwidth` (MHz) | at least 1.5, at most 3 | 2.332 | 2.38 | 2.368 | 1.606 | 2.546 |  | model | met on the schematic |
 | `peaking` (dB) | at most 1.5 | 0.579 | 1.116 | 0.642 | 0.657 | 0.887 |  | model | met on the schematic |
-| `jitter` (ps) | at most 1.5 | 0.2954 |  |  |  |  |  | model, estimate | met on the schematic |
-| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.35 | -121.39 | -120.5 | -121.3 | -122.85 |  | model, estimate | met on the schematic |
-| `vco_fom` (dB) | at most -172 | -180.81 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
+| `jitter` (ps) | at most 1.5 | 0.3199 |  |  |  |  |  | model, estimate | met on the schematic |
+| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.1 | -121.04 | -120.39 | -121.01 | -122.56 |  | model, estimate | met on the schematic |
+| `vco_fom` (dB) | at most -172 | -180.56 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
 | `bands_low` (GHz) | at most 2.34 | 2.10728 | 1.99972 | 2.18117 | 2.17322 | 2.04873 |  | transistors | met on the schematic |
 | `bands_high` (GHz) | at least 2.46 | 2.85473 | 2.77143 | 2.91667 | 2.91684 | 2.7858 |  | transistors | met on the schematic |
 | `bands_overlap` (%) | at least 30 | 91.31 | 89.18 | 93.45 | 87.88 | 92.46 |  | transistors | met on the schematic |
@@ -78,11 +78,13 @@ of the specification still open, with their reasons, are listed in `signoff/pend
 | `startup_amplitude_cold` (V) | at least 1 |  | 1.24 at −40 °C |  |  |  |  | transistors | met on the schematic |
 | `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 64.12 | 14.91 | 52.11 |  | transistors | met on the schematic |
 | `tuning_flatness` (%) | at most 10 | 0.01 | 0.5 | 0.09 | 0.03 | 0.08 |  | transistors | met on the schematic |
+| `pushing` (MHz/V) | at least -30, at most 30 | -318.48 | -300.88 | -349.61 | -384.49 | -269.18 |  | transistors | missed on the schematic |
 | `filter_phase_margin` (deg) | at least 50 | 61.27 | 53.72 | 66.72 | 62.1 | 59.46 |  | transistors, fixed design gain | met on the schematic |
 | `divider_top` (GHz) | at least 3.19 | 5.5019 | 4.3497 | 6.3869 | 3.7316 | 6.4 |  | transistors | met on the schematic |
 | `divider_stress` (V) | at most 1.98 | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |  | transistors | missed on the schematic |
 | `detector_stress` (V) | at most 1.98 | 1.881 | 1.7875 | 1.9755 | 1.7933 | 1.9722 |  | transistors | met on the schematic |
 | `static_phase_offset` (ps) | at least -5, at most 5 | 3.3 | 0.54 | 3.62 | 0.37 | -3.25 |  | transistors | met on the schematic |
+| `supply_spur` (dBc) | at most -42 | -56.66 | -57.8 | -54.86 | -53.76 | -59.74 |  | transistors | met on the schematic |
 
 The bank's own row `bank_dnl` is in `signoff/capbank.toml` and is given under "Switched bank"
 below.
@@ -139,8 +141,8 @@ The rows `lock` and `model_agreement` run at tt, ss_hot and ff_cold and the rows
 | `residual_phase_ps` | 0.66 | 18.85 | 2.62 | 3.52 | 4.86 |
 | `agreement_pct` | 1.1 | 9.48 | 3.32 | 6.85 | 2.03 |
 | `power_mw` | 14.544 | 12.213 | 17.249 | 11.633 | 17.089 |
-| `loop_cpu_s` | 434 | 413 | 481 | 469 | 438 |
-| `cpu_s` | 982 | 925 | 1075 | 1031 | 990 |
+| `loop_cpu_s` | 435 | 420 | 488 | 446 | 442 |
+| `cpu_s` | 927 | 864 | 1028 | 953 | 929 |
 
 ![lock transient](doc/lock_tt.png)
 
@@ -171,11 +173,14 @@ leave (the row takes the worst), the phase-noise and jitter estimates (`doc/nois
 lock time from a cold start with the event model closed around the logic in Icarus
 (`doc/event_model.rst`), the worst over 16 divider phases at closing. The reference noise is a
 stated input: -145 dBc/Hz at 10 kHz and -155 dBc/Hz from 100 kHz. `doc/loop_model.rst` has the
-equations and the loop-gain sweep at tt. The `jitter_ps` figures below are those of the CI run, before
-the estimate counted the output buffer, the detector's timing noise and 100 nV/√Hz of supply noise
-through the measured pushing. With them the model bench at commit f8148b4 gives 2.663 ps at tt and
-2.668 ps at ss_hot, 2.64 ps of it from the supply at −320.5 MHz/V, and the row `jitter` is missed
-(`doc/noise.rst`).
+equations and the loop-gain sweep at tt.
+
+The jitter estimate also counts the output buffer and the detector's timing noise (each node's
+`.noise` at its crossing over its slew), and the feed's noise through the oscillator's measured
+sensitivity to top (`doc/noise.rst`). The row's figure `jitter_ps` leaves out the supply. With
+100 nV/√Hz of white noise on vdd through the pushing that the bench measures, `jitter_with_supply_ps`
+is 2.663 ps at tt against the 1.5 ps row, because the tank is still fed from vdd (`pushing` and
+`review_r26` on the pending list).
 
 The event model takes the detector and pump as their charge a reference cycle against the input
 skew, measured at nine skews from -60 to +200 ps at the lock point, offset included, and continued
@@ -208,11 +213,25 @@ the bandwidth at the small-signal gain yet.
 | `divider_delay_ps` | 1157 | 1677 | 814.1 | 1376 | 1089 |
 | `curve_zero_skew_ps` | 3.07 | 1.32 | 4.21 | 0.38 | -2.81 |
 | `curve_slope_over_icp` | 1.2304 | 1.2422 | 1.1798 | 1.2797 | 1.2694 |
-| `pn_1mhz_dbc` | -122.35 | -121.39 | -120.5 | -121.3 | -122.85 |
-| `fom_db` | -180.81 | -180.7 | -178.06 | -180.87 | -180.61 |
-| `jitter_ps` | 0.2954 | 0.4067 | 0.2461 | 0.2768 | 0.3327 |
+| `pn_1mhz_dbc` | -122.1 | -121.04 | -120.39 | -121.01 | -122.56 |
+| `fom_db` | -180.56 | -180.35 | -177.95 | -180.57 | -180.32 |
+| `top_sensitivity_mhz_per_v` | -465.5 | -458.2 | -484.2 | -635.3 | -379.8 |
+| `pn_top_dbc` | -134.5 | -132.2 | -136.3 | -132.8 | -134.5 |
+| `pn_top_uncounted_dbc` | -108.3 | -108.4 | -105 | -112.2 | -105.1 |
+| `jitter_vco_ps` | 0.09196 | 0.1061 | 0.1047 | 0.1169 | 0.08478 |
+| `jitter_pump_ps` | 0.1728 | 0.2472 | 0.1323 | 0.1769 | 0.1825 |
+| `jitter_r1_ps` | 0.2058 | 0.2894 | 0.1616 | 0.165 | 0.2487 |
+| `jitter_r3_ps` | 0.04553 | 0.06373 | 0.03592 | 0.03658 | 0.05472 |
+| `jitter_divider_ps` | 0.02178 | 0.03343 | 0.01577 | 0.01945 | 0.02481 |
+| `jitter_reference_ps` | 0.06714 | 0.07043 | 0.06892 | 0.05969 | 0.0716 |
+| `jitter_buffer_ps` | 0.01948 | 0.01976 | 0.01341 | 0.03365 | 0.01421 |
+| `jitter_detector_ps` | 0.1192 | 0.201 | 0.09764 | 0.07111 | 0.1245 |
+| `jitter_ps` | 0.3199 | 0.455 | 0.2656 | 0.2892 | 0.3561 |
+| `pushing_mhz_per_v` | -320.5 | -310.2 | -349.2 | -398.8 | -269.4 |
+| `jitter_per_100nv_ps` | 2.643 | 2.629 | 2.71 | 3.561 | 2.181 |
+| `jitter_with_supply_ps` | 2.663 | 2.669 | 2.723 | 3.573 | 2.21 |
 | `lock_time_us` | 23.375 | 25.345 | 23.305 | 23.885 | 23.385 |
-| `cpu_s` | 561 | 536 | 641 | 548 | 527 |
+| `cpu_s` | 571 | 524 | 670 | 610 | 552 |
 
 ![phase noise by source](doc/phase_noise_tt.png)
 
@@ -241,7 +260,14 @@ step (`doc/design_failures.rst`, "Oscillator bench and closed loop 2.5 MHz apart
 | `varactor_gate_bulk_max_v` | 1.58 | 1.446 | 1.72 | 1.456 | 1.673 |
 | `switch_drain_gate_max_v` | 1.455 | 1.319 | 1.571 | 1.369 | 1.503 |
 | `switch_drain_bulk_max_v` | 1.47 | 1.326 | 1.596 | 1.392 | 1.507 |
-| `cpu_s` | 89 | 86 | 107 | 95 | 107 |
+| `cpu_s` | 92 | 87 | 103 | 95 | 95 |
+
+The row `pushing` (at most 30 MHz/V either way, five corners) is missed: the tank is still fed
+from vdd through its resistors, and its common mode tunes the varactors. A PMOS current feed
+mirrored from vb and a regulated oscillator supply were tried, and neither held the tank's
+amplitude, its start at −40 °C and its phase noise with the pushing met (`doc/design_failures.rst`,
+"PMOS current feed for the oscillator tank" and "Regulated oscillator supply"). The row stays on the
+pending list with those attempts.
 
 The rows `bands_overlap_cold` and `startup_amplitude_cold` run the vco and startup benches at ss_hot
 with the temperature set to -40 °C, the ss_cold crossing held in CI; their figures are in the rows
@@ -256,7 +282,7 @@ table above.
 | `free_running_drift_mhz_per_us` | -1.843 | -10.24 | 1.775 | 4.008 | -13.021 |
 | `free_running_drift_late_mhz_per_us` | 0.065 | -0.012 | -0.041 | 0 | -0.59 |
 | `pushing_mhz_per_v` | -318.48 | -300.88 | -349.61 | -384.49 | -269.18 |
-| `cpu_s` | 158 | 150 | 176 | 154 | 152 |
+| `cpu_s` | 156 | 151 | 175 | 149 | 160 |
 
 ![tuning curves](doc/tuning_tt.png)
 
@@ -321,7 +347,21 @@ within 0.6 % at every corner, and the 3 % target over the whole range is missed 
 | `spur_dbc` | -91.82 | -93.27 | -92.87 | -95.12 | -101.99 |
 | `pfd_reset_ps` | 209.5 | 265.8 | 162.3 | 259.1 | 179.7 |
 | `stress_pfd_v` | 1.881 | 1.7875 | 1.9755 | 1.7933 | 1.9722 |
-| `cpu_s` | 164.5 | 144 | 160.9 | 150.1 | 150.5 |
+| `supply_ripple_uv` | 1100.3 | 1082 | 1111.6 | 1103.2 | 1093.9 |
+| `supply_vtune_ripple_uv` | 109.24 | 85.13 | 111.85 | 102.84 | 101.02 |
+| `supply_fm_khz` | 293.68 | 257.77 | 361.25 | 410.18 | 205.98 |
+| `supply_pushing_mhz_per_v` | 266.9 | 238.2 | 325 | 371.8 | 188.3 |
+| `supply_spur_dbc` | -56.66 | -57.8 | -54.86 | -53.76 | -59.74 |
+| `supply_cpu_s` | 28.1 | 30.5 | 28.6 | 28.3 | 27 |
+| `cpu_s` | 181.8 | 160.9 | 183.4 | 172.2 | 164.4 |
+
+The pump bench's supply tone run feeds the bias, the oscillator, the buffer and the divide-by-2
+from an ideal source at vdd plus 1 mV of 100 MHz through the package model that the datasheet states
+(1 nH in series with 0.5 ohm), with `brusk_decap` (396 pF, damped) on the IP's side, at the lock
+point that the bench finds. `supply_spur_dbc` is the reference sideband from the frequency
+modulation that the tank's crossings show, 20·log(J1(β)/J0(β)), and the amplitude modulation does
+not count. Mismatch samples leave the run out. The row `supply_spur` (at most −42 dBc) is met at
+every corner, and the plan's −60 dBc is missed at every corner until the pushing falls.
 
 The detector's output drives were sized so that each pair of pump switches crosses where both of
 its switches conduct (the PMOS pair low, the NMOS pair high), which took the spread of the offset
@@ -340,7 +380,7 @@ and the pump bench gives the detector's over its spur run.
 | `amplitude_v` | 1.2 | 1 | 1.4 | 1.1 | 1.2 |
 | `duty_pct` | 49.924 | 49.848 | 50.032 | 50.276 | 49.825 |
 | `buffer_power_mw` | 4.428 | 3.985 | 4.891 | 3.542 | 5.344 |
-| `cpu_s` | 30.4 | 29.6 | 31.7 | 30.2 | 29.5 |
+| `cpu_s` | 33.6 | 32.5 | 30.9 | 30.8 | 31.6 |
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -350,7 +390,7 @@ and the pump bench gives the detector's over its spur run.
 | `stress_div3_v` | 1.9629 | 1.8516 | 2.0641 | 1.8811 | 2.0425 |
 | `stress_div4_v` | 1.8588 | 1.7599 | 1.9565 | 1.7707 | 1.9471 |
 | `divider_stress_v` | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |
-| `cpu_s` | 50.4 | 47.7 | 49.9 | 45.2 | 46.3 |
+| `cpu_s` | 44.5 | 42.9 | 48.5 | 49 | 44.2 |
 
 ### Start-up and temperature drift
 
@@ -365,7 +405,7 @@ also prints the largest voltage across the bank's switches from the oscillator's
 | `amplitude_v` | 1.463 | 1.212 | 1.68 | 1.344 | 1.509 |
 | `bank_switch_stress_v` | 1.83 | 1.743 | 1.939 | 1.743 | 1.924 |
 | `bank_switch_stress_bit` | 4 | 4 | 4 | 4 | 4 |
-| `cpu_s` | 175 | 162 | 188 | 168 | 166 |
+| `cpu_s` | 176 | 170 | 181 | 167 | 173 |
 
 The drift bench chooses the band at -40 °C and tunes it at 125 °C, and the reverse, at the corner's
 process and supply, with vtune within 0.3 to 1.1 V. The row `drift_margin` needed a varactor twice
@@ -375,7 +415,7 @@ as wide as the first loop's and a search ratio that rises with temperature (`doc
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `drift_margin_mhz` | 32.64 | 6.98 | 64.12 | 14.91 | 52.11 |
-| `cpu_s` | 136 | 164 | 168 | 155 | 161 |
+| `cpu_s` | 148 | 156 | 162 | 153 | 159 |
 
 ### Filter, search voltage and power-down
 
@@ -388,7 +428,7 @@ aimed at its row.
 |---|---|---|---|---|---|
 | `filter_phase_margin_deg` | 61.27 | 53.72 | 66.72 | 62.1 | 59.46 |
 | `filter_crossover_mhz` | 1.3634 | 1.4984 | 1.2006 | 1.3364 | 1.4184 |
-| `cpu_s` | 1.4 | 2.1 | 1.5 | 2.2 | 1.2 |
+| `cpu_s` | 1.4 | 1.2 | 1.3 | 1.2 | 1.2 |
 
 The search divider runs only while hold and en_bias are both high, so C2's precharge starts with
 en_bias. The search bench gives its settling from en_bias rising, from vss and from the top of the
@@ -414,7 +454,7 @@ through the minimum-length logic (`doc/design_failures.rst`, "Power-down leakage
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `power_down_ua` | 0.012 | 0.306 | 0.002 | 0 | 7.898 |
-| `cpu_s` | 1.1 | 1 | 1.4 | 1.1 | 1.2 |
+| `cpu_s` | 1.2 | 1.1 | 1.6 | 1.1 | 1.3 |
 
 ### Logic
 
@@ -443,8 +483,8 @@ router's DRC violations, the antenna violations and the unrouted nets.
 | `cell_count` | 1923 |
 | `cell_area_um2` | 19707.7 |
 | `core_area_um2` | 41852.6 |
-| `flow_wall_s` | 322.2 |
-| `cpu_s` | 523.6 |
+| `flow_wall_s` | 290.3 |
+| `cpu_s` | 474.1 |
 
 The bringup bench builds the C driver in `sw/` with gcc and runs its four cases against the RTL in
 Verilator, with a stand-in for the analog blocks whose figures come from the loop model's parameter
@@ -459,48 +499,52 @@ file `tests/cases/parameters_tt.json` (`doc/bringup.rst`).
 | `loss_recovery_failures` | 0 |
 | `registers_failures` | 0 |
 | `lock_time_us` | 22.48 |
-| `cpu_s` | 10.1 |
+| `cpu_s` | 10.3 |
 
 ### Run times
 
-The run below is the `.ci/run` of commit 62ced39 on 8 cores of an AMD EPYC, as `.ci/run` prints,
+The run below is the `.ci/run` of commit b14d1eb on 8 cores of an AMD EPYC, as `.ci/run` prints,
 with nothing else running on the machine. The wall time of each bench run is taken from its run
 folder's files and its processor time is the `cpu_s` that it prints.
 
 | bench | runs | wall time a run (s) | processor time a run (s) | processor time in all (s) |
 |---|---|---|---|---|
-| loop | 5 | 955 to 1107 | 925 to 1075 | 5003 |
-| model | 5 | 529 to 645 | 527 to 641 | 2813 |
-| pump | 15 | 137 to 166 | 135 to 164 | 2184 |
-| startup | 6 | 153 to 191 | 150 to 188 | 1009 |
-| tuning | 5 | 152 to 178 | 150 to 176 | 790 |
-| drift | 5 | 137 to 169 | 136 to 168 | 784 |
-| vco | 6 | 87 to 109 | 86 to 107 | 570 |
-| flow | 1 | 327 to 327 | 524 to 524 | 524 |
-| outbuf | 15 | 28 to 33 | 27 to 32 | 442 |
-| divider | 5 | 46 to 52 | 45 to 50 | 239 |
-| search | 5 | 5 to 6 | 5 to 5 | 26 |
-| bringup | 1 | 6 to 6 | 10 to 10 | 10 |
-| filter | 5 | 1 to 3 | 1 to 2 | 8 |
-| logic | 1 | 7 to 7 | 7 to 7 | 7 |
-| power_down | 5 | 1 to 2 | 1 to 1 | 6 |
+| loop | 5 | 892 to 1059 | 864 to 1028 | 4701 |
+| model | 5 | 552 to 672 | 524 to 670 | 2927 |
+| pump | 15 | 141 to 185 | 139 to 183 | 2297 |
+| startup | 6 | 164 to 184 | 161 to 181 | 1028 |
+| tuning | 5 | 151 to 177 | 149 to 175 | 791 |
+| drift | 5 | 149 to 163 | 148 to 162 | 778 |
+| vco | 6 | 88 to 104 | 87 to 103 | 569 |
+| flow | 1 | 294 to 294 | 474 to 474 | 474 |
+| outbuf | 15 | 28 to 35 | 28 to 34 | 472 |
+| divider | 5 | 44 to 50 | 43 to 49 | 229 |
+| search | 5 | 6 to 6 | 5 to 6 | 27 |
+| bringup | 1 | 7 to 7 | 10 to 10 | 10 |
+| logic | 1 | 8 to 8 | 7 to 7 | 7 |
+| filter | 5 | 1 to 2 | 1 to 1 | 6 |
+| power_down | 5 | 1 to 2 | 1 to 2 | 6 |
 | logic_reset | 1 | 0 to 0 | 0 to 0 | 0 |
 
-| stage of `.ci/run` | 62ced39 |
-|---|---|
-| `make test` | 26 s (488 cases) |
-| `make layout` | 1 s |
-| spec stage of `signoff run signoff/brusk.toml` | 1853 s (30.9 min) |
-| fault stage of `signoff run signoff/brusk.toml` | 273 s (4.6 min), three faults caught |
-| `signoff run signoff/capbank.toml` | 8 s |
-| whole run | 2162 s (36.0 min), SIGNOFF OPEN and SIGNOFF PASS |
+| stage of `.ci/run` | b14d1eb | 62ced39 |
+|---|---|---|
+| `make test` | 26 s (571 cases) | 26 s (488 cases) |
+| `make layout` | 1 s | 1 s |
+| spec stage of `signoff run signoff/brusk.toml` | 1855 s (30.9 min) | 1853 s (30.9 min) |
+| fault stage of `signoff run signoff/brusk.toml` | 284 s (4.7 min), three faults caught | 273 s (4.6 min), three faults caught |
+| `signoff run signoff/capbank.toml` | 9 s | 8 s |
+| whole run | 2176 s (36.3 min), SIGNOFF OPEN and SIGNOFF PASS | 2162 s (36.0 min) |
 
-The spec stage held about 14400 s of processor time, or 30 minutes on 8 cores, so it is bound by
-the processor time of its runs rather than by the longest one. The five loop runs, 925 to 1075 s
-each, start first. Earlier runs of this project on an Intel Xeon at 2.00 GHz took three to four
-times as long a bench while other simulations shared the machine, and a quiet run of commit
-9f24fa4 on 8 cores took 24.8 minutes with the loop at three corners. On a machine three times
-slower this run would take about 108 minutes, near CI's 120-minute limit.
+The spec stage held about 14300 s of processor time, or 30 minutes on 8 cores, so it is bound by
+the processor time of its runs rather than by the longest one. The five loop runs, 864 to 1028 s
+each, start first. The supply tone run takes 27 to 31 s of each pump run at a corner
+(`supply_cpu_s`). In each model run the detector's edge noise takes 14 to 29 s, the noise at top
+11 to 14 s and the buffer's edge noise under 1 s, and the kicked run, which now ends with the supply
+and top steps, 66 to 145 s (`isf_cpu_s`). Earlier runs of
+this project on an Intel Xeon at 2.00 GHz took three to four times as long a bench while other
+simulations shared the machine, and a quiet run of commit 9f24fa4 on 8 cores took 24.8 minutes with
+the loop at three corners. On a machine three times slower this run would take about 109 minutes,
+near CI's 120-minute limit.
 
 ## Using it
 

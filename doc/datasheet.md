@@ -36,6 +36,7 @@ counting the divided clock against the reference, closes the loop and watches it
 | output buffer | `brusk_outbuf` | CML isolation stage, then a CML-to-CMOS stage driving 200 fF |
 | bias | `brusk_bias` | beta multiplier with start-up, the pump reference from vmid across a resistor |
 | control logic | `brusk_ctrl` | sequencer, band search, lock detector, APB3 registers |
+| supply decoupling | `brusk_decap` | 396 pF between vdd and vss in twenty damped units, against the package's inductance |
 
 ## Pins
 
@@ -126,11 +127,11 @@ The mismatch rows run ten samples with fixed seeds at tt.
 
 ## Performance
 
-Every figure in this section comes from one run of the project's CI (`.ci/run`) on commit 62ced39,
+Every figure in this section comes from one run of the project's CI (`.ci/run`) on commit b14d1eb,
 on a fresh clone with an empty HOME and 8 cores with nothing else running, as do the README's. That
-run is green. Every row is met at every corner where it runs except `divider_stress`, which is
-missed and open with its attempts. The bank's own row comes from the CI run of commit 0712c76, as
-the bank has not changed. The tables were written from the runs' `spec` folders by
+run is green. Every row is met at every corner where it runs except `divider_stress` and `pushing`,
+which are missed and open with their attempts. The bank's own row comes from the CI run of commit
+0712c76, as the bank has not changed. The tables were written from the runs' `spec` folders by
 `benches/results_table.py`.
 
 The "from" column says what each figure comes from. "transistors" means the schematics of every
@@ -153,9 +154,9 @@ noise, and say so. The status column is the sign-off's own verdict.
 | `lock_time` (us) | at most 30 | 23.375 | 25.345 | 23.305 | 23.885 | 23.385 |  | model | met on the schematic |
 | `bandwidth` (MHz) | at least 1.5, at most 3 | 2.332 | 2.38 | 2.368 | 1.606 | 2.546 |  | model | met on the schematic |
 | `peaking` (dB) | at most 1.5 | 0.579 | 1.116 | 0.642 | 0.657 | 0.887 |  | model | met on the schematic |
-| `jitter` (ps) | at most 1.5 | 0.2954 |  |  |  |  |  | model, estimate | met on the schematic |
-| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.35 | -121.39 | -120.5 | -121.3 | -122.85 |  | model, estimate | met on the schematic |
-| `vco_fom` (dB) | at most -172 | -180.81 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
+| `jitter` (ps) | at most 1.5 | 0.3199 |  |  |  |  |  | model, estimate | met on the schematic |
+| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.1 | -121.04 | -120.39 | -121.01 | -122.56 |  | model, estimate | met on the schematic |
+| `vco_fom` (dB) | at most -172 | -180.56 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
 | `bands_low` (GHz) | at most 2.34 | 2.10728 | 1.99972 | 2.18117 | 2.17322 | 2.04873 |  | transistors | met on the schematic |
 | `bands_high` (GHz) | at least 2.46 | 2.85473 | 2.77143 | 2.91667 | 2.91684 | 2.7858 |  | transistors | met on the schematic |
 | `bands_overlap` (%) | at least 30 | 91.31 | 89.18 | 93.45 | 87.88 | 92.46 |  | transistors | met on the schematic |
@@ -175,11 +176,13 @@ noise, and say so. The status column is the sign-off's own verdict.
 | `startup_amplitude_cold` (V) | at least 1 |  | 1.24 at −40 °C |  |  |  |  | transistors | met on the schematic |
 | `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 64.12 | 14.91 | 52.11 |  | transistors | met on the schematic |
 | `tuning_flatness` (%) | at most 10 | 0.01 | 0.5 | 0.09 | 0.03 | 0.08 |  | transistors | met on the schematic |
+| `pushing` (MHz/V) | at least -30, at most 30 | -318.48 | -300.88 | -349.61 | -384.49 | -269.18 |  | transistors | missed on the schematic |
 | `filter_phase_margin` (deg) | at least 50 | 61.27 | 53.72 | 66.72 | 62.1 | 59.46 |  | transistors, fixed design gain | met on the schematic |
 | `divider_top` (GHz) | at least 3.19 | 5.5019 | 4.3497 | 6.3869 | 3.7316 | 6.4 |  | transistors | met on the schematic |
 | `divider_stress` (V) | at most 1.98 | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |  | transistors | missed on the schematic |
 | `detector_stress` (V) | at most 1.98 | 1.881 | 1.7875 | 1.9755 | 1.7933 | 1.9722 |  | transistors | met on the schematic |
 | `static_phase_offset` (ps) | at least -5, at most 5 | 3.3 | 0.54 | 3.62 | 0.37 | -3.25 |  | transistors | met on the schematic |
+| `supply_spur` (dBc) | at most -42 | -56.66 | -57.8 | -54.86 | -53.76 | -59.74 |  | transistors | met on the schematic |
 
 The switched bank's own row, on its extracted layout:
 
@@ -188,19 +191,22 @@ The switched bank's own row, on its extracted layout:
 | `bank_dnl` (LSB) | at most 0.5 | 0.0873 | 0.0816 | 0.0939 |  |  |  | extracted layout | met |
 
 The jitter row integrates from 10 kHz to 20 MHz, with the reference noise stated as an input
-(−145 dBc/Hz at 10 kHz, −155 dBc/Hz from 100 kHz). The figure in the table above is that of the CI
-run, with an ideal supply and without the output buffer and the phase detector's timing noise. The
-estimate now counts both, and 100 nV/√Hz of white noise on vdd through the measured pushing. The
-model bench at commit f8148b4 gives 2.66 ps at tt, 2.64 ps of it from the supply, so the row is
-missed until the pushing falls (`doc/noise.rst`).
+(−145 dBc/Hz at 10 kHz, −155 dBc/Hz from 100 kHz). It counts the oscillator, the pump, the filter's
+resistors, the divider, the output buffer and the phase detector, and leaves out the supply (see
+"Supply" below). Each figure is an estimate (`doc/noise.rst`).
 
-| figure (model bench, commit f8148b4, estimate) | tt | ss_hot |
-|---|---|---|
-| pushing at lock (MHz/V) | −320.5 | −310.2 |
-| jitter per 100 nV/√Hz of supply noise (ps) | 2.643 | 2.629 |
-| jitter from the output buffer (ps) | 0.019 | 0.020 |
-| jitter from the phase detector (ps) | 0.119 | 0.201 |
-| jitter, total (ps) | 2.663 | 2.668 |
+| jitter by source, estimate (ps) | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| oscillator | 0.09196 | 0.1061 | 0.1047 | 0.1169 | 0.08478 |
+| pump | 0.1728 | 0.2472 | 0.1323 | 0.1769 | 0.1825 |
+| R1 | 0.2058 | 0.2894 | 0.1616 | 0.165 | 0.2487 |
+| R3 | 0.04553 | 0.06373 | 0.03592 | 0.03658 | 0.05472 |
+| divider | 0.02178 | 0.03343 | 0.01577 | 0.01945 | 0.02481 |
+| reference (stated input) | 0.06714 | 0.07043 | 0.06892 | 0.05969 | 0.0716 |
+| output buffer | 0.01948 | 0.01976 | 0.01341 | 0.03365 | 0.01421 |
+| phase detector | 0.1192 | 0.201 | 0.09764 | 0.07111 | 0.1245 |
+| all of the above | 0.3199 | 0.455 | 0.2656 | 0.2892 | 0.3561 |
+| supply at 100 nV/√Hz | 2.643 | 2.629 | 2.71 | 3.561 | 2.181 |
 
 ### Loop and oscillator figures
 
@@ -221,8 +227,8 @@ Loop (model bench; the noise figures are estimates):
 | `peaking_db` | 0.579 | 1.116 | 0.642 | 0.657 | 0.887 |
 | `phase_margin_deg` | 59.9 | 53.3 | 64.1 | 64.3 | 55.4 |
 | `lock_time_us` | 23.375 | 25.345 | 23.305 | 23.885 | 23.385 |
-| `jitter_ps` | 0.2954 | 0.4067 | 0.2461 | 0.2768 | 0.3327 |
-| `pn_1mhz_dbc` | -122.35 | -121.39 | -120.5 | -121.3 | -122.85 |
+| `jitter_ps` | 0.3199 | 0.455 | 0.2656 | 0.2892 | 0.3561 |
+| `pn_1mhz_dbc` | -122.1 | -121.04 | -120.39 | -121.01 | -122.56 |
 
 Pump and detector (pump bench, transistors):
 
@@ -236,6 +242,25 @@ Pump and detector (pump bench, transistors):
 `pushing_mhz_per_v` is the oscillator's frequency change for a change of vdd at the lock point. It
 is large because the varactor gates sit on the tank, whose common mode follows the supply, so the
 oscillator needs a quiet supply (see "Known limitations").
+
+## Supply
+
+The figures assume this package between the board's supply and the IP's vdd pin: 1 nH in series
+with 0.5 ohm. The IP carries its own decoupling, `brusk_decap`, 396 pF in twenty units each behind
+24.8 ohm, which damps the package's resonance near 253 MHz. The tank is fed from vdd through its
+feed resistors, so the supply tunes the oscillator, and the row `pushing` (at most 30 MHz/V either
+way) is missed at every corner. The reference sideband from supply ripple scales with the ripple,
+by 20·log(A / 1 mV) dB for A of 100 MHz ripple at the board, and the supply's jitter scales with the
+noise density, by v_n / (100 nV/√Hz), added in quadrature to the jitter with an ideal supply.
+
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| pushing at the lock point, tuning bench (MHz/V) | -318.48 | -300.88 | -349.61 | -384.49 | -269.18 |
+| ripple reached on the IP's vdd for 1 mV at the board (uV) | 1100.3 | 1082 | 1111.6 | 1103.2 | 1093.9 |
+| reference sideband for 1 mV of 100 MHz at the board (dBc) | -56.66 | -57.8 | -54.86 | -53.76 | -59.74 |
+| jitter per 100 nV/√Hz of supply noise, estimate (ps) | 2.643 | 2.629 | 2.71 | 3.561 | 2.181 |
+| jitter with an ideal supply, estimate (ps) | 0.3199 | 0.455 | 0.2656 | 0.2892 | 0.3561 |
+| jitter with 100 nV/√Hz on vdd, estimate (ps) | 2.663 | 2.669 | 2.723 | 3.573 | 2.21 |
 
 ## Power
 
@@ -274,23 +299,26 @@ and 1.15 times for MIM arrays. For the bank the same estimate gives 8,503 um² a
 |---|---|---|
 | switched bank `brusk_capbank` | 13,718 (178.74 by 76.75 um) | drawn layout, measured |
 | control logic `brusk_ctrl` | 41,853 core, of which 19,708 in 1,923 standard cells | routed block of the flow bench |
-| every other block of `brusk_pll` | 265,684 | estimate, table below |
-| all, without the coil | about 321,300 | bank and logic measured, the rest estimated |
+| every other block of `brusk_pll` | 498,437 | estimate, table below |
+| all, without the coil | about 554,000 | bank and logic measured, the rest estimated |
 
 | block | devices | MOS (um²) | MIM (um²) | resistors (um²) | estimate with overheads (um²) |
 |---|---|---|---|---|---|
 | `brusk_vco_core` | 28 | 3,944 | 2,399 | 118 | 18,688 |
-| `brusk_bias` | 38 | 771 | 1,674 | 738 | 5,966 |
-| `brusk_pfd` | 105 | 255 | 92 | 0 | 1,127 |
+| `brusk_bias` | 39 | 808 | 1,674 | 273 | 5,513 |
+| `brusk_pfd` | 109 | 273 | 92 | 0 | 1,197 |
 | `brusk_cp` | 34 | 2,121 | 1,106 | 20 | 9,783 |
-| `brusk_lpf` | 82 | 163 | 193,202 | 1,653 | 224,985 |
+| `brusk_lpf` | 98 | 488 | 193,202 | 3,049 | 228,099 |
 | `brusk_div2` | 11 | 22 | 0 | 0 | 88 |
 | `brusk_div3` | 42 | 71 | 0 | 0 | 286 |
 | `brusk_div4` | 58 | 69 | 88 | 0 | 375 |
-| `brusk_outbuf` | 41 | 371 | 1,319 | 1,064 | 4,386 |
-| all of the above |  |  |  |  | 265,684 |
+| `brusk_outbuf` | 44 | 437 | 1,319 | 1,064 | 4,649 |
+| `brusk_decap` | 60 | 45,290 | 42,026 | 205 | 229,758 |
+| all of the above |  |  |  |  | 498,437 |
 
-The loop filter's C2 (368 pF of MIM) is most of the area.
+The loop filter's C2 (368 pF of MIM) and the supply decoupling `brusk_decap` are most of the area.
+The decoupling's MIM is stacked over its MOS capacitors, which the estimate counts apart, so its
+footprint is nearer the MOS part with overheads (about 181,000 um²) than the 229,758 um² above.
 
 ## Bring-up
 
@@ -331,7 +359,7 @@ section "Review of the loop at the skewed corners, and of the quadrature mode", 
 |---|---|---|
 | The TSPC divide-by-2 and the static divide-by-3 are kicked past the rails by their clock edges, beyond the devices' 1.98 V rating. The divide-by-4 and the phase detector hold it. | divide-by-2 2.022 to 2.190 V over the five corners, divide-by-3 2.065 V at ff_cold and 2.043 V at fs_hot | divider bench (`stress_div2_v`, `stress_div3_v`), row `divider_stress` |
 | At the ss_cold crossing (ss, −40 °C, 1.71 V, slow passives) the output buffer stops following a 1.0 V tank above 2.65 GHz, below the 2.82 GHz of the highest band there. | divider_top 2.6473 GHz or more at ss_cold | divider bench at the crossings (`doc/crossings.rst`) |
-| The supply tunes the oscillator, because the varactor gates sit on the tank whose common mode follows vdd. The spur row assumes an ideal supply, and the jitter row counts 100 nV/√Hz of white supply noise, which gives 2.64 ps at tt and misses the row. | −271 to −383 MHz/V over the five corners; 2.643 ps per 100 nV/√Hz at tt | tuning bench (`pushing_mhz_per_v`), model bench (`jitter_per_100nv_ps`) |
+| The supply tunes the oscillator, because the varactor gates sit on the tank whose common mode follows vdd. The jitter row's figure leaves the supply out, and 100 nV/√Hz of white noise on vdd adds about 2.6 ps. The bias's and the core's own noise through the tank's common mode is printed but not counted in the phase noise. | pushing −269.18 to −384.49 MHz/V over the five corners (row `pushing`, missed); 2.643 ps per 100 nV/√Hz at tt; reference sideband −53.76 to −59.74 dBc for 1 mV of 100 MHz | tuning bench (`pushing_mhz_per_v`), model bench (`jitter_per_100nv_ps`, `pn_top_uncounted_dbc`), pump bench (`supply_spur_dbc`) |
 | If the reference stops while locked, `locked` stays high and vtune runs to the end of its window, about 60 MHz low at tt. | hand estimate, design review finding R23 | no bench yet |
 | A single error sample of the lock detector restarts the search when CTRL bit 1 is set, and clk_out then runs across the bands for about 19 us with only `locked` low. There is no clock-valid output. | design review finding R24 | logic bench (`doc/logic.rst`) |
 | The drift row takes only the band that the search returns at each temperature. A neighbouring band that the search can return within its tolerance may not reach 2.4 GHz after the die warms. | about −3 to −5 MHz at ss_hot (hand estimate, design review finding R22) | drift bench (`drift_margin_mhz`) |
