@@ -235,6 +235,9 @@ the bandwidth at the small-signal gain yet.
 
 ![phase noise by source](doc/phase_noise_tt.png)
 
+The plot's total takes in 100 nV/√Hz of white supply noise, which the row's figure `jitter_ps` leaves
+out; the line "supply" is that part alone.
+
 At sf_cold the model bench of the CI run stopped (see "Results"). With the decks' shunt of commit
 140d200, `signoff sim signoff/brusk.toml model --corner sf_cold` gave `lock_time_us` = 24.135,
 `bandwidth_mhz` = 1.606, `peaking_db` = 0.657, `jitter_ps` = 0.271 and `pn_1mhz_dbc` = -121.3 (an
