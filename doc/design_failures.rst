@@ -954,7 +954,9 @@ the supply (``signoff sim signoff/brusk.toml model --corner tt,ss_hot -j 2`` at 
 tank is fed from vdd through its feed resistors, so its common mode and the varactors follow the
 supply. The fix is the feed of design review finding R26, whose current does not follow vdd. The row
 holds once the pushing is within about ±178 MHz/V, and the supply meets its 0.15 ps share within
-about ±18 MHz/V.
+about ±18 MHz/V. Neither feed that was tried met the pushing with the other rows held ("PMOS current feed
+for the oscillator tank" and "Regulated oscillator supply"), so the row's figure ``jitter_ps`` takes every source but the supply, and
+``jitter_with_supply_ps`` gives the total with it (2.663 ps at tt in the CI run of commit b14d1eb).
 
 PMOS current feed for the oscillator tank
 -----------------------------------------
@@ -1038,9 +1040,10 @@ oscillator's estimate at 1 MHz is −108.08 dBc/Hz at tt and −108.14 dBc/Hz at
 (``signoff sim signoff/brusk.toml model --corner tt,ss_hot -j 2`` at commit af56827). Nearly all of
 it is the bias's noise on vb, which reaches top through the tails at 11.2 nV/√Hz. A vb step on the
 schematic moves the frequency far less than top's change times that sensitivity, so this part is
-overstated for a source inside the core. No fix is made yet. A sensitivity of the frequency to vb
-of its own, in place of the path through top, or a filter on vb would settle it.
-
+overstated for a source inside the core. The estimate now counts through top only the groups that
+act through top alone, the feed and the regulator, and prints the others (``pn_top_uncounted_dbc``,
+−108.3 dBc/Hz at tt in the CI run of commit b14d1eb). A sensitivity of the frequency to vb of its
+own, or a filter on vb, is still to come.
 
 Regulated oscillator supply
 ---------------------------
