@@ -1045,6 +1045,20 @@ act through top alone, the feed and the regulator, and prints the others (``pn_t
 −108.3 dBc/Hz at tt in the CI run of commit b14d1eb). A sensitivity of the frequency to vb of its
 own, or a filter on vb, is still to come.
 
+Pushing through the varactors and through the rest of the tank
+--------------------------------------------------------------
+
+The tuning bench's deck of the CI run of commit b14d1eb at tt (band 16, vtune 0.5666 V) was run
+again, shortened to 85 ns, with the 20 mV supply step at 60 ns, and the frequency read from 10 ns
+windows either side. The copies of the deck were not kept. The step alone moved the frequency by
+−6.544 MHz (−327 MHz/V), the tank's common mode by 15.7 mV and top by 18.2 mV. With vtune stepped
+by 5 mV together with the supply the change was −4.726 MHz, so the varactors tune at about
+364 MHz/V there. With vtune stepped by 15.7 mV, as much as the common mode, the change was
+−0.877 MHz (−44 MHz/V). The varactors therefore carry about 87 % of the pushing, and the rest of the
+tank (the pair's and the bank's capacitances, which follow top) still gives about −44 MHz/V. A
+varactor bias taken from a quiet level that does not follow vdd would leave more than the 30 MHz/V
+row, so the tank's feed itself has to reject the supply, by about 11 times at tt.
+
 Regulated oscillator supply
 ---------------------------
 
