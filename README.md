@@ -358,10 +358,12 @@ within 0.6 % at every corner, and the 3 % target over the whole range is missed 
 | `supply_cpu_s` | 28.1 | 30.5 | 28.6 | 28.3 | 27 |
 | `cpu_s` | 181.8 | 160.9 | 183.4 | 172.2 | 164.4 |
 
-The pump bench's supply tone run feeds the bias, the oscillator, the buffer and the divide-by-2
-from an ideal source at vdd plus 1 mV of 100 MHz through the package model that the datasheet states
-(1 nH in series with 0.5 ohm), with `brusk_decap` (396 pF, damped) on the IP's side, at the lock
-point that the bench finds. `supply_spur_dbc` is the reference sideband from the frequency
+The pump bench's supply tone run feeds the bias, the oscillator and the loop filter, with the
+output buffer's input pair as the tank's load, from an ideal source at vdd plus 1 mV of 100 MHz
+through the package model that the datasheet states (1 nH in series with 0.5 ohm), with
+`brusk_decap` (396 pF, damped) on the IP's side, at the lock point that the bench finds. The pump
+node is held by the bench's source as in its other oscillator runs, and the logic levels come from a
+quiet bench supply. `supply_spur_dbc` is the reference sideband from the frequency
 modulation that the tank's crossings show, 20·log(J1(β)/J0(β)), and the amplitude modulation does
 not count. Mismatch samples leave the run out. The row `supply_spur` (at most −42 dBc) is met at
 every corner, and the plan's −60 dBc is missed at every corner until the pushing falls.
