@@ -13,7 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import waveform  # noqa: E402
 from benches.plan import DIVIDE, F_REF, F_TARGET  # noqa: E402
-from benches.spice import VTUNE_WINDOW, BenchError, Corner, band_levels, search_voltage  # noqa: E402
+from benches.spice import VTUNE_WINDOW, BenchError, Corner, band_levels, search_voltage, subckt_lines  # noqa: E402
 from benches.sweep import EDGE  # noqa: E402
 from benches.tuning import PUSH_SETTLE, PUSH_V, PUSH_WINDOW, push_figures  # noqa: E402
 from model import noise as loop_noise  # noqa: E402
@@ -548,27 +548,15 @@ def run_pump(corner, vtune, name="noise_pump"):
 
 def subckt_devices(text, name):
     """Devices of a subcircuit in a netlist, each with its terminals, and the subcircuit's ports."""
-    lines, inside, ports = [], False, []
-    for raw in text.lower().splitlines():
-        line = raw.split("$")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.startswith(".subckt") and line.split()[1] == name:
-            inside, ports = True, line.split()[2:]
-        elif line.startswith(".ends") and inside:
-            break
-        elif inside and line and not line.startswith("*"):
-            lines.append(line)
-    if not inside:
-        raise BenchError(f"no subcircuit {name} in the netlist")
+    ports, lines = subckt_lines(text, name)
     devices = {}
     for line in lines:
-        fields = [field for field in line.split() if "=" not in field]
+        fields = [field for field in line.lower().split() if "=" not in field]
         if fields[0][0] in "rcl":
             devices[fields[0]] = fields[1:3]
         elif fields[0][0] == "x":
             devices[fields[0]] = fields[1:-1]
-    return devices, ports
+    return devices, [port.lower() for port in ports]
 
 
 def subckt_nodes(text, name):

@@ -14,7 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import waveform  # noqa: E402
 from benches.figures import FigureError, read_figures  # noqa: E402
 from benches.plan import F_TARGET, binary_search  # noqa: E402
-from benches.spice import BenchError, Corner, search_voltage  # noqa: E402
+from benches.spice import BenchError, Corner, search_voltage, subckt_lines  # noqa: E402
 from benches.stress import largest_stress  # noqa: E402
 
 F_REF = 100e6
@@ -339,23 +339,11 @@ def edge_delays(time, start, end, threshold, start_rising=True, end_rising=True)
 
 def subckt_devices(text, name):
     """Terminal nets (drain, gate, source, bulk) of every kit transistor in one subcircuit."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    devices, inside = {}, False
+    _, lines = subckt_lines(text, name)
+    devices = {}
     for line in lines:
-        words = line.split("$")[0].split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == name
-        elif words[0].lower() == ".ends":
-            if inside:
-                break
-        elif inside and words[0][0] in "XxMm" and len(words) > 5 and "fet" in words[5]:
+        words = line.split()
+        if words[0][0] in "XxMm" and len(words) > 5 and "fet" in words[5]:
             devices[words[0]] = words[1:5]
     if not devices:
         raise BenchError(f"no transistor of {name} found in the netlist")

@@ -75,6 +75,35 @@ class Corner:
         return log
 
 
+def subckt_lines(text, name):
+    """Ports and device lines of one subcircuit in a netlist, with continuation lines joined and
+    comments dropped. The name is matched without regard to case."""
+    ports, lines, inside = None, [], False
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if inside and lines:
+                lines[-1] += " " + line[1:]
+            elif inside:
+                ports += line[1:].split()
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name.lower()
+            if inside:
+                ports = words[2:]
+        elif words[0].lower() == ".ends":
+            if inside:
+                break
+        elif inside:
+            lines.append(line)
+    if ports is None:
+        raise BenchError(f"no subcircuit {name} in the netlist")
+    return ports, lines
+
+
 def band_levels(code):
     return {f"b{bit}": (code >> bit) & 1 for bit in range(5)}
 

@@ -3,6 +3,7 @@ import pathlib
 import pytest
 
 from benches.figures import read_figures
+from benches import spice
 from benches.spice import BenchError, Corner
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -37,3 +38,28 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(BenchError):
         Corner()
+
+
+SUBCKT_TEXT = """* two cells
+.subckt Other a b vdd vss
+XM1 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends Other
+.subckt cell a b
++ vdd vss
+* a comment
+XM1 a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 $ note
++ l=0.15
+.ends cell
+"""
+
+
+def test_subckt_lines_joins_continuations_of_ports_and_devices():
+    ports, lines = spice.subckt_lines(SUBCKT_TEXT, "CELL")
+    assert ports == ["a", "b", "vdd", "vss"]
+    assert lines == ["XM1 a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15"]
+    assert spice.subckt_lines(SUBCKT_TEXT, "other")[1][0].startswith("XM1 a b vss")
+
+
+def test_subckt_lines_of_a_missing_cell_fails():
+    with pytest.raises(spice.BenchError):
+        spice.subckt_lines(SUBCKT_TEXT, "nocell")
