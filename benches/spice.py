@@ -85,7 +85,7 @@ def subckt_lines(text, name):
             continue
         if line.startswith("+"):
             if inside and lines:
-                lines[-1] += " " + line[1:]
+                lines[-1] += " " + line[1:].strip()
             elif inside:
                 ports += line[1:].split()
             continue
