@@ -26,8 +26,10 @@ and the two left, `divider_stress` and `pushing`, missed and on the pending list
 attempts, and `signoff run signoff/capbank.toml` ended SIGNOFF PASS. Every other row is met at every
 corner where it runs. The closed loop on transistors runs at all five sign-off corners. In the fault
 stage `fault_c2_tenth` failed `filter_phase_margin`, `fault_search_sign` failed `logic_bench`, and
-`fault_varactor_to_vss` failed `bands_overlap`. The commits after b14d1eb change only the documents
-and the noise plot, which was drawn from that run's model bench at tt.
+`fault_varactor_to_vss` failed `bands_overlap`. The commits after b14d1eb change the documents and
+the noise plot, which was drawn from that run's model bench at tt, and give the pump bench and the
+noise estimate one subcircuit reader in place of their two, which reads the same devices from that
+run's netlists.
 
 Every block but the switched bank is simulated from its schematic, and the bank from its extracted
 layout (capacitance only), which is why signoff calls those rows met on the schematic. The "from"
