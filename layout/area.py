@@ -24,12 +24,19 @@ FOOTPRINT = {
     "cap_mim_m3_1": lambda w, l: (w + 0.84) * (l + 0.84),
     "res_high_po": lambda w, l: (w + 1.2) * (l + 2.2),
     "res_generic_po": lambda w, l: (w + 1.2) * (l + 2.2),
+    "res_xhigh_po": lambda w, l: (w + 1.2) * (l + 2.2),
+}
+
+# fixed devices without w and l: the PDK cell's outline in um^2
+#   pnp: 6.7 by 6.7 um, the bounding box of the PDK's W3p40L3p40 cell in KLayout
+FIXED = {
+    "pnp_05v5_W3p40L3p40": 6.7 * 6.7,
 }
 
 # active devices need wells, taps, guard rings and wiring; arrays of passives need little
-OVERHEAD = {"mos": 4.0, "mim": 1.15, "res": 1.3}
+OVERHEAD = {"mos": 4.0, "mim": 1.15, "res": 1.3, "bjt": 4.0}
 
-DEVICE = re.compile(r"^x\S*\s.*?\bsky130_fd_pr__(\w+)\s(.*)$", re.IGNORECASE)
+DEVICE = re.compile(r"^x\S*\s.*?\bsky130_fd_pr__(\w+)(?:\s(.*))?$", re.IGNORECASE)
 SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.eE+-]+)")
 
 
@@ -44,18 +51,24 @@ def kind(model):
         return "mim"
     if model.startswith("res_"):
         return "res"
+    if model.startswith("pnp_"):
+        return "bjt"
     raise AreaError(f"no footprint rule for sky130_fd_pr__{model}")
 
 
 def block_area(text, name="block"):
     """Estimated area in um^2 of one netlist's devices by kind, and the total with overheads."""
-    raw = {"mos": 0.0, "mim": 0.0, "res": 0.0}
+    raw = {"mos": 0.0, "mim": 0.0, "res": 0.0, "bjt": 0.0}
     devices = 0
     for number, line in enumerate(text.splitlines(), 1):
         match = DEVICE.match(line.split("$")[0].strip())
         if not match:
             continue
-        model, rest = match.groups()
+        model, rest = match.group(1), match.group(2) or ""
+        if model in FIXED:
+            raw[kind(model)] += FIXED[model]
+            devices += 1
+            continue
         if model not in FOOTPRINT:
             raise AreaError(f"{name}:{number}: no footprint rule for sky130_fd_pr__{model}")
         if re.search(r"\b(m|mult|nf)\s*=", rest, re.IGNORECASE):
@@ -77,8 +90,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells", nargs="+", help="cell names under blocks/")
     arguments = parser.parse_args()
-    print("| block | devices | MOS (um²) | MIM (um²) | resistors (um²) | estimate with overheads (um²) |")
-    print("|---|---|---|---|---|---|")
+    print("| block | devices | MOS (um²) | MIM (um²) | resistors (um²) | PNP (um²) | estimate with overheads (um²) |")
+    print("|---|---|---|---|---|---|---|")
     grand = 0.0
     for cell in arguments.cells:
         path = ROOT / "blocks" / f"{cell}.spice"
@@ -91,8 +104,8 @@ def main():
             raise AreaError(f"{cell}: no devices found")
         grand += area["total"]
         print(f"| `{cell}` | {area['devices']} | {area['mos']:,.0f} | {area['mim']:,.0f} | {area['res']:,.0f} "
-              f"| {area['total']:,.0f} |")
-    print(f"| all of the above |  |  |  |  | {grand:,.0f} |")
+              f"| {area['bjt']:,.0f} | {area['total']:,.0f} |")
+    print(f"| all of the above |  |  |  |  |  | {grand:,.0f} |")
 
 
 if __name__ == "__main__":

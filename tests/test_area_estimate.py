@@ -38,3 +38,16 @@ def test_comments_and_other_lines_are_not_devices():
 def test_unreadable_device_fails(line):
     with pytest.raises(AreaError):
         block_area(line)
+
+
+def test_fixed_pnp_takes_its_cell_outline():
+    area = block_area("XQ1 vss vss e sky130_fd_pr__pnp_05v5_W3p40L3p40\n"
+                      "XQ2 vss vss e sky130_fd_pr__pnp_05v5_W3p40L3p40")
+    assert area["devices"] == 2
+    assert area["bjt"] == pytest.approx(2 * 44.89)
+    assert area["total"] == pytest.approx(2 * 44.89 * 4.0)
+
+
+def test_unknown_fixed_device_fails():
+    with pytest.raises(AreaError):
+        block_area("XQ1 vss vss e sky130_fd_pr__pnp_05v5_W0p68L0p68")
