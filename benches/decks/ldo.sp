@@ -11,7 +11,7 @@ ven ven 0 {vdd}
 ren_bias ven en_bias 1k
 ren_vco ven en 1k
 
-* bias, reference and regulator, as placed in brusk_vco
+* bias, reference and regulator, wired as they are meant to sit in brusk_vco
 xbias en_bias vdd 0 icp ib_buf vb vmid brusk_bias
 xvref vref en vdd 0 brusk_vref
 xldo vreg vref vb en vdd 0 brusk_ldo_probe
