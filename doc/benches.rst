@@ -866,3 +866,325 @@ names, and the project's row ``power_down_corners`` holds the same limit at ever
 the leakage of the low-threshold and minimum-length devices peaks at fs_hot. An operating point
 leaves the dynamic nodes of the TSPC divide-by-2 wherever the solver puts them, so its share of the
 figure is an estimate of what a parked clock leaves on them.
+
+Reference bench
+---------------
+
+``brusk_vref`` is a bandgap reference for the oscillator's regulator. A low-threshold PMOS device
+feeds vref, and vref feeds two branches, each a resistor above a tap, a resistor below it and the
+kit's vertical PNP (W3p40L3p40), one emitter in the first branch and 24 in the second with 8.4 kohm
+in series. An NMOS-input amplifier holds the two taps equal, so both branches carry the same
+current, set by the difference of the two base-emitter voltages over the 8.4 kohm resistor, about
+10 uA at tt. vref is then one base-emitter voltage plus that current times the 51.6 kohm of the
+first branch, about 1.23 V, the level at which the two temperature coefficients cancel. The taps
+keep the amplifier's inputs between 0.85 V (125 °C) and 1.01 V (−40 °C), which a regular NMOS pair
+can take, at the cost of a gain of about 13 from the amplifier's input to vref. Because the
+amplifier drives vref's own device, vref's output resistance is that of the closed loop, and the
+regulator's filter can draw its charging current from it. A start-up device pulls the amplifier's
+output down while vref is below an NMOS threshold. With en low the output device's gate is pulled
+to vdd and the amplifier's tail is cut.
+
+The vref bench (``python3 benches/vref.py``, bench ``vref``) loads vref with the regulator's filter
+as the regulator is expected to place it (1 Mohm of res_xhigh_po, 4 pF of MIM capacitor and an NMOS
+gate). en comes from a source through 1 kohm with a 100 ps edge. One ngspice run at the corner takes
+the operating point with en low and with en high, a DC sweep of vdd over ±5 %, the .ac and the
+.noise from vdd, and a 600 ns transient from en low, in which en rises at 10 ns and the filter
+starts discharged. The same run is made at −40 °C and at 125 °C where the corner's own temperature
+differs, and only vref is taken from those runs. The bench has no row and its figures serve the
+regulator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``vref_v``
+     - vref at the corner's vdd and temperature, from the operating point
+   * - ``vref_v_cold``, ``vref_v_hot``
+     - the same at −40 °C and 125 °C
+   * - ``vref_line_mv_per_v``
+     - slope of vref from 0.95 to 1.05 times the corner's vdd, signed
+   * - ``vref_rejection_1mhz_db``
+     - −20 log10 of vref over vdd at 1 MHz, from the .ac
+   * - ``vref_settle_ns``
+     - time from en crossing half of vdd until vref stays within 1 % of ``vref_v``
+   * - ``vref_supply_ua``, ``vref_off_ua``
+     - current into vdd with en high and with en low
+   * - ``vref_noise_1mhz_nv``
+     - noise density at vref at 1 MHz in nV/√Hz, an estimate from the .noise
+
+The figures below come from ``signoff sim signoff/brusk.toml vref --corner CORNER`` on commit
+bdccee7, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
+   * - ``vref_v`` (V)
+     - 1.2386
+     - 1.2346
+     - 1.2325
+     - 1.2318
+     - 1.2289
+   * - ``vref_v_cold`` (V)
+     - 1.2341
+     - 1.2359
+     - 1.2325
+     - 1.2318
+     - 1.2351
+   * - ``vref_v_hot`` (V)
+     - 1.2325
+     - 1.2346
+     - 1.2289
+     - 1.2315
+     - 1.2289
+   * - ``vref_line_mv_per_v``
+     - 0.19
+     - 3.44
+     - 0.032
+     - −2.78
+     - 2.783
+   * - ``vref_rejection_1mhz_db``
+     - 46.98
+     - 34.64
+     - 52.33
+     - 47.37
+     - 41.31
+   * - ``vref_settle_ns``
+     - 95.5
+     - 115.5
+     - 81.5
+     - 128.2
+     - 79.6
+   * - ``vref_supply_ua``
+     - 48.8
+     - 48.51
+     - 47.62
+     - 42.5
+     - 52.45
+   * - ``vref_off_ua``
+     - 0.0004
+     - 0.0081
+     - 0.0001
+     - 0
+     - 0.2109
+   * - ``vref_noise_1mhz_nv``
+     - 477.6
+     - 612.1
+     - 395.6
+     - 410
+     - 602.6
+
+Over the five corners and −40 to 125 °C vref stays within 1.2289 to 1.2386 V. Device mismatch
+spreads it further. In operating points of the same cell at tt with the kit's mismatch switched on
+and seeds 1 to 30, vref had a mean of 1.2295 V and a standard deviation of 22.2 mV, most of it the
+amplifier's offset (1.5 mV standard deviation) times the gain from its input to vref, and the bench
+run on seeds 1 to 10 gave a standard deviation of 27.3 mV with every settling time within 98 ns. These
+runs were made on copies of the deck outside the sign-off configuration, and an untrimmed vref must
+be expected to spread by about ±2 % on its own.
+
+At 1 MHz and tt the noise comes from the amplifier's input pair (about 360 nV/√Hz, two thirds of it
+thermal), the thermal noise of the five branch resistors (about 280 nV/√Hz) and the amplifier's PMOS
+loads (about 130 nV/√Hz). The PNPs add about 40 nV/√Hz. This breakdown comes from the .noise
+contributions of the same deck at tt. The regulator's filter must bring the noise down, so a
+first-order filter needs its pole near 5 kHz or lower to leave under 2.5 nV/√Hz at 1 MHz. At the hot
+corners the amplifier's gain is lower, which gives the larger line slopes and the lower rejection at
+ss_hot.
+
+Regulator bench
+---------------
+
+``brusk_ldo`` is a regulated supply for the oscillator core, built to sit inside ``brusk_vco``
+beside its reference ``brusk_vref``, both enabled by the oscillator's en, with its output vreg
+driving the core's top node through twelve feed resistors (about 15 ohm) in place of the three from
+vdd. It is not placed yet: placed, it met the pushing row but the loop bench's model agreement
+failed at fs_hot ("Regulated oscillator supply from brusk_vref" in the design failures), so the
+core is still fed from vdd and the two cells are measured alone.
+
+A low-threshold PMOS pass device of 5000/0.35 um (five devices) carries the core's current and the
+divider's 2.4 mA. It is that wide so that the loop keeps its gain with about 0.1 V across it at
+1.71 V. The error amplifier is a five-transistor stage with a low-threshold NMOS pair of
+2700/0.25 um at about 0.8 mA, which works in weak inversion, and low-threshold PMOS loads of
+450/2 um. It compares the divider's tap with the reference filter and drives the pass gate
+directly, and 60 pF of MIM capacitor from the pass gate to vreg, with 37 ohm in series, sets the
+crossover near 5 to 20 MHz. The divider (153 and 516 ohm of generic poly) gives vreg = 1.30 vref,
+about 1.60 V, and is kept at low resistance so that its thermal noise stays near the amplifier's.
+The level is set by the tank at ss and −40 °C, which stopped with top below about 1.46 V (vreg
+1.45 V and 1.58 V both failed there), while 1.60 V still leaves the loop its gain at 1.71 V. vref
+reaches the amplifier through 10 Mohm of res_xhigh_po and 20 pF, a pole near 800 Hz, because
+brusk_vref brings 400 to 610 nV/√Hz at 1 MHz. The tail's bias from vb passes through 2 Mohm and
+5 pF.
+
+While en is low the pass device is off, the loads and the tail are cut and the divider's foot is
+open. For about 250 ns after the edge of en the pass device is held fully on, so top rises near
+vdd as it did with the resistor feed, the kick's current is met and the tank starts within the
+kick. The amplifier is then enabled and pulls vreg down to its level. Until about 400 ns after en
+a small follower (a 20/1 um pair at about 250 uA) drives the filter's capacitor to vref and the
+tail filter is bypassed. vref cannot drive the 20 pF itself, because brusk_vref then rings.
+
+The ldo bench (``python3 benches/ldo.py``, bench ``ldo``) runs ``brusk_ldo`` with ``brusk_vref`` and
+``brusk_bias``, loaded by the core's twelve feed resistors, its top capacitor and a res_high_po
+resistor that draws the core's mean current (about 4 mA at top). The enables are driven through
+1 kohm. One ngspice run at the corner takes the operating point, the loop gain, the supply
+rejection, the output noise at vreg and at top, and a dc sweep of vdd. The loop is broken at the
+divider's tap: the bench copies ``brusk_ldo`` from the run's netlist with a zero-volt source
+between the tap and the amplifier's gates, and a voltage and then a current injection there give
+the loop gain by Middlebrook's formula. It prints the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``vreg_v``, ``top_v``
+     - operating point of vreg and of the top node
+   * - ``supply_ma``
+     - current into vdd, the bias, the reference and the load included
+   * - ``loop_gain_1khz_db``, ``loop_gain_1mhz_db``
+     - loop gain at 1 kHz and 1 MHz
+   * - ``crossover_mhz``, ``phase_margin_deg``
+     - frequency where the loop gain first falls through unity, and 180° plus its phase there
+   * - ``rejection_1mhz_db``, ``rejection_100mhz_db``
+     - −20 log10 of vreg over vdd from an .ac of vdd; ``rejection_top_...`` the same for top
+   * - ``noise_vreg_1mhz_nv``, ``noise_top_1mhz_nv``
+     - noise density at 1 MHz of every device of ``brusk_ldo`` and ``brusk_vref`` together, at
+       vreg and at top, from .noise; the five largest devices are printed on the line after it
+   * - ``dropout_v``, ``dropout_supply_v``
+     - vdd − vreg, and vdd, where vreg has fallen 1 % below its value at the corner's supply in
+       the dc sweep going down from it
+   * - ``supply_margin_v``
+     - the corner's supply less ``dropout_supply_v``
+
+The noise figures are estimates from the kit's device noise models, and the load resistor stands in
+for the core, whose own noise is not counted here.
+
+The figures below come from the schematic, with ``signoff sim signoff/brusk.toml ldo --corner
+CORNER`` on commit bdccee7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
+   * - ``vreg_v``
+     - 1.6146
+     - 1.6099
+     - 1.6094
+     - 1.605
+     - 1.6457
+   * - ``top_v``
+     - 1.5494
+     - 1.5447
+     - 1.5445
+     - 1.5401
+     - 1.5793
+   * - ``supply_ma``
+     - 8.238
+     - 7.022
+     - 9.636
+     - 8.196
+     - 8.232
+   * - ``loop_gain_1khz_db``
+     - 36.2
+     - 24.22
+     - 39.67
+     - 29.99
+     - 17.69
+   * - ``loop_gain_1mhz_db``
+     - 22.63
+     - 15.24
+     - 25.9
+     - 20.07
+     - 14.88
+   * - ``crossover_mhz``
+     - 13.72
+     - 6.22
+     - 19.79
+     - 10.76
+     - 8.24
+   * - ``phase_margin_deg``
+     - 85.1
+     - 90.6
+     - 82.7
+     - 89.1
+     - 93.7
+   * - ``rejection_1mhz_db``
+     - 22.66
+     - 16.05
+     - 25.09
+     - 20.63
+     - 16.89
+   * - ``rejection_top_1mhz_db``
+     - 23.01
+     - 16.41
+     - 25.45
+     - 20.99
+     - 17.25
+   * - ``rejection_100mhz_db``
+     - 0.58
+     - 0.72
+     - 0.34
+     - 0.41
+     - 1.19
+   * - ``rejection_top_100mhz_db``
+     - 0.94
+     - 1.07
+     - 0.69
+     - 0.77
+     - 1.55
+   * - ``noise_vreg_1mhz_nv``
+     - 3.46
+     - 4.27
+     - 2.75
+     - 2.99
+     - 4.09
+   * - ``noise_top_1mhz_nv``
+     - 3.32
+     - 4.1
+     - 2.64
+     - 2.87
+     - 3.93
+   * - ``dropout_v``
+     - 0.0182
+     - 0.0198
+     - 0.0189
+     - 0.0209
+     - 0.1332
+   * - ``dropout_supply_v``
+     - 1.6166
+     - 1.6135
+     - 1.6122
+     - 1.6098
+     - 1.7624
+   * - ``supply_margin_v``
+     - 0.1834
+     - 0.0965
+     - 0.2778
+     - 0.1002
+     - 0.1276
+
+At every corner the largest noise sources at 1 MHz are the amplifier's four pair devices (0.9 to
+1.6 nV/√Hz each at vreg) and the divider's upper resistor (1.0 to 1.6 nV/√Hz). Above the loop's
+crossover vreg follows vdd, so the rejection at 100 MHz is near 0 dB, against the 0.68 that top
+followed with the resistor feed. The loop gain at 1 kHz is lowest at fs_hot, where the pass gate
+sits within 0.25 V of vdd and the amplifier's output device leaves saturation.
+
+Placed in ``brusk_vco`` (commit 099fecd on the branch regulator-placed, not merged), the tuning
+bench (``signoff sim signoff/brusk.toml tuning --corner CORNER``) gave the pushing 100 ns after the
+supply step, and 5 ns after it in brackets: −11.81 (−184.29) MHz/V at tt, −14.10 (−147.12) at
+ff_cold and −16.45 (−263.00) at sf_cold with six pass devices, and −24.93 (−258.75) at ss_hot and
+−27.06 (−200.48) at fs_hot with the five kept. A CI run of commit 099fecd, stopped once the loop,
+model, pump, vco, startup, drift, outbuf and power_down benches had run, gave from the model bench
+−118.97 dBc/Hz at 1 MHz, a figure of merit of −175.05 dB and 0.359 ps of jitter with 100 nV/√Hz on
+vdd at tt (0.346 ps with an ideal supply), and −117.85 dBc/Hz and 0.524 ps at ss_hot. These are
+estimates. Its loop bench gave a model agreement of 29.41 % at fs_hot against the 20 % row, and 1.64
+to 5.91 % at the other corners.

@@ -1077,3 +1077,119 @@ bench found no oscillation there. A regulator for this tank needs its noise at 1
 5 nV/√Hz, because the tank's common mode tunes it at about −465 MHz/V, and more phase margin with the
 core as its load. These figures come from ``signoff sim`` runs of the tuning, drift, startup, vco,
 model and ldo benches on that design, whose sources were not kept. The pushing row stays open.
+
+Reference amplifier latched with its pair in triode
+---------------------------------------------------
+
+The first ``brusk_vref`` took the amplifier's inputs at the tops of the two branches, near 1.2 V,
+and fed the branches from separate PMOS devices. The operating point at tt came out at 1.67 V and
+121 uA, with both input devices in triode and their drains near the tail, where the amplifier has
+no gain. The inputs now sit at taps near 0.95 V, and a single output device feeds both branches from
+vref, which also gives vref the loop's low output resistance for the regulator's filter.
+
+Reference start-up overshoot
+----------------------------
+
+With 1.8 pF from the amplifier's output to vdd, 5 uA in each branch, a 10 uA amplifier and the
+start-up device released by the tap, vref rose to 1.71 V after en and took over 500 ns to settle at
+tt. The kick is now released by vref itself, the branches carry 10 uA and the amplifier 20 uA, and
+0.59 pF gives 57 to 61 degrees of margin, so vref settles in 80 to 128 ns over the five corners. On
+the 5 uA design, a Miller capacitor of 0.08 pF from the amplifier's output to vref settled in 112 ns,
+but the supply rejection at 1 MHz fell to 20 dB, because the output device's gate then follows vref
+instead of vdd. The settling times of the current cell come from the vref bench on commit bad9895
+(Benches, Reference bench), the margins from an .ac of the loop broken at the output device's gate
+at the five corners, and the other figures from copies of the cell run at tt with the vref bench's
+deck. The project does not keep the copies or the broken-loop deck.
+
+Reference mismatch with eight emitters
+--------------------------------------
+
+With eight emitters against one in ``brusk_vref``, the gain from the amplifier's input to vref was
+about 20, and operating points at tt with the kit's mismatch switched on (seeds 1 to 30) spread vref
+with a standard deviation of 36.7 mV, about 3 %. A larger input pair (w = 20 um, l = 4 um) or larger
+loads (w = 16 um, l = 4 um) cut it to 32.4 and 27.4 mV, but the two together left vref unsettled
+600 ns after en at tt, because their gates slow the taps and the mirror. With 24 emitters the larger
+pair alone still took 408 ns. 24 emitters lower the gain to about 13 and the spread to 22.2 mV, with
+0.59 pF in place of 0.4 pF to keep at least 57 degrees of margin at the five corners. These figures come
+from copies of the cell run with the vref bench's deck, which the project does not keep.
+
+Regulated oscillator supply from brusk_vref
+-------------------------------------------
+
+The regulator ``brusk_ldo`` and its reference ``brusk_vref`` are built and measured alone (see the
+benches page, sections "Reference bench" and "Regulator bench"), but they are not placed, because
+the loop missed its model agreement at fs_hot with them (last paragraph). The trials that led to
+them were run in copies of the decks outside the project, with an ideal 1.2 V source standing in for
+vref until ``brusk_vref`` was written, and are not kept. The placed design is commit 099fecd on the
+branch regulator-placed.
+
+The noise of the amplifier sets the design. A symmetric amplifier whose output mirror divided the
+pair's current by 16, to keep the Miller capacitor small, gave 20 to 26 nV/√Hz at vreg at 1 MHz,
+because the small output devices' noise is referred to the input through the divided
+transconductance. At a ratio of one the output mirrors and the NMOS mirror still added about as
+much as the pair (4.4 to 6.4 nV/√Hz), and a five-transistor stage, which drops them, gave 3.4 to
+5.2 nV/√Hz with a 0.9 mA tail. The pair's thermal noise in the kit's models is about twice what
+4kT·γ/gm gives, and only current lowered it: a shorter pair (l = 0.25 um), longer loads (l = 2 um),
+a lower divider resistance and a 0.8 mA tail brought ss_hot to 3.89 nV/√Hz. A gate capacitor to vdd
+as the dominant pole would have needed about 1 nF at that transconductance, so the loop is
+compensated by 60 pF from the pass gate to vreg.
+
+A PMOS input pair and a regular-threshold NMOS pair under PMOS diode loads do not fit at 1.71 V,
+because the loads take 1.1 to 1.2 V (|vthp| near 1 V). The loads and the pass device are
+low-threshold devices for that reason.
+
+brusk_vref rang when it drove the 20 pF filter through the start window's bypass (an overshoot to
+1.42 V at ss and −40 °C, and the filter held 1.335 V), and when it drove the amplifier's pair gates
+directly (1.59 V at sf_cold). Charging the filter from the divider's tap left it wherever vreg stood
+when the window closed (1.39 V at ss and −40 °C). The filter is now driven by a small follower within
+the window. Once the window closed the follower's output floated to vdd, and its leakage through the
+10 Mohm resistor took vreg to 1.85 V at fs_hot (ldo bench at commit 9628849); it is now held at vref
+while the window is closed.
+
+Holding the pass device on while en is low, so that top sits at vdd when the tank is started, let the
+amplifier's loads and pair leak 20 to 143 uA through the gate clamp (power_down bench, tt and fs_hot).
+The pass device is held off again, and the loads are cut while off. With that netlist the power_down
+bench gives 59.3 uA at tt, 9.0 uA at fs_hot and 0.4 uA or less at ss_hot, ff_cold and sf_cold
+(``signoff sim signoff/brusk.toml power_down`` on the netlist of commit 7ff4121). At tt the current
+flows in the divide-by-3's dynamic nodes, which the operating point leaves in another state than on
+main (0.012 uA there), so the row is missed through the solver's choice rather than the regulator's
+own draw. Holding vreg low while off raised fs_hot to 428 uA through the pass device's leakage and was
+not kept.
+
+With vreg at 1.45 V the tank did not start at ss and −40 °C (the ss_cold crossing of
+``startup_amplitude_cold``), stopped during the tuning bench's search at sf_cold, and the vco bench
+found no oscillation in code 31 at ss_hot and in code 16 at ss and −40 °C (``signoff sim
+signoff/brusk.toml vco --corner ss_hot`` at commit c69ea28). The drift bench stopped the same way at
+ss_hot at −40 °C. The cause was the level of top. The vco bench's deck at ss and −40 °C, run for
+70 ns from its initial condition with an ideal source in place of vreg, showed the tank decaying to
+nothing with vreg at 1.45 V (top 1.45 V), while vreg at 1.60 V (top 1.53 V) held 1.27 to 1.31 V, and
+1.60 V with four feed resistors (top 1.45 V) held 1.05 to 1.1 V. With the resistor feed top sat at
+1.47 to 1.49 V there. vreg is now 1.30 vref, about 1.60 V. With 1.53 V and 1.58 V the vco bench still
+found no oscillation at ss and −40 °C (codes 28 and 8).
+
+At 1.60 V the pass device of 2000/0.35 um has about 0.1 V across it at 1.71 V, and the loop's gain at
+1 kHz fell to 19.7 dB at ss_hot, so the pushing there was −40.91 MHz/V against the ±30 MHz/V row
+(tuning bench at ss_hot). Twice and three times that width gave −28.63 and −22.35 MHz/V there, but
+at three times the width the pass gate sits so near vdd at fs_hot that the amplifier's loads lose
+their headroom, the loop's gain at 1 kHz fell to 16.5 dB and the pushing there was −29.92 MHz/V.
+Five devices, 5000/0.35 um in all, gave −24.93 MHz/V at ss_hot and −27.06 MHz/V at fs_hot and are
+kept (tuning bench at both corners).
+
+The startup bench still found no oscillation at ss and −40 °C. There the replica preset set about
+6.5 mA through the pass device, and under the kick's current vreg fell to 0.87 V and stayed near
+1 V until the amplifier was enabled, so the tank had no gain within the kick and the nudge at the
+edge of en had died away. The pass device is now held fully on for the preset's part of the window,
+as top was at vdd with the resistor feed, and the tank starts at ss and −40 °C with 1.345 V of
+amplitude after 88.9 ns (1.24 V and about 300 ns with the resistor feed), and at tt and sf at −40 °C
+with 1.457 V and 1.403 V (startup bench with ``--at temp=-40``, pass device of 2000/0.35 um). The
+power_down bench gave 0.013 uA at tt and 8.733 uA at fs_hot with six pass devices.
+
+Placed, the regulator met the pushing at the five corners in the tuning bench (five pass devices
+at ss_hot and fs_hot, six at the other corners), but in a CI run of that design (commit 099fecd, stopped early) the loop bench's model
+agreement at fs_hot was 29.41 % against the 20 % row, where it had been 2.03 % with the resistor
+feed. fs_hot is where the regulator is weakest: its loop gain at 1 kHz is 17.7 dB, vreg sits 48 mV
+above 1.30 vref and the dropout reads 0.133 V, against 0.02 V at the other corners (ldo bench), and
+the model bench's own pushing there was −31.64 MHz/V. The cause of the disagreement was not found. A slow
+drift of vreg while the loop settles, from leakage into the 10 Mohm reference filter at 125 °C, is
+the first suspect. Until it is found the core stays on its resistor
+feed, and the pushing row stays open with this as its third attempt.

@@ -316,8 +316,10 @@ pending list as ``review_r22``, ``review_r23``, ``review_r24`` and ``review_r26`
        jitter estimate takes in the output buffer, the detector's timing noise and 100 nV/√Hz of
        supply noise through the pushing that the model bench measures, and the feed's noise through
        the oscillator's sensitivity to top (Noise estimate). The tuning bench gives the row
-       ``pushing`` at five corners, which is missed: neither a PMOS current feed nor a regulator
-       met it with every other row held (Design failures). Until it is met the row ``jitter``
+       ``pushing`` at five corners, which is missed. A PMOS current feed, a first regulator and
+       the regulator ``brusk_ldo`` with its bandgap ``brusk_vref`` were tried. The last met the
+       pushing, but with it placed the loop missed its model agreement at fs_hot, so it is built
+       with its own benches and not placed (Design failures). Until it is met the row ``jitter``
        takes every source but the supply, and ``jitter_with_supply_ps`` gives the total with it
        (``review_r26`` and ``pushing`` on the pending list).
    * - R27

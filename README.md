@@ -268,11 +268,14 @@ step (`doc/design_failures.rst`, "Oscillator bench and closed loop 2.5 MHz apart
 | `cpu_s` | 92 | 87 | 103 | 95 | 95 |
 
 The row `pushing` (at most 30 MHz/V either way, five corners) is missed: the tank is still fed
-from vdd through its resistors, and its common mode tunes the varactors. A PMOS current feed
-mirrored from vb and a regulated oscillator supply were tried, and neither held the tank's
-amplitude, its start at −40 °C and its phase noise with the pushing met (`doc/design_failures.rst`,
-"PMOS current feed for the oscillator tank" and "Regulated oscillator supply"). The row stays on the
-pending list with those attempts.
+from vdd through its resistors, and its common mode tunes the varactors. Three feeds were tried
+(`doc/design_failures.rst`, "PMOS current feed for the oscillator tank", "Regulated oscillator
+supply" and "Regulated oscillator supply from brusk_vref"). The third, the regulator `brusk_ldo` at
+about 1.60 V with its own bandgap `brusk_vref`, met the pushing at every corner (−11.81 to
+−27.06 MHz/V) with 3 to 4 nV/√Hz at top and the tank starting at ss and −40 °C, but with it placed
+the loop bench's model agreement at fs_hot was 29.41 % against the 20 % row. The two cells are kept
+with their own benches, `ldo` and `vref`, which run in CI without rows (`doc/benches.rst`), and the
+row stays on the pending list with the three attempts.
 
 The rows `bands_overlap_cold` and `startup_amplitude_cold` run the vco and startup benches at ss_hot
 with the temperature set to -40 °C, the ss_cold crossing held in CI; their figures are in the rows

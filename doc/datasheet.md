@@ -36,6 +36,8 @@ counting the divided clock against the reference, closes the loop and watches it
 | output buffer | `brusk_outbuf` | CML isolation stage, then a CML-to-CMOS stage driving 200 fF |
 | bias | `brusk_bias` | beta multiplier with start-up, the pump reference from vmid across a resistor |
 | control logic | `brusk_ctrl` | sequencer, band search, lock detector, APB3 registers |
+| oscillator regulator (not placed) | `brusk_ldo` | low-noise regulator for the oscillator core at about 1.60 V from a filtered bandgap reference, built and measured alone |
+| reference (not placed) | `brusk_vref` | bandgap of vertical PNPs at about 1.23 V for the regulator |
 | supply decoupling | `brusk_decap` | 396 pF between vdd and vss in twenty damped units, against the package's inductance |
 
 ## Pins
@@ -359,7 +361,7 @@ section "Review of the loop at the skewed corners, and of the quadrature mode", 
 |---|---|---|
 | The TSPC divide-by-2 and the static divide-by-3 are kicked past the rails by their clock edges, beyond the devices' 1.98 V rating. The divide-by-4 and the phase detector hold it. | divide-by-2 2.022 to 2.190 V over the five corners, divide-by-3 2.065 V at ff_cold and 2.043 V at fs_hot | divider bench (`stress_div2_v`, `stress_div3_v`), row `divider_stress` |
 | At the ss_cold crossing (ss, −40 °C, 1.71 V, slow passives) the output buffer stops following a 1.0 V tank above 2.65 GHz, below the 2.82 GHz of the highest band there. | divider_top 2.6473 GHz or more at ss_cold | divider bench at the crossings (`doc/crossings.rst`) |
-| The supply tunes the oscillator, because the varactor gates sit on the tank whose common mode follows vdd. The jitter row's figure leaves the supply out, and 100 nV/√Hz of white noise on vdd adds about 2.6 ps. The bias's and the core's own noise through the tank's common mode is printed but not counted in the phase noise. | pushing −269.18 to −384.49 MHz/V over the five corners (row `pushing`, missed); 2.643 ps per 100 nV/√Hz at tt; reference sideband −53.76 to −59.74 dBc for 1 mV of 100 MHz | tuning bench (`pushing_mhz_per_v`), model bench (`jitter_per_100nv_ps`, `pn_top_uncounted_dbc`), pump bench (`supply_spur_dbc`) |
+| The supply tunes the oscillator, because the varactor gates sit on the tank whose common mode follows vdd. A regulator for the core, `brusk_ldo` with its bandgap `brusk_vref`, is built but not placed, because the loop missed its model agreement at fs_hot with it. The jitter row's figure leaves the supply out, and 100 nV/√Hz of white noise on vdd adds about 2.6 ps. The bias's and the core's own noise through the tank's common mode is printed but not counted in the phase noise. | pushing −269.18 to −384.49 MHz/V over the five corners (row `pushing`, missed); 2.643 ps per 100 nV/√Hz at tt; reference sideband −53.76 to −59.74 dBc for 1 mV of 100 MHz | tuning bench (`pushing_mhz_per_v`), model bench (`jitter_per_100nv_ps`, `pn_top_uncounted_dbc`), pump bench (`supply_spur_dbc`) |
 | If the reference stops while locked, `locked` stays high and vtune runs to the end of its window, about 60 MHz low at tt. | hand estimate, design review finding R23 | no bench yet |
 | A single error sample of the lock detector restarts the search when CTRL bit 1 is set, and clk_out then runs across the bands for about 19 us with only `locked` low. There is no clock-valid output. | design review finding R24 | logic bench (`doc/logic.rst`) |
 | The drift row takes only the band that the search returns at each temperature. A neighbouring band that the search can return within its tolerance may not reach 2.4 GHz after the die warms. | about −3 to −5 MHz at ss_hot (hand estimate, design review finding R22) | drift bench (`drift_margin_mhz`) |
