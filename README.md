@@ -274,8 +274,9 @@ supply" and "Regulated oscillator supply from brusk_vref"). The third, the regul
 about 1.60 V with its own bandgap `brusk_vref`, met the pushing at every corner (−11.81 to
 −27.06 MHz/V) with 3 to 4 nV/√Hz at top and the tank starting at ss and −40 °C, but with it placed
 the loop bench's model agreement at fs_hot was 29.41 % against the 20 % row. The two cells are kept
-with their own benches, `ldo` and `vref`, which run in CI without rows (`doc/benches.rst`), and the
-row stays on the pending list with the three attempts.
+with their own benches, `ldo` and `vref`, which `signoff sim` runs; `signoff run` leaves them out,
+as no row uses them (`doc/benches.rst`). The row stays on the pending list with the three
+attempts.
 
 The rows `bands_overlap_cold` and `startup_amplitude_cold` run the vco and startup benches at ss_hot
 with the temperature set to -40 °C, the ss_cold crossing held in CI; their figures are in the rows
