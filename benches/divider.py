@@ -9,8 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from benches import waveform  # noqa: E402
-from benches.outbuf import AMPLITUDE  # noqa: E402
+from benches import tank, waveform  # noqa: E402
 from benches.spice import BenchError, Corner  # noqa: E402
 from benches.stress import largest_stress  # noqa: E402
 
@@ -210,15 +209,14 @@ def stage_nodes(devices):
 def divider_timing(corner):
     """Chain delay (s), top input frequency (Hz) and each stage's largest device voltage (V) at the
     corner."""
-    if corner.name not in AMPLITUDE:
-        raise BenchError(f"no tank amplitude for corner {corner.name}")
+    _, amplitude, common = tank.drive(corner)
     cells = [cell for _, cell, _, _ in STAGES]
     stages = stage_nodes(parse_devices(pathlib.Path(corner.netlist).read_text(), cells))
     nodes = sorted({node for named in stages for _, terminals in named for node in terminals} - {"0", "vdd"})
     points, stop = phase_points()
     phase = "\n".join(f"+ {time:.6e} {cycle:.1f}" for time, cycle in points)
     step = 1 / (STEPS_PER_CYCLE * F_START)
-    values = {"phase": phase, "amplitude": AMPLITUDE[corner.name], "nodes": " ".join(f"v({node})" for node in nodes),
+    values = {"phase": phase, "amplitude": amplitude, "common": common, "nodes": " ".join(f"v({node})" for node in nodes),
               "step": f"{step:.4e}", "stop": f"{stop:.6e}"}
     corner.run("divider.sp", "divider", values, timeout=1200)
     columns = waveform.read_wrdata(corner.folder / "divider.txt", nodes)

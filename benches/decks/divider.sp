@@ -10,12 +10,12 @@ vhigh high 0 {vdd}
 ren_bias high en_bias 1k
 ren_buf high en_buf 1k
 
-* tank: @amplitude@ V pk differential about vdd/2, 166 ohm a side like the tank at resonance
+* tank: @amplitude@ V pk differential about its own common mode, 166 ohm a side like the tank at resonance
 * its phase in cycles comes from vphase, so the frequency can be swept without a jump
 vphase phase 0 pwl(
 @phase@ )
-btank_p tank_p 0 v = {vdd/2} + {@amplitude@/2} * sin(2 * pi * v(phase))
-btank_n tank_n 0 v = {vdd/2} - {@amplitude@/2} * sin(2 * pi * v(phase))
+btank_p tank_p 0 v = @common@ + {@amplitude@/2} * sin(2 * pi * v(phase))
+btank_n tank_n 0 v = @common@ - {@amplitude@/2} * sin(2 * pi * v(phase))
 rtank_p tank_p inp 166
 rtank_n tank_n inn 166
 
