@@ -10,10 +10,25 @@ XMen2_p en_on en_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMib ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for low tail vdsat
 XMib_off ib en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ collapses every mirror when off
 
+* input coupling and bias
+* The tank's common mode falls to 0.66 V at ss and -40 C, which left the tail without headroom and
+* the duty loop in a limit cycle, so the pair is ac-coupled and biased at 0.6 vdd of its own.
+XCin_p inp gin_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 ff, 0.92 of the tank swing at the gate
+XCin_n inn gin_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches the other side
+XRin_p vin gin_p vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 50 kohm, corner near 15 mhz
+XRin_n vin gin_n vss sky130_fd_pr__res_high_po w=0.35 l=53 $ matches the other side
+XMvin_on vin_top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider off with the buffer
+XRvin_1 vin_top vin_a vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm unit, two above
+XRvin_2 vin_a vin vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm unit
+XRvin_3 vin vin_b vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm unit, three below
+XRvin_4 vin_b vin_c vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm unit
+XRvin_5 vin_c vss vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm unit
+XCvin vin vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 ff against the tank's second harmonic
+
 * cml isolation stage
 XMtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 6x mirror, 600 uA
-XMin_p cml_n inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ full switching under 25 ff
-XMin_n cml_p inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the other side
+XMin_p cml_n gin_p tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ full switching under 25 ff
+XMin_n cml_p gin_n tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the other side
 XRload_n vdd cml_n vss sky130_fd_pr__res_high_po w=1.41 l=4.65 $ 1.5 kohm, 0.9 v swing
 XRload_p vdd cml_p vss sky130_fd_pr__res_high_po w=1.41 l=4.65 $ 1.5 kohm, 0.9 v swing
 
@@ -58,7 +73,7 @@ XMota_f ota_d filt ota_s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 p
 XMota_r sbias ref ota_s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for low offset
 XMota_ld ota_d ota_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain
 XMota_lo sbias ota_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain
-XCsbias sbias vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf, loop bandwidth near 10 mhz
+XCsbias sbias vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pf, loop bandwidth near 5 mhz, damped down to 0.8 v of tank swing at ss_cold
 XMsbias_off sbias en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks clk_out high when off
 
 * startup follower
