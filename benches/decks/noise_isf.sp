@@ -40,6 +40,10 @@ ikick outn outp pwl(@kicks@)
 * current step into the core's top once the supply step has settled
 itop 0 xvco.xcore.top pwl(0 0 @t_top@ 0 @t_top_end@ @top_current@)
 
+* the buffer's duty integrator (sbias) is held at vss until 5.5 ns, as when the buffer is parked.
+* left free it failed every stepping method at sf_cold and at ss and -40 C, once the buffer's input
+* pair had a bias of its own, and the transient operating point that followed took over ten minutes
+bpark_sbias xbuf.sbias 0 i = v(xbuf.sbias) * pwl(time, 0, 1, 5n, 1, 5.5n, 0, 1, 0)
 .ic v(outp)={vdd/2+0.1} v(outn)={vdd/2-0.1}
 * rshunt gives every node a path at the operating point, which with the tank's initial condition
 * failed every stepping method at sf_cold

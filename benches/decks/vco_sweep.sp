@@ -33,6 +33,10 @@ xicp_load icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 cclk_out clk_out 0 200f
 cdiv2_out div2_out 0 10f
 
+* the buffer's duty integrator (sbias) is held at vss until 5.5 ns, as when the buffer is parked.
+* left free it failed every stepping method at sf_cold and at ss and -40 C, once the buffer's input
+* pair had a bias of its own, and the transient operating point that followed took over ten minutes
+bpark_sbias xbuf.sbias 0 i = v(xbuf.sbias) * pwl(time, 0, 1, 5n, 1, 5.5n, 0, 1, 0)
 .ic v(outp)={vdd/2+0.1} v(outn)={vdd/2-0.1}
 * rshunt gives every node a path at the operating point, which with the tank's initial condition
 * failed every stepping method at sf_cold with the planted varactor fault
