@@ -708,55 +708,81 @@ Output buffer bench
 -------------------
 
 The outbuf bench (``benches/outbuf.py``) runs brusk_outbuf with the bias block for ib_buf, its
-clk_out into 200 fF and its clk_div into the TSPC divide-by-2, which is itself loaded by the
-divide-by-3. The tank is stood in for by two 2.4 GHz sine sources about vdd/2, each behind 166 ohm,
-which is half the tank's differential parallel resistance at resonance. The amplitude is about
-80 % of the one that the startup bench measures 100 ns after kick release at the same corner.
+clk_out into 200 fF and its clk_div into the divider chain (brusk_div2, brusk_div3 and brusk_div4,
+with 20 fF on div_out). The tank is stood in for by two 2.4 GHz sine sources about the tank's own
+common mode, each behind 166 ohm, which is half the tank's differential parallel resistance at
+resonance. The amplitude is about 80 % of the one that the startup bench measures 100 ns after kick
+release at the same corner, and the common mode is the pump bench's ``tank_common_v`` near 2.4 GHz.
+Both are kept in ``benches/tank.py``, which the divider bench also reads. A row that runs ss_hot at
+-40 C takes the drive of the ss_cold crossing.
 
-========  ======================================
-corner    tank amplitude (V pk differential)
-========  ======================================
-tt        1.2
-ss_hot    1.0
-ff_cold   1.4
-sf_cold   1.1
-fs_hot    1.2
-========  ======================================
+========================  ======================================  =====================
+corner                    tank amplitude (V pk differential)      common mode (V)
+========================  ======================================  =====================
+tt                        1.2                                     0.761
+ss_hot                    1.0                                     0.748
+ff_cold                   1.4                                     0.792
+sf_cold                   1.1                                     0.661
+fs_hot                    1.2                                     0.854
+ss_cold                   1.0                                     0.660
+ff_hot_low                1.2                                     0.791
+ss_hot_fast_passives      1.2                                     0.776
+ff_cold_slow_passives     1.2                                     0.749
+========================  ======================================  =====================
+
+At ss_hot_fast_passives and ff_cold_slow_passives the pump bench stops in its band search, so the
+common mode there is the mean over the last 10 ns of its band runs near 2.4 GHz.
 
 The transient starts from the operating point, so the bias and the duty loop start near their
-final state. It runs with trap integration at 200 steps a cycle for 50 ns, and the duty cycle is
-then read over the next 96 cycles from the vdd/2 crossings of clk_out. Every period in that window
-must lie within 5 % of 1/(2.4 GHz), so a missing, flat or glitching clock fails the bench.
+final state. It runs with trap integration at 200 steps a cycle for 150 ns. Every cycle of clk_out
+from 50 ns on is judged from its vdd/2 crossings, and the chain's count over the same 240 cycles:
+each period of clk_out and clk_div must hold one tank cycle, and each period of the divide-by-2,
+divide-by-3 and divide-by-4 outputs two, three and four periods of its input, with a clean edge
+being one that goes from 30 % to 70 % of vdd. duty_pct is the mean over the last 96 cycles, and
+every period in those must lie within 5 % of 1/(2.4 GHz), so a missing, flat or glitching clock
+fails the bench.
 
 The bench prints the following figures.
 
 ==================  ===========================================================================
 figure              meaning
 ==================  ===========================================================================
-duty_pct            high time over period of clk_out, mean over the 96 cycles
-duty_settle_pct     the same over the 48 cycles before the window, less duty_pct
-buffer_power_mw     mean power from the buffer's own supply over the window
+duty_pct            high time over period of clk_out, mean over the last 96 cycles
+duty_low_pct        the lowest high time over period of any single cycle from 50 ns
+duty_high_pct       the highest of the same
+duty_worst_pct      the single cycle furthest from 50 %
+duty_cycles         the number of cycles judged
+miscounts_NODE      periods of clk_out, clk_div, div2_out, div6_out and div_out that do not
+                    hold exactly one tank cycle or 2, 3 and 4 periods of their input; a stretch
+                    without output edges counts a period for each ratio of input edges in it
+count_errors        the sum of the five
+duty_settle_pct     duty_pct over the 48 cycles before 50 ns, less duty_pct
+buffer_power_mw     mean power from the buffer's own supply from 50 ns
 amplitude_v         the tank amplitude used
+common_v            the tank common mode used
 cpu_s               processor time of the ngspice run
 ==================  ===========================================================================
 
 The rows duty_cycle (10 mismatch samples at tt) and duty_cycle_corners (every corner) hold
-duty_pct to 47 to 53 %. The design target is 50 +- 1.5 % with no trim. The results below are from
-``signoff sim signoff/brusk.toml outbuf`` on the schematic, one corner a run, and the samples are
-seeds 1 to 10 at tt.
+duty_pct to 47 to 53 %, duty_cycle_each and duty_cycle_each_cold hold duty_worst_pct there at the
+five corners and at ss_cold, and chain_count and chain_count_cold hold count_errors to 0. The design
+target is 50 +- 1.5 % with no trim. The results below are from ``signoff sim signoff/brusk.toml
+outbuf -j 8`` on the schematic at commit 5786fc0, with ss_cold as ss_hot at -40 C, and the samples
+are seeds 1 to 10 at tt.
 
-========  ==========  ===============  ==========
-corner    duty (%)    buffer (mW)      cpu (s)
-========  ==========  ===============  ==========
-tt        49.957      4.428            50.9
-ss_hot    49.890      3.986            43.8
-ff_cold   50.059      4.891            36.6
-sf_cold   50.301      3.542            36.7
-fs_hot    49.866      5.344            34.3
-========  ==========  ===============  ==========
+========  ==========  ===================  =============  ===========  ========
+corner    duty (%)    single cycles (%)    count errors   buffer (mW)  cpu (s)
+========  ==========  ===================  =============  ===========  ========
+tt        49.947      49.931 to 50.299     0              4.480        56.2
+ss_hot    49.932      49.908 to 50.291     0              4.122        56.1
+ff_cold   50.029      50.028 to 50.042     0              4.917        57.7
+sf_cold   50.253      50.232 to 50.253     0              3.573        141.6
+fs_hot    49.956      49.908 to 50.515     0              5.440        56.4
+ss_cold   50.048      49.950 to 50.310     0              3.456        57.8
+========  ==========  ===================  =============  ===========  ========
 
-The ten samples at tt give 48.972 to 50.936 % (sigma 0.59 %). The processor times were taken
-while other simulations shared the machine.
+The ten samples at tt give 49.147 to 51.314 % (sigma 0.81 %), and no sample miscounts. The run
+shared the machine's eight cores among its sixteen runs.
 
 Divider bench
 -------------
@@ -764,7 +790,8 @@ Divider bench
 The divider bench (``benches/divider.py``) drives the chain brusk_div2, brusk_div3 and brusk_div4
 from brusk_outbuf, whose clk_div tap drives the divide-by-2 as in brusk_pll. The buffer is fed with
 the bias block, its clk_out carries 200 fF, and its input is a tank stand-in of two sine sources
-about vdd/2, each behind 166 ohm, at the outbuf bench's amplitude for the corner. div_out is loaded
+about the tank's common mode, each behind 166 ohm, at the outbuf bench's amplitude and common mode
+for the corner. div_out is loaded
 with the PFD (disabled) and 20 fF for the logic. The tank's phase is a piecewise-linear source in
 cycles, held at 2.4 GHz for 120 cycles and then swept up geometrically to 6.4 GHz over 480 cycles
 in the same transient, with trap integration and a largest step of 1/50 of a 2.4 GHz cycle.
@@ -795,22 +822,22 @@ The buffer has a top frequency of its own, near 5.5 GHz at tt. A clk_div period 
 tank cycle long within 25 % (after the buffer's first 12 edges) ends the count, and a stage that
 miscounts after it does not set the top frequency.
 
-The results below are from ``signoff sim signoff/brusk.toml divider`` on the schematic. A top
-frequency marked as a bound is where the sweep ended or clk_div stopped following the tank, with
-every stage still dividing exactly.
+The results below are from ``signoff sim signoff/brusk.toml divider -j 5`` on the schematic at
+commit 5786fc0. A top frequency marked as a bound is where the sweep ended or clk_div stopped
+following the tank, with every stage still dividing exactly.
 
 ========  ===========  ============  ========  ========  ========  ==========
 corner    delay (ps)   top (GHz)     div2 (V)  div3 (V)  div4 (V)  cpu (s)
 ========  ===========  ============  ========  ========  ========  ==========
-tt        1161.7       5.47          2.085     1.963     1.859     121.5
-ss_hot    1682.7       4.35          2.022     1.852     1.760     111.3
-ff_cold   818.3        6.4 or more   2.190     2.065     1.956     146.9
-sf_cold   1382.2       3.69          2.069     1.881     1.771     101.9
-fs_hot    1093.5       6.33          2.178     2.043     1.947     97.8
+tt        1156.9       5.42          2.085     1.963     1.859     38.3
+ss_hot    1677.0       4.35          1.993     1.852     1.760     35.9
+ff_cold   814.2        6.39          2.191     2.064     1.957     42.6
+sf_cold   1376.4       3.84 or more  1.984     1.881     1.771     38.0
+fs_hot    1089.4       6.39 or more  2.179     2.043     1.947     38.3
 ========  ===========  ============  ========  ========  ========  ==========
 
-The divide-by-3 sets the top frequency at tt and fs_hot, the divide-by-4 at ss_hot and the
-divide-by-2 at sf_cold. The divide-by-2's dynamic nodes are kicked up to about 0.3 V past the
+At sf_cold clk_div stops following the tank first, near 3.84 GHz, and at fs_hot the sweep ends
+with every stage dividing. The divide-by-2's dynamic nodes are kicked up to about 0.3 V past the
 rails, and the static divide-by-3's small latch nodes and NOR output about 0.15 V at ff_cold and
 fs_hot, so the row divider_stress is not met (see the design failures page, section "Overstress in
 the static divider and detector flip-flops").

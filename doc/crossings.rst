@@ -54,12 +54,8 @@ Running
 divider --corner ss_cold,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives --samples 0 -j 2
 --out build/crossings``. The configuration sits in a subfolder of ``signoff/`` because CI runs
 every configuration at the top of that folder, and it takes the drawn bank's layout exactly as the
-sign-off does. Every figure below comes from that command at commit a326941, except the divider's.
-The divider bench was run again at commit 6922a2e, once its deck had a start that converges at
-every corner and its judgement began after the output buffer's start (``signoff sim
-signoff/crossings/crossings.toml divider --corner ss_cold,ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives
---samples 0 -j 1 --out build/crossings_divider2``). The machine was shared with other simulations
-while these ran.
+sign-off does. Every figure below comes from that command with ``-j 8`` at commit ffbef15, with
+nothing else running on the machine.
 
 The following were not run at the crossings: the mismatch rows (``ref_spur_mismatch`` and
 ``duty_cycle``), the tuning bench and its row ``tuning_flatness``, the closed loop, the model bench
@@ -81,22 +77,22 @@ A row is met where the figure lies inside its limit.
      - ff_cold_slow_passives
    * - ``bands_low`` (``vco.f_low_ghz``, GHz)
      - at most 2.34
-     - 2.1027, met
-     - 2.1607, met
-     - 2.1939, met
-     - 2.0071, met
+     - 2.1029, met
+     - 2.1606, met
+     - 2.1938, met
+     - 2.0072, met
    * - ``bands_high`` (``vco.f_high_ghz``, GHz)
      - at least 2.46
-     - 2.8166, met
+     - 2.8164, met
      - 2.9155, met
-     - 2.9339, met
-     - 2.7585, met
+     - 2.9338, met
+     - 2.7584, met
    * - ``bands_overlap`` (``vco.overlap_min_pct``, %)
      - at least 30
-     - 80.83, met
-     - 93.83, met
-     - 93.05, met
-     - 89.19, met
+     - 80.87, met
+     - 93.82, met
+     - 93.04, met
+     - 89.18, met
    * - ``startup_bias`` (``startup.bias_settle_us``, us)
      - at most 1
      - 0.219, met
@@ -105,40 +101,67 @@ A row is met where the figure lies inside its limit.
      - 0.232, met
    * - ``startup_amplitude`` (``startup.amplitude_v``, V)
      - at least 1
-     - 1.24, met
-     - 1.428, met
-     - 1.387, met
-     - 1.52, met
+     - 1.239, met
+     - 1.427, met
+     - 1.385, met
+     - 1.519, met
    * - ``duty_cycle_corners`` (``outbuf.duty_pct``, %)
      - 47 to 53
-     - 50.591, met
-     - 49.734, met
-     - 49.76, met
-     - 50.027, met
+     - 50.048, met
+     - 49.809, met
+     - 49.765, met
+     - 50.029, met
+   * - ``duty_cycle_each`` (``outbuf.duty_worst_pct``, %)
+     - 47 to 53
+     - 50.31, met
+     - 50.219, met
+     - 49.686, met
+     - 50.221, met
+   * - ``chain_count`` (``outbuf.count_errors``)
+     - at most 0
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
    * - ``ref_spur`` (``pump.spur_dbc``, dBc)
      - at most -42
-     - not measured
-     - -104.10, met
+     - -96.97, met
+     - -99.44, met
      - not measured
      - not measured
    * - ``divider_top`` (``divider.divider_top_ghz``, GHz)
      - at least 3.19
-     - 2.6473 or more, missed
+     - 2.9743, missed
      - 6.1062, met
      - 5.0701, met
-     - 6.3869 or more, met
+     - 6.3609, met
    * - ``divider_stress`` (``divider.divider_stress_v``, V)
      - at most 1.98
-     - 2.0858, missed
-     - 1.9852, missed
-     - 2.0124, missed
+     - 2.0894, missed
+     - 1.9853, missed
+     - 2.0116, missed
      - 2.1971, missed
    * - ``detector_stress`` (``pump.stress_pfd_v``, V)
      - at most 1.98
+     - 1.8023, met
+     - 1.7847, met
      - not measured
-     - 1.7903, met
+     - not measured
+   * - ``static_phase_offset`` (``pump.static_phase_offset_ps``, ps)
+     - -5 to 5
+     - -9.47, missed
+     - -3.69, met
      - not measured
      - not measured
+   * - ``supply_spur`` (``pump.supply_spur_dbc``, dBc)
+     - at most -42
+     - -52.89, met
+     - -59.03, met
+     - not measured
+     - not measured
+
+The last three rows are judged by hand from the pump bench's figures, as the crossings'
+configuration carries only ``ref_spur`` of that bench's rows.
 
 Other figures of the same runs:
 
@@ -151,40 +174,45 @@ Other figures of the same runs:
      - ss_hot_fast_passives
      - ff_cold_slow_passives
    * - oscillator start after en_vco (startup, ns)
-     - 291.26
-     - 22.48
+     - 342.94
+     - 22.47
      - 25.23
-     - 21.21
+     - 21.13
    * - largest bank switch voltage after en_vco, bit 4 (startup, V)
      - 1.733
      - 1.738
      - 1.738
      - 1.931
-   * - tank amplitude driving the buffer (outbuf, V)
-     - 1.0
-     - 1.2
-     - 1.2
-     - 1.2
+   * - tank drive of the buffer, peak differential and common mode (outbuf, V)
+     - 1.0 about 0.660
+     - 1.2 about 0.791
+     - 1.2 about 0.776
+     - 1.2 about 0.749
+   * - single clk_out cycles from 50 ns (outbuf, %)
+     - 49.95 to 50.31
+     - 49.781 to 50.219
+     - 49.686 to 49.769
+     - 50.02 to 50.221
    * - buffer power (outbuf, mW)
-     - 3.385
-     - 4.521
-     - 4.355
-     - 4.513
-   * - static phase offset (pump, ps)
-     - not measured
-     - 0.43
+     - 3.456
+     - 4.635
+     - 4.58
+     - 4.53
+   * - band, tank amplitude and common mode near 2.4 GHz (pump, V)
+     - 15, 1.232, 0.660
+     - 20, 1.389, 0.791
      - not measured
      - not measured
    * - divider chain delay (divider, ps)
-     - 1795.2
-     - 959.8
+     - 1797.5
+     - 959.76
      - 1425.1
-     - 961.85
+     - 961.91
    * - largest voltage in the divide-by-2, divide-by-3 and divide-by-4 (divider, V)
-     - 2.086, 1.898, 1.772
+     - 2.089, 1.898, 1.772
      - 1.985, 1.845, 1.766
      - 2.012, 1.852, 1.769
-     - 2.197, 2.063, 1.946
+     - 2.197, 2.063, 1.947
 
 Processor time
 --------------
@@ -200,30 +228,30 @@ Each bench prints its own processor time (``cpu_s``).
      - ss_hot_fast_passives
      - ff_cold_slow_passives
    * - vco
-     - 222
-     - 257
-     - 174
-     - 218
+     - 79
+     - 79
+     - 78
+     - 86
    * - startup
-     - 395
-     - 438
-     - 347
-     - 361
+     - 131
+     - 146
+     - 146
+     - 151
    * - pump
-     - stopped
-     - 179.5
+     - 145.4
+     - 148.1
      - stopped
      - stopped
    * - outbuf
-     - 79.5
-     - 73.8
-     - 76.3
-     - 80.1
+     - 60
+     - 59.8
+     - 60.6
+     - 63
    * - divider
-     - 114.1
-     - 104.2
-     - 82.5
-     - 89.3
+     - 36.8
+     - 38.9
+     - 42.9
+     - 48
 
 Findings
 --------
@@ -232,33 +260,38 @@ The oscillator at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the drawn bank and the current tank, the oscillator runs in every band at ss_cold and the band
-rows are met there (least overlap 80.83 %, pair 23). The earlier finding that the oscillator stopped
-when bit 3 of the bank turned on described the schematic bank and the older tank capacitor, and it
-no longer holds. The oscillator still takes 291 ns to start after en_vco at ss_cold, against about
-22 ns at the other crossings, within the sequencer's 0.5 us wait. The same corner is held in CI by
-the rows ``bands_overlap_cold`` and ``startup_amplitude_cold``, which run the vco and startup
-benches at ss_hot with the temperature set to -40 C.
+rows are met there (least overlap 80.87 %, pair 23). The oscillator takes 343 ns to start after
+en_vco at ss_cold, against about 22 ns at the other crossings, within the sequencer's 0.5 us wait.
+The same corner is held in CI by the rows ``bands_overlap_cold`` and ``startup_amplitude_cold``,
+which run the vco and startup benches at ss_hot with the temperature set to -40 C.
 
-The pump bench stops at three crossings
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The output buffer and the divider at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The pump bench gave no figure at three of the four crossings. At ss_hot_fast_passives and
-ff_cold_slow_passives its own band search, which runs the oscillator at a few codes and corrects a
-bank law from them, did not settle on one code within its three runs. At ss_cold the skew run found
-no edge of the divide-by-4 within half a reference period of the reference edge at 10.1 ns, so the
-divide-by-4 that now drives the detector in this bench had not started by then. These are stops of
-the bench rather than measured failures of the blocks. They stand on the pending list as
-``crossing_pump_bench_stops``.
+At ss_cold the tank sits at a common mode of 0.66 V with 1.23 V of swing near 2.4 GHz. The buffer's
+input pair is ac-coupled and biased at 0.6 vdd of its own, so that level does not reach it. Driven
+at 1.0 V about 0.66 V, every clk_out cycle lies within 49.95 to 50.31 % and the chain divides
+exactly at 2.4 GHz. The rows ``duty_cycle_each_cold`` and ``chain_count_cold`` hold this in CI.
 
-The divider at ss_cold
-~~~~~~~~~~~~~~~~~~~~~~
+In the divider bench's sweep the divide-by-2 first miscounts at 2.9743 GHz, above the 2.8164 GHz of
+the highest band at ss_cold, so the search's counts hold over every band there, but below the
+3.19 GHz (1.2 times the highest band at tt) that the row ``divider_top`` asks. The chain delay grows
+to 1.8 ns. This stands on the pending list as ``crossing_divider_top_ss_cold``.
 
-At ss_cold the output buffer, driven at the 1.0 V of tank swing that the startup bench's amplitude
-gives there, stops following the tank above 2.65 GHz, and no divider stage miscounts before that.
-The bench therefore gives 2.6473 GHz as a lower bound, below the row's 3.19 GHz. The highest band
-reaches 2.8166 GHz at ss_cold, so the search's counts of the top codes would come from a buffer that
-misses edges at this corner. The closed loop and the search were not run here to show it. The chain
-delay also grows to 1.8 ns. This stands on the pending list as ``crossing_divider_top_ss_cold``.
+The pump bench
+~~~~~~~~~~~~~~
+
+At ss_cold and ff_hot_low the pump bench runs to the end. At ss_cold the detector and pump balance at
+a skew of -9.47 ps, outside the ±5 ps that ``static_phase_offset`` asks at the sign-off corners.
+The closed loop was not run at the crossings, so its settled offset there is not known. This stands
+on the pending list as ``crossing_static_phase_offset_ss_cold``.
+
+At ss_hot_fast_passives and ff_cold_slow_passives the bench gave no figure. Its own band search,
+which runs the oscillator at a few codes and corrects a bank law from them, did not settle on one
+code within its three runs. The last 10 ns of its three band runs gave 2.3957, 2.4103 and
+2.3957 GHz at ss_hot_fast_passives, and 2.3985, 2.4146 and 2.3985 GHz at ff_cold_slow_passives.
+These are stops of the bench rather than measured failures of the blocks. They stand on the
+pending list as ``crossing_pump_bench_stops``.
 
 Device voltage
 ~~~~~~~~~~~~~~

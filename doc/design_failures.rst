@@ -1193,3 +1193,39 @@ the model bench's own pushing there was −31.64 MHz/V. The cause of the disagre
 drift of vreg while the loop settles, from leakage into the 10 Mohm reference filter at 125 °C, is
 the first suspect. Until it is found the core stays on its resistor
 feed, and the pushing row stays open with this as its third attempt.
+
+Output buffer's duty loop at the tank's common mode at ss_cold
+--------------------------------------------------------------
+
+At ss, −40 °C and 1.71 V with the slow passives, the oscillator on band 15 at 2.400 GHz gave 1.23 V
+of peak differential swing about a common mode of 0.66 V, and the buffer's input pair took that
+level from the tank directly. The tail then had no headroom, the slicer's operating point lay far
+from 50 % (80.6 % with sbias held at 0.756 V), and the duty integrator broke into a limit cycle near
+60 MHz. clk_out ran from 1.4 to 82.4 % cycle by cycle while its mean over 20 ns stayed within 47.7
+to 56.9 %, and the divide-by-2 gave 139 of 144 edges, so the chain did not divide by 24 on the band
+that the loop needs. The outbuf and divider benches had driven the buffer about vdd/2 and judged a
+mean over 96 cycles, which hid both. Driven at the tank's own common mode and judged cycle by cycle,
+the outbuf bench showed single cycles from 0.68 to 99.67 % and 57 miscounted periods in 240 cycles
+at ss_cold (commit a4bf8b5).
+
+The pair is now ac-coupled from the tank through 200 fF a side and biased through 50 kohm at 0.6
+vdd from a divider of its own, which is switched off with the buffer. The level was chosen from
+ideal-source runs at ss_cold: at vdd/2 a 1.0 V tank still left the loop in a limit cycle (24 to
+74 % a cycle), at 1.0 V it wobbled by ±0.5 %, and at 1.03 V and above it held 49.9 to 50.1 %. With
+the 1.68 V of tank swing that the startup bench gives at ff_cold, the gates reach 1.93 V against the
+devices' 1.98 V rating (1.63 V when they took the tank's level). The same runs showed the duty loop
+ringing at about 50 MHz for some 60 ns after start at ss_cold and breaking into a limit cycle below
+0.9 V of tank swing, because the slicer's gain at DC there is far above its gain at 2.4 GHz.
+Doubling the integrator's capacitor on sbias to 4 pF damps it: at 0.8 V of tank swing the cycles
+from 50 ns lie within 47.5 to 51.6 %, and at 1.0 V within 49.95 to 50.31 %, for any tank common
+mode from 0.45 to 0.95 V (ideal-source decks of the outbuf bench at ss_cold, commit 5786fc0).
+
+With the pair biased on its own, the operating point of the vco bench's sweep and band decks failed
+every stepping method at sf_cold and at ss_cold, and ngspice's transient operating point took the
+vco bench at ss_cold to 903 s of processor time, against 73 s before. Op-only copies of the
+oscillator decks at six corners converge once the buffer's sbias is held at vss until 5.5 ns, as
+the loop deck already held it, so the oscillator decks that carry the buffer now do the same. The
+oscillator's start at ss_cold grew from 291 to 343 ns after en_vco (startup bench at the crossings),
+about 6 ns of it from the 50 kohm bias resistors, within the sequencer's 0.5 us wait. At ss_cold
+the chain now divides exactly at 2.4 GHz, and the divide-by-2 first miscounts at 2.97 GHz (divider
+bench at the crossings, commit ffbef15).

@@ -332,6 +332,9 @@ pending list as ``review_r22``, ``review_r23``, ``review_r24`` and ``review_r26`
      - ``make crossings`` on the drawn bank (``doc/crossings.rst``), and the rows
        ``bands_overlap_cold`` and ``startup_amplitude_cold``. On the drawn bank the oscillator runs in every band at ss_cold,
        and the band rows are met there (least overlap 80.83 %, start 291 ns after en_vco).
+       There the buffer's pair took the tank's 0.66 V common mode and its duty loop broke into a
+       limit cycle. The pair is now ac-coupled and biased at 0.6 vdd, held by
+       ``duty_cycle_each_cold`` and ``chain_count_cold``.
    * - R28
      - major
      - The divide-by-3 and the detector were dynamic logic whose floating nodes were kicked 0.1 to

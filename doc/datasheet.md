@@ -33,7 +33,7 @@ counting the divided clock against the reference, closes the loop and watches it
 | charge pump | `brusk_cp` | current steering, idle branch held at the filter voltage by a unity-gain buffer |
 | loop filter | `brusk_lpf` | third-order passive filter, hold switches to the search voltage |
 | dividers | `brusk_div2`, `brusk_div3`, `brusk_div4` | TSPC divide-by-2, then static divide-by-3 and divide-by-4 |
-| output buffer | `brusk_outbuf` | CML isolation stage, then a CML-to-CMOS stage driving 200 fF |
+| output buffer | `brusk_outbuf` | CML isolation stage ac-coupled from the tank and biased at 0.6 vdd of its own, then a CML-to-CMOS stage with a duty loop driving 200 fF |
 | bias | `brusk_bias` | beta multiplier with start-up, the pump reference from vmid across a resistor |
 | control logic | `brusk_ctrl` | sequencer, band search, lock detector, APB3 registers |
 | oscillator regulator (not placed) | `brusk_ldo` | low-noise regulator for the oscillator core at about 1.60 V from a filtered bandgap reference, built and measured alone |
@@ -301,8 +301,8 @@ and 1.15 times for MIM arrays. For the bank the same estimate gives 8,503 um² a
 |---|---|---|
 | switched bank `brusk_capbank` | 13,718 (178.74 by 76.75 um) | drawn layout, measured |
 | control logic `brusk_ctrl` | 41,853 core, of which 19,708 in 1,923 standard cells | routed block of the flow bench |
-| every other block of `brusk_pll` | 498,437 | estimate, table below |
-| all, without the coil | about 554,000 | bank and logic measured, the rest estimated |
+| every other block of `brusk_pll` | 501,349 | estimate, table below |
+| all, without the coil | about 557,000 | bank and logic measured, the rest estimated |
 
 | block | devices | MOS (um²) | MIM (um²) | resistors (um²) | estimate with overheads (um²) |
 |---|---|---|---|---|---|
@@ -314,9 +314,9 @@ and 1.15 times for MIM arrays. For the bank the same estimate gives 8,503 um² a
 | `brusk_div2` | 11 | 22 | 0 | 0 | 88 |
 | `brusk_div3` | 42 | 71 | 0 | 0 | 286 |
 | `brusk_div4` | 58 | 69 | 88 | 0 | 375 |
-| `brusk_outbuf` | 44 | 437 | 1,319 | 1,064 | 4,649 |
+| `brusk_outbuf` | 55 | 439 | 2,694 | 2,082 | 7,562 |
 | `brusk_decap` | 60 | 45,290 | 42,026 | 205 | 229,758 |
-| all of the above |  |  |  |  | 498,437 |
+| all of the above |  |  |  |  | 501,349 |
 
 The loop filter's C2 (368 pF of MIM) and the supply decoupling `brusk_decap` are most of the area.
 The decoupling's MIM is stacked over its MOS capacitors, which the estimate counts apart, so its
@@ -360,7 +360,7 @@ section "Review of the loop at the skewed corners, and of the quadrature mode", 
 | limitation | figure | where it shows |
 |---|---|---|
 | The TSPC divide-by-2 and the static divide-by-3 are kicked past the rails by their clock edges, beyond the devices' 1.98 V rating. The divide-by-4 and the phase detector hold it. | divide-by-2 2.022 to 2.190 V over the five corners, divide-by-3 2.065 V at ff_cold and 2.043 V at fs_hot | divider bench (`stress_div2_v`, `stress_div3_v`), row `divider_stress` |
-| At the ss_cold crossing (ss, −40 °C, 1.71 V, slow passives) the output buffer stops following a 1.0 V tank above 2.65 GHz, below the 2.82 GHz of the highest band there. | divider_top 2.6473 GHz or more at ss_cold | divider bench at the crossings (`doc/crossings.rst`) |
+| At the ss_cold crossing (ss, −40 °C, 1.71 V, slow passives) the divide-by-2 first miscounts at 2.97 GHz, above the 2.82 GHz of the highest band there but below the 3.19 GHz that `divider_top` asks. At 2.4 GHz the buffer and the chain work there, every clk_out cycle within 49.95 to 50.31 %. The detector and pump there balance at −9.47 ps, outside the ±5 ps of `static_phase_offset`. | divider_top 2.9743 GHz and static phase offset −9.47 ps at ss_cold | divider and pump benches at the crossings (Corner crossings, Findings) |
 | The supply tunes the oscillator, because the varactor gates sit on the tank whose common mode follows vdd. A regulator for the core, `brusk_ldo` with its bandgap `brusk_vref`, is built but not placed, because the loop missed its model agreement at fs_hot with it. The jitter row's figure leaves the supply out, and 100 nV/√Hz of white noise on vdd adds about 2.6 ps. The bias's and the core's own noise through the tank's common mode is printed but not counted in the phase noise. | pushing −269.18 to −384.49 MHz/V over the five corners (row `pushing`, missed); 2.643 ps per 100 nV/√Hz at tt; reference sideband −53.76 to −59.74 dBc for 1 mV of 100 MHz | tuning bench (`pushing_mhz_per_v`), model bench (`jitter_per_100nv_ps`, `pn_top_uncounted_dbc`), pump bench (`supply_spur_dbc`) |
 | If the reference stops while locked, `locked` stays high and vtune runs to the end of its window, about 60 MHz low at tt. | hand estimate, design review finding R23 | no bench yet |
 | A single error sample of the lock detector restarts the search when CTRL bit 1 is set, and clk_out then runs across the bands for about 19 us with only `locked` low. There is no clock-valid output. | design review finding R24 | logic bench (`doc/logic.rst`) |
