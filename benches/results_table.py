@@ -52,12 +52,15 @@ SOURCES = {
     "bank": "extracted layout",
 }
 
-# figures whose source differs from their bench's: the noise estimates, and the comparison of the
-# transistor run with the model
+# figures whose source differs from their bench's: the loop bench's model rows and noise estimates, and
+# the comparison of the transistor run with the model
 FIGURE_SOURCES = {
-    "model.jitter_ps": "model, estimate",
-    "model.pn_1mhz_dbc": "model, estimate",
-    "model.fom_db": "model, estimate",
+    "loop.lock_time_us": "model",
+    "loop.bandwidth_mhz": "model",
+    "loop.peaking_db": "model",
+    "loop.jitter_ps": "model, estimate",
+    "loop.pn_1mhz_dbc": "model, estimate",
+    "loop.fom_db": "model, estimate",
     "loop.agreement_pct": "transistors against the model",
 }
 

@@ -33,6 +33,10 @@ cdiv_out div_out 0 20f
 cup_mon up_mon 0 10f
 cdn_mon dn_mon 0 10f
 
+* the parked dividers' flip-flops start from a valid state. left free, the operating point once put
+* both latches of the divide-by-3 at mid-supply with 59 uA through them, a state that no latch holds
+.nodeset v(xpll.xdiv3.q1)=0 v(xpll.xdiv3.q2)=0 v(xpll.xdiv4.q1)=0 v(xpll.xdiv4.q2)=0
+
 .control
 op
 let supply = i(vdd)

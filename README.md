@@ -278,9 +278,9 @@ with their own benches, `ldo` and `vref`, which `signoff sim` runs; `signoff run
 as no row uses them (`doc/benches.rst`). The row stays on the pending list with the three
 attempts.
 
-The rows `bands_overlap_cold` and `startup_amplitude_cold` run the vco and startup benches at ss_hot
-with the temperature set to -40 °C, the ss_cold crossing held in CI; their figures are in the rows
-table above.
+The rows `bands_overlap_cold`, `startup_amplitude_cold`, `duty_cycle_each_cold` and
+`chain_count_cold` run the vco, startup and outbuf benches at ss_hot with the temperature set to
+-40 °C, the ss_cold crossing held in CI; their figures are in the rows table above.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -380,8 +380,11 @@ over tt, sf_cold and fs_hot from 23 to 9 ps, and two gate loads on the reference
 (`doc/design_failures.rst`, "Static phase offset of 20 ps at sf_cold").
 
 The outbuf bench drives the buffer at 2.4 GHz from sine sources behind 166 ohm a side, at about
-80 % of the start-up bench's tank amplitude, into 200 fF, with the TSPC divide-by-2 and the
-static divide-by-3 as its load. The divider bench drives the chain from the output buffer, holds it
+80 % of the start-up bench's tank amplitude and about the tank's own common mode, into 200 fF, with
+the divider chain as its load. It judges every clk_out cycle and every stage's count over 240
+cycles. The buffer's input pair is ac-coupled and biased at 0.6 vdd of its own, because the tank's
+common mode falls to 0.66 V at ss and −40 °C (`doc/design_failures.rst`, "Output buffer's duty loop
+at the tank's common mode at ss_cold"). The divider bench drives the chain from the output buffer, holds it
 at 2.4 GHz, then sweeps its clock to 6.4 GHz; a top frequency at the sweep's end is a lower bound.
 Each stage's largest voltage between two terminals of its devices is taken up to a 3.19 GHz clock,
 and the pump bench gives the detector's over its spur run.
