@@ -892,7 +892,10 @@ is not counted. The row ``power_down`` holds it at 10 uA or less at tt, which th
 names, and the project's row ``power_down_corners`` holds the same limit at every corner, because
 the leakage of the low-threshold and minimum-length devices peaks at fs_hot. An operating point
 leaves the dynamic nodes of the TSPC divide-by-2 wherever the solver puts them, so its share of the
-figure is an estimate of what a parked clock leaves on them.
+figure is an estimate of what a parked clock leaves on them. The static flip-flops of the
+divide-by-3 and the divide-by-4 start the solver from zero on their outputs, since an operating
+point can otherwise settle a latch at its unstable middle, where it draws a crossover current that
+no parked latch draws.
 
 Reference bench
 ---------------

@@ -1229,3 +1229,13 @@ oscillator's start at ss_cold grew from 291 to 343 ns after en_vco (startup benc
 about 6 ns of it from the 50 kohm bias resistors, within the sequencer's 0.5 us wait. At ss_cold
 the chain now divides exactly at 2.4 GHz, and the divide-by-2 first miscounts at 2.97 GHz (divider
 bench at the crossings, commit ffbef15).
+
+Power-down operating point with the divide-by-3 at mid-supply
+-------------------------------------------------------------
+
+In the CI run of commit 2b7a5b5 the power_down bench gave 59.336 uA at tt, where it had given
+0.012 uA before. The operating point had put both latches of the divide-by-3 at about 0.83 V, the
+unstable middle of each latch, with crossover current through their inverters. No parked latch
+holds that state, and the solver reached it once the buffer's input network was added. The deck now starts the solver with the outputs of the divide-by-3's and the divide-by-4's
+flip-flops at zero, and gives 0.012 uA at tt and 0 to 8.273 uA over the five corners (``signoff
+sim signoff/brusk.toml power_down``, schematic).

@@ -19,17 +19,21 @@ and fine tuning is an NMOS varactor.
 
 ## Results
 
-The figures below come from one `.ci/run` of commit b14d1eb on a fresh clone with an empty HOME, on
-8 cores of an AMD EPYC, with nothing else running on the machine. That run is green:
-`signoff run signoff/brusk.toml` ended SIGNOFF OPEN, with 38 of the 40 items of its spec stage met
-and the two left, `divider_stress` and `pushing`, missed and on the pending list with their
-attempts, and `signoff run signoff/capbank.toml` ended SIGNOFF PASS. Every other row is met at every
-corner where it runs. The closed loop on transistors runs at all five sign-off corners. In the fault
-stage `fault_c2_tenth` failed `filter_phase_margin`, `fault_search_sign` failed `logic_bench`, and
-`fault_varactor_to_vss` failed `bands_overlap`. The commits after b14d1eb change the documents and
-the noise plot, which was drawn from that run's model bench at tt, and give the pump bench and the
-noise estimate one subcircuit reader in place of their two, which reads the same devices from that
-run's netlists.
+The figures below come from one `.ci/run` of commit 97fef0b on a fresh clone with an empty HOME, on
+8 cores of an Intel Xeon at 2.60 GHz, with nothing else running on the machine. That run is green:
+`signoff run signoff/brusk.toml` ended SIGNOFF OPEN, with 37 of the 44 items of its spec stage met,
+and `signoff run signoff/capbank.toml` ended SIGNOFF PASS. Two rows are missed and on the pending
+list with their attempts, `divider_stress` and `pushing`. Five rows, `lock_time`, `bandwidth`,
+`peaking`, `jitter` and `vco_phase_noise`, gave no value, because the locked limits now judge the
+model's rows on the loop bench and the loop bench does not print the model's figures yet; they are
+on the pending list as not built, and their figures in the tables below come from the model bench of
+the `.ci/run` of commit 2b7a5b5 on the same machine, whose blocks and benches are those of 97fef0b
+but for the power-down deck, and which ran the locked limits of before (that run missed `power_down`
+at tt with 59.336 uA, from the operating point that the power-down deck of 97fef0b no longer
+reaches, and stopped there). Every other row is met at every corner where it runs. The closed loop
+on transistors runs at all five sign-off corners. In the fault stage `fault_c2_tenth` failed
+`filter_phase_margin`, `fault_search_sign` failed `logic_bench`, and `fault_varactor_to_vss` failed
+`bands_overlap`.
 
 Every block but the switched bank is simulated from its schematic, and the bank from its extracted
 layout (capacitance only), which is why signoff calls those rows met on the schematic. The "from"
@@ -38,54 +42,59 @@ column says what each figure comes from: "transistors" are the schematics with t
 filter bench's margin is taken at the filter's fixed design gain. The noise and jitter figures are
 estimates from simulated sensitivities and device noise. The logic's rows come from its RTL, its
 routed block and the bring-up code. The tables were written from that run's `spec` folder by
-`benches/results_table.py`, with the two cells of the rows at ss and −40 °C entered from its values.
-The bank's tables are those of the CI run of commit 0712c76, as the bank has not changed. The parts
-of the specification still open, with their reasons, are listed in `signoff/pending`.
+`benches/results_table.py`, with the cells of the rows at ss and −40 °C and the model's rows entered
+from the runs' values. The bank's tables are those of the CI run of commit 0712c76, as the bank has
+not changed. The parts of the specification still open, with their reasons, are listed in
+`signoff/pending`.
 
 ### Rows
 
 | row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| `power` (mW) | at most 35 | 14.544 |  |  |  |  |  | transistors | met on the schematic |
-| `lock_tt` (ps) | at most 20 | 0.66 |  |  |  |  |  | transistors | met on the schematic |
-| `lock` (ps) | at most 20 | 0.66 | 18.85 | 2.62 |  |  |  | transistors | met on the schematic |
-| `model_agreement` (%) | at most 20 | 1.1 | 9.48 | 3.32 |  |  |  | transistors against the model | met on the schematic |
-| `lock_skewed` (ps) | at most 20 |  |  |  | 3.52 | 4.86 |  | transistors | met on the schematic |
-| `model_agreement_skewed` (%) | at most 20 |  |  |  | 6.85 | 2.03 |  | transistors against the model | met on the schematic |
+| `power` (mW) | at most 35 | 14.641 |  |  |  |  |  | transistors | met on the schematic |
+| `lock_tt` (ps) | at most 20 | 1.79 |  |  |  |  |  | transistors | met on the schematic |
+| `lock` (ps) | at most 20 | 1.79 | 19.03 | 2.75 |  |  |  | transistors | met on the schematic |
+| `model_agreement` (%) | at most 20 | 1.65 | 9.22 | 3.28 |  |  |  | transistors against the model | met on the schematic |
+| `lock_skewed` (ps) | at most 20 |  |  |  | 4.17 | 4.58 |  | transistors | met on the schematic |
+| `model_agreement_skewed` (%) | at most 20 |  |  |  | 7.06 | 2.28 |  | transistors against the model | met on the schematic |
 | `flow_setup` (ns) | at least 0 | 0.4066 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `flow_hold` (ns) | at least 0 | 0.1442 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `flow_violations` | at most 0 | 0 |  |  |  |  |  | routed logic, OpenROAD | met |
-| `lock_time` (us) | at most 30 | 23.375 | 25.345 | 23.305 | 23.885 | 23.385 |  | model | met on the schematic |
-| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.332 | 2.38 | 2.368 | 1.606 | 2.546 |  | model | met on the schematic |
-| `peaking` (dB) | at most 1.5 | 0.579 | 1.116 | 0.642 | 0.657 | 0.887 |  | model | met on the schematic |
-| `jitter` (ps) | at most 1.5 | 0.3199 |  |  |  |  |  | model, estimate | met on the schematic |
-| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.1 | -121.04 | -120.39 | -121.01 | -122.56 |  | model, estimate | met on the schematic |
-| `vco_fom` (dB) | at most -172 | -180.56 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
-| `bands_low` (GHz) | at most 2.34 | 2.10728 | 1.99972 | 2.18117 | 2.17322 | 2.04873 |  | transistors | met on the schematic |
-| `bands_high` (GHz) | at least 2.46 | 2.85473 | 2.77143 | 2.91667 | 2.91684 | 2.7858 |  | transistors | met on the schematic |
-| `bands_overlap` (%) | at least 30 | 91.31 | 89.18 | 93.45 | 87.88 | 92.46 |  | transistors | met on the schematic |
-| `ref_spur` (dBc) | at most -42 | -91.82 | -93.27 | -92.87 | -95.12 | -101.99 |  | transistors | met on the schematic |
-| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -95.99 to -90.08 (10) | transistors | met on the schematic |
-| `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 49.504 to 50.707 (10) | transistors | met on the schematic |
-| `duty_cycle_corners` (%) | at least 47, at most 53 | 49.924 | 49.848 | 50.032 | 50.276 | 49.825 |  | transistors | met on the schematic |
+| `lock_time` (us) | at most 30 | 23.385 | 25.315 | 23.315 | 23.895 | 23.375 |  | model, bench of 2b7a5b5 | no value, pending |
+| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.332 | 2.379 | 2.369 | 1.608 | 2.545 |  | model at the DC pump current, bench of 2b7a5b5 | no value, pending |
+| `peaking` (dB) | at most 1.5 | 0.579 | 1.112 | 0.641 | 0.657 | 0.889 |  | model at the DC pump current, bench of 2b7a5b5 | no value, pending |
+| `jitter` (ps) | at most 1.5 | 0.3199 |  |  |  |  |  | model, estimate without the supply, bench of 2b7a5b5 | no value, pending |
+| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.1 | -121.03 | -120.42 | -121 | -122.53 |  | model, estimate, bench of 2b7a5b5 | no value, pending |
+| `vco_fom` (dB) | at most -172 | -180.55 |  |  |  |  |  | model, estimate, bench of 2b7a5b5 | no value (stretch) |
+| `bands_low` (GHz) | at most 2.34 | 2.10731 | 1.99947 | 2.18133 | 2.17338 | 2.04866 |  | transistors | met on the schematic |
+| `bands_high` (GHz) | at least 2.46 | 2.85466 | 2.7711 | 2.9168 | 2.91678 | 2.78564 |  | transistors | met on the schematic |
+| `bands_overlap` (%) | at least 30 | 91.31 | 89.19 | 93.45 | 87.88 | 92.45 |  | transistors | met on the schematic |
+| `ref_spur` (dBc) | at most -42 | -91.7 | -93.03 | -92.91 | -95.31 | -101.86 |  | transistors | met on the schematic |
+| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -92.81 to -88.29 (10) | transistors | met on the schematic |
+| `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 49.147 to 51.314 (10) | transistors | met on the schematic |
+| `duty_cycle_corners` (%) | at least 47, at most 53 | 49.947 | 49.932 | 50.029 | 50.253 | 49.956 |  | transistors | met on the schematic |
 | `logic_bench` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
 | `logic_reset` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
 | `bringup` | at most 0 | 0 |  |  |  |  |  | C driver on the RTL, Verilator | met |
 | `precharge_margin` (us) | at least 0 | 0.608 | 0.315 | 0.808 | 0.621 | 0.584 |  | transistors | met on the schematic |
 | `power_down` (uA) | at most 10 | 0.012 |  |  |  |  |  | transistors | met on the schematic |
-| `power_down_corners` (uA) | at most 10 | 0.012 | 0.306 | 0.002 | 0 | 7.898 |  | transistors | met on the schematic |
+| `power_down_corners` (uA) | at most 10 | 0.012 | 0.291 | 0.003 | 0 | 8.273 |  | transistors | met on the schematic |
 | `startup_bias` (us) | at most 1 | 0.185 | 0.237 | 0.143 | 0.181 | 0.195 |  | transistors | met on the schematic |
-| `startup_amplitude` (V) | at least 1 | 1.463 | 1.212 | 1.68 | 1.344 | 1.509 |  | transistors | met on the schematic |
-| `bands_overlap_cold` (%) | at least 30 |  | 80.83 at −40 °C |  |  |  |  | transistors | met on the schematic |
-| `startup_amplitude_cold` (V) | at least 1 |  | 1.24 at −40 °C |  |  |  |  | transistors | met on the schematic |
-| `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 64.12 | 14.91 | 52.11 |  | transistors | met on the schematic |
-| `tuning_flatness` (%) | at most 10 | 0.01 | 0.5 | 0.09 | 0.03 | 0.08 |  | transistors | met on the schematic |
-| `pushing` (MHz/V) | at least -30, at most 30 | -318.48 | -300.88 | -349.61 | -384.49 | -269.18 |  | transistors | missed on the schematic |
+| `startup_amplitude` (V) | at least 1 | 1.462 | 1.211 | 1.679 | 1.343 | 1.508 |  | transistors | met on the schematic |
+| `bands_overlap_cold` (%) | at least 30 |  | 80.87 at −40 °C |  |  |  |  | transistors | met on the schematic |
+| `startup_amplitude_cold` (V) | at least 1 |  | 1.239 at −40 °C |  |  |  |  | transistors | met on the schematic |
+| `drift_margin` (MHz) | at least 0 | 32.52 | 6.74 | 63.96 | 14.73 | 52.02 |  | transistors | met on the schematic |
+| `tuning_flatness` (%) | at most 10 | 0.01 | 0.53 | 0.07 | 0 | 0.11 |  | transistors | met on the schematic |
+| `pushing` (MHz/V) | at least -30, at most 30 | -318.35 | -300.51 | -349.62 | -384.09 | -269.23 |  | transistors | missed on the schematic |
 | `filter_phase_margin` (deg) | at least 50 | 61.27 | 53.72 | 66.72 | 62.1 | 59.46 |  | transistors, fixed design gain | met on the schematic |
-| `divider_top` (GHz) | at least 3.19 | 5.5019 | 4.3497 | 6.3869 | 3.7316 | 6.4 |  | transistors | met on the schematic |
-| `divider_stress` (V) | at most 1.98 | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |  | transistors | missed on the schematic |
-| `detector_stress` (V) | at most 1.98 | 1.881 | 1.7875 | 1.9755 | 1.7933 | 1.9722 |  | transistors | met on the schematic |
-| `static_phase_offset` (ps) | at least -5, at most 5 | 3.3 | 0.54 | 3.62 | 0.37 | -3.25 |  | transistors | met on the schematic |
+| `duty_cycle_each` (%) | at least 47, at most 53 | 50.299 | 50.291 | 50.042 | 50.253 | 50.515 |  | transistors | met on the schematic |
+| `duty_cycle_each_cold` (%) | at least 47, at most 53 |  | 50.31 at −40 °C |  |  |  |  | transistors | met on the schematic |
+| `chain_count` | at most 0 | 0 | 0 | 0 | 0 | 0 |  | transistors | met on the schematic |
+| `chain_count_cold` | at most 0 |  | 0 at −40 °C |  |  |  |  | transistors | met on the schematic |
+| `divider_top` (GHz) | at least 3.19 | 5.4237 | 4.3497 | 6.3869 | 3.8399 | 6.3869 |  | transistors | met on the schematic |
+| `divider_stress` (V) | at most 1.98 | 2.0852 | 1.9931 | 2.1911 | 1.9842 | 2.1785 |  | transistors | missed on the schematic |
+| `detector_stress` (V) | at most 1.98 | 1.8813 | 1.7838 | 1.9755 | 1.7944 | 1.9705 |  | transistors | met on the schematic |
+| `static_phase_offset` (ps) | at least -5, at most 5 | 3.4 | 0.73 | 3.63 | 0.39 | -3.28 |  | transistors | met on the schematic |
 | `supply_spur` (dBc) | at most -42 | -56.66 | -57.8 | -54.86 | -53.76 | -59.74 |  | transistors | met on the schematic |
 
 The bank's own row `bank_dnl` is in `signoff/capbank.toml` and is given under "Switched bank"
@@ -125,43 +134,43 @@ The rows `lock` and `model_agreement` run at tt, ss_hot and ff_cold and the rows
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `band` | 16 | 10 | 20 | 20 | 12 |
-| `vtune_lock_v` | 0.5647 | 0.5329 | 0.5541 | 0.5348 | 0.6075 |
-| `kvco_lock_mhz_per_v` | 362.26 | 428.55 | 360.12 | 292.51 | 396.79 |
-| `icp_lock_ua` | 148.38 | 117.92 | 185.66 | 144.65 | 147.66 |
-| `curve_zero_skew_ps` | 3.07 | 1.32 | 4.21 | 0.38 | -2.81 |
-| `curve_slope_ua` | 182.6 | 146.5 | 219 | 185.1 | 187.4 |
-| `curve_slope_over_icp` | 1.2304 | 1.2422 | 1.1798 | 1.2797 | 1.2694 |
-| `vtune_preset_v` | 0.5645 | 0.5323 | 0.5539 | 0.5341 | 0.6072 |
-| `start_kick_mv` | 20.49 | 7.09 | 38.15 | 10.07 | 5.15 |
-| `trim_frequency_error_mhz` | 0.356 | -0.178 | 0.586 | 0.262 | 0.178 |
-| `frequency_error_at_close_mhz` | 0.017 | -0.528 | 0.102 | -0.031 | -0.014 |
-| `drift_at_close_mhz_per_us` | -1.694 | -0.101 | -1.482 | -0.554 | -1.122 |
-| `first_phase_error_ps` | 150.2 | 154.3 | 149.7 | 150.1 | 150.3 |
-| `static_phase_offset_ps` | -0.34 | 18.49 | -2.09 | -3.37 | -4.74 |
-| `settled_offset_ps` | -0.34 | 18.49 | -1.74 | -2.95 | -4.74 |
-| `model_static_phase_offset_ps` | -0.83 | 4.33 | -1.45 | -1.17 | -4.64 |
-| `residual_phase_ps` | 0.66 | 18.85 | 2.62 | 3.52 | 4.86 |
-| `agreement_pct` | 1.1 | 9.48 | 3.32 | 6.85 | 2.03 |
-| `power_mw` | 14.544 | 12.213 | 17.249 | 11.633 | 17.089 |
-| `loop_cpu_s` | 435 | 420 | 488 | 446 | 442 |
-| `cpu_s` | 927 | 864 | 1028 | 953 | 929 |
+| `vtune_lock_v` | 0.5645 | 0.5332 | 0.5534 | 0.5342 | 0.6075 |
+| `kvco_lock_mhz_per_v` | 362.33 | 428.33 | 360.29 | 292.6 | 396.85 |
+| `icp_lock_ua` | 148.38 | 117.93 | 185.65 | 145.21 | 147.66 |
+| `curve_zero_skew_ps` | 3.05 | 1.52 | 4.22 | 0.06 | -2.83 |
+| `curve_slope_ua` | 180.3 | 146.9 | 219.1 | 182.8 | 184.7 |
+| `curve_slope_over_icp` | 1.215 | 1.2459 | 1.1803 | 1.2592 | 1.2511 |
+| `vtune_preset_v` | 0.5643 | 0.5325 | 0.5533 | 0.5336 | 0.6072 |
+| `start_kick_mv` | 20.58 | 6.26 | 38.13 | 10.2 | 4.79 |
+| `trim_frequency_error_mhz` | 0.361 | 0.072 | 0.58 | 0.27 | 0.21 |
+| `frequency_error_at_close_mhz` | 0.018 | -0.455 | 0.101 | -0.018 | 0.036 |
+| `drift_at_close_mhz_per_us` | -1.425 | -1.336 | -1.372 | -0.511 | -1.651 |
+| `first_phase_error_ps` | 150.1 | 154.2 | 149.8 | 150.2 | 150.3 |
+| `static_phase_offset_ps` | 1.57 | 18.71 | -2.23 | -3.89 | -4.03 |
+| `settled_offset_ps` | 1.6 | 18.71 | -1.95 | -3.57 | -4.03 |
+| `model_static_phase_offset_ps` | -0.89 | 5.09 | -1.57 | -1.63 | -4.42 |
+| `residual_phase_ps` | 1.79 | 19.03 | 2.75 | 4.17 | 4.58 |
+| `agreement_pct` | 1.65 | 9.22 | 3.28 | 7.06 | 2.28 |
+| `power_mw` | 14.641 | 12.409 | 17.303 | 11.733 | 17.201 |
+| `loop_cpu_s` | 437 | 424 | 474 | 460 | 430 |
+| `cpu_s` | 885 | 851 | 963 | 942 | 869 |
 
 ![lock transient](doc/lock_tt.png)
 
 `loop_cpu_s` is the processor time of the closed-loop ngspice run alone, from the operating
 system's child times, and `cpu_s` that of the whole bench.
 
-The pump bench's static phase offset and the loop's settled offset at each corner, from the same CI
-run:
+The pump bench's static phase offset and the loop's settled offset at each corner, from the same
+`.ci/run`:
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| pump bench `static_phase_offset_ps` | 3.3 | 0.54 | 3.62 | 0.37 | -3.25 |
-| loop bench `settled_offset_ps` | -0.34 | 18.49 | -1.74 | -2.95 | -4.74 |
-| loop less pump bench (ps) | -3.64 | 17.95 | -5.36 | -3.32 | -1.49 |
+| pump bench `static_phase_offset_ps` | 3.4 | 0.73 | 3.63 | 0.39 | -3.28 |
+| loop bench `settled_offset_ps` | 1.6 | 18.71 | -1.95 | -3.57 | -4.03 |
+| loop less pump bench (ps) | -1.8 | 17.98 | -5.58 | -3.96 | -0.75 |
 
-The loop settles 1.5 to 3.6 ps below the bench's balance at tt, sf_cold and fs_hot and 5.4 ps below
-it at ff_cold, against the 5 ps that the plan asks. At ss_hot it settles about 18 ps above it. The detector and pump with the running oscillator on vtune in place of the
+The loop settles 0.75 to 3.96 ps below the bench's balance at tt, sf_cold and fs_hot and 5.58 ps
+below it at ff_cold, against the 5 ps that the plan asks. At ss_hot it settles about 18 ps above it. The detector and pump with the running oscillator on vtune in place of the
 capacitor balance within 1.4 ps of the bench there, and the R1·C2 tail and the filter's own leakage
 account for about 1 ps, so the loop at ss_hot delivers a steady net charge of about 2.5 fC a cycle
 (some 250 nA) that leaves vtune's network and that no bench reproduces. Its path is not found, and
@@ -169,7 +178,9 @@ it stands on `signoff/pending` (`doc/benches.rst`, "Offset in the closed loop").
 
 ### Loop model
 
-The model bench makes the same block measurements, then gives the closed-loop bandwidth and peaking
+The figures of this section come from the model bench of the `.ci/run` of commit 2b7a5b5, as the
+loop bench does not print them yet and no row runs the model bench now. The model bench makes the
+same block measurements, then gives the closed-loop bandwidth and peaking
 at the lock point and at the two ends of the lock range that a search error of 0.6 band step can
 leave (the row takes the worst), the phase-noise and jitter estimates (`doc/noise.rst`), and the
 lock time from a cold start with the event model closed around the logic in Icarus
@@ -181,7 +192,7 @@ The jitter estimate also counts the output buffer and the detector's timing nois
 `.noise` at its crossing over its slew), and the feed's noise through the oscillator's measured
 sensitivity to top (`doc/noise.rst`). The row's figure `jitter_ps` leaves out the supply. With
 100 nV/√Hz of white noise on vdd through the pushing that the bench measures, `jitter_with_supply_ps`
-is 2.663 ps at tt against the 1.5 ps row, because the tank is still fed from vdd (`pushing` and
+is 2.661 ps at tt against the 1.5 ps row, because the tank is still fed from vdd (`pushing` and
 `review_r26` on the pending list).
 
 The event model takes the detector and pump as their charge a reference cycle against the input
@@ -196,54 +207,49 @@ the bandwidth at the small-signal gain yet.
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `band` | 16 | 10 | 20 | 20 | 12 |
-| `vtune_lock_v` | 0.5647 | 0.5329 | 0.5541 | 0.5348 | 0.6075 |
-| `kvco_lock_mhz_per_v` | 362.26 | 428.55 | 360.12 | 292.51 | 396.79 |
-| `kvco_low_end_mhz_per_v` | 375.56 | 428.02 | 357.05 | 325.53 | 403.26 |
-| `kvco_high_end_mhz_per_v` | 344.83 | 382.98 | 343.03 | 271.31 | 384.79 |
-| `bandwidth_lock_mhz` | 2.262 | 2.38 | 2.368 | 1.736 | 2.52 |
-| `bandwidth_low_end_mhz` | 2.332 | 2.378 | 2.35 | 1.932 | 2.546 |
-| `bandwidth_high_end_mhz` | 2.167 | 2.199 | 2.263 | 1.606 | 2.469 |
-| `bandwidth_mhz` | 2.332 | 2.38 | 2.368 | 1.606 | 2.546 |
-| `peaking_db` | 0.579 | 1.116 | 0.642 | 0.657 | 0.887 |
+| `vtune_lock_v` | 0.5645 | 0.5332 | 0.5534 | 0.5342 | 0.6075 |
+| `kvco_lock_mhz_per_v` | 362.33 | 428.33 | 360.29 | 292.6 | 396.85 |
+| `kvco_low_end_mhz_per_v` | 375.55 | 428.08 | 357.01 | 325.37 | 403.33 |
+| `kvco_high_end_mhz_per_v` | 344.71 | 382.69 | 343.11 | 270.72 | 384.85 |
+| `bandwidth_lock_mhz` | 2.263 | 2.379 | 2.369 | 1.743 | 2.52 |
+| `bandwidth_low_end_mhz` | 2.332 | 2.379 | 2.35 | 1.93 | 2.545 |
+| `bandwidth_high_end_mhz` | 2.166 | 2.198 | 2.264 | 1.608 | 2.469 |
+| `bandwidth_mhz` | 2.332 | 2.379 | 2.369 | 1.608 | 2.545 |
+| `peaking_db` | 0.579 | 1.112 | 0.641 | 0.657 | 0.889 |
 | `phase_margin_deg` | 59.9 | 53.3 | 64.1 | 64.3 | 55.4 |
-| `icp_r1_over_vdd` | 0.3703 | 0.3708 | 0.3687 | 0.3694 | 0.372 |
+| `icp_r1_over_vdd` | 0.3703 | 0.3708 | 0.3687 | 0.3708 | 0.372 |
 | `c2_pf` | 368.53 | 412.18 | 326.97 | 368.53 | 368.53 |
 | `hold_resistance_kohm` | 0.679 | 0.961 | 0.49 | 0.613 | 0.77 |
 | `bias_settle_us` | 0.175 | 0.211 | 0.138 | 0.171 | 0.183 |
-| `vco_start_ns` | 22.8 | 34.89 | 14.21 | 41.68 | 22.38 |
-| `pfd_reset_ps` | 213.6 | 262.5 | 174.7 | 261.2 | 191.9 |
+| `vco_start_ns` | 22.56 | 36.97 | 14.17 | 41.96 | 22.35 |
+| `pfd_reset_ps` | 213.5 | 260.7 | 174.8 | 260.4 | 190.4 |
 | `divider_delay_ps` | 1157 | 1677 | 814.1 | 1376 | 1089 |
-| `curve_zero_skew_ps` | 3.07 | 1.32 | 4.21 | 0.38 | -2.81 |
-| `curve_slope_over_icp` | 1.2304 | 1.2422 | 1.1798 | 1.2797 | 1.2694 |
-| `pn_1mhz_dbc` | -122.1 | -121.04 | -120.39 | -121.01 | -122.56 |
-| `fom_db` | -180.56 | -180.35 | -177.95 | -180.57 | -180.32 |
-| `top_sensitivity_mhz_per_v` | -465.5 | -458.2 | -484.2 | -635.3 | -379.8 |
+| `curve_zero_skew_ps` | 3.05 | 1.52 | 4.22 | 0.06 | -2.83 |
+| `curve_slope_over_icp` | 1.215 | 1.2459 | 1.1803 | 1.2592 | 1.2511 |
+| `pn_1mhz_dbc` | -122.1 | -121.03 | -120.42 | -121 | -122.53 |
+| `fom_db` | -180.55 | -180.34 | -177.98 | -180.57 | -180.29 |
+| `top_sensitivity_mhz_per_v` | -465.8 | -458.1 | -484.8 | -637.1 | -380.1 |
 | `pn_top_dbc` | -134.5 | -132.2 | -136.3 | -132.8 | -134.5 |
 | `pn_top_uncounted_dbc` | -108.3 | -108.4 | -105 | -112.2 | -105.1 |
-| `jitter_vco_ps` | 0.09196 | 0.1061 | 0.1047 | 0.1169 | 0.08478 |
-| `jitter_pump_ps` | 0.1728 | 0.2472 | 0.1323 | 0.1769 | 0.1825 |
-| `jitter_r1_ps` | 0.2058 | 0.2894 | 0.1616 | 0.165 | 0.2487 |
-| `jitter_r3_ps` | 0.04553 | 0.06373 | 0.03592 | 0.03658 | 0.05472 |
-| `jitter_divider_ps` | 0.02178 | 0.03343 | 0.01577 | 0.01945 | 0.02481 |
-| `jitter_reference_ps` | 0.06714 | 0.07043 | 0.06892 | 0.05969 | 0.0716 |
-| `jitter_buffer_ps` | 0.01948 | 0.01976 | 0.01341 | 0.03365 | 0.01421 |
-| `jitter_detector_ps` | 0.1192 | 0.201 | 0.09764 | 0.07111 | 0.1245 |
-| `jitter_ps` | 0.3199 | 0.455 | 0.2656 | 0.2892 | 0.3561 |
-| `pushing_mhz_per_v` | -320.5 | -310.2 | -349.2 | -398.8 | -269.4 |
-| `jitter_per_100nv_ps` | 2.643 | 2.629 | 2.71 | 3.561 | 2.181 |
-| `jitter_with_supply_ps` | 2.663 | 2.669 | 2.723 | 3.573 | 2.21 |
-| `lock_time_us` | 23.375 | 25.345 | 23.305 | 23.885 | 23.385 |
-| `cpu_s` | 571 | 524 | 670 | 610 | 552 |
+| `jitter_vco_ps` | 0.09197 | 0.1062 | 0.1043 | 0.1167 | 0.08507 |
+| `jitter_pump_ps` | 0.1728 | 0.2461 | 0.1323 | 0.176 | 0.1817 |
+| `jitter_r1_ps` | 0.2058 | 0.2893 | 0.1616 | 0.1647 | 0.2488 |
+| `jitter_r3_ps` | 0.04554 | 0.06371 | 0.03593 | 0.03652 | 0.05472 |
+| `jitter_divider_ps` | 0.02178 | 0.03342 | 0.01577 | 0.01949 | 0.02481 |
+| `jitter_reference_ps` | 0.06715 | 0.07042 | 0.06894 | 0.0598 | 0.07161 |
+| `jitter_buffer_ps` | 0.02103 | 0.02032 | 0.01505 | 0.0399 | 0.01467 |
+| `jitter_detector_ps` | 0.1192 | 0.201 | 0.09765 | 0.09942 | 0.1245 |
+| `jitter_ps` | 0.3199 | 0.4544 | 0.2656 | 0.2974 | 0.3558 |
+| `pushing_mhz_per_v` | -320.4 | -309.8 | -349.2 | -398.8 | -269.4 |
+| `jitter_per_100nv_ps` | 2.642 | 2.626 | 2.711 | 3.556 | 2.181 |
+| `jitter_with_supply_ps` | 2.661 | 2.665 | 2.724 | 3.569 | 2.21 |
+| `lock_time_us` | 23.385 | 25.315 | 23.315 | 23.895 | 23.375 |
+| `cpu_s` | 553 | 529 | 647 | 570 | 512 |
 
 ![phase noise by source](doc/phase_noise_tt.png)
 
 The plot's total takes in 100 nV/√Hz of white supply noise, which the row's figure `jitter_ps` leaves
 out; the line "supply" is that part alone.
-
-At sf_cold the model bench of the CI run stopped (see "Results"). With the decks' shunt of commit
-140d200, `signoff sim signoff/brusk.toml model --corner sf_cold` gave `lock_time_us` = 24.135,
-`bandwidth_mhz` = 1.606, `peaking_db` = 0.657, `jitter_ps` = 0.271 and `pn_1mhz_dbc` = -121.3 (an
-estimate), every row met.
 
 ### Oscillator
 
@@ -255,17 +261,17 @@ step (`doc/design_failures.rst`, "Oscillator bench and closed loop 2.5 MHz apart
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `f_low_ghz` | 2.10728 | 1.99972 | 2.18117 | 2.17322 | 2.04873 |
-| `f_high_ghz` | 2.85473 | 2.77143 | 2.91667 | 2.91684 | 2.7858 |
-| `overlap_min_pct` | 91.31 | 89.18 | 93.45 | 87.88 | 92.46 |
-| `kvco_search_min_mhz_per_v` | 281.84 | 285.63 | 307.62 | 234.77 | 299.4 |
-| `kvco_search_max_mhz_per_v` | 538.42 | 534.76 | 528.47 | 569.27 | 521.42 |
+| `f_low_ghz` | 2.10731 | 1.99947 | 2.18133 | 2.17338 | 2.04866 |
+| `f_high_ghz` | 2.85466 | 2.7711 | 2.9168 | 2.91678 | 2.78564 |
+| `overlap_min_pct` | 91.31 | 89.19 | 93.45 | 87.88 | 92.45 |
+| `kvco_search_min_mhz_per_v` | 282.07 | 286.92 | 309.45 | 234.92 | 299.45 |
+| `kvco_search_max_mhz_per_v` | 538.33 | 549.38 | 529.45 | 550.25 | 519.48 |
 | `band` | 16 | 10 | 20 | 20 | 12 |
-| `varactor_gate_sd_max_v` | 1.165 | 1.057 | 1.289 | 1.109 | 1.28 |
-| `varactor_gate_bulk_max_v` | 1.58 | 1.446 | 1.72 | 1.456 | 1.673 |
-| `switch_drain_gate_max_v` | 1.455 | 1.319 | 1.571 | 1.369 | 1.503 |
-| `switch_drain_bulk_max_v` | 1.47 | 1.326 | 1.596 | 1.392 | 1.507 |
-| `cpu_s` | 92 | 87 | 103 | 95 | 95 |
+| `varactor_gate_sd_max_v` | 1.165 | 1.056 | 1.288 | 1.109 | 1.279 |
+| `varactor_gate_bulk_max_v` | 1.579 | 1.445 | 1.725 | 1.453 | 1.673 |
+| `switch_drain_gate_max_v` | 1.455 | 1.318 | 1.571 | 1.369 | 1.502 |
+| `switch_drain_bulk_max_v` | 1.469 | 1.326 | 1.596 | 1.391 | 1.506 |
+| `cpu_s` | 80 | 76 | 88 | 82 | 79 |
 
 The row `pushing` (at most 30 MHz/V either way, five corners) is missed: the tank is still fed
 from vdd through its resistors, and its common mode tunes the varactors. Three feeds were tried
@@ -285,13 +291,13 @@ The rows `bands_overlap_cold`, `startup_amplitude_cold`, `duty_cycle_each_cold` 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `band` | 16 | 11 | 21 | 20 | 12 |
-| `vtune_lock_v` | 0.5744 | 0.5819 | 0.6109 | 0.5429 | 0.6155 |
-| `kvco_lock_mhz_per_v` | 360.04 | 381.17 | 342.9 | 290.39 | 392.03 |
-| `tuning_flatness_signed_pct` | 0.01 | -0.5 | -0.09 | -0.03 | -0.08 |
-| `free_running_drift_mhz_per_us` | -1.843 | -10.24 | 1.775 | 4.008 | -13.021 |
-| `free_running_drift_late_mhz_per_us` | 0.065 | -0.012 | -0.041 | 0 | -0.59 |
-| `pushing_mhz_per_v` | -318.48 | -300.88 | -349.61 | -384.49 | -269.18 |
-| `cpu_s` | 156 | 151 | 175 | 149 | 160 |
+| `vtune_lock_v` | 0.5741 | 0.5822 | 0.6102 | 0.5423 | 0.6155 |
+| `kvco_lock_mhz_per_v` | 360.05 | 380.77 | 343 | 290.22 | 392.16 |
+| `tuning_flatness_signed_pct` | 0.01 | -0.53 | -0.07 | -0 | -0.11 |
+| `free_running_drift_mhz_per_us` | -1.817 | -10.136 | 1.941 | 4.076 | -13.039 |
+| `free_running_drift_late_mhz_per_us` | 0.083 | -0.023 | -0.071 | 0.003 | -0.107 |
+| `pushing_mhz_per_v` | -318.35 | -300.51 | -349.62 | -384.09 | -269.23 |
+| `cpu_s` | 123 | 121 | 136 | 121 | 121 |
 
 ![tuning curves](doc/tuning_tt.png)
 
@@ -342,27 +348,27 @@ within 0.6 % at every corner, and the 3 % target over the whole range is missed 
 | `icp_ua` | 148.25 | 118.26 | 186.16 | 144.3 | 147.98 |
 | `icp_mismatch_pct` | -2.8 | -2.45 | -2.84 | -8.51 | -31.68 |
 | `icp_mismatch_worst_v` | 0.3 | 0.3 | 0.3 | 1.5 | 0.3 |
-| `static_phase_offset_ps` | 3.3 | 0.54 | 3.62 | 0.37 | -3.25 |
-| `charge_slope_ua` | 185.2 | 147.1 | 224.5 | 181.3 | 184.6 |
+| `static_phase_offset_ps` | 3.4 | 0.73 | 3.63 | 0.39 | -3.28 |
+| `charge_slope_ua` | 185.3 | 149.1 | 224.4 | 177.8 | 183.7 |
 | `tank_amplitude_v` | 1.439 | 1.224 | 1.636 | 1.299 | 1.507 |
 | `tank_common_v` | 0.761 | 0.748 | 0.792 | 0.661 | 0.854 |
-| `ref_to_q_ps` | 402.4 | 538.5 | 308.6 | 468.5 | 378.4 |
-| `div_to_q_ps` | 366.9 | 491.7 | 280 | 433.1 | 340.9 |
-| `ref_to_upb_ps` | 479.2 | 638.4 | 363.8 | 562 | 448.1 |
-| `div_to_dn_ps` | 476.4 | 641.3 | 361.8 | 542.5 | 455.9 |
-| `path_skew_ps` | -2.8 | 2.9 | -2 | -19.5 | 7.9 |
-| `upb_low_ps` | 319.1 | 422.6 | 251 | 356 | 311.4 |
-| `dn_high_ps` | 301.4 | 392.8 | 238 | 353.7 | 294.1 |
-| `spur_dbc` | -91.82 | -93.27 | -92.87 | -95.12 | -101.99 |
-| `pfd_reset_ps` | 209.5 | 265.8 | 162.3 | 259.1 | 179.7 |
-| `stress_pfd_v` | 1.881 | 1.7875 | 1.9755 | 1.7933 | 1.9722 |
+| `ref_to_q_ps` | 402.4 | 538.5 | 308.6 | 468.5 | 378.3 |
+| `div_to_q_ps` | 366.9 | 491.7 | 280 | 433.1 | 340.8 |
+| `ref_to_upb_ps` | 479.2 | 638.5 | 363.8 | 562 | 448.2 |
+| `div_to_dn_ps` | 476.5 | 641.4 | 361.8 | 542.5 | 455.9 |
+| `path_skew_ps` | -2.7 | 2.9 | -2 | -19.5 | 7.8 |
+| `upb_low_ps` | 319.3 | 422.9 | 251 | 356 | 311.6 |
+| `dn_high_ps` | 301.2 | 392.5 | 238 | 354 | 293.9 |
+| `spur_dbc` | -91.7 | -93.03 | -92.91 | -95.31 | -101.86 |
+| `pfd_reset_ps` | 209.7 | 266.1 | 162.3 | 259.1 | 180 |
+| `stress_pfd_v` | 1.8813 | 1.7838 | 1.9755 | 1.7944 | 1.9705 |
 | `supply_ripple_uv` | 1100.3 | 1082 | 1111.6 | 1103.2 | 1093.9 |
 | `supply_vtune_ripple_uv` | 109.24 | 85.13 | 111.85 | 102.84 | 101.02 |
 | `supply_fm_khz` | 293.68 | 257.77 | 361.25 | 410.18 | 205.98 |
 | `supply_pushing_mhz_per_v` | 266.9 | 238.2 | 325 | 371.8 | 188.3 |
 | `supply_spur_dbc` | -56.66 | -57.8 | -54.86 | -53.76 | -59.74 |
-| `supply_cpu_s` | 28.1 | 30.5 | 28.6 | 28.3 | 27 |
-| `cpu_s` | 181.8 | 160.9 | 183.4 | 172.2 | 164.4 |
+| `supply_cpu_s` | 22.9 | 22.6 | 23.4 | 22.5 | 22.9 |
+| `cpu_s` | 147.1 | 140.1 | 154.2 | 146.8 | 141.8 |
 
 The pump bench's supply tone run feeds the bias, the oscillator and the loop filter, with the
 output buffer's input pair as the tank's load, from an ideal source at vdd plus 1 mV of 100 MHz
@@ -392,19 +398,23 @@ and the pump bench gives the detector's over its spur run.
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `amplitude_v` | 1.2 | 1 | 1.4 | 1.1 | 1.2 |
-| `duty_pct` | 49.924 | 49.848 | 50.032 | 50.276 | 49.825 |
-| `buffer_power_mw` | 4.428 | 3.985 | 4.891 | 3.542 | 5.344 |
-| `cpu_s` | 33.6 | 32.5 | 30.9 | 30.8 | 31.6 |
+| `common_v` | 0.761 | 0.748 | 0.792 | 0.661 | 0.854 |
+| `duty_pct` | 49.947 | 49.932 | 50.029 | 50.253 | 49.956 |
+| `duty_low_pct` | 49.931 | 49.908 | 50.028 | 50.232 | 49.908 |
+| `duty_high_pct` | 50.299 | 50.291 | 50.042 | 50.253 | 50.515 |
+| `count_errors` | 0 | 0 | 0 | 0 | 0 |
+| `buffer_power_mw` | 4.48 | 4.122 | 4.917 | 3.573 | 5.44 |
+| `cpu_s` | 58.6 | 57.9 | 57.9 | 145.2 | 58.6 |
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `divider_delay_ps` | 1156.93 | 1677.14 | 814.12 | 1376.38 | 1089.44 |
-| `divider_top_ghz` | 5.5019 | 4.3497 | 6.3869 | 3.7316 | 6.4 |
-| `stress_div2_v` | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |
-| `stress_div3_v` | 1.9629 | 1.8516 | 2.0641 | 1.8811 | 2.0425 |
-| `stress_div4_v` | 1.8588 | 1.7599 | 1.9565 | 1.7707 | 1.9471 |
-| `divider_stress_v` | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |
-| `cpu_s` | 44.5 | 42.9 | 48.5 | 49 | 44.2 |
+| `divider_delay_ps` | 1156.93 | 1676.96 | 814.15 | 1376.38 | 1089.42 |
+| `divider_top_ghz` | 5.4237 | 4.3497 | 6.3869 | 3.8399 | 6.3869 |
+| `stress_div2_v` | 2.0852 | 1.9931 | 2.1911 | 1.9842 | 2.1785 |
+| `stress_div3_v` | 1.963 | 1.8515 | 2.0636 | 1.8811 | 2.0425 |
+| `stress_div4_v` | 1.8588 | 1.7599 | 1.9565 | 1.7708 | 1.9471 |
+| `divider_stress_v` | 2.0852 | 1.9931 | 2.1911 | 1.9842 | 2.1785 |
+| `cpu_s` | 37.9 | 36.5 | 41.3 | 37.7 | 37.2 |
 
 ### Start-up and temperature drift
 
@@ -415,11 +425,11 @@ also prints the largest voltage across the bank's switches from the oscillator's
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `bias_settle_us` | 0.185 | 0.237 | 0.143 | 0.181 | 0.195 |
-| `vco_start_ns` | 23.82 | 36.6 | 14.67 | 43.73 | 23.2 |
-| `amplitude_v` | 1.463 | 1.212 | 1.68 | 1.344 | 1.509 |
-| `bank_switch_stress_v` | 1.83 | 1.743 | 1.939 | 1.743 | 1.924 |
+| `vco_start_ns` | 23.77 | 38.22 | 14.63 | 42.08 | 23.18 |
+| `amplitude_v` | 1.462 | 1.211 | 1.679 | 1.343 | 1.508 |
+| `bank_switch_stress_v` | 1.829 | 1.743 | 1.939 | 1.743 | 1.925 |
 | `bank_switch_stress_bit` | 4 | 4 | 4 | 4 | 4 |
-| `cpu_s` | 176 | 170 | 181 | 167 | 173 |
+| `cpu_s` | 141 | 138 | 151 | 139 | 144 |
 
 The drift bench chooses the band at -40 °C and tunes it at 125 °C, and the reverse, at the corner's
 process and supply, with vtune within 0.3 to 1.1 V. The row `drift_margin` needed a varactor twice
@@ -428,8 +438,8 @@ as wide as the first loop's and a search ratio that rises with temperature (`doc
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `drift_margin_mhz` | 32.64 | 6.98 | 64.12 | 14.91 | 52.11 |
-| `cpu_s` | 148 | 156 | 162 | 153 | 159 |
+| `drift_margin_mhz` | 32.52 | 6.74 | 63.96 | 14.73 | 52.02 |
+| `cpu_s` | 112 | 129 | 130 | 120 | 122 |
 
 ### Filter, search voltage and power-down
 
@@ -442,7 +452,7 @@ aimed at its row.
 |---|---|---|---|---|---|
 | `filter_phase_margin_deg` | 61.27 | 53.72 | 66.72 | 62.1 | 59.46 |
 | `filter_crossover_mhz` | 1.3634 | 1.4984 | 1.2006 | 1.3364 | 1.4184 |
-| `cpu_s` | 1.4 | 1.2 | 1.3 | 1.2 | 1.2 |
+| `cpu_s` | 0.9 | 0.9 | 1 | 1 | 0.9 |
 
 The search divider runs only while hold and en_bias are both high, so C2's precharge starts with
 en_bias. The search bench gives its settling from en_bias rising, from vss and from the top of the
@@ -467,8 +477,8 @@ through the minimum-length logic (`doc/design_failures.rst`, "Power-down leakage
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `power_down_ua` | 0.012 | 0.306 | 0.002 | 0 | 7.898 |
-| `cpu_s` | 1.2 | 1.1 | 1.6 | 1.1 | 1.3 |
+| `power_down_ua` | 0.012 | 0.291 | 0.003 | 0 | 8.273 |
+| `cpu_s` | 0.8 | 0.7 | 1.2 | 0.9 | 0.7 |
 
 ### Logic
 
@@ -497,8 +507,8 @@ router's DRC violations, the antenna violations and the unrouted nets.
 | `cell_count` | 1923 |
 | `cell_area_um2` | 19707.7 |
 | `core_area_um2` | 41852.6 |
-| `flow_wall_s` | 290.3 |
-| `cpu_s` | 474.1 |
+| `flow_wall_s` | 268.1 |
+| `cpu_s` | 447.7 |
 
 The bringup bench builds the C driver in `sw/` with gcc and runs its four cases against the RTL in
 Verilator, with a stand-in for the analog blocks whose figures come from the loop model's parameter
@@ -513,52 +523,49 @@ file `tests/cases/parameters_tt.json` (`doc/bringup.rst`).
 | `loss_recovery_failures` | 0 |
 | `registers_failures` | 0 |
 | `lock_time_us` | 22.48 |
-| `cpu_s` | 10.3 |
+| `cpu_s` | 8.4 |
 
 ### Run times
 
-The run below is the `.ci/run` of commit b14d1eb on 8 cores of an AMD EPYC, as `.ci/run` prints,
-with nothing else running on the machine. The wall time of each bench run is taken from its run
-folder's files and its processor time is the `cpu_s` that it prints.
+The run below is the `.ci/run` of commit 97fef0b on 8 cores of an Intel Xeon at 2.60 GHz, as
+`.ci/run` prints, with nothing else running on the machine. The wall time of each bench run is
+taken from its run folder's files and its processor time is the `cpu_s` that it prints. The model
+bench no longer runs in CI, as no row reads it. The outbuf bench has 16 runs, the five corners, ss
+at −40 °C and the ten mismatch samples.
 
 | bench | runs | wall time a run (s) | processor time a run (s) | processor time in all (s) |
 |---|---|---|---|---|
-| loop | 5 | 892 to 1059 | 864 to 1028 | 4701 |
-| model | 5 | 552 to 672 | 524 to 670 | 2927 |
-| pump | 15 | 141 to 185 | 139 to 183 | 2297 |
-| startup | 6 | 164 to 184 | 161 to 181 | 1028 |
-| tuning | 5 | 151 to 177 | 149 to 175 | 791 |
-| drift | 5 | 149 to 163 | 148 to 162 | 778 |
-| vco | 6 | 88 to 104 | 87 to 103 | 569 |
-| flow | 1 | 294 to 294 | 474 to 474 | 474 |
-| outbuf | 15 | 28 to 35 | 28 to 34 | 472 |
-| divider | 5 | 44 to 50 | 43 to 49 | 229 |
-| search | 5 | 6 to 6 | 5 to 6 | 27 |
-| bringup | 1 | 7 to 7 | 10 to 10 | 10 |
-| logic | 1 | 8 to 8 | 7 to 7 | 7 |
-| filter | 5 | 1 to 2 | 1 to 1 | 6 |
-| power_down | 5 | 1 to 2 | 1 to 2 | 6 |
+| loop | 5 | 878 to 990 | 851 to 963 | 4510 |
+| pump | 15 | 123 to 156 | 122 to 154 | 1981 |
+| outbuf | 16 | 58 to 147 | 57 to 145 | 1016 |
+| startup | 6 | 132 to 154 | 129 to 151 | 842 |
+| tuning | 5 | 122 to 137 | 121 to 136 | 622 |
+| drift | 5 | 113 to 130 | 112 to 130 | 613 |
+| vco | 6 | 80 to 101 | 76 to 88 | 484 |
+| flow | 1 | 271 to 271 | 448 to 448 | 448 |
+| divider | 5 | 37 to 42 | 36 to 41 | 191 |
+| search | 5 | 4 to 4 | 4 to 4 | 20 |
+| bringup | 1 | 5 to 5 | 8 to 8 | 8 |
+| logic | 1 | 6 to 6 | 6 to 6 | 6 |
+| filter | 5 | 1 to 1 | 1 to 1 | 5 |
+| power_down | 5 | 1 to 1 | 1 to 1 | 4 |
 | logic_reset | 1 | 0 to 0 | 0 to 0 | 0 |
 
-| stage of `.ci/run` | b14d1eb | 62ced39 |
+| stage of `.ci/run` | 97fef0b | 2b7a5b5 |
 |---|---|---|
-| `make test` | 26 s (571 cases) | 26 s (488 cases) |
-| `make layout` | 1 s | 1 s |
-| spec stage of `signoff run signoff/brusk.toml` | 1855 s (30.9 min) | 1853 s (30.9 min) |
-| fault stage of `signoff run signoff/brusk.toml` | 284 s (4.7 min), three faults caught | 273 s (4.6 min), three faults caught |
-| `signoff run signoff/capbank.toml` | 9 s | 8 s |
-| whole run | 2176 s (36.3 min), SIGNOFF OPEN and SIGNOFF PASS | 2162 s (36.0 min) |
+| `make test` | 22 s (648 cases) | 25 s (648 cases) |
+| `make layout` | 1 s | 2 s |
+| spec stage of `signoff run signoff/brusk.toml` | 1390 s (23.2 min) | 1852 s (30.9 min), with the model bench |
+| fault stage of `signoff run signoff/brusk.toml` | 235 s (3.9 min), three faults caught | not run, as the spec stage failed |
+| `signoff run signoff/capbank.toml` | 7 s | not run |
+| whole run | 1655 s (27.6 min), SIGNOFF OPEN and SIGNOFF PASS | stopped at SIGNOFF FAIL |
 
-The spec stage held about 14300 s of processor time, or 30 minutes on 8 cores, so it is bound by
-the processor time of its runs rather than by the longest one. The five loop runs, 864 to 1028 s
-each, start first. The supply tone run takes 27 to 31 s of each pump run at a corner
-(`supply_cpu_s`). In each model run the detector's edge noise takes 14 to 29 s, the noise at top
-11 to 14 s and the buffer's edge noise under 1 s, and the kicked run, which now ends with the supply
-and top steps, 66 to 145 s (`isf_cpu_s`). Earlier runs of
-this project on an Intel Xeon at 2.00 GHz took three to four times as long a bench while other
-simulations shared the machine, and a quiet run of commit 9f24fa4 on 8 cores took 24.8 minutes with
-the loop at three corners. On a machine three times slower this run would take about 109 minutes,
-near CI's 120-minute limit.
+The spec stage held about 10750 s of processor time, or 22.4 minutes on 8 cores, so it is bound by
+the processor time of its runs rather than by the longest one. The five loop runs, 851 to 963 s
+each, start first. The closed-loop run at tt took 437 s of processor time here, about as long as on
+the machine of the earlier runs (435 s), and the slowest 8-core machine seen took 1513 s for it. The
+spec stage scaled by that ratio would take about 80 minutes there, and the larger decks lose most on
+that machine.
 
 ## Using it
 

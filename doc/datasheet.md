@@ -129,12 +129,15 @@ The mismatch rows run ten samples with fixed seeds at tt.
 
 ## Performance
 
-Every figure in this section comes from one run of the project's CI (`.ci/run`) on commit b14d1eb,
+Every figure in this section comes from one run of the project's CI (`.ci/run`) on commit 97fef0b,
 on a fresh clone with an empty HOME and 8 cores with nothing else running, as do the README's. That
 run is green. Every row is met at every corner where it runs except `divider_stress` and `pushing`,
-which are missed and open with their attempts. The bank's own row comes from the CI run of commit
-0712c76, as the bank has not changed. The tables were written from the runs' `spec` folders by
-`benches/results_table.py`.
+which are missed and open with their attempts. The rows `lock_time`, `bandwidth`, `peaking`,
+`jitter` and `vco_phase_noise` gave no value in that run, because the locked limits now read them
+from the loop bench, which does not print the model's figures yet; their figures here, and every
+model figure below, come from the model bench of the `.ci/run` of commit 2b7a5b5, whose blocks are
+those of 97fef0b. The bank's own row comes from the CI run of commit 0712c76, as the bank has not
+changed. The tables were written from the runs' `spec` folders by `benches/results_table.py`.
 
 The "from" column says what each figure comes from. "transistors" means the schematics of every
 block with the switched bank's extracted layout (capacitance only) in its place, "extracted layout"
@@ -144,46 +147,50 @@ noise, and say so. The status column is the sign-off's own verdict.
 
 | row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | mismatch samples | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| `power` (mW) | at most 35 | 14.544 |  |  |  |  |  | transistors | met on the schematic |
-| `lock_tt` (ps) | at most 20 | 0.66 |  |  |  |  |  | transistors | met on the schematic |
-| `lock` (ps) | at most 20 | 0.66 | 18.85 | 2.62 |  |  |  | transistors | met on the schematic |
-| `model_agreement` (%) | at most 20 | 1.1 | 9.48 | 3.32 |  |  |  | transistors against the model | met on the schematic |
-| `lock_skewed` (ps) | at most 20 |  |  |  | 3.52 | 4.86 |  | transistors | met on the schematic |
-| `model_agreement_skewed` (%) | at most 20 |  |  |  | 6.85 | 2.03 |  | transistors against the model | met on the schematic |
+| `power` (mW) | at most 35 | 14.641 |  |  |  |  |  | transistors | met on the schematic |
+| `lock_tt` (ps) | at most 20 | 1.79 |  |  |  |  |  | transistors | met on the schematic |
+| `lock` (ps) | at most 20 | 1.79 | 19.03 | 2.75 |  |  |  | transistors | met on the schematic |
+| `model_agreement` (%) | at most 20 | 1.65 | 9.22 | 3.28 |  |  |  | transistors against the model | met on the schematic |
+| `lock_skewed` (ps) | at most 20 |  |  |  | 4.17 | 4.58 |  | transistors | met on the schematic |
+| `model_agreement_skewed` (%) | at most 20 |  |  |  | 7.06 | 2.28 |  | transistors against the model | met on the schematic |
 | `flow_setup` (ns) | at least 0 | 0.4066 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `flow_hold` (ns) | at least 0 | 0.1442 |  |  |  |  |  | routed logic, OpenROAD | met |
 | `flow_violations` | at most 0 | 0 |  |  |  |  |  | routed logic, OpenROAD | met |
-| `lock_time` (us) | at most 30 | 23.375 | 25.345 | 23.305 | 23.885 | 23.385 |  | model | met on the schematic |
-| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.332 | 2.38 | 2.368 | 1.606 | 2.546 |  | model | met on the schematic |
-| `peaking` (dB) | at most 1.5 | 0.579 | 1.116 | 0.642 | 0.657 | 0.887 |  | model | met on the schematic |
-| `jitter` (ps) | at most 1.5 | 0.3199 |  |  |  |  |  | model, estimate | met on the schematic |
-| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.1 | -121.04 | -120.39 | -121.01 | -122.56 |  | model, estimate | met on the schematic |
-| `vco_fom` (dB) | at most -172 | -180.56 |  |  |  |  |  | model, estimate | met on the schematic (stretch) |
-| `bands_low` (GHz) | at most 2.34 | 2.10728 | 1.99972 | 2.18117 | 2.17322 | 2.04873 |  | transistors | met on the schematic |
-| `bands_high` (GHz) | at least 2.46 | 2.85473 | 2.77143 | 2.91667 | 2.91684 | 2.7858 |  | transistors | met on the schematic |
-| `bands_overlap` (%) | at least 30 | 91.31 | 89.18 | 93.45 | 87.88 | 92.46 |  | transistors | met on the schematic |
-| `ref_spur` (dBc) | at most -42 | -91.82 | -93.27 | -92.87 | -95.12 | -101.99 |  | transistors | met on the schematic |
-| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -95.99 to -90.08 (10) | transistors | met on the schematic |
-| `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 49.504 to 50.707 (10) | transistors | met on the schematic |
-| `duty_cycle_corners` (%) | at least 47, at most 53 | 49.924 | 49.848 | 50.032 | 50.276 | 49.825 |  | transistors | met on the schematic |
+| `lock_time` (us) | at most 30 | 23.385 | 25.315 | 23.315 | 23.895 | 23.375 |  | model, bench of 2b7a5b5 | no value, pending |
+| `bandwidth` (MHz) | at least 1.5, at most 3 | 2.332 | 2.379 | 2.369 | 1.608 | 2.545 |  | model at the DC pump current, bench of 2b7a5b5 | no value, pending |
+| `peaking` (dB) | at most 1.5 | 0.579 | 1.112 | 0.641 | 0.657 | 0.889 |  | model at the DC pump current, bench of 2b7a5b5 | no value, pending |
+| `jitter` (ps) | at most 1.5 | 0.3199 |  |  |  |  |  | model, estimate without the supply, bench of 2b7a5b5 | no value, pending |
+| `vco_phase_noise` (dBc/Hz) | at most -108 | -122.1 | -121.03 | -120.42 | -121 | -122.53 |  | model, estimate, bench of 2b7a5b5 | no value, pending |
+| `vco_fom` (dB) | at most -172 | -180.55 |  |  |  |  |  | model, estimate, bench of 2b7a5b5 | no value (stretch) |
+| `bands_low` (GHz) | at most 2.34 | 2.10731 | 1.99947 | 2.18133 | 2.17338 | 2.04866 |  | transistors | met on the schematic |
+| `bands_high` (GHz) | at least 2.46 | 2.85466 | 2.7711 | 2.9168 | 2.91678 | 2.78564 |  | transistors | met on the schematic |
+| `bands_overlap` (%) | at least 30 | 91.31 | 89.19 | 93.45 | 87.88 | 92.45 |  | transistors | met on the schematic |
+| `ref_spur` (dBc) | at most -42 | -91.7 | -93.03 | -92.91 | -95.31 | -101.86 |  | transistors | met on the schematic |
+| `ref_spur_mismatch` (dBc) | at most -42 |  |  |  |  |  | -92.81 to -88.29 (10) | transistors | met on the schematic |
+| `duty_cycle` (%) | at least 47, at most 53 |  |  |  |  |  | 49.147 to 51.314 (10) | transistors | met on the schematic |
+| `duty_cycle_corners` (%) | at least 47, at most 53 | 49.947 | 49.932 | 50.029 | 50.253 | 49.956 |  | transistors | met on the schematic |
 | `logic_bench` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
 | `logic_reset` | at most 0 | 0 |  |  |  |  |  | RTL, Icarus | met |
 | `bringup` | at most 0 | 0 |  |  |  |  |  | C driver on the RTL, Verilator | met |
 | `precharge_margin` (us) | at least 0 | 0.608 | 0.315 | 0.808 | 0.621 | 0.584 |  | transistors | met on the schematic |
 | `power_down` (uA) | at most 10 | 0.012 |  |  |  |  |  | transistors | met on the schematic |
-| `power_down_corners` (uA) | at most 10 | 0.012 | 0.306 | 0.002 | 0 | 7.898 |  | transistors | met on the schematic |
+| `power_down_corners` (uA) | at most 10 | 0.012 | 0.291 | 0.003 | 0 | 8.273 |  | transistors | met on the schematic |
 | `startup_bias` (us) | at most 1 | 0.185 | 0.237 | 0.143 | 0.181 | 0.195 |  | transistors | met on the schematic |
-| `startup_amplitude` (V) | at least 1 | 1.463 | 1.212 | 1.68 | 1.344 | 1.509 |  | transistors | met on the schematic |
-| `bands_overlap_cold` (%) | at least 30 |  | 80.83 at −40 °C |  |  |  |  | transistors | met on the schematic |
-| `startup_amplitude_cold` (V) | at least 1 |  | 1.24 at −40 °C |  |  |  |  | transistors | met on the schematic |
-| `drift_margin` (MHz) | at least 0 | 32.64 | 6.98 | 64.12 | 14.91 | 52.11 |  | transistors | met on the schematic |
-| `tuning_flatness` (%) | at most 10 | 0.01 | 0.5 | 0.09 | 0.03 | 0.08 |  | transistors | met on the schematic |
-| `pushing` (MHz/V) | at least -30, at most 30 | -318.48 | -300.88 | -349.61 | -384.49 | -269.18 |  | transistors | missed on the schematic |
+| `startup_amplitude` (V) | at least 1 | 1.462 | 1.211 | 1.679 | 1.343 | 1.508 |  | transistors | met on the schematic |
+| `bands_overlap_cold` (%) | at least 30 |  | 80.87 at −40 °C |  |  |  |  | transistors | met on the schematic |
+| `startup_amplitude_cold` (V) | at least 1 |  | 1.239 at −40 °C |  |  |  |  | transistors | met on the schematic |
+| `drift_margin` (MHz) | at least 0 | 32.52 | 6.74 | 63.96 | 14.73 | 52.02 |  | transistors | met on the schematic |
+| `tuning_flatness` (%) | at most 10 | 0.01 | 0.53 | 0.07 | 0 | 0.11 |  | transistors | met on the schematic |
+| `pushing` (MHz/V) | at least -30, at most 30 | -318.35 | -300.51 | -349.62 | -384.09 | -269.23 |  | transistors | missed on the schematic |
 | `filter_phase_margin` (deg) | at least 50 | 61.27 | 53.72 | 66.72 | 62.1 | 59.46 |  | transistors, fixed design gain | met on the schematic |
-| `divider_top` (GHz) | at least 3.19 | 5.5019 | 4.3497 | 6.3869 | 3.7316 | 6.4 |  | transistors | met on the schematic |
-| `divider_stress` (V) | at most 1.98 | 2.0852 | 2.0042 | 2.1911 | 1.9874 | 2.1782 |  | transistors | missed on the schematic |
-| `detector_stress` (V) | at most 1.98 | 1.881 | 1.7875 | 1.9755 | 1.7933 | 1.9722 |  | transistors | met on the schematic |
-| `static_phase_offset` (ps) | at least -5, at most 5 | 3.3 | 0.54 | 3.62 | 0.37 | -3.25 |  | transistors | met on the schematic |
+| `duty_cycle_each` (%) | at least 47, at most 53 | 50.299 | 50.291 | 50.042 | 50.253 | 50.515 |  | transistors | met on the schematic |
+| `duty_cycle_each_cold` (%) | at least 47, at most 53 |  | 50.31 at −40 °C |  |  |  |  | transistors | met on the schematic |
+| `chain_count` | at most 0 | 0 | 0 | 0 | 0 | 0 |  | transistors | met on the schematic |
+| `chain_count_cold` | at most 0 |  | 0 at −40 °C |  |  |  |  | transistors | met on the schematic |
+| `divider_top` (GHz) | at least 3.19 | 5.4237 | 4.3497 | 6.3869 | 3.8399 | 6.3869 |  | transistors | met on the schematic |
+| `divider_stress` (V) | at most 1.98 | 2.0852 | 1.9931 | 2.1911 | 1.9842 | 2.1785 |  | transistors | missed on the schematic |
+| `detector_stress` (V) | at most 1.98 | 1.8813 | 1.7838 | 1.9755 | 1.7944 | 1.9705 |  | transistors | met on the schematic |
+| `static_phase_offset` (ps) | at least -5, at most 5 | 3.4 | 0.73 | 3.63 | 0.39 | -3.28 |  | transistors | met on the schematic |
 | `supply_spur` (dBc) | at most -42 | -56.66 | -57.8 | -54.86 | -53.76 | -59.74 |  | transistors | met on the schematic |
 
 The switched bank's own row, on its extracted layout:
@@ -199,16 +206,16 @@ resistors, the divider, the output buffer and the phase detector, and leaves out
 
 | jitter by source, estimate (ps) | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| oscillator | 0.09196 | 0.1061 | 0.1047 | 0.1169 | 0.08478 |
-| pump | 0.1728 | 0.2472 | 0.1323 | 0.1769 | 0.1825 |
-| R1 | 0.2058 | 0.2894 | 0.1616 | 0.165 | 0.2487 |
-| R3 | 0.04553 | 0.06373 | 0.03592 | 0.03658 | 0.05472 |
-| divider | 0.02178 | 0.03343 | 0.01577 | 0.01945 | 0.02481 |
-| reference (stated input) | 0.06714 | 0.07043 | 0.06892 | 0.05969 | 0.0716 |
-| output buffer | 0.01948 | 0.01976 | 0.01341 | 0.03365 | 0.01421 |
-| phase detector | 0.1192 | 0.201 | 0.09764 | 0.07111 | 0.1245 |
-| all of the above | 0.3199 | 0.455 | 0.2656 | 0.2892 | 0.3561 |
-| supply at 100 nV/√Hz | 2.643 | 2.629 | 2.71 | 3.561 | 2.181 |
+| oscillator | 0.09197 | 0.1062 | 0.1043 | 0.1167 | 0.08507 |
+| pump | 0.1728 | 0.2461 | 0.1323 | 0.176 | 0.1817 |
+| R1 | 0.2058 | 0.2893 | 0.1616 | 0.1647 | 0.2488 |
+| R3 | 0.04554 | 0.06371 | 0.03593 | 0.03652 | 0.05472 |
+| divider | 0.02178 | 0.03342 | 0.01577 | 0.01949 | 0.02481 |
+| reference (stated input) | 0.06715 | 0.07042 | 0.06894 | 0.0598 | 0.07161 |
+| output buffer | 0.02103 | 0.02032 | 0.01505 | 0.0399 | 0.01467 |
+| phase detector | 0.1192 | 0.201 | 0.09765 | 0.09942 | 0.1245 |
+| all of the above | 0.3199 | 0.4544 | 0.2656 | 0.2974 | 0.3558 |
+| supply at 100 nV/√Hz | 2.642 | 2.626 | 2.711 | 3.556 | 2.181 |
 
 ### Loop and oscillator figures
 
@@ -217,20 +224,20 @@ Oscillator at the lock point (tuning bench, transistors):
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | `band` | 16 | 11 | 21 | 20 | 12 |
-| `vtune_lock_v` | 0.5744 | 0.5819 | 0.6109 | 0.5429 | 0.6155 |
-| `kvco_lock_mhz_per_v` | 360.04 | 381.17 | 342.9 | 290.39 | 392.03 |
-| `pushing_mhz_per_v` | -318.48 | -300.88 | -349.61 | -384.49 | -269.18 |
+| `vtune_lock_v` | 0.5741 | 0.5822 | 0.6102 | 0.5423 | 0.6155 |
+| `kvco_lock_mhz_per_v` | 360.05 | 380.77 | 343 | 290.22 | 392.16 |
+| `pushing_mhz_per_v` | -318.35 | -300.51 | -349.62 | -384.09 | -269.23 |
 
-Loop (model bench; the noise figures are estimates):
+Loop (model bench of the `.ci/run` of commit 2b7a5b5; the noise figures are estimates):
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `bandwidth_mhz` | 2.332 | 2.38 | 2.368 | 1.606 | 2.546 |
-| `peaking_db` | 0.579 | 1.116 | 0.642 | 0.657 | 0.887 |
+| `bandwidth_mhz` | 2.332 | 2.379 | 2.369 | 1.608 | 2.545 |
+| `peaking_db` | 0.579 | 1.112 | 0.641 | 0.657 | 0.889 |
 | `phase_margin_deg` | 59.9 | 53.3 | 64.1 | 64.3 | 55.4 |
-| `lock_time_us` | 23.375 | 25.345 | 23.305 | 23.885 | 23.385 |
-| `jitter_ps` | 0.3199 | 0.455 | 0.2656 | 0.2892 | 0.3561 |
-| `pn_1mhz_dbc` | -122.1 | -121.04 | -120.39 | -121.01 | -122.56 |
+| `lock_time_us` | 23.385 | 25.315 | 23.315 | 23.895 | 23.375 |
+| `jitter_ps` | 0.3199 | 0.4544 | 0.2656 | 0.2974 | 0.3558 |
+| `pn_1mhz_dbc` | -122.1 | -121.03 | -120.42 | -121 | -122.53 |
 
 Pump and detector (pump bench, transistors):
 
@@ -238,8 +245,8 @@ Pump and detector (pump bench, transistors):
 |---|---|---|---|---|---|
 | `icp_ua` | 148.25 | 118.26 | 186.16 | 144.3 | 147.98 |
 | `icp_mismatch_pct` | -2.8 | -2.45 | -2.84 | -8.51 | -31.68 |
-| `static_phase_offset_ps` | 3.3 | 0.54 | 3.62 | 0.37 | -3.25 |
-| `spur_dbc` | -91.82 | -93.27 | -92.87 | -95.12 | -101.99 |
+| `static_phase_offset_ps` | 3.4 | 0.73 | 3.63 | 0.39 | -3.28 |
+| `spur_dbc` | -91.7 | -93.03 | -92.91 | -95.31 | -101.86 |
 
 `pushing_mhz_per_v` is the oscillator's frequency change for a change of vdd at the lock point. It
 is large because the varactor gates sit on the tank, whose common mode follows the supply, so the
@@ -257,12 +264,12 @@ noise density, by v_n / (100 nV/√Hz), added in quadrature to the jitter with a
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| pushing at the lock point, tuning bench (MHz/V) | -318.48 | -300.88 | -349.61 | -384.49 | -269.18 |
+| pushing at the lock point, tuning bench (MHz/V) | -318.35 | -300.51 | -349.62 | -384.09 | -269.23 |
 | ripple reached on the IP's vdd for 1 mV at the board (uV) | 1100.3 | 1082 | 1111.6 | 1103.2 | 1093.9 |
 | reference sideband for 1 mV of 100 MHz at the board (dBc) | -56.66 | -57.8 | -54.86 | -53.76 | -59.74 |
-| jitter per 100 nV/√Hz of supply noise, estimate (ps) | 2.643 | 2.629 | 2.71 | 3.561 | 2.181 |
-| jitter with an ideal supply, estimate (ps) | 0.3199 | 0.455 | 0.2656 | 0.2892 | 0.3561 |
-| jitter with 100 nV/√Hz on vdd, estimate (ps) | 2.663 | 2.669 | 2.723 | 3.573 | 2.21 |
+| jitter per 100 nV/√Hz of supply noise, estimate (ps) | 2.642 | 2.626 | 2.711 | 3.556 | 2.181 |
+| jitter with an ideal supply, estimate (ps) | 0.3199 | 0.4544 | 0.2656 | 0.2974 | 0.3558 |
+| jitter with 100 nV/√Hz on vdd, estimate (ps) | 2.661 | 2.665 | 2.724 | 3.569 | 2.21 |
 
 ## Power
 
@@ -271,11 +278,11 @@ the output buffer's share, both on transistors.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `power_mw` | 14.544 | 12.213 | 17.249 | 11.633 | 17.089 |
+| `power_mw` | 14.641 | 12.409 | 17.303 | 11.733 | 17.201 |
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `buffer_power_mw` | 4.428 | 3.985 | 4.891 | 3.542 | 5.344 |
+| `buffer_power_mw` | 4.48 | 4.122 | 4.917 | 3.573 | 5.44 |
 
 With every logic input at its reset value (every enable low, hold high) the search divider, the
 bank's supply, the mid-supply divider, the buffer's duty sense and the divide-by-2's supply are off,
@@ -286,7 +293,7 @@ pump's low-threshold up switch and the minimum-length logic.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| `power_down_ua` | 0.012 | 0.306 | 0.002 | 0 | 7.898 |
+| `power_down_ua` | 0.012 | 0.291 | 0.003 | 0 | 8.273 |
 
 ## Area
 
@@ -361,7 +368,8 @@ section "Review of the loop at the skewed corners, and of the quadrature mode", 
 |---|---|---|
 | The TSPC divide-by-2 and the static divide-by-3 are kicked past the rails by their clock edges, beyond the devices' 1.98 V rating. The divide-by-4 and the phase detector hold it. | divide-by-2 2.022 to 2.190 V over the five corners, divide-by-3 2.065 V at ff_cold and 2.043 V at fs_hot | divider bench (`stress_div2_v`, `stress_div3_v`), row `divider_stress` |
 | At the ss_cold crossing (ss, −40 °C, 1.71 V, slow passives) the divide-by-2 first miscounts at 2.97 GHz, above the 2.82 GHz of the highest band there but below the 3.19 GHz that `divider_top` asks. At 2.4 GHz the buffer and the chain work there, every clk_out cycle within 49.95 to 50.31 %. The detector and pump there balance at −9.47 ps, outside the ±5 ps of `static_phase_offset`. | divider_top 2.9743 GHz and static phase offset −9.47 ps at ss_cold | divider and pump benches at the crossings (Corner crossings, Findings) |
-| The supply tunes the oscillator, because the varactor gates sit on the tank whose common mode follows vdd. A regulator for the core, `brusk_ldo` with its bandgap `brusk_vref`, is built but not placed, because the loop missed its model agreement at fs_hot with it. The jitter row's figure leaves the supply out, and 100 nV/√Hz of white noise on vdd adds about 2.6 ps. The bias's and the core's own noise through the tank's common mode is printed but not counted in the phase noise. | pushing −269.18 to −384.49 MHz/V over the five corners (row `pushing`, missed); 2.643 ps per 100 nV/√Hz at tt; reference sideband −53.76 to −59.74 dBc for 1 mV of 100 MHz | tuning bench (`pushing_mhz_per_v`), model bench (`jitter_per_100nv_ps`, `pn_top_uncounted_dbc`), pump bench (`supply_spur_dbc`) |
+| The supply tunes the oscillator, because the varactor gates sit on the tank whose common mode follows vdd. A regulator for the core, `brusk_ldo` with its bandgap `brusk_vref`, is built but not placed, because the loop missed its model agreement at fs_hot with it. The jitter row's figure leaves the supply out, and 100 nV/√Hz of white noise on vdd adds about 2.6 ps. The bias's and the core's own noise through the tank's common mode is printed but not counted in the phase noise. | pushing −269.23 to −384.09 MHz/V over the five corners (row `pushing`, missed); 2.642 ps per 100 nV/√Hz at tt; reference sideband −53.76 to −59.74 dBc for 1 mV of 100 MHz | tuning bench (`pushing_mhz_per_v`), model bench (`jitter_per_100nv_ps`, `pn_top_uncounted_dbc`), pump bench (`supply_spur_dbc`) |
+| The locked limits judge the loop model's rows on the loop bench, which does not print the model's figures yet, so CI gives no value for `lock_time`, `bandwidth`, `peaking`, `jitter` and `vco_phase_noise`. The model bench still gives them by hand. | the model bench's figures of the `.ci/run` of commit 2b7a5b5 in the tables above | `signoff/pending` |
 | If the reference stops while locked, `locked` stays high and vtune runs to the end of its window, about 60 MHz low at tt. | hand estimate, design review finding R23 | no bench yet |
 | A single error sample of the lock detector restarts the search when CTRL bit 1 is set, and clk_out then runs across the bands for about 19 us with only `locked` low. There is no clock-valid output. | design review finding R24 | logic bench (`doc/logic.rst`) |
 | The drift row takes only the band that the search returns at each temperature. A neighbouring band that the search can return within its tolerance may not reach 2.4 GHz after the die warms. | about −3 to −5 MHz at ss_hot (hand estimate, design review finding R22) | drift bench (`drift_margin_mhz`) |
@@ -371,8 +379,8 @@ section "Review of the loop at the skewed corners, and of the quadrature mode", 
 
 ## Plots
 
-The tuning curves, the lock transient and the phase noise come from the CI run named above and
-say so in their titles. The bank's picture is drawn from the GDS that `make layout` writes
+The tuning curves and the lock transient come from the CI run named above, and the phase noise from
+the model bench of the `.ci/run` of commit 2b7a5b5. Each plot names its run. The bank's picture is drawn from the GDS that `make layout` writes
 (`make layout-plot`).
 
 ![tuning curves at tt](tuning_tt.png)
