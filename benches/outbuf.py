@@ -30,13 +30,23 @@ def falling_edges(time, value, threshold):
     return waveform.rising_edges(time, -np.asarray(value, dtype=float), -threshold)
 
 
+def high_times(rising, falling):
+    """Time from each rising crossing to the one falling crossing before the next rising one."""
+    high = []
+    for begin, end in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > begin) & (falling < end)]
+        if inside.size != 1:
+            raise waveform.WaveformError(f"{inside.size} falling crossings in the period from {begin:.4g} s")
+        high.append(inside[0] - begin)
+    return np.array(high)
+
+
 def duty_cycle(time, value, threshold, frequency, cycles):
     """Mean high time over period of the last `cycles` whole periods, from threshold crossings.
 
     Every period must lie within 5 % of 1/frequency, so a missing, flat or glitching clock fails.
     """
     rising = waveform.rising_edges(time, value, threshold)
-    falling = falling_edges(time, value, threshold)
     if rising.size < cycles + 1:
         raise waveform.WaveformError(f"{rising.size} rising crossings, need {cycles + 1}")
     rising = rising[-(cycles + 1):]
@@ -44,12 +54,7 @@ def duty_cycle(time, value, threshold, frequency, cycles):
     if np.any(np.abs(periods * frequency - 1) > 0.05):
         worst = periods[np.argmax(np.abs(periods * frequency - 1))]
         raise waveform.WaveformError(f"a period of {worst * 1e12:.1f} ps at {1e-9 * frequency:.3f} GHz")
-    high = []
-    for start, stop in zip(rising[:-1], rising[1:]):
-        inside = falling[(falling > start) & (falling < stop)]
-        if inside.size != 1:
-            raise waveform.WaveformError(f"{inside.size} falling crossings in the period from {start:.4g} s")
-        high.append(inside[0] - start)
+    high = high_times(rising, falling_edges(time, value, threshold))
     return float(np.sum(high) / np.sum(periods))
 
 
@@ -57,17 +62,10 @@ def cycle_duties(time, value, threshold, start):
     """High time over period of every period of value, rising crossing to rising crossing, that
     starts at or after `start`."""
     rising = waveform.rising_edges(time, value, threshold)
-    falling = falling_edges(time, value, threshold)
     rising = rising[rising >= start]
     if rising.size < 2:
         raise waveform.WaveformError(f"{rising.size} rising crossings after {start:.4g} s, need 2")
-    duties = []
-    for begin, end in zip(rising[:-1], rising[1:]):
-        inside = falling[(falling > begin) & (falling < end)]
-        if inside.size != 1:
-            raise waveform.WaveformError(f"{inside.size} falling crossings in the period from {begin:.4g} s")
-        duties.append((inside[0] - begin) / (end - begin))
-    return np.array(duties)
+    return high_times(rising, falling_edges(time, value, threshold)) / np.diff(rising)
 
 
 def worst_duty(duties):
