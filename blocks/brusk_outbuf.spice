@@ -11,8 +11,9 @@ XMib ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps
 XMib_off ib en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ collapses every mirror when off
 
 * input coupling and bias
-* The tank's common mode falls to 0.66 V at ss and -40 C, which left the tail without headroom and
-* the duty loop in a limit cycle, so the pair is ac-coupled and biased at 0.6 vdd of its own.
+* The tank's common mode falls to 0.66 V at ss and -40 C, too low for the tail's headroom, so the
+* pair is ac-coupled and biased at 0.6 vdd of its own. A separate divider is used because the duty
+* reference ladder has no tap near 0.6 vdd and 0.75 vdd would take the gates past 1.98 V at ff_cold.
 XCin_p inp gin_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 ff, 0.92 of the tank swing at the gate
 XCin_n inn gin_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches the other side
 XRin_p vin gin_p vss sky130_fd_pr__res_high_po w=0.35 l=53 $ 50 kohm, corner near 15 mhz
