@@ -34,6 +34,9 @@ reaches, and stopped there). Every other row is met at every corner where it run
 on transistors runs at all five sign-off corners. In the fault stage `fault_c2_tenth` failed
 `filter_phase_margin`, `fault_search_sign` failed `logic_bench`, and `fault_varactor_to_vss` failed
 `bands_overlap`.
+A second quiet `.ci/run`, of commit ab9f9c8 (the outbuf bench's duty helpers merged and a block
+comment reworded), gave every row the same figure, with a spec stage of 1374 s, a fault stage of
+237 s and a whole run of 1642 s.
 
 Every block but the switched bank is simulated from its schematic, and the bank from its extracted
 layout (capacitance only), which is why signoff calls those rows met on the schematic. The "from"
